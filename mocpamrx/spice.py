@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# spice.py: ngspice runs with the corner header and cell netlist
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pam4_lane.limits.toml"
+SPICE = ROOT / "spice"
+OSDI = "{}/asap7/models/osdi/bsimcmg.osdi"
+MODELS = "{}/asap7/models/ngspice/7nm_{}.pm"
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?=\s|$)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SpiceError("PDK_ROOT does not hold the asap7 kit")
+    return root
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_header(name):
+    """Header of the same form as the one signoff writes for a corner."""
+    c = corners()[name]
+    lines = [f"* {name}",
+             ".include " + MODELS.format(pdk_root(), c["process"].upper()),
+             ".option seed=1",
+             f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def context(workdir, corner=None):
+    """Header and netlist paths: signoff's when it runs us, else our own."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return Path(header), Path(netlist)
+
+    header = workdir / "header.spice"
+    header.write_text(corner_header(corner or "tt"))
+    netlist = workdir / "cells.spice"
+    cells = sorted(p for p in SPICE.glob("*.sp"))
+    netlist.write_text("".join(f'.include "{p}"\n' for p in cells))
+    return header, netlist
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def run(deck, workdir, corner=None, name="run", timeout=3600):
+    """Runs one deck body (no title, no includes) and returns its measures.
+
+    The deck is written with a title line, the header and the netlist in front.
+    A log without the end of its analysis, an error line or a failed measure
+    raises SpiceError, so a run that can't finish never reads as a figure.
+    """
+    workdir = Path(workdir)
+    header, netlist = context(workdir, corner)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {OSDI.format(pdk_root())}\n")
+    path = workdir / f"{name}.sp"
+    path.write_text(f"{name}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+                    + deck + "\n.end\n")
+    log = workdir / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    check_log(text, name, proc.returncode)
+    return parse_measures(text)
+
+
+def check_log(text, name, returncode=0):
+    if returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit {returncode}")
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith("error") or "timestep too small" in low \
+                or "simulation(s) aborted" in low:
+            raise SpiceError(f"{name}: {line.strip()}")
+        if re.match(r"^\s*[\w.]+\s*=\s*failed", line) or \
+                re.search(r"measure .* failed", low):
+            raise SpiceError(f"{name}: failed measure: {line.strip()}")
+    if "run_done" not in text:
+        raise SpiceError(f"{name}: the analysis did not reach its end")
+
+
+def parse_measures(text):
+    out = {}
+    for line in text.splitlines():
+        m = MEASURE.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def read_wrdata(path, columns):
+    """Reads an ngspice wrdata file of `columns` vectors: (time, [values])."""
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"no waveform file {path.name}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SpiceError(f"{path.name}: expected {columns} vectors, "
+                         f"read {data.shape[1] // 2}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def main(argv):
+    """python3 -m mocpamrx.spice DECK [CORNER]: one deck body at one corner."""
+    deck = Path(argv[0])
+    corner = argv[1] if len(argv) > 1 else "tt"
+    workdir = ROOT / "build" / "dev" / deck.stem / corner
+    for key, value in run(deck.read_text(), workdir, corner, deck.stem).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
