@@ -99,7 +99,8 @@ def check_log(text, name, returncode=0):
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith("error") or "timestep too small" in low \
-                or "simulation(s) aborted" in low:
+                or "simulation(s) aborted" in low \
+                or "solution failed" in low or "singular matrix" in low:
             raise SpiceError(f"{name}: {line.strip()}")
         if re.match(r"^\s*[\w.]+\s*=\s*failed", line) or \
                 re.search(r"measure .* failed", low):

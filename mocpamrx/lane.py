@@ -1,0 +1,740 @@
+# ---------------------------------------------------------------------------
+# lane.py: PRBS15 lane bench on transistors, long trace
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, pam4, training
+from .netlist import code_nets, instance, mismatch_params, subckt, wire_loads
+from .pwl import pwl
+from .spice import ROOT, SpiceError, corner_name, corners, read_wrdata, run
+
+# ---------------------------------------------------------------- timing
+UI          = 62.5e-12
+PERIOD      = 2 * UI
+BIT_RATE    = 32e9
+EDGE        = 15e-12
+R_SOURCE    = 50
+T0          = 4 * PERIOD
+STEP        = "0.5p"
+
+# ---------------------------------------------------------------- pattern
+WARM        = 64
+CHECKED     = 512
+TAIL        = 96
+MSB_SEED    = 0x7FFF
+LSB_SEED    = 0x1D2B
+
+# ---------------------------------------------------------------- mismatch
+# One fixed seed for every input device of the lane (CTLE, slicers, clock
+# receiver), 15 mV sigma of threshold voltage.
+MISMATCH_SEED  = 7
+MISMATCH_SIGMA = 0.015
+
+# ---------------------------------------------------------------- registers
+BOOST_LONG  = 1
+SLICERS     = [(phase, eye) for phase in (0, 1) for eye in range(3)]
+RREF        = 100
+
+SUPPLIES = {
+    "ser":   "TX data serialisers",
+    "sst":   "TX data SST driver",
+    "term":  "RX data termination and replicas",
+    "csst":  "forwarded-clock serialiser and driver",
+    "cterm": "forwarded-clock termination",
+    "clk":   "clock receiver, delay, phase split and dividers",
+    "ctle":  "CTLE",
+    "slc":   "six slicers",
+    "dac":   "ladder, selectors and input muxes",
+    "dmx":   "six demuxes",
+}
+CLOCK_WIRE = ("csst", "cterm")
+
+
+def log(text):
+    print(f"* {text}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch
+# ---------------------------------------------------------------------------
+
+def mismatch():
+    """Fixed-seed delvtrand values by instance and parameter, in a set order."""
+    rng = np.random.default_rng(MISMATCH_SEED)
+    values = {}
+    for name, block in [("ctle", "rx_ctle"), ("crx", "clk_rx")] + \
+            [(f"sl{p}{e}", "rx_slicer") for p, e in SLICERS]:
+        values[name] = {p: float(rng.normal(0.0, MISMATCH_SIGMA))
+                        for p in mismatch_params(block)}
+    return values
+
+
+def params_text(values):
+    return {k: f"{v:.5f}" for k, v in values.items()}
+
+
+# ---------------------------------------------------------------------------
+# Deck sections
+# ---------------------------------------------------------------------------
+
+def supplies(names):
+    lines = [f"V{n} vdd_{n} 0 {{vdd}}" for n in names]
+    lines.append("Vhi hi 0 {vdd}")
+    return "\n".join(lines)
+
+
+def source(name, node, text):
+    """Bench source with real edges behind its source impedance."""
+    return f"V{name} {node}_s 0 {text}\nR{name} {node}_s {node} {R_SOURCE}"
+
+
+def tx_clock(t_stop, vdd):
+    cycles = int(math.ceil(t_stop / PERIOD)) + 1
+    pattern = [1, 0] * cycles
+    v_of = lambda bit: bit * vdd
+    return "\n".join([
+        source("clk", "tclk", pwl(pattern, UI, EDGE, 0.0, v_of)),
+        source("clkb", "tclkb", pwl([1 - b for b in pattern], UI, EDGE, 0.0,
+                                    v_of)),
+    ])
+
+
+def tx_data(levels, vdd):
+    """Four 8 Gb/s streams: even and odd symbols of the two driver bits."""
+    msb = np.asarray(levels) >> 1
+    lsb = np.asarray(levels) & 1
+    v_of = lambda bit: bit * vdd
+    t0 = T0 - UI / 2
+    lines = []
+    for name, bits in (("m", msb), ("l", lsb)):
+        for phase in (0, 1):
+            stream = bits[phase::2]
+            lines.append(source(f"d{name}{phase}", f"d{name}{phase}",
+                                pwl(stream, PERIOD, EDGE, t0, v_of)))
+    return "\n".join(lines)
+
+
+def tx_lane():
+    return "\n".join([
+        instance("tx_ser2", "ser_m", dict(d0="dm0", d1="dm1", clk="tclk",
+                 clkb="tclkb", out="ser_m", vdd="vdd_ser", vss="0")),
+        instance("tx_ser2", "ser_l", dict(d0="dl0", d1="dl1", clk="tclk",
+                 clkb="tclkb", out="ser_l", vdd="vdd_ser", vss="0")),
+        instance("tx_sst", "sst", dict(msb="ser_m", lsb="ser_l", pad="pad_tx",
+                 vdd="vdd_sst", vss="0")),
+        instance("chan_long", "chan", dict(**{"in": "pad_tx"}, out="pad_d")),
+        wire_loads(["ser_m", "ser_l"]),
+    ])
+
+
+def tx_clock_wire():
+    return "\n".join([
+        instance("tx_ser2", "ser_c", dict(d0="hi", d1="0", clk="tclk",
+                 clkb="tclkb", out="ser_c", vdd="vdd_csst", vss="0")),
+        instance("tx_sst", "sstc", dict(msb="ser_c", lsb="ser_c",
+                 pad="padc_tx", vdd="vdd_csst", vss="0")),
+        instance("chan_long", "chanc", dict(**{"in": "padc_tx"}, out="pad_c")),
+        wire_loads(["ser_c"]),
+    ])
+
+
+def term_nets(codes):
+    up = code_nets(codes[0], 5, "hi", "0")
+    dn = code_nets(codes[1], 5, "hi", "0")
+    nets = {f"up{k}": up[k] for k in range(5)}
+    nets.update({f"dn{k}": dn[k] for k in range(5)})
+    return nets
+
+
+def rx_front(term_codes, values):
+    """Termination, zqcal replicas (open), ladder and CTLE."""
+    return "\n".join([
+        instance("rx_term", "term", dict(pad="pad_d", vdd="vdd_term", vss="0",
+                 **term_nets(term_codes))),
+        instance("rx_zqcal", "zq", dict(rref="rref", cal_en="0",
+                 vcal_up="vcal_up", vcal_dn="vcal_dn", vdd="vdd_term", vss="0",
+                 **term_nets(term_codes))),
+        f"Rref rref 0 {RREF}",
+        instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0", v50="v50",
+                 **{f"taps{k}": f"tap{k}" for k in range(17)})),
+        instance("rx_ctle", "ctle", dict(**{"in": "pad_d"}, ref="v50",
+                 boost="hi" if BOOST_LONG else "0", outp="ctlep", outn="ctlen",
+                 vdd="vdd_ctle", vss="0"), params_text(values["ctle"])),
+        wire_loads(["ctlep", "ctlen", "vcal_up", "vcal_dn", "v50"]),
+    ])
+
+
+def calmux(index, sel, inputs=("ctlep", "ctlen")):
+    s1, s0 = (sel >> 1) & 1, sel & 1
+    return instance("rx_calmux", f"mux{index}", dict(
+        ctlep=inputs[0], ctlen=inputs[1], v50="v50", vcal_up="vcal_up",
+        vcal_dn="vcal_dn", sel1="hi" if s1 else "0", sel0="hi" if s0 else "0",
+        inp=f"inp{index}", inn=f"inn{index}", vdd="vdd_dac", vss="0"))
+
+
+def thsel(index, code):
+    bits = code_nets(code, 8, "hi", "0")
+    nets = {f"taps{k}": f"tap{k}" for k in range(17)}
+    nets.update({f"code{k}": bits[k] for k in range(8)})
+    return instance("rx_thsel", f"th{index}", dict(vth=f"vth{index}",
+                    vdd="vdd_dac", vss="0", **nets))
+
+
+def slicer(index, phase, values):
+    clock = "clk0" if phase == 0 else "clk180"
+    return instance("rx_slicer", f"sl{index}", dict(
+        inp=f"inp{index}", inn=f"inn{index}", thp=f"vth{index}", thn="v50",
+        clk=clock, q=f"q{index}", qb=f"qb{index}", vdd="vdd_slc", vss="0"),
+        params_text(values))
+
+
+def demux(index, phase):
+    clock = "clk0" if phase == 0 else "clk180"
+    nets = {f"q{k}": f"dq{index}_{k}" for k in range(4)}
+    return instance("rx_demux", f"dm{index}", dict(d=f"q{index}", clk=clock,
+                    clk4="clk4", clk2="clk2", vdd="vdd_dmx", vss="0", **nets))
+
+
+def demux_loads(index):
+    # stand-in for the input of a logic flop of the final 1:2
+    return "\n".join(f"Cl_{index}_{k} dq{index}_{k} 0 {{0.5f*cspread}}"
+                     for k in range(4))
+
+
+def clock_path(term_codes, delay, values):
+    """Clock receiver chain; delay is a code or a list of seven bit nets."""
+    bits = delay if isinstance(delay, list) else code_nets(delay, 7, "hi", "0")
+    return "\n".join([
+        instance("rx_term", "termc", dict(pad="pad_c", vdd="vdd_cterm",
+                 vss="0", **term_nets(term_codes))),
+        instance("clk_rx", "crx", dict(pad="pad_c", out="crx", vdd="vdd_clk",
+                 vss="0"), params_text(values["crx"])),
+        instance("clk_delay", "cdel", dict(**{"in": "crx"}, out="cdel",
+                 vdd="vdd_clk", vss="0",
+                 **{f"code{k}": bits[k] for k in range(7)})),
+        instance("clk_phase", "cph", dict(**{"in": "cdel"}, clk0="clk0",
+                 clk180="clk180", clk4="clk4", clk2="clk2", clk1="clk1",
+                 vdd="vdd_clk", vss="0")),
+        "Cl_clk1 clk1 0 {2f*cspread}",
+        wire_loads(["crx", "cdel", "clk0", "clk180", "clk4", "clk2", "clk1"]),
+    ])
+
+
+def control(t_stop, vectors, name):
+    return "\n".join([
+        f".tran {STEP} {t_stop:.4e} 0 {STEP}",
+        ".control",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.dat " + " ".join(vectors),
+        "echo run_done",
+        ".endc",
+    ])
+
+
+# ---------------------------------------------------------------------------
+# Lane deck
+# ---------------------------------------------------------------------------
+
+class Codes:
+    """Register values that the lane applies."""
+
+    def __init__(self, term=(16, 16), delay=64, thresholds=None):
+        self.term = tuple(term)
+        self.delay = int(delay)
+        self.thresholds = list(thresholds or [128] * 6)
+
+
+def symbols(count=WARM + CHECKED + TAIL):
+    return pam4.lane_symbols(count, MSB_SEED, LSB_SEED)
+
+
+def samplers(codes, values, mux_sel=0, thresholds=True, demuxes=True):
+    parts = []
+    for index, (phase, eye) in enumerate(SLICERS):
+        parts.append(calmux(index, mux_sel))
+        if thresholds:
+            parts.append(thsel(index, codes.thresholds[index]))
+        else:
+            parts.append(f"Rth{index} vth{index} v50 1")
+        parts.append(slicer(index, phase, values[f"sl{phase}{eye}"]))
+        if demuxes:
+            parts += [demux(index, phase), demux_loads(index)]
+        else:
+            parts.append(f"Cq{index} q{index} 0 {{1f*cspread}}")
+        parts.append(wire_loads([f"inp{index}", f"inn{index}", f"vth{index}",
+                                 f"q{index}"]))
+    return parts
+
+
+def lane_deck(levels, codes, values, vdd, t_stop):
+    parts = [supplies(SUPPLIES), tx_clock(t_stop, vdd), tx_data(levels, vdd),
+             tx_lane(), tx_clock_wire(), rx_front(codes.term, values),
+             clock_path(codes.term, codes.delay, values)]
+    parts += samplers(codes, values)
+    vectors = ["v(inp0,inn0)", "v(inp3,inn3)", "v(clk0)", "v(clk180)",
+               "v(clk1)"]
+    vectors += [f"v(dq{i}_{k})" for i in range(6) for k in range(4)]
+    vectors += [f"i(V{n})" for n in SUPPLIES]
+    return "\n".join(parts), vectors
+
+
+def simulate(body, vectors, t_stop, folder, name, corner):
+    """One transient; returns time and the vectors by name."""
+    body += "\n" + control(t_stop, vectors, name)
+    run(body, folder, corner, name, timeout=40 * 60)
+    t, columns = read_wrdata(folder / f"{name}.dat", len(vectors))
+    return t, dict(zip(vectors, columns))
+
+
+# ---------------------------------------------------------------------------
+# Pre-runs: data eye, clock instants, slicer trips
+# ---------------------------------------------------------------------------
+
+FRONT_SYMBOLS = WARM + 320
+
+
+def front_run(codes, values, vdd, folder, corner):
+    """Data at the slicer inputs, slicers idle, for the training reference."""
+    levels = symbols(FRONT_SYMBOLS)
+    t_stop = T0 + levels.size * UI
+    parts = [supplies(SUPPLIES), tx_clock(t_stop, vdd), tx_data(levels, vdd),
+             tx_lane(), rx_front(codes.term, values),
+             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0"]
+    parts += samplers(codes, values, thresholds=False, demuxes=False)
+    t, cols = simulate("\n".join(parts), ["v(inp0,inn0)"], t_stop, folder,
+                       "front", corner)
+    return levels, t, cols["v(inp0,inn0)"]
+
+
+HOLD = 4
+
+
+def clock_run(codes, values, vdd, folder, corner):
+    """clk0 and clk180 rising edges at the slicers for every delay code.
+
+    The delay register steps one code every HOLD clock periods, and the last
+    two edges of each step give the sampling instants of that code.
+    """
+    settle = 24 * PERIOD
+    window = HOLD * PERIOD
+    t_stop = settle + 128 * window
+    parts = [supplies(SUPPLIES), tx_clock(t_stop, vdd), tx_clock_wire(),
+             instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0",
+                      v50="v50", **{f"taps{k}": f"tap{k}" for k in range(17)}))]
+    bits = np.array([[(c >> k) & 1 for k in range(7)] for c in range(128)])
+    for k in range(7):
+        stream = np.concatenate([[bits[0, k]], bits[:, k]])
+        parts.append(source(f"dc{k}", f"dcode{k}",
+                            pwl(stream, window, EDGE, settle - window,
+                                lambda b: b * vdd)))
+    path = clock_path(codes.term, [f"dcode{k}" for k in range(7)], values)
+    parts.append(path)
+    for index in range(6):
+        parts += [f"Rin{index} inp{index} v50 1", f"Rinn{index} inn{index} v50 1"]
+    parts += [p for p in samplers(codes, values, thresholds=False)
+              if not p.startswith("Xmux")]
+    t, cols = simulate("\n".join(parts), ["v(clk0)", "v(clk180)"], t_stop,
+                       folder, "clock", corner)
+
+    table = np.zeros((128, 2))
+    for phase, name in enumerate(("v(clk0)", "v(clk180)")):
+        edges = measure.crossings(t, cols[name], vdd / 2, "rise")
+        for code in range(128):
+            start = settle + code * window + (HOLD - 2) * PERIOD
+            inside = edges[(edges > start) & (edges < start + 2 * PERIOD)]
+            if inside.size != 2:
+                raise SpiceError(f"clock run: code {code} shows {inside.size} "
+                                 "edges where two were due")
+            table[code, phase] = np.mean(inside - PERIOD * np.floor(
+                inside / PERIOD))
+    return table
+
+
+
+TRIP_PERIODS = 6
+
+
+def trip_run(ctx, codes, inputs, sel, name):
+    """Decisions of the six slicers with static inputs and DAC codes.
+
+    inputs are the differential data inputs around v50 (used with sel 0);
+    each decision is the majority of the last three clock periods.
+    """
+    t_stop = TRIP_PERIODS * PERIOD
+    parts = [supplies(SUPPLIES),
+             source("clk", "tclk", pwl([1, 0] * (TRIP_PERIODS + 1), UI, EDGE,
+                                       0.0, lambda b: b * ctx.vdd)),
+             instance("clk_phase", "cph", dict(**{"in": "tclk"}, clk0="clk0",
+                      clk180="clk180", clk4="clk4", clk2="clk2", clk1="clk1",
+                      vdd="vdd_clk", vss="0")),
+             "Cl_clk1 clk1 0 {2f*cspread}",
+             instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0",
+                      v50="v50", **{f"taps{k}": f"tap{k}" for k in range(17)})),
+             "Rvcu vcal_up v50 1", "Rvcd vcal_dn v50 1"]
+    for index, (phase, eye) in enumerate(SLICERS):
+        x = inputs[index]
+        parts += [f"Bp{index} ctp{index} 0 V=v(v50)+{x / 2:.6e}",
+                  f"Bn{index} ctn{index} 0 V=v(v50)-{x / 2:.6e}",
+                  calmux(index, sel, (f"ctp{index}", f"ctn{index}")),
+                  thsel(index, codes[index]),
+                  slicer(index, phase, ctx.values[f"sl{phase}{eye}"]),
+                  f"Cq{index} q{index} 0 {{1f*cspread}}"]
+        parts.append(f".meas tran vth{index} find v(vth{index}) at=1p")
+        for m in range(3):
+            at = t_stop - (m + 0.5) * PERIOD
+            parts.append(f".meas tran q{index}_{m} find v(q{index}) at={at:.4e}")
+    parts += [f".tran {STEP} {t_stop:.4e} 0 {STEP}",
+              ".control", "run", "echo run_done", ".endc"]
+    found = run("\n".join(parts), ctx.folder / "trips", ctx.corner, name,
+                timeout=10 * 60)
+    decisions, vth = [], []
+    for index in range(6):
+        votes = [found[f"q{index}_{m}"] > ctx.vdd / 2 for m in range(3)]
+        decisions.append(int(sum(votes) >= 2))
+        vth.append(found[f"vth{index}"])
+    return decisions, vth
+
+
+def code_boundary(ctx, tag):
+    """Smallest code at which each slicer decides 0 with its inputs on v50."""
+    low, high = [-1] * 6, [256] * 6
+    for step in range(9):
+        mid = [(a + b) // 2 for a, b in zip(low, high)]
+        probe = [min(max(m, 0), 255) for m in mid]
+        decisions, _ = trip_run(ctx, probe, [0.0] * 6, 1, f"{tag}{step}")
+        for k in range(6):
+            if decisions[k]:
+                low[k] = mid[k]
+            else:
+                high[k] = mid[k]
+    return high
+
+
+def input_trip(ctx, codes, tag, span=0.25, steps=11):
+    """Differential data input at which each slicer turns to 1, and vth."""
+    low, high = [-span] * 6, [span] * 6
+    vth = None
+    for step in range(steps):
+        mid = [(a + b) / 2 for a, b in zip(low, high)]
+        decisions, vth = trip_run(ctx, codes, mid, 0, f"{tag}{step}")
+        for k in range(6):
+            if decisions[k]:
+                high[k] = mid[k]
+            else:
+                low[k] = mid[k]
+    return [(a + b) / 2 for a, b in zip(low, high)], vth
+
+
+def offset_trim(ctx):
+    """The offset search on the six slicers, with their offsets measured.
+
+    The DAC boundary is found by bisection; the sequencer's own one-code
+    search from mid-code then runs on that boundary, which gives the same
+    code for a comparator that is monotonic in the code.
+    """
+    boundary = code_boundary(ctx, "search")
+    trimmed, flags = [], []
+    for k in range(6):
+        out_at = lambda code, b=boundary[k]: int(code < b)
+        code, flag = training.step_search(out_at, 128, 0, 255, 255, up=1)
+        trimmed.append(int(code))
+        flags.append(bool(flag))
+
+    with ThreadPoolExecutor(3) as pool:
+        untrim = pool.submit(input_trip, ctx, [128] * 6, "untrimmed")
+        trim = pool.submit(input_trip, ctx, trimmed, "trimmed")
+        gain = pool.submit(input_trip, ctx,
+                           [min(c + 48, 255) if c < 128 else c - 48
+                            for c in trimmed], "gain")
+        (x_untrim, _), (x_trim, vth_trim), (x_gain, vth_gain) = \
+            untrim.result(), trim.result(), gain.result()
+    g = [(xg - xt) / (vg - vt) for xg, xt, vg, vt in
+         zip(x_gain, x_trim, vth_gain, vth_trim)]
+    return dict(codes=trimmed, flags=flags, untrimmed=x_untrim,
+                trimmed=x_trim, gain=g, vth=vth_trim)
+
+
+def threshold_tables(trim, dac_table):
+    """Threshold per code of each slicer referred to its data input (V)."""
+    tables = []
+    for k in range(6):
+        at_trim = dac_table[trim["codes"][k]]
+        tables.append(trim["trimmed"][k] + trim["gain"][k] *
+                      (np.asarray(dac_table) - at_trim))
+    return tables
+
+
+# ---------------------------------------------------------------------------
+# Training reference on the pre-run tables
+# ---------------------------------------------------------------------------
+
+NAMES = ("low", "mid", "high")
+
+
+class WaveformLink:
+    """Link of one clock phase, read off the pre-run waveform and tables."""
+
+    def __init__(self, t, v, levels, t_first, instants, tables, phase,
+                 start, stop):
+        self.t, self.v, self.levels = t, v, np.asarray(levels)
+        self.t_first = t_first
+        self.instants = instants[:, phase]
+        self.tables = [tables[SLICERS.index((phase, e))] for e in range(3)]
+        self.start, self.stop = start, stop
+
+    def _samples(self, delay):
+        first = math.ceil((self.start - self.instants[delay]) / PERIOD)
+        last = math.floor((self.stop - self.instants[delay]) / PERIOD)
+        times = self.instants[delay] + PERIOD * np.arange(first, last + 1)
+        index = np.rint((times - self.t_first) / UI).astype(int)
+        keep = (index >= 0) & (index < self.levels.size)
+        return np.interp(times[keep], self.t, self.v), self.levels[index[keep]]
+
+    def ones_fraction(self, slicer, delay, code):
+        values, _ = self._samples(delay)
+        return float(np.mean(values > self.tables[NAMES.index(slicer)][code]))
+
+    def decide(self, delay, thresholds):
+        values, sent = self._samples(delay)
+        got = sum((values > self.tables[e][thresholds[e]]).astype(int)
+                  for e in range(3))
+        return got, sent
+
+    def errors(self, delay, thresholds, msb_only):
+        got, sent = self.decide(delay, thresholds)
+        if msb_only:
+            return int(np.count_nonzero((got >= 2) != (sent >= 2)))
+        return int(np.count_nonzero(got != sent))
+
+
+def train_lane(links):
+    """Both phases: phase 0 trains the delay, phase 1 its own thresholds."""
+    first = training.train(links[0])
+    delay = first.delay
+    thresholds = list(first.thresholds)
+    flags = dict(first.flags)
+
+    codes = np.arange(256)
+    link = links[1]
+    mid, flags["phase1_mid"] = training.middle_threshold(
+        [link.ones_fraction("mid", delay, c) for c in codes])
+    low, flags["phase1_low"] = training.plateau_threshold(
+        [link.ones_fraction("low", delay, c) for c in codes],
+        training.LOW_SLICER_ONES)
+    high, flags["phase1_high"] = training.plateau_threshold(
+        [link.ones_fraction("high", delay, c) for c in codes],
+        training.HIGH_SLICER_ONES)
+    thresholds += [int(low), int(mid), int(high)]
+    return delay, thresholds, flags
+
+
+# ---------------------------------------------------------------------------
+# Decode
+# ---------------------------------------------------------------------------
+
+def decode(t, columns, vdd, t_from):
+    """Levels of each clock phase from the demux words, sampled on both
+    edges of clk1 as the logic captures them."""
+    clk1 = columns["v(clk1)"]
+    edges = np.sort(np.concatenate([
+        measure.crossings(t, clk1, vdd / 2, "rise"),
+        measure.crossings(t, clk1, vdd / 2, "fall")]))
+    edges = edges[(edges > t_from) & (edges < t[-1] - 10e-12)]
+    if edges.size < 8:
+        raise SpiceError("clk1 shows too few edges to sample the demux")
+
+    streams = {}
+    for index in range(6):
+        words = [measure.sample_digital(t, columns[f"v(dq{index}_{k})"],
+                                        edges, vdd / 2) for k in range(4)]
+        streams[index] = np.stack(words, axis=1).reshape(-1)
+    group = {}
+    for phase in (0, 1):
+        low, mid, high = (streams[SLICERS.index((phase, e))] for e in range(3))
+        group[phase], _ = pam4.levels_from_slicers(low, mid, high)
+    return group
+
+
+def compare(levels, group):
+    """Errors over the interleaved phases, in the better of the two orders."""
+    best = None
+    sent = levels[WARM:WARM + CHECKED]
+    for first in (0, 1):
+        stream = np.empty(2 * group[0].size, dtype=np.int8)
+        stream[0::2] = group[first]
+        stream[1::2] = group[1 - first]
+        result = measure.compare_symbols(sent, stream, stream.size - CHECKED)
+        if best is None or result[0] < best[0]:
+            best = result
+    return best
+
+
+# ---------------------------------------------------------------------------
+# Lane run and its figures
+# ---------------------------------------------------------------------------
+
+class Context:
+    def __init__(self):
+        self.corner = corner_name()
+        self.vdd = float(os.environ.get("SIGNOFF_VDD")
+                         or corners()[self.corner]["vdd"])
+        self.folder = Path(os.environ.get("SIGNOFF_DIR")
+                           or ROOT / "build" / "lane" / self.corner)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.values = mismatch()
+
+
+def checked_window():
+    start = T0 + WARM * UI
+    return start, start + CHECKED * UI
+
+
+def eye_at_slicer(t, v, levels, t_guess):
+    start, stop = checked_window()
+    keep = (t >= start - 2 * UI) & (t <= stop + 8 * UI)
+    t_first = measure.align_eye(t[keep], v[keep], levels, UI, t_guess, 4)
+    return measure.eye_pam4(t[keep], v[keep], levels, UI, t_first), t_first
+
+
+def common_centre(eye):
+    """Middle of the phase interval that all three eyes hold open (s)."""
+    low = max(e.phase - e.width * UI / 2 for e in eye.eyes)
+    high = min(e.phase + e.width * UI / 2 for e in eye.eyes)
+    return (low + high) / 2
+
+
+def phase_errors(t, columns, t_first, centre, vdd):
+    start, stop = checked_window()
+    worst = 0.0
+    for name in ("v(clk0)", "v(clk180)"):
+        edges = measure.crossings(t, columns[name], vdd / 2, "rise")
+        edges = edges[(edges > start) & (edges < stop)]
+        offset = (edges - t_first - centre) / UI
+        offset = (offset - np.round(offset)) * UI
+        worst = max(worst, abs(float(np.mean(offset))))
+    return worst
+
+
+def figures(ctx, codes, trim, tables, training_flags, t, columns, levels,
+            t_guess):
+    out = {}
+    start, stop = checked_window()
+
+    # symbols
+    group = decode(t, columns, ctx.vdd, start + 8 * UI)
+    errors, compared, _ = compare(levels, group)
+    out["symbols"] = compared
+    out["symbol_errors"] = errors
+
+    # eye at the slicer input
+    eye, t_first = eye_at_slicer(t, columns["v(inp0,inn0)"], levels, t_guess)
+    out["eye_height_mv"] = eye.worst_height * 1e3
+    out["eye_width_ui"] = eye.worst_width
+    for k, e in enumerate(eye.eyes):
+        out[f"eye{k}_height_mv"] = e.height * 1e3
+        out[f"eye{k}_width_ui"] = e.width
+
+    # trained phase and thresholds against this eye
+    out["phase_error_ps"] = phase_errors(t, columns, t_first,
+                                         common_centre(eye), ctx.vdd) * 1e12
+    worst = 0.0
+    for index, (phase, e) in enumerate(SLICERS):
+        applied = tables[index][codes.thresholds[index]]
+        worst = max(worst, abs(applied - eye.eyes[e].voltage))
+    out["threshold_error_mv"] = worst * 1e3
+
+    # energy
+    powers = {n: -ctx.vdd * mean_between(t, columns[f"i(V{n})"], start, stop)
+              for n in SUPPLIES}
+    for n, p in powers.items():
+        out[f"power_{n}_mw"] = p * 1e3
+    total = sum(powers.values())
+    wire = sum(powers[n] for n in CLOCK_WIRE)
+    out["energy_pj_per_bit"] = measure.energy_pj_per_bit(
+        t, [columns[f"i(V{n})"] for n in SUPPLIES], ctx.vdd, start, stop,
+        BIT_RATE)
+    out["energy_share16_pj_per_bit"] = (total - wire + wire / 16) / BIT_RATE * 1e12
+
+    # offsets before and after trim
+    for index in range(6):
+        out[f"offset_untrimmed_mv_{index}"] = trim["untrimmed"][index] * 1e3
+        out[f"offset_trimmed_mv_{index}"] = trim["trimmed"][index] * 1e3
+        out[f"slicer_gain_{index}"] = trim["gain"][index]
+        out[f"offset_code_{index}"] = trim["codes"][index]
+        out[f"threshold_code_{index}"] = codes.thresholds[index]
+    out["offset_trimmed_worst_mv"] = max(abs(x) for x in trim["trimmed"]) * 1e3
+    out["offset_untrimmed_worst_mv"] = max(abs(x) for x in trim["untrimmed"]) * 1e3
+    out["delay_code"] = codes.delay
+    out["term_up_code"], out["term_dn_code"] = codes.term
+    out["training_flags"] = sum(bool(f) for f in training_flags.values()) + \
+        sum(trim["flags"])
+    return out
+
+
+def mean_between(t, y, start, stop):
+    inside = (t >= start) & (t <= stop)
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def main():
+    from . import dac, termination
+    ctx = Context()
+    log(f"lane at {ctx.corner}, mismatch seed {MISMATCH_SEED}, "
+        f"{MISMATCH_SIGMA * 1e3:.0f} mV sigma")
+    for name, params in ctx.values.items():
+        log(name + ": " + ", ".join(f"{p} {v * 1e3:+.2f} mV"
+                                    for p, v in params.items()))
+
+    # termination codes
+    term_codes, term_flags = termination.calibrate(ctx.corner,
+                                                   ctx.folder / "term")
+    codes = Codes(term=term_codes)
+
+    # offset search, slicer gain and the threshold tables
+    trim = offset_trim(ctx)
+    dac_table = dac.table(ctx.corner, ctx.folder / "dac")
+    tables = threshold_tables(trim, dac_table)
+
+    # data eye and clock instants
+    with ThreadPoolExecutor(2) as pool:
+        front = pool.submit(front_run, codes, ctx.values, ctx.vdd,
+                            ctx.folder, ctx.corner)
+        clock = pool.submit(clock_run, codes, ctx.values, ctx.vdd,
+                            ctx.folder, ctx.corner)
+        front_levels, t_front, v_front = front.result()
+        instants = clock.result()
+
+    # training reference
+    start = T0 + WARM * UI
+    stop = T0 + (front_levels.size - 8) * UI
+    t_guess = T0 + 8 * UI
+    t_first = measure.align_eye(t_front, v_front, front_levels, UI,
+                                t_guess, 16)
+    links = [WaveformLink(t_front, v_front, front_levels, t_first, instants,
+                          tables, phase, start, stop) for phase in (0, 1)]
+    delay, thresholds, flags = train_lane(links)
+    codes.delay, codes.thresholds = delay, thresholds
+    log(f"trained: delay {delay}, thresholds {thresholds}, "
+        f"flags {[k for k, v in flags.items() if v]}")
+
+    # lane on transistors
+    levels = symbols()
+    t_stop = T0 + levels.size * UI
+    body, vectors = lane_deck(levels, codes, ctx.values, ctx.vdd, t_stop)
+    t, columns = simulate(body, vectors, t_stop, ctx.folder, "lane",
+                          ctx.corner)
+    out = figures(ctx, codes, trim, tables, flags | {"term": term_flags},
+                  t, columns, levels, t_first)
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
