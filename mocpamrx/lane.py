@@ -21,12 +21,12 @@ BIT_RATE    = 32e9
 EDGE        = 15e-12
 R_SOURCE    = 50
 T0          = 4 * PERIOD
-STEP        = "0.5p"
+STEP        = "1p"
 
 # ---------------------------------------------------------------- pattern
 WARM        = 64
 CHECKED     = 512
-TAIL        = 96
+TAIL        = 32
 MSB_SEED    = 0x7FFF
 LSB_SEED    = 0x1D2B
 
@@ -83,10 +83,28 @@ def params_text(values):
 # Deck sections
 # ---------------------------------------------------------------------------
 
-def supplies(names):
-    lines = [f"V{n} vdd_{n} 0 {{vdd}}" for n in names]
-    lines.append("Vhi hi 0 {vdd}")
+# The lane has dynamic flops with no DC path, so every transient starts from
+# zero with the supplies ramped up, and the slow nodes are given their
+# settled values as initial conditions.
+RAMP = 50e-12
+
+
+def supplies(names, ramp=True):
+    ramp = f"PWL(0 0 {RAMP:.3e} {{vdd}})" if ramp else "{vdd}"
+    lines = [f"V{n} vdd_{n} 0 {ramp}" for n in names]
+    lines.append(f"Vhi hi 0 {ramp}")
     return "\n".join(lines)
+
+
+def initial(vdd, thresholds=(), clock=False):
+    """Settled values of the ladder, the selectors and the clock receiver."""
+    values = {f"tap{k}": vdd * (0.35 + 0.30 * k / 16) for k in range(17)}
+    values["v50"] = vdd / 2
+    if clock:
+        values.update({"xcrx.x": vdd / 2, "xcrx.y1": vdd / 2})
+    for index, code in enumerate(thresholds):
+        values[f"vth{index}"] = vdd * (0.35 + 0.30 * code / 256)
+    return ".ic " + " ".join(f"v({n})={v:.4f}" for n, v in values.items())
 
 
 def source(name, node, text):
@@ -94,15 +112,16 @@ def source(name, node, text):
     return f"V{name} {node}_s 0 {text}\nR{name} {node}_s {node} {R_SOURCE}"
 
 
-def tx_clock(t_stop, vdd):
-    cycles = int(math.ceil(t_stop / PERIOD)) + 1
-    pattern = [1, 0] * cycles
-    v_of = lambda bit: bit * vdd
-    return "\n".join([
-        source("clk", "tclk", pwl(pattern, UI, EDGE, 0.0, v_of)),
-        source("clkb", "tclkb", pwl([1 - b for b in pattern], UI, EDGE, 0.0,
-                                    v_of)),
-    ])
+def tx_clock(vdd):
+    """8 GHz bench clock and its complement, rising at k * PERIOD from k = 1."""
+    ramp = EDGE / 0.8
+    high = UI - ramp
+    lines = []
+    for name, delay in (("txclk", PERIOD), ("txclkb", PERIOD + UI)):
+        text = (f"PULSE(0 {vdd:.4f} {delay - ramp / 2:.5e} {ramp:.5e} "
+                f"{ramp:.5e} {high:.5e} {PERIOD:.5e})")
+        lines.append(source(name, "t" + name[2:], text))
+    return "\n".join(lines)
 
 
 def tx_data(levels, vdd):
@@ -228,7 +247,7 @@ def clock_path(term_codes, delay, values):
 
 def control(t_stop, vectors, name):
     return "\n".join([
-        f".tran {STEP} {t_stop:.4e} 0 {STEP}",
+        f".tran {STEP} {t_stop:.4e} 0 {STEP} uic",
         ".control",
         "set wr_vecnames",
         "run",
@@ -274,10 +293,11 @@ def samplers(codes, values, mux_sel=0, thresholds=True, demuxes=True):
 
 
 def lane_deck(levels, codes, values, vdd, t_stop):
-    parts = [supplies(SUPPLIES), tx_clock(t_stop, vdd), tx_data(levels, vdd),
+    parts = [supplies(SUPPLIES), tx_clock(vdd), tx_data(levels, vdd),
              tx_lane(), tx_clock_wire(), rx_front(codes.term, values),
              clock_path(codes.term, codes.delay, values)]
     parts += samplers(codes, values)
+    parts.append(initial(vdd, codes.thresholds, clock=True))
     vectors = ["v(inp0,inn0)", "v(inp3,inn3)", "v(clk0)", "v(clk180)",
                "v(clk1)"]
     vectors += [f"v(dq{i}_{k})" for i in range(6) for k in range(4)]
@@ -304,28 +324,28 @@ def front_run(codes, values, vdd, folder, corner):
     """Data at the slicer inputs, slicers idle, for the training reference."""
     levels = symbols(FRONT_SYMBOLS)
     t_stop = T0 + levels.size * UI
-    parts = [supplies(SUPPLIES), tx_clock(t_stop, vdd), tx_data(levels, vdd),
+    parts = [supplies(SUPPLIES), tx_clock(vdd), tx_data(levels, vdd),
              tx_lane(), rx_front(codes.term, values),
-             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0"]
+             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", initial(vdd)]
     parts += samplers(codes, values, thresholds=False, demuxes=False)
     t, cols = simulate("\n".join(parts), ["v(inp0,inn0)"], t_stop, folder,
                        "front", corner)
     return levels, t, cols["v(inp0,inn0)"]
 
 
-HOLD = 4
+HOLD = 2
 
 
 def clock_run(codes, values, vdd, folder, corner):
     """clk0 and clk180 rising edges at the slicers for every delay code.
 
     The delay register steps one code every HOLD clock periods, and the last
-    two edges of each step give the sampling instants of that code.
+    edge of each step gives the sampling instant of that code.
     """
     settle = 24 * PERIOD
     window = HOLD * PERIOD
     t_stop = settle + 128 * window
-    parts = [supplies(SUPPLIES), tx_clock(t_stop, vdd), tx_clock_wire(),
+    parts = [supplies(SUPPLIES), tx_clock(vdd), tx_clock_wire(),
              instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0",
                       v50="v50", **{f"taps{k}": f"tap{k}" for k in range(17)}))]
     bits = np.array([[(c >> k) & 1 for k in range(7)] for c in range(128)])
@@ -334,6 +354,7 @@ def clock_run(codes, values, vdd, folder, corner):
         parts.append(source(f"dc{k}", f"dcode{k}",
                             pwl(stream, window, EDGE, settle - window,
                                 lambda b: b * vdd)))
+    parts.append(initial(vdd, clock=True))
     path = clock_path(codes.term, [f"dcode{k}" for k in range(7)], values)
     parts.append(path)
     for index in range(6):
@@ -347,11 +368,11 @@ def clock_run(codes, values, vdd, folder, corner):
     for phase, name in enumerate(("v(clk0)", "v(clk180)")):
         edges = measure.crossings(t, cols[name], vdd / 2, "rise")
         for code in range(128):
-            start = settle + code * window + (HOLD - 2) * PERIOD
-            inside = edges[(edges > start) & (edges < start + 2 * PERIOD)]
-            if inside.size != 2:
+            start = settle + code * window + (HOLD - 1) * PERIOD
+            inside = edges[(edges > start) & (edges < start + PERIOD)]
+            if inside.size != 1:
                 raise SpiceError(f"clock run: code {code} shows {inside.size} "
-                                 "edges where two were due")
+                                 "edges where one was due")
             table[code, phase] = np.mean(inside - PERIOD * np.floor(
                 inside / PERIOD))
     return table
@@ -361,16 +382,14 @@ def clock_run(codes, values, vdd, folder, corner):
 TRIP_PERIODS = 6
 
 
-def trip_run(ctx, codes, inputs, sel, name):
-    """Decisions of the six slicers with static inputs and DAC codes.
+def trip_run(ctx, thresholds, inputs, name):
+    """Decisions of the six slicers with static data and threshold inputs.
 
-    inputs are the differential data inputs around v50 (used with sel 0);
+    thresholds are thp - v50 and inputs the differential data around v50;
     each decision is the majority of the last three clock periods.
     """
     t_stop = TRIP_PERIODS * PERIOD
-    parts = [supplies(SUPPLIES),
-             source("clk", "tclk", pwl([1, 0] * (TRIP_PERIODS + 1), UI, EDGE,
-                                       0.0, lambda b: b * ctx.vdd)),
+    parts = [supplies(SUPPLIES, ramp=False), tx_clock(ctx.vdd),
              instance("clk_phase", "cph", dict(**{"in": "tclk"}, clk0="clk0",
                       clk180="clk180", clk4="clk4", clk2="clk2", clk1="clk1",
                       vdd="vdd_clk", vss="0")),
@@ -379,14 +398,15 @@ def trip_run(ctx, codes, inputs, sel, name):
                       v50="v50", **{f"taps{k}": f"tap{k}" for k in range(17)})),
              "Rvcu vcal_up v50 1", "Rvcd vcal_dn v50 1"]
     for index, (phase, eye) in enumerate(SLICERS):
-        x = inputs[index]
+        x, th = inputs[index], thresholds[index]
         parts += [f"Bp{index} ctp{index} 0 V=v(v50)+{x / 2:.6e}",
                   f"Bn{index} ctn{index} 0 V=v(v50)-{x / 2:.6e}",
-                  calmux(index, sel, (f"ctp{index}", f"ctn{index}")),
-                  thsel(index, codes[index]),
+                  f"Bt{index} vth{index}_s 0 V=v(v50)+{th:.6e}",
+                  f"Rt{index} vth{index}_s vth{index} 10k",
+                  f"Ct{index} vth{index} 0 {{50f*cspread}}",
+                  calmux(index, 0, (f"ctp{index}", f"ctn{index}")),
                   slicer(index, phase, ctx.values[f"sl{phase}{eye}"]),
                   f"Cq{index} q{index} 0 {{1f*cspread}}"]
-        parts.append(f".meas tran vth{index} find v(vth{index}) at=1p")
         for m in range(3):
             at = t_stop - (m + 0.5) * PERIOD
             parts.append(f".meas tran q{index}_{m} find v(q{index}) at={at:.4e}")
@@ -394,71 +414,57 @@ def trip_run(ctx, codes, inputs, sel, name):
               ".control", "run", "echo run_done", ".endc"]
     found = run("\n".join(parts), ctx.folder / "trips", ctx.corner, name,
                 timeout=10 * 60)
-    decisions, vth = [], []
+    decisions = []
     for index in range(6):
         votes = [found[f"q{index}_{m}"] > ctx.vdd / 2 for m in range(3)]
         decisions.append(int(sum(votes) >= 2))
-        vth.append(found[f"vth{index}"])
-    return decisions, vth
+    return decisions
 
 
-def code_boundary(ctx, tag):
-    """Smallest code at which each slicer decides 0 with its inputs on v50."""
-    low, high = [-1] * 6, [256] * 6
-    for step in range(9):
-        mid = [(a + b) // 2 for a, b in zip(low, high)]
-        probe = [min(max(m, 0), 255) for m in mid]
-        decisions, _ = trip_run(ctx, probe, [0.0] * 6, 1, f"{tag}{step}")
-        for k in range(6):
-            if decisions[k]:
-                low[k] = mid[k]
-            else:
-                high[k] = mid[k]
-    return high
-
-
-def input_trip(ctx, codes, tag, span=0.25, steps=11):
-    """Differential data input at which each slicer turns to 1, and vth."""
+def input_trip(ctx, thresholds, tag, span=0.25, steps=11):
+    """Differential data input at which each slicer turns to 1 (V)."""
     low, high = [-span] * 6, [span] * 6
-    vth = None
     for step in range(steps):
         mid = [(a + b) / 2 for a, b in zip(low, high)]
-        decisions, vth = trip_run(ctx, codes, mid, 0, f"{tag}{step}")
+        decisions = trip_run(ctx, thresholds, mid, f"{tag}{step}")
         for k in range(6):
             if decisions[k]:
                 high[k] = mid[k]
             else:
                 low[k] = mid[k]
-    return [(a + b) / 2 for a, b in zip(low, high)], vth
+    return [(a + b) / 2 for a, b in zip(low, high)]
 
 
-def offset_trim(ctx):
+GAIN_STEP = 0.025
+
+
+def offset_trim(ctx, dac_table):
     """The offset search on the six slicers, with their offsets measured.
 
-    The DAC boundary is found by bisection; the sequencer's own one-code
-    search from mid-code then runs on that boundary, which gives the same
-    code for a comparator that is monotonic in the code.
+    Each slicer's trip point is found on transistors with its threshold pair
+    at v50 and at v50 + GAIN_STEP, which gives its offset and G. The
+    sequencer's one-code search from mid-code then runs on the DAC's own
+    transistor table, and the trip point is measured again with the chosen
+    code's threshold voltage on the threshold pair: the offset after trim.
     """
-    boundary = code_boundary(ctx, "search")
-    trimmed, flags = [], []
+    v50 = dac_table[128]
+    with ThreadPoolExecutor(2) as pool:
+        at_mid = pool.submit(input_trip, ctx, [0.0] * 6, "untrimmed")
+        at_step = pool.submit(input_trip, ctx, [GAIN_STEP] * 6, "gain")
+        untrimmed, stepped = at_mid.result(), at_step.result()
+    gain = [(b - a) / GAIN_STEP for a, b in zip(untrimmed, stepped)]
+
+    codes, flags = [], []
     for k in range(6):
-        out_at = lambda code, b=boundary[k]: int(code < b)
+        trips = untrimmed[k] + gain[k] * (np.asarray(dac_table) - v50)
+        out_at = lambda code, trips=trips: int(trips[code] < 0)
         code, flag = training.step_search(out_at, 128, 0, 255, 255, up=1)
-        trimmed.append(int(code))
+        codes.append(int(code))
         flags.append(bool(flag))
 
-    with ThreadPoolExecutor(3) as pool:
-        untrim = pool.submit(input_trip, ctx, [128] * 6, "untrimmed")
-        trim = pool.submit(input_trip, ctx, trimmed, "trimmed")
-        gain = pool.submit(input_trip, ctx,
-                           [min(c + 48, 255) if c < 128 else c - 48
-                            for c in trimmed], "gain")
-        (x_untrim, _), (x_trim, vth_trim), (x_gain, vth_gain) = \
-            untrim.result(), trim.result(), gain.result()
-    g = [(xg - xt) / (vg - vt) for xg, xt, vg, vt in
-         zip(x_gain, x_trim, vth_gain, vth_trim)]
-    return dict(codes=trimmed, flags=flags, untrimmed=x_untrim,
-                trimmed=x_trim, gain=g, vth=vth_trim)
+    trimmed = input_trip(ctx, [dac_table[c] - v50 for c in codes], "trimmed")
+    return dict(codes=codes, flags=flags, untrimmed=untrimmed,
+                trimmed=trimmed, gain=gain)
 
 
 def threshold_tables(trim, dac_table):
@@ -698,8 +704,8 @@ def main():
     codes = Codes(term=term_codes)
 
     # offset search, slicer gain and the threshold tables
-    trim = offset_trim(ctx)
     dac_table = dac.table(ctx.corner, ctx.folder / "dac")
+    trim = offset_trim(ctx, dac_table)
     tables = threshold_tables(trim, dac_table)
 
     # data eye and clock instants

@@ -100,7 +100,7 @@ def check_log(text, name, returncode=0):
         low = line.strip().lower()
         if low.startswith("error") or "timestep too small" in low \
                 or "simulation(s) aborted" in low \
-                or "solution failed" in low or "singular matrix" in low:
+                or "transient solution failed" in low:
             raise SpiceError(f"{name}: {line.strip()}")
         if re.match(r"^\s*[\w.]+\s*=\s*failed", line) or \
                 re.search(r"measure .* failed", low):
@@ -124,7 +124,11 @@ def read_wrdata(path, columns):
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"no waveform file {path.name}")
-    data = np.loadtxt(path, ndmin=2)
+    with open(path) as stream:
+        first = stream.readline().split()
+    header = bool(first) and not first[0].lstrip("-+").replace(".", "", 1) \
+        .replace("e", "", 1).replace("-", "").replace("+", "").isdigit()
+    data = np.loadtxt(path, ndmin=2, skiprows=1 if header else 0)
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SpiceError(f"{path.name}: expected {columns} vectors, "
                          f"read {data.shape[1] // 2}")

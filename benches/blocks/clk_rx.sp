@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------
+* clk_rx.sp: forwarded-clock receiver duty cycle and current
+* ----------------------------------------------------------------
+
+* ---------------------------------------------------------------- supplies and codes
+.param swing=0.32 offset=0
+Vdd   vdd  0    {vdd}
+Vrx   vrx  0    {vdd}
+Vlo   lo   0    0
+Vhi   hi   0    {vdd}
+
+* ---------------------------------------------------------------- clock at the pad
+* Sine from a 50 ohm source, about 160 mV peak-to-peak at the pad after the
+* split termination, as the forwarded clock arrives after the long trace.
+Vsrc  src  0    sin({vdd/2+offset} {swing/2} 8G 0 0 0)
+Rsrc  src  pad  50
+Cpad  pad  0    {150f*cspread}
+Xterm pad hi lo lo lo lo hi lo lo lo lo vdd 0 rx_term
+
+* ---------------------------------------------------------------- receiver and its load
+Xrx   pad  out  vrx  0  clk_rx
+Xdly  out  lo lo lo lo lo lo lo  dly  vdd  0  clk_delay
+
+* ---------------------------------------------------------------- figures
+.meas tran pad_pp_v   pp  v(pad)  from=2n to=3n
+.meas tran rx_supply_a avg i(vrx) from=2n to=3n
+.tran 0.5p 3.2n 0 0.5p
+
+.control
+run
+let half = v(vdd)[0]/2
+meas tran rise_at when v(out)=$&half rise=1 td=2n
+meas tran fall_at when v(out)=$&half fall=1 td=$&rise_at
+meas tran next_at when v(out)=$&half rise=1 td=$&fall_at
+let high_ps = (fall_at - rise_at)*1e12
+let period_ps = (next_at - rise_at)*1e12
+let dce_ps = high_ps - period_ps/2
+echo "clk_rx_high_ps = $&high_ps"
+echo "clk_rx_period_ps = $&period_ps"
+echo "clk_rx_dce_ps = $&dce_ps"
+echo run_done
+.endc

@@ -1,0 +1,142 @@
+* ------------------------------------------------------------------------
+* rx_thsel.sp: 8-bit coarse and fine threshold selector
+* ------------------------------------------------------------------------
+
+* ----------------------------------------------------------------
+* two-input transmission-gate mux
+* ----------------------------------------------------------------
+.subckt rx_thsel_mux2 in0 in1 out sel selb vdd vss fins=4
+N1  in0  selb  out  vss  nmos_lvt  l=20n nfin={fins}   $ fins set by the instance
+N2  in0  sel   out  vdd  pmos_lvt  l=20n nfin={fins}   $ matches N1
+N3  in1  sel   out  vss  nmos_lvt  l=20n nfin={fins}   $ matches N1
+N4  in1  selb  out  vdd  pmos_lvt  l=20n nfin={fins}   $ matches N1
+.ends rx_thsel_mux2
+
+* ----------------------------------------------------------------
+* sixteen-input binary tree
+* ----------------------------------------------------------------
+.subckt rx_thsel_mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out s3 s2 s1 s0 s3b s2b s1b s0b vdd vss fins=4
+
+* leaves on s0
+Xleaf0  in0  in1  a0   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf1  in2  in3  a1   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf2  in4  in5  a2   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf3  in6  in7  a3   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf4  in8  in9  a4   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf5  in10 in11 a5   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf6  in12 in13 a6   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+Xleaf7  in14 in15 a7   s0  s0b  vdd vss rx_thsel_mux2 fins={fins}
+
+* inner levels
+Xmid0   a0   a1   b0   s1  s1b  vdd vss rx_thsel_mux2 fins={fins}
+Xmid1   a2   a3   b1   s1  s1b  vdd vss rx_thsel_mux2 fins={fins}
+Xmid2   a4   a5   b2   s1  s1b  vdd vss rx_thsel_mux2 fins={fins}
+Xmid3   a6   a7   b3   s1  s1b  vdd vss rx_thsel_mux2 fins={fins}
+Xupper0 b0   b1   c0   s2  s2b  vdd vss rx_thsel_mux2 fins={fins}
+Xupper1 b2   b3   c1   s2  s2b  vdd vss rx_thsel_mux2 fins={fins}
+Xroot    c0   c1   out  s3  s3b  vdd vss rx_thsel_mux2 fins={fins}
+
+* wire loads
+C1   a0   vss  {0.15f*cspread}
+C2   a1   vss  {0.15f*cspread}
+C3   a2   vss  {0.15f*cspread}
+C4   a3   vss  {0.15f*cspread}
+C5   a4   vss  {0.15f*cspread}
+C6   a5   vss  {0.15f*cspread}
+C7   a6   vss  {0.15f*cspread}
+C8   a7   vss  {0.15f*cspread}
+C9   b0   vss  {0.15f*cspread}
+C10  b1   vss  {0.15f*cspread}
+C11  b2   vss  {0.15f*cspread}
+C12  b3   vss  {0.15f*cspread}
+C13  c0   vss  {0.15f*cspread}
+C14  c1   vss  {0.15f*cspread}
+.ends rx_thsel_mux16
+
+* ----------------------------------------------------------------
+* selector
+* ----------------------------------------------------------------
+.subckt rx_thsel taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps6 taps5 taps4 taps3 taps2 taps1 taps0 code7 code6 code5 code4 code3 code2 code1 code0 vth vdd vss
+
+* code inverters
+Ninvn0  code0b  code0  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp0  code0b  code0  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn0
+Ninvn1  code1b  code1  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp1  code1b  code1  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn1
+Ninvn2  code2b  code2  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp2  code2b  code2  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn2
+Ninvn3  code3b  code3  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp3  code3b  code3  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn3
+Ninvn4  code4b  code4  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp4  code4b  code4  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn4
+Ninvn5  code5b  code5  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp5  code5b  code5  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn5
+Ninvn6  code6b  code6  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp6  code6b  code6  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn6
+Ninvn7  code7b  code7  vss  vss  nmos_lvt  l=20n nfin=2   $ drives up to 32 tree gates in under 1 ns
+Ninvp7  code7b  code7  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn7
+
+* coarse trees
+* Each coarse path (four gates) must stay small against one fine
+* resistor, so the fins are wide to keep the boundary step under 2 LSB.
+Xlow   taps0 taps1 taps2 taps3 taps4 taps5 taps6 taps7 taps8 taps9 taps10 taps11 taps12 taps13 taps14 taps15
++      fine0  code7 code6 code5 code4 code7b code6b code5b code4b vdd vss
++      rx_thsel_mux16 fins=12
+Xhigh  taps1 taps2 taps3 taps4 taps5 taps6 taps7 taps8 taps9 taps10 taps11 taps12 taps13 taps14 taps15 taps16
++      fine16 code7 code6 code5 code4 code7b code6b code5b code4b vdd vss
++      rx_thsel_mux16 fins=12
+
+* fine string
+Rfine0   fine0    fine1   {10k*rspread}
+Rfine1   fine1   fine2   {10k*rspread}
+Rfine2   fine2   fine3   {10k*rspread}
+Rfine3   fine3   fine4   {10k*rspread}
+Rfine4   fine4   fine5   {10k*rspread}
+Rfine5   fine5   fine6   {10k*rspread}
+Rfine6   fine6   fine7   {10k*rspread}
+Rfine7   fine7   fine8   {10k*rspread}
+Rfine8   fine8   fine9   {10k*rspread}
+Rfine9   fine9   fine10  {10k*rspread}
+Rfine10  fine10  fine11  {10k*rspread}
+Rfine11  fine11  fine12  {10k*rspread}
+Rfine12  fine12  fine13  {10k*rspread}
+Rfine13  fine13  fine14  {10k*rspread}
+Rfine14  fine14  fine15  {10k*rspread}
+Rfine15  fine15  fine16   {10k*rspread}
+
+* fine tree
+Xfine  fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
++      vth   code3 code2 code1 code0 code3b code2b code1b code0b vdd vss
++      rx_thsel_mux16 fins=4
+
+* output hold
+Cvth     vth     vss     {50f*cspread}    $ holds vth against slicer kickback, 4 ns with the string at ss_hot
+
+* wire loads
+Cw1   code0b  vss  {0.15f*cspread}
+Cw2   code1b  vss  {0.15f*cspread}
+Cw3   code2b  vss  {0.15f*cspread}
+Cw4   code3b  vss  {0.15f*cspread}
+Cw5   code4b  vss  {0.15f*cspread}
+Cw6   code5b  vss  {0.15f*cspread}
+Cw7   code6b  vss  {0.15f*cspread}
+Cw8   code7b  vss  {0.15f*cspread}
+Cw9   fine0    vss  {0.15f*cspread}
+Cw10  fine16   vss  {0.15f*cspread}
+Cw11  fine1   vss  {0.15f*cspread}
+Cw12  fine2   vss  {0.15f*cspread}
+Cw13  fine3   vss  {0.15f*cspread}
+Cw14  fine4   vss  {0.15f*cspread}
+Cw15  fine5   vss  {0.15f*cspread}
+Cw16  fine6   vss  {0.15f*cspread}
+Cw17  fine7   vss  {0.15f*cspread}
+Cw18  fine8   vss  {0.15f*cspread}
+Cw19  fine9   vss  {0.15f*cspread}
+Cw20  fine10  vss  {0.15f*cspread}
+Cw21  fine11  vss  {0.15f*cspread}
+Cw22  fine12  vss  {0.15f*cspread}
+Cw23  fine13  vss  {0.15f*cspread}
+Cw24  fine14  vss  {0.15f*cspread}
+Cw25  fine15  vss  {0.15f*cspread}
+
+.ends rx_thsel
