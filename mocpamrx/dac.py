@@ -98,21 +98,42 @@ def measure(corner=None, workdir=None):
     """Runs dac.sp at one corner and returns (figures, table)."""
     corner = corner or spice.corner_name()
     workdir = Path(workdir or spice.ROOT / "build" / "dev" / "dac" / corner)
-    measures = spice.run(DECK.read_text(), workdir, corner, "dac")
+    measures = spice.run(one_selector(DECK.read_text()), workdir, corner, "dac")
     vdd, table = read_table(measures)
     result = figures(table, vdd)
     result.update(settling(measures))
     return result, table
 
 
+def one_selector(deck):
+    """The deck with the selector under test alone on the ladder.
+
+    Each of the other five fine strings draws under 0.1% of a coarse
+    segment's current, so leaving them out moves vth by well under an LSB
+    and cuts the table run about sixfold.
+    """
+    lines, skipping = [], False
+    for line in deck.splitlines():
+        word = line.split()[0] if line.split() else ""
+        if word in {f"X{k}" for k in range(2, 7)} | \
+                {f"Cload{k}" for k in range(2, 7)}:
+            skipping = word.startswith("X")
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def table(corner=None, workdir=None):
-    """vth per code alone, without the settling transient of the deck."""
+    """vth per code of one selector, without the settling transient."""
     corner = corner or spice.corner_name()
     workdir = Path(workdir or spice.ROOT / "build" / "dev" / "dac" / corner)
     deck = DECK.read_text()
     if "* settling" not in deck:
         raise TableError("dac.sp has no settling section to leave out")
-    deck = deck.split("* settling")[0] + "echo run_done\n.endc\n"
+    deck = one_selector(deck.split("* settling")[0] + "echo run_done\n.endc\n")
     measures = spice.run(deck, workdir, corner, "dac_table")
     return read_table(measures)[1]
 

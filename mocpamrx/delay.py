@@ -161,7 +161,7 @@ def table_deck(vdd, tran_end_ps=900.0):
         w(f"Xd{k}  in{k} {codes} out{k} vdd 0 clk_delay")
         w("")
 
-    w(f".tran 0.5p {tran_end_ps:g}p 0 0.5p")
+    w(f".tran 1p {tran_end_ps:g}p 0 1p")
     w("")
     w(".control")
     for run in range(runs):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, pam4, training
+from . import dac, measure, pam4, plots, termination, training
 from .netlist import code_nets, instance, mismatch_params, subckt, wire_loads
 from .pwl import pwl
 from .spice import ROOT, SpiceError, corner_name, corners, read_wrdata, run
@@ -21,7 +21,8 @@ BIT_RATE    = 32e9
 EDGE        = 15e-12
 R_SOURCE    = 50
 T0          = 4 * PERIOD
-STEP        = "1p"
+STEP        = "2p"
+TRIP_STEP   = "1p"
 
 # ---------------------------------------------------------------- pattern
 WARM        = 64
@@ -333,14 +334,23 @@ def front_run(codes, values, vdd, folder, corner):
     return levels, t, cols["v(inp0,inn0)"]
 
 
-HOLD = 2
+HOLD = 4
+
+
+def circular_mean(times, period):
+    """Mean of times taken modulo period, in [0, period)."""
+    angle = 2 * np.pi * np.asarray(times) / period
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * period)
 
 
 def clock_run(codes, values, vdd, folder, corner):
     """clk0 and clk180 rising edges at the slicers for every delay code.
 
-    The delay register steps one code every HOLD clock periods, and the last
-    edge of each step gives the sampling instant of that code.
+    The delay register steps one code every HOLD clock periods, and the
+    edges of the last 1.1 periods of each step give the sampling instant of
+    that code. Those edges entered the delay line after the code changed,
+    at the slowest corner and the largest code.
     """
     settle = 24 * PERIOD
     window = HOLD * PERIOD
@@ -368,13 +378,11 @@ def clock_run(codes, values, vdd, folder, corner):
     for phase, name in enumerate(("v(clk0)", "v(clk180)")):
         edges = measure.crossings(t, cols[name], vdd / 2, "rise")
         for code in range(128):
-            start = settle + code * window + (HOLD - 1) * PERIOD
-            inside = edges[(edges > start) & (edges < start + PERIOD)]
-            if inside.size != 1:
-                raise SpiceError(f"clock run: code {code} shows {inside.size} "
-                                 "edges where one was due")
-            table[code, phase] = np.mean(inside - PERIOD * np.floor(
-                inside / PERIOD))
+            start = settle + code * window + (HOLD - 1.1) * PERIOD
+            inside = edges[(edges > start) & (edges < start + 1.1 * PERIOD)]
+            if inside.size == 0:
+                raise SpiceError(f"clock run: no edge of {name} at code {code}")
+            table[code, phase] = circular_mean(inside, PERIOD)
     return table
 
 
@@ -410,7 +418,7 @@ def trip_run(ctx, thresholds, inputs, name):
         for m in range(3):
             at = t_stop - (m + 0.5) * PERIOD
             parts.append(f".meas tran q{index}_{m} find v(q{index}) at={at:.4e}")
-    parts += [f".tran {STEP} {t_stop:.4e} 0 {STEP}",
+    parts += [f".tran {TRIP_STEP} {t_stop:.4e} 0 {TRIP_STEP}",
               ".control", "run", "echo run_done", ".endc"]
     found = run("\n".join(parts), ctx.folder / "trips", ctx.corner, name,
                 timeout=10 * 60)
@@ -568,15 +576,14 @@ def decode(t, columns, vdd, t_from):
     return group
 
 
-def compare(levels, group):
+def compare(sent, group):
     """Errors over the interleaved phases, in the better of the two orders."""
     best = None
-    sent = levels[WARM:WARM + CHECKED]
     for first in (0, 1):
         stream = np.empty(2 * group[0].size, dtype=np.int8)
         stream[0::2] = group[first]
         stream[1::2] = group[1 - first]
-        result = measure.compare_symbols(sent, stream, stream.size - CHECKED)
+        result = measure.compare_symbols(sent, stream, stream.size - sent.size)
         if best is None or result[0] < best[0]:
             best = result
     return best
@@ -597,9 +604,21 @@ class Context:
         self.values = mismatch()
 
 
+# The checked symbols run in SEGMENTS transients side by side, each with its
+# own warm-up taken from the symbols before it, so together they check one
+# contiguous stretch of the sequence.
+SEGMENTS = 2
+PER_SEGMENT = CHECKED // SEGMENTS
+
+
+def segment_symbols(levels, segment):
+    start = segment * PER_SEGMENT
+    return levels[start:start + WARM + PER_SEGMENT + TAIL]
+
+
 def checked_window():
     start = T0 + WARM * UI
-    return start, start + CHECKED * UI
+    return start, start + PER_SEGMENT * UI
 
 
 def eye_at_slicer(t, v, levels, t_guess):
@@ -628,44 +647,53 @@ def phase_errors(t, columns, t_first, centre, vdd):
     return worst
 
 
-def figures(ctx, codes, trim, tables, training_flags, t, columns, levels,
-            t_guess):
-    out = {}
+def segment_figures(ctx, t, columns, levels, t_guess):
+    """Symbols, eye, phase error and supply powers of one segment run."""
     start, stop = checked_window()
-
-    # symbols
     group = decode(t, columns, ctx.vdd, start + 8 * UI)
-    errors, compared, _ = compare(levels, group)
-    out["symbols"] = compared
-    out["symbol_errors"] = errors
-
-    # eye at the slicer input
+    errors, compared, _ = compare(levels[WARM:WARM + PER_SEGMENT], group)
     eye, t_first = eye_at_slicer(t, columns["v(inp0,inn0)"], levels, t_guess)
-    out["eye_height_mv"] = eye.worst_height * 1e3
-    out["eye_width_ui"] = eye.worst_width
-    for k, e in enumerate(eye.eyes):
+    phase = phase_errors(t, columns, t_first, common_centre(eye), ctx.vdd)
+    powers = {n: -ctx.vdd * mean_between(t, columns[f"i(V{n})"], start, stop)
+              for n in SUPPLIES}
+    return dict(errors=errors, compared=compared, eye=eye, phase=phase,
+                powers=powers, t_first=t_first)
+
+
+def figures(segments, codes, trim, tables, training_flags):
+    out = {}
+
+    # symbols over every segment
+    out["symbols"] = sum(s["compared"] for s in segments)
+    out["symbol_errors"] = sum(s["errors"] for s in segments)
+
+    # eye at the slicer input, worst segment
+    worst = min(segments, key=lambda s: s["eye"].worst_height)["eye"]
+    out["eye_height_mv"] = min(s["eye"].worst_height for s in segments) * 1e3
+    out["eye_width_ui"] = min(s["eye"].worst_width for s in segments)
+    for k, e in enumerate(worst.eyes):
         out[f"eye{k}_height_mv"] = e.height * 1e3
         out[f"eye{k}_width_ui"] = e.width
 
-    # trained phase and thresholds against this eye
-    out["phase_error_ps"] = phase_errors(t, columns, t_first,
-                                         common_centre(eye), ctx.vdd) * 1e12
-    worst = 0.0
+    # trained phase and thresholds against the eye
+    out["phase_error_ps"] = max(s["phase"] for s in segments) * 1e12
+    error = 0.0
     for index, (phase, e) in enumerate(SLICERS):
         applied = tables[index][codes.thresholds[index]]
-        worst = max(worst, abs(applied - eye.eyes[e].voltage))
-    out["threshold_error_mv"] = worst * 1e3
+        error = max(error, max(abs(applied - s["eye"].eyes[e].voltage)
+                               for s in segments))
+    out["threshold_error_mv"] = error * 1e3
 
-    # energy
-    powers = {n: -ctx.vdd * mean_between(t, columns[f"i(V{n})"], start, stop)
+    # energy, the whole clock wire counted
+    powers = {n: float(np.mean([s["powers"][n] for s in segments]))
               for n in SUPPLIES}
     for n, p in powers.items():
+        if p <= 0:
+            raise SpiceError(f"supply {n} absorbs {-p:.3g} W on average")
         out[f"power_{n}_mw"] = p * 1e3
     total = sum(powers.values())
     wire = sum(powers[n] for n in CLOCK_WIRE)
-    out["energy_pj_per_bit"] = measure.energy_pj_per_bit(
-        t, [columns[f"i(V{n})"] for n in SUPPLIES], ctx.vdd, start, stop,
-        BIT_RATE)
+    out["energy_pj_per_bit"] = total / BIT_RATE * 1e12
     out["energy_share16_pj_per_bit"] = (total - wire + wire / 16) / BIT_RATE * 1e12
 
     # offsets before and after trim
@@ -690,7 +718,6 @@ def mean_between(t, y, start, stop):
 
 
 def main():
-    from . import dac, termination
     ctx = Context()
     log(f"lane at {ctx.corner}, mismatch seed {MISMATCH_SEED}, "
         f"{MISMATCH_SIGMA * 1e3:.0f} mV sigma")
@@ -703,19 +730,18 @@ def main():
                                                    ctx.folder / "term")
     codes = Codes(term=term_codes)
 
-    # offset search, slicer gain and the threshold tables
+    # DAC table, then offset search and slicer gain beside the data eye
+    # and clock instant pre-runs
     dac_table = dac.table(ctx.corner, ctx.folder / "dac")
-    trim = offset_trim(ctx, dac_table)
-    tables = threshold_tables(trim, dac_table)
-
-    # data eye and clock instants
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        trim = pool.submit(offset_trim, ctx, dac_table)
         front = pool.submit(front_run, codes, ctx.values, ctx.vdd,
                             ctx.folder, ctx.corner)
         clock = pool.submit(clock_run, codes, ctx.values, ctx.vdd,
                             ctx.folder, ctx.corner)
+        trim, instants = trim.result(), clock.result()
         front_levels, t_front, v_front = front.result()
-        instants = clock.result()
+    tables = threshold_tables(trim, dac_table)
 
     # training reference
     start = T0 + WARM * UI
@@ -730,14 +756,27 @@ def main():
     log(f"trained: delay {delay}, thresholds {thresholds}, "
         f"flags {[k for k, v in flags.items() if v]}")
 
-    # lane on transistors
+    # lane on transistors, in segments side by side
     levels = symbols()
-    t_stop = T0 + levels.size * UI
-    body, vectors = lane_deck(levels, codes, ctx.values, ctx.vdd, t_stop)
-    t, columns = simulate(body, vectors, t_stop, ctx.folder, "lane",
-                          ctx.corner)
-    out = figures(ctx, codes, trim, tables, flags | {"term": term_flags},
-                  t, columns, levels, t_first)
+
+    def segment(index):
+        part = segment_symbols(levels, index)
+        t_stop = T0 + part.size * UI
+        body, vectors = lane_deck(part, codes, ctx.values, ctx.vdd, t_stop)
+        t, columns = simulate(body, vectors, t_stop, ctx.folder,
+                              f"lane{index}", ctx.corner)
+        result = segment_figures(ctx, t, columns, part, t_first)
+        if index == 0:
+            start, stop = checked_window()
+            plots.eye_plot(t, columns["v(inp0,inn0)"], UI, result["t_first"],
+                           start, stop, f"slicer input, long trace, "
+                           f"{ctx.corner}, lane bench (schematic)",
+                           ctx.folder / "eye.png")
+        return result
+
+    with ThreadPoolExecutor(SEGMENTS) as pool:
+        segments = list(pool.map(segment, range(SEGMENTS)))
+    out = figures(segments, codes, trim, tables, flags | {"term": term_flags})
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
 

@@ -162,3 +162,18 @@ def test_missing_settling_raises():
     del measures["dac_settle_lsb_ns"]
     with pytest.raises(dac.TableError):
         dac.settling(measures)
+
+
+# one-selector table deck
+
+def test_one_selector_keeps_only_the_selector_under_test():
+    deck = dac.DECK.read_text().split("* settling")[0]
+    reduced = dac.one_selector(deck)
+    words = [line.split()[0] for line in reduced.splitlines() if line.split()]
+    assert "X1" in words and "Cload1" in words and "Xladder" in words
+    assert not {"X2", "X3", "X4", "X5", "X6", "Cload6"} & set(words)
+    # the selector under test keeps its continuation line
+    lines = reduced.splitlines()
+    assert lines[lines.index(next(l for l in lines if l.startswith("X1 "))) + 1] \
+        .startswith("+")
+    assert "rx_thsel" in reduced

@@ -70,6 +70,10 @@ def test_decode_fails_on_missing_output():
         lane.decode(t, columns, VDD, 0.0)
 
 
+def sent_of(levels):
+    return levels[lane.WARM:lane.WARM + lane.CHECKED]
+
+
 def interleaved(levels, offset, first):
     received = levels[offset:offset + 2 * 700]
     return {first: received[0::2], 1 - first: received[1::2]}
@@ -79,10 +83,10 @@ def interleaved(levels, offset, first):
 def test_compare_finds_either_phase_order(first):
     levels = lane_symbols(lane.WARM + lane.CHECKED + 900, 0x7FFF, 0x1D2B)
     group = interleaved(levels, lane.WARM - 20, first)
-    errors, compared, latency = lane.compare(levels, group)
+    errors, compared, latency = lane.compare(sent_of(levels), group)
     assert errors == 0
     assert compared == lane.CHECKED
-    assert latency == 20 - (1 if first else 0) or latency == 20
+    assert latency == 20
 
 
 def test_compare_counts_planted_errors():
@@ -92,14 +96,14 @@ def test_compare_counts_planted_errors():
     group[1] = group[1].copy()
     group[0][30] = (group[0][30] + 1) % 4
     group[1][100] = (group[1][100] + 2) % 4
-    errors, _, _ = lane.compare(levels, group)
+    errors, _, _ = lane.compare(sent_of(levels), group)
     assert errors == 2
 
 
 def test_compare_counts_a_dead_stream():
     levels = lane_symbols(lane.WARM + lane.CHECKED + 900, 0x7FFF, 0x1D2B)
     dead = np.zeros(700, dtype=np.int8)
-    errors, _, _ = lane.compare(levels, {0: dead, 1: dead})
+    errors, _, _ = lane.compare(sent_of(levels), {0: dead, 1: dead})
     assert errors > lane.CHECKED // 2
 
 
@@ -194,3 +198,14 @@ def test_waveform_link_reads_levels_at_the_instant():
     assert link.errors(5, (68, 250, 188), msb_only=True) == \
         np.count_nonzero(sent == 2)
     assert link.ones_fraction("mid", 5, 128) == pytest.approx(0.5, abs=0.1)
+
+
+def test_circular_mean_across_the_wrap():
+    period = PERIOD
+    assert lane.circular_mean([period - 2e-12, period + 2e-12], period) == \
+        pytest.approx(0.0, abs=1e-15) or \
+        lane.circular_mean([period - 2e-12, period + 2e-12], period) == \
+        pytest.approx(period, abs=1e-15)
+    assert lane.circular_mean([10e-12, 10e-12 + period], period) == \
+        pytest.approx(10e-12)
+    assert lane.circular_mean([30e-12], period) == pytest.approx(30e-12)
