@@ -8,7 +8,7 @@ RUN     := PATH=$(BIN):$$PATH
 CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 
-.PHONY: all venv test lane blocks channel signoff clean
+.PHONY: all venv test lane blocks channel plots signoff clean
 
 all: test
 
@@ -36,6 +36,10 @@ signoff: venv
 # ---------------------------------------------------------------- generated
 channel: venv
 	$(RUN) python channel/fit_channel.py
+
+# eye plot of the last lane run at tt made with python -m mocpamrx.lane
+plots:
+	cp build/lane/tt/eye.png plots/eye_tt.png
 
 clean:
 	rm -rf build

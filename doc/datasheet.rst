@@ -73,3 +73,78 @@ at the same corner. The RTL sequencer is not built yet.
      - the slicer-input waveform of a pre-run, the sampling instant of clk0
        and clk180 for every delay code, and each slicer's threshold per code
        at its data input
+
+3. Blocks and ports
+===================
+
+The leaf blocks are listed below with their ports as built. Bus bits are
+separate ports, most significant bit first. Codes and enables are static
+CMOS levels. Each block's own design note in ``doc/notes`` gives its sizes,
+its bench and the failures met on the way.
+
+.. list-table:: Leaf blocks
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Block
+     - Ports
+     - Function as built
+   * - tx_ser2
+     - d0 d1 clk clkb out vdd vss
+     - 2:1 mux, out = d0 while clk is high and the latched d1 while clk is
+       low, 20 devices
+   * - tx_sst
+     - msb lsb pad vdd vss
+     - three 150 ohm units (120 ohm resistor and about 30 ohm of switch),
+       MSB two units, three-inverter pre-drivers, 18 devices
+   * - chan_long, chan_short
+     - in out
+     - generated RLGC ladders with a lossless line for the delay, 7 dB and
+       2 dB at 8 GHz, 150 fF pads at each end
+   * - rx_term
+     - pad up4..up0 dn4..dn0 vdd vss
+     - 100 ohm legs, always-on base segment and five binary segments, a
+       higher code gives a lower resistance, 22 devices
+   * - rx_zqcal
+     - rref up4..up0 dn4..dn0 cal_en vcal_up vcal_dn vdd vss
+     - replica legs, vcal_up on the reference node, vcal_dn between a
+       pull-up copy and a pull-down replica, cal_en low opens every replica,
+       70 devices
+   * - rx_ctle
+     - in ref boost outp outn vdd vss
+     - two complementary source-degenerated branches with divider loads,
+       boost switches 30 fF onto each degeneration node, 8 devices
+   * - rx_ladder
+     - vdd vss taps16..taps0 v50
+     - 1400 ohm ends and sixteen 75 ohm segments from 35% to 65% of vdd,
+       1 pF on v50
+   * - rx_thsel
+     - taps16..taps0 code7..code0 vth vdd vss
+     - two 16:1 trees pick the coarse segment, a 16 x 10 kohm fine string
+       and a third tree pick the fine node, 50 fF on vth, 196 devices
+   * - rx_calmux
+     - ctlep ctlen v50 vcal_up vcal_dn sel1 sel0 inp inn vdd vss
+     - transmission gates: 00 mission, 01 both on v50, 10 vcal_up against
+       v50, 11 vcal_dn against v50, 28 devices
+   * - rx_slicer
+     - inp inn thp thn clk q qb vdd vss
+     - StrongARM with a 2-fin data pair and a 7-fin threshold pair on one
+       tail (G about 3.5), direct-drive SR latch, 25 devices
+   * - clk_rx
+     - pad out vdd vss
+     - 40 fF coupling, self-biased inverter with 40 kohm feedback, three
+       more inverters, 8 devices
+   * - clk_delay
+     - in code6..code0 out vdd vss
+     - 36 inverting stages in two matched halves, transmission-gate
+       switched gate-capacitor loads, three upper bits as thermometer
+       segments, 230 devices
+   * - clk_phase
+     - in clk0 clk180 clk4 clk2 clk1 vdd vss
+     - phase split with cross-coupled alignment, 3-bit synchronous counter
+       for the 4, 2 and 1 GHz clocks, 125 devices
+   * - rx_demux
+     - d clk clk4 clk2 q3 q2 q1 q0 vdd vss
+     - four-stage shift register of C2MOS flops on the slicer's own clock
+       and a four-bit word register on clk2 retimed by the falling edge of
+       that clock, q0 the oldest decision, clk4 unused, 102 devices

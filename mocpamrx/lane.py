@@ -287,7 +287,10 @@ def samplers(codes, values, mux_sel=0, thresholds=True, demuxes=True):
         if demuxes:
             parts += [demux(index, phase), demux_loads(index)]
         else:
-            parts.append(f"Cq{index} q{index} 0 {{1f*cspread}}")
+            # stand-ins for a demux's data and clock pins
+            clock = "clk0" if phase == 0 else "clk180"
+            parts += [f"Cq{index} q{index} 0 {{1f*cspread}}",
+                      f"Cdc{index} {clock} 0 {{1f*cspread}}"]
         parts.append(wire_loads([f"inp{index}", f"inn{index}", f"vth{index}",
                                  f"q{index}"]))
     return parts
@@ -369,7 +372,8 @@ def clock_run(codes, values, vdd, folder, corner):
     parts.append(path)
     for index in range(6):
         parts += [f"Rin{index} inp{index} v50 1", f"Rinn{index} inn{index} v50 1"]
-    parts += [p for p in samplers(codes, values, thresholds=False)
+    parts += [p for p in samplers(codes, values, thresholds=False,
+                                  demuxes=False)
               if not p.startswith("Xmux")]
     t, cols = simulate("\n".join(parts), ["v(clk0)", "v(clk180)"], t_stop,
                        folder, "clock", corner)
@@ -522,31 +526,47 @@ class WaveformLink:
         return got, sent
 
     def errors(self, delay, thresholds, msb_only):
-        got, sent = self.decide(delay, thresholds)
+        """Symbol errors, or MSB errors of the middle slicer alone, since
+        the Gray-coded MSB is that slicer's decision."""
         if msb_only:
-            return int(np.count_nonzero((got >= 2) != (sent >= 2)))
+            values, sent = self._samples(delay)
+            got = values > self.tables[1][thresholds[1]]
+            return int(np.count_nonzero(got != (sent >= 2)))
+        got, sent = self.decide(delay, thresholds)
         return int(np.count_nonzero(got != sent))
 
 
-def train_lane(links):
-    """Both phases: phase 0 trains the delay, phase 1 its own thresholds."""
-    first = training.train(links[0])
-    delay = first.delay
-    thresholds = list(first.thresholds)
-    flags = dict(first.flags)
-
+def phase_thresholds(link, delay, flags, tag):
+    """Low, mid and high codes of one phase at a delay code."""
     codes = np.arange(256)
-    link = links[1]
-    mid, flags["phase1_mid"] = training.middle_threshold(
-        [link.ones_fraction("mid", delay, c) for c in codes])
-    low, flags["phase1_low"] = training.plateau_threshold(
-        [link.ones_fraction("low", delay, c) for c in codes],
-        training.LOW_SLICER_ONES)
-    high, flags["phase1_high"] = training.plateau_threshold(
-        [link.ones_fraction("high", delay, c) for c in codes],
-        training.HIGH_SLICER_ONES)
-    thresholds += [int(low), int(mid), int(high)]
-    return delay, thresholds, flags
+    sweep = lambda name: [link.ones_fraction(name, delay, c) for c in codes]
+    mid, flags[f"{tag}_mid"] = training.middle_threshold(sweep("mid"))
+    low, flags[f"{tag}_low"] = training.plateau_threshold(
+        sweep("low"), training.LOW_SLICER_ONES)
+    high, flags[f"{tag}_high"] = training.plateau_threshold(
+        sweep("high"), training.HIGH_SLICER_ONES)
+    return [int(low), int(mid), int(high)]
+
+
+def train_lane(links):
+    """Phase 0 trains the delay first; a fine scan then counts the symbol
+    errors of both phases, because one delay code places both and their
+    spacing moves with the clock's duty cycle."""
+    first = training.train(links[0])
+    flags = dict(first.flags)
+    thresholds = [list(first.thresholds),
+                  phase_thresholds(links[1], first.delay, flags, "phase1")]
+
+    # fine delay on both phases
+    errors = [links[0].errors(d, thresholds[0], False) +
+              links[1].errors(d, thresholds[1], False) for d in range(128)]
+    delay, flags["both_fine_delay"], _ = training.widest_run(errors,
+                                                             np.arange(128))
+
+    # final thresholds of both phases
+    final = [phase_thresholds(links[p], delay, flags, f"final{p}")
+             for p in (0, 1)]
+    return delay, final[0] + final[1], flags
 
 
 # ---------------------------------------------------------------------------

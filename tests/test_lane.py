@@ -190,12 +190,14 @@ def test_waveform_link_reads_levels_at_the_instant():
                              t_first + 8 * UI, t_first + 380 * UI)
     # thresholds at -60, 0 and +60 mV decide every symbol right
     assert link.errors(5, (68, 128, 188), msb_only=False) == 0
-    # thresholds above the top level make every MSB a zero
+    # a middle threshold above the top level makes every MSB a zero
     _, sent = link.decide(5, (68, 128, 188))
-    assert link.errors(5, (250, 250, 250), msb_only=True) == \
-        np.count_nonzero(sent >= 2)
-    # a middle threshold above the top level errs on level 2 alone
     assert link.errors(5, (68, 250, 188), msb_only=True) == \
+        np.count_nonzero(sent >= 2)
+    # the MSB is the middle slicer's alone, whatever the outer thresholds
+    assert link.errors(5, (250, 128, 0), msb_only=True) == 0
+    # a middle threshold between levels 2 and 3 errs on level 2 alone
+    assert link.errors(5, (68, 188, 188), msb_only=True) == \
         np.count_nonzero(sent == 2)
     assert link.ones_fraction("mid", 5, 128) == pytest.approx(0.5, abs=0.1)
 
