@@ -28,8 +28,10 @@ TRIP_STEP   = "1p"
 WARM        = 64
 CHECKED     = 512
 TAIL        = 32
-MSB_SEED    = 0x7FFF
-LSB_SEED    = 0x1D2B
+# The threshold steps count ones over the short pre-run, so the seeds are
+# chosen to give each level within 2% of a quarter on both clock phases there.
+MSB_SEED    = 0x1357
+LSB_SEED    = 0x52C9
 
 # ---------------------------------------------------------------- mismatch
 # One fixed seed for every input device of the lane (CTLE, slicers, clock

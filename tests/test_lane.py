@@ -211,3 +211,42 @@ def test_circular_mean_across_the_wrap():
     assert lane.circular_mean([10e-12, 10e-12 + period], period) == \
         pytest.approx(10e-12)
     assert lane.circular_mean([30e-12], period) == pytest.approx(30e-12)
+
+
+def flat_top_wave(levels, volts, t_first, hold=0.7):
+    """Each symbol flat over hold of its UI, linear ramps between them."""
+    centres = t_first + UI * np.arange(levels.size)
+    times = np.ravel([centres - hold * UI / 2, centres + hold * UI / 2], "F")
+    values = np.repeat(volts[levels], 2)
+    t = np.arange(0, centres[-1] + UI, 0.5e-12)
+    return t, np.interp(t, times, values)
+
+
+def test_train_lane_centres_both_phases():
+    levels = lane_symbols(420, lane.MSB_SEED, lane.LSB_SEED)
+    volts = np.array([-0.09, -0.03, 0.03, 0.09])
+    t_first = 100e-12
+    t, v = flat_top_wave(levels, volts, t_first)
+    # clk0 sweeps 0.5 ps a code through the eye, clk180 sits 4 ps late
+    codes = np.arange(128)
+    instants = np.zeros((128, 2))
+    instants[:, 0] = np.mod(t_first + (codes - 64) * 0.5e-12, PERIOD)
+    instants[:, 1] = np.mod(instants[:, 0] + UI + 4e-12, PERIOD)
+    tables = [(np.arange(256) - 128) * 0.001] * 6
+    links = [lane.WaveformLink(t, v, levels, t_first, instants, tables, p,
+                               t_first + 8 * UI, t_first + 400 * UI)
+             for p in (0, 1)]
+    delay, thresholds, flags = lane.train_lane(links)
+    # the common centre is 2 ps early for clk0, code 60
+    assert abs(delay - 60) <= 2
+    assert all(abs(c - 128) <= 2 for c in (thresholds[1], thresholds[4]))
+    assert all(abs(c - 68) <= 3 for c in (thresholds[0], thresholds[3]))
+    assert all(abs(c - 188) <= 3 for c in (thresholds[2], thresholds[5]))
+    assert not flags["both_fine_delay"]
+
+
+def test_pre_run_levels_are_balanced_on_both_phases():
+    levels = lane.symbols(lane.FRONT_SYMBOLS)[lane.WARM:]
+    for phase in (0, 1):
+        share = np.bincount(levels[phase::2], minlength=4) / levels[phase::2].size
+        assert np.all(np.abs(share - 0.25) < 0.02)
