@@ -396,11 +396,12 @@ def clock_run(codes, values, vdd, folder, corner):
 TRIP_PERIODS = 6
 
 
-def trip_run(ctx, thresholds, inputs, name):
+def trip_run(ctx, thresholds, inputs, name, sel=0):
     """Decisions of the six slicers with static data and threshold inputs.
 
-    thresholds are thp - v50 and inputs the differential data around v50;
-    each decision is the majority of the last three clock periods.
+    thresholds are thp - v50 and inputs the differential data around v50
+    (used with sel 0); each decision is the majority of the last three clock
+    periods.
     """
     t_stop = TRIP_PERIODS * PERIOD
     parts = [supplies(SUPPLIES, ramp=False), tx_clock(ctx.vdd),
@@ -418,7 +419,7 @@ def trip_run(ctx, thresholds, inputs, name):
                   f"Bt{index} vth{index}_s 0 V=v(v50)+{th:.6e}",
                   f"Rt{index} vth{index}_s vth{index} 10k",
                   f"Ct{index} vth{index} 0 {{50f*cspread}}",
-                  calmux(index, 0, (f"ctp{index}", f"ctn{index}")),
+                  calmux(index, sel, (f"ctp{index}", f"ctn{index}")),
                   slicer(index, phase, ctx.values[f"sl{phase}{eye}"]),
                   f"Cq{index} q{index} 0 {{1f*cspread}}"]
         for m in range(3):
@@ -449,45 +450,83 @@ def input_trip(ctx, thresholds, tag, span=0.25, steps=11):
     return [(a + b) / 2 for a, b in zip(low, high)]
 
 
-GAIN_STEP = 0.025
+GAIN_CODES = 20
+
+
+def code_boundary(ctx, dac_table):
+    """Smallest code at which each slicer decides 0 with its inputs on v50.
+
+    Each probe puts the DAC's own transistor voltage for that code on the
+    threshold pair, and the mux ties both data inputs to v50.
+    """
+    v50 = dac_table[128]
+    low, high = [-1] * 6, [256] * 6
+    for step in range(9):
+        mid = [(a + b) // 2 for a, b in zip(low, high)]
+        probe = [dac_table[min(max(m, 0), 255)] - v50 for m in mid]
+        decisions = trip_run(ctx, probe, [0.0] * 6, f"search{step}", sel=1)
+        for k in range(6):
+            if decisions[k]:
+                low[k] = mid[k]
+            else:
+                high[k] = mid[k]
+    return high
 
 
 def offset_trim(ctx, dac_table):
     """The offset search on the six slicers, with their offsets measured.
 
-    Each slicer's trip point is found on transistors with its threshold pair
-    at v50 and at v50 + GAIN_STEP, which gives its offset and G. The
-    sequencer's one-code search from mid-code then runs on the DAC's own
-    transistor table, and the trip point is measured again with the chosen
-    code's threshold voltage on the threshold pair: the offset after trim.
+    The DAC boundary of each slicer is found by bisection on transistor
+    decisions, and the sequencer's one-code search from mid-code runs on it;
+    for a comparator that is monotonic in the code both give the same code.
+    The trip point at the data input is then measured with the threshold
+    pair at mid-code (offset before trim), at the trimmed code (offset after
+    trim) and GAIN_CODES either side of it, which gives each slicer's
+    threshold per code at its data input.
     """
     v50 = dac_table[128]
     with ThreadPoolExecutor(2) as pool:
-        at_mid = pool.submit(input_trip, ctx, [0.0] * 6, "untrimmed")
-        at_step = pool.submit(input_trip, ctx, [GAIN_STEP] * 6, "gain")
-        untrimmed, stepped = at_mid.result(), at_step.result()
-    gain = [(b - a) / GAIN_STEP for a, b in zip(untrimmed, stepped)]
+        search = pool.submit(code_boundary, ctx, dac_table)
+        untrim = pool.submit(input_trip, ctx, [0.0] * 6, "untrimmed")
+        boundary, untrimmed = search.result(), untrim.result()
 
     codes, flags = [], []
     for k in range(6):
-        trips = untrimmed[k] + gain[k] * (np.asarray(dac_table) - v50)
-        out_at = lambda code, trips=trips: int(trips[code] < 0)
+        out_at = lambda code, b=boundary[k]: int(code < b)
         code, flag = training.step_search(out_at, 128, 0, 255, 255, up=1)
         codes.append(int(code))
         flags.append(bool(flag))
 
-    trimmed = input_trip(ctx, [dac_table[c] - v50 for c in codes], "trimmed")
+    points = [[min(max(c + step, 0), 255) for c in codes]
+              for step in (-GAIN_CODES, 0, GAIN_CODES)]
+    with ThreadPoolExecutor(3) as pool:
+        trips = list(pool.map(
+            lambda item: input_trip(ctx, [dac_table[c] - v50 for c in item[1]],
+                                    f"points{item[0]}"),
+            enumerate(points)))
+    gain = [(trips[2][k] - trips[0][k]) /
+            (dac_table[points[2][k]] - dac_table[points[0][k]]) for k in range(6)]
     return dict(codes=codes, flags=flags, untrimmed=untrimmed,
-                trimmed=trimmed, gain=gain)
+                trimmed=trips[1], gain=gain, points=points, trips=trips)
 
 
 def threshold_tables(trim, dac_table):
-    """Threshold per code of each slicer referred to its data input (V)."""
+    """Threshold per code of each slicer at its data input (V), piecewise
+    linear in the DAC voltage through the measured trip points."""
+    dac_table = np.asarray(dac_table)
     tables = []
     for k in range(6):
-        at_trim = dac_table[trim["codes"][k]]
-        tables.append(trim["trimmed"][k] + trim["gain"][k] *
-                      (np.asarray(dac_table) - at_trim))
+        codes = [trim["points"][n][k] for n in range(3)]
+        volts = dac_table[codes]
+        trips = [trim["trips"][n][k] for n in range(3)]
+        table = np.interp(dac_table, volts, trips)
+        low = dac_table < volts[0]
+        high = dac_table > volts[2]
+        table[low] = trips[0] + (dac_table[low] - volts[0]) * \
+            (trips[1] - trips[0]) / (volts[1] - volts[0])
+        table[high] = trips[2] + (dac_table[high] - volts[2]) * \
+            (trips[2] - trips[1]) / (volts[2] - volts[1])
+        tables.append(table)
     return tables
 
 
@@ -550,25 +589,32 @@ def phase_thresholds(link, delay, flags, tag):
     return [int(low), int(mid), int(high)]
 
 
+FINE_PASSES = 2
+
+
 def train_lane(links):
-    """Phase 0 trains the delay first; a fine scan then counts the symbol
-    errors of both phases, because one delay code places both and their
-    spacing moves with the clock's duty cycle."""
+    """Both phases on one delay code.
+
+    Phase 0 trains the delay first. Fine scans then count the symbol errors
+    of both phases, because one delay code places both and their spacing
+    moves with the clock's duty cycle; the thresholds of both phases are
+    trained again after each scan, so that thresholds trained off-centre
+    do not narrow the next scan.
+    """
     first = training.train(links[0])
     flags = dict(first.flags)
+    delay = first.delay
     thresholds = [list(first.thresholds),
-                  phase_thresholds(links[1], first.delay, flags, "phase1")]
+                  phase_thresholds(links[1], delay, flags, "phase1")]
 
-    # fine delay on both phases
-    errors = [links[0].errors(d, thresholds[0], False) +
-              links[1].errors(d, thresholds[1], False) for d in range(128)]
-    delay, flags["both_fine_delay"], _ = training.widest_run(errors,
-                                                             np.arange(128))
-
-    # final thresholds of both phases
-    final = [phase_thresholds(links[p], delay, flags, f"final{p}")
-             for p in (0, 1)]
-    return delay, final[0] + final[1], flags
+    for attempt in range(FINE_PASSES):
+        errors = [sum(links[p].errors(d, thresholds[p], False) for p in (0, 1))
+                  for d in range(128)]
+        delay, flags[f"both_fine_delay{attempt}"], _ = training.widest_run(
+            errors, np.arange(128))
+        thresholds = [phase_thresholds(links[p], delay, flags,
+                                       f"final{attempt}_{p}") for p in (0, 1)]
+    return delay, thresholds[0] + thresholds[1], flags
 
 
 # ---------------------------------------------------------------------------
@@ -775,6 +821,9 @@ def main():
                           tables, phase, start, stop) for phase in (0, 1)]
     delay, thresholds, flags = train_lane(links)
     codes.delay, codes.thresholds = delay, thresholds
+    np.savez(ctx.folder / "training.npz", instants=instants,
+             tables=np.array(tables), dac=np.asarray(dac_table),
+             t_first=t_first, delay=delay, thresholds=thresholds)
     log(f"trained: delay {delay}, thresholds {thresholds}, "
         f"flags {[k for k, v in flags.items() if v]}")
 

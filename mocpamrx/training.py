@@ -88,9 +88,17 @@ def middle_threshold(ones_fraction_by_code, tolerance=MIDDLE_TOLERANCE):
     rather than a single crossing.
     """
     fraction = _fractions(ones_fraction_by_code, "ones fraction")
+    crossed = fraction.min() <= MID_SLICER_ONES <= fraction.max()
+
+    # A short count window leaves the plateau a few percent off 1/2, so the
+    # plateau is taken first and the nearest codes only without one.
+    near = runs(np.abs(fraction - MID_SLICER_ONES) <= PLATEAU_TOLERANCE)
+    if near:
+        first, last = _widest(near)
+        if last - first + 1 >= PLATEAU_MIN_CODES:
+            return (first + last) // 2, not crossed
     distance = np.abs(fraction - MID_SLICER_ONES)
     first, last = _widest(runs(distance <= distance.min() + tolerance))
-    crossed = fraction.min() <= MID_SLICER_ONES <= fraction.max()
     return (first + last) // 2, not crossed
 
 

@@ -153,14 +153,24 @@ def test_phase_error_picks_worst_in_both_orders():
         pytest.approx(4e-12, abs=0.2e-12)
 
 
-def test_threshold_tables_scale_and_shift():
+def test_threshold_tables_through_measured_trips():
     dac_table = 0.245 + 0.00082 * np.arange(256)
-    trim = {"codes": [100] * 6, "trimmed": [0.001, -0.002, 0, 0, 0, 0],
-            "gain": [3.0, 4.0, 3.5, 3.5, 3.5, 3.5]}
+    # slicer 0: G of 3 below the trim code and 4 above it, 1 mV residue
+    points = [[80] * 6, [100] * 6, [120] * 6]
+    trips = [[0.001 - 3 * 0.0164] * 6, [0.001] * 6, [0.001 + 4 * 0.0164] * 6]
+    trips[0][1] = -0.002 - 3.5 * 0.0164
+    trips[1][1] = -0.002
+    trips[2][1] = -0.002 + 3.5 * 0.0164
+    trim = {"points": points, "trips": trips}
     tables = lane.threshold_tables(trim, dac_table)
     assert tables[0][100] == pytest.approx(0.001)
-    assert tables[0][110] - tables[0][100] == pytest.approx(3.0 * 0.0082)
-    assert tables[1][90] - tables[1][100] == pytest.approx(-4.0 * 0.0082)
+    assert tables[0][110] - tables[0][100] == pytest.approx(4.0 * 0.0082)
+    assert tables[0][90] - tables[0][100] == pytest.approx(-3.0 * 0.0082)
+    # outside the measured points the end slopes carry on
+    assert tables[0][140] - tables[0][120] == pytest.approx(4.0 * 0.0164)
+    assert tables[0][60] - tables[0][80] == pytest.approx(-3.0 * 0.0164)
+    assert tables[1][100] == pytest.approx(-0.002)
+    assert np.all(np.diff(tables[0]) > 0)
 
 
 def test_mean_between_constant_and_ramp():
@@ -242,7 +252,7 @@ def test_train_lane_centres_both_phases():
     assert all(abs(c - 128) <= 2 for c in (thresholds[1], thresholds[4]))
     assert all(abs(c - 68) <= 3 for c in (thresholds[0], thresholds[3]))
     assert all(abs(c - 188) <= 3 for c in (thresholds[2], thresholds[5]))
-    assert not flags["both_fine_delay"]
+    assert not flags[f"both_fine_delay{lane.FINE_PASSES - 1}"]
 
 
 def test_pre_run_levels_are_balanced_on_both_phases():
