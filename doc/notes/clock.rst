@@ -125,6 +125,15 @@ With ideal capacitors, codes 0 to 127 spanned 105 ps at ff_cold, but the same li
 
 With all loads on 16 nodes, the node edges at tt did not settle within the 62.5 ps half period. A 250 ps pulse crossed the line at code 127 with rise and fall delays within 0.4 ps, but the 8 GHz half-period pulse came out 24 ps short. The loads were spread over 32 nodes. With 29-fin segments the half-period pulse still comes out 8.5 ps short at code 127 at ss_hot, so the loads must be spread further.
 
+3.10 Smallest switched load above one LSB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower four code bits did not step in a binary ratio, because the smallest load a bit can switch is already heavier than one LSB. A 1-fin transmission gate with a 1-fin gate capacitor on one node in each half adds 1.30 ps at tt, against the 0.875 ps that a 14 ps segment divided by 16 needs. Most of this is the channel of the gate when it is on, so adding capacitor fins behind it changes the weight only slowly.
+
+Loads also interact. With code2 on n16 and code3 on n15, code2 was worth 3.9 ps alone and 5.4 ps with code3 on. The th1 segment adds 11.8 ps while th2, th3 and th4 add 13.8 to 14.3 ps, so code 15 to 16 steps back even with exact binary bits. A bit whose weight is mostly gate channel and a bit whose weight is mostly shielded capacitor also scale differently once every segment is on, and at codes 112 to 127 one such mix stepped 2.9 ps at tt.
+
+The LSB can be made as a difference of two loads. A 13-fin and a 1-fin load on the same node, switched by code0 and by its complement, added 0.78 ps at tt. A 3-fin gate with 22 fins on the th1 nodes brought th1 to 14.2 ps. These figures come from 16-code subsets of the delay table deck at tt. No layout has yet been run over all 128 codes at every corner, so the deck still carries the earlier sizes.
+
 4. Open items
 -------------
 

@@ -52,3 +52,58 @@ operating point of the switch trees. Four changes bring it within budget:
   the selector's own 50 fF, and the DAC enters through its transistor table.
   The offset after trim is measured with the chosen code's voltage from that
   table on the threshold pair.
+
+Clock instants lost at the period wrap
+--------------------------------------
+
+The clock pre-run stopped with "code 77 shows 0 edges" at ss_hot. The
+sampling instant of that code had moved past the end of the one-period window
+in which it was looked for, into the next one. The edges of the last 1.1
+periods of each code step are now averaged on the circle of one period, and
+each step lasts four periods so that those edges entered the delay line after
+the code changed, at the slowest corner and the largest code.
+
+Threshold steps biased by the pattern
+-------------------------------------
+
+The first training runs put the middle threshold of the clk180 slicers near
+the lowest level. The PRBS15 seeds in use started in the unbalanced stretch
+after the all-ones state, and over the 320 symbols of the pre-run the odd
+symbols held 145 of levels 0 and 1 against 51 of levels 2 and 3. The seeds
+are now chosen so that every level is within 2% of a quarter on both phases
+over the pre-run (a test holds this), and the middle threshold is taken at
+the centre of its plateau within 1/16 of 1/2 ones, as the outer thresholds
+are, since a short count window leaves the plateau a few percent off 1/2.
+
+MSB errors counted on three slicers
+-----------------------------------
+
+The coarse delay scan found no error-free code at ss_hot. MSB errors were
+counted on the decoded level, which with the outer slicers still at their
+reset codes and offsets up to 80 mV depends on all three slicers. The
+Gray-coded MSB is the middle slicer's decision alone, and the scan now counts
+that.
+
+Trained phase 15 ps off the eye centre
+--------------------------------------
+
+The first lane runs at all three corners sampled 9 to 18 ps from the centre
+of the transistor eye, and showed 2, 13 and 81 symbol errors at tt, ss_hot
+and ff_cold. The clk180 thresholds were trained at the phase that the clk0
+slicers chose, a few codes off their own centres, and the scan that counts
+the errors of both phases then found only a narrow error-free run. The scan
+is now repeated after the thresholds of both phases are trained at its
+result. On the same pre-run tables this puts the trained instant within
+1.2 ps of the eye centre at all three corners.
+
+Offset after trim above 5 mV
+----------------------------
+
+The trimmed offsets of two slicers were 5.7 and 6.2 mV. The trim code was
+predicted from the offset and from G measured 25 mV above mid-code, but G
+differs on the two sides of mid-code (about 3.5 against 4), so the
+prediction missed by two codes. The code is now searched by bisection on
+transistor decisions with the DAC voltage of each probed code on the
+threshold pair, and G is taken from trip points 20 codes either side of the
+trimmed code, so each slicer's threshold table is piecewise linear through
+three measured points.
