@@ -121,7 +121,7 @@ its bench and the failures met on the way.
    * - rx_thsel
      - taps16..taps0 code7..code0 vth vdd vss
      - two 16:1 trees pick the coarse segment, a 16 x 10 kohm fine string
-       and a third tree pick the fine node, 50 fF on vth, 196 devices
+       and a third tree pick the fine node, 200 fF on vth, 196 devices
    * - rx_calmux
      - ctlep ctlen v50 vcal_up vcal_dn sel1 sel0 inp inn vdd vss
      - transmission gates: 00 mission, 01 both on v50, 10 vcal_up against
@@ -148,3 +148,54 @@ its bench and the failures met on the way.
      - four-stage shift register of C2MOS flops on the slicer's own clock
        and a four-bit word register on clk2 retimed by the falling edge of
        that clock, q0 the oldest decision, clk4 unused, 102 devices
+
+4. Performance
+==============
+
+The table below gives the figures of one full sign-off run, ``signoff run
+signoff/pam4_lane.toml`` as ``.ci/run`` calls it, at the three corners of the
+locked limits. Every figure is from schematic simulation in ngspice 45. The
+lane figures come from the ``lane`` bench (mocpamrx/lane.py) and the block
+figures from the ``blocks`` bench (mocpamrx/blocks.py). A short run proves no
+low error rate: each corner compares 512 PAM4 symbols (1,024 bits), and
+ngspice's devices carry no noise in transient.
+
+RESULTS_TABLE
+
+The eye at the slicer input at the typical corner is shown below, folded over
+two UI from segment 0 of the lane run (256 checked symbols).
+
+.. image:: ../plots/eye_tt.png
+
+5. Energy
+=========
+
+The lane bench gives each part of the lane its own supply and averages every
+supply current over the checked symbols. The binding figure counts the whole
+forwarded-clock driver and its termination. A 16-lane module would share one
+clock wire, and that share is printed beside it as
+``energy_share16_pj_per_bit``. The table below gives each supply at the
+typical corner, from the same run as section 4.
+
+ENERGY_TABLE
+
+6. Training results
+===================
+
+The codes that the training reference chose at each corner, from the same
+run, are listed below. The offsets are those of the lane's one mismatch seed
+(seed 7, 15 mV sigma on every input device), referred to each slicer's data
+input. The offset after trim is the trip point measured with the trimmed
+code's DAC voltage on the threshold pair.
+
+TRAINING_TABLE
+
+7. Open items
+=============
+
+The specification's mismatch, short-trace, logic and flow benches, the
+statistical-eye model, the sequencer RTL and the four faults are not built
+yet, and their rows stand in ``signoff/pending`` with their reasons. The
+codes that the lane applies come from the Python training reference on the
+lane's own pre-run tables, not yet from the RTL trained on the model. The
+datasheet's eyes and margin with every wire load doubled are not built yet.

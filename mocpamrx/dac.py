@@ -14,8 +14,8 @@ SPAN = 0.30
 DECK = spice.ROOT / "benches" / "blocks" / "dac.sp"
 
 # Settling windows of the deck, in ns after each code step
-SETTLE_WINDOWS = {"dac_settle_full_ns": 50.0,
-                  "dac_settle_lsb_ns": 20.0}
+SETTLE_WINDOWS = {"dac_settle_full_ns": 200.0,
+                  "dac_settle_lsb_ns": 80.0}
 
 
 class TableError(ValueError):

@@ -99,14 +99,16 @@ def supplies(names, ramp=True):
     return "\n".join(lines)
 
 
-def initial(vdd, thresholds=(), clock=False):
-    """Settled values of the ladder, the selectors and the clock receiver."""
+def initial(vdd, thresholds=(), clock=False, dac_table=None):
+    """Settled values of the ladder, the selectors and the clock receiver;
+    the selectors' from the DAC's own table where it is given."""
     values = {f"tap{k}": vdd * (0.35 + 0.30 * k / 16) for k in range(17)}
     values["v50"] = vdd / 2
     if clock:
         values.update({"xcrx.x": vdd / 2, "xcrx.y1": vdd / 2})
     for index, code in enumerate(thresholds):
-        values[f"vth{index}"] = vdd * (0.35 + 0.30 * code / 256)
+        values[f"vth{index}"] = (dac_table[code] if dac_table is not None
+                                 else vdd * (0.35 + 0.30 * code / 256))
     return ".ic " + " ".join(f"v({n})={v:.4f}" for n, v in values.items())
 
 
@@ -298,12 +300,13 @@ def samplers(codes, values, mux_sel=0, thresholds=True, demuxes=True):
     return parts
 
 
-def lane_deck(levels, codes, values, vdd, t_stop):
+def lane_deck(levels, codes, values, vdd, t_stop, dac_table=None):
     parts = [supplies(SUPPLIES), tx_clock(vdd), tx_data(levels, vdd),
              tx_lane(), tx_clock_wire(), rx_front(codes.term, values),
              clock_path(codes.term, codes.delay, values)]
     parts += samplers(codes, values)
-    parts.append(initial(vdd, codes.thresholds, clock=True))
+    parts.append(initial(vdd, codes.thresholds, clock=True,
+                         dac_table=dac_table))
     vectors = ["v(inp0,inn0)", "v(inp3,inn3)", "v(clk0)", "v(clk180)",
                "v(clk1)"]
     vectors += [f"v(dq{i}_{k})" for i in range(6) for k in range(4)]
@@ -418,7 +421,7 @@ def trip_run(ctx, thresholds, inputs, name, sel=0):
                   f"Bn{index} ctn{index} 0 V=v(v50)-{x / 2:.6e}",
                   f"Bt{index} vth{index}_s 0 V=v(v50)+{th:.6e}",
                   f"Rt{index} vth{index}_s vth{index} 10k",
-                  f"Ct{index} vth{index} 0 {{50f*cspread}}",
+                  f"Ct{index} vth{index} 0 {{200f*cspread}}",
                   calmux(index, sel, (f"ctp{index}", f"ctn{index}")),
                   slicer(index, phase, ctx.values[f"sl{phase}{eye}"]),
                   f"Cq{index} q{index} 0 {{1f*cspread}}"]
@@ -833,7 +836,8 @@ def main():
     def segment(index):
         part = segment_symbols(levels, index)
         t_stop = T0 + part.size * UI
-        body, vectors = lane_deck(part, codes, ctx.values, ctx.vdd, t_stop)
+        body, vectors = lane_deck(part, codes, ctx.values, ctx.vdd, t_stop,
+                                  dac_table)
         t, columns = simulate(body, vectors, t_stop, ctx.folder,
                               f"lane{index}", ctx.corner)
         result = segment_figures(ctx, t, columns, part, t_first)

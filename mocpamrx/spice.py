@@ -75,9 +75,14 @@ def run(deck, workdir, corner=None, name="run", timeout=3600):
     """
     workdir = Path(workdir)
     header, netlist = context(workdir, corner)
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {OSDI.format(pdk_root())}\n")
+    # Runs side by side share a folder, so the file is replaced whole and
+    # never seen half written.
+    init = f"set num_threads=1\nosdi {OSDI.format(pdk_root())}\n"
+    target = workdir / ".spiceinit"
+    if not target.exists() or target.read_text() != init:
+        temporary = workdir / f".spiceinit.{os.getpid()}.{name}"
+        temporary.write_text(init)
+        os.replace(temporary, target)
     path = workdir / f"{name}.sp"
     path.write_text(f"{name}\n.include \"{header}\"\n.include \"{netlist}\"\n"
                     + deck + "\n.end\n")

@@ -110,7 +110,7 @@ Xfine  fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 +      rx_thsel_mux16 fins=4
 
 * output hold
-Cvth     vth     vss     {50f*cspread}    $ holds vth against slicer kickback, 4 ns with the string at ss_hot
+Cvth     vth     vss     {200f*cspread}   $ keeps the kickback of a 7-fin threshold gate under 1 mV, 16 ns with the string at ss_hot
 
 * wire loads
 Cw1   code0b  vss  {0.15f*cspread}

@@ -154,7 +154,7 @@ def test_settling_passes_values():
 
 def test_unsettled_step_raises():
     with pytest.raises(dac.TableError, match="did not settle"):
-        dac.settling(settle_measures(full=49.99))
+        dac.settling(settle_measures(full=199.99))
 
 
 def test_missing_settling_raises():

@@ -10,16 +10,16 @@ Cv50load v50  0  20f   $ stand-in: CTLE reference, six calmux and six slicer gat
 * selector under test
 * Code bits come from PWL sources behind 1 kohm. The table loop alters their
 * DC values. The transient steps from code 8 to 248 at 1 ns and to 247 at
-* 51 ns, both landing near the middle of the fine string where the source
+* 201 ns, both landing near the middle of the fine string where the source
 * resistance of vth is highest.
 Vcode7  source7  0  dc 0 pwl(0 0 1n 0 1.02n {vdd})
 Vcode6  source6  0  dc 0 pwl(0 0 1n 0 1.02n {vdd})
 Vcode5  source5  0  dc 0 pwl(0 0 1n 0 1.02n {vdd})
 Vcode4  source4  0  dc 0 pwl(0 0 1n 0 1.02n {vdd})
-Vcode3  source3  0  dc 0 pwl(0 {vdd} 51n {vdd} 51.02n 0)
-Vcode2  source2  0  dc 0 pwl(0 0 51n 0 51.02n {vdd})
-Vcode1  source1  0  dc 0 pwl(0 0 51n 0 51.02n {vdd})
-Vcode0  source0  0  dc 0 pwl(0 0 51n 0 51.02n {vdd})
+Vcode3  source3  0  dc 0 pwl(0 {vdd} 201n {vdd} 201.02n 0)
+Vcode2  source2  0  dc 0 pwl(0 0 201n 0 201.02n {vdd})
+Vcode1  source1  0  dc 0 pwl(0 0 201n 0 201.02n {vdd})
+Vcode0  source0  0  dc 0 pwl(0 0 201n 0 201.02n {vdd})
 Rcode7  source7  code7  1k
 Rcode6  source6  code6  1k
 Rcode5  source5  code5  1k
@@ -98,15 +98,15 @@ echo "dac_tree_error_lsb = $worst"
 * settling
 * A 1 ps limit costs 25 s per ns on this deck. With 10 ps the waveform
 * differs from a 1 ps run by under 0.1 LSB from 0.5 ns after the step on.
-tran 1p 71n 0 10p
+tran 1p 281n 0 10p
 let tolerance = 0.5 * 0.30 * $supply / 256
 let late = abs(v(vth1) - $final248) gt tolerance
-let window = (time gt 1n) * (time lt 51n)
+let window = (time gt 1n) * (time lt 201n)
 let settle = 1e9 * (vecmax(time * late * window) - 1n)
 echo "dac_settle_full_ns = $&settle"
 let late = abs(v(vth1) - $final247) gt tolerance
-let window = (time gt 51n) * (time lt 71n)
-let settle = 1e9 * (vecmax(time * late * window) - 51n)
+let window = (time gt 201n) * (time lt 281n)
+let settle = 1e9 * (vecmax(time * late * window) - 201n)
 echo "dac_settle_lsb_ns = $&settle"
 echo run_done
 .endc

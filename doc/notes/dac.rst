@@ -156,3 +156,15 @@ The first step sequence ended on codes 128, 0 and 255, whose fine nodes sit
 at or next to a coarse switch, so it understated the settling time by
 several times. The steps now end on codes 248 and 247, near the middle of
 the fine string, where the source resistance of vth is highest.
+
+Threshold hold capacitor raised to 200 fF
+-----------------------------------------
+
+In a lane run at tt, 8 of the 9 symbol errors were level 3 read as level 2
+on the clk180 phase, so its high slicer (G of 4.25) decided 0, while the
+trained threshold was within 5 mV of the eye centre in a 38 mV eye. The
+likely cause, not yet shown by a run of its own, is the threshold pair's
+kickback into vth at every decision: with 50 fF behind the 40 kohm fine
+string, the pattern-dependent part of that kick, multiplied by G at the data
+input, takes a large share of the margin. The hold capacitor is now 200 fF. Full-scale settling grows about fourfold, so the settling bench now
+steps at 1 ns and 201 ns and allows 200 ns and 80 ns.

@@ -49,7 +49,7 @@ operating point of the switch trees. Four changes bring it within budget:
 * the DAC table is taken on one selector, since each other fine string
   draws under 0.1% of a coarse segment's current;
 * the slicer trip runs drive the threshold pair from a bench source behind
-  the selector's own 50 fF, and the DAC enters through its transistor table.
+  the selector's own hold capacitor, and the DAC enters through its transistor table.
   The offset after trim is measured with the chosen code's voltage from that
   table on the threshold pair.
 
