@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import dac, measure, pam4, plots, termination, training
-from .netlist import code_nets, instance, mismatch_params, subckt, wire_loads
+from .netlist import code_nets, instance, mismatch_params, wire_loads
 from .pwl import pwl
 from .spice import ROOT, SpiceError, corner_name, corners, read_wrdata, run
 

@@ -51,12 +51,6 @@ def instance(block, name, nets, params=None):
     return line
 
 
-def bus(prefix, width, value_bits=None):
-    """Port map of a bus: {'code0': 'net', ...} for instance()."""
-    return {f"{prefix}{k}": (value_bits[k] if value_bits else f"{prefix}{k}")
-            for k in range(width)}
-
-
 def code_nets(code, width, high, low):
     """Bit nets of a static register value, LSB first."""
     return [high if (code >> k) & 1 else low for k in range(width)]
