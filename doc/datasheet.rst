@@ -153,14 +153,136 @@ its bench and the failures met on the way.
 ==============
 
 The table below gives the figures of one full sign-off run, ``signoff run
-signoff/pam4_lane.toml`` as ``.ci/run`` calls it, at the three corners of the
-locked limits. Every figure is from schematic simulation in ngspice 45. The
+signoff/pam4_lane.toml`` as ``.ci/run`` calls it on a fresh clone, at the
+three corners of the locked limits (2297 s of CI wall time). Every figure is from schematic simulation in ngspice 45. The
 lane figures come from the ``lane`` bench (mocpamrx/lane.py) and the block
 figures from the ``blocks`` bench (mocpamrx/blocks.py). A short run proves no
 low error rate: each corner compares 512 PAM4 symbols (1,024 bits), and
 ngspice's devices carry no noise in transient.
 
-RESULTS_TABLE
+.. list-table:: Figures by corner
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - PRBS15 symbol errors, long trace
+     - 0
+     - 0
+     - 0
+     - 34
+     - lane
+   * - PAM4 symbols compared
+     - at least 512
+     - 512
+     - 512
+     - 512
+     - lane
+   * - Worst eye height at the slicer input (mV)
+     - at least 20 at ss_hot
+     - 38.3
+     - 27.3
+     - 39.2
+     - lane
+   * - Worst eye width at the slicer input (UI)
+     - at least 0.30 at ss_hot
+     - 0.751
+     - 0.721
+     - 0.733
+     - lane
+   * - Energy, whole clock wire counted (pJ/bit)
+     - at most 0.6 at tt
+     - 0.326
+     - 0.276
+     - 0.392
+     - lane
+   * - Energy, 1/16 of the clock wire (pJ/bit)
+     - printed only
+     - 0.199
+     - 0.165
+     - 0.243
+     - lane
+   * - Trained phase against the eye centre (ps)
+     - at most 3
+     - 4.06
+     - 4.21
+     - 1.61
+     - lane
+   * - Trained thresholds against the eye centres (mV)
+     - at most 6.6
+     - 5.59
+     - 4.79
+     - 5.13
+     - lane
+   * - Slicer offset before trim, worst of six, lane seed (mV)
+     - printed only
+     - 84.8
+     - 82.6
+     - 84.1
+     - lane
+   * - Slicer offset after trim, worst of six, lane seed (mV)
+     - at most 5 (mismatch bench)
+     - 2.08
+     - 6.71
+     - 6.47
+     - lane
+   * - Termination after calibration (ohm)
+     - 45 to 55
+     - 49.6
+     - 49.5
+     - 49.2
+     - blocks
+   * - Pull-up trim code
+     - printed only
+     - 15
+     - 26
+     - 5
+     - blocks
+   * - Pull-down trim code
+     - printed only
+     - 15
+     - 26
+     - 6
+     - blocks
+   * - Threshold at code 0 (% of vdd)
+     - at most 36
+     - 35
+     - 35
+     - 35
+     - blocks
+   * - Threshold at code 255 (% of vdd)
+     - at least 64
+     - 64.8
+     - 64.8
+     - 64.9
+     - blocks
+   * - Smallest DAC step (LSB)
+     - at least 0.1
+     - 0.959
+     - 0.952
+     - 0.965
+     - blocks
+   * - Mean DAC step (% of vdd)
+     - at most 0.12
+     - 0.117
+     - 0.117
+     - 0.117
+     - blocks
+   * - Largest delay step (ps)
+     - at most 2.5
+     - 2.11
+     - 3.08
+     - 2.07
+     - blocks
+   * - Delay range (ps)
+     - at least 70
+     - 111.6
+     - 152.4
+     - 86.7
+     - blocks
 
 The eye at the slicer input at the typical corner is shown below, folded over
 two UI from segment 0 of the lane run (256 checked symbols).
@@ -177,7 +299,33 @@ clock wire, and that share is printed beside it as
 ``energy_share16_pj_per_bit``. The table below gives each supply at the
 typical corner, from the same run as section 4.
 
-ENERGY_TABLE
+.. list-table:: Supply power at tt (mW)
+   :header-rows: 1
+
+   * - Part
+     - mW
+   * - TX data serialisers
+     - 0.0129
+   * - TX data SST driver and pre-drivers
+     - 2.06
+   * - RX data termination, replicas open
+     - 2.46
+   * - forwarded-clock serialiser and driver
+     - 1.87
+   * - forwarded-clock termination
+     - 2.48
+   * - clock receiver, delay, phase split, dividers
+     - 0.342
+   * - CTLE
+     - 0.925
+   * - six slicers
+     - 0.07
+   * - ladder, six selectors, six muxes
+     - 0.123
+   * - six demuxes
+     - 0.0884
+   * - total
+     - 10.4
 
 6. Training results
 ===================
@@ -188,10 +336,47 @@ run, are listed below. The offsets are those of the lane's one mismatch seed
 input. The offset after trim is the trip point measured with the trimmed
 code's DAC voltage on the threshold pair.
 
-TRAINING_TABLE
+.. list-table:: Trained codes and slicer offsets (slicers 0-2 on clk0, 3-5 on clk180, low, mid, high)
+   :header-rows: 1
+
+   * - Corner
+     - Term up/dn
+     - Delay
+     - Threshold codes
+     - Offset before trim (mV)
+     - Offset after trim (mV)
+     - G
+   * - tt
+     - 15/15
+     - 62
+     - 94, 109, 158, 135, 111, 136
+     - 23.1, 49.2, -33.8, -84.8, 42.8, 18.9
+     - 2.08, -0.366, 1.34, -1.1, 0.854, -0.122
+     - 3.12, 3.29, 3.41, 4.05, 3.68, 4.16
+   * - ss_hot
+     - 26/26
+     - 49
+     - 95, 105, 156, 140, 111, 136
+     - 24.5, 48.7, -32.1, -82.6, 41.9, 17.7
+     - -0.122, -1.34, 3.3, 5.98, 6.71, 1.83
+     - 3.04, 3.15, 3.28, 4.14, 3.66, 4.17
+   * - ff_cold
+     - 5/6
+     - 45
+     - 93, 108, 158, 134, 113, 136
+     - 25.5, 49.2, -33.8, -84.1, 44.6, 21.6
+     - -0.61, -1.34, 2.08, 3.54, 3.05, 6.47
+     - 3.13, 3.26, 3.33, 4.15, 3.56, 4.18
 
 7. Open items
 =============
+
+Three rows of the run in section 4 miss their limits. The lane makes 34
+symbol errors in 512 at ff_cold, with its trained phase 1.6 ps and its
+thresholds 5.1 mV from the eye centres, and the cause is not found yet. The
+largest step of clk_delay is 3.08 ps at ss_hot, because its smallest
+switched load adds more than one LSB. The trained phase is 4.1 ps from the
+eye centre at tt and 4.2 ps at ss_hot, against the project's 3 ps.
 
 The specification's mismatch, short-trace, logic and flow benches, the
 statistical-eye model, the sequencer RTL and the four faults are not built
