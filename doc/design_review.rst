@@ -135,10 +135,9 @@ what the design does about it now.
    * - S3
      - Demux outputs change on the clock edges on which the logic captures
        them.
-     - The demux loads its word on clk2 retimed by its own clock, and the
-       counter in clk_phase toggles clk1 on the falling edge of clk2, so the
-       words change away from the clk1 edges. In a lane run at tt the words
-       changed 92 to 158 ps before the nearest clk1 edge. The lane bench
+     - The demux loads its word on clk2 retimed by its own clock. In a lane
+       run at tt the words of a clk0 and a clk180 demux changed 92 to 158 ps
+       before the nearest clk1 edge. The lane bench
        captures the words on both clk1 edges as the logic will. The input
        delays of the logic's timing are not built yet.
    * - S4
