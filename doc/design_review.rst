@@ -5,8 +5,8 @@ PAM4 lane design review
 1. Faults found in the plan
 ===========================
 
-The plan was reviewed before any circuit was designed, and each fault below
-was shown with a worked case. The table gives the failing case, its severity,
+The faults below were found in the plan before any circuit was designed,
+each shown with a worked case. The table gives the failing case, its severity,
 the fix carried into the design, and the run or test that covers it today.
 Where that run is not built yet, the entry says so, and the item stands in
 ``signoff/pending``.
