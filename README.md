@@ -72,7 +72,8 @@ bench, not built yet, is to judge.
 ## Use
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
-corner (about 40 CPU minutes), and the second runs the project's tests.
+corner (about 40 minutes of wall time, up to four ngspice runs side by side),
+and the second runs the project's tests.
 
 ```
 make lane
