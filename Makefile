@@ -8,7 +8,7 @@ RUN     := PATH=$(BIN):$$PATH
 CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 
-.PHONY: all venv test lane blocks channel plots signoff clean
+.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff clean
 
 all: test
 
@@ -30,12 +30,23 @@ lane: venv
 blocks: venv
 	$(RUN) signoff sim $(CONFIG) blocks --corner $(CORNER)
 
+logic: venv
+	$(RUN) signoff sim $(CONFIG) logic
+
 signoff: venv
 	$(RUN) signoff run $(CONFIG)
 
 # ---------------------------------------------------------------- generated
 channel: venv
 	$(RUN) python channel/fit_channel.py
+
+logic-cases: venv
+	$(RUN) python -m mocpamrx.logic_cases
+
+# model cases of the logic bench: the lane's pre-runs at every corner, about
+# 25 CPU minutes a corner, three corners side by side
+model-cases: venv
+	$(RUN) python -m mocpamrx.cases
 
 # eye plot of the last lane run at tt made with python -m mocpamrx.lane
 plots:

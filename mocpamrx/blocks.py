@@ -1,13 +1,21 @@
 # ---------------------------------------------------------------------------
-# blocks.py: block figures at one corner
+# blocks.py: block figures, model cases and timing margins at one corner
 # ---------------------------------------------------------------------------
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import dac, delay, termination
-from .spice import ROOT, corner_name
+import numpy as np
+
+from . import dac, deck, delay, extract, lane, logic, model, termination
+from .link import Codes
+from .spice import ROOT, SpiceError, corner_name, corners
+
+PULSE_DECK = "blocks/pulse.sp"
+PULSE_SYMBOLS = 112
+TRACES = {"long": "v(inp0_long,inn0_long)", "short": "v(inp0_short,inn0_short)"}
 
 # Figures the sign-off rows read, and the trim codes beside them
 PRINTED = {
@@ -19,26 +27,138 @@ PRINTED = {
 }
 
 
-def main():
-    corner = corner_name()
-    folder = Path(os.environ.get("SIGNOFF_DIR")
-                  or ROOT / "build" / "blocks" / corner)
+class Context:
+    def __init__(self):
+        self.corner = corner_name()
+        self.vdd = float(os.environ.get("SIGNOFF_VDD")
+                         or corners()[self.corner]["vdd"])
+        self.folder = Path(os.environ.get("SIGNOFF_DIR")
+                           or ROOT / "build" / "blocks" / self.corner)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.timeout = 20 * 60
 
-    # three independent block runs, side by side
-    with ThreadPoolExecutor(3) as pool:
+
+# ---------------------------------------------------------------------------
+# Delay line
+# ---------------------------------------------------------------------------
+
+def delay_figures(ctx):
+    """Step, range and duty shift of clk_delay from its stepped table, and
+    the table itself."""
+    table = lane.delay_table(ctx)
+    figures = delay.figures(list(table[:, 0] * 1e12))
+    figures["delay_code0_ps"] = table[0, 0] * 1e12
+    figures["delay_duty_shift_ps"] = float(np.max(np.abs(table[:, 1] - table[:, 0]))) * 1e12
+    return figures, table
+
+
+# ---------------------------------------------------------------------------
+# Pulse responses of both traces
+# ---------------------------------------------------------------------------
+
+def pulse_run(ctx, term_codes):
+    levels = lane.symbols(PULSE_SYMBOLS)
+    stimulus, t_stop = lane.stimulus_include(levels, ctx.vdd)
+    codes = []
+    for prefix, value in (("up", term_codes[0]), ("dn", term_codes[1])):
+        codes += [lane.static(f"{prefix}{k}", (value >> k) & 1, ctx.vdd)
+                  for k in range(5)]
+    folder = ctx.folder / "pulse"
+    deck.run(PULSE_DECK, folder, {"stimulus.inc": stimulus,
+                                  "codes.inc": "\n".join(codes)},
+             timeout=ctx.timeout)
+    t, columns = deck.read_waveform(folder / "pulse.dat", list(TRACES.values()),
+                                    t_stop)
+    start, stop = lane.T0 + lane.FIT_START * lane.UI, t_stop - lane.UI
+    fits = {}
+    for trace, name in TRACES.items():
+        fit = extract.fit_pulse(t, columns[name], levels, lane.T0, lane.UI,
+                                lane.PULSE_CURSORS, start, stop)
+        compression = extract.fit_compression(t, columns[name], levels, lane.T0,
+                                              lane.UI, fit[0], fit[1], start, stop)
+        fits[trace] = (fit, compression)
+    return fits
+
+
+# ---------------------------------------------------------------------------
+# Model and margins
+# ---------------------------------------------------------------------------
+
+# The blocks bench has no mismatch and no trip runs, so each slicer's table
+# is the DAC voltage against v50 through the design ratio G of its pairs.
+G_DESIGN = 3.5
+
+
+def design_thresholds(dac_table, vdd):
+    return np.tile(G_DESIGN * (np.asarray(dac_table) - vdd / 2), (6, 1))
+
+
+def margins(ctx, fits, instants, thresholds, legs, noise):
+    """Timing margin of each trace at the codes the RTL trains on its model."""
+    out, tubs = {}, {}
+    for trace, (fit, compression) in fits.items():
+        case = lane.model_case(ctx, trace, fit, compression, instants,
+                               thresholds, legs, noise, 0.0)
+        case["source"] = (f"blocks bench at {ctx.corner}, schematic (pulse run, "
+                          f"delay table, DAC table, termination tables)")
+        (ctx.folder / f"case_{trace}.json").write_text(json.dumps(case))
+        trained = logic.train_on_model(case, ctx.folder / f"logic_{trace}")
+        codes = Codes(thresholds=[int(c) for c in trained["thresholds"]],
+                      delay=int(trained["delay"]),
+                      term_up=int(trained["term_up"]),
+                      term_dn=int(trained["term_dn"]),
+                      boost=1 if trace == "long" else 0)
+        margin, budget = model.timing_margin(case, codes)
+        out[f"margin_{trace}_ui"] = margin
+        for name, value in budget.items():
+            out[f"margin_{trace}_{name}"] = value
+        out[f"training_flags_{trace}"] = sum(bool(v) for v in trained["flags"].values())
+        tubs[trace] = model.bathtub(case, codes)
+    model.bathtub_plot(tubs, ctx.folder / "bathtub.png",
+                       f"bathtub at the trained codes, {ctx.corner} (model)")
+    return out
+
+
+def main():
+    ctx = Context()
+    cpu_start = deck.cpu_seconds()
+    deck.signoff_files()
+
+    # independent block runs, side by side
+    with ThreadPoolExecutor(4) as pool:
         jobs = {
-            "term": pool.submit(termination.figures, corner, folder / "term"),
-            "dac": pool.submit(lambda: dac.measure(corner, folder / "dac")[0]),
-            "delay": pool.submit(lambda: delay.measure(corner,
-                                                       folder / "delay")[1]),
+            "term": pool.submit(termination.figures, ctx.corner, ctx.folder / "term"),
+            "tables": pool.submit(termination.extract, ctx.corner,
+                                  ctx.folder / "term_tables"),
+            "dac": pool.submit(dac.measure, ctx.corner, ctx.folder / "dac"),
+            "delay": pool.submit(delay_figures, ctx),
         }
         results = {name: job.result() for name, job in jobs.items()}
+    figures_dac, dac_table = results["dac"]
+    figures_delay, line = results["delay"]
+    results["dac"], results["delay"] = figures_dac, figures_delay
+    term = results["term"]
+    term_codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
+
+    # pulse responses of both traces and the noise at the slicer input
+    fits = pulse_run(ctx, term_codes)
+    noise = lane.front_noise(ctx, lane.Codes(term=term_codes))
+
+    # model cases and margins
+    instants = np.mod(line, lane.PERIOD)
+    tables = results["tables"]
+    out = margins(ctx, fits, instants, design_thresholds(dac_table, ctx.vdd),
+                  (tables.up_ohm, tables.dn_ohm), noise)
 
     for name, keys in PRINTED.items():
         for key in keys:
             if key not in results[name]:
-                raise SystemExit(f"blocks: the {name} run gave no {key}")
+                raise SpiceError(f"blocks: the {name} run gave no {key}")
             print(f"{key} = {float(results[name][key]):.6g}")
+    print(f"noise_mv = {noise * 1e3:.6g}")
+    for key, value in out.items():
+        print(f"{key} = {float(value):.6g}")
+    print(f"cpu_seconds = {deck.cpu_seconds() - cpu_start:.6g}")
 
 
 if __name__ == "__main__":

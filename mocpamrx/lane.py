@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
-# lane.py: PRBS15 lane bench on transistors, long trace
+# lane.py: PRBS lane bench on transistors, long trace
 # ---------------------------------------------------------------------------
-import math
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dac, measure, pam4, plots, termination, training
-from .netlist import code_nets, instance, mismatch_params, wire_loads
+from . import (dac, deck, extract, logic, measure, model, pam4, plots,
+               termination, training, trips)
+from .netlist import mismatch_params
 from .pwl import pwl
-from .spice import ROOT, SpiceError, corner_name, corners, read_wrdata, run
+from .spice import ROOT, SpiceError, corner_name, corners
 
 # ---------------------------------------------------------------- timing
 UI          = 62.5e-12
@@ -21,15 +22,18 @@ BIT_RATE    = 32e9
 EDGE        = 15e-12
 R_SOURCE    = 50
 T0          = 4 * PERIOD
-STEP        = "2p"
-TRIP_STEP   = "1p"
+LANE_DECK   = "lane/lane.sp"
 
 # ---------------------------------------------------------------- pattern
-WARM        = 64
+# The checked symbols run in SEGMENTS transients side by side. Each has WARM
+# symbols before its checked stretch, for the channel's memory and the
+# clock path to start, and TAIL after it, for the demux and the 1:2 capture
+# to deliver the last word.
 CHECKED     = 512
-TAIL        = 32
-# The threshold steps count ones over the short pre-run, so the seeds are
-# chosen to give each level within 2% of a quarter on both clock phases there.
+SEGMENTS    = 4
+PER_SEGMENT = CHECKED // SEGMENTS
+WARM        = 24
+TAIL        = 24
 MSB_SEED    = 0x1357
 LSB_SEED    = 0x52C9
 
@@ -42,7 +46,7 @@ MISMATCH_SIGMA = 0.015
 # ---------------------------------------------------------------- registers
 BOOST_LONG  = 1
 SLICERS     = [(phase, eye) for phase in (0, 1) for eye in range(3)]
-RREF        = 100
+MID_CODE    = 128
 
 SUPPLIES = {
     "ser":   "TX data serialisers",
@@ -58,13 +62,22 @@ SUPPLIES = {
 }
 CLOCK_WIRE = ("csst", "cterm")
 
+VECTORS = (["v(xlane.xslice0.inp,xlane.xslice0.inn)",
+            "v(xlane.xslice3.inp,xlane.xslice3.inn)",
+            "v(xlane.ctlep)", "v(xlane.clk0)", "v(xlane.clk180)", "v(clk1)"]
+           + [f"v(dq{s}_{k})" for s in range(6) for k in range(4)]
+           + [f"i(vdd_{n})" for n in SUPPLIES])
+PHASE_INPUT = {0: "v(xlane.xslice0.inp,xlane.xslice0.inn)",
+               1: "v(xlane.xslice3.inp,xlane.xslice3.inn)"}
+PHASE_CLOCK = {0: "v(xlane.clk0)", 1: "v(xlane.clk180)"}
+
 
 def log(text):
     print(f"* {text}", file=sys.stderr, flush=True)
 
 
 # ---------------------------------------------------------------------------
-# Mismatch
+# Include files of the lane deck
 # ---------------------------------------------------------------------------
 
 def mismatch():
@@ -72,44 +85,16 @@ def mismatch():
     rng = np.random.default_rng(MISMATCH_SEED)
     values = {}
     for name, block in [("ctle", "rx_ctle"), ("crx", "clk_rx")] + \
-            [(f"sl{p}{e}", "rx_slicer") for p, e in SLICERS]:
+            [(f"slice{s}", "rx_slicer") for s in range(6)]:
         values[name] = {p: float(rng.normal(0.0, MISMATCH_SIGMA))
                         for p in mismatch_params(block)}
     return values
 
 
-def params_text(values):
-    return {k: f"{v:.5f}" for k, v in values.items()}
-
-
-# ---------------------------------------------------------------------------
-# Deck sections
-# ---------------------------------------------------------------------------
-
-# The lane has dynamic flops with no DC path, so every transient starts from
-# zero with the supplies ramped up, and the slow nodes are given their
-# settled values as initial conditions.
-RAMP = 50e-12
-
-
-def supplies(names, ramp=True):
-    ramp = f"PWL(0 0 {RAMP:.3e} {{vdd}})" if ramp else "{vdd}"
-    lines = [f"V{n} vdd_{n} 0 {ramp}" for n in names]
-    lines.append(f"Vhi hi 0 {ramp}")
-    return "\n".join(lines)
-
-
-def initial(vdd, thresholds=(), clock=False, dac_table=None):
-    """Settled values of the ladder, the selectors and the clock receiver;
-    the selectors' from the DAC's own table where it is given."""
-    values = {f"tap{k}": vdd * (0.35 + 0.30 * k / 16) for k in range(17)}
-    values["v50"] = vdd / 2
-    if clock:
-        values.update({"xcrx.x": vdd / 2, "xcrx.y1": vdd / 2})
-    for index, code in enumerate(thresholds):
-        values[f"vth{index}"] = (dac_table[code] if dac_table is not None
-                                 else vdd * (0.35 + 0.30 * code / 256))
-    return ".ic " + " ".join(f"v({n})={v:.4f}" for n, v in values.items())
+def mismatch_include(values):
+    return "\n".join(f".param mm_{name}_{param.removeprefix('dvt_')}={value:.6f}"
+                     for name, params in values.items()
+                     for param, value in params.items())
 
 
 def source(name, node, text):
@@ -122,502 +107,252 @@ def tx_clock(vdd):
     ramp = EDGE / 0.8
     high = UI - ramp
     lines = []
-    for name, delay in (("txclk", PERIOD), ("txclkb", PERIOD + UI)):
+    for name, delay in (("tclk", PERIOD), ("tclkb", PERIOD + UI)):
         text = (f"PULSE(0 {vdd:.4f} {delay - ramp / 2:.5e} {ramp:.5e} "
                 f"{ramp:.5e} {high:.5e} {PERIOD:.5e})")
-        lines.append(source(name, "t" + name[2:], text))
+        lines.append(source(name, name, text))
     return "\n".join(lines)
 
 
 def tx_data(levels, vdd):
     """Four 8 Gb/s streams: even and odd symbols of the two driver bits."""
-    msb = np.asarray(levels) >> 1
-    lsb = np.asarray(levels) & 1
-    v_of = lambda bit: bit * vdd
+    msb, lsb = pam4.driver_bits(levels)
     t0 = T0 - UI / 2
     lines = []
-    for name, bits in (("m", msb), ("l", lsb)):
+    for name, bits in (("dm", msb), ("dl", lsb)):
         for phase in (0, 1):
-            stream = bits[phase::2]
-            lines.append(source(f"d{name}{phase}", f"d{name}{phase}",
-                                pwl(stream, PERIOD, EDGE, t0, v_of)))
+            lines.append(source(f"{name}{phase}", f"{name}{phase}",
+                                pwl(bits[phase::2], PERIOD, EDGE, t0,
+                                    lambda bit: bit * vdd)))
     return "\n".join(lines)
 
 
-def tx_lane():
-    return "\n".join([
-        instance("tx_ser2", "ser_m", dict(d0="dm0", d1="dm1", clk="tclk",
-                 clkb="tclkb", out="ser_m", vdd="vdd_ser", vss="0")),
-        instance("tx_ser2", "ser_l", dict(d0="dl0", d1="dl1", clk="tclk",
-                 clkb="tclkb", out="ser_l", vdd="vdd_ser", vss="0")),
-        instance("tx_sst", "sst", dict(msb="ser_m", lsb="ser_l", pad="pad_tx",
-                 vdd="vdd_sst", vss="0")),
-        instance("chan_long", "chan", dict(**{"in": "pad_tx"}, out="pad_d")),
-        wire_loads(["ser_m", "ser_l"]),
-    ])
+def stimulus_include(levels, vdd, delay_steps=None):
+    """TX data and clock of the given symbols, the stop time, and the delay
+    code stepped through (code, start) pairs where given."""
+    t_stop = T0 + len(levels) * UI
+    parts = [f".param tstop={t_stop:.6e}", tx_clock(vdd), tx_data(levels, vdd)]
+    if delay_steps:
+        codes = [code for code, _ in delay_steps]
+        window = delay_steps[1][1] - delay_steps[0][1]
+        for bit in range(7):
+            stream = [(code >> bit) & 1 for code in codes]
+            parts.append(f"Vdelay{bit} delay{bit} 0 " +
+                         pwl(stream, window, EDGE, delay_steps[0][1],
+                             lambda b: b * vdd))
+    return "\n".join(parts), t_stop
 
 
-def tx_clock_wire():
-    return "\n".join([
-        instance("tx_ser2", "ser_c", dict(d0="hi", d1="0", clk="tclk",
-                 clkb="tclkb", out="ser_c", vdd="vdd_csst", vss="0")),
-        instance("tx_sst", "sstc", dict(msb="ser_c", lsb="ser_c",
-                 pad="padc_tx", vdd="vdd_csst", vss="0")),
-        instance("chan_long", "chanc", dict(**{"in": "padc_tx"}, out="pad_c")),
-        wire_loads(["ser_c"]),
-    ])
+# The lane deck ramps its supplies over RAMP from zero.
+RAMP = 50e-12
 
 
-def term_nets(codes):
-    up = code_nets(codes[0], 5, "hi", "0")
-    dn = code_nets(codes[1], 5, "hi", "0")
-    nets = {f"up{k}": up[k] for k in range(5)}
-    nets.update({f"dn{k}": dn[k] for k in range(5)})
-    return nets
+def static(net, bit, vdd):
+    """Register bit from the logic, ramped with the supplies."""
+    level = f"pwl(0 0 {RAMP:.3e} {vdd:.4f})" if bit else "0"
+    return f"V{net} {net} 0 {level}"
 
-
-def rx_front(term_codes, values):
-    """Termination, zqcal replicas (open), ladder and CTLE."""
-    return "\n".join([
-        instance("rx_term", "term", dict(pad="pad_d", vdd="vdd_term", vss="0",
-                 **term_nets(term_codes))),
-        instance("rx_zqcal", "zq", dict(rref="rref", cal_en="0",
-                 vcal_up="vcal_up", vcal_dn="vcal_dn", vdd="vdd_term", vss="0",
-                 **term_nets(term_codes))),
-        f"Rref rref 0 {RREF}",
-        instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0", v50="v50",
-                 **{f"taps{k}": f"tap{k}" for k in range(17)})),
-        instance("rx_ctle", "ctle", dict(**{"in": "pad_d"}, ref="v50",
-                 boost="hi" if BOOST_LONG else "0", outp="ctlep", outn="ctlen",
-                 vdd="vdd_ctle", vss="0"), params_text(values["ctle"])),
-        wire_loads(["ctlep", "ctlen", "vcal_up", "vcal_dn", "v50"]),
-    ])
-
-
-def calmux(index, sel, inputs=("ctlep", "ctlen")):
-    s1, s0 = (sel >> 1) & 1, sel & 1
-    return instance("rx_calmux", f"mux{index}", dict(
-        ctlep=inputs[0], ctlen=inputs[1], v50="v50", vcal_up="vcal_up",
-        vcal_dn="vcal_dn", sel1="hi" if s1 else "0", sel0="hi" if s0 else "0",
-        inp=f"inp{index}", inn=f"inn{index}", vdd="vdd_dac", vss="0"))
-
-
-def thsel(index, code):
-    bits = code_nets(code, 8, "hi", "0")
-    nets = {f"taps{k}": f"tap{k}" for k in range(17)}
-    nets.update({f"code{k}": bits[k] for k in range(8)})
-    return instance("rx_thsel", f"th{index}", dict(vth=f"vth{index}",
-                    vdd="vdd_dac", vss="0", **nets))
-
-
-def slicer(index, phase, values):
-    clock = "clk0" if phase == 0 else "clk180"
-    return instance("rx_slicer", f"sl{index}", dict(
-        inp=f"inp{index}", inn=f"inn{index}", thp=f"vth{index}", thn="v50",
-        clk=clock, q=f"q{index}", qb=f"qb{index}", vdd="vdd_slc", vss="0"),
-        params_text(values))
-
-
-def demux(index, phase):
-    clock = "clk0" if phase == 0 else "clk180"
-    nets = {f"q{k}": f"dq{index}_{k}" for k in range(4)}
-    return instance("rx_demux", f"dm{index}", dict(d=f"q{index}", clk=clock,
-                    clk4="clk4", clk2="clk2", vdd="vdd_dmx", vss="0", **nets))
-
-
-def demux_loads(index):
-    # stand-in for the input of a logic flop of the final 1:2
-    return "\n".join(f"Cl_{index}_{k} dq{index}_{k} 0 {{0.5f*cspread}}"
-                     for k in range(4))
-
-
-def clock_path(term_codes, delay, values):
-    """Clock receiver chain; delay is a code or a list of seven bit nets."""
-    bits = delay if isinstance(delay, list) else code_nets(delay, 7, "hi", "0")
-    return "\n".join([
-        instance("rx_term", "termc", dict(pad="pad_c", vdd="vdd_cterm",
-                 vss="0", **term_nets(term_codes))),
-        instance("clk_rx", "crx", dict(pad="pad_c", out="crx", vdd="vdd_clk",
-                 vss="0"), params_text(values["crx"])),
-        instance("clk_delay", "cdel", dict(**{"in": "crx"}, out="cdel",
-                 vdd="vdd_clk", vss="0",
-                 **{f"code{k}": bits[k] for k in range(7)})),
-        instance("clk_phase", "cph", dict(**{"in": "cdel"}, clk0="clk0",
-                 clk180="clk180", clk4="clk4", clk2="clk2", clk1="clk1",
-                 vdd="vdd_clk", vss="0")),
-        "Cl_clk1 clk1 0 {2f*cspread}",
-        wire_loads(["crx", "cdel", "clk0", "clk180", "clk4", "clk2", "clk1"]),
-    ])
-
-
-def control(t_stop, vectors, name):
-    return "\n".join([
-        f".tran {STEP} {t_stop:.4e} 0 {STEP} uic",
-        ".control",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.dat " + " ".join(vectors),
-        "echo run_done",
-        ".endc",
-    ])
-
-
-# ---------------------------------------------------------------------------
-# Lane deck
-# ---------------------------------------------------------------------------
 
 class Codes:
     """Register values that the lane applies."""
 
-    def __init__(self, term=(16, 16), delay=64, thresholds=None):
+    def __init__(self, term=(16, 16), delay=64, thresholds=None, sel=0,
+                 cal_en=0, boost=BOOST_LONG):
         self.term = tuple(term)
         self.delay = int(delay)
-        self.thresholds = list(thresholds or [128] * 6)
+        self.thresholds = list(thresholds or [MID_CODE] * 6)
+        self.sel = sel
+        self.cal_en = cal_en
+        self.boost = boost
 
 
-def symbols(count=WARM + CHECKED + TAIL):
-    return pam4.lane_symbols(count, MSB_SEED, LSB_SEED)
+def check_code(value, top, name):
+    if isinstance(value, bool) or int(value) != value or not 0 <= value <= top:
+        raise ValueError(f"{name} code {value!r} lies outside 0..{top}")
+    return int(value)
 
 
-def samplers(codes, values, mux_sel=0, thresholds=True, demuxes=True):
-    parts = []
-    for index, (phase, eye) in enumerate(SLICERS):
-        parts.append(calmux(index, mux_sel))
-        if thresholds:
-            parts.append(thsel(index, codes.thresholds[index]))
-        else:
-            parts.append(f"Rth{index} vth{index} v50 1")
-        parts.append(slicer(index, phase, values[f"sl{phase}{eye}"]))
-        if demuxes:
-            parts += [demux(index, phase), demux_loads(index)]
-        else:
-            # stand-ins for a demux's data and clock pins
-            clock = "clk0" if phase == 0 else "clk180"
-            parts += [f"Cq{index} q{index} 0 {{1f*cspread}}",
-                      f"Cdc{index} {clock} 0 {{1f*cspread}}"]
-        parts.append(wire_loads([f"inp{index}", f"inn{index}", f"vth{index}",
-                                 f"q{index}"]))
-    return parts
+def codes_include(codes, vdd, with_delay=True):
+    check_code(codes.term[0], 31, "pull-up")
+    check_code(codes.term[1], 31, "pull-down")
+    check_code(codes.delay, 127, "delay")
+    check_code(codes.sel, 3, "mux select")
+    if len(codes.thresholds) != 6:
+        raise ValueError("six threshold codes are needed")
+    for code in codes.thresholds:
+        check_code(code, 255, "threshold")
+    lines = []
+    for prefix, value in (("up", codes.term[0]), ("dn", codes.term[1])):
+        lines += [static(f"{prefix}{k}", (value >> k) & 1, vdd) for k in range(5)]
+    lines += [static("cal_en", codes.cal_en, vdd), static("boost", codes.boost, vdd)]
+    if with_delay:
+        lines += [static(f"delay{k}", (codes.delay >> k) & 1, vdd) for k in range(7)]
+    for s in range(6):
+        lines += [static(f"sel{s}_{k}", (codes.sel >> k) & 1, vdd) for k in range(2)]
+        lines += [static(f"code{s}_{k}", (codes.thresholds[s] >> k) & 1, vdd)
+                  for k in range(8)]
+    return "\n".join(lines)
 
 
-def lane_deck(levels, codes, values, vdd, t_stop, dac_table=None):
-    parts = [supplies(SUPPLIES), tx_clock(vdd), tx_data(levels, vdd),
-             tx_lane(), tx_clock_wire(), rx_front(codes.term, values),
-             clock_path(codes.term, codes.delay, values)]
-    parts += samplers(codes, values)
-    parts.append(initial(vdd, codes.thresholds, clock=True,
-                         dac_table=dac_table))
-    vectors = ["v(inp0,inn0)", "v(inp3,inn3)", "v(clk0)", "v(clk180)",
-               "v(clk1)"]
-    vectors += [f"v(dq{i}_{k})" for i in range(6) for k in range(4)]
-    vectors += [f"i(V{n})" for n in SUPPLIES]
-    return "\n".join(parts), vectors
+def initial_include(vdd, thresholds, dac_table):
+    """Settled values of the ladder, the DAC selectors and outputs and the
+    clock receiver. Every selector node is given, because a tree node that
+    started at zero would take its charge from the 200 fF output and move
+    the threshold by a few LSB for tens of ns."""
+    values = {f"xlane.taps{k}": vdd * (0.35 + 0.30 * k / 16) for k in range(17)}
+    values["xlane.v50"] = vdd / 2
+    values.update({"xlane.xclk_rx.x": vdd / 2, "xlane.xclk_rx.y1": vdd / 2})
+    for s, code in enumerate(thresholds):
+        nodes = trips.selector_levels(check_code(code, 255, "threshold"), vdd)
+        nodes.pop("vth")
+        values.update({f"xlane.xslice{s}.xth.{n}": v for n, v in nodes.items()})
+        values[f"xlane.xslice{s}.vth"] = dac_table[code]
+    return ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in values.items())
 
 
-def simulate(body, vectors, t_stop, folder, name, corner):
-    """One transient; returns time and the vectors by name."""
-    body += "\n" + control(t_stop, vectors, name)
-    run(body, folder, corner, name, timeout=40 * 60)
-    t, columns = read_wrdata(folder / f"{name}.dat", len(vectors))
-    return t, dict(zip(vectors, columns))
+def run_lane(ctx, name, levels, codes, dac_table, delay_steps=None):
+    """One transient of the lane deck; returns time and vectors by name."""
+    stimulus, t_stop = stimulus_include(levels, ctx.vdd, delay_steps)
+    includes = {
+        "mismatch.inc": mismatch_include(ctx.values),
+        "stimulus.inc": stimulus,
+        "codes.inc": codes_include(codes, ctx.vdd, with_delay=not delay_steps),
+        "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table),
+    }
+    folder = ctx.folder / name
+    deck.run(LANE_DECK, folder, includes, timeout=ctx.timeout)
+    return deck.read_waveform(folder / "lane.dat", VECTORS, t_stop)
 
 
 # ---------------------------------------------------------------------------
-# Pre-runs: data eye, clock instants, slicer trips
+# Front run: data at the slicer inputs, clock instants at anchor codes
 # ---------------------------------------------------------------------------
 
-FRONT_SYMBOLS = WARM + 320
+# The delay code steps through these codes, HOLD clock periods each, after
+# SETTLE periods for the clock receiver's bias and duty cycle to settle.
+ANCHORS     = [64, 0, 127, 32, 96, 16, 112, 48]
+HOLD        = 4
+SETTLE      = 20
+FRONT       = 112
+FIT_START   = 24
 
 
-def front_run(codes, values, vdd, folder, corner):
-    """Data at the slicer inputs, slicers idle, for the training reference."""
-    levels = symbols(FRONT_SYMBOLS)
-    t_stop = T0 + levels.size * UI
-    parts = [supplies(SUPPLIES), tx_clock(vdd), tx_data(levels, vdd),
-             tx_lane(), rx_front(codes.term, values),
-             "Vclk0 clk0 0 0", "Vclk180 clk180 0 0", initial(vdd)]
-    parts += samplers(codes, values, thresholds=False, demuxes=False)
-    t, cols = simulate("\n".join(parts), ["v(inp0,inn0)"], t_stop, folder,
-                       "front", corner)
-    return levels, t, cols["v(inp0,inn0)"]
-
-
-HOLD = 4
+def front_delay_steps():
+    start = SETTLE * PERIOD
+    return [(code, start + k * HOLD * PERIOD) for k, code in enumerate(ANCHORS)]
 
 
 def circular_mean(times, period):
     """Mean of times taken modulo period, in [0, period)."""
-    angle = 2 * np.pi * np.asarray(times) / period
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("no finite times to average")
+    angle = 2 * np.pi * times / period
     mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
     return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * period)
 
 
-def clock_run(codes, values, vdd, folder, corner):
-    """clk0 and clk180 rising edges at the slicers for every delay code.
+def anchor_instants(t, clock, vdd, steps):
+    """Rising edge of a clock phase modulo one period at each anchor code.
 
-    The delay register steps one code every HOLD clock periods, and the
-    edges of the last 1.1 periods of each step give the sampling instant of
-    that code. Those edges entered the delay line after the code changed,
-    at the slowest corner and the largest code.
+    The edges of the last 1.1 periods of each hold entered the delay line
+    after the code changed, at the slowest corner and the largest code.
     """
-    settle = 24 * PERIOD
-    window = HOLD * PERIOD
-    t_stop = settle + 128 * window
-    parts = [supplies(SUPPLIES), tx_clock(vdd), tx_clock_wire(),
-             instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0",
-                      v50="v50", **{f"taps{k}": f"tap{k}" for k in range(17)}))]
-    bits = np.array([[(c >> k) & 1 for k in range(7)] for c in range(128)])
-    for k in range(7):
-        stream = np.concatenate([[bits[0, k]], bits[:, k]])
-        parts.append(source(f"dc{k}", f"dcode{k}",
-                            pwl(stream, window, EDGE, settle - window,
-                                lambda b: b * vdd)))
-    parts.append(initial(vdd, clock=True))
-    path = clock_path(codes.term, [f"dcode{k}" for k in range(7)], values)
-    parts.append(path)
-    for index in range(6):
-        parts += [f"Rin{index} inp{index} v50 1", f"Rinn{index} inn{index} v50 1"]
-    parts += [p for p in samplers(codes, values, thresholds=False,
-                                  demuxes=False)
-              if not p.startswith("Xmux")]
-    t, cols = simulate("\n".join(parts), ["v(clk0)", "v(clk180)"], t_stop,
-                       folder, "clock", corner)
-
-    table = np.zeros((128, 2))
-    for phase, name in enumerate(("v(clk0)", "v(clk180)")):
-        edges = measure.crossings(t, cols[name], vdd / 2, "rise")
-        for code in range(128):
-            start = settle + code * window + (HOLD - 1.1) * PERIOD
-            inside = edges[(edges > start) & (edges < start + 1.1 * PERIOD)]
-            if inside.size == 0:
-                raise SpiceError(f"clock run: no edge of {name} at code {code}")
-            table[code, phase] = circular_mean(inside, PERIOD)
-    return table
-
-
-
-TRIP_PERIODS = 6
-
-
-def trip_run(ctx, thresholds, inputs, name, sel=0):
-    """Decisions of the six slicers with static data and threshold inputs.
-
-    thresholds are thp - v50 and inputs the differential data around v50
-    (used with sel 0); each decision is the majority of the last three clock
-    periods.
-    """
-    t_stop = TRIP_PERIODS * PERIOD
-    parts = [supplies(SUPPLIES, ramp=False), tx_clock(ctx.vdd),
-             instance("clk_phase", "cph", dict(**{"in": "tclk"}, clk0="clk0",
-                      clk180="clk180", clk4="clk4", clk2="clk2", clk1="clk1",
-                      vdd="vdd_clk", vss="0")),
-             "Cl_clk1 clk1 0 {2f*cspread}",
-             instance("rx_ladder", "ladder", dict(vdd="vdd_dac", vss="0",
-                      v50="v50", **{f"taps{k}": f"tap{k}" for k in range(17)})),
-             "Rvcu vcal_up v50 1", "Rvcd vcal_dn v50 1"]
-    for index, (phase, eye) in enumerate(SLICERS):
-        x, th = inputs[index], thresholds[index]
-        parts += [f"Bp{index} ctp{index} 0 V=v(v50)+{x / 2:.6e}",
-                  f"Bn{index} ctn{index} 0 V=v(v50)-{x / 2:.6e}",
-                  f"Bt{index} vth{index}_s 0 V=v(v50)+{th:.6e}",
-                  f"Rt{index} vth{index}_s vth{index} 10k",
-                  f"Ct{index} vth{index} 0 {{200f*cspread}}",
-                  calmux(index, sel, (f"ctp{index}", f"ctn{index}")),
-                  slicer(index, phase, ctx.values[f"sl{phase}{eye}"]),
-                  f"Cq{index} q{index} 0 {{1f*cspread}}"]
-        for m in range(3):
-            at = t_stop - (m + 0.5) * PERIOD
-            parts.append(f".meas tran q{index}_{m} find v(q{index}) at={at:.4e}")
-    parts += [f".tran {TRIP_STEP} {t_stop:.4e} 0 {TRIP_STEP}",
-              ".control", "run", "echo run_done", ".endc"]
-    found = run("\n".join(parts), ctx.folder / "trips", ctx.corner, name,
-                timeout=10 * 60)
-    decisions = []
-    for index in range(6):
-        votes = [found[f"q{index}_{m}"] > ctx.vdd / 2 for m in range(3)]
-        decisions.append(int(sum(votes) >= 2))
-    return decisions
-
-
-def input_trip(ctx, thresholds, tag, span=0.25, steps=11):
-    """Differential data input at which each slicer turns to 1 (V)."""
-    low, high = [-span] * 6, [span] * 6
-    for step in range(steps):
-        mid = [(a + b) / 2 for a, b in zip(low, high)]
-        decisions = trip_run(ctx, thresholds, mid, f"{tag}{step}")
-        for k in range(6):
-            if decisions[k]:
-                high[k] = mid[k]
-            else:
-                low[k] = mid[k]
-    return [(a + b) / 2 for a, b in zip(low, high)]
-
-
-GAIN_CODES = 20
-
-
-def code_boundary(ctx, dac_table):
-    """Smallest code at which each slicer decides 0 with its inputs on v50.
-
-    Each probe puts the DAC's own transistor voltage for that code on the
-    threshold pair, and the mux ties both data inputs to v50.
-    """
-    v50 = dac_table[128]
-    low, high = [-1] * 6, [256] * 6
-    for step in range(9):
-        mid = [(a + b) // 2 for a, b in zip(low, high)]
-        probe = [dac_table[min(max(m, 0), 255)] - v50 for m in mid]
-        decisions = trip_run(ctx, probe, [0.0] * 6, f"search{step}", sel=1)
-        for k in range(6):
-            if decisions[k]:
-                low[k] = mid[k]
-            else:
-                high[k] = mid[k]
-    return high
-
-
-def offset_trim(ctx, dac_table):
-    """The offset search on the six slicers, with their offsets measured.
-
-    The DAC boundary of each slicer is found by bisection on transistor
-    decisions, and the sequencer's one-code search from mid-code runs on it;
-    for a comparator that is monotonic in the code both give the same code.
-    The trip point at the data input is then measured with the threshold
-    pair at mid-code (offset before trim), at the trimmed code (offset after
-    trim) and GAIN_CODES either side of it, which gives each slicer's
-    threshold per code at its data input.
-    """
-    v50 = dac_table[128]
-    with ThreadPoolExecutor(2) as pool:
-        search = pool.submit(code_boundary, ctx, dac_table)
-        untrim = pool.submit(input_trip, ctx, [0.0] * 6, "untrimmed")
-        boundary, untrimmed = search.result(), untrim.result()
-
-    codes, flags = [], []
-    for k in range(6):
-        out_at = lambda code, b=boundary[k]: int(code < b)
-        code, flag = training.step_search(out_at, 128, 0, 255, 255, up=1)
-        codes.append(int(code))
-        flags.append(bool(flag))
-
-    points = [[min(max(c + step, 0), 255) for c in codes]
-              for step in (-GAIN_CODES, 0, GAIN_CODES)]
-    with ThreadPoolExecutor(3) as pool:
-        trips = list(pool.map(
-            lambda item: input_trip(ctx, [dac_table[c] - v50 for c in item[1]],
-                                    f"points{item[0]}"),
-            enumerate(points)))
-    gain = [(trips[2][k] - trips[0][k]) /
-            (dac_table[points[2][k]] - dac_table[points[0][k]]) for k in range(6)]
-    return dict(codes=codes, flags=flags, untrimmed=untrimmed,
-                trimmed=trips[1], gain=gain, points=points, trips=trips)
-
-
-def threshold_tables(trim, dac_table):
-    """Threshold per code of each slicer at its data input (V), piecewise
-    linear in the DAC voltage through the measured trip points."""
-    dac_table = np.asarray(dac_table)
-    tables = []
-    for k in range(6):
-        codes = [trim["points"][n][k] for n in range(3)]
-        volts = dac_table[codes]
-        trips = [trim["trips"][n][k] for n in range(3)]
-        table = np.interp(dac_table, volts, trips)
-        low = dac_table < volts[0]
-        high = dac_table > volts[2]
-        table[low] = trips[0] + (dac_table[low] - volts[0]) * \
-            (trips[1] - trips[0]) / (volts[1] - volts[0])
-        table[high] = trips[2] + (dac_table[high] - volts[2]) * \
-            (trips[2] - trips[1]) / (volts[2] - volts[1])
-        tables.append(table)
-    return tables
+    edges = measure.crossings(t, clock, vdd / 2, "rise")
+    out = []
+    for code, start in steps:
+        first = start + (HOLD - 1.1) * PERIOD
+        inside = edges[(edges > first) & (edges < first + 1.1 * PERIOD)]
+        if inside.size == 0:
+            raise SpiceError(f"front run: no clock edge at delay code {code}")
+        out.append(circular_mean(inside - T0, PERIOD))
+    return np.array(out)
 
 
 # ---------------------------------------------------------------------------
-# Training reference on the pre-run tables
+# Delay table: one line stepped through every code
 # ---------------------------------------------------------------------------
+
+DELAY_DECK   = "lane/delay.sp"
+DELAY_HOLD   = 3
+DELAY_SETTLE = 4
+# The bench clock of delay.sp rises through half supply at 20 ps, and each
+# code change is centred LEAD before a rising edge.
+CLOCK_RISE   = 20e-12
+LEAD         = 30e-12
+
+
+def delay_steps():
+    first = CLOCK_RISE + DELAY_SETTLE * PERIOD - LEAD
+    return [(code, first + code * DELAY_HOLD * PERIOD) for code in range(128)]
+
+
+def edge_delays(t, source, line, vdd, steps, edge):
+    """Delay of the first source edge of one polarity after each code change
+    to the matching line edge, which must arrive before the next change.
+
+    The line can hold more than a period of delay, so the matching edge is
+    the line edge nearest the entering edge plus the delay of the code
+    before, which differs by far less than half a period. The first code's
+    delay is that of the first source edge, which enters an idle line.
+    """
+    into = measure.crossings(t, source, vdd / 2, edge)
+    out = measure.crossings(t, line, vdd / 2, edge)
+    if into.size == 0 or out.size == 0:
+        raise SpiceError(f"delay run: no {edge} edge at the line's input or output")
+    hold = DELAY_HOLD * PERIOD
+    expected = out[out > into[0]][0] - into[0] if np.any(out > into[0]) else None
+    if expected is None:
+        raise SpiceError(f"delay run: the first {edge} edge never leaves the line")
+    delays = []
+    for code, start in steps:
+        entering = into[(into > start + EDGE) & (into < start + PERIOD + EDGE)]
+        if entering.size == 0:
+            raise SpiceError(f"delay run: no {edge} edge enters at code {code}")
+        nearest = out[np.argmin(np.abs(out - entering[0] - expected))]
+        delay = nearest - entering[0]
+        if abs(delay - expected) > PERIOD / 2 - EDGE or nearest > start + hold:
+            raise SpiceError(f"delay run: the {edge} edge of code {code} does "
+                             f"not leave the line within its hold")
+        delays.append(delay)
+        expected = delay
+    return np.array(delays)
+
+
+def delay_table(ctx):
+    """Rising and falling delay of clk_delay at every code (s)."""
+    steps = delay_steps()
+    t_stop = steps[-1][1] + DELAY_HOLD * PERIOD
+    lines = [f".param tstop={t_stop:.6e}"]
+    window = steps[1][1] - steps[0][1]
+    for bit in range(7):
+        stream = [(code >> bit) & 1 for code, _ in steps]
+        lines.append(f"Vdelay{bit} delay{bit} 0 " +
+                     pwl(stream, window, EDGE, steps[0][1], lambda b: b * ctx.vdd))
+    folder = ctx.folder / "delay"
+    deck.run(DELAY_DECK, folder, {"delay.inc": "\n".join(lines)},
+             timeout=ctx.timeout)
+    t, columns = deck.read_waveform(folder / "delay.dat", ["v(clock)", "v(line)"],
+                                    t_stop)
+    return np.stack([edge_delays(t, columns["v(clock)"], columns["v(line)"],
+                                 ctx.vdd, steps, edge)
+                     for edge in ("rise", "fall")], axis=1)
+
+
+def anchored_instants(table, anchors, found):
+    """Sampling instant of every code for one clock phase, modulo one period.
+
+    The line's own delay at each anchor code is taken from the instant that
+    the front run measured there, on the circle of one period; the mean of
+    those differences places the whole table, and their spread is returned.
+    """
+    differences = np.array([found[k] - table[code] for k, code in enumerate(anchors)])
+    offset = circular_mean(differences, PERIOD)
+    spread = np.mod(differences - offset + PERIOD / 2, PERIOD) - PERIOD / 2
+    return np.mod(table + offset, PERIOD), float(np.max(np.abs(spread)))
+
 
 NAMES = ("low", "mid", "high")
-
-
-class WaveformLink:
-    """Link of one clock phase, read off the pre-run waveform and tables."""
-
-    def __init__(self, t, v, levels, t_first, instants, tables, phase,
-                 start, stop):
-        self.t, self.v, self.levels = t, v, np.asarray(levels)
-        self.t_first = t_first
-        self.instants = instants[:, phase]
-        self.tables = [tables[SLICERS.index((phase, e))] for e in range(3)]
-        self.start, self.stop = start, stop
-
-    def _samples(self, delay):
-        first = math.ceil((self.start - self.instants[delay]) / PERIOD)
-        last = math.floor((self.stop - self.instants[delay]) / PERIOD)
-        times = self.instants[delay] + PERIOD * np.arange(first, last + 1)
-        index = np.rint((times - self.t_first) / UI).astype(int)
-        keep = (index >= 0) & (index < self.levels.size)
-        return np.interp(times[keep], self.t, self.v), self.levels[index[keep]]
-
-    def ones_fraction(self, slicer, delay, code):
-        values, _ = self._samples(delay)
-        return float(np.mean(values > self.tables[NAMES.index(slicer)][code]))
-
-    def decide(self, delay, thresholds):
-        values, sent = self._samples(delay)
-        got = sum((values > self.tables[e][thresholds[e]]).astype(int)
-                  for e in range(3))
-        return got, sent
-
-    def errors(self, delay, thresholds, msb_only):
-        """Symbol errors, or MSB errors of the middle slicer alone, since
-        the Gray-coded MSB is that slicer's decision."""
-        if msb_only:
-            values, sent = self._samples(delay)
-            got = values > self.tables[1][thresholds[1]]
-            return int(np.count_nonzero(got != (sent >= 2)))
-        got, sent = self.decide(delay, thresholds)
-        return int(np.count_nonzero(got != sent))
-
-
-def phase_thresholds(link, delay, flags, tag):
-    """Low, mid and high codes of one phase at a delay code."""
-    codes = np.arange(256)
-    sweep = lambda name: [link.ones_fraction(name, delay, c) for c in codes]
-    mid, flags[f"{tag}_mid"] = training.middle_threshold(sweep("mid"))
-    low, flags[f"{tag}_low"] = training.plateau_threshold(
-        sweep("low"), training.LOW_SLICER_ONES)
-    high, flags[f"{tag}_high"] = training.plateau_threshold(
-        sweep("high"), training.HIGH_SLICER_ONES)
-    return [int(low), int(mid), int(high)]
-
-
-FINE_PASSES = 2
-
-
-def train_lane(links):
-    """Both phases on one delay code.
-
-    Phase 0 trains the delay first. Fine scans then count the symbol errors
-    of both phases, because one delay code places both and their spacing
-    moves with the clock's duty cycle; the thresholds of both phases are
-    trained again after each scan, so that thresholds trained off-centre
-    do not narrow the next scan.
-    """
-    first = training.train(links[0])
-    flags = dict(first.flags)
-    delay = first.delay
-    thresholds = [list(first.thresholds),
-                  phase_thresholds(links[1], delay, flags, "phase1")]
-
-    for attempt in range(FINE_PASSES):
-        errors = [sum(links[p].errors(d, thresholds[p], False) for p in (0, 1))
-                  for d in range(128)]
-        delay, flags[f"both_fine_delay{attempt}"], _ = training.widest_run(
-            errors, np.arange(128))
-        thresholds = [phase_thresholds(links[p], delay, flags,
-                                       f"final{attempt}_{p}") for p in (0, 1)]
-    return delay, thresholds[0] + thresholds[1], flags
 
 
 # ---------------------------------------------------------------------------
@@ -625,8 +360,8 @@ def train_lane(links):
 # ---------------------------------------------------------------------------
 
 def decode(t, columns, vdd, t_from):
-    """Levels of each clock phase from the demux words, sampled on both
-    edges of clk1 as the logic captures them."""
+    """Decisions of each slicer from the demux words, sampled on both edges
+    of clk1 as the logic captures them."""
     clk1 = columns["v(clk1)"]
     edges = np.sort(np.concatenate([
         measure.crossings(t, clk1, vdd / 2, "rise"),
@@ -640,6 +375,10 @@ def decode(t, columns, vdd, t_from):
         words = [measure.sample_digital(t, columns[f"v(dq{index}_{k})"],
                                         edges, vdd / 2) for k in range(4)]
         streams[index] = np.stack(words, axis=1).reshape(-1)
+    return streams
+
+
+def phase_levels(streams):
     group = {}
     for phase in (0, 1):
         low, mid, high = (streams[SLICERS.index((phase, e))] for e in range(3))
@@ -647,17 +386,50 @@ def decode(t, columns, vdd, t_from):
     return group
 
 
-def compare(sent, group):
-    """Errors over the interleaved phases, in the better of the two orders."""
+def interleave(group, first):
+    stream = np.empty(2 * group[0].size, dtype=np.int8)
+    stream[0::2] = group[first]
+    stream[1::2] = group[1 - first]
+    return stream
+
+
+def compare(sent, streams):
+    """(errors, compared, latency, first phase) in the better of the two
+    phase orders."""
+    group = phase_levels(streams)
     best = None
     for first in (0, 1):
-        stream = np.empty(2 * group[0].size, dtype=np.int8)
-        stream[0::2] = group[first]
-        stream[1::2] = group[1 - first]
+        stream = interleave(group, first)
         result = measure.compare_symbols(sent, stream, stream.size - sent.size)
         if best is None or result[0] < best[0]:
-            best = result
+            best = result + (first,)
     return best
+
+
+def error_split(sent, streams, latency, first):
+    """Symbol errors by the phase that decided them, and each slicer's own
+    wrong decisions by the level sent.
+
+    Symbol n sits at position latency + n of the interleaved stream, so it
+    was decided by phase first on even positions and by the other phase on
+    odd ones, at decision (latency + n) // 2 of that phase.
+    """
+    group = phase_levels(streams)
+    stream = interleave(group, first)
+    got = stream[latency:latency + sent.size]
+    sent = np.asarray(sent)[:got.size]
+    position = latency + np.arange(got.size)
+    phase_of = np.where(position % 2 == 0, first, 1 - first)
+    split = {f"errors_phase{p}": int(np.count_nonzero((got != sent) & (phase_of == p)))
+             for p in (0, 1)}
+    for index, (phase, eye) in enumerate(SLICERS):
+        own = np.flatnonzero(phase_of == phase)
+        decided = streams[index][position[own] // 2]
+        wanted = (sent[own] > eye).astype(int)
+        for level in range(4):
+            wrong = (decided != wanted) & (sent[own] == level)
+            split[f"errors_slicer{index}_level{level}"] = int(np.count_nonzero(wrong))
+    return split
 
 
 # ---------------------------------------------------------------------------
@@ -673,13 +445,11 @@ class Context:
                            or ROOT / "build" / "lane" / self.corner)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.values = mismatch()
+        self.timeout = 20 * 60
 
 
-# The checked symbols run in SEGMENTS transients side by side, each with its
-# own warm-up taken from the symbols before it, so together they check one
-# contiguous stretch of the sequence.
-SEGMENTS = 2
-PER_SEGMENT = CHECKED // SEGMENTS
+def symbols(count):
+    return pam4.lane_symbols(count, MSB_SEED, LSB_SEED)
 
 
 def segment_symbols(levels, segment):
@@ -692,68 +462,90 @@ def checked_window():
     return start, start + PER_SEGMENT * UI
 
 
-def eye_at_slicer(t, v, levels, t_guess):
-    start, stop = checked_window()
-    keep = (t >= start - 2 * UI) & (t <= stop + 8 * UI)
-    t_first = measure.align_eye(t[keep], v[keep], levels, UI, t_guess, 4)
-    return measure.eye_pam4(t[keep], v[keep], levels, UI, t_first), t_first
+def joined_eye(segments, phase, t_first):
+    waves = [(s["t"], s["inputs"][phase], s["levels"]) for s in segments]
+    return measure.eye_pam4_joined(waves, UI, t_first)
 
 
 def common_centre(eye):
     """Middle of the phase interval that all three eyes hold open (s)."""
     low = max(e.phase - e.width * UI / 2 for e in eye.eyes)
     high = min(e.phase + e.width * UI / 2 for e in eye.eyes)
+    if high < low:
+        raise ValueError("the three eyes share no open phase")
     return (low + high) / 2
 
 
-def phase_errors(t, columns, t_first, centre, vdd):
+def phase_error(t, clock, t_first, centre, vdd):
+    """Mean distance of a clock phase's rising edges from its eye centre (s)."""
     start, stop = checked_window()
-    worst = 0.0
-    for name in ("v(clk0)", "v(clk180)"):
-        edges = measure.crossings(t, columns[name], vdd / 2, "rise")
-        edges = edges[(edges > start) & (edges < stop)]
-        offset = (edges - t_first - centre) / UI
-        offset = (offset - np.round(offset)) * UI
-        worst = max(worst, abs(float(np.mean(offset))))
-    return worst
+    edges = measure.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size == 0:
+        raise SpiceError("no clock edge inside the checked window")
+    offset = (edges - t_first - centre) / UI
+    offset = (offset - np.round(offset)) * UI
+    return float(np.mean(offset))
 
 
-def segment_figures(ctx, t, columns, levels, t_guess):
-    """Symbols, eye, phase error and supply powers of one segment run."""
+def mean_between(t, y, start, stop):
+    inside = (t >= start) & (t <= stop)
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def segment_figures(ctx, t, columns, levels):
+    """Symbols, errors, waveforms at the slicers and supply powers of one
+    segment run."""
     start, stop = checked_window()
-    group = decode(t, columns, ctx.vdd, start + 8 * UI)
-    errors, compared, _ = compare(levels[WARM:WARM + PER_SEGMENT], group)
-    eye, t_first = eye_at_slicer(t, columns["v(inp0,inn0)"], levels, t_guess)
-    phase = phase_errors(t, columns, t_first, common_centre(eye), ctx.vdd)
-    powers = {n: -ctx.vdd * mean_between(t, columns[f"i(V{n})"], start, stop)
+    streams = decode(t, columns, ctx.vdd, start + 8 * UI)
+    sent = levels[WARM:WARM + PER_SEGMENT]
+    errors, compared, shift, first = compare(sent, streams)
+    keep = (t >= start - 2 * UI) & (t <= stop + 2 * UI)
+    powers = {n: -ctx.vdd * mean_between(t, columns[f"i(vdd_{n})"], start, stop)
               for n in SUPPLIES}
-    return dict(errors=errors, compared=compared, eye=eye, phase=phase,
-                powers=powers, t_first=t_first)
+    return dict(errors=errors, compared=compared, latency=shift, first=first,
+                split=error_split(sent, streams, shift, first),
+                t=t[keep], levels=levels,
+                inputs={p: columns[PHASE_INPUT[p]][keep] for p in (0, 1)},
+                clocks={p: columns[PHASE_CLOCK[p]][keep] for p in (0, 1)},
+                powers=powers)
 
 
-def figures(segments, codes, trim, tables, training_flags):
+def figures(segments, codes, tables, trim, flags, t_first, vdd):
     out = {}
 
     # symbols over every segment
     out["symbols"] = sum(s["compared"] for s in segments)
     out["symbol_errors"] = sum(s["errors"] for s in segments)
+    for key in segments[0]["split"]:
+        out[key] = sum(s["split"][key] for s in segments)
+    out["latency_symbols"] = max(s["latency"] for s in segments)
 
-    # eye at the slicer input, worst segment
-    worst = min(segments, key=lambda s: s["eye"].worst_height)["eye"]
-    out["eye_height_mv"] = min(s["eye"].worst_height for s in segments) * 1e3
-    out["eye_width_ui"] = min(s["eye"].worst_width for s in segments)
-    for k, e in enumerate(worst.eyes):
-        out[f"eye{k}_height_mv"] = e.height * 1e3
-        out[f"eye{k}_width_ui"] = e.width
+    # eye of each phase at the slicer input, over every segment
+    eyes = {p: joined_eye(segments, p, t_first) for p in (0, 1)}
+    for p, eye in eyes.items():
+        out[f"eye_phase{p}_height_mv"] = eye.worst_height * 1e3
+        out[f"eye_phase{p}_width_ui"] = eye.worst_width
+        for k in range(3):
+            out[f"eye_phase{p}_{NAMES[k]}_height_mv"] = eye.eyes[k].height * 1e3
+            out[f"eye_phase{p}_{NAMES[k]}_width_ui"] = eye.eyes[k].width
+    out["eye_height_mv"] = min(e.worst_height for e in eyes.values()) * 1e3
+    out["eye_width_ui"] = min(e.worst_width for e in eyes.values())
 
-    # trained phase and thresholds against the eye
-    out["phase_error_ps"] = max(s["phase"] for s in segments) * 1e12
-    error = 0.0
-    for index, (phase, e) in enumerate(SLICERS):
+    # trained phase and thresholds against each phase's own eye
+    for p in (0, 1):
+        centre = common_centre(eyes[p])
+        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd)
+                  for s in segments]
+        out[f"phase{p}_error_ps"] = max(abs(e) for e in errors) * 1e12
+    out["phase_error_ps"] = max(out["phase0_error_ps"], out["phase1_error_ps"])
+    worst = 0.0
+    for index, (phase, eye) in enumerate(SLICERS):
         applied = tables[index][codes.thresholds[index]]
-        error = max(error, max(abs(applied - s["eye"].eyes[e].voltage)
-                               for s in segments))
-    out["threshold_error_mv"] = error * 1e3
+        error = abs(applied - eyes[phase].eyes[eye].voltage)
+        out[f"threshold_error_mv_{index}"] = error * 1e3
+        worst = max(worst, error)
+    out["threshold_error_mv"] = worst * 1e3
 
     # energy, the whole clock wire counted
     powers = {n: float(np.mean([s["powers"][n] for s in segments]))
@@ -767,7 +559,7 @@ def figures(segments, codes, trim, tables, training_flags):
     out["energy_pj_per_bit"] = total / BIT_RATE * 1e12
     out["energy_share16_pj_per_bit"] = (total - wire + wire / 16) / BIT_RATE * 1e12
 
-    # offsets before and after trim
+    # offsets before and after trim, from each slicer's trip table
     for index in range(6):
         out[f"offset_untrimmed_mv_{index}"] = trim["untrimmed"][index] * 1e3
         out[f"offset_trimmed_mv_{index}"] = trim["trimmed"][index] * 1e3
@@ -778,80 +570,238 @@ def figures(segments, codes, trim, tables, training_flags):
     out["offset_untrimmed_worst_mv"] = max(abs(x) for x in trim["untrimmed"]) * 1e3
     out["delay_code"] = codes.delay
     out["term_up_code"], out["term_dn_code"] = codes.term
-    out["training_flags"] = sum(bool(f) for f in training_flags.values()) + \
-        sum(trim["flags"])
+    out["training_flags"] = sum(bool(f) for f in flags.values())
     return out
 
 
-def mean_between(t, y, start, stop):
-    inside = (t >= start) & (t <= stop)
-    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+def offset_trim(tables, trips_mid):
+    """Code at which each slicer's table crosses zero, found by the
+    sequencer's one-code walk from mid-code, and the offsets on each side."""
+    codes, flags, trimmed = [], [], []
+    for table in tables:
+        out_at = lambda code, table=table: int(table[code] < 0)
+        code, flag = training.step_search(out_at, MID_CODE, 0, 255, 255, up=1)
+        codes.append(int(code))
+        flags.append(bool(flag))
+        trimmed.append(float(table[code]))
+    return dict(codes=codes, flags=flags, untrimmed=list(trips_mid),
+                trimmed=trimmed)
+
+
+# ---------------------------------------------------------------------------
+# Model case from the pre-runs
+# ---------------------------------------------------------------------------
+
+# Clock jitter the model assumes: the random part is the architecture's
+# budget per edge, and the correlated part a supply-borne jitter of the TX
+# clock that the forwarded clock carries to both wires.
+JITTER_RANDOM     = 0.3e-12
+JITTER_CORRELATED = 1.0e-12
+COMPRESSION_SPAN  = 1.0
+
+
+def compression_table(inputs, outputs):
+    """The fitted curve, carried on with its end slopes out to the span
+    the model may ask for."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size < 2 or inputs.shape != outputs.shape:
+        raise ValueError("the compression curve needs matching inputs and outputs")
+    if inputs[0] <= -COMPRESSION_SPAN or inputs[-1] >= COMPRESSION_SPAN:
+        raise ValueError("the compression curve already reaches the span's ends")
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise ValueError("the compression curve is not monotonic")
+    low = outputs[0] - (inputs[0] + COMPRESSION_SPAN) * \
+        (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
+    high = outputs[-1] + (COMPRESSION_SPAN - inputs[-1]) * \
+        (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
+    return ([-COMPRESSION_SPAN] + list(inputs) + [COMPRESSION_SPAN],
+            [low] + list(outputs) + [high])
+
+
+def clock_data_skew(instant, latency, line_delay):
+    """Time between the TX clock edge that clocks a sample and the launch of
+    the symbol it samples (s).
+
+    Both wires cross the same TX and trace, so the clock path exceeds the
+    data path by about the receiver, the delay line and the phase splitter
+    less the CTLE (CLOCK_OVERHEAD beside the line's own delay). That estimate
+    only picks the whole number of periods; the instant, which the front run
+    measured modulo one period, gives the rest.
+    """
+    estimate = latency + line_delay + CLOCK_OVERHEAD
+    path = instant + PERIOD * np.round((estimate - instant) / PERIOD)
+    return float(path - latency)
+
+
+CLOCK_OVERHEAD = 40e-12
+NOISE_DECK     = "lane/noise.sp"
+
+
+def front_noise(ctx, codes):
+    """Noise at the slicer input from the termination, CTLE and muxes (V rms)."""
+    lines = []
+    for prefix, value in (("up", codes.term[0]), ("dn", codes.term[1])):
+        lines += [f"V{prefix}{k} {prefix}{k} 0 {ctx.vdd if (value >> k) & 1 else 0:.4f}"
+                  for k in range(5)]
+    found = deck.run(NOISE_DECK, ctx.folder / "noise", {"noise.inc": "\n".join(lines)},
+                     timeout=ctx.timeout)
+    if "noise_v_rms" not in found:
+        raise SpiceError("the noise run printed no noise_v_rms")
+    return found["noise_v_rms"]
+
+
+def model_case(ctx, trace, fit, compression, instants, tables, legs, noise,
+               skew):
+    pulse, mid, _ = fit
+    inputs, outputs = compression_table(*compression)
+    return {
+        "name": f"{ctx.corner}_{trace}",
+        "corner": ctx.corner,
+        "trace": trace,
+        "source": f"lane bench pre-runs at {ctx.corner}, schematic "
+                  f"(front run, trip runs, termination tables)",
+        "vdd_v": ctx.vdd,
+        "ui_s": UI,
+        "pulse_dt_s": UI / extract.PER_UI,
+        "pulse_v": [float(x) for x in pulse],
+        "mid_v": float(mid),
+        "compression_in_v": [float(x) for x in inputs],
+        "compression_out_v": [float(x) for x in outputs],
+        "instants_s": np.asarray(instants).tolist(),
+        "thresholds_v": np.asarray(tables).tolist(),
+        "leg_up_ohm": [float(x) for x in legs[0]],
+        "leg_dn_ohm": [float(x) for x in legs[1]],
+        "rref_ohm": 100.0,
+        "noise_v_rms": float(noise),
+        "jitter_random_s_rms": JITTER_RANDOM,
+        "jitter_correlated_s_rms": JITTER_CORRELATED,
+        "clock_data_skew_s": float(skew),
+        "decision_memory_v": 0.0,
+        "cal_slicer": 1,
+    }
+
+
+PULSE_CURSORS = 24
+
+
+def front_model(t, front, levels):
+    """Pulse response, mid-level voltage and fit residual of each phase's
+    slicer input over the front run."""
+    start = T0 + FIT_START * UI
+    stop = T0 + (FRONT - 1) * UI
+    return {p: extract.fit_pulse(t, front[PHASE_INPUT[p]], levels, T0, UI,
+                                 PULSE_CURSORS, start, stop) for p in (0, 1)}
+
+
+class Prerun:
+    """Tables, model case and mid-code state of the lane at one corner."""
+
+
+def prerun(ctx):
+    """Termination and DAC tables, trip tables, the delay table and the front
+    run, and the model case built from them."""
+    pre = Prerun()
+    term_tables = termination.extract(ctx.corner, ctx.folder / "term")
+    legs = (term_tables.up_ohm, term_tables.dn_ohm)
+    up, dn = termination.search_codes(term_tables)
+    pre.term_codes = (up.code, dn.code)
+    pre.dac_table = dac.table(ctx.corner, ctx.folder / "dac")
+    codes = Codes(term=pre.term_codes)
+
+    # trip tables and the delay line's own table beside the front run
+    front_levels = symbols(FRONT)
+    with ThreadPoolExecutor(3) as pool:
+        trip_job = pool.submit(trips.measure, ctx.folder / "trips",
+                               mismatch_include(ctx.values), pre.dac_table, ctx.vdd)
+        delay_job = pool.submit(delay_table, ctx)
+        front_job = pool.submit(run_lane, ctx, "front", front_levels, codes,
+                                pre.dac_table, front_delay_steps())
+        pre.tables, gains, trips_mid = trip_job.result()
+        line = delay_job.result()
+        t_front, front = front_job.result()
+    pre.trim = offset_trim(pre.tables, trips_mid)
+    pre.trim["gain"] = gains
+
+    # sampling instants of every delay code, placed by the front run's anchors
+    instants = np.zeros((128, 2))
+    pre.anchor_fit = 0.0
+    for p in (0, 1):
+        found = anchor_instants(t_front, front[PHASE_CLOCK[p]], ctx.vdd,
+                                front_delay_steps())
+        instants[:, p], spread = anchored_instants(line[:, p], ANCHORS, found)
+        pre.anchor_fit = max(pre.anchor_fit, spread)
+        log(f"phase {p}: anchors within {spread * 1e12:.2f} ps of the line table")
+
+    # pulse response at the slicer inputs
+    pulses = front_model(t_front, front, front_levels)
+    for p, (pulse, mid, rms) in pulses.items():
+        log(f"phase {p}: pulse peak {pulse.max() * 1e3:.1f} mV at "
+            f"{extract.peak_time(pulse, UI) * 1e12:.1f} ps, mid "
+            f"{mid * 1e3:.2f} mV, fit residual {rms * 1e3:.2f} mV rms")
+    pre.pulse_fit = max(rms for _, _, rms in pulses.values())
+    pre.latency = extract.peak_time(pulses[0][0], UI)
+    compression = extract.fit_compression(
+        t_front, front[PHASE_INPUT[0]], front_levels, T0, UI, *pulses[0][:2],
+        T0 + FIT_START * UI, T0 + (FRONT - 1) * UI)
+
+    # The skew is taken at mid-code, between the clock edge that the forwarded
+    # clock carries to clk0 and the data symbol whose eye it samples.
+    skew = clock_data_skew(instants[codes.delay, 0], pre.latency,
+                           line[codes.delay, 0])
+    noise = front_noise(ctx, codes)
+    pre.case = model_case(ctx, "long", pulses[0], compression, instants,
+                          pre.tables, legs, noise, skew)
+    (ctx.folder / "case_long.json").write_text(json.dumps(pre.case))
+    return pre
+
+
+def model_agreement(case, levels, segments, t_first):
+    """Noise-free model eye of the lane's own symbols against the transistor
+    eye of phase 0, in percent of the transistor figure."""
+    # the segments check one contiguous stretch of the sequence
+    model_eye = model.noise_free_eye(case, levels[:WARM + CHECKED], first=WARM)
+    return model.eye_errors_pct(model_eye, joined_eye(segments, 0, t_first))
 
 
 def main():
     ctx = Context()
+    cpu_start = deck.cpu_seconds()
+    deck.signoff_files()
     log(f"lane at {ctx.corner}, mismatch seed {MISMATCH_SEED}, "
         f"{MISMATCH_SIGMA * 1e3:.0f} mV sigma")
-    for name, params in ctx.values.items():
-        log(name + ": " + ", ".join(f"{p} {v * 1e3:+.2f} mV"
-                                    for p, v in params.items()))
+    pre = prerun(ctx)
 
-    # termination codes
-    term_codes, term_flags = termination.calibrate(ctx.corner,
-                                                   ctx.folder / "term")
-    codes = Codes(term=term_codes)
-
-    # DAC table, then offset search and slicer gain beside the data eye
-    # and clock instant pre-runs
-    dac_table = dac.table(ctx.corner, ctx.folder / "dac")
-    with ThreadPoolExecutor(3) as pool:
-        trim = pool.submit(offset_trim, ctx, dac_table)
-        front = pool.submit(front_run, codes, ctx.values, ctx.vdd,
-                            ctx.folder, ctx.corner)
-        clock = pool.submit(clock_run, codes, ctx.values, ctx.vdd,
-                            ctx.folder, ctx.corner)
-        trim, instants = trim.result(), clock.result()
-        front_levels, t_front, v_front = front.result()
-    tables = threshold_tables(trim, dac_table)
-
-    # training reference
-    start = T0 + WARM * UI
-    stop = T0 + (front_levels.size - 8) * UI
-    t_guess = T0 + 8 * UI
-    t_first = measure.align_eye(t_front, v_front, front_levels, UI,
-                                t_guess, 16)
-    links = [WaveformLink(t_front, v_front, front_levels, t_first, instants,
-                          tables, phase, start, stop) for phase in (0, 1)]
-    delay, thresholds, flags = train_lane(links)
-    codes.delay, codes.thresholds = delay, thresholds
-    np.savez(ctx.folder / "training.npz", instants=instants,
-             tables=np.array(tables), dac=np.asarray(dac_table),
-             t_first=t_first, delay=delay, thresholds=thresholds)
-    log(f"trained: delay {delay}, thresholds {thresholds}, "
-        f"flags {[k for k, v in flags.items() if v]}")
+    # training by the sequencer RTL on the model
+    trained = logic.train_on_model(pre.case, ctx.folder / "logic")
+    codes = Codes(term=(int(trained["term_up"]), int(trained["term_dn"])),
+                  delay=int(trained["delay"]),
+                  thresholds=[int(c) for c in trained["thresholds"]])
+    flags = {name: bool(value) for name, value in trained["flags"].items()}
+    log(f"trained: delay {codes.delay}, thresholds {codes.thresholds}, "
+        f"termination {codes.term}, flags {[k for k, v in flags.items() if v]}")
 
     # lane on transistors, in segments side by side
-    levels = symbols()
+    levels = symbols(CHECKED + WARM + TAIL)
 
     def segment(index):
         part = segment_symbols(levels, index)
-        t_stop = T0 + part.size * UI
-        body, vectors = lane_deck(part, codes, ctx.values, ctx.vdd, t_stop,
-                                  dac_table)
-        t, columns = simulate(body, vectors, t_stop, ctx.folder,
-                              f"lane{index}", ctx.corner)
-        result = segment_figures(ctx, t, columns, part, t_first)
-        if index == 0:
-            start, stop = checked_window()
-            plots.eye_plot(t, columns["v(inp0,inn0)"], UI, result["t_first"],
-                           start, stop, f"slicer input, long trace, "
-                           f"{ctx.corner}, lane bench (schematic)",
-                           ctx.folder / "eye.png")
-        return result
+        t, columns = run_lane(ctx, f"segment{index}", part, codes, pre.dac_table)
+        return segment_figures(ctx, t, columns, part)
 
     with ThreadPoolExecutor(SEGMENTS) as pool:
         segments = list(pool.map(segment, range(SEGMENTS)))
-    out = figures(segments, codes, trim, tables, flags | {"term": term_flags})
+    t_first = T0 + pre.latency
+    out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd)
+    out.update(model_agreement(pre.case, levels, segments, t_first))
+    start, stop = checked_window()
+    first = segments[0]
+    plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,
+                   f"slicer input, long trace, {ctx.corner}, lane bench "
+                   f"(schematic)", ctx.folder / "eye.png")
+    out["anchor_fit_ps"] = pre.anchor_fit * 1e12
+    out["pulse_fit_mv"] = pre.pulse_fit * 1e3
+    out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
 

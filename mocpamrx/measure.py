@@ -165,6 +165,51 @@ def eye_pam4(t, v, levels, ui, t_first, phases=64):
                    int(kept.size))
 
 
+def eye_pam4_joined(waves, ui, t_first, phases=64):
+    """Data-aided PAM4 eye over several runs of one deck, each a (t, v,
+    levels) with symbol n of its levels centred near t_first + n*ui."""
+    ui = _positive(ui, "ui")
+    t_first = _finite(t_first, "t_first")
+    if not waves:
+        raise ValueError("no waveforms to join")
+    offsets = _phase_grid(ui, phases)
+    parts = []
+    for t, v, levels in waves:
+        t, v = waveform(t, v)
+        levels = level_array(levels)
+        centres = t_first + ui * np.arange(levels.size)
+        inside = (centres - ui / 2 >= t[0]) & (centres + ui / 2 <= t[-1])
+        parts.append((t, v, centres[inside], levels[inside]))
+    kept = np.concatenate([p[3] for p in parts])
+    counts = np.bincount(kept, minlength=4)
+    if counts.min() < MIN_SYMBOLS_PER_LEVEL:
+        raise ValueError(f"symbols per level inside the waveforms {counts.tolist()}, "
+                         f"fewer than {MIN_SYMBOLS_PER_LEVEL}")
+
+    def samples_at(shifts):
+        return np.concatenate([np.interp(c[:, None] + shifts[None, :], t, v)
+                               for t, v, c, _ in parts])
+
+    samples = samples_at(offsets)
+    eyes = []
+    for k in range(3):
+        opening = _opening(samples, kept, k)
+        best = int(np.argmax(opening))
+        if opening[best] <= 0:
+            phase, width = offsets[best], 0.0
+            at_end = False
+        else:
+            start, stop, at_end = open_interval(offsets, opening, best)
+            phase, width = (start + stop) / 2, (stop - start) / ui
+        at_phase = samples_at(np.array([phase]))[:, 0]
+        top = at_phase[kept >= k + 1].min()
+        bottom = at_phase[kept <= k].max()
+        eyes.append(EyeOpening(float(opening[best]), float(width), float(phase),
+                               float((top + bottom) / 2), bool(at_end)))
+    return Pam4Eye(tuple(eyes), min(e.height for e in eyes),
+                   min(e.width for e in eyes), int(kept.size))
+
+
 def align_eye(t, v, levels, ui, t_guess, span_ui, phases=64):
     """t_first within span_ui UI around t_guess with the largest worst-eye height."""
     ui = _positive(ui, "ui")

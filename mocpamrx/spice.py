@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pam4_lane.limits.toml"
+CONFIG = ROOT / "signoff" / "pam4_lane.toml"
 SPICE = ROOT / "spice"
 OSDI = "{}/asap7/models/osdi/bsimcmg.osdi"
 MODELS = "{}/asap7/models/ngspice/7nm_{}.pm"
@@ -46,19 +47,38 @@ def corner_header(name):
 
 
 def context(workdir, corner=None):
-    """Header and netlist paths: signoff's when it runs us, else our own."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        return Path(header), Path(netlist)
+    """Header and netlist paths that signoff wrote for this run.
 
-    header = workdir / "header.spice"
-    header.write_text(corner_header(corner or "tt"))
-    netlist = workdir / "cells.spice"
-    cells = sorted(p for p in SPICE.glob("*.sp"))
-    netlist.write_text("".join(f'.include "{p}"\n' for p in cells))
+    A bench never writes its own: without $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST it has no corner, and the run fails.
+    """
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value or not Path(value).is_file():
+            raise SpiceError(f"${name} does not name a file, so the run has no "
+                             "corner or cells; run it through signoff")
+        paths.append(Path(value))
+    return tuple(paths)
+
+
+def leaf_cells():
+    """The leaf blocks of the sign-off configuration, in its order."""
+    table = tomllib.loads(CONFIG.read_text())
+    return table["library"]["cells"]
+
+
+def write_corner_files(folder, corner):
+    """A header and cell netlist of the same form as signoff's, for the
+    generators that run outside sign-off; returns their paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corner_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f'.include "{SPICE / cell}.sp"\n'
+                               for cell in leaf_cells()))
     return header, netlist
 
 
@@ -145,6 +165,8 @@ def main(argv):
     deck = Path(argv[0])
     corner = argv[1] if len(argv) > 1 else "tt"
     workdir = ROOT / "build" / "dev" / deck.stem / corner
+    header, netlist = write_corner_files(workdir, corner)
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = str(header), str(netlist)
     for key, value in run(deck.read_text(), workdir, corner, deck.stem).items():
         print(f"{key} = {value:.6g}")
 

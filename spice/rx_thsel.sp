@@ -3,13 +3,14 @@
 * ------------------------------------------------------------------------
 
 * ----------------------------------------------------------------
-* two-input transmission-gate mux
+* two-input pass mux
 * ----------------------------------------------------------------
+* nmos alone: the taps lie at 35-65% of supply, where an slvt nmos with its
+* gate on vdd still has over 0.1 V of overdrive at ss_hot, and the tree
+* carries only the fine string's DC current, so a pmos adds nothing but load.
 .subckt rx_thsel_mux2 in0 in1 out sel selb vdd vss fins=4
-N1  in0  selb  out  vss  nmos_lvt  l=20n nfin={fins}   $ fins set by the instance
-N2  in0  sel   out  vdd  pmos_lvt  l=20n nfin={fins}   $ matches N1
-N3  in1  sel   out  vss  nmos_lvt  l=20n nfin={fins}   $ matches N1
-N4  in1  selb  out  vdd  pmos_lvt  l=20n nfin={fins}   $ matches N1
+N0  in0  selb  out  vss  nmos_slvt  l=20n nfin={fins}   $ fins set by the instance
+N1  in1  sel   out  vss  nmos_slvt  l=20n nfin={fins}   $ matches N0
 .ends rx_thsel_mux2
 
 * ----------------------------------------------------------------
@@ -81,10 +82,10 @@ Ninvp7  code7b  code7  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn7
 * resistor, so the fins are wide to keep the boundary step under 2 LSB.
 Xlow   taps0 taps1 taps2 taps3 taps4 taps5 taps6 taps7 taps8 taps9 taps10 taps11 taps12 taps13 taps14 taps15
 +      fine0  code7 code6 code5 code4 code7b code6b code5b code4b vdd vss
-+      rx_thsel_mux16 fins=12
++      rx_thsel_mux16 fins=16
 Xhigh  taps1 taps2 taps3 taps4 taps5 taps6 taps7 taps8 taps9 taps10 taps11 taps12 taps13 taps14 taps15 taps16
 +      fine16 code7 code6 code5 code4 code7b code6b code5b code4b vdd vss
-+      rx_thsel_mux16 fins=12
++      rx_thsel_mux16 fins=16
 
 * fine string
 Rfine0   fine0    fine1   {10k*rspread}

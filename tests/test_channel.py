@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mocpamrx.spice import SpiceError, read_wrdata, run
+from mocpamrx.spice import SpiceError, read_wrdata, run, write_corner_files
 
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location(
@@ -74,7 +74,11 @@ def bench():
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("channel")
-    run(bench(), workdir, "tt", "channel")
+    header, netlist = write_corner_files(workdir / "corner", "tt")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_HEADER", str(header))
+        patch.setenv("SIGNOFF_NETLIST", str(netlist))
+        run(bench(), workdir, "tt", "channel")
     f, ac = read_wrdata(workdir / "ac.txt", 2 * len(NAMES))
     t, tran = read_wrdata(workdir / "tran.txt", len(NAMES))
     s21 = {n: ac[2 * k] + 1j * ac[2 * k + 1] for k, n in enumerate(NAMES)}

@@ -387,3 +387,114 @@ def test_sample_digital_bad_times_raise(times):
     v = np.array([0.0, 0.7, 0.7, 0.0])
     with pytest.raises(ValueError):
         sample_digital(t, v, times, 0.35)
+
+
+# ---------------------------------------------------------------------------
+# Eye over several runs
+# ---------------------------------------------------------------------------
+
+from mocpamrx.measure import eye_pam4_joined  # noqa: E402
+
+
+def eye_fields(eye):
+    rows = [(e.height, e.width, e.phase * 1e12, e.voltage, e.at_window_end)
+            for e in eye.eyes]
+    return rows, (eye.worst_height, eye.worst_width, eye.symbols)
+
+
+@pytest.mark.parametrize("volts, rise_ui, shift_ui", [
+    (EVEN, 0.6, 0.0),
+    ((0.10, 0.15, 0.25, 0.40), 0.6, 0.0),
+    ((0.10, 0.25, 0.35, 0.40), 0.9, 0.0),
+    ((0.10, 0.15, 0.25, 0.40), 0.9, 0.2),
+    ((0.10, 0.25, 0.35, 0.40), 0.6, -0.15),
+])
+def test_joined_eye_of_one_run_is_eye_pam4(levels, volts, rise_ui, shift_ui):
+    t, v = pam4_wave(levels, volts, rise_ui * UI)
+    single = eye_pam4(t, v, levels, UI, T_FIRST + shift_ui * UI)
+    joined = eye_pam4_joined([(t, v, levels)], UI, T_FIRST + shift_ui * UI)
+
+    rows, worst = eye_fields(joined)
+    rows_single, worst_single = eye_fields(single)
+    for row, row_single in zip(rows, rows_single):
+        assert row == pytest.approx(row_single, abs=1e-9)
+    assert worst == pytest.approx(worst_single, abs=1e-9)
+
+
+def test_joined_eye_of_a_shifted_run_moves_its_centre(levels):
+    t, v = pam4_wave(levels, EVEN, 0.9 * UI)
+    joined = eye_pam4_joined([(t, v, levels)], UI, T_FIRST + 0.1 * UI)
+    for opening in joined.eyes:
+        assert opening.phase * 1e12 == pytest.approx(-0.1 * UI * 1e12, abs=0.01 * UI * 1e12)
+
+
+@pytest.fixture(scope="module")
+def other_levels():
+    return lane_symbols(400, 0x1357, 0x52C9)
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_joined_eye_height_is_the_worse_run(levels, other_levels, order):
+    # run a lifts level 1 to 300 mV: eye 0 opens to 125 mV, eye 1 closes to 108 mV
+    lifted = (0.175, 0.300, 0.408, 0.525)
+    runs = {"a": (*pam4_wave(levels, lifted, 0.6 * UI), levels),
+            "b": (*pam4_wave(other_levels, EVEN, 0.6 * UI), other_levels)}
+    joined = eye_pam4_joined([runs[key] for key in order], UI, T_FIRST)
+
+    heights = [e.height * 1e3 for e in joined.eyes]
+    assert heights == pytest.approx([117.0, 108.0, 117.0], abs=1e-3)
+    assert joined.worst_height * 1e3 == pytest.approx(108.0, abs=1e-3)
+    assert joined.eyes[1].voltage * 1e3 == pytest.approx(354.0, abs=1e-3)
+    assert joined.symbols > 780
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_joined_eye_width_is_the_worse_run(levels, other_levels, order):
+    runs = {"a": (*pam4_wave(levels, EVEN, 0.6 * UI), levels),
+            "b": (*pam4_wave(other_levels, EVEN, 0.9 * UI), other_levels)}
+    joined = eye_pam4_joined([runs[key] for key in order], UI, T_FIRST)
+
+    assert [e.width for e in joined.eyes] == pytest.approx([0.7] * 3, abs=0.005)
+    assert joined.worst_width == pytest.approx(0.7, abs=0.005)
+    assert joined.worst_height * 1e3 == pytest.approx(116.0, abs=1e-3)
+
+
+def test_joined_eye_pools_the_symbols_of_short_runs(levels, other_levels):
+    # 80 symbols a run leave about 20 a level, too few alone and enough together
+    runs = [(*pam4_wave(symbols[:80], EVEN, 0.6 * UI), symbols[:80])
+            for symbols in (levels, other_levels)]
+    with pytest.raises(ValueError):
+        eye_pam4_joined(runs[:1], UI, T_FIRST)
+    joined = eye_pam4_joined(runs, UI, T_FIRST)
+    assert joined.worst_height * 1e3 == pytest.approx(116.0, abs=1e-3)
+
+
+def test_joined_eye_without_runs_raises():
+    with pytest.raises(ValueError):
+        eye_pam4_joined([], UI, T_FIRST)
+
+
+def test_joined_eye_missing_a_level_raises(levels):
+    symbols = np.minimum(levels, 2)
+    t, v = pam4_wave(symbols, EVEN, 0.6 * UI)
+    with pytest.raises(ValueError):
+        eye_pam4_joined([(t, v, symbols)], UI, T_FIRST)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "unsorted", "level", "ui"])
+def test_joined_eye_garbled_run_raises(levels, other_levels, garble):
+    good = (*pam4_wave(other_levels, EVEN, 0.6 * UI), other_levels)
+    t, v = pam4_wave(levels, EVEN, 0.6 * UI)
+    symbols, ui = levels.copy(), UI
+    if garble == "nan":
+        v[5000] = np.nan
+    elif garble == "length":
+        v = v[:-1]
+    elif garble == "unsorted":
+        t[[100, 101]] = t[[101, 100]]
+    elif garble == "level":
+        symbols[10] = 4
+    elif garble == "ui":
+        ui = -UI
+    with pytest.raises(ValueError):
+        eye_pam4_joined([good, (t, v, symbols)], ui, T_FIRST)

@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------
+# deck.py: plain bench decks run in their own folders
+# ---------------------------------------------------------------------------
+import os
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .spice import ROOT, SpiceError, check_log, parse_measures, pdk_root
+
+BENCHES = ROOT / "benches"
+
+
+def cpu_seconds():
+    """CPU time of every finished child process of this bench so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def signoff_files():
+    """The corner header and cell netlist that signoff wrote for this run."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise SpiceError(f"${name} is not set, so the bench has no corner "
+                             "or cells; run it through signoff")
+        path = Path(value)
+        if not path.is_file():
+            raise SpiceError(f"${name} names {path}, which does not exist")
+        paths.append(path.resolve())
+    return paths
+
+
+def prepare(folder, includes):
+    """A run folder with the header, netlist, start-up file and includes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = signoff_files()
+    for name, target in (("header.spice", header), ("cells.spice", netlist)):
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+    init = f"set num_threads=1\nosdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n"
+    (folder / ".spiceinit").write_text(init)
+    for name, text in includes.items():
+        (folder / name).write_text(text.rstrip("\n") + "\n")
+    return folder
+
+
+def run(deck, folder, includes, timeout=20 * 60):
+    """Runs one bench deck in folder and returns its measures.
+
+    deck is a path under benches/; includes maps file names in the run
+    folder to their text. The log must show the end of the analysis, no
+    error line and no failed measure, or the run raises SpiceError.
+    """
+    deck = Path(deck)
+    if not deck.is_absolute():
+        deck = BENCHES / deck
+    if not deck.is_file():
+        raise SpiceError(f"no bench deck {deck}")
+    folder = prepare(folder, includes)
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{folder.name}: ngspice ran past {timeout} s") from exc
+    text = proc.stdout + proc.stderr
+    (folder / "ngspice.log").write_text(text)
+    check_log(text, folder.name, proc.returncode)
+    return parse_measures(text)
+
+
+def read_waveform(path, names, t_stop):
+    """Vectors of an ngspice wrdata file by name, checked to reach t_stop."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no waveform file {path}")
+    with open(path) as stream:
+        header = stream.readline().split()
+    if [h.lower() for h in header[1::2]] != [n.lower() for n in names] or \
+            any(h.lower() != "time" for h in header[0::2]):
+        raise SpiceError(f"{path.name}: the header names {header[1::2]}, "
+                         f"not {list(names)}")
+    try:
+        data = np.loadtxt(path, ndmin=2, skiprows=1)
+    except ValueError as exc:
+        raise SpiceError(f"{path.name}: unreadable line ({exc})") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise SpiceError(f"{path.name}: {data.shape[1]} columns for "
+                         f"{len(names)} vectors")
+    t = data[:, 0]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise SpiceError(f"{path.name} ends at {t[-1]:.4e} s, before its "
+                         f"stop time {t_stop:.4e} s")
+    return t, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}

@@ -1,0 +1,186 @@
+# ---------------------------------------------------------------------------
+# trips.py: slicer trip points and threshold tables on transistors
+# ---------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import deck
+from .spice import SpiceError
+
+SLICERS      = 6
+TRIP_DECK    = "lane/trip.sp"
+
+# Pad excursion around v50 that each bisection starts from (V), and its steps.
+# The CTLE gain from the pad is 0.55 to 0.9, so 0.2 V covers an offset of
+# 110 mV at the data input; 10 steps leave 0.4 mV at the pad.
+OFFSET_WINDOW = 0.20
+OFFSET_STEPS  = 10
+
+MID_CODE      = 128
+
+# The CTLE's differential output saturates near 90 mV, so the second point of
+# each table is aimed 50 mV from the first towards zero, where every slicer
+# can reach it. G is taken between the two points; a window of 30 mV at the
+# pad covers G from 2.5 to 4.5.
+SECOND_STEP   = 0.050
+SECOND_WINDOW = 0.030
+SECOND_STEPS  = 7
+G_DESIGN      = 3.5
+LINEAR_RANGE  = 0.080
+
+
+def ladder_taps(vdd):
+    """Ideal tap voltages of rx_ladder, taps0 to taps16."""
+    return [vdd * (0.35 + 0.30 * k / 16) for k in range(17)]
+
+
+def tree_levels(inputs, select):
+    """Voltages of the leaf, middle, upper and root nodes of a 16:1 tree."""
+    bits = [(select >> k) & 1 for k in range(4)]
+    leaves = [inputs[2 * i + bits[0]] for i in range(8)]
+    middles = [leaves[2 * i + bits[1]] for i in range(4)]
+    uppers = [middles[2 * i + bits[2]] for i in range(2)]
+    nodes = {f"a{i}": v for i, v in enumerate(leaves)}
+    nodes.update({f"b{i}": v for i, v in enumerate(middles)})
+    nodes.update({f"c{i}": v for i, v in enumerate(uppers)})
+    return nodes, uppers[bits[3]]
+
+
+def selector_levels(code, vdd):
+    """DC voltage of every node of rx_thsel at a code, by name inside it.
+
+    Every tree node follows the input that its switch selects, and the fine
+    string divides the two selected coarse taps evenly.
+    """
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= 255:
+        raise ValueError(f"threshold code {code!r} lies outside 0..255")
+    taps = ladder_taps(vdd)
+    coarse, fine = code >> 4, code & 15
+    nodes = {f"code{k}b": 0.0 if (code >> k) & 1 else vdd for k in range(8)}
+    low, bottom = tree_levels(taps[0:16], coarse)
+    high, top = tree_levels(taps[1:17], coarse)
+    string = [bottom + (top - bottom) * j / 16 for j in range(17)]
+    inner, out = tree_levels(string[0:16], fine)
+    nodes.update({f"xlow.{k}": v for k, v in low.items()})
+    nodes.update({f"xhigh.{k}": v for k, v in high.items()})
+    nodes.update({f"xfine.{k}": v for k, v in inner.items()})
+    nodes.update({f"fine{j}": v for j, v in enumerate(string)})
+    nodes["vth"] = out
+    return nodes
+
+
+def code_sources(slicer, code, vdd):
+    return "\n".join(f"Vcode{slicer}_{bit} code{slicer}_{bit} 0 "
+                     f"{vdd if (code >> bit) & 1 else 0:.4f}"
+                     for bit in range(8))
+
+
+def trip_include(pads, codes, vdd, sel=0):
+    lines = [f".param pad{s}={pads[s]:.6f}" for s in range(SLICERS)]
+    lines += [code_sources(s, codes[s], vdd) for s in range(SLICERS)]
+    lines += [f"Vsel1 sel1 0 {vdd if sel & 2 else 0:.4f}",
+              f"Vsel0 sel0 0 {vdd if sel & 1 else 0:.4f}"]
+    return "\n".join(lines)
+
+
+def trip_run(folder, mismatch_text, pads, codes, vdd):
+    """Decisions and differential data inputs of the six slicers (V)."""
+    found = deck.run(TRIP_DECK, folder, {"mismatch.inc": mismatch_text,
+                                         "trip.inc": trip_include(pads, codes, vdd)},
+                     timeout=10 * 60)
+    decisions, inputs = [], []
+    for s in range(SLICERS):
+        for key in (f"q{s}", f"inp{s}", f"inn{s}"):
+            if key not in found:
+                raise SpiceError(f"{folder.name}: no measure {key}")
+        decisions.append(int(found[f"q{s}"] > vdd / 2))
+        inputs.append(found[f"inp{s}"] - found[f"inn{s}"])
+    return decisions, inputs
+
+
+def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps):
+    """Trip of each slicer at its code: (data input, pad excursion, CTLE gain).
+
+    The pad level of each slicer is bisected around v50 + centre[s]. The trip
+    is the middle of the data inputs at the last pad levels decided 0 and 1,
+    and the CTLE gain is the slope of data input against pad over the probes
+    in its linear range. A slicer that never changes its decision inside the
+    window raises SpiceError.
+    """
+    v50 = vdd / 2
+    low = [c - window for c in centre]
+    high = [c + window for c in centre]
+    below = [None] * SLICERS
+    above = [None] * SLICERS
+    probes = [[] for _ in range(SLICERS)]
+    for step in range(steps):
+        pads = [(a + b) / 2 for a, b in zip(low, high)]
+        decisions, inputs = trip_run(folder / f"step{step:02d}", mismatch_text,
+                                     [v50 + u for u in pads], codes, vdd)
+        for s in range(SLICERS):
+            probes[s].append((pads[s], inputs[s]))
+            if decisions[s]:
+                high[s], above[s] = pads[s], inputs[s]
+            else:
+                low[s], below[s] = pads[s], inputs[s]
+    missing = [s for s in range(SLICERS) if below[s] is None or above[s] is None]
+    if missing:
+        raise SpiceError(f"{folder.name}: slicers {missing} never changed "
+                         f"decision within {window * 1e3:.0f} mV of the pad")
+    trips = [(a + b) / 2 for a, b in zip(below, above)]
+    pads = [(a + b) / 2 for a, b in zip(low, high)]
+    return trips, pads, [ctle_gain(p) for p in probes]
+
+
+def ctle_gain(probes, linear=LINEAR_RANGE):
+    """Slope of data input against pad over probes inside the linear range."""
+    points = np.array([p for p in probes if abs(p[1]) < linear])
+    if len(points) < 2 or np.ptp(points[:, 0]) < 1e-3:
+        raise SpiceError("too few probes in the CTLE's linear range to take its gain")
+    return float(np.polyfit(points[:, 0], points[:, 1], 1)[0])
+
+
+def second_target(trip_mid):
+    """Data input aimed at for the second table point: SECOND_STEP towards
+    and through zero, inside the CTLE's output range."""
+    return trip_mid - SECOND_STEP if trip_mid > 0 else trip_mid + SECOND_STEP
+
+
+def threshold_table(dac_table, code_a, trip_a, code_b, trip_b):
+    """Threshold of every code at the data input, linear in the DAC voltage."""
+    dac_table = np.asarray(dac_table, dtype=float)
+    if dac_table.shape != (256,) or not np.all(np.isfinite(dac_table)):
+        raise ValueError("the DAC table must hold 256 finite voltages")
+    span = dac_table[code_b] - dac_table[code_a]
+    if code_a == code_b or span == 0:
+        raise ValueError("the two table codes must differ in DAC voltage")
+    gain = (trip_b - trip_a) / span
+    return trip_a + gain * (dac_table - dac_table[code_a]), gain
+
+
+def measure(folder, mismatch_text, dac_table, vdd):
+    """Each slicer's trip at mid-code and at a second code aimed SECOND_STEP
+    away at the data input. Returns (tables, gains, trips at mid-code)."""
+    dac_table = np.asarray(dac_table, dtype=float)
+    lsb = (dac_table[-1] - dac_table[0]) / 255
+    mid = [MID_CODE] * SLICERS
+    trips_mid, pads_mid, gains_ctle = bisect_trips(
+        folder / "mid", mismatch_text, mid, vdd, [0.0] * SLICERS,
+        OFFSET_WINDOW, OFFSET_STEPS)
+
+    targets = [second_target(x) for x in trips_mid]
+    second = [int(np.clip(round(MID_CODE + (x - x0) / (G_DESIGN * lsb)), 0, 255))
+              for x, x0 in zip(targets, trips_mid)]
+    centre = [u + (x - x0) / a for u, x, x0, a in
+              zip(pads_mid, targets, trips_mid, gains_ctle)]
+    trips_second, _, _ = bisect_trips(folder / "second", mismatch_text, second,
+                                      vdd, centre, SECOND_WINDOW, SECOND_STEPS)
+
+    tables, gains = [], []
+    for s in range(SLICERS):
+        table, gain = threshold_table(dac_table, MID_CODE, trips_mid[s],
+                                      second[s], trips_second[s])
+        tables.append(table)
+        gains.append(gain)
+    return np.array(tables), gains, trips_mid

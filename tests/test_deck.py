@@ -1,0 +1,269 @@
+# ---------------------------------------------------------------------------
+# test_deck.py: run folders, ngspice logs and waveform files
+# ---------------------------------------------------------------------------
+import subprocess
+
+import numpy as np
+import pytest
+
+from mocpamrx import deck
+from mocpamrx.spice import SpiceError
+
+GOOD_LOG = """Circuit: trip
+q0                  =  6.500000e-01
+inp0                =  3.421711e-01 from=  1.000000e-10 to=  3.005000e-10
+run_done
+"""
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    header = tmp_path / "corner.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    kit = tmp_path / "pdk"
+    (kit / "asap7").mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    return header, netlist, kit
+
+
+# ---------------------------------------------------------------------------
+# Sign-off files and run folder
+# ---------------------------------------------------------------------------
+
+def test_signoff_files_in_order(signoff):
+    header, netlist, _ = signoff
+    assert deck.signoff_files() == [header.resolve(), netlist.resolve()]
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_signoff_files_unset_raise(signoff, monkeypatch, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(SpiceError):
+        deck.signoff_files()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+@pytest.mark.parametrize("value", ["", "missing.spice", "."])
+def test_signoff_files_missing_raise(signoff, monkeypatch, tmp_path, name, value):
+    monkeypatch.setenv(name, str(tmp_path / value) if value else "")
+    with pytest.raises(SpiceError):
+        deck.signoff_files()
+
+
+def test_prepare_links_and_writes_includes(signoff, tmp_path):
+    header, netlist, kit = signoff
+    folder = deck.prepare(tmp_path / "run" / "step00",
+                          {"trip.inc": ".param pad0=0.35\n\n", "codes.inc": "Vx x 0 0"})
+
+    assert (folder / "header.spice").resolve() == header.resolve()
+    assert (folder / "cells.spice").resolve() == netlist.resolve()
+    assert (folder / "trip.inc").read_text() == ".param pad0=0.35\n"
+    assert (folder / "codes.inc").read_text() == "Vx x 0 0\n"
+    init = (folder / ".spiceinit").read_text().splitlines()
+    assert init == ["set num_threads=1",
+                    f"osdi {kit}/asap7/models/osdi/bsimcmg.osdi"]
+
+
+def test_prepare_again_replaces_old_links(signoff, tmp_path, monkeypatch):
+    _, netlist, _ = signoff
+    folder = tmp_path / "run"
+    deck.prepare(folder, {})
+    other = tmp_path / "other.spice"
+    other.write_text("* ss_hot\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(other))
+    deck.prepare(folder, {})
+    assert (folder / "header.spice").resolve() == other.resolve()
+    assert (folder / "cells.spice").resolve() == netlist.resolve()
+
+
+@pytest.mark.parametrize("kit", ["unset", "no_asap7"])
+def test_prepare_without_the_kit_raises(signoff, tmp_path, monkeypatch, kit):
+    if kit == "unset":
+        monkeypatch.delenv("PDK_ROOT")
+    else:
+        (tmp_path / "nokit").mkdir()
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError):
+        deck.prepare(tmp_path / "run", {})
+
+
+def test_prepare_without_signoff_files_raises(signoff, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(SpiceError):
+        deck.prepare(tmp_path / "run", {})
+
+
+# ---------------------------------------------------------------------------
+# Deck run with ngspice replaced
+# ---------------------------------------------------------------------------
+
+def fake_ngspice(monkeypatch, log, returncode=0, hangs=False):
+    calls = []
+
+    def run(command, cwd=None, timeout=None, **options):
+        calls.append((command, cwd, timeout))
+        if hangs:
+            raise subprocess.TimeoutExpired(command, timeout)
+        return subprocess.CompletedProcess(command, returncode, stdout=log, stderr="")
+
+    monkeypatch.setattr(deck.subprocess, "run", run)
+    return calls
+
+
+@pytest.fixture
+def bench(tmp_path):
+    path = tmp_path / "trip.sp"
+    path.write_text("trip\n.end\n")
+    return path
+
+
+def test_run_returns_measures_and_keeps_the_log(signoff, monkeypatch, tmp_path, bench):
+    calls = fake_ngspice(monkeypatch, GOOD_LOG)
+    found = deck.run(bench, tmp_path / "step00", {"trip.inc": "* pads"}, timeout=60)
+
+    assert found == {"q0": pytest.approx(0.65), "inp0": pytest.approx(0.3421711)}
+    command, cwd, timeout = calls[0]
+    assert command == ["ngspice", "-b", str(bench)]
+    assert cwd == tmp_path / "step00"
+    assert timeout == 60
+    assert (tmp_path / "step00" / "ngspice.log").read_text() == GOOD_LOG
+    assert (tmp_path / "step00" / "trip.inc").read_text() == "* pads\n"
+
+
+def test_run_finds_a_deck_under_benches(signoff, monkeypatch, tmp_path):
+    calls = fake_ngspice(monkeypatch, GOOD_LOG)
+    deck.run("lane/trip.sp", tmp_path / "step00", {})
+    assert calls[0][0] == ["ngspice", "-b", str(deck.BENCHES / "lane" / "trip.sp")]
+
+
+def test_run_without_the_deck_raises(signoff, monkeypatch, tmp_path):
+    calls = fake_ngspice(monkeypatch, GOOD_LOG)
+    with pytest.raises(SpiceError):
+        deck.run("lane/missing.sp", tmp_path / "step00", {})
+    with pytest.raises(SpiceError):
+        deck.run(tmp_path / "missing.sp", tmp_path / "step00", {})
+    assert calls == []
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("run_done\n", ""),
+    "Error: unknown subckt: xlane\n" + GOOD_LOG,
+    GOOD_LOG.replace("6.500000e-01", "failed"),
+    "measure tdelay failed: no crossing\n" + GOOD_LOG,
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10\n" + GOOD_LOG,
+    "tran simulation(s) aborted\n" + GOOD_LOG,
+    "",
+], ids=["no_end", "error", "failed_value", "failed_measure", "timestep", "aborted",
+        "empty"])
+def test_run_bad_log_raises(signoff, monkeypatch, tmp_path, bench, log):
+    fake_ngspice(monkeypatch, log)
+    with pytest.raises(SpiceError):
+        deck.run(bench, tmp_path / "step00", {})
+
+
+def test_run_nonzero_exit_raises(signoff, monkeypatch, tmp_path, bench):
+    fake_ngspice(monkeypatch, GOOD_LOG, returncode=1)
+    with pytest.raises(SpiceError):
+        deck.run(bench, tmp_path / "step00", {})
+
+
+def test_run_past_its_timeout_raises(signoff, monkeypatch, tmp_path, bench):
+    fake_ngspice(monkeypatch, GOOD_LOG, hangs=True)
+    with pytest.raises(SpiceError):
+        deck.run(bench, tmp_path / "step00", {}, timeout=5)
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+
+def write_waveform(path, names, rows):
+    header = " ".join(f"time {name}" for name in names)
+    lines = [" " + header]
+    for row in rows:
+        lines.append(" " + " ".join(f"{x: .8e}" for x in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def two_vectors(t_end=1e-9, points=11):
+    t = np.linspace(0.0, t_end, points)
+    return [(x, 0.1 + x * 1e8, x, 0.7 - x * 1e8) for x in t]
+
+
+def test_read_waveform_by_name(tmp_path):
+    path = tmp_path / "delay.dat"
+    write_waveform(path, ["v(clock)", "v(line)"], two_vectors())
+    t, columns = deck.read_waveform(path, ["v(clock)", "v(line)"], 1e-9)
+
+    assert t * 1e12 == pytest.approx(np.linspace(0.0, 1000.0, 11), abs=1e-6)
+    assert columns["v(clock)"] == pytest.approx(0.1 + t * 1e8, abs=1e-9)
+    assert columns["v(line)"] == pytest.approx(0.7 - t * 1e8, abs=1e-9)
+    assert sorted(columns) == ["v(clock)", "v(line)"]
+
+
+def test_read_waveform_within_rounding_of_its_stop(tmp_path):
+    path = tmp_path / "delay.dat"
+    write_waveform(path, ["v(clock)", "v(line)"], two_vectors())
+    t, _ = deck.read_waveform(path, ["v(clock)", "v(line)"], 1e-9 * (1 + 1e-7))
+    assert t[-1] * 1e12 == pytest.approx(1000.0, abs=1e-6)
+
+
+def test_read_waveform_ending_early_raises(tmp_path):
+    path = tmp_path / "delay.dat"
+    write_waveform(path, ["v(clock)", "v(line)"], two_vectors(t_end=0.99e-9))
+    with pytest.raises(SpiceError):
+        deck.read_waveform(path, ["v(clock)", "v(line)"], 1e-9)
+
+
+def test_read_waveform_missing_file_raises(tmp_path):
+    with pytest.raises(SpiceError):
+        deck.read_waveform(tmp_path / "delay.dat", ["v(clock)", "v(line)"], 1e-9)
+
+
+@pytest.mark.parametrize("written", [["v(clock)"], ["v(clock)", "v(line)", "v(load)"]])
+def test_read_waveform_wrong_vector_count_raises(tmp_path, written):
+    path = tmp_path / "delay.dat"
+    rows = [row[:2 * len(written)] if len(written) < 2 else row + row[:2]
+            for row in two_vectors()]
+    write_waveform(path, written, rows)
+    with pytest.raises(SpiceError):
+        deck.read_waveform(path, ["v(clock)", "v(line)"], 1e-9)
+
+
+@pytest.mark.parametrize("garble", ["text", "short_row", "one_row", "header_only"])
+def test_read_waveform_garbled_raises(tmp_path, garble):
+    path = tmp_path / "delay.dat"
+    write_waveform(path, ["v(clock)", "v(line)"], two_vectors())
+    lines = path.read_text().splitlines()
+    if garble == "text":
+        lines[5] = lines[5].replace("e-", "x-", 1)
+    elif garble == "short_row":
+        lines[5] = " ".join(lines[5].split()[:3])
+    elif garble == "one_row":
+        lines = lines[:2]
+    elif garble == "header_only":
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SpiceError):
+        deck.read_waveform(path, ["v(clock)", "v(line)"], 0.0)
+
+
+def test_read_waveform_header_of_other_vectors_raises(tmp_path):
+    path = tmp_path / "delay.dat"
+    write_waveform(path, ["v(clk0)", "v(clk180)"], two_vectors())
+    with pytest.raises(SpiceError):
+        deck.read_waveform(path, ["v(clock)", "v(line)"], 1e-9)
+
+
+def test_read_waveform_in_another_order_reads_by_name_or_raises(tmp_path):
+    path = tmp_path / "delay.dat"
+    write_waveform(path, ["v(line)", "v(clock)"], two_vectors())
+    try:
+        t, columns = deck.read_waveform(path, ["v(clock)", "v(line)"], 1e-9)
+    except SpiceError:
+        return
+    assert columns["v(line)"] == pytest.approx(0.1 + t * 1e8, abs=1e-9)

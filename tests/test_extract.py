@@ -1,0 +1,190 @@
+# ---------------------------------------------------------------------------
+# test_extract.py: pulse and compression fits on synthetic waveforms
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from mocpamrx import extract
+from mocpamrx.pam4 import lane_symbols
+
+UI      = 62.5e-12
+PER_UI  = 8
+DT      = UI / PER_UI
+T0      = 100e-12
+MID     = 0.35
+PEAK    = 0.040
+SYMBOLS = 300
+CURSORS = 4
+
+
+def pulse_at(tau):
+    """Slow rise and fast fall over three UI, PEAK at exactly two UI."""
+    x = np.asarray(tau) / UI
+    shape = np.where((x > 0) & (x < 3), x ** 2 * (3 - x), 0.0)
+    return PEAK * shape / 4
+
+
+def prbs_wave(levels, delay_samples=0, squash=None, sign=1):
+    """v = MID + sum (a_n - 1.5) p(t - T0 - n UI), sampled on the fit grid.
+
+    The symbols enter delay_samples grid steps late, and squash bends the
+    linear wave through a static curve where given.
+    """
+    before = 12
+    impulses = np.zeros(levels.size * PER_UI)
+    impulses[::PER_UI] = levels - 1.5
+    kernel = pulse_at(DT * np.arange(3 * PER_UI + 1))
+    linear = np.convolve(impulses, kernel)[:impulses.size]
+    linear = np.concatenate((np.zeros(before + delay_samples), linear))
+    linear = linear[:before + impulses.size]
+    t = T0 + DT * (np.arange(linear.size) - before)
+    v = MID + sign * linear
+    if squash is not None:
+        v = squash(v)
+    return t, v
+
+
+def cubic(v):
+    x = v - MID
+    return MID + x - 8.0 * x ** 3
+
+
+@pytest.fixture(scope="module")
+def levels():
+    return lane_symbols(SYMBOLS, 0x2F0B, 0x61C3)
+
+
+def fit(t, v, levels, **changes):
+    args = dict(t0=T0, ui=UI, cursors=CURSORS, start=T0 + 10 * UI,
+                stop=T0 + (SYMBOLS - 10) * UI, per_ui=PER_UI)
+    args.update(changes)
+    return extract.fit_pulse(t, v, levels, **args)
+
+
+# ---------------------------------------------------------------------------
+# Pulse fit
+# ---------------------------------------------------------------------------
+
+def test_fit_pulse_recovers_the_pulse_and_mid(levels):
+    t, v = prbs_wave(levels)
+    pulse, mid, rms = fit(t, v, levels)
+
+    expected = pulse_at(DT * np.arange(CURSORS * PER_UI))
+    assert pulse.shape == (CURSORS * PER_UI,)
+    assert np.max(np.abs(pulse - expected)) < 1e-9
+    assert pulse.max() == pytest.approx(PEAK, abs=1e-9)
+    assert mid == pytest.approx(MID, abs=1e-9)
+    assert rms < 1e-9
+
+
+def test_fit_pulse_of_an_inverted_wave_is_negative(levels):
+    t, v = prbs_wave(levels, sign=-1)
+    pulse, mid, _ = fit(t, v, levels)
+    assert pulse.min() == pytest.approx(-PEAK, abs=1e-9)
+    assert mid == pytest.approx(MID, abs=1e-9)
+
+
+def test_fit_pulse_residual_shows_a_missing_cursor(levels):
+    # two cursors cannot hold a three-UI pulse
+    t, v = prbs_wave(levels)
+    _, _, rms = fit(t, v, levels, cursors=2)
+    assert rms > 1e-3
+
+
+@pytest.mark.parametrize("garble", ["window", "nan", "length", "level", "short",
+                                    "cursors"])
+def test_fit_pulse_garbled_raise(levels, garble):
+    t, v = prbs_wave(levels)
+    symbols = levels.copy()
+    changes = {}
+    if garble == "window":
+        changes["stop"] = t[-1] + UI
+    elif garble == "nan":
+        v[400] = np.nan
+    elif garble == "length":
+        v = v[:-1]
+    elif garble == "level":
+        symbols[50] = 4
+    elif garble == "short":
+        changes["stop"] = T0 + 18 * UI
+    elif garble == "cursors":
+        changes["cursors"] = 1
+    with pytest.raises(ValueError):
+        fit(t, v, symbols, **changes)
+
+
+# ---------------------------------------------------------------------------
+# Peak time
+# ---------------------------------------------------------------------------
+
+def test_peak_time_of_the_fitted_pulse(levels):
+    t, v = prbs_wave(levels)
+    pulse, _, _ = fit(t, v, levels)
+    assert extract.peak_time(pulse, UI, PER_UI) * 1e12 == pytest.approx(125.0, abs=1e-6)
+
+
+def test_peak_time_follows_a_late_wave(levels):
+    t, v = prbs_wave(levels, delay_samples=1)
+    pulse, _, _ = fit(t, v, levels)
+    assert extract.peak_time(pulse, UI, PER_UI) * 1e12 == \
+        pytest.approx(125.0 + DT * 1e12, abs=1e-6)
+
+
+def test_peak_time_ignores_a_larger_undershoot():
+    pulse = np.zeros(32)
+    pulse[3] = -0.05
+    pulse[10] = 0.03
+    assert extract.peak_time(pulse, UI, 8) * 1e12 == pytest.approx(78.125, abs=1e-6)
+    assert extract.peak_time(pulse, UI, 32) * 1e12 == pytest.approx(19.53125, abs=1e-6)
+
+
+def test_peak_time_of_no_pulse_raises():
+    with pytest.raises(ValueError):
+        extract.peak_time(np.zeros(0), UI)
+
+
+# ---------------------------------------------------------------------------
+# Compression
+# ---------------------------------------------------------------------------
+
+def compression(t, v, levels, **changes):
+    args = dict(t0=T0, ui=UI, pulse=pulse_at(DT * np.arange(CURSORS * PER_UI)),
+                mid=MID, start=T0 + 10 * UI, stop=T0 + (SYMBOLS - 10) * UI,
+                per_ui=PER_UI)
+    args.update(changes)
+    return extract.fit_compression(t, v, levels, **args)
+
+
+def test_fit_compression_recovers_a_cubic(levels):
+    t, v = prbs_wave(levels, squash=cubic)
+    inputs, outputs = compression(t, v, levels)
+
+    # the prediction reaches 1.5 x the largest sum of cursors at one offset
+    cursors = pulse_at(DT * np.arange(CURSORS * PER_UI)).reshape(CURSORS, PER_UI)
+    reach = 1.5 * cursors.sum(axis=0).max()
+    assert reach * 1e3 == pytest.approx(107.139, abs=1e-3)
+    assert inputs.size == 33
+    assert inputs[0] == pytest.approx(MID - reach, abs=1e-9)
+    assert inputs[-1] == pytest.approx(MID + reach, abs=1e-9)
+    assert np.max(np.abs(outputs - cubic(inputs))) < 1e-9
+    assert np.all(np.diff(outputs) > 0)
+
+
+def test_fit_compression_of_a_linear_wave_is_straight(levels):
+    t, v = prbs_wave(levels)
+    inputs, outputs = compression(t, v, levels)
+    assert np.max(np.abs(outputs - inputs)) < 1e-9
+
+
+@pytest.mark.parametrize("garble", ["inverted", "window", "nan"])
+def test_fit_compression_garbled_raise(levels, garble):
+    t, v = prbs_wave(levels, squash=cubic)
+    changes = {}
+    if garble == "inverted":
+        t, v = prbs_wave(levels, sign=-1)
+    elif garble == "window":
+        t, v = t[:2000], v[:2000]
+    elif garble == "nan":
+        v[400] = np.nan
+    with pytest.raises(ValueError):
+        compression(t, v, levels, **changes)

@@ -1,0 +1,397 @@
+# ---------------------------------------------------------------------------
+# test_model.py: statistical eye, margin and channel swap on known pulses
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from mocpamrx import model
+from mocpamrx.link import Codes, check_case
+from mocpamrx.measure import EyeOpening, Pam4Eye
+from mocpamrx.pam4 import lane_symbols
+
+UI          = 62.5e-12
+DT          = UI / 64
+PEAK        = 6.5 * UI            # on the DT grid
+SPACING     = 0.1                 # V between levels at the slicer input
+LSB         = 1e-3                # V a threshold code
+DELAY_STEP  = 1e-12
+CENTRE_CODE = 64
+FINE_VOLTS  = 0.05e-3
+TRAINED     = [28, 128, 228] * 2  # thresholds at -SPACING, 0 and +SPACING
+
+
+def triangle(t, centre):
+    return np.clip(1 - np.abs(t - centre) / UI, 0, None)
+
+
+def make_case(cursors=None, spacing_error=0.0, **keys):
+    """Pulse of triangles of one UI half-width at PEAK + k UI; clk0 at PEAK on CENTRE_CODE."""
+    cursors = {0: SPACING} if cursors is None else cursors
+    t = DT * np.arange(int(1.25e-9 / DT))
+    pulse = sum(height * triangle(t, PEAK + k * UI) for k, height in cursors.items())
+    clk0 = np.mod(PEAK + (np.arange(128) - CENTRE_CODE) * DELAY_STEP, 2 * UI)
+    clk180 = np.mod(clk0 + UI + spacing_error, 2 * UI)
+    values = dict(
+        name="triangle", corner="tt", trace="long",
+        source="Synthetic triangular pulse built in the test.",
+        vdd_v=0.7, ui_s=UI, pulse_dt_s=DT, pulse_v=pulse, mid_v=0.0,
+        compression_in_v=[-1.0, 1.0], compression_out_v=[-1.0, 1.0],
+        instants_s=np.stack([clk0, clk180], axis=1),
+        thresholds_v=np.tile((np.arange(256) - 128) * LSB, (6, 1)),
+        leg_up_ohm=np.linspace(150, 60, 32), leg_dn_ohm=np.linspace(150, 60, 32),
+        rref_ohm=100.0, noise_v_rms=0.0, jitter_random_s_rms=0.0,
+        jitter_correlated_s_rms=0.0, clock_data_skew_s=0.0,
+        decision_memory_v=0.0, cal_slicer=1)
+    values.update(keys)
+    return check_case(values)
+
+
+def openings_at_peak(case, delta=0.0):
+    volts = np.arange(-0.25, 0.25, FINE_VOLTS)
+    found = model.ber_map(case, offsets=[PEAK], thresholds=volts, delta=delta,
+                          volt_step=FINE_VOLTS)
+    low, high = model.contour(found)
+    return low[:, 0], high[:, 0]
+
+
+def trained(thresholds=TRAINED, delay=CENTRE_CODE):
+    return Codes(thresholds=list(thresholds), delay=delay)
+
+
+def distances(case, codes, **options):
+    tub = model.bathtub(case, codes, **options)
+    return np.array([model.eye_reach(tub.offsets, tub.ber[s], tub.centre)
+                     for s in range(6)])
+
+
+# ---------------------------------------------------------------------------
+# Pulse response and ISI distribution
+# ---------------------------------------------------------------------------
+
+def test_cursors_of_a_main_and_a_post_cursor():
+    case = make_case({0: 0.1, 1: 0.02})
+    values, main = model.cursors(case, PEAK)
+    assert values[main] == pytest.approx(0.1, abs=1e-12)
+    assert values[main + 1] == pytest.approx(0.02, abs=1e-12)
+    assert np.allclose(np.delete(values, [main, main + 1]), 0, atol=1e-12)
+
+
+def test_isi_distribution_of_one_cursor():
+    pdf, centre = model.isi_distribution([2e-3], 1e-3)
+    placed = {j - centre: p for j, p in enumerate(pdf) if p > 0}
+    assert placed == pytest.approx({-3: 0.25, -1: 0.25, 1: 0.25, 3: 0.25})
+
+
+def test_single_cursor_eye_is_the_level_spacing():
+    low, high = openings_at_peak(make_case())
+    centres = np.array([-SPACING, 0.0, SPACING])
+    assert np.allclose(low, centres - SPACING / 2, atol=FINE_VOLTS)
+    assert np.allclose(high, centres + SPACING / 2, atol=FINE_VOLTS)
+
+
+@pytest.mark.parametrize("post", [0.01, 0.02, -0.015])
+def test_post_cursor_closes_each_eye_by_three_times_its_size(post):
+    low, high = openings_at_peak(make_case({0: SPACING, 1: post}))
+    assert np.allclose(high - low, SPACING - 3 * abs(post), atol=2 * FINE_VOLTS)
+
+
+@pytest.mark.parametrize("sigma", [1e-3, 2.5e-3])
+def test_noise_moves_the_contour_by_q_sigma(sigma):
+    low, high = openings_at_peak(make_case(noise_v_rms=sigma))
+    centres = np.array([-SPACING, 0.0, SPACING])
+    shift = model.Q_TARGET * sigma
+    assert model.Q_TARGET == pytest.approx(7.034, abs=1e-3)
+    assert np.allclose(low, centres - SPACING / 2 + shift, atol=2 * FINE_VOLTS)
+    assert np.allclose(high, centres + SPACING / 2 - shift, atol=2 * FINE_VOLTS)
+
+
+def test_compression_squeezes_only_the_outer_levels():
+    # slope 1 inside +/-0.1 V and 0.8/0.9 outside, so level 3 lands at 0.1444 V
+    case = make_case(compression_in_v=[-1.0, -0.1, 0.1, 1.0],
+                     compression_out_v=[-0.9, -0.1, 0.1, 0.9])
+    outer = 0.1 + 0.05 * 0.8 / 0.9
+    low, high = openings_at_peak(case)
+    assert low == pytest.approx([-outer, -0.05, 0.05], abs=FINE_VOLTS)
+    assert high == pytest.approx([-0.05, 0.05, outer], abs=FINE_VOLTS)
+
+
+def test_delta_is_taken_from_each_side():
+    low, high = openings_at_peak(make_case(), delta=[1e-3, 2e-3, 3e-3])
+    assert high - low == pytest.approx(SPACING - 2 * np.array([1e-3, 2e-3, 3e-3]),
+                                       abs=2 * FINE_VOLTS)
+
+
+# ---------------------------------------------------------------------------
+# Jitter and vertical terms
+# ---------------------------------------------------------------------------
+
+def test_untracked_jitter_formula():
+    # in ps, since pytest.approx allows 1e-12 absolute by default
+    case = make_case(jitter_correlated_s_rms=1e-12, clock_data_skew_s=-10e-12)
+    assert model.untracked_jitter_rms(case) * 1e12 == pytest.approx(
+        2 * math.sin(math.pi * 4e9 * 10e-12), rel=1e-9)
+    far = make_case(jitter_correlated_s_rms=1e-12, clock_data_skew_s=300e-12)
+    assert model.untracked_jitter_rms(far) * 1e12 == pytest.approx(2.0, rel=1e-9)
+
+
+def test_jitter_taps_hold_their_spread():
+    shifts, weights = model.jitter_taps(0.3e-12, 0.0, 0.05e-12)
+    assert weights.sum() == pytest.approx(1, abs=1e-12)
+    assert np.sqrt(np.sum(weights * shifts**2)) * 1e12 == pytest.approx(0.3, rel=0.01)
+    shifts, weights = model.jitter_taps(0.0, 1e-12, 0.05e-12)
+    assert np.sqrt(np.sum(weights * shifts**2)) * 1e12 == pytest.approx(1.0, rel=0.01)
+    assert np.abs(shifts).max() * 1e12 <= math.sqrt(2) + 0.05
+
+
+def test_vertical_terms_of_an_uneven_table():
+    case = make_case(decision_memory_v=0.4e-3)
+    case["thresholds_v"][2, 201:] += np.arange(1, 56) * 1e-3
+    terms = model.vertical_terms(case, trained([28, 128, 200, 28, 128, 228]), 1e-3)
+    assert terms["half_lsb"] == pytest.approx([0.5e-3, 0.5e-3, 1e-3, 0.5e-3, 0.5e-3, 0.5e-3])
+    assert terms["delta"] == pytest.approx(terms["half_lsb"] + 1.4e-3)
+
+
+def test_tone_narrows_the_bathtub_by_its_amplitude():
+    plain = distances(make_case(), trained(), steps_per_ui=256, trim_residue_v=0.0)
+    case = make_case(jitter_correlated_s_rms=2e-12, clock_data_skew_s=20e-12)
+    amplitude = math.sqrt(2) * model.untracked_jitter_rms(case)
+    toned = distances(case, trained(), steps_per_ui=256, trim_residue_v=0.0)
+    assert (plain - toned) * 1e12 == pytest.approx(np.full((6, 2), amplitude * 1e12), abs=0.15)
+
+
+def test_random_jitter_narrows_the_bathtub_by_about_q_sigma():
+    # A quarter of the worst level fails just past the edge, so the contour
+    # moves in by about Q^-1(4e-12) = 6.84 sigma. The phase grid is made
+    # finer than sigma, because a noise-free edge is only placed to half a step.
+    sigma = 0.3e-12
+    case = make_case(jitter_random_s_rms=sigma)
+    options = dict(trim_residue_v=0.0, steps_per_ui=512)
+    without = distances(case, trained(), random_jitter=False, **options)
+    with_rj = distances(case, trained(), random_jitter=True, **options)
+    narrowed = without - with_rj
+    assert np.all((6.5 * sigma < narrowed) & (narrowed < 7.1 * sigma))
+
+
+# ---------------------------------------------------------------------------
+# Timing margin
+# ---------------------------------------------------------------------------
+
+# The outer eyes at thresholds +/-SPACING close first: level 3 falls to
+# 1.5 SPACING (1 - 2u) at phase u UI, which meets SPACING + delta at
+# u = 1/6 - delta / (3 SPACING).
+def triangle_reach(delta):
+    return UI * (1 / 6 - delta / (3 * SPACING))
+
+
+def test_margin_of_a_triangle_with_no_outside_terms():
+    margin, budget = model.timing_margin(make_case(), trained(), duty_cycle_error_s=0.0,
+                                         trim_residue_v=0.0, steps_per_ui=256)
+    reach = triangle_reach(LSB / 2)
+    assert budget["distance_ps"] == pytest.approx(reach * 1e12, abs=0.25)
+    assert budget["half_delay_step_ps"] == pytest.approx(0.5)
+    assert budget["centring_ps"] == pytest.approx(1.0)
+    assert budget["spacing_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert budget["half_lsb_mv"] == pytest.approx(0.5)
+    assert budget["worst_slicer"] in (0, 2)
+    assert margin == pytest.approx(2 * (reach - 1.5e-12) / UI, abs=0.01)
+
+
+def test_margin_subtracts_every_outside_term():
+    case = make_case(spacing_error=-0.4e-12, jitter_random_s_rms=0.2e-12,
+                     decision_memory_v=0.3e-3, noise_v_rms=0.0)
+    margin, budget = model.timing_margin(case, trained(), steps_per_ui=256)
+    delta = LSB / 2 + model.TRIM_RESIDUE + 0.3e-3
+    outside = 0.5e-12 + 1e-12 + 1e-12 + 0.4e-12 + model.Q_TARGET * 0.2e-12
+    assert model.TRIM_RESIDUE == pytest.approx(1.59e-3)
+    assert budget["spacing_ps"] == pytest.approx(0.4, abs=1e-6)
+    assert budget["random_jitter_ps"] == pytest.approx(1.4069, abs=1e-3)
+    assert budget["outside_ps"] == pytest.approx(outside * 1e12, abs=1e-6)
+    assert budget["trim_residue_mv"] == pytest.approx(1.59)
+    assert budget["decision_memory_mv"] == pytest.approx(0.3)
+    assert margin == pytest.approx(2 * (triangle_reach(delta) - outside) / UI, abs=0.01)
+
+
+# A middle threshold raised by v holds for u < (SPACING/2 - v - delta) / (2 SPACING),
+# and an outer one moved out by v for u < (SPACING/2 - v - delta) / (3 SPACING).
+@pytest.mark.parametrize("moves, worst, reach", [
+    ({1: 20, 4: 25}, 4, (0.05 - 0.0255) / 0.2),
+    ({1: 25, 4: 20}, 1, (0.05 - 0.0255) / 0.2),
+    ({0: -10, 5: 15}, 5, (0.05 - 0.0155) / 0.3),
+    ({0: -15, 5: 10}, 0, (0.05 - 0.0155) / 0.3),
+])
+def test_margin_picks_the_worst_slicer(moves, worst, reach):
+    codes = list(TRAINED)
+    for slicer, move in moves.items():
+        codes[slicer] += move
+    _, budget = model.timing_margin(make_case(), trained(codes), duty_cycle_error_s=0.0,
+                                    trim_residue_v=0.0, steps_per_ui=256)
+    assert budget["worst_slicer"] == worst
+    assert budget["distance_ps"] == pytest.approx(reach * UI * 1e12, abs=0.25)
+
+
+@pytest.mark.parametrize("delay", [CENTRE_CODE - 3, CENTRE_CODE + 3])
+def test_margin_takes_the_nearer_side(delay):
+    _, budget = model.timing_margin(make_case(), trained(delay=delay), duty_cycle_error_s=0.0,
+                                    trim_residue_v=0.0, steps_per_ui=256)
+    assert budget["distance_ps"] == pytest.approx(triangle_reach(LSB / 2) * 1e12 - 3, abs=0.25)
+
+
+def test_margin_of_a_shut_eye_is_negative():
+    case = make_case({0: SPACING, 1: 0.04})
+    margin, budget = model.timing_margin(case, trained(), steps_per_ui=64)
+    assert budget["distance_ps"] == 0
+    assert margin < 0
+
+
+def test_default_map_and_contour_run():
+    case = make_case(noise_v_rms=1e-3, jitter_random_s_rms=0.3e-12,
+                     jitter_correlated_s_rms=1e-12, clock_data_skew_s=10e-12)
+    found = model.ber_map(case)
+    low, high = model.contour(found)
+    centre = np.argmin(np.abs(found.offsets - PEAK))
+    noise_only = SPACING - 2 * model.Q_TARGET * 1e-3
+    assert np.all(high[:, centre] - low[:, centre] <= noise_only + 2 * model.MAP_STEP)
+    assert np.all(high[:, centre] - low[:, centre] >= noise_only - 10e-3)
+
+
+def test_bathtub_plot_is_small(tmp_path):
+    tub = model.bathtub(make_case(noise_v_rms=1e-3), trained(), steps_per_ui=32)
+    path = tmp_path / "bathtub.png"
+    model.bathtub_plot({"long": tub, "short": tub}, path, "bathtub, test pulse")
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 60_000
+
+
+# ---------------------------------------------------------------------------
+# Noise-free eye against the transistor eye
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def levels():
+    return lane_symbols(400, 0x2F0B, 0x61C3)
+
+
+def test_noise_free_eye_of_a_single_cursor(levels):
+    eye = model.noise_free_eye(make_case(), levels, first=8, t_first=PEAK + 8 * UI)
+    assert [e.height for e in eye.eyes] == pytest.approx([SPACING] * 3, abs=1e-9)
+    assert [e.width for e in eye.eyes] == pytest.approx([0.5] * 3, abs=1e-6)
+
+
+def test_noise_free_eye_with_a_post_cursor(levels):
+    # The eye shuts where 4 SPACING u meets SPACING - 3 post, and after the
+    # peak the post-cursor's own slope gives back 4 post u of it.
+    post = 0.01
+    case = make_case({0: SPACING, 1: post})
+    open_height = SPACING - 3 * post
+    width = open_height * (1 / (4 * SPACING) + 1 / (4 * SPACING - 4 * post))
+    eye = model.noise_free_eye(case, levels, first=8, t_first=PEAK + 8 * UI)
+    assert eye.worst_height == pytest.approx(open_height, abs=1e-9)
+    assert eye.worst_width == pytest.approx(width, abs=1e-6)
+
+    # centred by align_eye, the height is read on the 64-point phase grid
+    eye = model.noise_free_eye(case, levels, first=8)
+    assert open_height - 4 * SPACING / 64 <= eye.worst_height <= open_height
+    assert eye.worst_width == pytest.approx(width, abs=1e-6)
+
+
+def pam4_eye(heights, widths):
+    eyes = tuple(EyeOpening(h, w, 0.0, 0.0, False) for h, w in zip(heights, widths))
+    return Pam4Eye(eyes, min(heights), min(widths), 256)
+
+
+def test_eye_errors_take_the_worst_eye_in_both_orders():
+    transistor = pam4_eye([0.040, 0.050, 0.040], [0.70, 0.80, 0.70])
+    model_eye = pam4_eye([0.042, 0.040, 0.040], [0.70, 0.80, 0.63])
+    errors = model.eye_errors_pct(model_eye, transistor)
+    assert errors == pytest.approx({"model_height_error_pct": 20.0, "model_width_error_pct": 10.0})
+    swapped = model.eye_errors_pct(pam4_eye([0.040, 0.050, 0.044], [0.63, 0.80, 0.70]),
+                                   transistor)
+    assert swapped == pytest.approx({"model_height_error_pct": 10.0, "model_width_error_pct": 10.0})
+
+
+def test_eye_errors_refuse_a_shut_transistor_eye():
+    with pytest.raises(ValueError, match="shut"):
+        model.eye_errors_pct(pam4_eye([0.04] * 3, [0.7] * 3),
+                             pam4_eye([0.04, -0.01, 0.04], [0.7] * 3))
+
+
+# ---------------------------------------------------------------------------
+# Touchstone channel
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def channel():
+    return model._fit_channel()
+
+
+def write_line(channel, folder, name, length, f):
+    network = channel.reference_network(f, length)
+    network.write_touchstone(filename=name, dir=str(folder))
+    return folder / f"{name}.s2p"
+
+
+def test_touchstone_of_the_own_trace_gives_back_the_pulse(channel, tmp_path):
+    case = make_case({0: SPACING, 1: 0.02, -1: 0.005})
+    length = channel.trace_length(channel.TRACES["chan_long"])
+    path = write_line(channel, tmp_path, "long", length, np.linspace(10e6, 50e9, 800))
+    pulse = model.touchstone_pulse(case, path)
+    assert pulse.shape == case["pulse_v"].shape
+    assert np.abs(pulse - case["pulse_v"]).max() < 1e-9
+
+
+def test_touchstone_of_the_short_trace_on_the_long_case(channel, tmp_path):
+    long_length = channel.trace_length(channel.TRACES["chan_long"])
+    short_length = channel.trace_length(channel.TRACES["chan_short"])
+    resolution = 100e6
+
+    def padded_long(f):
+        return channel.reference_s21(f, long_length, channel.PAD)
+
+    def swapped(f):
+        return padded_long(f) * channel.reference_s21(f, short_length) \
+            / channel.reference_s21(f, long_length)
+
+    _, pulse = channel.pulse_response(padded_long, resolution=resolution)
+    _, expected = channel.pulse_response(swapped, resolution=resolution)
+    case = make_case(pulse_v=pulse, pulse_dt_s=0.5e-12)
+    path = write_line(channel, tmp_path, "short", short_length,
+                      resolution * np.arange(1, 1001))
+    got = model.touchstone_pulse(case, path)
+
+    # The short trace arrives earlier and higher
+    assert np.argmax(got) < np.argmax(pulse)
+    assert np.abs(got - expected).max() < 1e-3 * expected.max()
+
+
+@pytest.mark.parametrize("text, suffix", [("not a network\n", ".s2p"),
+                                          ("# GHz S RI R 50\n1 0.5 0.0\n2 0.4 0.1\n", ".s1p")])
+def test_touchstone_garbled_or_one_port_fails(tmp_path, text, suffix):
+    path = tmp_path / f"channel{suffix}"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.touchstone_pulse(make_case(), path)
+    with pytest.raises(ValueError):
+        model.touchstone_pulse(make_case(), tmp_path / "missing.s2p")
+
+
+# ---------------------------------------------------------------------------
+# Garbled cases
+# ---------------------------------------------------------------------------
+
+def test_model_refuses_a_garbled_case():
+    case = dict(make_case())
+    case["pulse_v"] = case["pulse_v"].copy()
+    case["pulse_v"][10] = np.nan
+    with pytest.raises(ValueError, match="pulse_v"):
+        model.timing_margin(case, trained())
+    del case["noise_v_rms"]
+    with pytest.raises(ValueError, match="noise_v_rms"):
+        model.ber_map(case)
+
+
+def test_model_refuses_codes_out_of_range():
+    with pytest.raises(ValueError, match="delay"):
+        model.timing_margin(make_case(), trained(delay=128))
