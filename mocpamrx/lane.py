@@ -511,6 +511,25 @@ def segment_figures(ctx, t, columns, levels):
                 powers=powers)
 
 
+def instant_errors(segments, instants, delay, vdd):
+    """Sampling instant of each phase in the lane runs against the model's
+    table at the trained code (s), worst segment."""
+    worst = {}
+    for p in (0, 1):
+        errors = []
+        for s in segments:
+            start, stop = checked_window()
+            edges = measure.crossings(s["t"], s["clocks"][p], vdd / 2, "rise")
+            edges = edges[(edges > start) & (edges < stop)]
+            if edges.size == 0:
+                raise SpiceError("no clock edge inside the checked window")
+            found = circular_mean(edges - T0, PERIOD)
+            errors.append(np.mod(found - instants[delay][p] + PERIOD / 2, PERIOD)
+                          - PERIOD / 2)
+        worst[p] = max(errors, key=abs)
+    return worst
+
+
 def figures(segments, codes, tables, trim, flags, t_first, vdd):
     out = {}
 
@@ -794,6 +813,9 @@ def main():
     t_first = T0 + pre.latency
     out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd)
     out.update(model_agreement(pre.case, levels, segments, t_first))
+    for p, error in instant_errors(segments, pre.case["instants_s"], codes.delay,
+                                   ctx.vdd).items():
+        out[f"instant_error_phase{p}_ps"] = error * 1e12
     start, stop = checked_window()
     first = segments[0]
     plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -67,8 +68,12 @@ STEP_NAMES = logic_cases.STEP_NAMES
 
 # ---------------------------------------------------------------- pass limits
 DELAY_TOLERANCE     = 2
+RUN_TOLERANCE       = 2
 THRESHOLD_TOLERANCE = 3
 TERM_TOLERANCE      = 1
+
+# fine scan codes
+FINE_CODES = range(128)
 
 # settling cycles of every point ahead of the dwell (train_seq.sv)
 PIPELINE = 6
@@ -359,13 +364,36 @@ def settle_sweep(link, codes, slicers, offsets, registers):
 
 
 def delay_scan(link, codes, delays, symbol_errors):
+    """Flag, touched and the scan itself as {codes, errors}."""
+    delays = [int(delay) for delay in delays]
     errors = []
     for delay in delays:
-        codes.delay = int(delay)
-        errors.append(link.errors(codes, symbol_errors))
+        codes.delay = delay
+        errors.append(int(link.errors(codes, symbol_errors)))
     code, flag, touched = training.widest_run(errors, np.asarray(delays))
     codes.delay = int(code)
-    return bool(flag), bool(touched)
+    return bool(flag), bool(touched), {"codes": delays, "errors": errors}
+
+
+def fine_candidates(delays, errors):
+    """Centres of the fine runs the delay may take, the scan rule's own first.
+
+    Runs of the pool that the scan rule picks from (those touching neither
+    end, when there are any) count when they are within RUN_TOLERANCE codes
+    as wide as the widest. The delay line spans nearly two UI, so the same
+    eye appears twice and noise decides between two near-equal runs.
+    """
+    own, flag, _ = training.widest_run(errors, np.asarray(delays))
+    if flag:
+        return [own]
+    delays = np.asarray(delays)
+    clean = training.runs(np.asarray(errors) == 0)
+    inner = [run for run in clean if run[0] > 0 and run[1] < len(errors) - 1]
+    pool = inner or clean
+    widths = [int(delays[last] - delays[first]) for first, last in pool]
+    centres = [int(delays[first] + delays[last]) // 2 for first, last in pool]
+    return [own] + [centre for centre, width in zip(centres, widths)
+                    if width >= max(widths) - RUN_TOLERANCE and centre != own]
 
 
 def reference_training(model, registers, seed=1):
@@ -404,14 +432,25 @@ def reference_training(model, registers, seed=1):
 
     # thresholds and delay
     flags["middle"] = settle_sweep(link, codes, (1, 4), offsets, registers)
-    flags["coarse"], _ = delay_scan(link, codes, range(0, 128, 4), symbol_errors=False)
+    flags["coarse"], _, _ = delay_scan(link, codes, range(0, 128, 4), symbol_errors=False)
     flags["outer"] = settle_sweep(link, codes, (0, 2, 3, 5), offsets, registers)
-    flags["fine"], touched = delay_scan(link, codes, range(128), symbol_errors=True)
+    flags["fine"], touched, scan = delay_scan(link, codes, FINE_CODES, symbol_errors=True)
+    outer = list(codes.thresholds)
     flags["final"] = settle_sweep(link, codes, range(6), offsets, registers)
+
+    # Final thresholds again at every other near-widest fine run, after the
+    # reference's own, so that its own result keeps the noise draws it had.
+    runs = [{"delay": codes.delay, "thresholds": list(codes.thresholds),
+             "final": flags["final"]}]
+    for centre in fine_candidates(scan["codes"], scan["errors"])[1:]:
+        other = replace(codes, delay=centre, thresholds=list(outer),
+                        mux_sel=list(codes.mux_sel))
+        final = settle_sweep(link, other, range(6), offsets, registers)
+        runs.append({"delay": centre, "thresholds": list(other.thresholds), "final": final})
 
     return {"thresholds": list(codes.thresholds), "delay": codes.delay,
             "term_up": codes.term_up, "term_dn": codes.term_dn, "offsets": offsets,
-            "flags": flags, "touched": touched}
+            "flags": flags, "touched": touched, "fine_scan": scan, "runs": runs}
 
 
 # ---------------------------------------------------------------------------
@@ -518,19 +557,7 @@ def judge(data, result, reference):
 
     # codes against the reference
     if expect.get("reference"):
-        if abs(codes["delay"] - reference["delay"]) > DELAY_TOLERANCE:
-            misses.append(f"delay {codes['delay']} against {reference['delay']}")
-        apart = [abs(a - b) for a, b in zip(codes["thresholds"], reference["thresholds"])]
-        if max(apart) > THRESHOLD_TOLERANCE:
-            misses.append(f"thresholds {codes['thresholds']} against "
-                          f"{reference['thresholds']}")
-        for name in ("term_up", "term_dn"):
-            if abs(codes[name] - reference[name]) > TERM_TOLERANCE:
-                misses.append(f"{name} {codes[name]} against {reference[name]}")
-        differ = sorted(name for name in STEP_NAMES if name not in optional
-                        and result["flags"][name] != reference["flags"][name])
-        if differ:
-            misses.append(f"flags differ from the reference: {', '.join(differ)}")
+        misses += reference_misses(codes, result["flags"], reference, optional)
 
     # PRBS after training
     clean = result.get("clean")
@@ -551,6 +578,83 @@ def judge(data, result, reference):
     # manual delay change
     if expect.get("delay_move"):
         misses += delay_move_misses(result.get("delay_move"))
+    return misses
+
+
+def whole_numbers(values):
+    return isinstance(values, list) and all(
+        isinstance(value, int) and not isinstance(value, bool) for value in values)
+
+
+def fine_runs(reference):
+    """{centre: (thresholds, final flag)} of every fine run the delay may take.
+
+    LogicError when the reference's fine scan or its kept runs are missing,
+    garbled or at odds with its own delay.
+    """
+    scan = reference.get("fine_scan")
+    if not isinstance(scan, dict) or set(scan) != {"codes", "errors"}:
+        raise LogicError("the reference holds no fine scan")
+    delays, errors = scan["codes"], scan["errors"]
+    if not (whole_numbers(delays) and whole_numbers(errors) and delays
+            and len(delays) == len(errors)
+            and FINE_CODES[0] <= min(delays) and max(delays) <= FINE_CODES[-1]):
+        raise LogicError("the reference's fine scan is garbled")
+    try:
+        centres = fine_candidates(delays, errors)
+    except ValueError as exc:
+        raise LogicError(f"the reference's fine scan is garbled: {exc}") from None
+    if centres[0] != reference["delay"]:
+        raise LogicError(f"the reference's fine scan gives delay {centres[0]}, "
+                         f"its result {reference['delay']}")
+
+    kept = {}
+    for run in reference.get("runs") or []:
+        thresholds = run.get("thresholds") if isinstance(run, dict) else None
+        if not whole_numbers(thresholds) or len(thresholds) != 6 \
+                or not isinstance(run.get("final"), bool):
+            raise LogicError(f"the reference holds a garbled fine run {run!r}")
+        kept[run.get("delay")] = (thresholds, run["final"])
+    if set(kept) != set(centres):
+        raise LogicError(f"the reference holds final thresholds at delays {sorted(kept)}, "
+                         f"its fine scan gives runs at {sorted(centres)}")
+    if kept[centres[0]][0] != reference["thresholds"]:
+        raise LogicError("the reference's own run holds other thresholds than its result")
+    return {centre: kept[centre] for centre in centres}
+
+
+def reference_misses(codes, flags, reference, optional):
+    """The delay must lie near the centre of a fine run that the reference
+    could have taken, and the thresholds near the reference's at that run."""
+    misses = []
+    try:
+        runs = fine_runs(reference)
+    except LogicError as exc:
+        misses.append(str(exc))
+        runs = {reference["delay"]: (reference["thresholds"], reference["flags"]["final"])}
+
+    def apart(centre):
+        return max(abs(a - b) for a, b in zip(codes["thresholds"], runs[centre][0]))
+
+    # delay, then the thresholds at the nearest run or the reference's own
+    near = [centre for centre in runs if abs(codes["delay"] - centre) <= DELAY_TOLERANCE]
+    if not near:
+        misses.append(f"delay {codes['delay']} against "
+                      f"{' or '.join(str(centre) for centre in sorted(runs))}")
+        near = [reference["delay"]]
+    chosen = min(near, key=lambda centre: (apart(centre), abs(codes["delay"] - centre)))
+    if apart(chosen) > THRESHOLD_TOLERANCE:
+        misses.append(f"thresholds {codes['thresholds']} against {runs[chosen][0]} "
+                      f"at delay {chosen}")
+
+    for name in ("term_up", "term_dn"):
+        if abs(codes[name] - reference[name]) > TERM_TOLERANCE:
+            misses.append(f"{name} {codes[name]} against {reference[name]}")
+    expected = dict(reference["flags"], final=runs[chosen][1])
+    differ = sorted(name for name in STEP_NAMES if name not in optional
+                    and flags[name] != expected[name])
+    if differ:
+        misses.append(f"flags differ from the reference: {', '.join(differ)}")
     return misses
 
 

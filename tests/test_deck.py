@@ -267,3 +267,17 @@ def test_read_waveform_in_another_order_reads_by_name_or_raises(tmp_path):
     except SpiceError:
         return
     assert columns["v(line)"] == pytest.approx(0.1 + t * 1e8, abs=1e-9)
+
+
+def test_spice_context_without_signoff_files_fails(tmp_path, monkeypatch):
+    from mocpamrx import spice
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SpiceError):
+        spice.context(tmp_path, "tt")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(spice.SpiceError):
+        spice.context(tmp_path, "tt")

@@ -959,3 +959,44 @@ def test_segments_overlap_by_their_warm_up():
     assert np.array_equal(first[lane.WARM:checked], levels[lane.WARM:checked])
     assert np.array_equal(second[lane.WARM:checked],
                           levels[lane.WARM + lane.PER_SEGMENT:checked + lane.PER_SEGMENT])
+
+
+# ---------------------------------------------------------------------------
+# Sampling instants of the lane runs against the table
+# ---------------------------------------------------------------------------
+
+def clock_segment(instant0, instant180):
+    t = np.arange(0.0, lane.T0 + (lane.WARM + lane.PER_SEGMENT + 4) * UI, STEP)
+    clocks = {}
+    for p, instant in ((0, instant0), (1, instant180)):
+        rises = lane.T0 + instant + PERIOD * np.arange(-3, 200)
+        rises = rises[rises > RAMP]
+        clocks[p] = logic(t, rises, rises + UI)
+    return {"t": t, "clocks": clocks}
+
+
+def test_instant_errors_known_offsets():
+    instants = np.zeros((128, 2))
+    instants[40] = [30e-12, 92.5e-12]
+    # clk0 runs 1.5 ps late and clk180 2 ps early against the table
+    segments = [clock_segment(31.5e-12, 90.5e-12)]
+    worst = lane.instant_errors(segments, instants, 40, VDD)
+    assert worst[0] * 1e12 == pytest.approx(1.5, abs=0.05)
+    assert worst[1] * 1e12 == pytest.approx(-2.0, abs=0.05)
+
+
+def test_instant_errors_across_the_wrap_and_worst_segment():
+    instants = np.zeros((128, 2))
+    instants[7] = [124e-12, 1e-12]
+    for order in ((0.5e-12, 3e-12), (3e-12, 0.5e-12)):
+        segments = [clock_segment((124e-12 + d) % PERIOD, 1e-12 + d) for d in order]
+        worst = lane.instant_errors(segments, instants, 7, VDD)
+        assert worst[0] * 1e12 == pytest.approx(3.0, abs=0.05)
+        assert worst[1] * 1e12 == pytest.approx(3.0, abs=0.05)
+
+
+def test_instant_errors_without_edges_fail():
+    segment = clock_segment(30e-12, 92.5e-12)
+    segment["clocks"][1] = np.zeros_like(segment["t"])
+    with pytest.raises(lane.SpiceError):
+        lane.instant_errors([segment], np.zeros((128, 2)), 0, VDD)

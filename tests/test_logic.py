@@ -163,9 +163,44 @@ def passing_result():
                            + [100, 100]}}
 
 
+def fine_scan(*runs):
+    """Fine scan with error-free codes first..last of each run, 5 errors elsewhere."""
+    errors = [5] * 128
+    for first, last in runs:
+        errors[first:last + 1] = [0] * (last - first + 1)
+    return {"codes": list(range(128)), "errors": errors}
+
+
 def reference_result():
-    return {"thresholds": [100, 130, 160, 101, 131, 161], "delay": 40, "term_up": 12,
-            "term_dn": 14, "flags": {name: False for name in logic.STEP_NAMES}}
+    thresholds = [100, 130, 160, 101, 131, 161]
+    return {"thresholds": thresholds, "delay": 40, "term_up": 12,
+            "term_dn": 14, "flags": {name: False for name in logic.STEP_NAMES},
+            "fine_scan": fine_scan((20, 60)),
+            "runs": [{"delay": 40, "thresholds": list(thresholds), "final": False}]}
+
+
+def two_run_reference(low, high):
+    """Reference with error-free runs low and high, thresholds 5 codes apart."""
+    reference = reference_result()
+    reference["fine_scan"] = fine_scan(low, high)
+    centres = logic.fine_candidates(reference["fine_scan"]["codes"],
+                                    reference["fine_scan"]["errors"])
+    reference["delay"] = centres[0]
+    reference["runs"] = [{"delay": centre, "final": False,
+                          "thresholds": [code + 5 * (centre > 64) for code in
+                                         reference["thresholds"]]}
+                         for centre in centres]
+    reference["thresholds"] = list(reference["runs"][0]["thresholds"])
+    return reference
+
+
+def result_at(reference, delay, centre):
+    """Passing result at delay, with the reference's thresholds of the run at centre."""
+    result = passing_result()
+    result["codes"]["delay"] = delay
+    result["codes"]["thresholds"] = next(list(run["thresholds"]) for run in reference["runs"]
+                                         if run["delay"] == centre)
+    return result
 
 
 def test_judge_passes_a_matching_run():
@@ -191,6 +226,102 @@ def test_judge_holds_thresholds_to_three_codes(slicer, step):
     assert logic.judge(case, result, reference_result())
     result["codes"]["thresholds"][slicer] -= step // 4
     assert logic.judge(case, result, reference_result()) == []
+
+
+@pytest.mark.parametrize("low, high, centres", [((10, 40), (80, 110), [25, 95]),
+                                                 ((10, 38), (80, 110), [95, 24]),
+                                                 ((10, 40), (80, 108), [25, 94])])
+def test_judge_takes_either_of_two_near_equal_runs(low, high, centres):
+    case = logic_cases.case("x", "x")
+    reference = two_run_reference(low, high)
+    assert [run["delay"] for run in reference["runs"]] == centres
+    for centre in centres:
+        for delay in (centre - 2, centre, centre + 2):
+            assert logic.judge(case, result_at(reference, delay, centre), reference) == []
+
+
+@pytest.mark.parametrize("low, high, narrow", [((10, 37), (80, 110), 23),
+                                               ((10, 40), (83, 110), 96)])
+def test_judge_refuses_a_run_three_codes_narrower(low, high, narrow):
+    case = logic_cases.case("x", "x")
+    reference = two_run_reference(low, high)
+    assert [run["delay"] for run in reference["runs"]] == [reference["delay"]]
+    result = result_at(reference, narrow, reference["delay"])
+    assert any(miss.startswith("delay") for miss in logic.judge(case, result, reference))
+
+
+@pytest.mark.parametrize("delay, centre", [(28, 25), (22, 25), (98, 95), (92, 95)])
+def test_judge_refuses_three_codes_off_a_run_centre(delay, centre):
+    case = logic_cases.case("x", "x")
+    reference = two_run_reference((10, 40), (80, 110))
+    assert logic.judge(case, result_at(reference, delay, centre), reference)
+
+
+@pytest.mark.parametrize("delay, centre", [(25, 25), (95, 95)])
+def test_judge_holds_thresholds_to_the_chosen_run(delay, centre):
+    case = logic_cases.case("x", "x")
+    reference = two_run_reference((10, 40), (80, 110))
+    result = result_at(reference, delay, centre)
+    result["codes"]["thresholds"][2] += 3
+    assert logic.judge(case, result, reference) == []
+    result["codes"]["thresholds"][2] += 1
+    assert logic.judge(case, result, reference)
+
+    # the other run's thresholds lie 5 codes away
+    other = 95 if centre == 25 else 25
+    assert logic.judge(case, result_at(reference, delay, other), reference)
+
+
+def test_judge_takes_the_final_flag_of_the_chosen_run():
+    case = logic_cases.case("x", "x")
+    reference = two_run_reference((10, 40), (80, 110))
+    reference["runs"][1]["final"] = True
+    assert logic.judge(case, result_at(reference, 95, 95), reference) == \
+        ["flags differ from the reference: final"]
+    assert logic.judge(case, result_at(reference, 25, 25), reference) == []
+
+
+def test_fine_candidates_keep_the_inner_preference():
+    scan = fine_scan((0, 50), (70, 100))
+    assert logic.fine_candidates(scan["codes"], scan["errors"]) == [85]
+    scan = fine_scan((5, 50), (70, 100), (110, 127))
+    assert logic.fine_candidates(scan["codes"], scan["errors"]) == [27]
+    dead = {"codes": list(range(128)), "errors": [9] * 60 + [3] + [9] * 67}
+    assert logic.fine_candidates(dead["codes"], dead["errors"]) == [60]
+
+
+def garble(reference, how):
+    scan = reference["fine_scan"]
+    if how == "missing":
+        del reference["fine_scan"]
+    elif how == "short":
+        scan["errors"].pop()
+    elif how == "negative":
+        scan["errors"][3] = -1
+    elif how == "text":
+        scan["errors"][3] = "x"
+    elif how == "unordered":
+        scan["codes"][3], scan["codes"][4] = scan["codes"][4], scan["codes"][3]
+    elif how == "beyond":
+        scan["codes"] = [code + 1 for code in scan["codes"]]
+    elif how == "other_delay":
+        reference["delay"] = 26
+    elif how == "run_missing":
+        reference["runs"].pop()
+    elif how == "run_garbled":
+        reference["runs"][1]["thresholds"] = reference["runs"][1]["thresholds"][:5]
+    return reference
+
+
+@pytest.mark.parametrize("how", ["missing", "short", "negative", "text", "unordered",
+                                 "beyond", "other_delay", "run_missing", "run_garbled"])
+def test_judge_fails_a_missing_or_garbled_fine_scan(how):
+    case = logic_cases.case("x", "x")
+    reference = two_run_reference((10, 40), (80, 110))
+    assert logic.judge(case, result_at(reference, 25, 25), reference) == []
+    reference = garble(reference, how)
+    assert logic.judge(case, result_at(two_run_reference((10, 40), (80, 110)), 25, 25),
+                       reference)
 
 
 def test_judge_wants_the_expected_flags_and_no_others():
@@ -252,6 +383,12 @@ def test_reference_trains_the_synthetic_link():
 
     # eye centre of the first eye of the synthetic link, 8 to 42 at skew 0
     assert 22 <= reference["delay"] <= 28
+    scan = reference["fine_scan"]
+    assert scan["codes"] == list(range(128)) and len(scan["errors"]) == 128
+    runs = reference["runs"]
+    assert [run["delay"] for run in runs] == logic.fine_candidates(scan["codes"],
+                                                                  scan["errors"])
+    assert runs[0]["thresholds"] == reference["thresholds"]
     offsets = reference["offsets"]
     low, mid, high = reference["thresholds"][:3]
     assert low < offsets[0] and high > offsets[2] and abs(mid - offsets[1]) <= 20

@@ -1,8 +1,14 @@
 Lane bench: design failures
 ===========================
 
-Each entry gives what failed in the lane bench at the typical corner, its
-cause and the fix now in ``mocpamrx/lane.py``.
+Each entry gives what failed in the lane bench, its cause and its fix.
+Section 1 covers the first lane, whose decks were assembled by Python and
+whose codes came from a Python training reference. Several of its fixes were
+later replaced, as section 2 says. Section 2 covers the lane as plain decks
+(``benches/lane/``), trained by the sequencer RTL on the lane's own model.
+
+1. First lane
+=============
 
 No operating point for the whole lane
 -------------------------------------
@@ -107,3 +113,79 @@ transistor decisions with the DAC voltage of each probed code on the
 threshold pair, and G is taken from trip points 20 codes either side of the
 trimmed code, so each slicer's threshold table is piecewise linear through
 three measured points.
+
+2. Plain decks and training on the model
+========================================
+
+Static switches cost as much as active devices
+----------------------------------------------
+
+A trip run of six slicers with their real selectors took 25 to 45 s of CPU
+for 310 to 560 ps of transient. ngspice evaluates every BSIM-CMG device at
+every Newton iteration whether or not its terminals move, at about 12 us a
+device, so the 1,176 static transistors of the six selector trees cost more
+than the slicers. The tree switches are now single slvt nmos devices, since
+the taps lie at 35 to 65% of supply and the trees carry only the fine
+string's DC current. This halves the selector (106 devices) and cuts the lane
+from 2,617 to 2,029 devices. The DAC still spans 35.0 to 64.8% with a
+smallest step of 0.94 LSB at ss_hot (``python -m mocpamrx.dac``, schematic).
+The coarse trees went from 12 to 16 fins, which brings the largest step at
+ss_hot from 2.08 back to 1.83 LSB.
+
+Operating point of the trip runs
+--------------------------------
+
+Each trip run spends about 6 s of its CPU in gmin stepping, because direct
+Newton fails on the selector trees and the latches. Node sets with the exact
+tree voltages of each code did not make direct Newton converge, so the deck
+keeps ``noopiter`` and goes straight to gmin stepping.
+
+Trip points out of the CTLE's reach
+-----------------------------------
+
+The first trip tables took their second point 36 codes from mid-code. Five of
+six slicers never changed their decision there within 0.3 V of the pad: the
+CTLE's differential output saturates near 90 mV, and a slicer with 66 mV of
+offset needed 170 mV. The second point is now aimed 50 mV from the first
+towards zero at the data input, which every slicer can reach, and G is taken
+between the two points.
+
+Delay bits do not add
+---------------------
+
+The first front run took the delay of every code as the sum of the weights of
+its bits, measured at the single-bit codes. Code 127 came out 10.7 ps from
+its measured instant at tt, and three small codes of clk180 sat earlier than
+code 0. The switched loads of clk_delay do not add, and its small bits are
+not binary. The sampling instant of every code now comes from the line's own
+table (``benches/lane/delay.sp``, every code for three clock periods in one
+transient), placed by the instants that the front run measures at eight
+anchor codes in the whole lane.
+
+Line edges paired across a period
+---------------------------------
+
+The first reader of the line table paired each entering edge with the next
+edge out of the line. The line's delay runs from about 119 to 227 ps at tt,
+longer than a clock period, so from code 13 on it paired the edge of the
+clock period before. Each code's edge is now paired with the output edge
+nearest the entering edge plus the delay of the code before, which moves by
+a few ps a code.
+
+First anchor before the clock receiver settles
+----------------------------------------------
+
+The front run's first anchor, 1.5 ns after the supplies came up, sat 3.3 ps
+(clk0) and 4.8 ps (clk180) from the line table, where the other anchors sat
+within 1.5 ps. The clock receiver's self-bias and duty cycle had not
+settled. The anchors now start after 20 clock periods (2.5 ns) and visit the
+codes in an order that mixes large and small steps.
+
+Noise read as its own square root
+---------------------------------
+
+The first noise run printed 38.5 mV rms at the slicer input. ngspice's
+``onoise_total`` is already the integrated rms voltage, and the deck took
+its square root again. The deck now prints it as it is: 1.41 mV rms at tt
+from 10 MHz to 40 GHz, mostly the thermal noise of the CTLE's degeneration
+and load resistors.

@@ -285,7 +285,9 @@ The cases are JSON files written by ``python -m mocpamrx.logic_cases``. Every ca
 
 The synthetic link is a two-pole pulse with a package tail, about 65 mV a level unit at the slicer input, 1 mV of noise and 0.9 ps a delay code (mocpamrx/logic_cases.py). Code 0 samples the eye crossing at no skew.
 
-A case passes when training finishes within 60,000 cycles with its expected flags, the delay output never moves more than one code in a cycle, and the PRBS after training is as expected. Where the case asks for it, the trained delay must lie within 2 codes, every threshold within 3 codes and each trim code within 1 code of the Python reference, and every flag outside the case's optional ones must equal the reference's. The reference (``logic.reference_training``) makes the same steps in the same order with ``training.step_search``, ``middle_threshold``, ``plateau_threshold``, ``widest_run`` and ``prbs_checker_errors``, on its own instance of the same model, fed 16 symbols a call with the pattern restarted at every point.
+A case passes when training finishes within 60,000 cycles with its expected flags, the delay output never moves more than one code in a cycle, and the PRBS after training is as expected. Where the case asks for it, the codes are compared with the Python reference. The delay line spans about 1.7 to 1.8 UI, so the fine scan holds the same eye twice and the noise can decide between two error-free runs of nearly equal width. The trained delay must therefore lie within 2 codes of the centre of an error-free run of the reference's fine scan that the scan rule could take (one touching neither end of the scan, when there is one) and that is at most 2 codes narrower than the widest, and every threshold must lie within 3 codes of the reference's final thresholds trained at that run. Where the widest run leads every other by more than 2 codes, this is the reference's own delay. Each trim code must lie within 1 code of the reference, and every flag outside the case's optional ones must equal the reference's, with the final-threshold flag taken at the chosen run. A missing or garbled fine scan fails the case.
+
+The reference (``logic.reference_training``) makes the same steps in the same order with ``training.step_search``, ``middle_threshold``, ``plateau_threshold``, ``widest_run`` and ``prbs_checker_errors``, on its own instance of the same model, fed 16 symbols a call with the pattern restarted at every point. It keeps the error count of every fine code and, after its own final thresholds, trains them again at the centre of every other run that the delay may take. Its own result therefore sees the same noise draws as a reference without the extra runs.
 
 ``mocpamrx.logic.train_on_model(case, workdir, rref_ohm, seed)`` runs the same bench on one model case and returns the codes that lane_logic drives at the end of training with the flags by step name. It raises LogicError when the simulation fails or training does not finish.
 
