@@ -29,16 +29,18 @@ Where that run is not built yet, the entry says so, and the item stands in
        errors centres the phase, then the outer thresholds, a fine scan on
        all three eyes and a final threshold pass follow.
      - ``tests/test_training.py`` (reset phase at the crossing, on an
-       analytic link). The logic bench cases at each corner are not built
-       yet.
+       analytic link); ``logic`` bench cases ``skew_000`` to ``skew_075``
+       (initial skew over one UI) and the model cases of each corner, with
+       the sequencer RTL closing its loops through the model.
    * - R2
      - A dead stream decodes to all zeros, which a self-synchronising PRBS15
        checker passes as error-free.
      - high
      - Runs longer than PRBS15 allows count as errors, and the all-zero state
        never locks.
-     - ``tests/test_training.py`` (stuck-at-0 and stuck-at-1 streams). The
-       RTL checker is not built yet.
+     - ``tests/test_training.py`` (stuck-at-0 and stuck-at-1 streams),
+       ``tests/test_rtl.py`` (the RTL checker on a dead stream) and the
+       ``logic`` bench cases ``dead_stream`` and ``stuck_slicer``.
    * - R3
      - Spreading every R and C moved the bench reference to 120 ohm and the
        channel impedance, so the termination trimmed to the wrong value
@@ -56,8 +58,10 @@ Where that run is not built yet, the entry says so, and the item stands in
      - high
      - ``rx_zqcal`` has its own ``vcal_up`` and ``vcal_dn`` nodes, no switch
        in series with the reference, and ``cal_en`` opens every replica.
-     - ``blocks`` bench (``termination`` row); the lane runs with
-       ``cal_en`` low and prints the termination supply.
+     - ``blocks`` bench (``termination`` row, ``term_up_flag`` and
+       ``term_dn_flag``); ``logic`` bench cases ``rref_low`` and
+       ``rref_high`` (reference beyond the trim range on each side); the lane
+       runs with ``cal_en`` low and prints the termination supply.
    * - R5
      - The model knew the delay step but not where each code samples, nor
        the threshold per code at the data input, so a 10% latency or gain
@@ -65,9 +69,11 @@ Where that run is not built yet, the entry says so, and the item stands in
      - high
      - The lane bench simulates the sampling instant per delay code, the
        threshold per code of each slicer at its data input and the trim
-       tables, trains on them and prints the phase and threshold errors.
+       tables, builds its model from them, trains the RTL on that model and
+       prints the phase and threshold errors of the trained codes.
      - ``lane`` bench, rows ``lane_phase_error`` and
-       ``lane_threshold_error``.
+       ``lane_threshold_error``, and ``instant_error_phase0_ps`` and
+       ``instant_error_phase1_ps`` (table against the lane's own edges).
    * - R6
      - The lane ran without mismatch, so the offset-cancelled comparison was
        never shown and codes were never tested against real offsets.
@@ -90,7 +96,8 @@ Where that run is not built yet, the entry says so, and the item stands in
      - high
      - Design targets of 0.55 UI and 60 mV at ss_hot, duty-cycle error at
        most 1 ps, noise from a ``.noise`` run.
-     - The statistical-eye model and the margin rows are not built yet.
+     - ``blocks`` bench, rows ``margin_long`` and ``margin_short``, with
+       each budget term printed, the noise from ``benches/lane/noise.sp``.
    * - R9
      - The DAC range left out the CTLE offset, the common-mode error and the
        wider swing at ff_cold, and closed at no corner with G = 2.
@@ -103,9 +110,11 @@ Where that run is not built yet, the entry says so, and the item stands in
      - The lane re-ran the whole blocks bench and ran near the 30-minute
        limit.
      - medium
-     - The lane simulates only its pre-runs and the lane itself, has
-       ``minutes = 45``, and no fault is aimed at a lane row.
-     - CI wall time, printed by ``.ci/run``.
+     - The lane simulates only its pre-runs and the lane itself, prints its
+       CPU seconds against the budget of the architecture, and no fault is
+       aimed at a lane row.
+     - CI wall time, printed by ``.ci/run``, and the stretch rows
+       ``lane_cpu``, ``blocks_cpu`` and ``logic_cpu``.
 
 2. Cases from the second reading
 ================================
@@ -125,13 +134,16 @@ what the design does about it now.
        clean link failed at every delay code.
      - The reference checker counts runs longer than 15 of the polarity that
        holds the 15-bit run and longer than 14 of the other, tested over a
-       whole 32,767-bit period. The RTL checker is not built yet.
+       whole 32,767-bit period. The RTL checker does the same
+       (``tests/test_rtl.py``), and the ``logic`` case ``clean_period`` runs a
+       whole period after training with no error.
    * - S2
      - Jumping the delay code from the end of a scan to its centre shortens
        the period of the clock that runs the logic.
-     - Not built yet: the sequencer will move the delay one code per logic
-       cycle, and a code change on a running clock is to be simulated on
-       transistors.
+     - The sequencer moves the delay code one step per logic cycle toward
+       any new value (``rtl/delay_slew.sv``), checked by the ``logic`` case
+       ``delay_move``. A code change on a running clock has not been
+       simulated on transistors.
    * - S3
      - Demux outputs change on the clock edges on which the logic captures
        them.
@@ -143,8 +155,9 @@ what the design does about it now.
    * - S4
      - With a delay range just above one UI a wide eye touches one end of
        the scan at every skew, and the scan flagged a healthy link.
-     - The reference scan takes the widest run even when it touches an end,
-       and reports that it did.
+     - The reference scan and the RTL scan take the widest run even when it
+       touches an end, and report that they did. The ``logic`` cases with the
+       initial skew swept over one UI cover it.
    * - S5
      - The energy row counted one sixteenth of the clock wire and hid a miss.
      - ``energy_pj_per_bit`` counts the whole forwarded-clock driver and its
@@ -154,5 +167,112 @@ what the design does about it now.
      - The spacing error between the two sampling phases was left out of the
        timing margin.
      - The lane bench measures the sampling instants of both phases for every
-       delay code and prints the worse phase error. The model's use of both
-       phases is not built yet.
+       delay code and prints the phase error of each. The model subtracts the
+       clk0 to clk180 spacing error at the trained code from its timing
+       margin (``blocks`` bench, ``margin_*_spacing_ps``).
+
+3. Findings on the first lane
+=============================
+
+The first transistor lane was read as at a design review, and its findings
+are entered below with what the lane does about each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - L1
+     - The offset code was found with an ideal source on the threshold pair
+       and the residue checked on another path; the termination searches
+       compared replica voltages in Python.
+     - high
+     - Each slicer's threshold table is now measured through the real path
+       (pad source, CTLE, rx_calmux, rx_thsel on rx_ladder), and the RTL
+       finds the offset and termination codes on the model built from those
+       tables and the replica leg tables. The bisection on transistors at
+       the held code and the termination decisions of the trimmed slicer on
+       transistors are not built yet.
+     - ``benches/lane/trip.sp``; the mismatch bench is not built yet.
+   * - L2
+     - Decision memory of 2.4 to 4.2 mV and differential kickback on thp.
+     - high
+     - Not fixed yet. The model takes no decision memory.
+     - Not covered yet.
+   * - L3
+     - 34 symbol errors at ff_cold could not be located.
+     - high
+     - The lane prints its errors by phase, by slicer and by level sent, and
+       the latency of the comparison; the tables are taken with the real
+       CTLE in front, at the mission common mode.
+     - ``lane`` bench at ff_cold (``errors_*`` figures); the cause is not
+       fixed yet.
+   * - L4
+     - The delay line steps backwards at codes 7 to 8 and 15 to 16 and
+       shifts the high phase across its codes.
+     - high
+     - Not fixed yet. The stepped table now in use measures the line in a
+       running clock and prints the duty shift.
+     - ``blocks`` bench, ``delay_step`` and ``delay_duty_shift_ps``.
+   * - L5
+     - The clock pre-run replaced the demuxes by 1 fF and dropped the muxes,
+       and its instants sat 2.8 ps from the lane's own.
+     - high
+     - The lane's top level (``spice/lane_top.sp``) and slice
+       (``spice/rx_slice.sp``) are hand-written, and the sampling instants
+       are placed by anchors measured in the whole lane deck.
+     - ``lane`` bench, ``instant_error_phase*_ps`` and
+       ``lane_phase_error``.
+   * - L6
+     - One clk0 eye judged the thresholds of all six slicers.
+     - medium
+     - The lane measures the eye of each phase at its own slicer input over
+       all segments, and judges each slicer against its own phase's eye.
+     - ``lane`` bench, ``eye_phase*`` and ``threshold_error_mv_*``.
+   * - L7
+     - Without the sign-off files the benches wrote their own, a short
+       waveform was read past its end, and the flags were judged by no row.
+     - medium
+     - A run without ``$SIGNOFF_HEADER`` or ``$SIGNOFF_NETLIST`` fails, a
+       waveform that ends before its stop time or names other vectors fails,
+       and the flags have rows.
+     - ``tests/test_deck.py``; rows ``lane_flags``, ``term_up_flag`` and
+       ``term_dn_flag``.
+   * - L8
+     - CTLE gain 0.56 to 0.64, peaking at 14 to 20 GHz, dividers drawing
+       most of its current.
+     - medium
+     - Not fixed yet.
+     - Eye and margin rows.
+   * - L9
+     - The lane took 77 CPU minutes a corner and passed its time-out.
+     - high
+     - 512 symbols in four segments of 128 with a warm-up of 24 symbols, the
+       delay table in one transient, the trip tables from two points a
+       slicer, and the selector trees with half their devices. Each bench
+       prints its CPU seconds, and the lane's time-out is 90 minutes.
+     - ``cpu_seconds`` of each bench and the stretch rows ``lane_cpu``,
+       ``blocks_cpu`` and ``logic_cpu``.
+   * - L10
+     - The bias resistor of clk_rx costs 0.7 ps of duty cycle.
+     - low
+     - Not fixed yet.
+     - Not covered yet.
+   * - L11
+     - The TX driver is not trimmed and its swing moves by 17% over corners.
+     - low
+     - None. The thresholds follow the swing through training.
+     - Eye and threshold rows.
+   * - L12
+     - The top level and most decks were assembled by Python.
+     - medium
+     - The lane's top level and slice are hand-written subcircuits, and the
+       lane, trip, delay, noise and pulse benches are plain decks under
+       ``benches/``; Python writes only their stimulus, code and mismatch
+       include files. The termination check deck and the DAC deck's
+       one-selector cut are still assembled in Python.
+     - ``benches/lane/*.sp``, ``benches/blocks/pulse.sp``.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dac, deck, delay, extract, lane, logic, model, termination
+from . import dac, deck, delay, lane, logic, model, termination
 from .link import Codes
 from .spice import ROOT, SpiceError, corner_name, corners
 
@@ -69,15 +69,8 @@ def pulse_run(ctx, term_codes):
              timeout=ctx.timeout)
     t, columns = deck.read_waveform(folder / "pulse.dat", list(TRACES.values()),
                                     t_stop)
-    start, stop = lane.T0 + lane.FIT_START * lane.UI, t_stop - lane.UI
-    fits = {}
-    for trace, name in TRACES.items():
-        fit = extract.fit_pulse(t, columns[name], levels, lane.T0, lane.UI,
-                                lane.PULSE_CURSORS, start, stop)
-        compression = extract.fit_compression(t, columns[name], levels, lane.T0,
-                                              lane.UI, fit[0], fit[1], start, stop)
-        fits[trace] = (fit, compression)
-    return fits
+    return {trace: lane.link_fit(t, columns[name], levels, t_stop - lane.UI)
+            for trace, name in TRACES.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -144,8 +137,9 @@ def main():
     fits = pulse_run(ctx, term_codes)
     noise = lane.front_noise(ctx, lane.Codes(term=term_codes))
 
-    # model cases and margins
-    instants = np.mod(line, lane.PERIOD)
+    # model cases and margins; clk180 rises on the line's falling edge, which
+    # enters half a period after the rising one
+    instants = np.mod(line + np.array([0.0, lane.UI]), lane.PERIOD)
     tables = results["tables"]
     out = margins(ctx, fits, instants, design_thresholds(dac_table, ctx.vdd),
                   (tables.up_ohm, tables.dn_ohm), noise)

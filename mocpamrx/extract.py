@@ -9,20 +9,22 @@ MID_LEVEL = 1.5
 PER_UI    = 32
 
 
-def _design(levels, first, rows, cursors):
-    """Rows k of (a[k - j] - 1.5) for j = 0..cursors-1, and a column of ones."""
-    index = first + np.arange(rows)[:, None] - np.arange(cursors)[None, :]
+def _design(levels, first, rows, cursors, lead=0):
+    """Rows k of (a[k - j] - 1.5) for j = lead..lead+cursors-1, and a column
+    of ones."""
+    index = first + np.arange(rows)[:, None] - lead - np.arange(cursors)[None, :]
     return np.hstack([levels[index] - MID_LEVEL, np.ones((rows, 1))])
 
 
-def fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui=PER_UI):
+def fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui=PER_UI, lead=0):
     """Pulse response per level unit and the mid-level voltage.
 
     The waveform is taken as v(t) = mid + sum_n (a_n - 1.5) p(t - t0 - n ui)
     with symbol n sent from t0 + n ui. For each of per_ui offsets within a
     UI, the samples at t0 + offset + k ui between start and stop give a
-    least-squares problem in p(offset + j ui), j = 0..cursors-1, and mid.
-    Returns (p on a grid of ui / per_ui from 0, mid, rms residual).
+    least-squares problem in p(offset + j ui), j = lead..lead+cursors-1, and
+    mid; p is zero for the first lead UI, the trace's delay. Returns (p on a
+    grid of ui / per_ui from 0, mid, rms residual).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -33,23 +35,23 @@ def fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui=PER_UI):
         raise ValueError("the waveform holds NaN or infinite values")
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError("the fit window must lie inside the waveform")
-    if cursors < 2 or per_ui < 1:
-        raise ValueError("at least two cursors and one offset a UI")
+    if cursors < 2 or per_ui < 1 or lead < 0:
+        raise ValueError("at least two cursors, one offset a UI and no negative lead")
 
-    first = max(int(np.ceil((start - t0) / ui)), cursors - 1)
+    first = max(int(np.ceil((start - t0) / ui)), lead + cursors - 1)
     last = min(int(np.floor((stop - t0) / ui)) - 1, levels.size - 1)
     rows = last - first + 1
     if rows < 2 * (cursors + 1):
         raise ValueError(f"{rows} symbols in the window for {cursors} cursors")
 
-    matrix = _design(levels, first, rows, cursors)
-    pulse = np.zeros(cursors * per_ui)
+    matrix = _design(levels, first, rows, cursors, lead)
+    pulse = np.zeros((lead + cursors) * per_ui)
     mids, residuals = [], []
     for offset in range(per_ui):
         times = t0 + (first + np.arange(rows)) * ui + offset * ui / per_ui
         samples = np.interp(times, t, v)
         solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
-        pulse[offset::per_ui] = solution[:cursors]
+        pulse[lead * per_ui + offset::per_ui] = solution[:cursors]
         mids.append(solution[-1])
         residuals.append(samples - matrix @ solution)
     rms = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
@@ -101,3 +103,43 @@ def fit_compression(t, v, levels, t0, ui, pulse, mid, start, stop, per_ui=PER_UI
 def peak_time(pulse, ui, per_ui=PER_UI):
     """Time of the pulse response's largest value after the symbol start (s)."""
     return float(np.argmax(pulse)) * ui / per_ui
+
+
+def _inverse(values, inputs, outputs):
+    """The compression curve undone, carried on with its end slopes."""
+    low = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
+    high = (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
+    out = np.interp(values, outputs, inputs)
+    below, above = values < outputs[0], values > outputs[-1]
+    out[below] = inputs[0] + (values[below] - outputs[0]) / low
+    out[above] = inputs[-1] + (values[above] - outputs[-1]) / high
+    return out
+
+
+def fit_link(t, v, levels, t0, ui, lead, cursors, start, stop, passes=3,
+             per_ui=PER_UI):
+    """Pulse response, mid-level voltage and compression curve together.
+
+    The waveform is taken as a compression curve applied to the linear sum
+    of pulses. Each pass fits the curve to the last pulse response, then the
+    pulse response to the waveform with the curve undone. Returns
+    ((pulse, mid, rms residual of the last linear fit), (inputs, outputs)).
+    """
+    if passes < 1:
+        raise ValueError("at least one pass")
+    v = np.asarray(v, dtype=float)
+    fit = fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui, lead)
+    for _ in range(passes):
+        curve = fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start, stop,
+                                per_ui)
+        fit = fit_pulse(t, _inverse(v, *curve), levels, t0, ui, cursors, start,
+                        stop, per_ui, lead)
+    curve = fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start, stop,
+                            per_ui)
+    return fit, curve
+
+
+def trace_lead(pulse, ui, before=2, per_ui=PER_UI):
+    """Whole UI of pulse response before its peak, less `before`, which the
+    trace's delay leaves at zero."""
+    return max(int(np.argmax(pulse)) // per_ui - before, 0)

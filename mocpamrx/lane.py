@@ -274,7 +274,9 @@ def anchor_instants(t, clock, vdd, steps):
 # ---------------------------------------------------------------------------
 
 DELAY_DECK   = "lane/delay.sp"
-DELAY_HOLD   = 3
+# Each code holds four periods: at ss_hot the falling edge, which enters
+# 92.5 ps after the change, takes up to 300 ps through the line.
+DELAY_HOLD   = 4
 DELAY_SETTLE = 4
 # The bench clock of delay.sp rises through half supply at 20 ps, and each
 # code change is centred LEAD before a rising edge.
@@ -701,16 +703,27 @@ def model_case(ctx, trace, fit, compression, instants, tables, legs, noise,
     }
 
 
-PULSE_CURSORS = 24
+# A first fit over SPAN_CURSORS finds where the pulse starts after the trace's
+# delay; the final fit then takes PULSE_CURSORS from two UI before the peak
+# on, because a cursor that the trace's delay leaves at zero only adds the
+# fit's noise to the model's ISI.
+SPAN_CURSORS  = 24
+PULSE_CURSORS = 14
+
+
+def link_fit(t, v, levels, stop):
+    """((pulse, mid, rms residual), compression curve) of one slicer input."""
+    start = T0 + FIT_START * UI
+    first, _, _ = extract.fit_pulse(t, v, levels, T0, UI, SPAN_CURSORS, start, stop)
+    lead = extract.trace_lead(first, UI)
+    return extract.fit_link(t, v, levels, T0, UI, lead, PULSE_CURSORS, start, stop)
 
 
 def front_model(t, front, levels):
-    """Pulse response, mid-level voltage and fit residual of each phase's
-    slicer input over the front run."""
-    start = T0 + FIT_START * UI
+    """Pulse fit and compression curve of each phase's slicer input over the
+    front run."""
     stop = T0 + (FRONT - 1) * UI
-    return {p: extract.fit_pulse(t, front[PHASE_INPUT[p]], levels, T0, UI,
-                                 PULSE_CURSORS, start, stop) for p in (0, 1)}
+    return {p: link_fit(t, front[PHASE_INPUT[p]], levels, stop) for p in (0, 1)}
 
 
 class Prerun:
@@ -753,23 +766,20 @@ def prerun(ctx):
         log(f"phase {p}: anchors within {spread * 1e12:.2f} ps of the line table")
 
     # pulse response at the slicer inputs
-    pulses = front_model(t_front, front, front_levels)
-    for p, (pulse, mid, rms) in pulses.items():
+    fits = front_model(t_front, front, front_levels)
+    for p, ((pulse, mid, rms), _) in fits.items():
         log(f"phase {p}: pulse peak {pulse.max() * 1e3:.1f} mV at "
             f"{extract.peak_time(pulse, UI) * 1e12:.1f} ps, mid "
             f"{mid * 1e3:.2f} mV, fit residual {rms * 1e3:.2f} mV rms")
-    pre.pulse_fit = max(rms for _, _, rms in pulses.values())
-    pre.latency = extract.peak_time(pulses[0][0], UI)
-    compression = extract.fit_compression(
-        t_front, front[PHASE_INPUT[0]], front_levels, T0, UI, *pulses[0][:2],
-        T0 + FIT_START * UI, T0 + (FRONT - 1) * UI)
+    pre.pulse_fit = max(fit[2] for fit, _ in fits.values())
+    pre.latency = extract.peak_time(fits[0][0][0], UI)
 
     # The skew is taken at mid-code, between the clock edge that the forwarded
     # clock carries to clk0 and the data symbol whose eye it samples.
     skew = clock_data_skew(instants[codes.delay, 0], pre.latency,
                            line[codes.delay, 0])
     noise = front_noise(ctx, codes)
-    pre.case = model_case(ctx, "long", pulses[0], compression, instants,
+    pre.case = model_case(ctx, "long", fits[0][0], fits[0][1], instants,
                           pre.tables, legs, noise, skew)
     (ctx.folder / "case_long.json").write_text(json.dumps(pre.case))
     return pre

@@ -188,3 +188,68 @@ def test_fit_compression_garbled_raise(levels, garble):
         v[400] = np.nan
     with pytest.raises(ValueError):
         compression(t, v, levels, **changes)
+
+
+# ---------------------------------------------------------------------------
+# Leading zeros, the joint fit and the trace's delay
+# ---------------------------------------------------------------------------
+
+def test_lead_leaves_the_trace_delay_at_zero(levels):
+    # the symbols enter five UI late, and the fit starts four UI in
+    t, v = prbs_wave(levels, delay_samples=5 * PER_UI)
+    pulse, mid, rms = extract.fit_pulse(t, v, levels, T0, UI, CURSORS,
+                                        T0 + 20 * UI, T0 + (SYMBOLS - 10) * UI,
+                                        per_ui=PER_UI, lead=4)
+    assert pulse.size == (4 + CURSORS) * PER_UI
+    assert np.all(pulse[:4 * PER_UI] == 0)
+    expected = pulse_at(DT * np.arange(pulse.size) - 5 * UI)
+    assert pulse * 1e3 == pytest.approx(expected * 1e3, abs=1e-4)
+    assert mid == pytest.approx(MID, abs=1e-6)
+    assert rms < 1e-6
+
+
+def test_negative_lead_fails(levels):
+    t, v = prbs_wave(levels)
+    with pytest.raises(ValueError):
+        extract.fit_pulse(t, v, levels, T0, UI, CURSORS, T0 + 10 * UI,
+                          T0 + 200 * UI, per_ui=PER_UI, lead=-1)
+
+
+def test_trace_lead_counts_whole_ui_before_the_peak():
+    pulse = np.zeros(20 * 32)
+    pulse[7 * 32 + 5] = 1.0
+    assert extract.trace_lead(pulse, UI) == 5
+    assert extract.trace_lead(pulse, UI, before=0) == 7
+    pulse = np.zeros(20 * 32)
+    pulse[32 + 3] = 1.0
+    assert extract.trace_lead(pulse, UI) == 0
+
+
+def test_joint_fit_recovers_pulse_and_curve(levels):
+    t, v = prbs_wave(levels, squash=cubic)
+    start, stop = T0 + 10 * UI, T0 + (SYMBOLS - 10) * UI
+    linear_only = extract.fit_pulse(t, v, levels, T0, UI, CURSORS, start, stop,
+                                    per_ui=PER_UI)
+    (pulse, mid, rms), (inputs, outputs) = extract.fit_link(
+        t, v, levels, T0, UI, 0, CURSORS, start, stop, per_ui=PER_UI)
+    # the bent wave leaves the linear fit a residue that the joint fit removes
+    assert rms < linear_only[2] / 10
+    # A scale can move between the pulse and the curve, so the two are
+    # checked together: the curve applied to the fitted sum gives the wave,
+    # and its slope at mid-level times the fitted peak gives the true peak.
+    impulses = np.zeros(levels.size * PER_UI)
+    impulses[::PER_UI] = levels - 1.5
+    linear = mid + np.convolve(impulses, pulse)[:impulses.size]
+    predicted = np.interp(linear, inputs, outputs)
+    inside = slice(20 * PER_UI, (SYMBOLS - 20) * PER_UI)
+    _, bent = prbs_wave(levels, squash=cubic)
+    assert np.max(np.abs(predicted[inside] - bent[12:][inside])) * 1e3 < 0.2
+    slope = np.interp(mid + 1e-3, inputs, outputs) - np.interp(mid - 1e-3, inputs, outputs)
+    assert slope / 2e-3 * pulse.max() * 1e3 == pytest.approx(PEAK * 1e3, abs=0.3)
+
+
+def test_joint_fit_needs_a_pass(levels):
+    t, v = prbs_wave(levels)
+    with pytest.raises(ValueError):
+        extract.fit_link(t, v, levels, T0, UI, 0, CURSORS, T0 + 10 * UI,
+                         T0 + 200 * UI, passes=0)

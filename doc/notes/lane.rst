@@ -158,7 +158,7 @@ its bits, measured at the single-bit codes. Code 127 came out 10.7 ps from
 its measured instant at tt, and three small codes of clk180 sat earlier than
 code 0. The switched loads of clk_delay do not add, and its small bits are
 not binary. The sampling instant of every code now comes from the line's own
-table (``benches/lane/delay.sp``, every code for three clock periods in one
+table (``benches/lane/delay.sp``, every code for four clock periods in one
 transient), placed by the instants that the front run measures at eight
 anchor codes in the whole lane.
 
@@ -189,3 +189,11 @@ The first noise run printed 38.5 mV rms at the slicer input. ngspice's
 its square root again. The deck now prints it as it is: 1.41 mV rms at tt
 from 10 MHz to 40 GHz, mostly the thermal noise of the CTLE's degeneration
 and load resistors.
+
+Falling edge still in the line at the next code
+-----------------------------------------------
+
+The delay table first held each code for three clock periods. At ss_hot the
+falling edge of code 110, which enters 92.5 ps after the code changes, had
+not left the line when the next code arrived 375 ps later: the line's delay
+there is near 300 ps. Each code now holds four periods.
