@@ -208,14 +208,18 @@ def peak_time(case):
 def sampling_offsets(case):
     """Sample time of each delay code and phase after the start of the symbol it decides.
 
-    Phase 1 decides odd symbols, so its instants are taken one UI back. Each
-    sample is given to the symbol of its own phase whose peak lies within one
-    UI of it, which puts every offset in [peak - ui, peak + ui).
+    Phase 0 decides even symbols: its sample is given to the even symbol
+    whose peak lies within one UI of it, which puts its offset in
+    [peak - ui, peak + ui). Phase 1 decides the odd symbol after it, with the
+    clk180 edge that follows the clk0 edge, so the two phases never swap
+    order where their instants wrap at different codes.
     """
     ui = case["ui_s"]
     peak = peak_time(case)
-    raw = case["instants_s"] - ui * np.arange(2)
-    return peak - ui + np.mod(raw - peak + ui, 2 * ui)
+    instants = case["instants_s"]
+    first = peak - ui + np.mod(instants[:, 0] - peak + ui, 2 * ui)
+    spacing = np.mod(instants[:, 1] - instants[:, 0], 2 * ui)
+    return np.stack([first, first + spacing - ui], axis=1)
 
 
 def compress(case, x):
