@@ -48,9 +48,11 @@ logic-cases: venv
 model-cases: venv
 	$(RUN) python -m mocpamrx.cases
 
-# eye plot of the last lane run at tt made with python -m mocpamrx.lane
+# plots of the last make lane and make blocks runs at tt
+SIM     := build/signoff/pam4_lane.sim
 plots:
-	cp build/lane/tt/eye.png plots/eye_tt.png
+	cp $(SIM).lane/spec/lane/tt/eye.png plots/eye_tt.png
+	cp $(SIM).blocks/spec/blocks/tt/bathtub.png plots/bathtub_tt.png
 
 clean:
 	rm -rf build

@@ -2,16 +2,14 @@
 # blocks.py: block figures, model cases and timing margins at one corner
 # ---------------------------------------------------------------------------
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from . import dac, deck, delay, lane, logic, model, termination
 from .link import Codes
-from .spice import ROOT, SpiceError, corner_name, corners
+from .spice import SpiceError
 
 PULSE_DECK = "blocks/pulse.sp"
 PULSE_SYMBOLS = 112
@@ -25,17 +23,6 @@ PRINTED = {
     "delay": ("delay_step_ps", "delay_range_ps", "delay_code0_ps",
               "delay_duty_shift_ps"),
 }
-
-
-class Context:
-    def __init__(self):
-        self.corner = corner_name()
-        self.vdd = float(os.environ.get("SIGNOFF_VDD")
-                         or corners()[self.corner]["vdd"])
-        self.folder = Path(os.environ.get("SIGNOFF_DIR")
-                           or ROOT / "build" / "blocks" / self.corner)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.timeout = 20 * 60
 
 
 # ---------------------------------------------------------------------------
@@ -86,12 +73,12 @@ def design_thresholds(dac_table, vdd):
     return np.tile(G_DESIGN * (np.asarray(dac_table) - vdd / 2), (6, 1))
 
 
-def margins(ctx, fits, instants, thresholds, legs, noise):
+def margins(ctx, fits, instants, thresholds, legs, noise, skew):
     """Timing margin of each trace at the codes the RTL trains on its model."""
     out, tubs = {}, {}
     for trace, (fit, compression) in fits.items():
         case = lane.model_case(ctx, trace, fit, compression, instants,
-                               thresholds, legs, noise, 0.0)
+                               thresholds, legs, noise, skew)
         case["source"] = (f"blocks bench at {ctx.corner}, schematic (pulse run, "
                           f"delay table, DAC table, termination tables)")
         (ctx.folder / f"case_{trace}.json").write_text(json.dumps(case))
@@ -113,7 +100,7 @@ def margins(ctx, fits, instants, thresholds, legs, noise):
 
 
 def main():
-    ctx = Context()
+    ctx = lane.Context("blocks")
     cpu_start = deck.cpu_seconds()
     deck.signoff_files()
 
@@ -141,8 +128,12 @@ def main():
     # enters half a period after the rising one
     instants = np.mod(line + np.array([0.0, lane.UI]), lane.PERIOD)
     tables = results["tables"]
+    # Without the lane's anchors the skew is estimated from the line's own
+    # delay at mid-code, with the receiver and phase splitter less the CTLE.
+    skew = line[lane.Codes().delay, 0] + lane.CLOCK_OVERHEAD
     out = margins(ctx, fits, instants, design_thresholds(dac_table, ctx.vdd),
-                  (tables.up_ohm, tables.dn_ohm), noise)
+                  (tables.up_ohm, tables.dn_ohm), noise, skew)
+    out["clock_data_skew_ps"] = skew * 1e12
 
     for name, keys in PRINTED.items():
         for key in keys:

@@ -439,12 +439,14 @@ def error_split(sent, streams, latency, first):
 # ---------------------------------------------------------------------------
 
 class Context:
-    def __init__(self):
+    """Corner, supply, run folder and mismatch values of one bench run."""
+
+    def __init__(self, bench="lane"):
         self.corner = corner_name()
         self.vdd = float(os.environ.get("SIGNOFF_VDD")
                          or corners()[self.corner]["vdd"])
         self.folder = Path(os.environ.get("SIGNOFF_DIR")
-                           or ROOT / "build" / "lane" / self.corner)
+                           or ROOT / "build" / bench / self.corner)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.values = mismatch()
         self.timeout = 20 * 60
@@ -831,6 +833,8 @@ def main():
     plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,
                    f"slicer input, long trace, {ctx.corner}, lane bench "
                    f"(schematic)", ctx.folder / "eye.png")
+    out["noise_mv"] = pre.case["noise_v_rms"] * 1e3
+    out["clock_data_skew_ps"] = pre.case["clock_data_skew_s"] * 1e12
     out["anchor_fit_ps"] = pre.anchor_fit * 1e12
     out["pulse_fit_mv"] = pre.pulse_fit * 1e3
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start

@@ -21,11 +21,11 @@ MID_CODE      = 128
 
 # The CTLE's differential output saturates near 90 mV, so the second point of
 # each table is aimed 50 mV from the first towards zero, where every slicer
-# can reach it. G is taken between the two points; a window of 30 mV at the
-# pad covers G from 2.5 to 4.5.
+# can reach it. G is taken between the two points; a window of 60 mV at the
+# pad covers G from 1.5 to 5.5.
 SECOND_STEP   = 0.050
-SECOND_WINDOW = 0.030
-SECOND_STEPS  = 7
+SECOND_WINDOW = 0.060
+SECOND_STEPS  = 8
 G_DESIGN      = 3.5
 LINEAR_RANGE  = 0.080
 

@@ -197,3 +197,12 @@ The delay table first held each code for three clock periods. At ss_hot the
 falling edge of code 110, which enters 92.5 ps after the code changes, had
 not left the line when the next code arrived 375 ps later: the line's delay
 there is near 300 ps. Each code now holds four periods.
+
+Second trip point outside its window at ss_hot
+----------------------------------------------
+
+The first model-case run at ss_hot stopped with "slicers [1] never changed
+decision within 30 mV of the pad" in the second trip bisection. That slicer
+has 68 mV of offset and a G above 4.5, so its trip at the second code lay
+more than 30 mV of pad below the point that a G of 3.5 predicts. The window
+is now 60 mV with one more step, which covers G from 1.5 to 5.5.
