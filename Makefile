@@ -7,6 +7,7 @@ BIN     := $(abspath $(VENV))/bin
 RUN     := PATH=$(BIN):$$PATH
 CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
+PATTERN ?= PRBS15
 
 .PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff clean
 
@@ -25,7 +26,7 @@ test: venv
 	$(RUN) python -m pytest -q tests
 
 lane: venv
-	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(RUN) LANE_PATTERN=$(PATTERN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 blocks: venv
 	$(RUN) signoff sim $(CONFIG) blocks --corner $(CORNER)

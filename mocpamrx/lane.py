@@ -36,6 +36,9 @@ WARM        = 24
 TAIL        = 24
 MSB_SEED    = 0x1357
 LSB_SEED    = 0x52C9
+# The pattern of the checked symbols, PRBS7, PRBS15 or PRBS31, comes from the
+# environment (make lane PATTERN=PRBS31); the pre-runs always send PRBS15.
+PATTERNS    = {"PRBS7": 7, "PRBS15": 15, "PRBS31": 31}
 
 # ---------------------------------------------------------------- mismatch
 # One fixed seed for every input device of the lane (CTLE, slicers, clock
@@ -452,8 +455,15 @@ class Context:
         self.timeout = 20 * 60
 
 
-def symbols(count):
-    return pam4.lane_symbols(count, MSB_SEED, LSB_SEED)
+def symbols(count, order=15):
+    return pam4.lane_symbols(count, MSB_SEED, LSB_SEED, order)
+
+
+def pattern_order():
+    name = os.environ.get("LANE_PATTERN", "PRBS15").upper()
+    if name not in PATTERNS:
+        raise SpiceError(f"LANE_PATTERN is {name}, not one of {sorted(PATTERNS)}")
+    return PATTERNS[name]
 
 
 def segment_symbols(levels, segment):
@@ -799,6 +809,7 @@ def main():
     ctx = Context()
     cpu_start = deck.cpu_seconds()
     deck.signoff_files()
+    order = pattern_order()
     log(f"lane at {ctx.corner}, mismatch seed {MISMATCH_SEED}, "
         f"{MISMATCH_SIGMA * 1e3:.0f} mV sigma")
     pre = prerun(ctx)
@@ -813,7 +824,7 @@ def main():
         f"termination {codes.term}, flags {[k for k, v in flags.items() if v]}")
 
     # lane on transistors, in segments side by side
-    levels = symbols(CHECKED + WARM + TAIL)
+    levels = symbols(CHECKED + WARM + TAIL, order)
 
     def segment(index):
         part = segment_symbols(levels, index)
@@ -833,6 +844,7 @@ def main():
     plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,
                    f"slicer input, long trace, {ctx.corner}, lane bench "
                    f"(schematic)", ctx.folder / "eye.png")
+    out["pattern_order"] = order
     out["noise_mv"] = pre.case["noise_v_rms"] * 1e3
     out["clock_data_skew_ps"] = pre.case["clock_data_skew_s"] * 1e12
     out["anchor_fit_ps"] = pre.anchor_fit * 1e12

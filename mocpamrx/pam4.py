@@ -11,20 +11,34 @@ PRBS15_LONGEST_ONES  = 15
 PRBS15_LONGEST_ZEROS = 14
 
 
-def prbs15(n, seed):
-    """n bits with b[k] = b[k-14] xor b[k-15]; seed bit 14 is the oldest bit."""
-    if not isinstance(seed, (int, np.integer)) or not 0 < seed <= PRBS15_MASK:
-        raise ValueError(f"PRBS15 seed must be a nonzero 15-bit state, got {seed!r}")
+# Feedback taps of each PRBS: b[k] = b[k-tap] xor b[k-order]
+PRBS_TAPS = {7: 6, 15: 14, 31: 28}
+
+
+def prbs(n, seed, order=15):
+    """n bits of PRBS7, PRBS15 or PRBS31; seed bit order-1 is the oldest bit."""
+    if order not in PRBS_TAPS:
+        raise ValueError(f"PRBS order must be one of {sorted(PRBS_TAPS)}, got {order!r}")
+    mask = (1 << order) - 1
+    if not isinstance(seed, (int, np.integer)) or not 0 < seed <= mask:
+        raise ValueError(f"PRBS{order} seed must be a nonzero {order}-bit state, "
+                         f"got {seed!r}")
     if not isinstance(n, (int, np.integer)) or n < 0:
         raise ValueError(f"bit count must be a non-negative integer, got {n!r}")
 
+    tap = PRBS_TAPS[order]
     state = int(seed)
     bits = np.empty(n, dtype=np.int8)
     for k in range(n):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & PRBS15_MASK
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & mask
         bits[k] = bit
     return bits
+
+
+def prbs15(n, seed):
+    """n bits with b[k] = b[k-14] xor b[k-15]; seed bit 14 is the oldest bit."""
+    return prbs(n, seed, 15)
 
 
 def _bit_array(bits, name):
@@ -73,11 +87,14 @@ def driver_bits(levels):
     return levels >> 1, levels & 1
 
 
-def lane_symbols(n, msb_seed, lsb_seed):
+def lane_symbols(n, msb_seed, lsb_seed, order=15):
+    """Gray PAM4 levels of two PRBS streams, the seeds cut to the order."""
+    mask = (1 << order) - 1
+    msb_seed, lsb_seed = msb_seed & mask, lsb_seed & mask
     # Equal seeds would make lsb == msb and send only levels 0 and 2
     if msb_seed == lsb_seed:
         raise ValueError("MSB and LSB seeds must differ")
-    return gray_level(prbs15(n, msb_seed), prbs15(n, lsb_seed))
+    return gray_level(prbs(n, msb_seed, order), prbs(n, lsb_seed, order))
 
 
 # ---------------------------------------------------------------------------

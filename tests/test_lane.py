@@ -1000,3 +1000,18 @@ def test_instant_errors_without_edges_fail():
     segment["clocks"][1] = np.zeros_like(segment["t"])
     with pytest.raises(lane.SpiceError):
         lane.instant_errors([segment], np.zeros((128, 2)), 0, VDD)
+
+
+@pytest.mark.parametrize("name, order", [(None, 15), ("PRBS7", 7), ("prbs31", 31)])
+def test_pattern_order_from_the_environment(monkeypatch, name, order):
+    if name is None:
+        monkeypatch.delenv("LANE_PATTERN", raising=False)
+    else:
+        monkeypatch.setenv("LANE_PATTERN", name)
+    assert lane.pattern_order() == order
+
+
+def test_unknown_pattern_fails(monkeypatch):
+    monkeypatch.setenv("LANE_PATTERN", "PRBS23")
+    with pytest.raises(lane.SpiceError):
+        lane.pattern_order()

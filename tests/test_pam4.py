@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from mocpamrx import pam4
 from mocpamrx.pam4 import (PRBS15_PERIOD, driver_bits, gray_bits, gray_level,
                            lane_symbols, levels_from_slicers, prbs15)
 from mocpamrx.pwl import LINE_LENGTH, pwl, pwl_points
@@ -211,3 +212,40 @@ def test_pwl_bad_arguments_raise(args):
 def test_pwl_nan_level_voltage_raises():
     with pytest.raises(ValueError):
         pwl([0, 1], PERIOD, EDGE, 0.0, [0.1, np.nan])
+
+
+# ---------------------------------------------------------------------------
+# PRBS7 and PRBS31
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order, tap", [(7, 6), (15, 14), (31, 28)])
+def test_prbs_follows_its_recurrence(order, tap):
+    bits = pam4.prbs(600, 0x52C9 & ((1 << order) - 1), order)
+    k = np.arange(order, bits.size)
+    assert np.array_equal(bits[k], bits[k - tap] ^ bits[k - order])
+
+
+def test_prbs7_period_and_balance():
+    bits = pam4.prbs(2 * 127, 0x49, 7)
+    assert np.array_equal(bits[:127], bits[127:])
+    # no shorter period divides 127, which is prime
+    assert not np.array_equal(bits[:126], bits[1:127])
+    assert int(bits[:127].sum()) == 64
+
+
+def test_prbs15_is_the_order_15_prbs():
+    assert np.array_equal(pam4.prbs15(300, 0x1357), pam4.prbs(300, 0x1357, 15))
+
+
+@pytest.mark.parametrize("order, seed", [(8, 1), (7, 0), (7, 128), (31, -1)])
+def test_prbs_rejects_bad_order_or_seed(order, seed):
+    with pytest.raises(ValueError):
+        pam4.prbs(10, seed, order)
+
+
+def test_lane_symbols_of_each_order_differ_and_cover_every_level():
+    seven = pam4.lane_symbols(512, 0x1357, 0x52C9, 7)
+    thirty_one = pam4.lane_symbols(512, 0x1357, 0x52C9, 31)
+    assert not np.array_equal(seven, thirty_one)
+    for levels in (seven, thirty_one):
+        assert set(np.unique(levels)) == {0, 1, 2, 3}
