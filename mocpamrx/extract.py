@@ -9,6 +9,10 @@ MID_LEVEL = 1.5
 PER_UI    = 32
 
 
+class NonMonotonic(ValueError):
+    pass
+
+
 def _design(levels, first, rows, cursors, lead=0):
     """Rows k of (a[k - j] - 1.5) for j = lead..lead+cursors-1, and a column
     of ones."""
@@ -96,7 +100,7 @@ def fit_compression(t, v, levels, t0, ui, pulse, mid, start, stop, per_ui=PER_UI
     inputs = np.linspace(predicted.min(), predicted.max(), 33)
     outputs = curve(inputs)
     if np.any(np.diff(outputs) <= 0):
-        raise ValueError("the compression curve is not monotonic")
+        raise NonMonotonic("the compression curve is not monotonic")
     return inputs, outputs
 
 
@@ -122,20 +126,27 @@ def fit_link(t, v, levels, t0, ui, lead, cursors, start, stop, passes=3,
 
     The waveform is taken as a compression curve applied to the linear sum
     of pulses. Each pass fits the curve to the last pulse response, then the
-    pulse response to the waveform with the curve undone. Returns
-    ((pulse, mid, rms residual of the last linear fit), (inputs, outputs)).
+    pulse response to the waveform with the curve undone. A pass whose curve
+    comes out bent backwards, as where a short trace's swing drives the CTLE
+    hard into compression, ends the passes, and the last pair that held is
+    kept. Returns ((pulse, mid, rms residual of the last linear fit),
+    (inputs, outputs)).
     """
     if passes < 1:
         raise ValueError("at least one pass")
     v = np.asarray(v, dtype=float)
     fit = fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui, lead)
-    for _ in range(passes):
-        curve = fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start, stop,
-                                per_ui)
-        fit = fit_pulse(t, _inverse(v, *curve), levels, t0, ui, cursors, start,
-                        stop, per_ui, lead)
     curve = fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start, stop,
                             per_ui)
+    for _ in range(passes):
+        better = fit_pulse(t, _inverse(v, *curve), levels, t0, ui, cursors, start,
+                           stop, per_ui, lead)
+        try:
+            bent = fit_compression(t, v, levels, t0, ui, better[0], better[1],
+                                   start, stop, per_ui)
+        except NonMonotonic:
+            break
+        fit, curve = better, bent
     return fit, curve
 
 
