@@ -255,12 +255,20 @@ def test_joint_fit_needs_a_pass(levels):
                          T0 + 200 * UI, passes=0)
 
 
-def test_joint_fit_of_a_hard_limited_wave_keeps_a_monotonic_curve(levels):
-    # a limiter that flattens the outer levels, as a CTLE driven hard does
-    t, v = prbs_wave(levels, squash=lambda x: MID + 0.045 * np.tanh((x - MID) / 0.03))
+def test_joint_fit_of_a_limited_wave_keeps_a_monotonic_curve(levels):
+    # a limiter that bends the outer levels, as a CTLE driven hard does
+    t, v = prbs_wave(levels, squash=lambda x: MID + 0.08 * np.tanh((x - MID) / 0.08))
     (pulse, mid, rms), (inputs, outputs) = extract.fit_link(
         t, v, levels, T0, UI, 0, CURSORS, T0 + 10 * UI, T0 + (SYMBOLS - 10) * UI,
         per_ui=PER_UI)
     assert np.all(np.diff(inputs) > 0)
     assert np.all(np.diff(outputs) > 0)
     assert np.all(np.isfinite(pulse)) and pulse.max() > 0
+
+
+def test_joint_fit_of_a_wave_past_any_cubic_fails(levels):
+    # a limiter so hard that no cubic from the linear fit stays monotonic
+    t, v = prbs_wave(levels, squash=lambda x: MID + 0.045 * np.tanh((x - MID) / 0.03))
+    with pytest.raises(extract.NonMonotonic):
+        extract.fit_link(t, v, levels, T0, UI, 0, CURSORS, T0 + 10 * UI,
+                         T0 + (SYMBOLS - 10) * UI, per_ui=PER_UI)
