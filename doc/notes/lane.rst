@@ -206,3 +206,35 @@ decision within 30 mV of the pad" in the second trip bisection. That slicer
 has 68 mV of offset and a G above 4.5, so its trip at the second code lay
 more than 30 mV of pad below the point that a G of 3.5 predicts. The window
 is now 60 mV with one more step, which covers G from 1.5 to 5.5.
+
+Trained phase 9 ps late on swapped phase pairs
+----------------------------------------------
+
+The first lane trained by the RTL on its own model made 43 symbol errors in
+512 at tt, all on the clk0 upper slicer deciding level 3 (``lane`` bench,
+schematic). The trained delay code sampled 8.3 ps (clk0) and 10.3 ps (clk180)
+after the transistor eye's centre, although the table instants matched the
+lane's own clock edges within 0.5 ps and the model's eye centre lay within
+0.4 ps of the transistor eye's. The model gave each clock phase's sample to a
+symbol of its own parity. Where clk0 sampled the centre of an odd symbol, its
+decision passed from one even symbol to the next three codes after clk180's
+did, so over those codes the model returned clk180 decisions a period early.
+The checker then failed every symbol there, the error-free run of the fine
+scan split in two, and the sequencer centred on the wider half. The model now
+gives clk180 the symbol after clk0's, spaced by the measured clk0 to clk180
+instants, so the two phases never swap. On the same model the training
+reference then picked code 64, 6.2 ps after the pulse peak, against a
+transistor eye centre 6.1 ps after it.
+
+Linear pulse fit left 3 mV of residue
+-------------------------------------
+
+The first pulse fits took 24 cursors from the start of each symbol and left
+about 3 mV rms of residue on the long trace. Six of those cursors lay inside
+the trace's delay and held only the fit's noise, which the statistical eye
+then counted as ISI, and the CTLE's compression of the outer levels was
+fitted only after the linear fit. The fit now finds the trace's delay first,
+takes 14 cursors from two UI before the peak, and fits the pulse and the
+compression curve in turn. At ff_cold the long trace's residue fell from
+3.3 to 2.2 mV rms. On the short trace the second pass bends the curve back,
+so the fit keeps the first pass there, with 5.1 mV rms of residue at tt.
