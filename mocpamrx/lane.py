@@ -603,6 +603,8 @@ def figures(segments, codes, tables, trim, flags, t_first, vdd):
     out["offset_untrimmed_worst_mv"] = max(abs(x) for x in trim["untrimmed"]) * 1e3
     out["delay_code"] = codes.delay
     out["term_up_code"], out["term_dn_code"] = codes.term
+    for name, flag in flags.items():
+        out[f"flag_{name}"] = int(bool(flag))
     out["training_flags"] = sum(bool(f) for f in flags.values())
     return out
 

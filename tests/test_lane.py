@@ -929,6 +929,7 @@ def test_figures_sums_segments_and_counts_energy(lane_levels):
     assert out["offset_untrimmed_worst_mv"] == pytest.approx(20.0, abs=1e-9)
     assert out["offset_code_1"] == 120
     assert out["training_flags"] == 2
+    assert (out["flag_offset"], out["flag_fine_delay"], out["flag_outer"]) == (1, 0, 1)
     assert (out["delay_code"], out["term_up_code"], out["term_dn_code"]) == (70, 17, 14)
 
 
