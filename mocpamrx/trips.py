@@ -29,6 +29,14 @@ SECOND_STEPS  = 8
 G_DESIGN      = 3.5
 LINEAR_RANGE  = 0.080
 
+# G grows as the threshold pair moves off balance, so a line through two
+# points near zero put the upper slicer's threshold 20 mV low at the upper
+# eye. A third point is taken where each slicer works (work_target), 45 mV
+# from zero for the outer slicers, inside the CTLE's output range.
+WORK_INPUT    = 0.045
+THIRD_WINDOW  = 0.060
+THIRD_STEPS   = 8
+
 
 def ladder_taps(vdd):
     """Ideal tap voltages of rx_ladder, taps0 to taps16."""
@@ -147,21 +155,42 @@ def second_target(trip_mid):
     return trip_mid - SECOND_STEP if trip_mid > 0 else trip_mid + SECOND_STEP
 
 
-def threshold_table(dac_table, code_a, trip_a, code_b, trip_b):
-    """Threshold of every code at the data input, linear in the DAC voltage."""
+def threshold_table(dac_table, codes, trips):
+    """Threshold of every code at the data input, piecewise linear in the DAC
+    voltage through the measured points and carried on with the end slopes.
+
+    Returns (table, slope of each segment in the order of the points).
+    """
     dac_table = np.asarray(dac_table, dtype=float)
     if dac_table.shape != (256,) or not np.all(np.isfinite(dac_table)):
         raise ValueError("the DAC table must hold 256 finite voltages")
-    span = dac_table[code_b] - dac_table[code_a]
-    if code_a == code_b or span == 0:
-        raise ValueError("the two table codes must differ in DAC voltage")
-    gain = (trip_b - trip_a) / span
-    return trip_a + gain * (dac_table - dac_table[code_a]), gain
+    points = {}
+    for code, trip in zip(codes, trips):
+        points.setdefault(int(code), []).append(float(trip))
+    if len(points) < 2:
+        raise ValueError("the table needs points at two codes at least")
+    volts = np.array([dac_table[c] for c in sorted(points)])
+    values = np.array([np.mean(points[c]) for c in sorted(points)])
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("the table codes must differ in DAC voltage")
+    slopes = np.diff(values) / np.diff(volts)
+    table = np.interp(dac_table, volts, values)
+    low, high = dac_table < volts[0], dac_table > volts[-1]
+    table[low] = values[0] + (dac_table[low] - volts[0]) * slopes[0]
+    table[high] = values[-1] + (dac_table[high] - volts[-1]) * slopes[-1]
+    return table, slopes
+
+
+def work_target(slicer):
+    """Data input at which a slicer works: the outer eyes' centres for the
+    low and high slicers, and zero, its trim point, for the middle one."""
+    return (-WORK_INPUT, 0.0, WORK_INPUT)[slicer % 3]
 
 
 def measure(folder, mismatch_text, dac_table, vdd):
-    """Each slicer's trip at mid-code and at a second code aimed SECOND_STEP
-    away at the data input. Returns (tables, gains, trips at mid-code)."""
+    """Each slicer's trip at mid-code, at a second code aimed SECOND_STEP
+    away at the data input, and at a third where it works. Returns (tables,
+    G where each slicer works, trips at mid-code)."""
     dac_table = np.asarray(dac_table, dtype=float)
     lsb = (dac_table[-1] - dac_table[0]) / 255
     mid = [MID_CODE] * SLICERS
@@ -177,10 +206,25 @@ def measure(folder, mismatch_text, dac_table, vdd):
     trips_second, _, _ = bisect_trips(folder / "second", mismatch_text, second,
                                       vdd, centre, SECOND_WINDOW, SECOND_STEPS)
 
+    # third point where each slicer works, placed by the first two
+    third, centre = [], []
+    for s in range(SLICERS):
+        line, _ = threshold_table(dac_table, [MID_CODE, second[s]],
+                                  [trips_mid[s], trips_second[s]])
+        third.append(int(np.argmin(np.abs(line - work_target(s)))))
+        centre.append(pads_mid[s] + (work_target(s) - trips_mid[s]) / gains_ctle[s])
+    trips_third, _, _ = bisect_trips(folder / "third", mismatch_text, third,
+                                     vdd, centre, THIRD_WINDOW, THIRD_STEPS)
+
     tables, gains = [], []
     for s in range(SLICERS):
-        table, gain = threshold_table(dac_table, MID_CODE, trips_mid[s],
-                                      second[s], trips_second[s])
+        codes = [MID_CODE, second[s], third[s]]
+        table, slopes = threshold_table(dac_table, codes,
+                                        [trips_mid[s], trips_second[s], trips_third[s]])
         tables.append(table)
-        gains.append(gain)
+        # G where the slicer works: the slope of the segment that ends at the
+        # third point
+        order = sorted(set(codes))
+        gains.append(float(slopes[min(max(order.index(third[s]) - 1, 0),
+                                      len(slopes) - 1)]))
     return np.array(tables), gains, trips_mid

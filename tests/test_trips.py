@@ -269,8 +269,8 @@ def test_second_target_steps_towards_zero(trip, target):
 # ---------------------------------------------------------------------------
 
 def test_threshold_table_through_two_points():
-    table, gain = trips.threshold_table(DAC, 128, 0.005, 150, 0.005 + 3.5 * 22 * 0.00082)
-    assert gain == pytest.approx(3.5, abs=1e-9)
+    table, slopes = trips.threshold_table(DAC, [128, 150], [0.005, 0.005 + 3.5 * 22 * 0.00082])
+    assert slopes == pytest.approx([3.5], abs=1e-9)
     assert table[128] == pytest.approx(0.005, abs=1e-12)
     assert table[150] == pytest.approx(0.005 + 3.5 * 22 * 0.00082, abs=1e-12)
     assert table[0] == pytest.approx(0.005 - 3.5 * 128 * 0.00082, abs=1e-12)
@@ -278,12 +278,31 @@ def test_threshold_table_through_two_points():
     assert np.all(np.diff(table) > 0)
 
 
+def test_threshold_table_through_three_points_bends_at_each():
+    # G of 3 from 100 to 128 and of 4.5 from 128 to 170
+    codes = [170, 100, 128]
+    trips_v = [0.002 + 4.5 * 42 * 0.00082, 0.002 - 3.0 * 28 * 0.00082, 0.002]
+    table, slopes = trips.threshold_table(DAC, codes, trips_v)
+    assert slopes == pytest.approx([3.0, 4.5], abs=1e-9)
+    assert table[114] - table[100] == pytest.approx(3.0 * 14 * 0.00082, abs=1e-12)
+    assert table[150] - table[128] == pytest.approx(4.5 * 22 * 0.00082, abs=1e-12)
+    # beyond the outer points the end slopes carry on
+    assert table[200] - table[170] == pytest.approx(4.5 * 30 * 0.00082, abs=1e-12)
+    assert table[80] - table[100] == pytest.approx(-3.0 * 20 * 0.00082, abs=1e-12)
+
+
 def test_threshold_table_either_point_first():
-    one, gain_one = trips.threshold_table(DAC, 128, -0.004, 111, -0.004 - 4.2 * 17 * 0.00082)
-    two, gain_two = trips.threshold_table(DAC, 111, -0.004 - 4.2 * 17 * 0.00082, 128, -0.004)
-    assert gain_one == pytest.approx(4.2, abs=1e-9)
-    assert gain_two == pytest.approx(4.2, abs=1e-9)
+    one, gain_one = trips.threshold_table(DAC, [128, 111], [-0.004, -0.004 - 4.2 * 17 * 0.00082])
+    two, gain_two = trips.threshold_table(DAC, [111, 128], [-0.004 - 4.2 * 17 * 0.00082, -0.004])
+    assert gain_one == pytest.approx([4.2], abs=1e-9)
+    assert gain_two == pytest.approx([4.2], abs=1e-9)
     assert np.max(np.abs(one - two)) < 1e-12
+
+
+def test_threshold_table_averages_a_repeated_code():
+    table, slopes = trips.threshold_table(DAC, [128, 150, 150], [0.0, 0.05, 0.07])
+    assert table[150] == pytest.approx(0.06, abs=1e-12)
+    assert len(slopes) == 1
 
 
 @pytest.mark.parametrize("garble", ["short", "nan", "same_code", "same_voltage"])
@@ -298,7 +317,13 @@ def test_threshold_table_garbled_raise(garble):
     elif garble == "same_voltage":
         dac[150] = dac[128]
     with pytest.raises(ValueError):
-        trips.threshold_table(dac, 128, 0.0, code_b, 0.05)
+        trips.threshold_table(dac, [128, code_b], [0.0, 0.05])
+
+
+@pytest.mark.parametrize("slicer, target", [(0, -0.045), (1, 0.0), (2, 0.045),
+                                            (3, -0.045), (4, 0.0), (5, 0.045)])
+def test_work_target_of_each_slicer(slicer, target):
+    assert trips.work_target(slicer) == target
 
 
 # ---------------------------------------------------------------------------
@@ -316,7 +341,9 @@ def test_measure_gives_each_slicer_its_table(monkeypatch, tmp_path):
     for s in range(6):
         wanted = np.array([slicers.threshold(s, code) for code in range(256)])
         assert tables[s][128] * 1e3 == pytest.approx(wanted[128] * 1e3, abs=0.2)
-        assert np.max(np.abs(tables[s] - wanted)) * 1e3 < 5.0
+        # over the codes that training uses; the end slopes, taken over short
+        # segments, drift further out
+        assert np.max(np.abs(tables[s][64:193] - wanted[64:193])) * 1e3 < 5.0
 
     # the second code sits 17 codes towards zero, 50 mV at a G of 3.5
     second = [call for call in slicers.calls if call[0].parent.name == "second"]
@@ -325,6 +352,38 @@ def test_measure_gives_each_slicer_its_table(monkeypatch, tmp_path):
     first = [call for call in slicers.calls if call[0].parent.name == "mid"]
     assert len(first) == trips.OFFSET_STEPS
     assert first[0][3] == [128] * 6
+    # the third code sits where each slicer's threshold is its work target
+    third = [call for call in slicers.calls if call[0].parent.name == "third"]
+    assert len(third) == trips.THIRD_STEPS
+    for s in range(6):
+        assert slicers.threshold(s, third[0][3][s]) * 1e3 == \
+            pytest.approx(trips.work_target(s) * 1e3, abs=3.0)
+
+
+class BentSlicers(Slicers):
+    """G grows by half for every 20 mV that the threshold pair sits off v50."""
+
+    def threshold(self, s, code):
+        dv = self.dac[code] - self.dac[128]
+        return self.offsets[s] + self.slopes[s] * dv * (1 + 0.5 * abs(dv) / 0.020)
+
+
+def test_measure_follows_a_bent_gain_where_the_slicer_works(monkeypatch, tmp_path):
+    slicers = BentSlicers(CTLE, OFFSETS, SLOPES)
+    monkeypatch.setattr(trips, "trip_run", slicers)
+    tables, _, _ = trips.measure(tmp_path, "* mm", DAC, VDD)
+    second = [call for call in slicers.calls if call[0].parent.name == "second"][0][3]
+    misses = []
+    for s in range(6):
+        wanted = np.array([slicers.threshold(s, code) for code in range(256)])
+        work = int(np.argmin(np.abs(wanted - trips.work_target(s))))
+        line, _ = trips.threshold_table(DAC, [128, second[s]],
+                                        [slicers.threshold(s, 128), slicers.threshold(s, second[s])])
+        assert abs(tables[s][work] - wanted[work]) * 1e3 < 2.0
+        misses.append(abs(line[work] - wanted[work]))
+    # where a slicer works far from its first two points, a line through them
+    # alone misses by several mV
+    assert max(misses) * 1e3 > 4.0
 
 
 def test_measure_second_point_out_of_reach_raises(monkeypatch, tmp_path):

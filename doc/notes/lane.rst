@@ -238,3 +238,18 @@ takes 14 cursors from two UI before the peak, and fits the pulse and the
 compression curve in turn. At ff_cold the long trace's residue fell from
 3.3 to 2.2 mV rms. On the short trace the second pass bends the curve back,
 so the fit keeps the first pass there, with 5.1 mV rms of residue at tt.
+
+Upper slicer 20 mV above its table
+----------------------------------
+
+The first CI run of the lane trained by the RTL made 36 symbol errors at tt
+and 20 at ff_cold, every one a level 3 that the clk0 upper slicer decided
+low, with the trained phase 0.2 ps and that slicer's table threshold 1.2 mV
+from the eye centres (``lane`` bench, schematic). A trip run at the trained
+codes on transistors showed why: at code 164 that slicer still decided 0
+with 74 mV at its data input, where its table gave 55 mV, and the clk180
+upper slicer likewise at code 138. G grows as the threshold pair moves off
+balance, and the table had been a line through two points near zero,
+carried out to the upper eye. Each slicer's table now takes a third point
+where it works, 45 mV out for the outer slicers and at zero for the middle
+ones, and is piecewise linear through the three.
