@@ -447,7 +447,10 @@ def bathtub(case, codes, random_jitter=True, trim_residue_v=TRIM_RESIDUE,
     """BER of each slicer at its trained threshold over one UI either side of the trained phase.
 
     Both clock phases are read at the clk0 instant of the trained delay code,
-    and the clk180 spacing error is left to the margin's budget.
+    and the clk180 spacing error is left to the margin's budget. The instant
+    is taken against the symbol whose peak lies nearest it: the link model
+    may give clk0's sample to an even symbol a whole UI from its peak, where
+    the odd symbol after it is the one really decided.
     """
     case = check_case(case)
     check_codes(codes)
@@ -455,7 +458,9 @@ def bathtub(case, codes, random_jitter=True, trim_residue_v=TRIM_RESIDUE,
         raise ValueError(f"steps_per_ui must be a whole number of at least 4, got {steps_per_ui!r}")
     ui = case["ui_s"]
     step = ui / steps_per_ui
+    peak = peak_time(case)
     trained = sampling_offsets(case)[codes.delay, 0]
+    trained = peak + np.mod(trained - peak + ui / 2, ui) - ui / 2
     offsets = trained + step * np.arange(-steps_per_ui, steps_per_ui + 1)
 
     grid = voltage_grid(case, volt_step)

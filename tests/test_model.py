@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from mocpamrx import model
-from mocpamrx.link import Codes, check_case
+from mocpamrx.link import Codes, check_case, sampling_offsets
 from mocpamrx.measure import EyeOpening, Pam4Eye
 from mocpamrx.pam4 import lane_symbols
 
@@ -395,3 +395,22 @@ def test_model_refuses_a_garbled_case():
 def test_model_refuses_codes_out_of_range():
     with pytest.raises(ValueError, match="delay"):
         model.timing_margin(make_case(), trained(delay=128))
+
+
+# ---------------------------------------------------------------------------
+# Trained instant a whole UI from the symbol the link model gives it
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_bathtub_reads_the_instant_against_the_nearest_peak(shift):
+    # clk0 moved one UI sits at the peak of an odd symbol; the link model
+    # gives its sample to the even symbol a UI away, and the bathtub must
+    # still see the same eye as at the even symbol's own peak
+    case = make_case()
+    moved = make_case(instants_s=np.mod(np.asarray(case["instants_s"]) + shift * UI, 2 * UI))
+    assert abs(sampling_offsets(moved)[CENTRE_CODE, 0] - PEAK) > 0.9 * UI
+    here = model.bathtub(case, trained())
+    there = model.bathtub(moved, trained())
+    assert there.offsets[there.centre] * 1e12 == pytest.approx(PEAK * 1e12, abs=1e-6)
+    assert np.array_equal(np.log10(np.maximum(here.ber, 1e-30)).round(6),
+                          np.log10(np.maximum(there.ber, 1e-30)).round(6))
