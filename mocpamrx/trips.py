@@ -36,6 +36,7 @@ LINEAR_RANGE  = 0.080
 WORK_INPUT    = 0.045
 THIRD_WINDOW  = 0.060
 THIRD_STEPS   = 8
+THIRD_TRIES   = 3
 
 
 def ladder_taps(vdd):
@@ -107,15 +108,10 @@ def trip_run(folder, mismatch_text, pads, codes, vdd):
     return decisions, inputs
 
 
-def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps):
-    """Trip of each slicer at its code: (data input, pad excursion, CTLE gain).
-
-    The pad level of each slicer is bisected around v50 + centre[s]. The trip
-    is the middle of the data inputs at the last pad levels decided 0 and 1,
-    and the CTLE gain is the slope of data input against pad over the probes
-    in its linear range. A slicer that never changes its decision inside the
-    window raises SpiceError.
-    """
+def _bisect(folder, mismatch_text, codes, vdd, centre, window, steps):
+    """Pad bisection of every slicer: the data inputs last decided 0 and 1
+    (None where a slicer never changed), the final pad bracket and the
+    probes (pad, data input) of each slicer."""
     v50 = vdd / 2
     low = [c - window for c in centre]
     high = [c + window for c in centre]
@@ -132,12 +128,27 @@ def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps):
                 high[s], above[s] = pads[s], inputs[s]
             else:
                 low[s], below[s] = pads[s], inputs[s]
-    missing = [s for s in range(SLICERS) if below[s] is None or above[s] is None]
+    trips = [None if a is None or b is None else (a + b) / 2
+             for a, b in zip(below, above)]
+    pads = [(a + b) / 2 for a, b in zip(low, high)]
+    return trips, pads, probes
+
+
+def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps):
+    """Trip of each slicer at its code: (data input, pad excursion, CTLE gain).
+
+    The pad level of each slicer is bisected around v50 + centre[s]. The trip
+    is the middle of the data inputs at the last pad levels decided 0 and 1,
+    and the CTLE gain is the slope of data input against pad over the probes
+    in its linear range. A slicer that never changes its decision inside the
+    window raises SpiceError.
+    """
+    trips, pads, probes = _bisect(folder, mismatch_text, codes, vdd, centre,
+                                  window, steps)
+    missing = [s for s in range(SLICERS) if trips[s] is None]
     if missing:
         raise SpiceError(f"{folder.name}: slicers {missing} never changed "
                          f"decision within {window * 1e3:.0f} mV of the pad")
-    trips = [(a + b) / 2 for a, b in zip(below, above)]
-    pads = [(a + b) / 2 for a, b in zip(low, high)]
     return trips, pads, [ctle_gain(p) for p in probes]
 
 
@@ -190,7 +201,7 @@ def work_target(slicer):
 def measure(folder, mismatch_text, dac_table, vdd):
     """Each slicer's trip at mid-code, at a second code aimed SECOND_STEP
     away at the data input, and at a third where it works. Returns (tables,
-    G where each slicer works, trips at mid-code)."""
+    G over the span of each slicer's points, trips at mid-code)."""
     dac_table = np.asarray(dac_table, dtype=float)
     lsb = (dac_table[-1] - dac_table[0]) / 255
     mid = [MID_CODE] * SLICERS
@@ -206,15 +217,31 @@ def measure(folder, mismatch_text, dac_table, vdd):
     trips_second, _, _ = bisect_trips(folder / "second", mismatch_text, second,
                                       vdd, centre, SECOND_WINDOW, SECOND_STEPS)
 
-    # third point where each slicer works, placed by the first two
-    third, centre = [], []
-    for s in range(SLICERS):
-        line, _ = threshold_table(dac_table, [MID_CODE, second[s]],
-                                  [trips_mid[s], trips_second[s]])
-        third.append(int(np.argmin(np.abs(line - work_target(s)))))
-        centre.append(pads_mid[s] + (work_target(s) - trips_mid[s]) / gains_ctle[s])
-    trips_third, _, _ = bisect_trips(folder / "third", mismatch_text, third,
-                                     vdd, centre, THIRD_WINDOW, THIRD_STEPS)
+    # third point where each slicer works, placed by the first two; where G
+    # has grown so far that the trip lies past the CTLE's reach, the code is
+    # moved halfway back to the second one and tried again
+    lines = [threshold_table(dac_table, [MID_CODE, second[s]],
+                             [trips_mid[s], trips_second[s]])[0] for s in range(SLICERS)]
+    third = [int(np.argmin(np.abs(lines[s] - work_target(s)))) for s in range(SLICERS)]
+    trips_third = [None] * SLICERS
+    for attempt in range(THIRD_TRIES):
+        centre = [pads_mid[s] + (lines[s][third[s]] - trips_mid[s]) / gains_ctle[s]
+                  for s in range(SLICERS)]
+        found, _, _ = _bisect(folder / f"third{attempt}", mismatch_text, third, vdd,
+                              centre, THIRD_WINDOW, THIRD_STEPS)
+        missing = []
+        for s in range(SLICERS):
+            if trips_third[s] is None and found[s] is not None:
+                trips_third[s] = found[s]
+            elif trips_third[s] is None:
+                missing.append(s)
+        if not missing:
+            break
+        for s in missing:
+            third[s] = (third[s] + second[s]) // 2
+    else:
+        raise SpiceError(f"third trip point: slicers {missing} never changed decision "
+                         f"in {THIRD_TRIES} tries")
 
     tables, gains = [], []
     for s in range(SLICERS):
@@ -222,9 +249,8 @@ def measure(folder, mismatch_text, dac_table, vdd):
         table, slopes = threshold_table(dac_table, codes,
                                         [trips_mid[s], trips_second[s], trips_third[s]])
         tables.append(table)
-        # G where the slicer works: the slope of the segment that ends at the
-        # third point
-        order = sorted(set(codes))
-        gains.append(float(slopes[min(max(order.index(third[s]) - 1, 0),
-                                      len(slopes) - 1)]))
+        # G over the span of the three points
+        span = [min(codes), max(codes)]
+        gains.append(float((table[span[1]] - table[span[0]]) /
+                           (dac_table[span[1]] - dac_table[span[0]])))
     return np.array(tables), gains, trips_mid

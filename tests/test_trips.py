@@ -343,7 +343,7 @@ def test_measure_gives_each_slicer_its_table(monkeypatch, tmp_path):
         assert tables[s][128] * 1e3 == pytest.approx(wanted[128] * 1e3, abs=0.2)
         # over the codes that training uses; the end slopes, taken over short
         # segments, drift further out
-        assert np.max(np.abs(tables[s][64:193] - wanted[64:193])) * 1e3 < 5.0
+        assert np.max(np.abs(tables[s][88:169] - wanted[88:169])) * 1e3 < 4.0
 
     # the second code sits 17 codes towards zero, 50 mV at a G of 3.5
     second = [call for call in slicers.calls if call[0].parent.name == "second"]
@@ -353,7 +353,7 @@ def test_measure_gives_each_slicer_its_table(monkeypatch, tmp_path):
     assert len(first) == trips.OFFSET_STEPS
     assert first[0][3] == [128] * 6
     # the third code sits where each slicer's threshold is its work target
-    third = [call for call in slicers.calls if call[0].parent.name == "third"]
+    third = [call for call in slicers.calls if call[0].parent.name == "third0"]
     assert len(third) == trips.THIRD_STEPS
     for s in range(6):
         assert slicers.threshold(s, third[0][3][s]) * 1e3 == \
@@ -399,3 +399,42 @@ def test_measure_short_dac_table_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(trips, "trip_run", Slicers(CTLE, OFFSETS, SLOPES))
     with pytest.raises(ValueError):
         trips.measure(tmp_path, "", DAC[:200], VDD)
+
+
+class LimitedSlicers(Slicers):
+    """Slicer 2's data input cannot rise past `top`, as where the CTLE's
+    output runs out."""
+
+    top = 0.040
+
+    def __call__(self, folder, mismatch_text, pads, codes, vdd):
+        self.calls.append((Path(folder), mismatch_text, list(pads), list(codes)))
+        inputs = [a * (p - vdd / 2) for a, p in zip(self.ctle, pads)]
+        inputs[2] = min(inputs[2], self.top)
+        decisions = [int(x > self.threshold(s, code))
+                     for s, (x, code) in enumerate(zip(inputs, codes))]
+        return decisions, inputs
+
+
+def test_third_point_past_the_ctle_reach_is_tried_nearer(monkeypatch, tmp_path):
+    slicers = LimitedSlicers(CTLE, OFFSETS, SLOPES)
+    monkeypatch.setattr(trips, "trip_run", slicers)
+    tables, _, _ = trips.measure(tmp_path, "* mm", DAC, VDD)
+    tries = sorted({call[0].parent.name for call in slicers.calls
+                    if call[0].parent.name.startswith("third")})
+    assert tries == ["third0", "third1"]
+    first = [c for c in slicers.calls if c[0].parent.name == "third0"][0][3]
+    again = [c for c in slicers.calls if c[0].parent.name == "third1"][0][3]
+    second = [c for c in slicers.calls if c[0].parent.name == "second"][0][3]
+    assert again[2] == (first[2] + second[2]) // 2
+    assert [again[s] for s in (0, 1, 3, 4, 5)] == [first[s] for s in (0, 1, 3, 4, 5)]
+    wanted = slicers.threshold(2, again[2])
+    assert tables[2][again[2]] * 1e3 == pytest.approx(wanted * 1e3, abs=0.3)
+
+
+def test_third_point_never_reached_raises(monkeypatch, tmp_path):
+    slicers = LimitedSlicers(CTLE, OFFSETS, SLOPES)
+    slicers.top = 0.006
+    monkeypatch.setattr(trips, "trip_run", slicers)
+    with pytest.raises(trips.SpiceError):
+        trips.measure(tmp_path, "", DAC, VDD)

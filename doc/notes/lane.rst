@@ -253,3 +253,14 @@ balance, and the table had been a line through two points near zero,
 carried out to the upper eye. Each slicer's table now takes a third point
 where it works, 45 mV out for the outer slicers and at zero for the middle
 ones, and is piecewise linear through the three.
+
+Third trip point past the CTLE's reach
+--------------------------------------
+
+The first CI run with three-point tables stopped at tt with "third: slicers
+[2] never changed decision within 60 mV of the pad". The third code of the
+clk0 upper slicer came from the line through its first two points, and with
+G grown off balance its trip there lay past the 75 mV or so that the CTLE
+can put on the slicer's input. Where a slicer's third point is out of
+reach, its code now moves halfway back to its second code and the
+bisection runs again, up to three tries.
