@@ -10,14 +10,54 @@ transmitter for chiplet links over organic-package traces. It carries
 32 Gb/s on one wire at 16 GBd, with an 8 GHz clock forwarded on a second wire
 and half-rate sampling. Three StrongARM slicers on each clock phase compare the
 equalised signal with thresholds from a resistor-ladder DAC, and each slicer's
-offset is cancelled by a search on that same DAC with both its inputs on the
-50% tap. The design is on the ASAP7 predictive FinFET kit at 0.7 V.
+offset is cancelled on that same DAC with both its inputs on the 50% tap. A
+training sequencer in SystemVerilog finds the offset, termination, threshold
+and delay codes, and a statistical-eye model in Python closes the
+sequencer's loops in simulation and estimates the timing margin. The design is
+on the ASAP7 predictive FinFET kit at 0.7 V.
 
 Every block of the data and clock path is a transistor subcircuit in its own
 file under ``spice/``. Resistors and capacitors are ideal elements scaled by
 the corner parameters ``rspread`` and ``cspread``, and each local net carries
-0.15 fF of estimated wire load. No layout is drawn, so every figure in this
-datasheet is from schematic simulation unless it says otherwise.
+0.15 fF of estimated wire load. The lane's slicer, CTLE and clock receiver
+input devices carry one fixed mismatch seed (seed 7, 15 mV sigma). No layout
+is drawn, so every circuit figure in this datasheet is from schematic
+simulation, and each figure states whether it comes from the schematic, the
+model or the RTL.
+
+1.1 Operating conditions
+------------------------
+
+The lane is specified at the three corners of the locked limits, which are
+listed below.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - rspread
+     - cspread
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.0
+     - 1.0
+   * - ss_hot
+     - ss
+     - 0.665
+     - 125
+     - 1.2
+     - 1.2
+   * - ff_cold
+     - ff
+     - 0.735
+     - -40
+     - 0.8
+     - 0.8
 
 2. Operation
 ============
@@ -27,9 +67,9 @@ datasheet is from schematic simulation unless it says otherwise.
 
 Four 8 Gb/s streams feed two half-rate serialisers (``tx_ser2``), one for each
 of the two binary-weighted driver bits of a level. The SST driver (``tx_sst``)
-has two 150 ohm units on the MSB and one on the LSB, 50 ohm in all, and puts
-175, 292, 408 and 525 mV on the matched pad at the typical corner. The symbols
-are Gray-coded, so the MSB stream alone is PRBS15.
+has two 150 ohm units on the MSB and one on the LSB, 50 ohm in all, and is
+designed for DC levels of 175, 292, 408 and 525 mV on the matched pad. The
+symbols are Gray-coded, so the MSB stream alone is PRBS15.
 
 At the receiver the split termination (``rx_term``) holds the pad at
 mid-supply with 100 ohm legs under 5-bit trim. The CTLE (``rx_ctle``) is
@@ -37,8 +77,16 @@ pseudo-differential against the 50% tap of the ladder, with a boost bit for
 each trace. Each of the six slicers sees the CTLE output through a
 transmission-gate mux (``rx_calmux``), and its threshold pair sees the DAC
 voltage (``rx_thsel``) against the 50% tap. Each slicer output is
-demultiplexed 1:4 (``rx_demux``) to 2 GS/s, and the logic captures the words on
-both edges of the 1 GHz clock.
+demultiplexed 1:4 (``rx_demux``) to 2 GS/s. The mux, selector, slicer and
+demux of one slicer form ``rx_slice``, and ``lane_top`` joins the six slices
+with the transmitter, the traces and the clock path.
+
+The lane logic (``lane_logic``) captures the demux words on both edges of the
+1 GHz clock, which completes the final 1:2. The level of a symbol is the
+number of its phase's slicers that decided 1. The middle slicer gives the Gray
+MSB and the low and high slicers together give the LSB, and every cycle
+delivers 16 symbols as a 32-bit word. A self-synchronising PRBS15 checker runs
+on each Gray bit.
 
 2.2 Clock path
 --------------
@@ -47,32 +95,80 @@ The forwarded clock comes from a third serialiser fed 1 and 0, so its edges
 follow the data serialisers over corners. At the receiver it has its own
 termination, an AC-coupled self-biased receiver (``clk_rx``), a 7-bit
 switched-load delay (``clk_delay``) and the phase split and dividers
-(``clk_phase``) that give clk0, clk180 and the 4, 2 and 1 GHz clocks.
+(``clk_phase``) that give clk0, clk180 and the 4, 2 and 1 GHz clocks. clk0
+clocks slicers 0 to 2 and clk180 slicers 3 to 5, and clk1 runs the logic.
 
 2.3 Training
 ------------
 
-The training steps are those of the sequencer, run here by the Python
-reference in ``mocpamrx/training.py`` on tables that the lane bench simulates
-at the same corner. The RTL sequencer is not built yet.
+The sequencer RTL (``train_seq`` in ``lane_logic``) trains every code with
+the steps listed below, at 1 GHz. Each step has its own time-out of
+STEP_TIMEOUT cycles. A step that times out, or ends without a result, sets its
+flag in STATUS, and the sequencer goes on to the next step with the code where
+it stands. The delay output moves one code a cycle toward any new value,
+because the delay line clocks the logic and a jump would shorten a period of
+clk1. The counting windows and search rules are given in the lane logic
+design note.
 
-.. list-table:: Training steps and the tables behind them
+.. list-table:: Training steps
    :header-rows: 1
+   :widths: 18 47 35
 
    * - Step
-     - Table simulated by the lane bench
-   * - offset
-     - each slicer's trip point on transistors with its threshold pair at v50
-       and 25 mV above it (offset and G), searched on the DAC's transistor
-       table from code 128 one code at a time
-   * - termination up and down
-     - rx_zqcal replica voltages for every code against the 100 ohm
-       reference, searched from code 0
-   * - middle threshold, coarse delay, outer thresholds, fine delay, final
-       thresholds
-     - the slicer-input waveform of a pre-run, the sampling instant of clk0
-       and clk180 for every delay code, and each slicer's threshold per code
-       at its data input
+     - Action
+     - Result and flag
+   * - 1 offset
+     - every slicer with both inputs on v50 (mux_sel 1), its DAC stepped one
+       code a point from code 128, up from a majority of ones and down from a
+       majority of zeros
+     - the first code whose majority differs is held, flag at a DAC end or
+       after OFFSET_LIMIT codes
+   * - 2 termination up
+     - cal_en high, slicer 1 at its offset code on vcal_up against v50
+       (mux_sel 2), pull-up code stepped from 16
+     - the first code whose majority differs is held, flag at code 0 or 31 or
+       after TERM_LIMIT codes
+   * - 3 termination down
+     - slicer 1 on vcal_dn against v50 (mux_sel 3), pull-down code stepped
+       from 16 against the held pull-up
+     - as above, then cal_en low and every slicer on mission (mux_sel 0)
+   * - 4 middle thresholds
+     - both middle slicers swept at the delay code of reset, ones counted
+     - centre of the plateau at 1/2 ones, flag when the ones never reach
+       both sides of 1/2
+   * - 5 coarse delay
+     - delay codes 0, 4, .. 124, MSB checker errors counted
+     - centre of the widest error-free run, one touching neither end
+       preferred, flag when no code is error-free
+   * - 6 outer thresholds
+     - the four outer slicers swept at the coarse delay
+     - centre of the plateau at 3/4 ones (low) or 1/4 ones (high), flag
+       without a plateau
+   * - 7 fine delay
+     - delay codes 0 to 127, symbol errors of both Gray checkers counted
+     - as the coarse delay
+   * - 8 final thresholds
+     - all six slicers swept at the fine delay
+     - as steps 4 and 6
+
+In the lane bench the RTL trains on the lane's own model of the corner. The
+bench first simulates on transistors the tables that the model needs: the
+leg resistance of every trim code, the DAC table, the trip points of each
+slicer at its data input, the clk_delay table of every code placed by anchor
+codes measured in the whole lane, the pulse response and compression curve at
+the slicer input from a front run of the whole lane, and the input noise from
+a ``.noise`` run. The RTL then trains in Icarus under cocotb, with the link
+model answering every code that it applies, and the transistor lane carries
+512 PRBS15 symbols, in four segments of 128 side by side, with the codes that
+the RTL holds at the end of training.
+
+Each slicer's threshold table is piecewise linear in the DAC voltage through
+trip points measured on transistors through the real path (pad source, CTLE,
+rx_calmux, rx_thsel on rx_ladder): one at code 128, one at a second code
+aimed 50 mV from the first toward zero at the data input, and one at a third
+code where the slicer works (45 mV out for the outer slicers, zero for the
+middle ones). The CI run of commit 937e222 in sections 5 to 8 took the first
+two points only.
 
 3. Blocks and ports
 ===================
@@ -120,8 +216,9 @@ its bench and the failures met on the way.
        1 pF on v50
    * - rx_thsel
      - taps16..taps0 code7..code0 vth vdd vss
-     - two 16:1 trees pick the coarse segment, a 16 x 10 kohm fine string
-       and a third tree pick the fine node, 200 fF on vth, 196 devices
+     - two 16:1 trees (16 fins) pick the coarse segment, a 16 x 10 kohm fine
+       string and a third tree (4 fins) pick the fine node, every tree
+       switch a single slvt nmos device, 200 fF on vth, 106 devices
    * - rx_calmux
      - ctlep ctlen v50 vcal_up vcal_dn sel1 sel0 inp inn vdd vss
      - transmission gates: 00 mission, 01 both on v50, 10 vcal_up against
@@ -129,7 +226,7 @@ its bench and the failures met on the way.
    * - rx_slicer
      - inp inn thp thn clk q qb vdd vss
      - StrongARM with a 2-fin data pair and a 7-fin threshold pair on one
-       tail (G about 3.5), direct-drive SR latch, 25 devices
+       tail (G of 3.5 by design), direct-drive SR latch, 25 devices
    * - clk_rx
      - pad out vdd vss
      - 40 fF coupling, self-biased inverter with 40 kohm feedback, three
@@ -142,26 +239,252 @@ its bench and the failures met on the way.
    * - clk_phase
      - in clk0 clk180 clk4 clk2 clk1 vdd vss
      - phase split with cross-coupled alignment, 3-bit synchronous counter
-       for the 4, 2 and 1 GHz clocks, 125 devices
+       for the 4, 2 and 1 GHz clocks, 103 devices
    * - rx_demux
      - d clk clk4 clk2 q3 q2 q1 q0 vdd vss
      - four-stage shift register of C2MOS flops on the slicer's own clock
        and a four-bit word register on clk2 retimed by the falling edge of
-       that clock, q0 the oldest decision, clk4 unused, 102 devices
+       that clock, q0 the oldest decision, clk4 unused, 94 devices
 
-4. Performance
+The two hand-written levels above the leaf blocks are listed below. Mismatch
+enters both as parameters, so one netlist serves every seed.
+
+.. list-table:: Assembled levels
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Block
+     - Ports
+     - Function as built
+   * - rx_slice
+     - ctlep ctlen v50 vcal_up vcal_dn sel1 sel0 taps16..taps0
+       code7..code0 clk clk4 clk2 q3 q2 q1 q0 vdd_dac vdd_slc vdd_dmx vss,
+       parameters dvt_inp dvt_inn dvt_thp dvt_thn
+     - one rx_calmux, rx_thsel, rx_slicer and rx_demux with the wire loads
+       between them, mux and selector on vdd_dac, 253 devices
+   * - lane_top
+     - dm0 dm1 dl0 dl1 tclk tclkb rref, up4..up0 dn4..dn0 cal_en boost,
+       delay6..delay0, sel\ *s*\ _1 sel\ *s*\ _0 and
+       code\ *s*\ _7..code\ *s*\ _0 of each slice, dq\ *s*\ _3..dq\ *s*\ _0
+       of each slice, clk1, supplies vdd_ser vdd_sst vdd_term vdd_csst
+       vdd_cterm vdd_clk vdd_ctle vdd_slc vdd_dac vdd_dmx vss
+     - data transmitter, forwarded-clock transmitter, two long traces, two
+       rx_term, rx_zqcal, rx_ladder, rx_ctle, the clock path and six
+       rx_slice (slices 0 to 2 on clk0, 3 to 5 on clk180), 0.5 fF of logic
+       input on each demux bit and 2 fF on clk1, global mismatch parameters
+       mm_ctle_*, mm_crx_* and mm_slice\ *s*\ _*, 2,077 devices
+
+4. Logic ports and registers
+============================
+
+4.1 Ports
+---------
+
+``lane_logic`` is clocked by clk1 at 1 GHz with an active-low asynchronous
+reset on every register. Its ports are listed below. Slicer s is 3 x phase +
+eye, with eye 0 the low, 1 the middle and 2 the high slicer.
+
+.. list-table:: Ports of lane_logic
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk, rst_n
+     - in
+     - 1, 1
+     - clk1 (1 GHz) and the asynchronous reset, low active
+   * - demux_words
+     - in
+     - 24
+     - word of slicer s in bits 4s+3..4s, captured on both clock edges
+   * - reg_addr, reg_wdata, reg_write
+     - in
+     - 8, 32, 1
+     - register bus, written on the rising edge while reg_write is high
+   * - reg_rdata
+     - out
+     - 32
+     - register at the address of the previous cycle
+   * - thresholds
+     - out
+     - 48
+     - DAC code of slicer s in bits 8s+7..8s
+   * - delay
+     - out
+     - 7
+     - clock delay code
+   * - mux_sel
+     - out
+     - 12
+     - rx_calmux select of slicer s in bits 2s+1..2s (0 mission, 1 both inputs
+       on v50, 2 vcal_up, 3 vcal_dn)
+   * - term_up, term_dn
+     - out
+     - 5, 5
+     - pull-up and pull-down trim codes
+   * - cal_en, boost
+     - out
+     - 1, 1
+     - replica legs on, CTLE boost (1 long trace, 0 short)
+   * - tx_word, rx_word
+     - out
+     - 32, 32
+     - 16 Gray symbols sent and received this cycle
+   * - done
+     - out
+     - 1
+     - training finished
+
+4.2 Registers
+-------------
+
+The registers are listed below. Word addresses are on reg_addr. A write to
+CONTROL sets every one of its bits, so start and clear must be written
+together with the boost and override bits that are to stay.
+
+.. list-table:: Registers of lane_logic
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Description
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0x2
+     - bit 0 start (reads 0), bit 1 boost, bit 2 override (manual codes drive
+       the outputs), bit 3 clear the error counters (reads 0)
+   * - 0x01
+     - STATUS
+     - RO
+     - 0x0
+     - bit 0 done, bit 1 busy, bit 2 the MSB stream ends in a run longer than
+       PRBS15 allows, bits 7..4 step (0 idle, 1 to 8 as in section 2.3, 9
+       complete), bits 15..8 one flag a step, bit 8 for offset to bit 15 for
+       final thresholds
+   * - 0x02
+     - DWELL
+     - RW
+     - 32
+     - cycles added to the settling of every point for the DAC, TX, channel
+       and demux
+   * - 0x03
+     - COUNT_WINDOW
+     - RW
+     - 256
+     - cycles counted at each offset, termination and threshold point (8
+       decisions of each slicer a cycle)
+   * - 0x04
+     - ERROR_WINDOW
+     - RW
+     - 256
+     - cycles of checker errors counted at each delay code
+   * - 0x05
+     - OFFSET_LIMIT
+     - RW
+     - 127
+     - largest number of codes an offset search moves
+   * - 0x06
+     - TERM_LIMIT
+     - RW
+     - 16
+     - largest number of codes a termination search moves
+   * - 0x07
+     - STEP_TIMEOUT
+     - RW
+     - 0x0100_0000
+     - cycles after which a step ends with its flag set
+   * - 0x08
+     - MIDDLE_SPAN
+     - RW
+     - 32
+     - codes swept on each side of a middle slicer's offset code
+   * - 0x09
+     - OUTER_SPAN
+     - RW
+     - 96
+     - codes swept below a low slicer's offset code and above a high slicer's
+   * - 0x10 to 0x15
+     - THRESHOLD0 to 5
+     - RO
+     - 128
+     - trained DAC code of each slicer
+   * - 0x16
+     - DELAY
+     - RO
+     - 0
+     - trained delay code
+   * - 0x17
+     - TERM
+     - RO
+     - 0x1010
+     - bits 4..0 pull-up code, bits 12..8 pull-down code, bit 16 cal_en
+   * - 0x18
+     - MUX_SEL
+     - RO
+     - 0
+     - sequencer's mux selects, as on the mux_sel port
+   * - 0x20 to 0x25
+     - MANUAL_THRESHOLD0 to 5
+     - RW
+     - 128
+     - DAC code of each slicer under override
+   * - 0x26
+     - MANUAL_DELAY
+     - RW
+     - 0
+     - delay target under override, still reached one code a cycle
+   * - 0x27
+     - MANUAL_TERM
+     - RW
+     - 0x1010
+     - as TERM, under override
+   * - 0x28
+     - MANUAL_MUX_SEL
+     - RW
+     - 0
+     - as MUX_SEL, under override
+   * - 0x30
+     - MSB_ERRORS
+     - RO
+     - 0
+     - MSB checker errors since the last clear, saturating
+   * - 0x31
+     - SYMBOL_ERRORS
+     - RO
+     - 0
+     - symbols with an error on either Gray bit since the last clear,
+       saturating
+   * - 0x32
+     - BITS_CHECKED
+     - RO
+     - 0
+     - MSB bits checked since the last clear, saturating
+   * - 0x33
+     - RX_WORD
+     - RO
+     - 0
+     - received Gray word
+
+5. Performance
 ==============
 
-The table below gives the figures of one full sign-off run, ``signoff run
-signoff/pam4_lane.toml`` as ``.ci/run`` calls it on a fresh clone, at the
-three corners of the locked limits (2297 s of CI wall time). Every figure is from schematic simulation in ngspice 45. The
-lane figures come from the ``lane`` bench (mocpamrx/lane.py) and the block
-figures from the ``blocks`` bench (mocpamrx/blocks.py). A short run proves no
-low error rate: each corner compares 512 PAM4 symbols (1,024 bits), and
-ngspice's devices carry no noise in transient.
+The table below gives the figures of the CI run of commit 937e222
+(``signoff run signoff/pam4_lane.toml`` on a fresh clone, 2,057 s of CI wall
+time) at the three corners of section 1.1, with the source of each row. The
+lane figures come from the ``lane`` bench, the block figures and the margins
+from the ``blocks`` bench, and the logic figures from the ``logic`` bench,
+which simulates the RTL at no corner. Each corner of the lane compares 512
+PAM4 symbols (1,024 bits), and ngspice's devices carry no noise in transient,
+so a short run proves no low error rate.
 
-.. list-table:: Figures by corner
+.. list-table:: Figures by corner, CI run of commit 937e222
    :header-rows: 1
+   :widths: 30 16 9 9 9 9 18
 
    * - Figure
      - Limit
@@ -169,218 +492,701 @@ ngspice's devices carry no noise in transient.
      - ss_hot
      - ff_cold
      - Bench
+     - Source
    * - PRBS15 symbol errors, long trace
-     - 0
-     - 0
-     - 0
-     - 34
+     - 0 at every corner
+     - 36
+     - 19
+     - 20
      - lane
+     - schematic
    * - PAM4 symbols compared
      - at least 512
      - 512
      - 512
      - 512
      - lane
+     - schematic
    * - Worst eye height at the slicer input (mV)
      - at least 20 at ss_hot
-     - 38.3
-     - 27.3
-     - 39.2
+     - 37.3
+     - 25.6
+     - 37.6
      - lane
+     - schematic
    * - Worst eye width at the slicer input (UI)
      - at least 0.30 at ss_hot
-     - 0.751
-     - 0.721
-     - 0.733
+     - 0.744
+     - 0.706
+     - 0.664
      - lane
+     - schematic
    * - Energy, whole clock wire counted (pJ/bit)
      - at most 0.6 at tt
-     - 0.326
-     - 0.276
-     - 0.392
+     - 0.323
+     - 0.275
+     - 0.385
      - lane
+     - schematic
    * - Energy, 1/16 of the clock wire (pJ/bit)
      - printed only
-     - 0.199
+     - 0.197
      - 0.165
-     - 0.243
+     - 0.240
      - lane
-   * - Trained phase against the eye centre (ps)
-     - at most 3
-     - 4.06
-     - 4.21
-     - 1.61
+     - schematic
+   * - Model eye height against the transistor eye (%)
+     - at most 20
+     - 2.4
+     - 5.5
+     - 3.3
      - lane
-   * - Trained thresholds against the eye centres (mV)
-     - at most 6.6
-     - 5.59
-     - 4.79
-     - 5.13
+     - model against schematic
+   * - Model eye width against the transistor eye (%)
+     - at most 20
+     - 5.0
+     - 1.9
+     - 14.5
      - lane
-   * - Slicer offset before trim, worst of six, lane seed (mV)
-     - printed only
-     - 84.8
-     - 82.6
-     - 84.1
-     - lane
-   * - Slicer offset after trim, worst of six, lane seed (mV)
-     - at most 5 (mismatch bench)
-     - 2.08
-     - 6.71
-     - 6.47
-     - lane
+     - model against schematic
    * - Termination after calibration (ohm)
      - 45 to 55
      - 49.6
      - 49.5
      - 49.2
      - blocks
-   * - Pull-up trim code
-     - printed only
-     - 15
-     - 26
-     - 5
-     - blocks
-   * - Pull-down trim code
-     - printed only
-     - 15
-     - 26
-     - 6
-     - blocks
+     - schematic
    * - Threshold at code 0 (% of vdd)
      - at most 36
-     - 35
-     - 35
-     - 35
+     - 35.0
+     - 35.0
+     - 35.0
      - blocks
+     - schematic
    * - Threshold at code 255 (% of vdd)
      - at least 64
      - 64.8
      - 64.8
-     - 64.9
+     - 64.8
      - blocks
+     - schematic
    * - Smallest DAC step (LSB)
      - at least 0.1
-     - 0.959
-     - 0.952
-     - 0.965
+     - 0.947
+     - 0.941
+     - 0.954
      - blocks
+     - schematic
    * - Mean DAC step (% of vdd)
      - at most 0.12
-     - 0.117
-     - 0.117
-     - 0.117
+     - 0.1169
+     - 0.1169
+     - 0.1170
      - blocks
+     - schematic
    * - Largest delay step (ps)
      - at most 2.5
-     - 2.11
-     - 3.08
-     - 2.07
+     - 4.14
+     - 6.30
+     - 2.43
      - blocks
+     - schematic
    * - Delay range (ps)
      - at least 70
-     - 111.6
-     - 152.4
-     - 86.7
+     - 108.0
+     - 143.2
+     - 84.6
      - blocks
+     - schematic
+   * - Timing margin at 1e-12, long trace (UI)
+     - at least 0.15, stretch 0.25
+     - -0.317
+     - -0.467
+     - -0.222
+     - blocks
+     - model estimate
+   * - Timing margin at 1e-12, short trace (UI)
+     - at least 0.15, stretch 0.25
+     - -0.079
+     - -0.458
+     - -0.226
+     - blocks
+     - model estimate
+   * - Logic bench failures
+     - 0
+     - 1
+     - no corner
+     - no corner
+     - logic
+     - RTL
+   * - Logic bench cases
+     - at least 6
+     - 14
+     - no corner
+     - no corner
+     - logic
+     - RTL
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - logic
+     - RTL
+   * - Trained phase against the eye centre, worst phase (ps)
+     - at most 3
+     - 2.95
+     - 2.55
+     - 1.84
+     - lane
+     - schematic, RTL on the model
+   * - Trained thresholds against the eye centres, worst slicer (mV)
+     - at most 6.6
+     - 3.24
+     - 2.98
+     - 3.65
+     - lane
+     - schematic, RTL on the model
+   * - Training steps flagged
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane
+     - RTL on the model
+   * - Termination searches ended in their time-out, up and down
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - blocks
+     - schematic tables
+   * - CPU seconds, lane bench
+     - at most 3,780 (stretch)
+     - 4,094
+     - 3,936
+     - 4,358
+     - lane
+     - CPU count
+   * - CPU seconds, blocks bench
+     - at most 600 (stretch)
+     - 658
+     - 637
+     - 682
+     - blocks
+     - CPU count
+   * - CPU seconds, logic bench
+     - at most 180 (stretch)
+     - 132
+     - no corner
+     - no corner
+     - logic
+     - CPU count
+
+The run misses the symbol errors at every corner, the largest delay step at tt
+and ss_hot, both margins at every corner and one logic case
+(``model_tt_short``). The lane and blocks CPU seconds miss their stretch
+rows, which gate nothing. The rows of the mismatch, short-trace and flow
+benches were not measured, because those benches are not built, and section 9
+gives every open item.
 
 The eye at the slicer input at the typical corner is shown below, folded over
-two UI from segment 0 of the lane run (256 checked symbols).
+two UI from segment 0 of a lane bench run at tt (schematic). It was drawn by a
+lane run earlier than the CI run of commit 937e222 and has not been redrawn
+from that run.
 
 .. image:: ../plots/eye_tt.png
 
-5. Energy
+The bathtub below is from the CI run of commit 937e222 (blocks bench at tt,
+model). It gives the worst slicer's BER against phase at the codes that the
+RTL trained on the blocks bench's model of each trace. The long trace's BER
+stays above 1e-12 at every phase, and the short trace's falls below 1e-12
+around the trained phase (section 8 gives the distance to its nearer
+contour).
+
+.. image:: ../plots/bathtub_tt.png
+
+6. Energy
 =========
 
 The lane bench gives each part of the lane its own supply and averages every
-supply current over the checked symbols. The binding figure counts the whole
-forwarded-clock driver and its termination. A 16-lane module would share one
-clock wire, and that share is printed beside it as
-``energy_share16_pj_per_bit``. The table below gives each supply at the
-typical corner, from the same run as section 4.
+supply current over the checked symbols, with the calibration replicas open.
+The binding figure counts the whole forwarded-clock driver and its
+termination. A 16-lane module would share one clock wire, and that share is
+printed beside it as ``energy_share16_pj_per_bit``. The table below gives each
+supply at the typical corner, from the CI run of commit 937e222 (lane bench,
+schematic).
 
-.. list-table:: Supply power at tt (mW)
+.. list-table:: Supply power at tt, CI run of commit 937e222
    :header-rows: 1
 
    * - Part
+     - Supply
      - mW
    * - TX data serialisers
+     - vdd_ser
      - 0.0129
    * - TX data SST driver and pre-drivers
-     - 2.06
+     - vdd_sst
+     - 2.05
    * - RX data termination, replicas open
-     - 2.46
+     - vdd_term
+     - 2.42
    * - forwarded-clock serialiser and driver
+     - vdd_csst
      - 1.87
    * - forwarded-clock termination
-     - 2.48
+     - vdd_cterm
+     - 2.43
    * - clock receiver, delay, phase split, dividers
-     - 0.342
+     - vdd_clk
+     - 0.347
    * - CTLE
+     - vdd_ctle
      - 0.925
    * - six slicers
-     - 0.07
+     - vdd_slc
+     - 0.0706
    * - ladder, six selectors, six muxes
+     - vdd_dac
      - 0.123
    * - six demuxes
-     - 0.0884
+     - vdd_dmx
+     - 0.0857
    * - total
-     - 10.4
+     - all ten
+     - 10.3
 
-6. Training results
+The total is 0.323 pJ/bit at 32 Gb/s against the specification's 0.6 pJ/bit,
+which the architecture budgets as 19.2 mW. The same run gives 8.79 mW at
+ss_hot and 12.3 mW at ff_cold.
+
+7. Training results
 ===================
 
-The codes that the training reference chose at each corner, from the same
-run, are listed below. The offsets are those of the lane's one mismatch seed
-(seed 7, 15 mV sigma on every input device), referred to each slicer's data
-input. The offset after trim is the trip point measured with the trimmed
-code's DAC voltage on the threshold pair.
+The codes that the sequencer RTL held at the end of training on the lane's
+model at each corner are listed below, from the CI run of commit 937e222 (lane
+bench, RTL on a model built from schematic pre-runs). No step was flagged at
+any corner. The phase error is the distance of each phase's trained sampling
+instant from the centre of its own eye in the transistor lane.
 
-.. list-table:: Trained codes and slicer offsets (slicers 0-2 on clk0, 3-5 on clk180, low, mid, high)
+.. list-table:: Trained codes, CI run of commit 937e222
    :header-rows: 1
 
    * - Corner
      - Term up/dn
      - Delay
-     - Threshold codes
+     - Threshold codes, slicers 0 to 5
+     - Phase error clk0, clk180 (ps)
+   * - tt
+     - 14/14
+     - 65
+     - 95, 110, 164, 132, 112, 138
+     - 0.20, 2.95
+   * - ss_hot
+     - 25/25
+     - 107
+     - 96, 108, 159, 134, 110, 136
+     - 2.53, 2.55
+   * - ff_cold
+     - 4/4
+     - 45
+     - 95, 110, 159, 131, 113, 138
+     - 0.17, 1.84
+
+The blocks bench finds its own trim codes with the Python reference search
+from code 0 on the replica voltage tables. In the same run it ended at 15/15,
+26/26 and 5/6, one code above the RTL at tt and ss_hot and one and two codes
+above it at ff_cold. The termination row of section 5 is
+measured at those codes, and the termination at the codes that the RTL held
+was not measured.
+
+The offsets, trim codes and G of each slicer are listed below, from the same
+run. They belong to the lane's one mismatch seed and are referred to each
+slicer's data input. The offset before trim is the data input at which the
+slicer trips with its threshold at code 128, measured through the mission
+path. The offset after trim is read off the slicer's trip table at the code
+where the sequencer's one-code walk from code 128 stops on that table, and was
+not measured again on transistors. G is the slope of the trip table against
+the DAC voltage between its two trip points. The threshold error takes the
+trained threshold from the same table against the centre of the slicer's own
+eye in the transistor lane, so it cannot show an error of the table itself.
+
+.. list-table:: Slicer offsets and G, CI run of commit 937e222 (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
+   :header-rows: 1
+
+   * - Corner
+     - Slicer
+     - Offset code
      - Offset before trim (mV)
      - Offset after trim (mV)
      - G
+     - Threshold error (mV)
    * - tt
-     - 15/15
-     - 62
-     - 94, 109, 158, 135, 111, 136
-     - 23.1, 49.2, -33.8, -84.8, 42.8, 18.9
-     - 2.08, -0.366, 1.34, -1.1, 0.854, -0.122
-     - 3.12, 3.29, 3.41, 4.05, 3.68, 4.16
+     - 0
+     - 118
+     - 24.2
+     - -1.04
+     - 3.03
+     - 2.44
+   * - tt
+     - 1
+     - 110
+     - 65.7
+     - -0.50
+     - 4.39
+     - 2.69
+   * - tt
+     - 2
+     - 141
+     - -28.7
+     - 0.71
+     - 2.84
+     - 1.21
+   * - tt
+     - 3
+     - 159
+     - -67.0
+     - 1.91
+     - 2.75
+     - 3.24
+   * - tt
+     - 4
+     - 112
+     - 54.1
+     - -2.69
+     - 4.32
+     - 0.55
+   * - tt
+     - 5
+     - 121
+     - 21.9
+     - -0.29
+     - 3.73
+     - 2.25
    * - ss_hot
-     - 26/26
-     - 49
-     - 95, 105, 156, 140, 111, 136
-     - 24.5, 48.7, -32.1, -82.6, 41.9, 17.7
-     - -0.122, -1.34, 3.3, 5.98, 6.71, 1.83
-     - 3.04, 3.15, 3.28, 4.14, 3.66, 4.17
+     - 0
+     - 116
+     - 28.6
+     - -0.14
+     - 3.04
+     - 2.98
+   * - ss_hot
+     - 1
+     - 108
+     - 67.6
+     - -2.50
+     - 4.41
+     - 2.62
+   * - ss_hot
+     - 2
+     - 140
+     - -26.5
+     - 0.94
+     - 3.04
+     - 2.66
+   * - ss_hot
+     - 3
+     - 158
+     - -63.3
+     - 0.59
+     - 2.78
+     - 0.50
+   * - ss_hot
+     - 4
+     - 111
+     - 52.3
+     - -2.74
+     - 4.04
+     - 0.77
+   * - ss_hot
+     - 5
+     - 119
+     - 23.3
+     - -2.63
+     - 3.60
+     - 1.57
    * - ff_cold
-     - 5/6
-     - 45
-     - 93, 108, 158, 134, 113, 136
-     - 25.5, 49.2, -33.8, -84.1, 44.6, 21.6
-     - -0.61, -1.34, 2.08, 3.54, 3.05, 6.47
-     - 3.13, 3.26, 3.33, 4.15, 3.56, 4.18
+     - 0
+     - 118
+     - 27.2
+     - -0.74
+     - 3.20
+     - 1.96
+   * - ff_cold
+     - 1
+     - 110
+     - 77.8
+     - -3.80
+     - 5.17
+     - 1.55
+   * - ff_cold
+     - 2
+     - 140
+     - -30.6
+     - 2.03
+     - 3.24
+     - 2.91
+   * - ff_cold
+     - 3
+     - 155
+     - -72.0
+     - 0.63
+     - 3.16
+     - 3.26
+   * - ff_cold
+     - 4
+     - 113
+     - 56.2
+     - -2.12
+     - 4.51
+     - 0.05
+   * - ff_cold
+     - 5
+     - 122
+     - 21.1
+     - -0.14
+     - 3.96
+     - 3.65
 
-7. Open items
+The worst offset after trim is 2.69, 2.74 and 3.80 mV at tt, ss_hot and
+ff_cold, and the worst before trim 67.0, 67.6 and 77.8 mV. G ranges from 2.75
+to 5.17, and slicers 0, 2 and 3 lie below the architecture's 3.5 at every
+corner. At tt every one of the 36 symbol errors is a level 3 that the clk0
+upper slicer (slicer 2) decided low, although its table threshold lay 1.2 mV
+from its eye centre. A trip run at the trained codes, recorded in the lane
+design note, found that slicer still deciding 0 at code 164 with 74 mV at its
+data input, where its two-point table gave 55 mV (schematic).
+
+8. Model
+========
+
+The statistical-eye model and the link model take pulse responses and tables
+from transistor runs at the corner and run no simulation themselves. Their
+assumptions are listed below with the figures behind them in the CI run of
+commit 937e222.
+
+.. list-table:: Model assumptions, CI run of commit 937e222
+   :header-rows: 1
+   :widths: 16 48 36
+
+   * - Effect
+     - Assumption
+     - Figure in the run
+   * - Input noise
+     - Gaussian at the slicer input, from a ``.noise`` run of the
+       termination, CTLE and muxes from 10 MHz to 40 GHz (schematic)
+     - 1.41, 1.84 and 1.08 mV rms at tt, ss_hot and ff_cold
+   * - Random jitter
+     - Gaussian on each clock edge, shared by the three slicers of a phase
+     - 0.3 ps rms, 2.11 ps at 7.03 sigma
+   * - Correlated jitter
+     - one 4 GHz tone of 1 ps rms that the forwarded clock tracks except for
+       the share ``2 sin(pi f_j |skew|)`` set by the clock-data skew, which
+       stays at 2 once ``f_j |skew|`` reaches 1/2
+     - untracked 2 ps rms at every corner, where ``f_j |skew|`` is above 1/2
+   * - Clock-data skew
+     - time from the TX clock edge that clocks a sample to the launch of the
+       symbol it samples, from the anchors in the lane and from the line's
+       delay at mid-code plus 40 ps in the blocks bench
+     - 194, 259 and 149 ps (lane), 212, 271 and 174 ps (blocks)
+   * - Pulse response
+     - 14 cursors from two UI before the peak, fitted to the slicer input of
+       the lane's front run or the blocks bench's pulse run
+     - long-trace residue 2.60, 2.91 and 2.74 mV rms (lane)
+   * - Compression
+     - the fitted curve of the CTLE output, applied to the noise-free sum
+       before the noise
+     - fitted beside each pulse
+   * - Slicer tables
+     - each slicer's trip table in the lane, and the DAC table through the
+       design G of 3.5 with no mismatch in the blocks bench
+     - two trip points a slicer in this run
+   * - Decision memory
+     - none
+     - 0 mV
+   * - Levels
+     - equiprobable and independent in the statistical eye
+     - PRBS15 in the link model
+
+The terms of the timing margin at each corner, from the blocks bench of the
+same run (model estimate), are listed below. The timing terms are taken from
+each side of the trained phase, and the vertical terms from each side of every
+eye before its BER is read. The distance is that from the trained phase to the
+nearer 1e-12 contour of the worst slicer, and it is zero where the BER at the
+trained phase is already above 1e-12.
+
+.. list-table:: Margin budget, CI run of commit 937e222 (blocks bench, model)
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 10 10
+
+   * - Term
+     - Unit
+     - long tt
+     - long ss_hot
+     - long ff_cold
+     - short tt
+     - short ss_hot
+     - short ff_cold
+   * - Distance to the 1e-12 contour
+     - ps
+     - 0
+     - 0
+     - 0
+     - 8.07
+     - 0
+     - 0
+   * - Half a delay step
+     - ps
+     - 2.07
+     - 3.15
+     - 1.22
+     - 2.07
+     - 3.15
+     - 1.22
+   * - Duty-cycle error
+     - ps
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Centring error of the scan
+     - ps
+     - 4.14
+     - 6.30
+     - 2.43
+     - 4.14
+     - 6.30
+     - 2.43
+   * - clk0 to clk180 spacing error
+     - ps
+     - 0.59
+     - 2.03
+     - 0.16
+     - 1.22
+     - 1.77
+     - 0.31
+   * - Random jitter, 7.03 sigma
+     - ps
+     - 2.11
+     - 2.11
+     - 2.11
+     - 2.11
+     - 2.11
+     - 2.11
+   * - Timing terms in all
+     - ps
+     - 9.92
+     - 14.58
+     - 6.92
+     - 10.55
+     - 14.32
+     - 7.07
+   * - Input noise, 7.03 sigma
+     - mV
+     - 9.91
+     - 12.97
+     - 7.62
+     - 9.91
+     - 12.97
+     - 7.62
+   * - Half a referred LSB
+     - mV
+     - 2.02
+     - 2.03
+     - 2.04
+     - 2.02
+     - 2.03
+     - 2.04
+   * - Trim residue
+     - mV
+     - 1.59
+     - 1.59
+     - 1.59
+     - 1.59
+     - 1.59
+     - 1.59
+   * - Decision memory
+     - mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Margin
+     - UI
+     - -0.317
+     - -0.467
+     - -0.222
+     - -0.079
+     - -0.458
+     - -0.226
+
+The vertical terms take 27 mV at tt, 33 mV at ss_hot and 23 mV at ff_cold from
+each eye, both sides together, where the lane's transistor eyes are 37.3, 25.6
+and 37.6 mV high. Where the BER is above 1e-12 at the trained phase, the
+margin is minus twice the timing terms over one UI. The RTL flagged no
+training step on either model at any corner.
+
+9. Open items
 =============
 
-Three rows of the run in section 4 miss their limits. The lane makes 34
-symbol errors in 512 at ff_cold, with its trained phase 1.6 ps and its
-thresholds 5.1 mV from the eye centres, and the cause is not found yet. The
-largest step of clk_delay is 3.08 ps at ss_hot, because its smallest
-switched load adds more than one LSB. The trained phase is 4.1 ps from the
-eye centre at tt and 4.2 ps at ss_hot, against the project's 3 ps.
+The CI run of commit 937e222 ended in SIGNOFF FAIL rather than SIGNOFF OPEN.
+The 36 symbol errors at tt miss the row ``prbs_tt``, which had no entry in
+``signoff/pending`` at that commit, and the pending entry for the trained
+phase stood over a row that passed at 2.95 ps. Every other binding miss
+stands in ``signoff/pending``, and its entries are described below.
 
-The specification's mismatch, short-trace, logic and flow benches, the
-statistical-eye model, the sequencer RTL and the four faults are not built
-yet, and their rows stand in ``signoff/pending`` with their reasons. The
-codes that the lane applies come from the Python training reference on the
-lane's own pre-run tables, not yet from the RTL trained on the model. The
-datasheet's eyes and margin with every wire load doubled are not built yet.
+The lane makes symbol errors at every corner (``prbs_corners``): 36 at tt, 19
+at ss_hot and 20 at ff_cold in 512 (lane bench, schematic, two-point slicer
+tables). At tt and ff_cold every error is a level 3 that the clk0 upper
+slicer decided low. At ss_hot the errors are spread over all six slicers, with
+the trained sampling instants 2.5 ps from the eye centre. The slicer tables
+now take a third trip point where each slicer works, and the corners have not
+been run again with them.
+
+The largest step of clk_delay (``delay_step``) is 4.14 ps at tt, 6.30 ps at
+ss_hot and 2.43 ps at ff_cold against 2.5 ps (blocks bench, schematic), with
+the line stepped in a running 8 GHz clock. The first lane's table of the idle
+line gave 2.11 ps at tt and 3.08 ps at ss_hot. The line steps backwards at
+code 15 to 16, because its small switched loads are not binary, and its
+falling edge moves by up to 5.74 ps against its rising edge across the codes
+at ss_hot (3.45 ps at tt, 2.02 ps at ff_cold). Three attempts are recorded
+in the clock design note, and the line is to be rebuilt from one unit cell.
+
+The timing margins (``margin_long`` and ``margin_short``) are negative at
+every corner, as section 8 gives (blocks bench, model estimate). At the
+trained codes the worst slicer's BER stays above 1e-12 at every phase in every
+case but the short trace at tt. The input noise, half a referred LSB and the
+trim residue take 23 to 33 mV from each eye, and the model's slicer tables in
+the blocks bench are the DAC table through the design G of 3.5. The lane design
+note gives 5.1 mV rms of residue for the short trace's pulse fit at tt. Both
+stretch rows at 0.25 UI are missed as well.
+
+One of the 14 logic cases fails (``logic_failures``). On the short trace's
+model at tt (``model_tt_short``) the RTL centres the delay at code 75 and the
+Python reference at code 30, and the cause is not found yet. The other 13
+cases pass, among them the three long-trace model cases, the skew sweep, both
+reference resistors beyond the trim range, the dead stream and the stuck
+slicer.
+
+The mismatch bench (8 seeds, six slicers, ``codes_left`` at the DAC's ends)
+is not built, so ``offset_trimmed`` and ``offset_samples`` are not measured.
+The lane prints each slicer's offset before and after trim from its trip
+table instead (section 7). The short-trace CTLE and slicer bench is not built,
+so ``short_trace`` and ``short_symbols`` are not measured. The OpenROAD flow of
+the logic is not built, so its routing and slack rows (``flow_violations``,
+``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and
+``flow_hold_fast``) are not measured.
+
+None of the four faults is built: the circuit fault that moves a model row,
+the second circuit fault, the logic fault and the layout fault of the logic
+flow. The eyes and margin of this datasheet with every wire load doubled are
+not built either.
+
+The lane took 3,936 to 4,358 CPU seconds a corner against the architecture's
+budget of 63 minutes (3,780 s), and the blocks bench 637 to 682 s against
+600 s. The third trip point adds about eight short trip runs to the lane.

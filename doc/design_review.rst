@@ -31,7 +31,10 @@ Where that run is not built yet, the entry says so, and the item stands in
      - ``tests/test_training.py`` (reset phase at the crossing, on an
        analytic link); ``logic`` bench cases ``skew_000`` to ``skew_075``
        (initial skew over one UI) and the model cases of each corner, with
-       the sequencer RTL closing its loops through the model.
+       the sequencer RTL closing its loops through the model. In the CI run
+       of commit 937e222 the skew cases and the three long-trace model cases
+       passed, and ``model_tt_short`` failed (RTL delay code 75 against the
+       reference's 30).
    * - R2
      - A dead stream decodes to all zeros, which a self-synchronising PRBS15
        checker passes as error-free.
@@ -40,7 +43,8 @@ Where that run is not built yet, the entry says so, and the item stands in
        never locks.
      - ``tests/test_training.py`` (stuck-at-0 and stuck-at-1 streams),
        ``tests/test_rtl.py`` (the RTL checker on a dead stream) and the
-       ``logic`` bench cases ``dead_stream`` and ``stuck_slicer``.
+       ``logic`` bench cases ``dead_stream`` and ``stuck_slicer``, both
+       passed in the CI run of commit 937e222.
    * - R3
      - Spreading every R and C moved the bench reference to 120 ohm and the
        channel impedance, so the termination trimmed to the wrong value
@@ -50,7 +54,9 @@ Where that run is not built yet, the entry says so, and the item stands in
        ``rspread`` and ``cspread``. The reference resistor, the channel
        ladders and bench source impedances are fixed.
      - ``blocks`` bench, ``termination`` row at every corner, with the trim
-       codes printed per corner.
+       codes printed per corner: 49.6, 49.5 and 49.2 ohm at codes 15/15,
+       26/26 and 5/6 at tt, ss_hot and ff_cold in the CI run of commit
+       937e222 (schematic).
    * - R4
      - With the reference and both replica legs on one node the searches
        stopped at 65 and 135 ohm and both flags fired, and the replicas drew
@@ -61,7 +67,10 @@ Where that run is not built yet, the entry says so, and the item stands in
      - ``blocks`` bench (``termination`` row, ``term_up_flag`` and
        ``term_dn_flag``); ``logic`` bench cases ``rref_low`` and
        ``rref_high`` (reference beyond the trim range on each side); the lane
-       runs with ``cal_en`` low and prints the termination supply.
+       runs with ``cal_en`` low and prints the termination supply. In the CI
+       run of commit 937e222 both flags were 0 at every corner, both
+       reference cases passed, and the data termination drew 2.42 mW at tt
+       (schematic).
    * - R5
      - The model knew the delay step but not where each code samples, nor
        the threshold per code at the data input, so a 10% latency or gain
@@ -73,7 +82,11 @@ Where that run is not built yet, the entry says so, and the item stands in
        prints the phase and threshold errors of the trained codes.
      - ``lane`` bench, rows ``lane_phase_error`` and
        ``lane_threshold_error``, and ``instant_error_phase0_ps`` and
-       ``instant_error_phase1_ps`` (table against the lane's own edges).
+       ``instant_error_phase1_ps`` (table against the lane's own edges). In
+       the CI run of commit 937e222 the phase error was 2.95, 2.55 and
+       1.84 ps and the threshold error 3.24, 2.98 and 3.65 mV at tt, ss_hot
+       and ff_cold, and the table instants lay within 0.73 ps of the lane's
+       edges (schematic).
    * - R6
      - The lane ran without mismatch, so the offset-cancelled comparison was
        never shown and codes were never tested against real offsets.
@@ -81,7 +94,10 @@ Where that run is not built yet, the entry says so, and the item stands in
      - Every input device of the lane carries one fixed seed (15 mV sigma).
        The lane bench trims the six slicers on the DAC and prints each
        offset before and after trim.
-     - ``lane`` bench at every corner.
+     - ``lane`` bench at every corner. In the CI run of commit 937e222 the
+       worst offset was 67.0, 67.6 and 77.8 mV before trim and 2.69, 2.74
+       and 3.80 mV after trim at tt, ss_hot and ff_cold, the latter read off
+       each slicer's trip table (schematic).
    * - R7
      - A 6-bit delay could not hold 2.5 ps steps at ss_hot and 70 ps at
        ff_cold, and a 70 ps scan centred straddling eyes badly.
@@ -89,7 +105,9 @@ Where that run is not built yet, the entry says so, and the item stands in
      - 7-bit switched-load delay, designed for at least 110 ps at ff_cold
        and at most 2.0 ps a step at ss_hot.
      - ``blocks`` bench, ``delay_step`` and ``delay_range`` rows at every
-       corner.
+       corner. In the CI run of commit 937e222 the largest step was 4.14,
+       6.30 and 2.43 ps and the range 108.0, 143.2 and 84.6 ps at tt, ss_hot
+       and ff_cold (schematic).
    * - R8
      - Without a margin budget an eye that just meets 0.30 UI and 20 mV
        leaves 0.11 UI before noise and jitter.
@@ -98,14 +116,19 @@ Where that run is not built yet, the entry says so, and the item stands in
        most 1 ps, noise from a ``.noise`` run.
      - ``blocks`` bench, rows ``margin_long`` and ``margin_short``, with
        each budget term printed, the noise from ``benches/lane/noise.sp``.
+       In the CI run of commit 937e222 the margins were -0.317, -0.467 and
+       -0.222 UI (long) and -0.079, -0.458 and -0.226 UI (short) at tt,
+       ss_hot and ff_cold (model estimate), with 1.41, 1.84 and 1.08 mV rms
+       of noise (schematic).
    * - R9
      - The DAC range left out the CTLE offset, the common-mode error and the
        wider swing at ff_cold, and closed at no corner with G = 2.
      - medium
      - G between 3 and 4, with the range inequality written with every term.
      - ``lane`` bench prints G, the offset codes and the trained codes of
-       each slicer. The mismatch bench with its ``codes_left`` figure is not
-       built yet.
+       each slicer. In the CI run of commit 937e222 G ranged from 2.75 to
+       5.17 over the six slicers and three corners (schematic). The mismatch
+       bench with its ``codes_left`` figure is not built yet.
    * - R10
      - The lane re-ran the whole blocks bench and ran near the 30-minute
        limit.
@@ -114,7 +137,10 @@ Where that run is not built yet, the entry says so, and the item stands in
        CPU seconds against the budget of the architecture, and no fault is
        aimed at a lane row.
      - CI wall time, printed by ``.ci/run``, and the stretch rows
-       ``lane_cpu``, ``blocks_cpu`` and ``logic_cpu``.
+       ``lane_cpu``, ``blocks_cpu`` and ``logic_cpu``. The CI run of commit
+       937e222 took 2,057 s, with the lane at 3,936 to 4,358 CPU seconds a
+       corner against 3,780, the blocks bench at 637 to 682 against 600 and
+       the logic bench at 132 against 180.
 
 2. Cases from the second reading
 ================================
@@ -136,14 +162,15 @@ what the design does about it now.
        holds the 15-bit run and longer than 14 of the other, tested over a
        whole 32,767-bit period. The RTL checker does the same
        (``tests/test_rtl.py``), and the ``logic`` case ``clean_period`` runs a
-       whole period after training with no error.
+       whole period after training with no error, as it did in the CI run of
+       commit 937e222.
    * - S2
      - Jumping the delay code from the end of a scan to its centre shortens
        the period of the clock that runs the logic.
      - The sequencer moves the delay code one step per logic cycle toward
        any new value (``rtl/delay_slew.sv``), checked by the ``logic`` case
-       ``delay_move``. A code change on a running clock has not been
-       simulated on transistors.
+       ``delay_move``, which passed in the CI run of commit 937e222. A code
+       change on a running clock has not been simulated on transistors.
    * - S3
      - Demux outputs change on the clock edges on which the logic captures
        them.
@@ -157,19 +184,23 @@ what the design does about it now.
        the scan at every skew, and the scan flagged a healthy link.
      - The reference scan and the RTL scan take the widest run even when it
        touches an end, and report that they did. The ``logic`` cases with the
-       initial skew swept over one UI cover it.
+       initial skew swept over one UI cover it, and all four passed in the CI
+       run of commit 937e222.
    * - S5
      - The energy row counted one sixteenth of the clock wire and hid a miss.
      - ``energy_pj_per_bit`` counts the whole forwarded-clock driver and its
        termination. The 16-lane share is printed beside it as
-       ``energy_share16_pj_per_bit``.
+       ``energy_share16_pj_per_bit``. In the CI run of commit 937e222 they
+       were 0.323 and 0.197 pJ/bit at tt (schematic).
    * - S6
      - The spacing error between the two sampling phases was left out of the
        timing margin.
      - The lane bench measures the sampling instants of both phases for every
        delay code and prints the phase error of each. The model subtracts the
        clk0 to clk180 spacing error at the trained code from its timing
-       margin (``blocks`` bench, ``margin_*_spacing_ps``).
+       margin (``blocks`` bench, ``margin_*_spacing_ps``), 0.16 to 2.03 ps
+       over both traces and the three corners in the CI run of commit 937e222
+       (model).
 
 3. Findings on the first lane
 =============================
@@ -197,7 +228,10 @@ are entered below with what the lane does about each now.
        tables and the replica leg tables. The bisection on transistors at
        the held code and the termination decisions of the trimmed slicer on
        transistors are not built yet.
-     - ``benches/lane/trip.sp``; the mismatch bench is not built yet.
+     - ``benches/lane/trip.sp``; the mismatch bench is not built yet. In
+       the CI run of commit 937e222 the RTL's termination codes on the model
+       lay one code below the blocks bench's own search on the replica
+       tables at tt and ss_hot, and one and two codes below it at ff_cold.
    * - L2
      - Decision memory of 2.4 to 4.2 mV and differential kickback on thp.
      - high
@@ -210,14 +244,19 @@ are entered below with what the lane does about each now.
        the latency of the comparison; the tables are taken with the real
        CTLE in front, at the mission common mode.
      - ``lane`` bench at ff_cold (``errors_*`` figures); the cause is not
-       fixed yet.
+       fixed yet. In the CI run of commit 937e222 the lane made 36, 19 and
+       20 symbol errors at tt, ss_hot and ff_cold, every one at tt and
+       ff_cold a level 3 that the clk0 upper slicer decided low
+       (schematic).
    * - L4
      - The delay line steps backwards at codes 7 to 8 and 15 to 16 and
        shifts the high phase across its codes.
      - high
      - Not fixed yet. The stepped table now in use measures the line in a
        running clock and prints the duty shift.
-     - ``blocks`` bench, ``delay_step`` and ``delay_duty_shift_ps``.
+     - ``blocks`` bench, ``delay_step`` and ``delay_duty_shift_ps``, 4.14,
+       6.30 and 2.43 ps and 3.45, 5.74 and 2.02 ps at tt, ss_hot and
+       ff_cold in the CI run of commit 937e222 (schematic).
    * - L5
      - The clock pre-run replaced the demuxes by 1 fF and dropped the muxes,
        and its instants sat 2.8 ps from the lane's own.
@@ -226,13 +265,17 @@ are entered below with what the lane does about each now.
        (``spice/rx_slice.sp``) are hand-written, and the sampling instants
        are placed by anchors measured in the whole lane deck.
      - ``lane`` bench, ``instant_error_phase*_ps`` and
-       ``lane_phase_error``.
+       ``lane_phase_error``. In the CI run of commit 937e222 the instants lay
+       within 0.73 ps of the lane's own edges and the trained phase within
+       2.95 ps of the eye centre (schematic).
    * - L6
      - One clk0 eye judged the thresholds of all six slicers.
      - medium
      - The lane measures the eye of each phase at its own slicer input over
        all segments, and judges each slicer against its own phase's eye.
-     - ``lane`` bench, ``eye_phase*`` and ``threshold_error_mv_*``.
+     - ``lane`` bench, ``eye_phase*`` and ``threshold_error_mv_*``. The
+       worst threshold error was 3.24, 2.98 and 3.65 mV at tt, ss_hot and
+       ff_cold in the CI run of commit 937e222 (schematic).
    * - L7
      - Without the sign-off files the benches wrote their own, a short
        waveform was read past its end, and the flags were judged by no row.
@@ -241,13 +284,15 @@ are entered below with what the lane does about each now.
        waveform that ends before its stop time or names other vectors fails,
        and the flags have rows.
      - ``tests/test_deck.py``; rows ``lane_flags``, ``term_up_flag`` and
-       ``term_dn_flag``.
+       ``term_dn_flag``, all 0 at every corner in the CI run of commit
+       937e222.
    * - L8
      - CTLE gain 0.56 to 0.64, peaking at 14 to 20 GHz, dividers drawing
        most of its current.
      - medium
      - Not fixed yet.
-     - Eye and margin rows.
+     - Eye and margin rows. The CI run of commit 937e222 gave a worst eye of
+       25.6 mV and 0.706 UI at ss_hot (schematic).
    * - L9
      - The lane took 77 CPU minutes a corner and passed its time-out.
      - high
@@ -256,7 +301,8 @@ are entered below with what the lane does about each now.
        slicer, and the selector trees with half their devices. Each bench
        prints its CPU seconds, and the lane's time-out is 90 minutes.
      - ``cpu_seconds`` of each bench and the stretch rows ``lane_cpu``,
-       ``blocks_cpu`` and ``logic_cpu``.
+       ``blocks_cpu`` and ``logic_cpu``. In the CI run of commit 937e222 the
+       lane took 3,936 to 4,358 CPU seconds a corner (66 to 73 minutes).
    * - L10
      - The bias resistor of clk_rx costs 0.7 ps of duty cycle.
      - low

@@ -14,15 +14,18 @@ because it feeds the CTLE reference, the six muxes and the six slicer
 threshold inputs. All resistors scale with rspread, so the tap ratios hold at
 every corner.
 
-Each selector uses code = 16 * coarse + fine. Two 16:1 transmission-gate
-trees driven by code[7:4] pick taps[coarse] and taps[coarse+1]. A fine string
+Each selector uses code = 16 * coarse + fine. Two 16:1 pass trees driven by
+code[7:4] pick taps[coarse] and taps[coarse+1]. Every switch is a single slvt
+nmos device, since the taps lie at 35 to 65% of supply and the trees carry
+only the fine string's DC current. A fine string
 of 16 equal 10 kohm resistors is placed across the two tree outputs, and a
 third tree on code[3:0] picks one of its lower 16 nodes onto vth. The trees
 are driven by the code bits and their inverses, so no decoder is needed and
-every step is positive by construction. The coarse tree gates are 12 fins
+every step is positive by construction. The coarse tree gates are 16 fins
 wide, which keeps the four series gates of a coarse path small against one
-fine resistor and holds the step at a segment boundary under 2 LSB. vth has
-no DC load and holds on a 50 fF capacitor against slicer kickback.
+fine resistor and holds the step at a segment boundary under 2 LSB (1.83 LSB
+at ss_hot). vth has no DC load and holds on a 200 fF capacitor against slicer
+kickback.
 
 rx_calmux places one 6-fin slvt transmission gate between each CTLE output and
 its slicer input for mission mode. Calibration levels reach inp through a
@@ -118,8 +121,9 @@ time constant (ps)       1.76      2.94      1.03
 inp to inn mismatch      0         0         0
 =======================  ========  ========  ========
 
-Device counts are 196 transistors for rx_thsel, 28 for rx_calmux and none
-for rx_ladder.
+Device counts are 106 transistors for rx_thsel, 28 for rx_calmux and none
+for rx_ladder. The selector had 196 with transmission gates, which made its
+static trees the largest share of every lane deck's device evaluations.
 
 4. Design failures
 ==================

@@ -126,8 +126,8 @@ every Newton iteration whether or not its terminals move, at about 12 us a
 device, so the 1,176 static transistors of the six selector trees cost more
 than the slicers. The tree switches are now single slvt nmos devices, since
 the taps lie at 35 to 65% of supply and the trees carry only the fine
-string's DC current. This halves the selector (106 devices) and cuts the lane
-from 2,617 to 2,029 devices. The DAC still spans 35.0 to 64.8% with a
+string's DC current. This cuts the selector from 196 to 106 devices and the lane
+by 588 devices, to 2,077. The DAC still spans 35.0 to 64.8% with a
 smallest step of 0.94 LSB at ss_hot (``python -m mocpamrx.dac``, schematic).
 The coarse trees went from 12 to 16 fins, which brings the largest step at
 ss_hot from 2.08 back to 1.83 LSB.
@@ -264,3 +264,15 @@ G grown off balance its trip there lay past the 75 mV or so that the CTLE
 can put on the slicer's input. Where a slicer's third point is out of
 reach, its code now moves halfway back to its second code and the
 bisection runs again, up to three tries.
+
+Start-up errors at ss_hot
+-------------------------
+
+At ss_hot every segment of the lane misdecided some of its first six checked
+symbols, on all six slicers at once (CI run of commit ff67345, schematic):
+in segment 1, for example, symbols 0 to 5 read 3, 0, 0, 0, 0 against 2, 2,
+3, 3, 1. The segments start their checked symbols after 24 warm-up symbols,
+1.5 ns, while the front run's anchors at ss_hot needed 20 clock periods,
+2.5 ns, for the clock receiver to settle. The fix, a warm-up of 40 symbols,
+is not applied yet, and the errors stand in the pending row of the corner
+PRBS.

@@ -12,188 +12,12 @@ The generator runs two PRBS15 streams, b[k] = b[k-14] XOR b[k-15], from the seed
 
 Each code output is registered. The delay code output moves one code per cycle toward its target, never more, because the delay line clocks this logic and a jump of many codes would shorten one period of clk1 by as much.
 
-2. Ports
---------
+2. Ports and registers
+----------------------
 
-The ports of lane_logic are listed below. Slicer s is 3 x phase + eye, with eye 0 the low, 1 the middle and 2 the high slicer.
+The ports and registers of lane_logic are listed in section 4 of the mocpamrx 32 Gb/s PAM4 lane datasheet, where the step numbers of STATUS follow the training steps below.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - clk, rst_n
-     - in
-     - 1, 1
-     - clk1 (1 GHz) and the asynchronous reset, low active
-   * - demux_words
-     - in
-     - 24
-     - word of slicer s in bits 4s+3..4s, captured on both clock edges
-   * - reg_addr, reg_wdata, reg_write
-     - in
-     - 8, 32, 1
-     - register bus, written on the rising edge while reg_write is high
-   * - reg_rdata
-     - out
-     - 32
-     - register at the address of the previous cycle
-   * - thresholds
-     - out
-     - 48
-     - DAC code of slicer s in bits 8s+7..8s
-   * - delay
-     - out
-     - 7
-     - clock delay code
-   * - mux_sel
-     - out
-     - 12
-     - rx_calmux select of slicer s in bits 2s+1..2s (0 mission, 1 both inputs on v50, 2 vcal_up, 3 vcal_dn)
-   * - term_up, term_dn
-     - out
-     - 5, 5
-     - pull-up and pull-down trim codes
-   * - cal_en, boost
-     - out
-     - 1, 1
-     - replica legs on, CTLE boost (1 long trace, 0 short)
-   * - tx_word, rx_word
-     - out
-     - 32, 32
-     - 16 Gray symbols sent and received this cycle
-   * - done
-     - out
-     - 1
-     - training finished
-
-3. Registers
-------------
-
-The registers are listed below. Word addresses are on reg_addr. A write to CONTROL sets every one of its bits, so start and clear must be written together with the boost and override bits that are to stay.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Name
-     - Access
-     - Reset
-     - Description
-   * - 0x00
-     - CONTROL
-     - RW
-     - 0x2
-     - bit 0 start (reads 0), bit 1 boost, bit 2 override (manual codes drive the outputs), bit 3 clear the error counters (reads 0)
-   * - 0x01
-     - STATUS
-     - RO
-     - 0x0
-     - bit 0 done, bit 1 busy, bit 2 the MSB stream ends in a run longer than PRBS15 allows, bits 7..4 step (0 idle, 1 to 8 as in section 4, 9 complete), bits 15..8 one flag a step, bit 8 for offset to bit 15 for final thresholds
-   * - 0x02
-     - DWELL
-     - RW
-     - 32
-     - cycles added to the settling of every point for the DAC, TX, channel and demux
-   * - 0x03
-     - COUNT_WINDOW
-     - RW
-     - 256
-     - cycles counted at each offset, termination and threshold point (8 decisions of each slicer a cycle)
-   * - 0x04
-     - ERROR_WINDOW
-     - RW
-     - 256
-     - cycles of checker errors counted at each delay code
-   * - 0x05
-     - OFFSET_LIMIT
-     - RW
-     - 127
-     - largest number of codes an offset search moves
-   * - 0x06
-     - TERM_LIMIT
-     - RW
-     - 16
-     - largest number of codes a termination search moves
-   * - 0x07
-     - STEP_TIMEOUT
-     - RW
-     - 0x0100_0000
-     - cycles after which a step ends with its flag set
-   * - 0x08
-     - MIDDLE_SPAN
-     - RW
-     - 32
-     - codes swept on each side of a middle slicer's offset code
-   * - 0x09
-     - OUTER_SPAN
-     - RW
-     - 96
-     - codes swept below a low slicer's offset code and above a high slicer's
-   * - 0x10 to 0x15
-     - THRESHOLD0 to 5
-     - RO
-     - 128
-     - trained DAC code of each slicer
-   * - 0x16
-     - DELAY
-     - RO
-     - 0
-     - trained delay code
-   * - 0x17
-     - TERM
-     - RO
-     - 0x1010
-     - bits 4..0 pull-up code, bits 12..8 pull-down code, bit 16 cal_en
-   * - 0x18
-     - MUX_SEL
-     - RO
-     - 0
-     - sequencer's mux selects, as on the mux_sel port
-   * - 0x20 to 0x25
-     - MANUAL_THRESHOLD0 to 5
-     - RW
-     - 128
-     - DAC code of each slicer under override
-   * - 0x26
-     - MANUAL_DELAY
-     - RW
-     - 0
-     - delay target under override, still reached one code a cycle
-   * - 0x27
-     - MANUAL_TERM
-     - RW
-     - 0x1010
-     - as TERM, under override
-   * - 0x28
-     - MANUAL_MUX_SEL
-     - RW
-     - 0
-     - as MUX_SEL, under override
-   * - 0x30
-     - MSB_ERRORS
-     - RO
-     - 0
-     - MSB checker errors since the last clear, saturating
-   * - 0x31
-     - SYMBOL_ERRORS
-     - RO
-     - 0
-     - symbols with an error on either Gray bit since the last clear, saturating
-   * - 0x32
-     - BITS_CHECKED
-     - RO
-     - 0
-     - MSB bits checked since the last clear, saturating
-   * - 0x33
-     - RX_WORD
-     - RO
-     - 0
-     - received Gray word
-
-4. Training sequence
+3. Training sequence
 --------------------
 
 A write of start runs the steps below in order. Each step has its own time-out of STEP_TIMEOUT cycles. A step that times out, or ends without a result, sets its flag and the sequencer goes on to the next step with the code where it stands. The steps are listed below.
@@ -239,12 +63,12 @@ The rules follow ``mocpamrx.training`` and count ones out of N = 8 x COUNT_WINDO
 - Middle rule: the plateau rule at N/2, with the flag set only when no code has at least N/2 ones or none has at most N/2. Without a plateau the RTL takes the nearest code, where ``training.middle_threshold`` takes the centre of the codes within 1/64 of the nearest.
 - Scan rule: the widest error-free run that touches neither end of the scan wins, else the widest run. Its centre, rounded down, is taken. Without an error-free code the code with the fewest errors is taken and the flag is set.
 
-5. PRBS checker
+4. PRBS checker
 ---------------
 
 The checker predicts every bit from the 15 received before it and counts a bit as an error when the prediction fails or when the bit ends a run of more than 15 ones or more than 14 zeros. An all-zero stream satisfies the predictor, so the run limits are what make a dead stream fail. A clean stream passes with no error over a whole period, which holds the legal runs of 15 ones and 14 zeros. One flipped bit counts three errors (its own and the two predictions that use it). After reset only bits with 15 received bits behind them are judged. The fine scan counts a symbol once when either of its Gray bits is in error.
 
-6. Verification
+5. Verification
 ---------------
 
 The logic bench is ``python3 -m mocpamrx.logic``. It works in ``$SIGNOFF_DIR`` (build/logic when that is unset), runs the reset test and every case under tests/cases/logic/, and prints one line a case, then ``failures``, ``cases``, ``reset_unknown_outputs`` and ``cpu_seconds``. It exits non-zero when a simulation does not run or a case file cannot be read. A case that runs and fails is counted in failures.

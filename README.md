@@ -4,9 +4,11 @@ mocpamrx is a 32 Gb/s single-ended PAM4 die-to-die lane at transistor level on
 ASAP7: 16 GBd on one package trace, an 8 GHz clock forwarded on a second trace,
 half-rate sampling. Three StrongARM slicers on each clock phase compare the
 equalised signal with thresholds from a resistor-ladder DAC, and each slicer's
-offset is cancelled by a search on that same DAC. The transmitter, the trace
-models, the receiver and the clock path are hand-written SPICE subcircuits, one
-block a file under `spice/`.
+offset is cancelled on that same DAC. A training sequencer in SystemVerilog
+finds every code, and a statistical-eye model in Python closes its loops in
+simulation and estimates the timing margin. The transmitter, the trace models,
+the receiver and the clock path are hand-written SPICE subcircuits, one block a
+file under `spice/`, joined by the hand-written top level `spice/lane_top.sp`.
 
 ```
  bench PWL (8 Gb/s x4)            bench PWL (8 GHz)
@@ -21,87 +23,115 @@ block a file under `spice/`.
               |                         |
            rx_ctle                    clk_rx
               |                         |
-        rx_calmux x6                clk_delay (7 bit)
-              |                         |
-        rx_slicer x6  <-----------  clk_phase (0/180, /2 /4 /8)
-          ^   |                         |
- rx_thsel x6  rx_demux x6  <------------+
-   ^                |
- rx_ladder      q[3:0] x6 at 2 GS/s, captured on both edges of clk1
+   rx_slice x6 = rx_calmux             clk_delay (7 bit)
+                 rx_slicer  <------  clk_phase (0/180, /2 /4 /8)
+                 rx_thsel <- rx_ladder  |
+                 rx_demux   <-----------+
+                    |
+   RTL lane_logic: final 1:2, decode, PRBS15 check, training, registers (1 GHz)
 ```
+
+Training runs on the model: the lane bench simulates the tables that the model
+needs at its corner (pulse response at the slicer input, sampling instant of
+every delay code, threshold of every code of each slicer, leg resistance of
+every trim code, input noise), the RTL trains on that model in Icarus, and the
+transistor lane then carries PRBS15 with the codes that the RTL found.
 
 ## Results
 
-The table below gives the figures of one full run of `.ci/run` on a fresh
-clone (`signoff run signoff/pam4_lane.toml`, three corners side by side,
-2297 s of CI wall time). Every figure is from schematic simulation in ngspice
-(transistors with estimated wire loads, no extracted layout). The lane
-figures come from the `lane` bench and the block figures from the `blocks`
-bench. The statistical-eye model is not built yet, so no figure here comes
-from a model, and 512 symbols a corner prove no low error rate.
-doc/datasheet.rst has the energy by supply and the trained codes.
+The table below is from the CI run of commit 937e222 (`signoff run
+signoff/pam4_lane.toml` on a fresh clone, 2,057 s of CI wall time). Every
+figure is from schematic simulation except the margins, which are model
+estimates, and the logic bench rows, which come from RTL simulation in Icarus
+at no corner. Each corner compares 512 PAM4 symbols (1,024 bits), too few
+to show a low error rate.
 
-| Figure | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| PRBS15 symbol errors, long trace | 0 | 0 | 0 | 34 | lane |
-| PAM4 symbols compared | at least 512 | 512 | 512 | 512 | lane |
-| Worst eye height at the slicer input (mV) | at least 20 at ss_hot | 38.3 | 27.3 | 39.2 | lane |
-| Worst eye width at the slicer input (UI) | at least 0.30 at ss_hot | 0.751 | 0.721 | 0.733 | lane |
-| Energy, whole clock wire counted (pJ/bit) | at most 0.6 at tt | 0.326 | 0.276 | 0.392 | lane |
-| Energy, 1/16 of the clock wire (pJ/bit) | printed only | 0.199 | 0.165 | 0.243 | lane |
-| Trained phase against the eye centre (ps) | at most 3 | 4.06 | 4.21 | 1.61 | lane |
-| Trained thresholds against the eye centres (mV) | at most 6.6 | 5.59 | 4.79 | 5.13 | lane |
-| Slicer offset before trim, worst of six, lane seed (mV) | printed only | 84.8 | 82.6 | 84.1 | lane |
-| Slicer offset after trim, worst of six, lane seed (mV) | at most 5 (mismatch bench) | 2.08 | 6.71 | 6.47 | lane |
-| Termination after calibration (ohm) | 45 to 55 | 49.6 | 49.5 | 49.2 | blocks |
-| Pull-up trim code | printed only | 15 | 26 | 5 | blocks |
-| Pull-down trim code | printed only | 15 | 26 | 6 | blocks |
-| Threshold at code 0 (% of vdd) | at most 36 | 35 | 35 | 35 | blocks |
-| Threshold at code 255 (% of vdd) | at least 64 | 64.8 | 64.8 | 64.9 | blocks |
-| Smallest DAC step (LSB) | at least 0.1 | 0.959 | 0.952 | 0.965 | blocks |
-| Mean DAC step (% of vdd) | at most 0.12 | 0.117 | 0.117 | 0.117 | blocks |
-| Largest delay step (ps) | at most 2.5 | 2.11 | 3.08 | 2.07 | blocks |
-| Delay range (ps) | at least 70 | 111.6 | 152.4 | 86.7 | blocks |
+| Figure                                          | Limit                   | tt     | ss_hot | ff_cold | Bench  |
+|-------------------------------------------------|-------------------------|--------|--------|---------|--------|
+| PRBS15 symbol errors, long trace                | 0 at every corner       | 36     | 19     | 20      | lane   |
+| PAM4 symbols compared                           | at least 512            | 512    | 512    | 512     | lane   |
+| Worst eye height at the slicer input (mV)       | at least 20 at ss_hot   | 37.3   | 25.6   | 37.6    | lane   |
+| Worst eye width at the slicer input (UI)        | at least 0.30 at ss_hot | 0.744  | 0.706  | 0.664   | lane   |
+| Energy, whole clock wire counted (pJ/bit)       | at most 0.6 at tt       | 0.323  | 0.275  | 0.385   | lane   |
+| Model against schematic, eye height (%)         | at most 20              | 2.4    | 5.5    | 3.3     | lane   |
+| Model against schematic, eye width (%)          | at most 20              | 5.0    | 1.9    | 14.5    | lane   |
+| Termination after calibration (ohm)             | 45 to 55                | 49.6   | 49.5   | 49.2    | blocks |
+| Threshold at code 0 (% of vdd)                  | at most 36              | 35.0   | 35.0   | 35.0    | blocks |
+| Threshold at code 255 (% of vdd)                | at least 64             | 64.8   | 64.8   | 64.8    | blocks |
+| Smallest DAC step (LSB)                         | at least 0.1            | 0.947  | 0.941  | 0.954   | blocks |
+| Mean DAC step (% of vdd)                        | at most 0.12            | 0.1169 | 0.1169 | 0.1170  | blocks |
+| Largest delay step (ps)                         | at most 2.5             | 4.14   | 6.30   | 2.43    | blocks |
+| Delay range (ps)                                | at least 70             | 108.0  | 143.2  | 84.6    | blocks |
+| Timing margin at 1e-12, long trace (UI, model)  | at least 0.15           | -0.317 | -0.467 | -0.222  | blocks |
+| Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | -0.079 | -0.458 | -0.226  | blocks |
+| Logic bench failures                            | 0                       | 1      | n/a    | n/a     | logic  |
+| Logic bench cases                               | at least 6              | 14     | n/a    | n/a     | logic  |
+| Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic  |
+| Trained phase against the eye centre (ps)       | at most 3               | 2.95   | 2.55   | 1.84    | lane   |
+| Trained thresholds against the eye centres (mV) | at most 6.6             | 3.24   | 2.98   | 3.65    | lane   |
+| CPU seconds, lane bench                         | at most 3,780 (stretch) | 4,094  | 3,936  | 4,358   | lane   |
+| CPU seconds, blocks bench                       | at most 600 (stretch)   | 658    | 637    | 682     | blocks |
+| CPU seconds, logic bench                        | at most 180 (stretch)   | 132    | n/a    | n/a     | logic  |
 
-Rows that miss their limit stand in `signoff/pending` with their reasons:
-the symbol errors at ff_cold, the largest delay step at ss_hot and the
-trained-phase error at tt and ss_hot. The lane's one mismatch seed also shows
-6.7 mV of offset after trim at ss_hot, above the 5 mV that the mismatch
-bench, not built yet, is to judge.
+The rows in `signoff/pending` are prbs_corners, delay_step, margin_long,
+margin_short and logic_failures, which miss their limits above, and the rows
+of the mismatch, short-trace and flow benches (offset_trimmed, offset_samples,
+short_trace, short_symbols and the five flow rows), which are not built yet.
+The 36 errors at tt also miss prbs_tt, which had no pending entry at commit
+937e222, and the pending entry lane_phase_error stood over a row that passed,
+so the run ended in SIGNOFF FAIL rather than SIGNOFF OPEN. The two CPU rows
+over budget are stretch rows and gate nothing, and the CPU budget stands in the
+pending list as an open part, beside the four faults and the doubled wire
+loads. `doc/datasheet.rst` gives the
+energy by supply, the trained codes and offsets of every slicer and the margin
+budget.
 
 ## Use
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
-corner (about 40 minutes of wall time, up to four ngspice runs side by side),
-and the second runs the project's tests.
+corner and prints every lane figure, with its CPU seconds, as `name = value`
+lines. In the CI run of commit 937e222 it took 4,094 CPU seconds at tt, with up
+to four ngspice runs side by side. The second runs the project's tests, 749 of
+them in 47 s in that run.
 
 ```
 make lane
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does. `make lane CORNER=ss_hot`
-runs the lane at another corner, and `make blocks` runs the block bench.
+`make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
+`PRBS31` changes the checked pattern from PRBS15), `make blocks` runs
+the block bench (block figures, the model and its margins, 658 CPU seconds at
+tt), and `make logic` the logic bench (132 CPU seconds). `make signoff` runs
+the whole sign-off, as CI does, and its bench runs took 1,956 s of wall time in
+the CI run, three corners side by side. `make model-cases` writes the logic
+bench's model cases under `tests/cases/model/` from the lane's pre-runs at the
+three corners, and `make logic-cases` its parameter sets under
+`tests/cases/logic/`.
 
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, GNU
-make, Python 3.11 or newer, and the sign-off command `signoff`, which judges
-every row of the specification (`signoff run signoff/pam4_lane.toml`). Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending`, which CI prints. The Python packages
-(NumPy, SciPy, Matplotlib, scikit-rf, pytest) are pinned in `requirements.txt`
-and installed from PyPI into `build/venv`.
+make, Python 3.11 or newer, Icarus Verilog 13, Yosys with its built-in slang
+front end, and the sign-off command `signoff`, which judges every row of the
+specification (`signoff run signoff/pam4_lane.toml`). Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, which CI prints. The Python packages (NumPy, SciPy,
+Matplotlib, scikit-rf, pytest, cocotb) are pinned in `requirements.txt` and
+installed from PyPI into `build/venv`.
 
 ## Layout
 
-| Folder | Contents |
-|---|---|
-| spice/ | one subcircuit a block, and the two generated channel ladders |
-| channel/ | the channel generator (scikit-rf RLGC lines fitted to ladders) |
-| benches/blocks/ | ngspice decks of the block benches |
-| mocpamrx/ | bench scripts, measurement code and the training reference |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests; tests/cases holds inputs written here |
-| doc/ | datasheet, design review table and design notes |
-| plots/ | small plots for the datasheet |
+| Folder          | Contents                                                                              |
+|-----------------|---------------------------------------------------------------------------------------|
+| spice/          | one subcircuit a block, the lane's top level and slice, and the two generated channel ladders |
+| channel/        | the channel generator (scikit-rf RLGC lines fitted to ladders)                        |
+| benches/lane/   | plain ngspice decks of the lane bench (lane, trip, delay, noise)                      |
+| benches/blocks/ | ngspice decks of the block benches                                                    |
+| benches/logic/  | the cocotb logic bench and the Icarus reset bench                                     |
+| rtl/            | the lane logic in SystemVerilog, one module a file                                    |
+| mocpamrx/       | bench scripts, measurement code, the link and statistical-eye models                  |
+| signoff/        | sign-off configuration, locked limits and the pending list                            |
+| tests/          | pytest tests; tests/cases holds inputs written here                                   |
+| doc/            | datasheet, design review table and design notes                                      |
+| plots/          | small plots for the datasheet                                                         |
