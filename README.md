@@ -39,8 +39,8 @@ transistor lane then carries PRBS15 with the codes that the RTL found.
 
 ## Results
 
-The table below is from the CI run of commit 937e222 (`signoff run
-signoff/pam4_lane.toml` on a fresh clone, 2,057 s of CI wall time). Every
+The table below is from the CI run of commit d139ae6 (`signoff run
+signoff/pam4_lane.toml` on a fresh clone, 2,767 s of CI wall time). Every
 figure is from schematic simulation except the margins, which are model
 estimates, and the logic bench rows, which come from RTL simulation in Icarus
 at no corner. Each corner compares 512 PAM4 symbols (1,024 bits), too few
@@ -48,13 +48,13 @@ to show a low error rate.
 
 | Figure                                          | Limit                   | tt     | ss_hot | ff_cold | Bench  |
 |-------------------------------------------------|-------------------------|--------|--------|---------|--------|
-| PRBS15 symbol errors, long trace                | 0 at every corner       | 36     | 19     | 20      | lane   |
+| PRBS15 symbol errors, long trace                | 0 at every corner       | 23     | 30     | 57      | lane   |
 | PAM4 symbols compared                           | at least 512            | 512    | 512    | 512     | lane   |
-| Worst eye height at the slicer input (mV)       | at least 20 at ss_hot   | 37.3   | 25.6   | 37.6    | lane   |
-| Worst eye width at the slicer input (UI)        | at least 0.30 at ss_hot | 0.744  | 0.706  | 0.664   | lane   |
-| Energy, whole clock wire counted (pJ/bit)       | at most 0.6 at tt       | 0.323  | 0.275  | 0.385   | lane   |
-| Model against schematic, eye height (%)         | at most 20              | 2.4    | 5.5    | 3.3     | lane   |
-| Model against schematic, eye width (%)          | at most 20              | 5.0    | 1.9    | 14.5    | lane   |
+| Worst eye height at the slicer input (mV)       | at least 20 at ss_hot   | 37.3   | 25.6   | 37.8    | lane   |
+| Worst eye width at the slicer input (UI)        | at least 0.30 at ss_hot | 0.743  | 0.707  | 0.664   | lane   |
+| Energy, whole clock wire counted (pJ/bit)       | at most 0.6 at tt       | 0.323  | 0.277  | 0.386   | lane   |
+| Model against schematic, eye height (%)         | at most 20              | 2.5    | 4.7    | 3.5     | lane   |
+| Model against schematic, eye width (%)          | at most 20              | 5.1    | 1.7    | 14.5    | lane   |
 | Termination after calibration (ohm)             | 45 to 55                | 49.6   | 49.5   | 49.2    | blocks |
 | Threshold at code 0 (% of vdd)                  | at most 36              | 35.0   | 35.0   | 35.0    | blocks |
 | Threshold at code 255 (% of vdd)                | at least 64             | 64.8   | 64.8   | 64.8    | blocks |
@@ -62,37 +62,38 @@ to show a low error rate.
 | Mean DAC step (% of vdd)                        | at most 0.12            | 0.1169 | 0.1169 | 0.1170  | blocks |
 | Largest delay step (ps)                         | at most 2.5             | 4.14   | 6.30   | 2.43    | blocks |
 | Delay range (ps)                                | at least 70             | 108.0  | 143.2  | 84.6    | blocks |
-| Timing margin at 1e-12, long trace (UI, model)  | at least 0.15           | -0.317 | -0.467 | -0.222  | blocks |
-| Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | -0.079 | -0.458 | -0.226  | blocks |
+| Timing margin at 1e-12, long trace (UI, model)  | at least 0.15           | -0.317 | -0.467 | 0.202   | blocks |
+| Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | -0.079 | -0.458 | 0.392   | blocks |
 | Logic bench failures                            | 0                       | 1      | n/a    | n/a     | logic  |
 | Logic bench cases                               | at least 6              | 14     | n/a    | n/a     | logic  |
 | Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic  |
-| Trained phase against the eye centre (ps)       | at most 3               | 2.95   | 2.55   | 1.84    | lane   |
-| Trained thresholds against the eye centres (mV) | at most 6.6             | 3.24   | 2.98   | 3.65    | lane   |
-| CPU seconds, lane bench                         | at most 3,780 (stretch) | 4,094  | 3,936  | 4,358   | lane   |
-| CPU seconds, blocks bench                       | at most 600 (stretch)   | 658    | 637    | 682     | blocks |
-| CPU seconds, logic bench                        | at most 180 (stretch)   | 132    | n/a    | n/a     | logic  |
+| Trained phase against the eye centre (ps)       | at most 3               | 2.97   | 2.61   | 1.87    | lane   |
+| Trained thresholds against the eye centres (mV) | at most 6.6             | 4.26   | 1.88   | 3.68    | lane   |
+| CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,110  | 4,891  | 5,342   | lane   |
+| CPU seconds, blocks bench                       | at most 600 (stretch)   | 753    | 727    | 768     | blocks |
+| CPU seconds, logic bench                        | at most 180 (stretch)   | 138    | n/a    | n/a     | logic  |
 
-The rows in `signoff/pending` are prbs_corners, delay_step, margin_long,
-margin_short and logic_failures, which miss their limits above, and the rows
-of the mismatch, short-trace and flow benches (offset_trimmed, offset_samples,
-short_trace, short_symbols and the five flow rows), which are not built yet.
-The 36 errors at tt also miss prbs_tt, which had no pending entry at commit
-937e222, and the pending entry lane_phase_error stood over a row that passed,
-so the run ended in SIGNOFF FAIL rather than SIGNOFF OPEN. The two CPU rows
-over budget are stretch rows and gate nothing, and the CPU budget stands in the
+The rows that miss stand in `signoff/pending` with their reasons: prbs_tt and
+prbs_corners, delay_step, margin_long, margin_short and logic_failures, and the
+rows of the mismatch, short-trace and flow benches, which are not built yet.
+At tt and ff_cold the errors are level 2 decided as 3 by the upper slicers,
+whose trip-table thresholds lie within 4.3 mV of the eye centres; at ss_hot
+they fall mostly on the first symbols of each segment. prbs_tt was met by the
+first lane, whose codes came from a Python training reference, and misses
+since the lane applies the codes that the RTL trains on its model. The CPU
+rows are stretch rows and gate nothing, and the CPU budget stands in the
 pending list as an open part, beside the four faults and the doubled wire
-loads. `doc/datasheet.rst` gives the
-energy by supply, the trained codes and offsets of every slicer and the margin
-budget.
+loads. `doc/datasheet.rst` gives the energy by supply, the trained codes and
+offsets of every slicer and the margin budget.
 
 ## Use
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
-lines. In the CI run of commit 937e222 it took 4,094 CPU seconds at tt, with up
-to four ngspice runs side by side. The second runs the project's tests, 749 of
-them in 47 s in that run.
+lines. In the CI run of commit d139ae6 it took 5,110 CPU seconds at tt, with up
+to four ngspice runs side by side, about 40 minutes of wall time on an idle
+8-core machine. The second runs the project's tests, 762 of them in 53 s in
+that run.
 
 ```
 make lane
@@ -101,9 +102,9 @@ make test
 
 `make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
 `PRBS31` changes the checked pattern from PRBS15), `make blocks` runs
-the block bench (block figures, the model and its margins, 658 CPU seconds at
-tt), and `make logic` the logic bench (132 CPU seconds). `make signoff` runs
-the whole sign-off, as CI does, and its bench runs took 1,956 s of wall time in
+the block bench (block figures, the model and its margins, 753 CPU seconds at
+tt), and `make logic` the logic bench (138 CPU seconds). `make signoff` runs
+the whole sign-off, as CI does, and its bench runs took 2,648 s of wall time in
 the CI run, three corners side by side. `make model-cases` writes the logic
 bench's model cases under `tests/cases/model/` from the lane's pre-runs at the
 three corners, and `make logic-cases` its parameter sets under
