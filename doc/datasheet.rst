@@ -167,8 +167,8 @@ trip points measured on transistors through the real path (pad source, CTLE,
 rx_calmux, rx_thsel on rx_ladder): one at code 128, one at a second code
 aimed 50 mV from the first toward zero at the data input, and one at a third
 code where the slicer works (45 mV out for the outer slicers, zero for the
-middle ones). The CI run of commit 937e222 in sections 5 to 8 took the first
-two points only.
+middle ones). The CI run of commit d139ae6 in sections 5 to 8 takes all three
+points.
 
 3. Blocks and ports
 ===================
@@ -473,8 +473,8 @@ together with the boost and override bits that are to stay.
 5. Performance
 ==============
 
-The table below gives the figures of the CI run of commit 937e222
-(``signoff run signoff/pam4_lane.toml`` on a fresh clone, 2,057 s of CI wall
+The table below gives the figures of the CI run of commit d139ae6
+(``signoff run signoff/pam4_lane.toml`` on a fresh clone, 2,767 s of CI wall
 time) at the three corners of section 1.1, with the source of each row. The
 lane figures come from the ``lane`` bench, the block figures and the margins
 from the ``blocks`` bench, and the logic figures from the ``logic`` bench,
@@ -482,7 +482,7 @@ which simulates the RTL at no corner. Each corner of the lane compares 512
 PAM4 symbols (1,024 bits), and ngspice's devices carry no noise in transient,
 so a short run proves no low error rate.
 
-.. list-table:: Figures by corner, CI run of commit 937e222
+.. list-table:: Figures by corner, CI run of commit d139ae6
    :header-rows: 1
    :widths: 30 16 9 9 9 9 18
 
@@ -495,9 +495,9 @@ so a short run proves no low error rate.
      - Source
    * - PRBS15 symbol errors, long trace
      - 0 at every corner
-     - 36
-     - 19
-     - 20
+     - 23
+     - 30
+     - 57
      - lane
      - schematic
    * - PAM4 symbols compared
@@ -511,41 +511,41 @@ so a short run proves no low error rate.
      - at least 20 at ss_hot
      - 37.3
      - 25.6
-     - 37.6
+     - 37.8
      - lane
      - schematic
    * - Worst eye width at the slicer input (UI)
      - at least 0.30 at ss_hot
-     - 0.744
-     - 0.706
+     - 0.743
+     - 0.707
      - 0.664
      - lane
      - schematic
    * - Energy, whole clock wire counted (pJ/bit)
      - at most 0.6 at tt
      - 0.323
-     - 0.275
-     - 0.385
+     - 0.277
+     - 0.386
      - lane
      - schematic
    * - Energy, 1/16 of the clock wire (pJ/bit)
      - printed only
      - 0.197
-     - 0.165
+     - 0.167
      - 0.240
      - lane
      - schematic
    * - Model eye height against the transistor eye (%)
      - at most 20
-     - 2.4
-     - 5.5
-     - 3.3
+     - 2.5
+     - 4.7
+     - 3.5
      - lane
      - model against schematic
    * - Model eye width against the transistor eye (%)
      - at most 20
-     - 5.0
-     - 1.9
+     - 5.1
+     - 1.7
      - 14.5
      - lane
      - model against schematic
@@ -602,14 +602,14 @@ so a short run proves no low error rate.
      - at least 0.15, stretch 0.25
      - -0.317
      - -0.467
-     - -0.222
+     - 0.202
      - blocks
      - model estimate
    * - Timing margin at 1e-12, short trace (UI)
      - at least 0.15, stretch 0.25
      - -0.079
      - -0.458
-     - -0.226
+     - 0.392
      - blocks
      - model estimate
    * - Logic bench failures
@@ -635,16 +635,16 @@ so a short run proves no low error rate.
      - RTL
    * - Trained phase against the eye centre, worst phase (ps)
      - at most 3
-     - 2.95
-     - 2.55
-     - 1.84
+     - 2.97
+     - 2.61
+     - 1.87
      - lane
      - schematic, RTL on the model
    * - Trained thresholds against the eye centres, worst slicer (mV)
      - at most 6.6
-     - 3.24
-     - 2.98
-     - 3.65
+     - 4.26
+     - 1.88
+     - 3.68
      - lane
      - schematic, RTL on the model
    * - Training steps flagged
@@ -663,41 +663,41 @@ so a short run proves no low error rate.
      - schematic tables
    * - CPU seconds, lane bench
      - at most 3,780 (stretch)
-     - 4,094
-     - 3,936
-     - 4,358
+     - 5,110
+     - 4,891
+     - 5,342
      - lane
      - CPU count
    * - CPU seconds, blocks bench
      - at most 600 (stretch)
-     - 658
-     - 637
-     - 682
+     - 753
+     - 727
+     - 768
      - blocks
      - CPU count
    * - CPU seconds, logic bench
      - at most 180 (stretch)
-     - 132
+     - 138
      - no corner
      - no corner
      - logic
      - CPU count
 
 The run misses the symbol errors at every corner, the largest delay step at tt
-and ss_hot, both margins at every corner and one logic case
-(``model_tt_short``). The lane and blocks CPU seconds miss their stretch
-rows, which gate nothing. The rows of the mismatch, short-trace and flow
-benches were not measured, because those benches are not built, and section 9
-gives every open item.
+and ss_hot, both margins at tt and ss_hot and one logic case
+(``model_tt_short``). At ff_cold both margins meet 0.15 UI, and the long
+trace's misses the stretch limit of 0.25 UI. The lane and blocks CPU seconds
+miss their stretch rows, which gate nothing. The rows of the mismatch,
+short-trace and flow benches were not measured, because those benches are
+not built, and section 9 gives every open item.
 
 The eye at the slicer input at the typical corner is shown below, folded over
-two UI from segment 0 of a lane bench run at tt (schematic). It was drawn by a
-lane run earlier than the CI run of commit 937e222 and has not been redrawn
-from that run.
+two UI from segment 0 of the lane bench at tt in the CI run of commit d139ae6
+(schematic).
 
 .. image:: ../plots/eye_tt.png
 
-The bathtub below is from the CI run of commit 937e222 (blocks bench at tt,
+The bathtub below is from the CI run of commit d139ae6 (blocks bench at tt,
 model). It gives the worst slicer's BER against phase at the codes that the
 RTL trained on the blocks bench's model of each trace. The long trace's BER
 stays above 1e-12 at every phase, and the short trace's falls below 1e-12
@@ -714,10 +714,10 @@ supply current over the checked symbols, with the calibration replicas open.
 The binding figure counts the whole forwarded-clock driver and its
 termination. A 16-lane module would share one clock wire, and that share is
 printed beside it as ``energy_share16_pj_per_bit``. The table below gives each
-supply at the typical corner, from the CI run of commit 937e222 (lane bench,
+supply at the typical corner, from the CI run of commit d139ae6 (lane bench,
 schematic).
 
-.. list-table:: Supply power at tt, CI run of commit 937e222
+.. list-table:: Supply power at tt, CI run of commit d139ae6
    :header-rows: 1
 
    * - Part
@@ -746,31 +746,31 @@ schematic).
      - 0.925
    * - six slicers
      - vdd_slc
-     - 0.0706
+     - 0.0714
    * - ladder, six selectors, six muxes
      - vdd_dac
      - 0.123
    * - six demuxes
      - vdd_dmx
-     - 0.0857
+     - 0.0898
    * - total
      - all ten
      - 10.3
 
 The total is 0.323 pJ/bit at 32 Gb/s against the specification's 0.6 pJ/bit,
-which the architecture budgets as 19.2 mW. The same run gives 8.79 mW at
+which the architecture budgets as 19.2 mW. The same run gives 8.87 mW at
 ss_hot and 12.3 mW at ff_cold.
 
 7. Training results
 ===================
 
 The codes that the sequencer RTL held at the end of training on the lane's
-model at each corner are listed below, from the CI run of commit 937e222 (lane
+model at each corner are listed below, from the CI run of commit d139ae6 (lane
 bench, RTL on a model built from schematic pre-runs). No step was flagged at
 any corner. The phase error is the distance of each phase's trained sampling
 instant from the centre of its own eye in the transistor lane.
 
-.. list-table:: Trained codes, CI run of commit 937e222
+.. list-table:: Trained codes, CI run of commit d139ae6
    :header-rows: 1
 
    * - Corner
@@ -781,23 +781,23 @@ instant from the centre of its own eye in the transistor lane.
    * - tt
      - 14/14
      - 65
-     - 95, 110, 164, 132, 112, 138
-     - 0.20, 2.95
+     - 90, 107, 156, 132, 111, 134
+     - 0.23, 2.97
    * - ss_hot
-     - 25/25
+     - 26/26
      - 107
-     - 96, 108, 159, 134, 110, 136
-     - 2.53, 2.55
+     - 92, 107, 154, 134, 110, 133
+     - 2.44, 2.61
    * - ff_cold
      - 4/4
      - 45
-     - 95, 110, 159, 131, 113, 138
-     - 0.17, 1.84
+     - 91, 110, 154, 131, 113, 134
+     - 0.19, 1.87
 
 The blocks bench finds its own trim codes with the Python reference search
 from code 0 on the replica voltage tables. In the same run it ended at 15/15,
-26/26 and 5/6, one code above the RTL at tt and ss_hot and one and two codes
-above it at ff_cold. The termination row of section 5 is
+26/26 and 5/6, one code above the RTL at tt, the same as the RTL at ss_hot,
+and one and two codes above it at ff_cold. The termination row of section 5 is
 measured at those codes, and the termination at the codes that the RTL held
 was not measured.
 
@@ -808,11 +808,12 @@ slicer trips with its threshold at code 128, measured through the mission
 path. The offset after trim is read off the slicer's trip table at the code
 where the sequencer's one-code walk from code 128 stops on that table, and was
 not measured again on transistors. G is the slope of the trip table against
-the DAC voltage between its two trip points. The threshold error takes the
-trained threshold from the same table against the centre of the slicer's own
-eye in the transistor lane, so it cannot show an error of the table itself.
+the DAC voltage over the span of its three trip points. The threshold error
+takes the trained threshold from the same table against the centre of the
+slicer's own eye in the transistor lane, so it cannot show an error of the
+table itself.
 
-.. list-table:: Slicer offsets and G, CI run of commit 937e222 (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
+.. list-table:: Slicer offsets and G, CI run of commit d139ae6 (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
    :header-rows: 1
 
    * - Corner
@@ -827,136 +828,138 @@ eye in the transistor lane, so it cannot show an error of the table itself.
      - 118
      - 24.2
      - -1.04
-     - 3.03
-     - 2.44
+     - 2.74
+     - 3.58
    * - tt
      - 1
-     - 110
+     - 109
      - 65.7
-     - -0.50
-     - 4.39
-     - 2.69
+     - -1.11
+     - 4.29
+     - 1.93
    * - tt
      - 2
      - 141
      - -28.7
      - 0.71
-     - 2.84
-     - 1.21
+     - 3.42
+     - 0.11
    * - tt
      - 3
-     - 159
+     - 158
      - -67.0
-     - 1.91
+     - 0.46
      - 2.75
-     - 3.24
+     - 3.17
    * - tt
      - 4
-     - 112
+     - 113
      - 54.1
-     - -2.69
+     - -1.09
      - 4.32
-     - 0.55
+     - 4.26
    * - tt
      - 5
      - 121
      - 21.9
      - -0.29
-     - 3.73
-     - 2.25
+     - 4.52
+     - 1.93
    * - ss_hot
      - 0
      - 116
      - 28.6
      - -0.14
-     - 3.04
-     - 2.98
+     - 2.76
+     - 1.88
    * - ss_hot
      - 1
      - 108
      - 67.6
-     - -2.50
-     - 4.41
-     - 2.62
+     - -0.95
+     - 4.36
+     - 1.86
    * - ss_hot
      - 2
      - 140
      - -26.5
      - 0.94
-     - 3.04
-     - 2.66
+     - 3.61
+     - 0.11
    * - ss_hot
      - 3
-     - 158
+     - 157
      - -63.3
-     - 0.59
+     - 0.13
      - 2.78
-     - 0.50
+     - 1.60
    * - ss_hot
      - 4
      - 111
      - 52.3
-     - -2.74
+     - -3.37
      - 4.04
-     - 0.77
+     - 0.51
    * - ss_hot
      - 5
      - 119
      - 23.3
      - -2.63
-     - 3.60
-     - 1.57
+     - 4.16
+     - 1.11
    * - ff_cold
      - 0
      - 118
      - 27.2
      - -0.74
-     - 3.20
-     - 1.96
+     - 2.98
+     - 2.25
    * - ff_cold
      - 1
      - 110
      - 77.8
-     - -3.80
+     - -3.76
      - 5.17
-     - 1.55
+     - 1.47
    * - ff_cold
      - 2
      - 140
      - -30.6
      - 2.03
-     - 3.24
-     - 2.91
+     - 3.85
+     - 3.68
    * - ff_cold
      - 3
      - 155
      - -72.0
-     - 0.63
+     - 1.45
      - 3.16
-     - 3.26
+     - 3.15
    * - ff_cold
      - 4
-     - 113
+     - 114
      - 56.2
-     - -2.12
+     - -1.18
      - 4.51
-     - 0.05
+     - 1.93
    * - ff_cold
      - 5
      - 122
      - 21.1
      - -0.14
-     - 3.96
-     - 3.65
+     - 4.79
+     - 2.01
 
-The worst offset after trim is 2.69, 2.74 and 3.80 mV at tt, ss_hot and
-ff_cold, and the worst before trim 67.0, 67.6 and 77.8 mV. G ranges from 2.75
-to 5.17, and slicers 0, 2 and 3 lie below the architecture's 3.5 at every
-corner. At tt every one of the 36 symbol errors is a level 3 that the clk0
-upper slicer (slicer 2) decided low, although its table threshold lay 1.2 mV
-from its eye centre. A trip run at the trained codes, recorded in the lane
-design note, found that slicer still deciding 0 at code 164 with 74 mV at its
-data input, where its two-point table gave 55 mV (schematic).
+The worst offset after trim is 1.11, 3.37 and 3.76 mV at tt, ss_hot and
+ff_cold, and the worst before trim 67.0, 67.6 and 77.8 mV. G ranges from 2.74
+to 5.17. Slicers 0 and 3 lie below the architecture's 3.5 at every corner, and
+slicer 2 at tt. At tt 21 of the 23 symbol errors are a level 2 that the clk180
+upper slicer (slicer 5) decided as 3, and the other two are the same error on
+the clk0 upper slicer (slicer 2), although the table thresholds of those
+slicers lie 1.9 and 0.1 mV from their eye centres. The three-point tables
+were brought in because a trip run at the codes of an earlier run, recorded
+in the lane design note, found the clk0 upper slicer still deciding 0 with
+74 mV at its data input, where its two-point table gave 55 mV (schematic).
 
 8. Model
 ========
@@ -964,9 +967,9 @@ data input, where its two-point table gave 55 mV (schematic).
 The statistical-eye model and the link model take pulse responses and tables
 from transistor runs at the corner and run no simulation themselves. Their
 assumptions are listed below with the figures behind them in the CI run of
-commit 937e222.
+commit d139ae6.
 
-.. list-table:: Model assumptions, CI run of commit 937e222
+.. list-table:: Model assumptions, CI run of commit d139ae6
    :header-rows: 1
    :widths: 16 48 36
 
@@ -1001,7 +1004,7 @@ commit 937e222.
    * - Slicer tables
      - each slicer's trip table in the lane, and the DAC table through the
        design G of 3.5 with no mismatch in the blocks bench
-     - two trip points a slicer in this run
+     - three trip points a slicer in this run
    * - Decision memory
      - none
      - 0 mV
@@ -1016,7 +1019,7 @@ eye before its BER is read. The distance is that from the trained phase to the
 nearer 1e-12 contour of the worst slicer, and it is zero where the BER at the
 trained phase is already above 1e-12.
 
-.. list-table:: Margin budget, CI run of commit 937e222 (blocks bench, model)
+.. list-table:: Margin budget, CI run of commit d139ae6 (blocks bench, model)
    :header-rows: 1
    :widths: 28 12 10 10 10 10 10 10
 
@@ -1032,10 +1035,10 @@ trained phase is already above 1e-12.
      - ps
      - 0
      - 0
-     - 0
+     - 13.23
      - 8.07
      - 0
-     - 0
+     - 19.34
    * - Half a delay step
      - ps
      - 2.07
@@ -1120,33 +1123,41 @@ trained phase is already above 1e-12.
      - UI
      - -0.317
      - -0.467
-     - -0.222
+     - 0.202
      - -0.079
      - -0.458
-     - -0.226
+     - 0.392
 
 The vertical terms take 27 mV at tt, 33 mV at ss_hot and 23 mV at ff_cold from
 each eye, both sides together, where the lane's transistor eyes are 37.3, 25.6
-and 37.6 mV high. Where the BER is above 1e-12 at the trained phase, the
-margin is minus twice the timing terms over one UI. The RTL flagged no
+and 37.8 mV high. The margin is twice the distance minus the timing terms,
+over one UI, so where the BER is above 1e-12 at the trained phase it is minus
+twice the timing terms over one UI. The RTL flagged no
 training step on either model at any corner.
 
 9. Open items
 =============
 
-The CI run of commit 937e222 ended in SIGNOFF FAIL rather than SIGNOFF OPEN.
-The 36 symbol errors at tt miss the row ``prbs_tt``, which had no entry in
-``signoff/pending`` at that commit, and the pending entry for the trained
-phase stood over a row that passed at 2.95 ps. Every other binding miss
-stands in ``signoff/pending``, and its entries are described below.
+The CI run of commit d139ae6 ended in SIGNOFF FAIL rather than SIGNOFF OPEN,
+only because the 23 symbol errors at tt miss the row ``prbs_tt``, which had no
+entry in ``signoff/pending`` at that commit. That row now stands there with
+its reason. Every binding miss of the run has an entry in ``signoff/pending``,
+and the entries are described below.
 
-The lane makes symbol errors at every corner (``prbs_corners``): 36 at tt, 19
-at ss_hot and 20 at ff_cold in 512 (lane bench, schematic, two-point slicer
-tables). At tt and ff_cold every error is a level 3 that the clk0 upper
-slicer decided low. At ss_hot the errors are spread over all six slicers, with
-the trained sampling instants 2.5 ps from the eye centre. The slicer tables
-now take a third trip point where each slicer works, and the corners have not
-been run again with them.
+The lane makes symbol errors at every corner (``prbs_tt`` and
+``prbs_corners``): 23 at tt, 30 at ss_hot and 57 at ff_cold in 512 (lane
+bench, schematic, three-point slicer tables). At tt 21 of them are a level 2
+that the clk180 upper slicer decided as 3, although the trip-table thresholds
+of all six slicers lie within 4.3 mV of their eye centres. At ff_cold 44 are
+the same error on the clk180 upper slicer and 13 on the clk0 upper slicer.
+The row ``prbs_tt`` was met by the first lane, whose codes came from a Python
+training reference, and it misses since the lane applies the codes that the
+RTL trains on its model. Why the slicers decide in the lane away from the
+static trip points of the trip deck at the same codes is not found yet. At
+ss_hot every slicer misdecides the first six checked symbols of each segment,
+because the 24-symbol warm-up is shorter than the clock receiver takes to
+settle there, and the other errors are a level 2 decided as 3. A warm-up of
+40 symbols is the fix, and it is not applied yet.
 
 The largest step of clk_delay (``delay_step``) is 4.14 ps at tt, 6.30 ps at
 ss_hot and 2.43 ps at ff_cold against 2.5 ps (blocks bench, schematic), with
@@ -1157,14 +1168,17 @@ falling edge moves by up to 5.74 ps against its rising edge across the codes
 at ss_hot (3.45 ps at tt, 2.02 ps at ff_cold). Three attempts are recorded
 in the clock design note, and the line is to be rebuilt from one unit cell.
 
-The timing margins (``margin_long`` and ``margin_short``) are negative at
-every corner, as section 8 gives (blocks bench, model estimate). At the
-trained codes the worst slicer's BER stays above 1e-12 at every phase in every
-case but the short trace at tt. The input noise, half a referred LSB and the
+The timing margins (``margin_long`` and ``margin_short``) miss at tt and
+ss_hot, with -0.317 and -0.467 UI on the long trace and -0.079 and -0.458 UI
+on the short trace, as section 8 gives (blocks bench, model estimate). At
+ff_cold they are 0.202 and 0.392 UI. At the trained codes the worst slicer's
+BER stays above 1e-12 at every phase on the long trace at tt and ss_hot and
+on the short trace at ss_hot. The input noise, half a referred LSB and the
 trim residue take 23 to 33 mV from each eye, and the model's slicer tables in
-the blocks bench are the DAC table through the design G of 3.5. The lane design
-note gives 5.1 mV rms of residue for the short trace's pulse fit at tt. Both
-stretch rows at 0.25 UI are missed as well.
+the blocks bench are the DAC table through the design G of 3.5. The lane
+design note gives 5.1 mV rms of residue for the short trace's pulse fit at
+tt. The stretch rows at 0.25 UI are missed as well, the long trace's at every
+corner and the short trace's at tt and ss_hot.
 
 One of the 14 logic cases fails (``logic_failures``). On the short trace's
 model at tt (``model_tt_short``) the RTL centres the delay at code 75 and the
@@ -1187,6 +1201,8 @@ the second circuit fault, the logic fault and the layout fault of the logic
 flow. The eyes and margin of this datasheet with every wire load doubled are
 not built either.
 
-The lane took 3,936 to 4,358 CPU seconds a corner against the architecture's
-budget of 63 minutes (3,780 s), and the blocks bench 637 to 682 s against
-600 s. The third trip point adds about eight short trip runs to the lane.
+The lane took 4,891 to 5,342 CPU seconds a corner against the architecture's
+budget of 63 minutes (3,780 s), and the blocks bench 727 to 768 s against
+600 s. The trip tables' three chains of bisection and the delay table of four
+periods a code account for the growth since the first CI run of this lane,
+which took 4,094 s at tt.

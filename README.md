@@ -77,7 +77,7 @@ The rows that miss stand in `signoff/pending` with their reasons: prbs_tt and
 prbs_corners, delay_step, margin_long, margin_short and logic_failures, and the
 rows of the mismatch, short-trace and flow benches, which are not built yet.
 At tt and ff_cold the errors are level 2 decided as 3 by the upper slicers,
-whose trip-table thresholds lie within 4.3 mV of the eye centres; at ss_hot
+whose trip-table thresholds lie within 3.7 mV of the eye centres; at ss_hot
 they fall mostly on the first symbols of each segment. prbs_tt was met by the
 first lane, whose codes came from a Python training reference, and misses
 since the lane applies the codes that the RTL trains on its model. The CPU
