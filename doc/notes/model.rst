@@ -103,13 +103,13 @@ The model's assumptions are listed below.
    * - Clock phases
      - The bathtub reads both phases at the clk0 instant of the trained delay code. The clk180 spacing error is taken in the timing budget instead.
 
-The correlated jitter is taken as one tone that reaches the data |skew| earlier or later than the clock, so the clock follows all but
+The correlated jitter is taken as one tone that reaches the data by the skew earlier or later than the clock, so the clock follows all but
 
 .. code-block:: text
 
    sigma_untracked = sigma_correlated x 2 sin(pi f_j |skew|),   f_j = 1 / (4 ui) = 4 GHz
 
-f_j is half the 8 GHz clock rate, the highest jitter frequency that the edges of one clock phase carry, and no tone below it leaves a larger share. Where f_j |skew| reaches 1/2 the share stays at 2. The untracked tone, of amplitude sqrt(2) sigma_untracked and uniform phase, is convolved into every BER map and bathtub. The random jitter is convolved into the BER map and, by default, into the bathtub, and is left out of the margin's bathtub (section 4).
+f_j is half the 8 GHz clock rate, the highest jitter frequency that the edges of one clock phase carry, and no tone below it leaves a larger share. Where f_j times the skew reaches 1/2 the share stays at 2. The untracked tone, of amplitude sqrt(2) sigma_untracked and uniform phase, is convolved into every BER map and bathtub. The random jitter is convolved into the BER map and, by default, into the bathtub, and is left out of the margin's bathtub (section 4).
 
 4. Timing margin
 ----------------
@@ -207,7 +207,7 @@ decide raises ValueError for a code out of range, a list that is not six long, l
 6. Model against transistors
 ----------------------------
 
-noise_free_eye builds x(t) for the symbols that the transistor lane sends, on 64 points a UI, centres it with measure.align_eye and measures it with measure.eye_pam4, as the lane measures its own eye. Symbols before the first measured one add their ISI only. eye_errors_pct gives model_height_error_pct and model_width_error_pct as 100 |model - transistor| / transistor, worst of the three eyes, and raises when a transistor eye is shut.
+noise_free_eye builds x(t) for the symbols that the transistor lane sends, on 64 points a UI, centres it with measure.align_eye and measures it with measure.eye_pam4, as the lane measures its own eye. Symbols before the first measured one add their ISI only. eye_errors_pct gives model_height_error_pct and model_width_error_pct as 100 times the magnitude of (model - transistor) over transistor, worst of the three eyes, and raises when a transistor eye is shut.
 
 7. Channel from a Touchstone file
 ---------------------------------
@@ -233,7 +233,7 @@ tests/test_model.py (36 cases, under 20 s) and tests/test_link.py (61 cases, abo
    * - Single cursor of 0.1 V, noise-free, at the peak
      - every eye 0.1 V high, centred on its ideal threshold
    * - Post-cursor h
-     - every eye closes by 3 |h| (10, 20 and -15 mV)
+     - every eye closes by 3 times the magnitude of h (10, 20 and -15 mV)
    * - Noise of 1 and 2.5 mV
      - contour 7.03 sigma inside each level
    * - Compression with slope 0.8/0.9 beyond 0.1 V
