@@ -276,3 +276,14 @@ in segment 1, for example, symbols 0 to 5 read 3, 0, 0, 0, 0 against 2, 2,
 2.5 ns, for the clock receiver to settle. The fix, a warm-up of 40 symbols,
 is not applied yet, and the errors stand in the pending row of the corner
 PRBS.
+
+The four tt segment decks of that run were run again with the selector of
+transmission gates in place of the nmos-only one, at the same codes. They
+made 81 errors against 23, every one again a level 2 decided as 3 by an
+upper slicer. The selector's output impedance therefore moves the upper
+slicers' thresholds in the lane, which points at kickback into the 200 fF
+hold node of thp, a node that thn, on the stiff 50% tap, does not have
+(L2 of the design review). The trip deck runs each slicer with a static
+input, where its decision and so its kickback differ from those in the
+lane. Equal source impedance on thp and thn is the fix that the review
+asks for, and it is not built yet.
