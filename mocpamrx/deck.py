@@ -1,14 +1,14 @@
 # ---------------------------------------------------------------------------
 # deck.py: plain bench decks run in their own folders
 # ---------------------------------------------------------------------------
-import os
 import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from .spice import ROOT, SpiceError, check_log, parse_measures, pdk_root
+from .spice import (ROOT, SpiceError, check_log, parse_measures, pdk_root,
+                    signoff_files)
 
 BENCHES = ROOT / "benches"
 
@@ -17,21 +17,6 @@ def cpu_seconds():
     """CPU time of every finished child process of this bench so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def signoff_files():
-    """The corner header and cell netlist that signoff wrote for this run."""
-    paths = []
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise SpiceError(f"${name} is not set, so the bench has no corner "
-                             "or cells; run it through signoff")
-        path = Path(value)
-        if not path.is_file():
-            raise SpiceError(f"${name} names {path}, which does not exist")
-        paths.append(path.resolve())
-    return paths
 
 
 def prepare(folder, includes):

@@ -46,21 +46,29 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
-def context(workdir, corner=None):
-    """Header and netlist paths that signoff wrote for this run.
+def signoff_files():
+    """The corner header and cell netlist that signoff wrote for this run.
 
     A bench never writes its own: without $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST it has no corner, and the run fails.
     """
-    Path(workdir).mkdir(parents=True, exist_ok=True)
     paths = []
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         value = os.environ.get(name)
-        if not value or not Path(value).is_file():
-            raise SpiceError(f"${name} does not name a file, so the run has no "
-                             "corner or cells; run it through signoff")
-        paths.append(Path(value))
-    return tuple(paths)
+        if not value:
+            raise SpiceError(f"${name} is not set, so the bench has no corner "
+                             "or cells; run it through signoff")
+        path = Path(value)
+        if not path.is_file():
+            raise SpiceError(f"${name} names {path}, which does not exist")
+        paths.append(path.resolve())
+    return paths
+
+
+def context(workdir, corner=None):
+    """Header and netlist paths that signoff wrote for this run."""
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    return tuple(signoff_files())
 
 
 def leaf_cells():

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # trips.py: slicer trip points and threshold tables on transistors
 # ---------------------------------------------------------------------------
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from . import deck
