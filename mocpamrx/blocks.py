@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import dac, deck, delay, lane, logic, model, termination
+from . import calibration, dac, deck, delay, lane, logic, model, termination
 from .link import Codes
 from .spice import SpiceError
 
@@ -18,7 +18,9 @@ TRACES = {"long": "v(inp0_long,inn0_long)", "short": "v(inp0_short,inn0_short)"}
 # Figures the sign-off rows read, and the trim codes beside them
 PRINTED = {
     "term": ("term_ohm", "term_up_code", "term_dn_code", "term_up_timeout",
-             "term_dn_timeout", "term_ohm_8ghz", "term_power_mw"),
+             "term_dn_timeout", "term_up_code_table", "term_dn_code_table",
+             "term_ohm_8ghz", "term_power_mw", "cal_offset_code",
+             "cal_offset_timeout", "cal_runs"),
     "dac": ("dac_low_pct", "dac_high_pct", "dac_min_step_lsb", "dac_lsb_pct"),
     "delay": ("delay_step_ps", "delay_range_ps", "delay_code0_ps",
               "delay_duty_shift_ps"),
@@ -37,6 +39,29 @@ def delay_figures(ctx):
     figures["delay_code0_ps"] = table[0, 0] * 1e12
     figures["delay_duty_shift_ps"] = float(np.max(np.abs(table[:, 1] - table[:, 0]))) * 1e12
     return figures, table
+
+
+# ---------------------------------------------------------------------------
+# Termination trim on the calibration slicer
+# ---------------------------------------------------------------------------
+
+def nominal_mismatch():
+    """The lane's mismatch parameters, every one at zero."""
+    return lane.mismatch_include({name: dict.fromkeys(params, 0.0)
+                                  for name, params in lane.mismatch().items()})
+
+
+def term_figures(ctx):
+    """Offset code of a slicer without mismatch, the trim codes that it
+    finds on the replicas, and the termination at those codes."""
+    offset, up, down, runs = calibration.calibrate(ctx.folder / "cal",
+                                                   nominal_mismatch(), ctx.vdd)
+    figures, tables = termination.figures(
+        ctx.corner, ctx.folder / "term",
+        found=((up.code, up.timed_out), (down.code, down.timed_out)))
+    figures.update(cal_offset_code=offset.code,
+                   cal_offset_timeout=int(offset.timed_out), cal_runs=runs)
+    return figures, tables
 
 
 # ---------------------------------------------------------------------------
@@ -107,17 +132,15 @@ def main():
     # independent block runs, side by side
     with ThreadPoolExecutor(4) as pool:
         jobs = {
-            "term": pool.submit(termination.figures, ctx.corner, ctx.folder / "term"),
-            "tables": pool.submit(termination.extract, ctx.corner,
-                                  ctx.folder / "term_tables"),
+            "term": pool.submit(term_figures, ctx),
             "dac": pool.submit(dac.measure, ctx.corner, ctx.folder / "dac"),
             "delay": pool.submit(delay_figures, ctx),
         }
         results = {name: job.result() for name, job in jobs.items()}
     figures_dac, dac_table = results["dac"]
     figures_delay, line = results["delay"]
-    results["dac"], results["delay"] = figures_dac, figures_delay
-    term = results["term"]
+    term, tables = results["term"]
+    results["dac"], results["delay"], results["term"] = figures_dac, figures_delay, term
     term_codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
 
     # pulse responses of both traces and the noise at the slicer input
@@ -127,7 +150,6 @@ def main():
     # model cases and margins; clk180 rises on the line's falling edge, which
     # enters half a period after the rising one
     instants = np.mod(line + np.array([0.0, lane.UI]), lane.PERIOD)
-    tables = results["tables"]
     # Without the lane's anchors the skew is estimated from the line's own
     # delay at mid-code, with the receiver and phase splitter less the CTLE.
     skew = line[lane.Codes().delay, 0] + lane.CLOCK_OVERHEAD

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (dac, deck, extract, logic, measure, model, pam4, plots,
-               termination, training, trips)
+from . import (calibration, dac, deck, extract, logic, measure, model, pam4,
+               plots, termination, training, trips)
 from .netlist import mismatch_params
 from .pwl import pwl
 from .spice import ROOT, SpiceError, corner_name, corners
@@ -748,11 +748,22 @@ def prerun(ctx):
     """Termination and DAC tables, trip tables, the delay table and the front
     run, and the model case built from them."""
     pre = Prerun()
-    term_tables = termination.extract(ctx.corner, ctx.folder / "term")
+    # trim codes from the calibration slicer's own decisions, beside the
+    # leg and DAC tables
+    with ThreadPoolExecutor(3) as pool:
+        cal_job = pool.submit(calibration.calibrate, ctx.folder / "cal",
+                              mismatch_include(ctx.values), ctx.vdd)
+        term_job = pool.submit(termination.extract, ctx.corner, ctx.folder / "term")
+        dac_job = pool.submit(dac.table, ctx.corner, ctx.folder / "dac")
+        pre.cal = cal_job.result()
+        term_tables = term_job.result()
+        pre.dac_table = dac_job.result()
     legs = (term_tables.up_ohm, term_tables.dn_ohm)
-    up, dn = termination.search_codes(term_tables)
+    offset, up, dn, _ = pre.cal
     pre.term_codes = (up.code, dn.code)
-    pre.dac_table = dac.table(ctx.corner, ctx.folder / "dac")
+    log(f"calibration slicer: offset code {offset.code}, termination codes "
+        f"{up.code}/{dn.code}, flags {int(offset.timed_out)}{int(up.timed_out)}"
+        f"{int(dn.timed_out)}")
     codes = Codes(term=pre.term_codes)
 
     # trip tables and the delay line's own table beside the front run
@@ -846,6 +857,10 @@ def main():
     plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,
                    f"slicer input, long trace, {ctx.corner}, lane bench "
                    f"(schematic)", ctx.folder / "eye.png")
+    offset, up, dn, _ = pre.cal
+    out["cal_offset_code"] = offset.code
+    out["cal_term_up_code"], out["cal_term_dn_code"] = up.code, dn.code
+    out["cal_flags"] = int(offset.timed_out) + int(up.timed_out) + int(dn.timed_out)
     out["pattern_order"] = order
     out["noise_mv"] = pre.case["noise_v_rms"] * 1e3
     out["clock_data_skew_ps"] = pre.case["clock_data_skew_s"] * 1e12

@@ -29,14 +29,28 @@ def pdk_root():
     return root
 
 
+CROSSED = ROOT / "benches" / "blocks" / "crossed.toml"
+
+
 def corners():
     table = tomllib.loads(LIMITS.read_text())
     return {c["name"]: c for c in table["corner"]}
 
 
+def crossed_corners():
+    """Crossings of the specification's ranges that the sign-off corners
+    leave out; the development runner takes them by name."""
+    return {c["name"]: c for c in tomllib.loads(CROSSED.read_text())["corner"]}
+
+
 def corner_header(name):
     """Header of the same form as the one signoff writes for a corner."""
-    c = corners()[name]
+    table = corners()
+    if name not in table:
+        table = crossed_corners()
+    if name not in table:
+        raise SpiceError(f"no corner named {name}")
+    c = table[name]
     lines = [f"* {name}",
              ".include " + MODELS.format(pdk_root(), c["process"].upper()),
              ".option seed=1",

@@ -299,17 +299,24 @@ def calibrate(corner=None, workdir=None):
     return (up.code, dn.code), up.timed_out or dn.timed_out
 
 
-def figures(corner=None, workdir=None):
-    """Trim codes, flags and the termination at those codes for one corner."""
+def figures(corner=None, workdir=None, found=None):
+    """Trim codes, flags and the termination at those codes for one corner,
+    with the tables. found gives the codes and flags of a search elsewhere
+    (the calibration slicer's) as ((up, flag), (dn, flag)); without it the
+    sequencer's search runs on the tables."""
     corner = corner or spice.corner_name()
     workdir = Path(workdir or spice.ROOT / "build" / "dev" / "term" / corner)
     tables = extract(corner, workdir / "tables")
-    up, dn = search_codes(tables)
+    if found is None:
+        up, dn = search_codes(tables)
+    else:
+        up, dn = (Search(int(code), bool(flag)) for code, flag in found)
     direct = check(up.code, dn.code, corner, workdir / "check")
     for name in ("term_ohm", "term_ohm_low", "term_ohm_high", "term_power_mw",
                  "term_ohm_8ghz", "vcal_up_v", "vcal_dn_v"):
         if name not in direct:
             raise spice.SpiceError(f"the check run printed no {name}")
+    table_up, table_dn = search_codes(tables)
     return {
         "term_ohm": direct["term_ohm"],
         "term_ohm_table": term_ohm(tables, up.code, dn.code),
@@ -320,6 +327,8 @@ def figures(corner=None, workdir=None):
         "term_dn_code": dn.code,
         "term_up_timeout": int(up.timed_out),
         "term_dn_timeout": int(dn.timed_out),
+        "term_up_code_table": table_up.code,
+        "term_dn_code_table": table_dn.code,
         "term_up_ohm": tables.up_ohm[up.code],
         "term_dn_ohm": tables.dn_ohm[dn.code],
         "term_range_low_ohm": parallel(tables.up_ohm[CODES - 1],
@@ -331,14 +340,14 @@ def figures(corner=None, workdir=None):
         "vcal_up_error_mv": 1e3 * (direct["vcal_up_v"]
                                    - tables.vcal_up[up.code]),
         "zqcal_off_na": tables.zqcal_off_na,
-    }
+    }, tables
 
 
 def main(argv):
     """python3 -m mocpamrx.termination [CORNER ...]: figures per corner."""
     for corner in argv or CORNERS:
         print(f"# {corner}")
-        for key, value in figures(corner).items():
+        for key, value in figures(corner)[0].items():
             print(f"{key} = {value:.6g}")
 
 
