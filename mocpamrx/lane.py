@@ -67,7 +67,8 @@ CLOCK_WIRE = ("csst", "cterm")
 
 VECTORS = (["v(xlane.xslice0.inp,xlane.xslice0.inn)",
             "v(xlane.xslice3.inp,xlane.xslice3.inn)",
-            "v(xlane.ctlep)", "v(xlane.clk0)", "v(xlane.clk180)", "v(clk1)"]
+            "v(xlane.ctlep)", "v(xlane.clk0)", "v(xlane.clk180)", "v(clk1)",
+            "v(xlane.clk2)", "v(xlane.clk4)"]
            + [f"v(dq{s}_{k})" for s in range(6) for k in range(4)]
            + [f"i(vdd_{n})" for n in SUPPLIES])
 PHASE_INPUT = {0: "v(xlane.xslice0.inp,xlane.xslice0.inn)",
@@ -522,7 +523,28 @@ def segment_figures(ctx, t, columns, levels):
                 t=t[keep], levels=levels,
                 inputs={p: columns[PHASE_INPUT[p]][keep] for p in (0, 1)},
                 clocks={p: columns[PHASE_CLOCK[p]][keep] for p in (0, 1)},
+                lag=divided_lag(t, columns["v(xlane.clk0)"],
+                                [columns["v(xlane.clk2)"], columns["v(xlane.clk4)"]],
+                                ctx.vdd, start, stop),
                 powers=powers)
+
+
+def divided_lag(t, clk0, divided, vdd, start, stop):
+    """Delay of each edge of the divided clocks after the clk0 rising edge
+    that it follows (s), over the window: (smallest, largest). A window
+    without a divided edge raises ValueError."""
+    rises = measure.crossings(t, clk0, vdd / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    lags = []
+    for wave in divided:
+        for edge in ("rise", "fall"):
+            for time in measure.crossings(t, wave, vdd / 2, edge):
+                before = rises[rises <= time]
+                if start <= time <= stop and before.size:
+                    lags.append(time - before[-1])
+    if not lags:
+        raise ValueError("no divided clock edge after a clk0 edge in the window")
+    return min(lags), max(lags)
 
 
 def instant_errors(segments, instants, delay, vdd):
@@ -857,6 +879,8 @@ def main():
     plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,
                    f"slicer input, long trace, {ctx.corner}, lane bench "
                    f"(schematic)", ctx.folder / "eye.png")
+    out["divided_lag_min_ps"] = min(s["lag"][0] for s in segments) * 1e12
+    out["divided_lag_max_ps"] = max(s["lag"][1] for s in segments) * 1e12
     offset, up, dn, _ = pre.cal
     out["cal_offset_code"] = offset.code
     out["cal_term_up_code"], out["cal_term_dn_code"] = up.code, dn.code

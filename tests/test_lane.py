@@ -1016,3 +1016,36 @@ def test_unknown_pattern_fails(monkeypatch):
     monkeypatch.setenv("LANE_PATTERN", "PRBS23")
     with pytest.raises(lane.SpiceError):
         lane.pattern_order()
+
+
+# ---------------------------------------------------------------- divided clocks
+def square(t, period, delay, vdd=0.7):
+    return vdd * (np.mod(t - delay, period) < period / 2)
+
+
+def test_divided_lag_known_answer():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    clk0 = square(t, 125e-12, 10e-12)
+    clk2 = square(t, 500e-12, 31e-12)
+    clk4 = square(t, 250e-12, 27e-12)
+    low, high = lane.divided_lag(t, clk0, [clk2, clk4], 0.7, 1e-9, 3.5e-9)
+    assert low == pytest.approx(17e-12, abs=0.2e-12)
+    assert high == pytest.approx(21e-12, abs=0.2e-12)
+
+
+def test_divided_lag_order_of_clocks():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    clk0 = square(t, 125e-12, 10e-12)
+    early, late = square(t, 250e-12, 22e-12), square(t, 500e-12, 45e-12)
+    assert lane.divided_lag(t, clk0, [early, late], 0.7, 1e-9, 3.5e-9) == \
+        pytest.approx(lane.divided_lag(t, clk0, [late, early], 0.7, 1e-9, 3.5e-9))
+    low, high = lane.divided_lag(t, clk0, [early, late], 0.7, 1e-9, 3.5e-9)
+    assert low == pytest.approx(12e-12, abs=0.2e-12)
+    assert high == pytest.approx(35e-12, abs=0.2e-12)
+
+
+def test_divided_lag_without_edges_fails():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    clk0 = square(t, 125e-12, 10e-12)
+    with pytest.raises(ValueError):
+        lane.divided_lag(t, clk0, [np.zeros_like(t)], 0.7, 1e-9, 3.5e-9)

@@ -50,7 +50,7 @@ Rref   rref  0  100   $ bench reference resistor, fixed at every corner
 .control
 set wr_vecnames
 tran 2p $&tstop 0 2p uic
-wrdata lane.dat v(xlane.xslice0.inp,xlane.xslice0.inn) v(xlane.xslice3.inp,xlane.xslice3.inn) v(xlane.ctlep) v(xlane.clk0) v(xlane.clk180) v(clk1) v(dq0_0) v(dq0_1) v(dq0_2) v(dq0_3) v(dq1_0) v(dq1_1) v(dq1_2) v(dq1_3) v(dq2_0) v(dq2_1) v(dq2_2) v(dq2_3) v(dq3_0) v(dq3_1) v(dq3_2) v(dq3_3) v(dq4_0) v(dq4_1) v(dq4_2) v(dq4_3) v(dq5_0) v(dq5_1) v(dq5_2) v(dq5_3) i(vdd_ser) i(vdd_sst) i(vdd_term) i(vdd_csst) i(vdd_cterm) i(vdd_clk) i(vdd_ctle) i(vdd_slc) i(vdd_dac) i(vdd_dmx)
+wrdata lane.dat v(xlane.xslice0.inp,xlane.xslice0.inn) v(xlane.xslice3.inp,xlane.xslice3.inn) v(xlane.ctlep) v(xlane.clk0) v(xlane.clk180) v(clk1) v(xlane.clk2) v(xlane.clk4) v(dq0_0) v(dq0_1) v(dq0_2) v(dq0_3) v(dq1_0) v(dq1_1) v(dq1_2) v(dq1_3) v(dq2_0) v(dq2_1) v(dq2_2) v(dq2_3) v(dq3_0) v(dq3_1) v(dq3_2) v(dq3_3) v(dq4_0) v(dq4_1) v(dq4_2) v(dq4_3) v(dq5_0) v(dq5_1) v(dq5_2) v(dq5_3) i(vdd_ser) i(vdd_sst) i(vdd_term) i(vdd_csst) i(vdd_cterm) i(vdd_clk) i(vdd_ctle) i(vdd_slc) i(vdd_dac) i(vdd_dmx)
 echo run_done
 .endc
 .end
