@@ -2,32 +2,41 @@
 * rx_ctle.sp: pseudo-differential degenerated CTLE with boost bit
 * ----------------------------------------------------------------
 
-* One branch is a source-degenerated inverter loaded by a divider to mid-supply,
-* which holds its output on vdd/2 without a feedback loop. At a PAM4 outer level
-* one half nearly cuts off, so the outer level steps are about 30% smaller.
-.subckt rx_ctle_branch in out boost vdd vss dvt_n=0 dvt_p=0
+* One branch is a source-degenerated inverter. Its load is a divider in
+* parallel with an nmos and a pmos diode, and a pmos trim source that the
+* common-mode loop sets. The diodes conduct more at ff_cold and less at
+* ss_hot, which offsets the drift of the degenerated transconductance and
+* holds the gain from the pad between 0.72 and 0.75 over the corners.
+.subckt rx_ctle_branch in out boost trim vdd vss dvt_n=0 dvt_p=0
 
 * ---------------------------------------------------------------- input pair
-Nin    out  in     sn   vss  nmos_slvt  l=20n nfin=100 delvtrand={dvt_n}   $ Vgs near 0.22 V leaves 0.12 V for degeneration
-Nip    out  in     sp   vdd  pmos_slvt  l=20n nfin=112 delvtrand={dvt_p}   $ balances the nmos so the output sits on vdd/2
+Nin    out  in     sn   vss  nmos_slvt  l=20n nfin=80 delvtrand={dvt_n}    $ 80 uA and 2.1 mS at tt, so gm x Rs is about 4
+Nip    out  in     sp   vdd  pmos_slvt  l=20n nfin=96 delvtrand={dvt_p}    $ matches the nmos transconductance
 
 * ---------------------------------------------------------------- degeneration
-Rsn    sn   vss    {800*rspread}
-Csn    sn   vss    {25f*cspread}
-Rsp    sp   vdd    {800*rspread}
-Csp    sp   vdd    {25f*cspread}
+* The fixed capacitors alone give about 2 dB at 8 GHz for the short trace.
+Rsn    sn   vss    {1900*rspread}
+Csn    sn   vss    {14f*cspread}
+Rsp    sp   vdd    {1900*rspread}
+Csp    sp   vdd    {14f*cspread}
 
 * ---------------------------------------------------------------- boost capacitors
 * The pmos-side capacitor returns to vss through an nmos switch so that one
 * polarity of the boost bit drives both switches.
-Cbn    sn   bn     {30f*cspread}
-Cbp    sp   bp     {30f*cspread}
+Cbn    sn   bn     {34f*cspread}
+Cbp    sp   bp     {34f*cspread}
 Nbn    bn   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot keeps its pole above 20 GHz
 Nbp    bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot keeps its pole above 20 GHz
 
 * ---------------------------------------------------------------- load
-Rup    vdd  out    {700*rspread}
-Rdn    out  vss    {700*rspread}
+* The divider sits below mid-supply so that the trim source always carries
+* current and the loop can move the output both ways at every corner.
+Rup    vdd  out    {4000*rspread}
+Rdn    out  vss    {2400*rspread}
+Ndn    out  out    vss  vss  nmos_slvt  l=20n nfin=2                       $ corner-tracking part of the load, 0.33 mS with Ndp at tt
+Ndp    out  out    vdd  vdd  pmos_slvt  l=20n nfin=2
+Ntrim  out  trim   vdd  vdd  pmos_slvt  l=20n nfin=20                      $ 65 uA at tt, 43 uA at ss_hot, 96 uA at ff_cold
+Cout   out  vss    {6f*cspread}                                            $ output pole near 9 GHz at tt, so the peak sits near 8 GHz
 
 * ---------------------------------------------------------------- wire loads
 Cwsn   sn   vss    {0.15f*cspread}
@@ -37,10 +46,28 @@ Cwbp   bp   vss    {0.15f*cspread}
 .ends rx_ctle_branch
 
 * The data branch inverts onto outn and the reference branch onto outp, so
-* outp - outn follows in - ref.
+* outp - outn follows in - ref. The loop senses outp, which carries no data,
+* against ref and sets the trim source of both branches.
 .subckt rx_ctle in ref boost outp outn vdd vss
 + dvt_in=0 dvt_ref=0 dvt_in_p=0 dvt_ref_p=0
 
-Xdata  in   outn  boost  vdd  vss  rx_ctle_branch  dvt_n={dvt_in}  dvt_p={dvt_in_p}
-Xref   ref  outp  boost  vdd  vss  rx_ctle_branch  dvt_n={dvt_ref} dvt_p={dvt_ref_p}
+* ---------------------------------------------------------------- branches
+Xdata  in   outn  boost  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_in}  dvt_p={dvt_in_p}
+Xref   ref  outp  boost  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_ref} dvt_p={dvt_ref_p}
+
+* ---------------------------------------------------------------- common-mode loop
+* A rising outp raises trim and cuts the trim current. The 50 fF to vdd is the
+* dominant pole and lifts trim with the supply at power-up, so the trim
+* sources start off.
+Nsense sense outp   tail vss  nmos_slvt  l=20n nfin=4                      $ diode side, non-inverting to trim
+Nset   trim  ref    tail vss  nmos_slvt  l=20n nfin=4
+Nmd    sense sense  vdd  vdd  pmos_slvt  l=20n nfin=4
+Nmo    trim  sense  vdd  vdd  pmos_slvt  l=20n nfin=4
+Rtail  tail  vss    {6k*rspread}                                           $ about 20 uA in the pair
+Ccomp  trim  vdd    {50f*cspread}
+
+* ---------------------------------------------------------------- wire loads
+Cwtrim  trim   vss  {0.15f*cspread}
+Cwsense sense  vss  {0.15f*cspread}
+Cwtail  tail   vss  {0.15f*cspread}
 .ends rx_ctle
