@@ -1,6 +1,11 @@
+clk_rx: forwarded-clock receiver duty cycle with clk_delay as its load
 * ----------------------------------------------------------------
 * clk_rx.sp: forwarded-clock receiver duty cycle and current
 * ----------------------------------------------------------------
+
+* ---------------------------------------------------------------- includes
+.include header.spice
+.include cells.spice
 
 * ---------------------------------------------------------------- supplies and codes
 .param swing=0.32 offset=0
@@ -24,10 +29,11 @@ Xdly  out  lo lo lo lo lo lo lo  dly  vdd  0  clk_delay
 * ---------------------------------------------------------------- figures
 .meas tran pad_pp_v   pp  v(pad)  from=2n to=3n
 .meas tran rx_supply_a avg i(vrx) from=2n to=3n
-.tran 0.5p 3.2n 0 0.5p
 
 .control
-run
+set wr_vecnames
+tran 0.5p 3.2n 0 0.5p
+wrdata clk_rx.dat v(out)
 let half = v(vdd)[0]/2
 meas tran rise_at when v(out)=$&half rise=1 td=2n
 meas tran fall_at when v(out)=$&half fall=1 td=$&rise_at
@@ -40,3 +46,4 @@ echo "clk_rx_period_ps = $&period_ps"
 echo "clk_rx_dce_ps = $&dce_ps"
 echo run_done
 .endc
+.end

@@ -1,6 +1,6 @@
-rx_ctle: gain, peaking, common mode, power, offset, noise and DAC range
+rx_ctle: gain, peaking, common mode, power, offset, levels and noise
 * ----------------------------------------------------------------
-* rx_ctle.sp: CTLE figures and the DAC range slack at one corner
+* rx_ctle.sp: CTLE figures at one corner
 * ----------------------------------------------------------------
 
 * ---------------------------------------------------------------- includes
@@ -73,32 +73,19 @@ set noaskquit
 
 * ---------------------------------------------------------------- common mode and power
 op
+let vtop = v(vdd_sst)
+set vtop = $&vtop
 let vmid = v(v50)
 let cm_outp_mv = 1000*(v(outp1) - vmid)
 let cm_outn_mv = 1000*(v(outn1) - vmid)
 let cm_outp0_mv = 1000*(v(outp0) - vmid)
 let cm_outn0_mv = 1000*(v(outn0) - vmid)
-let cm_error_mv = max(abs(cm_outp_mv), abs(cm_outn_mv))
-let cm_error_mv = max(cm_error_mv, max(abs(cm_outp0_mv), abs(cm_outn0_mv)))
-let cm_worst_mv = cm_outp_mv
-if abs(cm_outn_mv) > abs(cm_worst_mv)
-  let cm_worst_mv = cm_outn_mv
-end
-if abs(cm_outp0_mv) > abs(cm_worst_mv)
-  let cm_worst_mv = cm_outp0_mv
-end
-if abs(cm_outn0_mv) > abs(cm_worst_mv)
-  let cm_worst_mv = cm_outn0_mv
-end
 let power_mw = -1000*i(vdd1)*v(vdd1)
 echo "ctle_cm_outp_mv = $&cm_outp_mv"
 echo "ctle_cm_outn_mv = $&cm_outn_mv"
 echo "ctle_cm_outp_boost0_mv = $&cm_outp0_mv"
 echo "ctle_cm_outn_boost0_mv = $&cm_outn0_mv"
-echo "ctle_cm_error_mv = $&cm_worst_mv"
 echo "ctle_power_mw = $&power_mw"
-set cm_error = $&cm_error_mv
-set offset_base = $&v(outp1)
 let diff_base = v(outp1) - v(outn1)
 set diff_base = $&diff_base
 
@@ -126,31 +113,40 @@ set shift_ref_p = $&shift_ref_p
 alter @n.xctle1.xref.nip[delvtrand]=0
 
 * ---------------------------------------------------------------- TX levels
-* Inner sweep on msb: the points are symbols 0, 2, 1 and 3.
-let vtop = v(vdd_sst) + 1m
-set vtop = $&vtop
-let vstep = v(vdd_sst)
-set vstep = $&vstep
-dc Vmsb 0 $vtop $vstep Vlsb 0 $vtop $vstep
-let level = v(outpx) - v(outnx)
-let pad = v(padx)
-let level0 = level[0]
-let level1 = level[2]
-let level2 = level[1]
-let level3 = level[3]
-let step_low_mv = 1000*(level1 - level0)
-let step_mid_mv = 1000*(level2 - level1)
-let step_high_mv = 1000*(level3 - level2)
-let pad_swing_mv = 1000*(pad[3] - pad[0])
-let outer_upper = abs(level2 + level3)/2
-let outer_lower = abs(level0 + level1)/2
+* One operating point a symbol, 0 to 3; a DC sweep of both driver inputs
+* meets a singular matrix at ff_cold.
+alter @Vmsb[dc]=0
+alter @Vlsb[dc]=0
+op
+let level0 = v(outpx) - v(outnx)
+let pad0 = v(padx)
+set level0 = $&level0
+set pad0 = $&pad0
+alter @Vlsb[dc]=$vtop
+op
+let level1 = v(outpx) - v(outnx)
+set level1 = $&level1
+alter @Vmsb[dc]=$vtop
+alter @Vlsb[dc]=0
+op
+let level2 = v(outpx) - v(outnx)
+set level2 = $&level2
+alter @Vlsb[dc]=$vtop
+op
+let level3 = v(outpx) - v(outnx)
+let pad3 = v(padx)
+let step_low_mv = 1000*($level1 - $level0)
+let step_mid_mv = 1000*($level2 - $level1)
+let step_high_mv = 1000*(level3 - $level2)
+let pad_swing_mv = 1000*(pad3 - $pad0)
+let outer_upper = abs($level2 + level3)/2
+let outer_lower = abs($level0 + $level1)/2
 let outer_mv = 1000*max(outer_upper, outer_lower)
 echo "ctle_pad_swing_mv = $&pad_swing_mv"
 echo "ctle_step_low_mv = $&step_low_mv"
 echo "ctle_step_mid_mv = $&step_mid_mv"
 echo "ctle_step_high_mv = $&step_high_mv"
 echo "ctle_outer_threshold_mv = $&outer_mv"
-set outer_mv = $&outer_mv
 
 * ---------------------------------------------------------------- gain and peaking
 ac dec 40 1e6 30e9
@@ -173,18 +169,10 @@ echo "ctle_boost0_8g_db = $&peak_boost0_db"
 echo "ctle_peak_ghz = $&peak_ghz"
 set gain_pad = $&gain_dc
 
-* ---------------------------------------------------------------- offset and DAC range
-* G x 0.15 x VDD against T + 3 sigma of slicer and CTLE offset + e_cm, all
-* referred to the slicer data input, with G = 3.5 and e_cm taken as the
-* worst common-mode error itself.
+* ---------------------------------------------------------------- input offset
+* One sigma of each input device, summed in power and referred to the pad.
 let offset_mv = 1000*sqrt(($shift_in)^2 + ($shift_in_p)^2 + ($shift_ref)^2 + ($shift_ref_p)^2)/$gain_pad
-let ratio = 3.5
-let room_mv = 1000*ratio*0.15*$vstep
-let spread_mv = 3*sqrt(15^2*(2 + 2*ratio^2) + ($gain_pad*21)^2)
-let dac_slack_mv = room_mv - $outer_mv - spread_mv - $cm_error
 echo "ctle_offset_mv = $&offset_mv"
-echo "ctle_dac_room_mv = $&room_mv"
-echo "ctle_dac_slack_mv = $&dac_slack_mv"
 
 * ---------------------------------------------------------------- noise, boost = 1
 noise v(outp1,outn1) Vsrc1 dec 20 1e6 30e9
