@@ -23,8 +23,8 @@ Csp    sp   vdd    {14f*cspread}
 * ---------------------------------------------------------------- boost capacitors
 * The pmos-side capacitor returns to vss through an nmos switch so that one
 * polarity of the boost bit drives both switches.
-Cbn    sn   bn     {34f*cspread}
-Cbp    sp   bp     {34f*cspread}
+Cbn    sn   bn     {12f*cspread}
+Cbp    sp   bp     {12f*cspread}
 Nbn    bn   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot keeps its pole above 20 GHz
 Nbp    bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot keeps its pole above 20 GHz
 

@@ -9,10 +9,12 @@ clk_rx: forwarded-clock receiver duty cycle with clk_delay as its load
 
 * ---------------------------------------------------------------- supplies and codes
 .param swing=0.32 offset=0
-Vdd   vdd  0    {vdd}
-Vrx   vrx  0    {vdd}
+* Ramped from zero with uic, since the receiver chain has no operating point
+* that the solver finds.
+Vdd   vdd  0    pwl(0 0 50p {vdd})
+Vrx   vrx  0    pwl(0 0 50p {vdd})
 Vlo   lo   0    0
-Vhi   hi   0    {vdd}
+Vhi   hi   0    pwl(0 0 50p {vdd})
 
 * ---------------------------------------------------------------- clock at the pad
 * Sine from a 50 ohm source, about 160 mV peak-to-peak at the pad after the
@@ -26,15 +28,22 @@ Xterm pad hi lo lo lo lo hi lo lo lo lo vdd 0 rx_term
 Xrx   pad  out  vrx  0  clk_rx
 Xdly  out  lo lo lo lo lo lo lo  dly  vdd  0  clk_delay
 
+* ---------------------------------------------------------------- start
+* The pad and the self-biased nodes start at mid-supply, so the coupling
+* capacitor starts uncharged and no kick has to settle through R1.
+.ic v(pad)={vdd/2} v(xrx.x)={vdd/2} v(xrx.y1)={vdd/2}
+
 * ---------------------------------------------------------------- figures
 .meas tran pad_pp_v   pp  v(pad)  from=2n to=3n
 .meas tran rx_supply_a avg i(vrx) from=2n to=3n
+.meas tran out_min_v min v(out) from=2n to=3n
+.meas tran out_max_v max v(out) from=2n to=3n
 
 .control
 set wr_vecnames
-tran 0.5p 3.2n 0 0.5p
+tran 0.5p 3.2n 0 0.5p uic
 wrdata clk_rx.dat v(out)
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(v(vdd))-1]/2
 meas tran rise_at when v(out)=$&half rise=1 td=2n
 meas tran fall_at when v(out)=$&half fall=1 td=$&rise_at
 meas tran next_at when v(out)=$&half rise=1 td=$&fall_at
