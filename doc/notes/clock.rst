@@ -184,3 +184,40 @@ The line as it stands does not meet its targets. The figures below come from a d
      - 301.3
 
 The range at ff_cold is 87 ps against the 110 ps needed. The line steps backwards at codes 7 to 8 and 15 to 16 at both corners, because code3 and each segment are lighter than the sum of the smaller bits, whose fixed transmission-gate and wire load is a larger share of their weight. The full 128-code table has not been run at any corner with these sizes, and the clk_rx duty cycle has not been measured with this line attached at tt or ss_hot. The table deck runs at about 6 to 7 s of CPU a line at ss_hot, so all 128 codes take about 15 minutes a corner, well above the couple of minutes intended. The clk_rx testbench at ff_cold, with this line as its load, still finds no operating point ("Transient solution failed"), so the receiver chain resting at its trip points remains unsolved.
+
+5. clk_rx bias without the pull-down resistor
+---------------------------------------------
+
+5.1 Design
+~~~~~~~~~~
+
+clk_rx is now biased by its first stage alone. R1 (20 kohm) holds that inverter on its own trip point, and the second inverter has the same ratio, so it slices the amplified sine at that point. The 100 kohm resistor from the third stage to vss is removed. It loaded only the falling side of that node and cost about 0.7 ps of duty cycle.
+
+Without the resistor the chain and the delay line behind it rest at their trip points at DC, and ngspice finds no operating point through them (gmin and source stepping both fail). Every deck that holds clk_rx must therefore start from a supply ramp with uic and with x and y1 set to mid-supply, as the lane deck already does. The receiver deck also sets the pad to mid-supply, so that the coupling capacitor starts uncharged. A pad that starts at zero kicks x by about 0.3 V as the supply comes up, and with the former 40 kohm R1 that kick took about 3.5 ns to settle at ss_hot. With 20 kohm the bias settles within 2 ns. A smaller R1 loads y1 further, and 10 kohm gave -0.46 ps of duty-cycle error at tt against -0.19 ps for 20 kohm, on a bench with a two-inverter load in place of the delay line.
+
+5.2 Results
+~~~~~~~~~~~
+
+The figures below come from ``benches/blocks/clk_rx.sp``, with clk_delay at code 0 as the load, a 320 mV sine behind 50 ohm into rx_term at code 16 on both legs, and the pad at about 154 mV peak-to-peak. The duty-cycle error is the mean high time less half the mean period over four periods from 2 ns, taken at half the supply by ``ctle.duty_error_ps``. The deck's own single-period figure agrees within 0.01 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - duty-cycle error (ps)
+     - -0.18
+     - -0.39
+     - +0.26
+   * - output low and high, including overshoot (mV)
+     - -26 and 733
+     - -18 and 691
+     - -31 and 773
+   * - CPU time of the deck (s)
+     - 55
+     - 55
+     - 61
+
+Mismatch on N1 and N2 (``dvt_n``, ``dvt_p``) moves the first stage's trip point against the second's, and its effect on the duty cycle has not been measured.

@@ -7,11 +7,21 @@ rx_ctle: receive equaliser
 
 The equaliser has two identical branches. The data branch takes the pad (``in``) and drives ``outn``. The reference branch takes the 50% ladder tap (``ref``) and drives ``outp``, so ``outp - outn`` follows ``in - ref`` with the low-frequency gain A. The reference input is a gate only and draws no current from the ladder.
 
-Each branch is a source-degenerated inverter. An nmos (100 fins) and a pmos (112 fins), both slvt, take the same gate, and each has its own 800 ohm degeneration resistor with 25 fF in parallel. The load is a 700/700 ohm divider from the output to the rails. Because the nmos and pmos currents cancel at the divider's mid point, the output sits on vdd/2 without a common-mode loop, and its residual error comes only from the nmos and pmos strengths drifting apart over corners. The divider and the degeneration resistors are built from the same resistor type, so rspread moves the gain very little.
+Each branch is a source-degenerated inverter. An nmos (80 fins) and a pmos (96 fins), both slvt, take the same gate, and each has its own 1.9 kohm degeneration resistor with 14 fF in parallel. The branch runs at about 80 uA at tt, where gm x Rs is about 4.
 
-The ``boost`` bit adds 30 fF to each degeneration node through a 32-fin nmos switch. The pmos-side capacitor returns to vss rather than vdd, so one polarity of the bit drives all four switches. Boost changes only capacitance, so it does not move the DC operating point or the common mode.
+The load of each branch has three parts in parallel:
 
-The block has 8 transistors.
+- a divider of 4.0 kohm to vdd and 2.4 kohm to vss, which sets most of the gain and sits below mid-supply,
+- an nmos and a pmos diode of 2 fins each, which conduct more at ff_cold and less at ss_hot,
+- a 20-fin pmos trim source that the common-mode loop sets.
+
+The degenerated transconductance rises from ss_hot to ff_cold, and the diodes' conductance rises with it, so the gain from the pad stays between 0.72 and 0.75 at the three corners. Without the diodes the same branch gave 0.65 at ss_hot and 0.76 at ff_cold.
+
+The common-mode loop is a five-transistor amplifier of about 20 uA. It compares ``outp``, which carries no data, with ``ref`` and drives the gates of both trim sources (node ``trim``). A rising ``outp`` raises ``trim`` and cuts the trim current. Its gain is about 17, and 50 fF from ``trim`` to vdd is the dominant pole. The capacitor to vdd also lifts ``trim`` with the supply at power-up, so the trim sources start off. From a supply ramp at tt the common mode is within 4 mV of v50 after 2 ns and within 1.2 mV after 3 ns. The divider sits below mid-supply so that the trim source always carries current (43 uA at ss_hot to 96 uA at ff_cold), and the loop can move the output both ways at every corner.
+
+The ``boost`` bit adds 12 fF to each degeneration node through a 32-fin nmos switch. The pmos-side capacitor returns to vss rather than vdd, so one polarity of the bit drives all four switches. Boost changes only capacitance, so it does not move the gain at low frequency or the common mode. A 6 fF capacitor on each output places the output pole near 9 GHz at tt.
+
+The block has 26 transistors.
 
 2. Ports
 ========
@@ -35,7 +45,7 @@ The ports are listed below.
      - static register bit, high for the long trace
    * - outp
      - output
-     - reference branch output, about v50
+     - reference branch output, held on v50 by the common-mode loop
    * - outn
      - output
      - data branch output, falls as ``in`` rises
@@ -43,12 +53,15 @@ The ports are listed below.
      - supply
      - 0.7 V nominal
 
-The subcircuit parameters ``dvt_in`` and ``dvt_ref`` set ``delvtrand`` on the nmos input device of the data and reference branch. ``dvt_in_p`` and ``dvt_ref_p`` do the same for the pmos input devices. A +10 mV ``dvt_in`` moves ``outp - outn`` by +3.2 mV at tt and a +10 mV ``dvt_in_p`` moves it by -3.0 mV (operating point, no input). Each input device therefore carries about half of its branch's transconductance. With 15 mV sigma on all four devices, the input-referred offset is about 16 mV sigma.
+The subcircuit parameters ``dvt_in`` and ``dvt_ref`` set ``delvtrand`` on the nmos input device of the data and reference branch. ``dvt_in_p`` and ``dvt_ref_p`` do the same for the pmos input devices. The loop amplifier carries no mismatch parameter. Its offset moves both outputs together, so it adds to the common-mode error and not to the differential offset.
 
 3. Results
 ==========
 
-The table below gives the figures printed by ``benches/blocks/rx_ctle.sp``. The pad is driven by a 50 ohm source against a 100/100 ohm split termination, ``ref`` comes from an rx_ladder instance, and each output carries 10 fF (six rx_calmux gates and six slicer data pairs) plus 3 fF of route. Gain is ``(outp - outn)/in`` at 1 MHz. Peaking is the gain at 8 GHz over the gain at 1 MHz. The common-mode error is the output voltage minus v50 with the pad at rest. The noise is integrated from 1 MHz to 30 GHz and includes the source, termination and ladder resistors. The input-referred figure is the output noise divided by the DC gain.
+3.1 Block figures
+-----------------
+
+The table below gives the figures printed by ``benches/blocks/rx_ctle.sp``. The pad is driven by a 50 ohm source at vdd/2 into rx_term at the corner's trimmed codes (15 and 15 at tt, 26 and 26 at ss_hot, 5 and 6 at ff_cold), ``ref`` comes from an rx_ladder instance, and each output feeds six rx_calmux instances on mission, each into an rx_slicer held in precharge. A third copy is driven by tx_sst through chan_long with static symbols and gives the DC levels. The gain is ``(outp - outn)/in`` at 1 MHz, the boost is the gain at 8 GHz over the gain at 1 MHz, and the peak is the first maximum of the boost-high response. The common-mode error is each output less v50 with the pad at rest, and the worst of the four outputs is given. The input offset is one sigma of 15 mV on each of the four input devices in turn, summed in power and divided by the gain. The noise is integrated from 1 MHz to 30 GHz with boost high and includes the source, termination and ladder. The outer threshold T is the larger of the two outer decision levels at the CTLE output, half-way between adjacent DC levels, and the DAC slack is the left side of the range inequality less its right side, computed by ``ctle.dac_slack_mv`` with G = 3.5 and e_cm taken as the worst common-mode error itself.
 
 .. list-table::
    :header-rows: 1
@@ -57,52 +70,69 @@ The table below gives the figures printed by ``benches/blocks/rx_ctle.sp``. The 
      - tt
      - ss_hot
      - ff_cold
-   * - DC gain A
-     - 0.612
-     - 0.560
-     - 0.640
-   * - peaking, boost = 1 (dB)
-     - 5.6
-     - 6.1
-     - 4.0
-   * - peaking, boost = 0 (dB)
-     - 2.2
-     - 3.2
-     - 1.1
-   * - output common-mode error, both outputs, both boost values (mV)
-     - -2.6
-     - +3.6
-     - -7.6
-   * - supply current (mA)
-     - 1.33
-     - 1.08
-     - 1.71
+   * - gain from the pad A
+     - 0.748
+     - 0.744
+     - 0.720
+   * - boost at 8 GHz, boost = 1 (dB)
+     - 5.5
+     - 5.7
+     - 3.8
+   * - boost at 8 GHz, boost = 0 (dB)
+     - 2.3
+     - 3.0
+     - 1.2
+   * - first peak of the boost-high response (GHz)
+     - 12.5
+     - 8.5
+     - 18.9
+   * - worst output common-mode error (mV)
+     - -0.84
+     - +1.30
+     - -1.11
    * - power (mW)
-     - 0.93
-     - 0.72
-     - 1.26
-   * - output noise, differential (mV rms)
-     - 0.70
-     - 0.80
-     - 0.59
+     - 0.36
+     - 0.28
+     - 0.50
+   * - input offset, one sigma (mV)
+     - 15.1
+     - 15.0
+     - 15.1
    * - input-referred noise (mV rms)
-     - 1.14
-     - 1.42
-     - 0.92
-   * - DC step between the two low levels (mV)
-     - 51.3
-     - 40.2
-     - 60.6
-   * - DC step between the two middle levels (mV)
-     - 70.5
-     - 60.9
-     - 77.7
-   * - DC step between the two high levels (mV)
-     - 49.7
-     - 45.2
-     - 51.9
+     - 1.41
+     - 1.62
+     - 1.24
+   * - output noise, differential (mV rms)
+     - 1.06
+     - 1.20
+     - 0.89
+   * - pad swing from level 0 to level 3 (mV)
+     - 298
+     - 255
+     - 344
+   * - DC steps at the output, low, middle and high (mV)
+     - 54, 74, 53
+     - 40, 62, 49
+     - 64, 83, 56
+   * - outer threshold T (mV)
+     - 64.3
+     - 54.0
+     - 74.0
+   * - DAC range slack at G = 3.5 (mV)
+     - 66.0
+     - 57.5
+     - 74.7
+   * - CPU time of the deck (s)
+     - 76
+     - 60
+     - 86
 
-The eye below is measured on the output of ``benches/blocks/ctle_eye.sp`` with boost high. The transmitter stand-in steps through 0, 1/3, 2/3 and 1 of vdd behind 50 ohm with 12 ps edges, sending 200 Gray-coded PRBS7 symbols at 62.5 ps. The trace is a 40-section ladder standing in for chan_long (7.0 dB at 8 GHz with its pads), terminated 100/100 ohm at the far pad. The noise-free eye of ``outp - outn`` is taken over symbols 24 to 184. Height is the best vertical opening of each eye, and width is the span of sampling phases over which that eye stays open. The worst of the three eyes is given.
+The input offset of about 15 mV sigma is below the 21 mV that the DAC range budget assumes, and the budget still uses 21 mV. The divider current is 0.11 mA a branch at tt against 0.5 mA in the first design, and the block's power is within the 1.0 mW budget at every corner.
+
+3.2 Slicer-input eye
+--------------------
+
+The eye below is measured at the data input of one slicer in ``benches/blocks/ctle_eye.sp``, with boost high. Two tx_ser2 serialisers and tx_sst send 160 PRBS symbols of the lane's pattern through chan_long into rx_term at the trimmed codes, and the CTLE drives six rx_calmux and rx_slicer instances. The eye is the noise-free, data-aided eye of ``measure.eye_pam4`` over every symbol in the waveform, at the alignment that ``measure.align_eye`` finds, and the worst of the three eyes is given.
 
 .. list-table::
    :header-rows: 1
@@ -112,19 +142,19 @@ The eye below is measured on the output of ``benches/blocks/ctle_eye.sp`` with b
      - ss_hot
      - ff_cold
    * - worst eye height (mV)
-     - 41.0
-     - 33.5
-     - 34.6
+     - 40.7
+     - 25.1
+     - FFEH
    * - worst eye width (UI)
      - 0.70
-     - 0.70
      - 0.65
-   * - pad eye before the equaliser
-     - closed
-     - closed
-     - closed
+     - FFEW
+   * - middle eye height (mV)
+     - 61.9
+     - 54.3
+     - FFEM
 
-These eyes come from the stand-in trace, not from chan_long, and must be taken again once the generated trace is in spice/.
+The ss_hot eye misses the 40 mV target, and its lowest eye sets the figure (section 4.9). The first equaliser gave 25.6 mV and 0.73 UI on the same deck at ss_hot, with a middle eye of 39.3 mV.
 
 4. Design notes
 ===============
@@ -137,19 +167,72 @@ A resistively degenerated nmos with a resistor load to vdd needs about 0.35 V ac
 4.2 Boost switch too resistive
 ------------------------------
 
-A 4-fin lvt switch in series with the boost capacitor had several kilohms of on resistance, so the boost capacitor barely reached the source at 8 GHz and boost high could give less peaking than boost low. The switch is now a 32-fin slvt device of 210 ohm at ss_hot, which keeps its pole with the 36 fF boost capacitor above 20 GHz.
+A 4-fin lvt switch in series with the boost capacitor had several kilohms of on resistance, so the boost capacitor barely reached the source at 8 GHz and boost high could give less peaking than boost low. The switch is now a 32-fin slvt device of 210 ohm at ss_hot, which keeps its pole with the boost capacitor above 20 GHz.
 
-4.3 Over-boost closed the eye
------------------------------
-
-With 7 to 9 dB of peaking and its zero near 1 GHz, the equaliser lifted the band between 1 and 4 GHz, where the trace loses little, and left a long tail of residual ISI. The eye closed further as the boost rose. The zero was moved up by cutting the boost capacitance, and boost high now gives 5.6 dB at tt and 6.1 dB at ss_hot, below the 7 dB first planned, with an eye width of 0.70 UI at ss_hot.
-
-4.4 Outer levels compressed
----------------------------
-
-At a PAM4 outer level one device of the data branch nearly cuts off while the other is held near its degeneration limit, so the total transconductance falls. The outer DC steps are 25% to 35% smaller than the middle step, and the lowest eye is the worst eye at every corner. Less degeneration widens the linear range but lowers the peaking, and the chosen values favour the eye on the stand-in trace. This limit is open. The worst eye at ss_hot is 33.5 mV, below the 60 mV target for the slicer input. With A near 0.56 at ss_hot the ideal middle step is only 62 mV, so the 60 mV target cannot be met at that gain even with a linear stage. Note that the compression also pulls the outer thresholds toward the middle, which eases the DAC range.
-
-4.5 First trace stand-in too steep
+4.3 First trace stand-in too steep
 ----------------------------------
 
-The first stand-in trace took its loss from a dielectric branch that rose with the square of frequency, reaching 22 dB at 16 GHz. No equaliser setting opened its eye. The stand-in now combines skin-like R-L branches with a small dielectric branch and loses 4.3, 7.0 and 11.8 dB at 4, 8 and 16 GHz.
+The first stand-in trace took its loss from a dielectric branch that rose with the square of frequency, reaching 22 dB at 16 GHz, and no equaliser setting opened its eye. The eye deck now uses the real TX and chan_long.
+
+4.4 Divider load set neither gain nor common mode
+-------------------------------------------------
+
+The first design loaded each branch with a 700/700 ohm divider, which drew 1 mA of the block's 1.33 mA, gave a gain from the pad of 0.56 to 0.64 and left the common mode 7.6 mV below v50 at ff_cold. Its response peaked at 14 to 20 GHz. The divider's Thevenin resistance was raised to about 1.5 kohm and the input devices were enlarged and more heavily degenerated. With the same degenerated inverter alone, the gain then ran from 0.65 at ss_hot to 0.76 at ff_cold, because gm x Rs is limited to about 4 by the headroom between the mid-supply input and the source, and the open-loop common mode moved by 22 mV at ss_hot. The diodes in the load (section 1) flattened the gain, and the common-mode loop took up the rest.
+
+4.5 Common-mode loop with the wrong sense
+-----------------------------------------
+
+The first loop took ``outp`` on the output side of the five-transistor amplifier, which inverts, so the loop was positive. ``trim`` ran to 0.15 V and both outputs sat 132 mV above v50 at tt. ``outp`` now drives the diode side of the amplifier.
+
+4.6 Trim source at its end at ss_hot
+------------------------------------
+
+With a symmetric divider the trim source was almost off at ss_hot (``trim`` at 0.52 V on a 0.665 V supply) and the common mode stayed 10.4 mV high. The divider was moved below mid-supply (4.0 and 2.4 kohm), so the trim source carries current at every corner. The amplifier's systematic offset, about 3 mV while ``trim`` sat 50 mV below its mirror's diode voltage, was removed by widening the trim source to 20 fins, which brings ``trim`` near that voltage.
+
+4.7 Peaking taken on a lumped load
+----------------------------------
+
+The sizes were first chosen with 13 fF on each output in place of the slicer inputs. Behind rx_calmux the slicers load the output less at high frequency, and the same design gave 9.2 dB at 8 GHz with its peak at 11.9 GHz. The benches now load the CTLE with six rx_calmux and rx_slicer instances, and the 6 fF output capacitor brings the peak down.
+
+4.8 Boost of 7 dB closed the outer eyes at ss_hot
+-------------------------------------------------
+
+With 34 fF of boost capacitance the boost at 8 GHz was 8.1, 7.2 and 7.2 dB at tt, ss_hot and ff_cold, close to the 7 dB loss of chan_long, but the worst eye at ss_hot was 15.7 mV and 0.50 UI, against 25.6 mV for the first design. The zero near 1.7 GHz lifted the band where the trace loses little, and the outer levels, already compressed (section 4.9), took most of the extra swing. The boost capacitance was stepped down on the eye deck at ss_hot, with the results below, and 14 fF fixed with 12 fF switched (26 fF with boost high) was kept. With boost high it gives 5.5 and 5.7 dB at 8 GHz at tt and ss_hot and 3.8 dB at ff_cold, below the 7 dB of the trace, and with boost low 1.2 to 3.0 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed and switched capacitance (fF)
+     - worst eye at ss_hot (mV)
+     - worst width (UI)
+   * - 14 and 34
+     - 15.7
+     - 0.50
+   * - 10 and 24
+     - 23.2
+     - 0.60
+   * - 8 and 18
+     - 25.6
+     - 0.64
+   * - 6 and 12
+     - 27.1
+     - 0.57
+   * - 5 and 6
+     - 11.1
+     - 0.38
+
+4.9 Outer levels compressed
+---------------------------
+
+At a PAM4 outer level the input device's source follows its gate while its drain moves the other way by A times the input step, so its drain-source voltage falls by about 1.75 times the step. At the lowest pad level the pmos runs out of headroom, and at the highest the nmos does. The outer DC steps are 27% to 35% smaller than the middle step, and the lowest eye is the worst eye at ss_hot. At ss_hot the lowest step is 40 mV, the same as in the first design at its lower gain, so the extra gain reaches only the middle eye. Two changes were tried on an operating-point deck with a 149 mV input step at ss_hot, where the ratio of outer to middle step was 0.73 and 0.76. Branches coupled at their sources through a resistor, which splits the output swing between ``outp`` and ``outn``, gave 0.69 and 0.74. Input devices of 30 and 36 fins with 1.5 kohm of degeneration gave 0.80 and 0.81, but the boost at 8 GHz fell from 7.2 to 4.8 dB with the same capacitors. This limit is open, and the ss_hot eye stays at 25 mV against the 40 mV target.
+
+4.10 DC sweep of the driver singular at ff_cold
+-----------------------------------------------
+
+A nested DC sweep of both tx_sst inputs stopped with a singular matrix at ff_cold. The deck now takes one operating point a symbol, with the driver inputs changed by ``alter``.
+
+4.11 Peak frequency follows the passive spread
+----------------------------------------------
+
+The zero, the source pole and the output pole are all set by resistor and capacitor products, which move by 0.64 to 1.44 times between ff_cold and ss_hot. The first peak of the boost-high response is therefore at 8.5 GHz at ss_hot, 12.5 GHz at tt and 18.9 GHz at ff_cold, and only ss_hot peaks near 8 GHz. The maximum lies 0.6 dB above the gain at 8 GHz at tt and 1.9 dB above it at ff_cold. Gate capacitors, whose value does not follow cspread, would hold the capacitor half of each product (as in clk_delay) and narrow the spread to that of the resistors, 0.8 to 1.2 times. This has not been tried.
+
