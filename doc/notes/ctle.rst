@@ -144,15 +144,15 @@ The eye below is measured at the data input of one slicer in ``benches/blocks/ct
    * - worst eye height (mV)
      - 40.7
      - 25.1
-     - FFEH
+     - 44.1
    * - worst eye width (UI)
      - 0.70
      - 0.65
-     - FFEW
+     - 0.69
    * - middle eye height (mV)
      - 61.9
      - 54.3
-     - FFEM
+     - 52.9
 
 The ss_hot eye misses the 40 mV target, and its lowest eye sets the figure (section 4.9). The first equaliser gave 25.6 mV and 0.73 UI on the same deck at ss_hot, with a middle eye of 39.3 mV.
 
@@ -224,7 +224,7 @@ With 34 fF of boost capacitance the boost at 8 GHz was 8.1, 7.2 and 7.2 dB at tt
 4.9 Outer levels compressed
 ---------------------------
 
-At a PAM4 outer level the input device's source follows its gate while its drain moves the other way by A times the input step, so its drain-source voltage falls by about 1.75 times the step. At the lowest pad level the pmos runs out of headroom, and at the highest the nmos does. The outer DC steps are 27% to 35% smaller than the middle step, and the lowest eye is the worst eye at ss_hot. At ss_hot the lowest step is 40 mV, the same as in the first design at its lower gain, so the extra gain reaches only the middle eye. Two changes were tried on an operating-point deck with a 149 mV input step at ss_hot, where the ratio of outer to middle step was 0.73 and 0.76. Branches coupled at their sources through a resistor, which splits the output swing between ``outp`` and ``outn``, gave 0.69 and 0.74. Input devices of 30 and 36 fins with 1.5 kohm of degeneration gave 0.80 and 0.81, but the boost at 8 GHz fell from 7.2 to 4.8 dB with the same capacitors. This limit is open, and the ss_hot eye stays at 25 mV against the 40 mV target.
+At a PAM4 outer level the input device's source follows its gate while its drain moves the other way by A times the input step, so its drain-source voltage falls by about 1.75 times the step. At the lowest pad level the nmos is near cut-off while the pmos runs out of headroom, and the reverse holds at the highest level. The outer DC steps are 27% to 35% smaller than the middle step, and the lowest eye is the worst eye at ss_hot. At ss_hot the lowest step is 40 mV, the same as in the first design at its lower gain, so the extra gain reaches only the middle eye. Three changes were tried on an operating-point deck with a 149 mV input step at ss_hot, where the ratio of outer to middle step was 0.73 and 0.76. Branches coupled at their sources through a resistor, which splits the output swing between ``outp`` and ``outn``, gave 0.69 and 0.74. Input devices of 30 and 36 fins with 1.5 kohm of degeneration gave 0.80 and 0.81, but the boost at 8 GHz fell from 7.2 to 4.8 dB with the same capacitors. With the final capacitors, 1.4 kohm on the pmos side only, which raises the pmos source, gave 0.70 and 0.75. This limit is open, and the ss_hot eye stays at 25 mV against the 40 mV target.
 
 4.10 DC sweep of the driver singular at ff_cold
 -----------------------------------------------
