@@ -36,7 +36,7 @@ Rdn    out  vss    {2400*rspread}
 Ndn    out  out    vss  vss  nmos_slvt  l=20n nfin=2                       $ corner-tracking part of the load, 0.33 mS with Ndp at tt
 Ndp    out  out    vdd  vdd  pmos_slvt  l=20n nfin=2
 Ntrim  out  trim   vdd  vdd  pmos_slvt  l=20n nfin=20                      $ 65 uA at tt, 43 uA at ss_hot, 96 uA at ff_cold
-Cout   out  vss    {6f*cspread}                                            $ output pole near 9 GHz at tt, so the peak sits near 8 GHz
+Cout   out  vss    {6f*cspread}                                            $ output pole near 9 GHz at tt
 
 * ---------------------------------------------------------------- wire loads
 Cwsn   sn   vss    {0.15f*cspread}

@@ -21,7 +21,7 @@ The common-mode loop is a five-transistor amplifier of about 20 uA. It compares 
 
 The ``boost`` bit adds 12 fF to each degeneration node through a 32-fin nmos switch. The pmos-side capacitor returns to vss rather than vdd, so one polarity of the bit drives all four switches. Boost changes only capacitance, so it does not move the gain at low frequency or the common mode. A 6 fF capacitor on each output places the output pole near 9 GHz at tt.
 
-The block has 26 transistors.
+The block has 18 transistors.
 
 2. Ports
 ========
@@ -154,7 +154,7 @@ The eye below is measured at the data input of one slicer in ``benches/blocks/ct
      - 54.3
      - 52.9
 
-The ss_hot eye misses the 40 mV target, and its lowest eye sets the figure (section 4.9). The first equaliser gave 25.6 mV and 0.73 UI on the same deck at ss_hot, with a middle eye of 39.3 mV.
+The ss_hot eye misses the 40 mV target, and its lowest eye sets the figure (section 4.9). The runner ``ctle.main`` repeats the termination trim and runs the three decks of this block and clk_rx in turn. At tt it printed the figures of these tables and took 263 CPU seconds, of which the eye deck takes about half. The first equaliser gave 25.6 mV and 0.73 UI on the same deck at ss_hot, with a middle eye of 39.3 mV.
 
 4. Design notes
 ===============
@@ -224,7 +224,7 @@ With 34 fF of boost capacitance the boost at 8 GHz was 8.1, 7.2 and 7.2 dB at tt
 4.9 Outer levels compressed
 ---------------------------
 
-At a PAM4 outer level the input device's source follows its gate while its drain moves the other way by A times the input step, so its drain-source voltage falls by about 1.75 times the step. At the lowest pad level the nmos is near cut-off while the pmos runs out of headroom, and the reverse holds at the highest level. The outer DC steps are 27% to 35% smaller than the middle step, and the lowest eye is the worst eye at ss_hot. At ss_hot the lowest step is 40 mV, the same as in the first design at its lower gain, so the extra gain reaches only the middle eye. Three changes were tried on an operating-point deck with a 149 mV input step at ss_hot, where the ratio of outer to middle step was 0.73 and 0.76. Branches coupled at their sources through a resistor, which splits the output swing between ``outp`` and ``outn``, gave 0.69 and 0.74. Input devices of 30 and 36 fins with 1.5 kohm of degeneration gave 0.80 and 0.81, but the boost at 8 GHz fell from 7.2 to 4.8 dB with the same capacitors. With the final capacitors, 1.4 kohm on the pmos side only, which raises the pmos source, gave 0.70 and 0.75. This limit is open, and the ss_hot eye stays at 25 mV against the 40 mV target.
+At a PAM4 outer level the input device's source follows its gate while its drain moves the other way by A times the input step, so its drain-source voltage falls by about 1.75 times the step. At the lowest pad level the nmos is near cut-off while the pmos runs out of headroom, and the reverse holds at the highest level. The outer DC steps are 27% to 35% smaller than the middle step, and the lowest eye is the worst eye at ss_hot. At ss_hot the lowest step is 40 mV, the same as in the first design at its lower gain, so the extra gain reaches only the middle eye. Three changes were tried on an operating-point deck with a 149 mV input step at ss_hot, where the ratio of outer to middle step was 0.73 and 0.76. Branches coupled at their sources through a resistor, which splits the output swing between ``outp`` and ``outn``, gave 0.69 and 0.74. Input devices of 30 and 36 fins with 1.5 kohm of degeneration gave 0.80 and 0.81, but the boost at 8 GHz fell from 7.2 to 4.8 dB with the same capacitors. With the final capacitors, 1.4 kohm on the pmos side only, which raises the pmos source, gave 0.70 and 0.75. Finally 1.65 kohm on the nmos side and 2.2 kohm on the pmos side balanced the two ratios at 0.755 and 0.748, but the eye deck at ss_hot gave 25.3 mV, no better than the 25.1 mV of the symmetric design. This limit is open, and the ss_hot eye stays at 25 mV against the 40 mV target.
 
 4.10 DC sweep of the driver singular at ff_cold
 -----------------------------------------------
