@@ -127,6 +127,8 @@ The table below gives the figures printed by ``benches/blocks/rx_ctle.sp``. The 
      - 60
      - 86
 
+The lane's own noise deck (``lane.front_noise``, through rx_calmux to the slicer input) gives 1.54 mV rms at tt with this equaliser. In the blocks bench's pulse run at tt the linear pulse fit leaves 3.9 mV rms of residue on the long trace and 7.2 mV on the short trace, where the first equaliser left 5.1 mV on the short trace, because the larger gain drives the outer levels further into compression.
+
 The input offset of about 15 mV sigma is below the 21 mV that the DAC range budget assumes, and the budget still uses 21 mV. The divider current is 0.11 mA a branch at tt against 0.5 mA in the first design, and the block's power is within the 1.0 mW budget at every corner.
 
 3.2 Slicer-input eye
