@@ -220,4 +220,4 @@ The figures below come from ``benches/blocks/clk_rx.sp``, with clk_delay at code
      - 55
      - 61
 
-Mismatch on N1 and N2 (``dvt_n``, ``dvt_p``) moves the first stage's trip point against the second's, and its effect on the duty cycle has not been measured.
+Mismatch on N1 and N2 (``dvt_n``, ``dvt_p``) moves the first stage's trip point against the second's. With ``dvt_n`` at 15 mV (one sigma) the duty-cycle error at tt is +1.20 ps, 1.38 ps from the matched figure, so the receiver meets 1 ps only without mismatch. The bias point and the slicing point must come from the same devices to remove this term, which the present stage arrangement does not do.
