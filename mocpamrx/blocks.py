@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import calibration, dac, deck, delay, lane, logic, model, termination
+from . import calibration, ctle, dac, deck, delay, lane, logic, model, termination
 from .link import Codes
 from .spice import SpiceError
 
@@ -22,6 +22,8 @@ PRINTED = {
              "term_ohm_8ghz", "term_power_mw", "cal_offset_code",
              "cal_offset_timeout", "cal_runs"),
     "dac": ("dac_low_pct", "dac_high_pct", "dac_min_step_lsb", "dac_lsb_pct"),
+    "ctle": ("ctle_gain", "ctle_peak_ghz", "ctle_cm_error_mv", "ctle_power_mw",
+             "ctle_dac_slack_mv", "clk_rx_duty_error_ps"),
     "delay": ("delay_step_ps", "delay_range_ps", "delay_code0_ps",
               "delay_duty_shift_ps"),
 }
@@ -143,9 +145,18 @@ def main():
     results["dac"], results["delay"], results["term"] = figures_dac, figures_delay, term
     term_codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
 
-    # pulse responses of both traces and the noise at the slicer input
-    fits = pulse_run(ctx, term_codes)
-    noise = lane.front_noise(ctx, lane.Codes(term=term_codes))
+    # pulse responses of both traces, the noise at the slicer input, and the
+    # CTLE and clock receiver on their own decks, side by side
+    with ThreadPoolExecutor(4) as pool:
+        pulse_job = pool.submit(pulse_run, ctx, term_codes)
+        noise_job = pool.submit(lane.front_noise, ctx, lane.Codes(term=term_codes))
+        ctle_job = pool.submit(ctle.ctle_run, ctx.folder / "ctle", ctx.vdd,
+                               term_codes, ctx.timeout)
+        clk_rx_job = pool.submit(ctle.clk_rx_run, ctx.folder / "clk_rx", ctx.vdd,
+                                 ctx.timeout)
+        fits, noise = pulse_job.result(), noise_job.result()
+        results["ctle"] = ctle_job.result()
+        results["ctle"].update(clk_rx_job.result())
 
     # model cases and margins; clk180 rises on the line's falling edge, which
     # enters half a period after the rising one

@@ -28,11 +28,12 @@ LANE_DECK   = "lane/lane.sp"
 # The checked symbols run in SEGMENTS transients side by side. Each has WARM
 # symbols before its checked stretch, for the channel's memory and the
 # clock path to start, and TAIL after it, for the demux and the 1:2 capture
-# to deliver the last word.
+# to deliver the last word. The clock receiver's bias takes about 2 ns to
+# settle from the supply ramp at ss_hot, so WARM covers 2 ns.
 CHECKED     = 512
 SEGMENTS    = 4
 PER_SEGMENT = CHECKED // SEGMENTS
-WARM        = 24
+WARM        = 32
 TAIL        = 24
 MSB_SEED    = 0x1357
 LSB_SEED    = 0x52C9
