@@ -12,7 +12,7 @@ Ntail   tail  clk   vss   vss  nmos_lvt   l=20n nfin=10  $ tail sized for 35 ps 
 Ninp    x1    inp   tail  vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inp}  $ small input capacitance for the CTLE
 Ninn    x2    inn   tail  vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inn}  $ matches Ninp
 Nthp    x2    thp   tail  vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thp}  $ 3.5 x the data pair sets G
-Nthn    x1    thn   tail  vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thn}  $ matches Nthp
+Nthn    x1    ref   tail  vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thn}  $ matches Nthp
 
 * regeneration
 Nlatn1  a1    a2    x1    vss  nmos_slvt  l=20n nfin=3   $ larger gives no speed, load-limited
@@ -27,25 +27,39 @@ Npre3   x1    clk   vdd   vdd  pmos_lvt   l=20n nfin=1   $ minimum, a1 also pull
 Npre4   x2    clk   vdd   vdd  pmos_lvt   l=20n nfin=1   $ matches Npre3
 
 * output buffers
-* The buffers keep the latch load on a1 and a2 independent of the last
-* decision. Their threshold is skewed low so the common-mode dip of a1 and
-* a2 at the start of evaluation does not reach the reset drivers.
+* Each latch node drives one inverter and nothing else, so its load at the
+* start of evaluation is the same whatever the last decision. A pmos of the
+* set-reset latch on a1 or a2 loaded them by the state of q and moved the
+* trip point 3.5 mV against the last decision. The first inverters switch
+* low, so the common-mode dip of a1 and a2 does not reach the latch.
 Nbp1    b1    a1    vdd   vdd  pmos_lvt   l=20n nfin=2   $ weak pull-up, low threshold
 Nbn1    b1    a1    vss   vss  nmos_slvt  l=20n nfin=2   $ strong pull-down, low threshold
 Nbp2    b2    a2    vdd   vdd  pmos_lvt   l=20n nfin=2   $ matches Nbp1
 Nbn2    b2    a2    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Nbn1
+Ncp1    c1    b1    vdd   vdd  pmos_slvt  l=20n nfin=2   $ drives one set pmos
+Ncn1    c1    b1    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Ncp1
+Ncp2    c2    b2    vdd   vdd  pmos_slvt  l=20n nfin=2   $ matches Ncp1
+Ncn2    c2    b2    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Ncp1
 
 * set-reset latch
-* q rises straight from a1 and falls one buffer later from a2. The keeper
-* only holds q and qb through the precharge phase.
-Nsetp   q     a1    vdd   vdd  pmos_slvt  l=20n nfin=3   $ overpowers the rvt keeper quickly
+* q rises two inverters after a1 falls and falls one inverter after a2
+* falls. The keeper only holds q and qb through the precharge phase.
+Nsetp   q     c1    vdd   vdd  pmos_slvt  l=20n nfin=3   $ overpowers the rvt keeper quickly
 Nsetn   q     b2    vss   vss  nmos_slvt  l=20n nfin=3   $ matches Nsetp
-Nrstp   qb    a2    vdd   vdd  pmos_slvt  l=20n nfin=3   $ matches Nsetp
+Nrstp   qb    c2    vdd   vdd  pmos_slvt  l=20n nfin=3   $ matches Nsetp
 Nrstn   qb    b1    vss   vss  nmos_slvt  l=20n nfin=3   $ matches Nsetp
 Nkp1    q     qb    vdd   vdd  pmos_rvt   l=20n nfin=1   $ weakest keeper
 Nkn1    q     qb    vss   vss  nmos_rvt   l=20n nfin=1   $ weakest keeper
 Nkp2    qb    q     vdd   vdd  pmos_rvt   l=20n nfin=1   $ weakest keeper
 Nkn2    qb    q     vss   vss  nmos_rvt   l=20n nfin=1   $ weakest keeper
+
+* reference hold
+* thn reaches its gate through a copy of the network that holds the
+* selector output (200 fF behind up to about 40 kohm), so both threshold
+* gates see the same capacitance at the clock rate and the kickback of the
+* two gates stays common-mode. Decks that start from uic must set ref.
+Rref    thn   ref   {30k*rspread}    $ selector's mean source resistance over the fine codes
+Cref    ref   vss   {200f*cspread}   $ equal to Cvth of rx_thsel
 
 * wire loads
 Ctail   tail  vss   {0.15f*cspread}
@@ -55,4 +69,7 @@ Ca1     a1    vss   {0.15f*cspread}
 Ca2     a2    vss   {0.15f*cspread}
 Cb1     b1    vss   {0.15f*cspread}
 Cb2     b2    vss   {0.15f*cspread}
+Cc1     c1    vss   {0.15f*cspread}
+Cc2     c2    vss   {0.15f*cspread}
+Cref_w  ref   vss   {0.15f*cspread}
 .ends rx_slicer
