@@ -210,6 +210,7 @@ def initial_include(vdd, thresholds, dac_table):
         nodes.pop("vth")
         values.update({f"xlane.xslice{s}.xth.{n}": v for n, v in nodes.items()})
         values[f"xlane.xslice{s}.vth"] = dac_table[code]
+        values[f"xlane.xslice{s}.xslicer.ref"] = vdd / 2
     return ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in values.items())
 
 

@@ -14,12 +14,13 @@ from .spice import ROOT, SpiceError, corner_name, corners, write_corner_files
 DECK = "blocks/slicer.sp"
 VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
 
-# Codes on the fourth fine tap either side of a coarse tap, where the
-# selector's source resistance equals that of the slicer's reference feed
+# Codes four LSB either side of the middle, on fine taps where the
+# selector's source resistance equals that of the slicer's reference feed.
+# Each ramp is centred on G_CENTRE times the nominal threshold, so any G
+# from about 3.0 to 4.2 crosses it.
 MID_CODE = 128
-MEMORY_CODE = 132
-GAIN_CODES = (108, 148)
-G_DESIGN = 3.5
+CODES = (124, 132)
+G_CENTRE = 3.6
 LSB_SPAN = 0.30 / 256   # DAC LSB as a share of the supply
 
 PERIOD = 125e-12
@@ -28,10 +29,8 @@ WARM = 0.35e-9          # first edges settle the slicer and demux from uic
 READ_AFTER = 110e-12    # q is read this long after its clock edge
 SKIP_EDGES = 2
 
-# Ramps: half span about the expected trip, cycles a leg and legs. The
-# gain ramps rise only and read the trip after a previous 0 at both codes.
-MEMORY_RAMP = (2.0e-3, 16, 2)
-GAIN_RAMP = (12.0e-3, 12, 1)
+# Half span about the expected trip, cycles a leg and legs
+RAMP = (2.0e-3, 12, 2)
 REGEN_CYCLES = 9
 REGEN_OVERDRIVE = 1.0e-3
 
@@ -197,14 +196,14 @@ def expected_threshold(code, vdd):
 
 
 def run_wave(folder, code, vdd, points, timeout):
-    t_stop = points[-1][0] + 0.1e-9
+    t_stop = float(f"{points[-1][0] + 0.1e-9:.4e}")   # as the deck reads it
     deck.run(DECK, folder, {"slicer.inc": include(code, vdd, points, t_stop)},
              timeout=timeout)
     return deck.read_waveform(Path(folder) / "slicer.dat", VECTORS, t_stop)
 
 
 def measure(corner=None, folder=None, timeout=600):
-    """Slicer figures at one corner, from four runs in their own folders
+    """Slicer figures at one corner, from three runs in their own folders
     under folder; needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
     corner = corner or corner_name()
     folder = Path(folder or ROOT / "build" / "dev" / "slicer" / corner)
@@ -212,41 +211,43 @@ def measure(corner=None, folder=None, timeout=600):
     cpu_start = deck.cpu_seconds()
     deck.signoff_files()
 
-    # memory and gain ramps, two at a time
-    jobs = {"memory": (MEMORY_CODE, ramp_points(
-        G_DESIGN * expected_threshold(MEMORY_CODE, vdd), *MEMORY_RAMP))}
-    for name, code in zip(("low", "high"), GAIN_CODES):
-        centre = G_DESIGN * expected_threshold(code, vdd)
-        jobs[name] = (code, ramp_points(centre, *GAIN_RAMP))
+    # trips after a 0 and after a 1 at two codes, side by side
     with ThreadPoolExecutor(2) as pool:
-        futures = {name: pool.submit(run_wave, folder / name, code, vdd, pts, timeout)
-                   for name, (code, pts) in jobs.items()}
-        waves = {name: f.result() for name, f in futures.items()}
-
-    # G from the mean trips at two codes, then the memory at the middle
-    gains = {}
-    for name in ("low", "high"):
-        trips_, vt = ramp_trips(*waves[name], vdd, G_DESIGN, previous=(0,))
-        gains[name] = (trips_[0][0], vt)
-    gain = (gains["high"][0] - gains["low"][0]) / (gains["high"][1] - gains["low"][1])
+        futures = [pool.submit(run_wave, folder / f"code{code}", code, vdd,
+                               ramp_points(G_CENTRE * expected_threshold(code, vdd), *RAMP),
+                               timeout) for code in CODES]
+        waves = [f.result() for f in futures]
+    found = [ramp_trips(*wave, vdd, G_CENTRE) for wave in waves]
+    means = [(t[0][0] + t[1][0]) / 2 for t, _ in found]
+    gain = (means[1] - means[0]) / (found[1][1] - found[0][1])
     if not 1.0 < gain < 10.0:
         raise SpiceError(f"G of {gain:.3f} is not a slicer's")
-    trips_, vt_mean = ramp_trips(*waves["memory"], vdd, gain)
-    memory = trips_[1][0] - trips_[0][0]
+
+    # each code again with the measured G for the threshold drift
+    found = [ramp_trips(*wave, vdd, gain) for wave in waves]
+    memories = [t[1][0] - t[0][0] for t, _ in found]
+    worst = int(np.argmax(np.abs(memories)))
+    memory = memories[worst]
+    step = max(max(t[0][1], t[1][1]) for t, _ in found)
+    trips_, vt_mean = found[1]
     centre = (trips_[0][0] + trips_[1][0]) / 2
 
-    # regeneration from 1 mV about the trip point, following the memory
-    # run's threshold drift
-    t_mem, w_mem = waves["memory"]
+    # regeneration from 1 mV about the upper trip point, following its
+    # ramp run's threshold drift
+    t_mem, w_mem = waves[1]
     edges_mem = clock_edges(t_mem, w_mem["v(clk)"], vdd)
     vt_edges = np.interp(edges_mem[:REGEN_CYCLES], t_mem, w_mem["vt"])
     centres = centre + gain * (vt_edges - vt_mean)
     points = toggle_points(list(centres), REGEN_OVERDRIVE, edges_mem[0])
     points.append((edges_mem[0] + REGEN_CYCLES * PERIOD, points[-1][1]))
-    t, w = run_wave(folder / "regen", MEMORY_CODE, vdd, points, timeout)
+    t, w = run_wave(folder / "regen", CODES[1], vdd, points, timeout)
     edges, vd, vt, dec = decisions(t, w, vdd)
     edges, vd, vt, dec = (a[SKIP_EDGES:] for a in (edges, vd, vt, dec))
     overdrive = np.abs(vd - centre - gain * (vt - vt_mean))
+    if overdrive.min() < 0.5 * REGEN_OVERDRIVE or overdrive.max() > 1.5 * REGEN_OVERDRIVE:
+        raise SpiceError(f"the regeneration run's overdrive spans "
+                         f"{overdrive.min() * 1e3:.2f} to {overdrive.max() * 1e3:.2f} mV, "
+                         f"not {REGEN_OVERDRIVE * 1e3:.1f} mV")
     slow, fast = regeneration(t, w, vdd, edges, dec)
     peak, residue = kickback(t, w["vt"], edges)
 
@@ -254,7 +255,8 @@ def measure(corner=None, folder=None, timeout=600):
     return {
         "slicer_memory_mv": abs(memory) * 1e3,
         "slicer_memory_signed_mv": memory * 1e3,
-        "slicer_memory_step_mv": max(trips_[0][1], trips_[1][1]) * 1e3,
+        "slicer_memory_step_mv": step * 1e3,
+        "slicer_memory_code": CODES[worst],
         "slicer_offset_mv": (centre - gain * vt_mean) * 1e3,
         "slicer_g": gain,
         "slicer_regen_ps": slow * 1e12,

@@ -479,7 +479,8 @@ def test_initial_include_names_and_values():
         assert values[f"xlane.xslice{s}.xth.fine16"] == pytest.approx(high, abs=1e-5)
         assert values[f"xlane.xslice{s}.xth.code0b"] == \
             pytest.approx(0.0 if code & 1 else VDD, abs=1e-5)
-    assert len(values) == 17 + 3 + 6 * len(trips.selector_levels(0, VDD))
+        assert values[f"xlane.xslice{s}.xslicer.ref"] == pytest.approx(0.35, abs=1e-5)
+    assert len(values) == 17 + 3 + 6 * (len(trips.selector_levels(0, VDD)) + 1)
 
 
 @pytest.mark.parametrize("thresholds, size", [
