@@ -23,6 +23,8 @@ CODES = (124, 132)
 G_CENTRE = 3.6
 LSB_SPAN = 0.30 / 256   # DAC LSB as a share of the supply
 
+MISMATCH = ("dvt_inp", "dvt_inn", "dvt_thp", "dvt_thn")
+
 PERIOD = 125e-12
 EVALUATE = 62.5e-12
 WARM = 0.35e-9          # first edges settle the slicer and demux from uic
@@ -66,12 +68,16 @@ def toggle_points(centres, overdrive, first_edge):
     return points
 
 
-def include(code, vdd, points, t_stop):
-    """slicer.inc: stop time, code bits and data sources."""
+def include(code, vdd, points, t_stop, mismatch=None):
+    """slicer.inc: stop time, mismatch, code bits and data sources."""
     if not 0 <= code <= 255:
         raise ValueError(f"threshold code {code} lies outside 0..255")
+    mismatch = dict(mismatch or {})
+    if set(mismatch) - set(MISMATCH):
+        raise ValueError(f"unknown mismatch parameters {sorted(set(mismatch) - set(MISMATCH))}")
     cm = vdd / 2
     lines = [f".param tstop={t_stop:.6e}", f".csparam tstop={t_stop:.6e}"]
+    lines += [f".param {name}={mismatch.get(name, 0.0):.6f}" for name in MISMATCH]
     lines += [f"Vcode{bit} code{bit} 0 {vdd if (code >> bit) & 1 else 0:.4f}"
               for bit in range(8)]
     for side, sign in (("p", 0.5), ("n", -0.5)):
@@ -195,9 +201,10 @@ def expected_threshold(code, vdd):
     return (code - MID_CODE) * LSB_SPAN * vdd
 
 
-def run_wave(folder, code, vdd, points, timeout):
+def run_wave(folder, code, vdd, points, timeout, mismatch=None):
     t_stop = float(f"{points[-1][0] + 0.1e-9:.4e}")   # as the deck reads it
-    deck.run(DECK, folder, {"slicer.inc": include(code, vdd, points, t_stop)},
+    deck.run(DECK, folder,
+             {"slicer.inc": include(code, vdd, points, t_stop, mismatch)},
              timeout=timeout)
     return deck.read_waveform(Path(folder) / "slicer.dat", VECTORS, t_stop)
 
@@ -268,6 +275,33 @@ def measure(corner=None, folder=None, timeout=600):
         "dac_power_uw": -float(np.mean(w["idac"][late])) * vdd * 1e6,
         "cpu_seconds": deck.cpu_seconds() - cpu_start,
     }
+
+
+def mismatch_gain(corner, folder, mismatch, timeout=600):
+    """G of one slicer with delvtrand on its input devices.
+
+    A rising ramp over +-30 mV finds the trip at the upper code about the
+    offset that the pairs' shifts predict, then two-way ramps of +-10 mV at
+    both codes read the trips to 0.6 mV, so G to about 5%.
+    """
+    folder = Path(folder)
+    vdd = float(corners()[corner]["vdd"])
+    m = {name: mismatch.get(name, 0.0) for name in MISMATCH}
+    # a positive delvtrand strengthens the device here
+    offset = G_CENTRE * (m["dvt_thp"] - m["dvt_thn"]) - (m["dvt_inp"] - m["dvt_inn"])
+    upper = G_CENTRE * expected_threshold(CODES[1], vdd) + offset
+    wave = run_wave(folder / "coarse", CODES[1], vdd,
+                    ramp_points(upper, 30e-3, 15, legs=1), timeout, m)
+    coarse = ramp_trips(*wave, vdd, G_CENTRE, previous=(0,))[0][0][0]
+    shift = G_CENTRE * (expected_threshold(CODES[0], vdd) - expected_threshold(CODES[1], vdd))
+    with ThreadPoolExecutor(2) as pool:
+        futures = [pool.submit(run_wave, folder / f"code{code}", code, vdd,
+                               ramp_points(coarse + (shift if code == CODES[0] else 0.0),
+                                           10e-3, 16), timeout, m)
+                   for code in CODES]
+        found = [ramp_trips(*f.result(), vdd, G_CENTRE) for f in futures]
+    means = [(t[0][0] + t[1][0]) / 2 for t, _ in found]
+    return (means[1] - means[0]) / (found[1][1] - found[0][1]), means[1]
 
 
 def main(argv):

@@ -168,3 +168,17 @@ def test_measure_without_signoff_files_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SpiceError):
         slicer.measure("tt", tmp_path)
+
+
+def test_include_writes_every_mismatch_parameter():
+    text = slicer.include(132, VDD, slicer.ramp_points(0.0, 2e-3, 4), 1e-9,
+                          {"dvt_thn": -0.012})
+    assert ".param dvt_thn=-0.012000" in text
+    for name in ("dvt_inp", "dvt_inn", "dvt_thp"):
+        assert f".param {name}=0.000000" in text
+
+
+def test_include_rejects_an_unknown_mismatch_parameter():
+    with pytest.raises(ValueError):
+        slicer.include(132, VDD, slicer.ramp_points(0.0, 2e-3, 4), 1e-9,
+                       {"dvt_tail": 0.01})

@@ -4,8 +4,8 @@ slicer: one receiver slice on its ladder, data from a CTLE-like source
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- includes
-* slicer.inc holds the run's stop time, code bits and the data waveform
-* of each side
+* slicer.inc holds the run's stop time, the slicer's mismatch, the code
+* bits and the data waveform of each side
 .include header.spice
 .include cells.spice
 .include ../../spice/rx_slice.sp
@@ -50,6 +50,7 @@ Xslice   ctlep ctlen v50 vcal_up vcal_dn 0 0
 +        taps7 taps6 taps5 taps4 taps3 taps2 taps1 taps0
 +        code7 code6 code5 code4 code3 code2 code1 code0
 +        clk 0 clk2 w3 w2 w1 w0 vdd_dac vdd_slc vdd_dmx 0 rx_slice
++        dvt_inp={dvt_inp} dvt_inn={dvt_inn} dvt_thp={dvt_thp} dvt_thn={dvt_thn}
 Cw3      w3  0  {0.5f*cspread}   $ logic flop inputs
 Cw2      w2  0  {0.5f*cspread}
 Cw1      w1  0  {0.5f*cspread}
