@@ -20,7 +20,7 @@ VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
 # from about 3.0 to 4.2 crosses it.
 MID_CODE = 128
 CODES = (124, 132)
-G_CENTRE = 3.6
+G_CENTRE = 3.9
 LSB_SPAN = 0.30 / 256   # DAC LSB as a share of the supply
 
 MISMATCH = ("dvt_inp", "dvt_inn", "dvt_thp", "dvt_thn")
@@ -280,9 +280,9 @@ def measure(corner=None, folder=None, timeout=600):
 def mismatch_gain(corner, folder, mismatch, timeout=600):
     """G of one slicer with delvtrand on its input devices.
 
-    A rising ramp over +-30 mV finds the trip at the upper code about the
-    offset that the pairs' shifts predict, then two-way ramps of +-10 mV at
-    both codes read the trips to 0.6 mV, so G to about 5%.
+    A rising ramp over +-50 mV finds the trip at the upper code about the
+    offset that the pairs' shifts predict, then two-way ramps of +-14 mV at
+    both codes read the trips to 0.7 mV, so G to about 5%.
     """
     folder = Path(folder)
     vdd = float(corners()[corner]["vdd"])
@@ -291,13 +291,13 @@ def mismatch_gain(corner, folder, mismatch, timeout=600):
     offset = G_CENTRE * (m["dvt_thp"] - m["dvt_thn"]) - (m["dvt_inp"] - m["dvt_inn"])
     upper = G_CENTRE * expected_threshold(CODES[1], vdd) + offset
     wave = run_wave(folder / "coarse", CODES[1], vdd,
-                    ramp_points(upper, 30e-3, 15, legs=1), timeout, m)
+                    ramp_points(upper, 50e-3, 20, legs=1), timeout, m)
     coarse = ramp_trips(*wave, vdd, G_CENTRE, previous=(0,))[0][0][0]
     shift = G_CENTRE * (expected_threshold(CODES[0], vdd) - expected_threshold(CODES[1], vdd))
     with ThreadPoolExecutor(2) as pool:
         futures = [pool.submit(run_wave, folder / f"code{code}", code, vdd,
                                ramp_points(coarse + (shift if code == CODES[0] else 0.0),
-                                           10e-3, 16), timeout, m)
+                                           14e-3, 20), timeout, m)
                    for code in CODES]
         found = [ramp_trips(*f.result(), vdd, G_CENTRE) for f in futures]
     means = [(t[0][0] + t[1][0]) / 2 for t, _ in found]

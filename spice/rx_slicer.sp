@@ -6,13 +6,17 @@
 + dvt_inp=0 dvt_inn=0 dvt_thp=0 dvt_thn=0
 
 * tail and input pairs
-* Both pairs share one tail at equal current density, so G is the fin ratio
-* 7/2 = 3.5. slvt keeps them in strong inversion at 0.33 V common mode.
-Ntail   tail  clk   vss   vss  nmos_lvt   l=20n nfin=10  $ tail sized for 35 ps from 1 mV at ss_hot
-Ninp    x1    inp   tail  vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inp}  $ small input capacitance for the CTLE
-Ninn    x2    inn   tail  vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inn}  $ matches Ninp
-Nthp    x2    thp   tail  vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thp}  $ 3.5 x the data pair sets G
-Nthn    x1    ref   tail  vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thn}  $ matches Nthp
+* Each pair has its own tail at the same fin density, so G is close to the
+* fin ratio 7/2 = 3.5. A shift of one pair's threshold voltage then moves
+* its own tail node and not the other pair's current, which keeps G within
+* reach of its nominal value under mismatch. slvt keeps both pairs in strong
+* inversion at 0.33 V common mode.
+Ntaild  taild clk   vss   vss  nmos_lvt   l=20n nfin=2   $ data share of the 9-fin tail
+Ntailt  tailt clk   vss   vss  nmos_lvt   l=20n nfin=7   $ threshold share, same density
+Ninp    x1    inp   taild vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inp}  $ small input capacitance for the CTLE
+Ninn    x2    inn   taild vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inn}  $ matches Ninp
+Nthp    x2    thp   tailt vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thp}  $ 3.5 x the data pair sets G
+Nthn    x1    ref   tailt vss  nmos_slvt  l=20n nfin=7   delvtrand={dvt_thn}  $ matches Nthp
 
 * regeneration
 Nlatn1  a1    a2    x1    vss  nmos_slvt  l=20n nfin=3   $ larger gives no speed, load-limited
@@ -62,7 +66,8 @@ Rref    thn   ref   {30k*rspread}    $ selector's mean source resistance over th
 Cref    ref   vss   {200f*cspread}   $ equal to Cvth of rx_thsel
 
 * wire loads
-Ctail   tail  vss   {0.15f*cspread}
+Ctaild  taild vss   {0.15f*cspread}
+Ctailt  tailt vss   {0.15f*cspread}
 Cx1     x1    vss   {0.15f*cspread}
 Cx2     x2    vss   {0.15f*cspread}
 Ca1     a1    vss   {0.15f*cspread}
