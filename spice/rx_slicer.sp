@@ -6,11 +6,11 @@
 + dvt_inp=0 dvt_inn=0 dvt_thp=0 dvt_thn=0
 
 * tail and input pairs
-* Each pair has its own tail at the same fin density, so G is close to the
-* fin ratio 7/2 = 3.5. A shift of one pair's threshold voltage then moves
-* its own tail node and not the other pair's current, which keeps G within
-* reach of its nominal value under mismatch. slvt keeps both pairs in strong
-* inversion at 0.33 V common mode.
+* Each pair has its own tail at the same fin density, so G follows the fin
+* ratio 7/2 (3.8 to 4.1 over the corners). A shift of one pair's threshold
+* voltage then moves its own tail node instead of drawing current from the
+* other pair, which keeps G above 3.5 under mismatch. slvt keeps both pairs
+* in strong inversion at 0.33 V common mode.
 Ntaild  taild clk   vss   vss  nmos_lvt   l=20n nfin=2   $ data share of the 9-fin tail
 Ntailt  tailt clk   vss   vss  nmos_lvt   l=20n nfin=7   $ threshold share, same density
 Ninp    x1    inp   taild vss  nmos_slvt  l=20n nfin=2   delvtrand={dvt_inp}  $ small input capacitance for the CTLE
@@ -40,10 +40,10 @@ Nbp1    b1    a1    vdd   vdd  pmos_lvt   l=20n nfin=2   $ weak pull-up, low thr
 Nbn1    b1    a1    vss   vss  nmos_slvt  l=20n nfin=2   $ strong pull-down, low threshold
 Nbp2    b2    a2    vdd   vdd  pmos_lvt   l=20n nfin=2   $ matches Nbp1
 Nbn2    b2    a2    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Nbn1
-Ncp1    c1    b1    vdd   vdd  pmos_slvt  l=20n nfin=2   $ drives one set pmos
-Ncn1    c1    b1    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Ncp1
-Ncp2    c2    b2    vdd   vdd  pmos_slvt  l=20n nfin=2   $ matches Ncp1
-Ncn2    c2    b2    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Ncp1
+Ncp1    c1    b1    vdd   vdd  pmos_slvt  l=20n nfin=1   $ restores c1 in the precharge phase only
+Ncn1    c1    b1    vss   vss  nmos_slvt  l=20n nfin=2   $ pulls the set pmos on, light load on b1
+Ncp2    c2    b2    vdd   vdd  pmos_slvt  l=20n nfin=1   $ matches Ncp1
+Ncn2    c2    b2    vss   vss  nmos_slvt  l=20n nfin=2   $ matches Ncn1
 
 * set-reset latch
 * q rises two inverters after a1 falls and falls one inverter after a2
@@ -59,9 +59,10 @@ Nkn2    qb    q     vss   vss  nmos_rvt   l=20n nfin=1   $ weakest keeper
 
 * reference hold
 * thn reaches its gate through a copy of the network that holds the
-* selector output (200 fF behind up to about 40 kohm), so both threshold
-* gates see the same capacitance at the clock rate and the kickback of the
-* two gates stays common-mode. Decks that start from uic must set ref.
+* selector output (200 fF behind the trees and up to 40 kohm of string), so
+* both threshold gates see the same capacitance at the clock rate and the
+* kickback of the two gates stays common-mode. Decks that start from uic
+* must set ref.
 Rref    thn   ref   {30k*rspread}    $ selector's mean source resistance over the fine codes
 Cref    ref   vss   {200f*cspread}   $ equal to Cvth of rx_thsel
 

@@ -5,14 +5,37 @@ Sampler: rx_slicer and rx_demux
 ---------
 
 rx_slicer is an nmos StrongARM latch. The data pair (2 fins) and the
-threshold pair (7 fins) share one tail at the same current density, so the
-threshold gain G is the fin ratio, 3.5. Both pairs are slvt because their
-gates sit at vdd/2 (0.33 V at ss_hot), where lvt devices carry half the
-current per fin. The latch outputs are buffered by inverters with a low
-switching threshold and drive a set-reset latch with a weak rvt keeper.
-q rises one gate after the winning latch node falls, and falls one buffer
-later. Mismatch parameters dvt_inp, dvt_inn, dvt_thp and dvt_thn are set as
-delvtrand on the four input devices.
+threshold pair (7 fins) each have their own clocked tail (2 and 7 fins), so
+both run at the same current density and the threshold gain G is set by the
+fin ratio. It comes out at 3.8 to 4.1 over the corners. Both pairs are slvt
+because their gates sit at vdd/2 (0.33 V at ss_hot), where lvt devices carry
+half the current per fin. Mismatch parameters dvt_inp, dvt_inn, dvt_thp and
+dvt_thn are set as delvtrand on the four input devices. A positive value
+strengthens its device.
+
+With one shared tail, a shift of the mean threshold voltage of one pair
+moved current from the other pair, and G changed by about 0.75% for each mV
+of difference between the two pairs' mean shifts. With a tail for each pair
+the shift moves that pair's own tail node instead, which degenerates it.
+
+Each latch node (a1, a2) drives one inverter with a low switching threshold
+and nothing else, so its load at the start of an evaluation is the same
+whatever the last decision was. A second inverter follows each of them. The
+set-reset latch is driven from these buffers only. q rises two inverters
+after a1 falls and falls one inverter after a2 falls, and a weak rvt keeper
+holds q and qb through the precharge phase.
+
+The threshold pair compares vth from rx_thsel with v50. vth is held on
+200 fF behind the selector trees and the fine string. The string adds
+nothing to the source resistance at a coarse tap, 40 kohm in its middle and
+26.6 kohm on average over the fine codes, and the trees add their own on
+top. thn therefore reaches its gate through a copy of that network inside
+the slicer (30 kohm and 200 fF to the internal node ref). Above about 100 MHz both threshold gates
+see 200 fF, so the kickback of the two gates is equal and cancels in
+thp - thn. Because the net charge that the gates receive in a full clock
+period is zero, the threshold nodes keep no decision-dependent DC shift
+beyond the small share that leaks through the resistors. A deck that starts
+from uic must give ref its initial value (vdd/2) beside vth.
 
 rx_demux is a four-stage shift register on its own clk followed by a
 four-bit output register. Every flop is a dynamic C2MOS master-slave flop.
@@ -43,26 +66,105 @@ word for clk180 one half period later. Seen from the clk0 edge after which
 clk2 rose (edge K), q0 to q3 hold the decisions launched after edges K-4 to
 K-1.
 
-2. Results
+2. Slicer bench
+---------------
+
+benches/blocks/slicer.sp is a plain deck of one rx_slice on rx_ladder. The
+data pair comes from PWL sources behind 330 ohm (the CTLE's output
+resistance) through the slice's rx_calmux in mission mode, thp comes from the
+slice's rx_thsel at the run's code, and q is loaded by the slice's rx_demux.
+The clock is an 8 GHz pulse behind 50 ohm into a two-stage driver of the
+clk_phase output size. mocpamrx/slicer.py writes the stimulus include, runs
+the deck and reads its waveforms. ``slicer.measure(corner, folder)`` returns
+the figures as a dict, and ``python -m mocpamrx.slicer CORNER`` prints them.
+
+Every run starts from an operating point. Under uic the device charges of
+the selector trees start from zero, take their charge from the 200 fF
+holds and move vth by 2 to 3 mV, which then decays over several ns. The
+demux flops have no DC path, so the deck sets a 10 Gohm shunt on every
+node, which moves vth by under 0.1 mV.
+
+Three runs are made at each corner. Two ramps of the data, up and back over
++-2 mV in 12 clock periods each way, sit at codes 124 and 132, where the
+selector's source resistance equals that of the reference feed. The trip
+point after a previous 0 lies between the highest data decided 0 and the
+lowest decided 1 among the cycles that follow a 0, and likewise after a 1.
+The data is referred to the run's mean thp - thn through G, so a slow drift
+of the threshold does not read as memory. The third run alternates the data
++-1 mV about the trip at code 132 and gives the regeneration, the kickback
+and the power. The figures are defined in the table below.
+
+========================== ==================================================
+Figure                     Definition
+========================== ==================================================
+slicer_memory_mv           trip after a 1 minus trip after a 0, magnitude,
+                           worse of the two codes
+slicer_memory_step_mv      data step between decisions on the ramp
+slicer_g                   difference of the mean trips over the difference
+                           of thp - thn, codes 124 and 132
+slicer_regen_ps            clk to q at vdd/2 with the data alternating
+                           +-1 mV about the trip, worse of rising and
+                           falling q
+slicer_kickback_mv         G times the peak of thp - thn about its value at
+                           the clock edge, within the evaluation phase
+slicer_kickback_residue_mv G times the change of thp - thn from one edge to
+                           the next, less the run's mean drift
+slicer_power_uw            slicer supply, with its set-reset latch
+dac_power_uw               ladder, one selector and one calmux decoder
+cpu_seconds                CPU of the three ngspice runs
+========================== ==================================================
+
+3. Results
 ----------
 
-The slicer figures below come from benches/blocks/slicer.sp. The
-thresholds are fed from 10 kohm and 100 fF (thp) and 1 kohm and 1 pF
-(thn), the data from 1 kohm, and q is loaded with an rx_demux. Delay is
-taken from the clk pin at vdd/2 with the data alternating each period, at
-+-1 mV and +-50 mV about the measured trip point.
+The slicer figures below come from ``python -m mocpamrx.slicer CORNER`` with
+no mismatch. The memory limit is 1 mV and the regeneration limit 45 ps at
+ss_hot.
 
-============================ ======= ======= =======
-Figure                       tt      ss_hot  ff_cold
-============================ ======= ======= =======
-offset at dvt = 0 (mV)       1.12    0.91    0.96
-trip point memory (mV)       -3.73   -4.15   -2.35
-G                            3.59    3.55    3.63
-clk to q, 1 mV (ps)          25.0    34.5    18.5
-clk to q, 50 mV (ps)         16.2    22.7    11.9
-kickback on thp (mV pk-pk)   1.31    0.97    1.92
-power per slicer (uW)        17.1    16.8    19.4
-============================ ======= ======= =======
+========================== ======= ======= =======
+Figure                     tt      ss_hot  ff_cold
+========================== ======= ======= =======
+slicer_memory_mv           0.02    0.28    0.04
+slicer_memory_step_mv      0.34    0.34    0.34
+slicer_offset_mv           0.14    0.08    0.14
+slicer_g                   3.99    4.06    3.81
+slicer_regen_ps            29.2    43.2    20.9
+slicer_kickback_mv         0.18    0.12    0.27
+slicer_kickback_residue_mv 0.001   0.001   0.002
+slicer_power_uw            15.7    17.4    17.3
+dac_power_uw               123     92      169
+cpu_seconds                55      75      62
+========================== ======= ======= =======
+
+Six slicers draw 0.09 mW at tt against the 1.5 mW budget. The ladder with
+one selector draws 0.12 mW, and each further selector adds only its fine
+string's current (under 0.1 uA), against 0.3 mW for the ladder and
+selectors.
+
+G with mismatch was read by ``slicer.mismatch_gain`` at tt on the six
+slicer seeds of the lane's mismatch values, with the trips found to about
+0.7 mV, so each G to about 5%. The table below gives G for the shared tail
+and for the tail of each pair. The runs of the second column used an earlier
+size of the inverters behind b1 and b2, which does not touch the input stage.
+
+========== ============= ============= =============
+Seed       offset (mV)   shared tail   own tails
+========== ============= ============= =============
+none       0             3.63          4.00
+slice0     27            3.12          3.79
+slice1     64            3.49          4.63
+slice2     -41           3.03          4.00
+slice3     -96           3.59          5.67
+slice4     45            3.86          4.21
+slice5     20            4.42          4.21
+========== ============= ============= =============
+
+The offset column is the trip at code 132 less its value without mismatch,
+from the runs with their own tails. The row without mismatch comes from the
+slicer bench for the shared tail and from ``slicer.mismatch_gain`` for the
+own tails. Every seeded slicer now has G of at
+least 3.5 at tt, and G grows with the offset that the threshold pair has
+to cancel.
 
 The demux figures below come from benches/blocks/demux.sp. A bench
 stand-in for two slicers (one on clk0, one on clk180) sends a 40-bit pattern
@@ -82,23 +184,62 @@ clk2 hold margin (ps)        22.6    26.4    21.3
 power per demux (uW)         17.4    16.8    18.3
 ============================ ======= ======= =======
 
-The slicer has 25 transistors and the demux 102.
+The slicer has 30 transistors and the demux 102.
 
-3. Design failures
+4. Design failures
 ------------------
 
 Offset from the last decision
     A NAND latch tied straight to the StrongARM outputs loaded them with a
     gate capacitance that depended on the stored state, and the trip point
-    moved by more than 5 mV toward the last decision. The latch nodes now
-    drive only inverters, whose load does not depend on the state.
+    moved by more than 5 mV toward the last decision. The latch nodes were
+    then buffered, but q still rose from a pmos whose gate was a1.
+
+Trip point against the last decision
+    With the set pmos of q on a1 and of qb on a2, the gate charge of each
+    depended on whether its drain sat at vdd or at ground, so the latch
+    node on the side of the last decision was the heavier. At tt the trip
+    point was -2.2 mV after a 0 and +1.3 mV after a 1, and the decisions
+    alternated over that window of 3.5 mV on a slow ramp. Both pmos now take
+    their gates from a second inverter, and the memory is under the ramp's
+    0.34 mV step at every corner. q rises one gate later, 43.4 ps from
+    1 mV at ss_hot.
 
 Slow set-reset latch
     A NOR latch behind the buffers needed three gate delays for q to rise,
     and 1 mV took 77 ps at ss_hot with a 35 ps clock edge. The latch now
-    sets q directly from the latch node through a pmos and keeps it with a
-    weak rvt keeper. The tail grew from 6 to 10 fins and the bench clock
-    driver to the size of the clk_phase buffer.
+    sets q through one pmos and keeps it with a weak rvt keeper. The tail
+    grew from 6 to 10 fins and the bench clock driver to the size of the
+    clk_phase buffer.
+
+Threshold pair on unequal sources
+    thp sat on 200 fF behind up to 43 kohm while thn was v50, 1 pF shared by
+    six slicers and the CTLE reference, so the kickback of the two gates
+    differed and reached 8 mV at the data input at ff_cold. thn now reaches
+    its gate through 30 kohm and 200 fF inside the slicer. A first value of
+    20 kohm (the middle of the range) was raised to the mean over the fine
+    codes so that the bench codes see equal time constants on both gates.
+
+Bench started from uic
+    The threshold nodes of a run from uic started 2 to 3 mV away from their
+    settled values, because the device charges of the selector trees start
+    from zero, and the first ramps missed their trip points. The operating
+    point fails on the demux flops, which have no DC path, so the deck sets
+    a 10 Gohm shunt on every node and starts from the operating point.
+
+G from a chord
+    G taken from the trips at codes 108 and 148 (+-57 mV at the data input)
+    predicted the trip at code 132 3 mV away from where it was at ss_hot,
+    because G grows off balance. G is now read four LSB either side of the
+    middle.
+
+G under mismatch
+    With one shared tail (2 and 7 fins on a 10-fin tail) the six slicers of
+    the lane's mismatch seed gave G of 3.03 to 4.42 at tt against 3.63
+    without mismatch, so three of them missed 3.5. Making the pairs larger
+    cannot help, since the 15 mV sigma applies to every input device
+    whatever its size. Each pair now has its own tail, and the results of
+    the same seeds are given in section 3.
 
 Instance names
     ngspice reads an instance name starting with P as a coupled line, so
@@ -106,8 +247,8 @@ Instance names
 
 Demux operating point
     The dynamic flops leave nodes with no DC path, and the operating point
-    of two demuxes ends in NaN. The benches start the transient from uic
-    and set the threshold nodes with .ic.
+    of two demuxes ends in NaN. The lane benches start the transient from
+    uic, and the slicer bench uses a 10 Gohm shunt on every node.
 
 clk2 retiming aperture
     The retiming flop sampled clk2 about 15 ps before the falling edge of
@@ -115,24 +256,31 @@ clk2 retiming aperture
     -3 ps). Two rvt inverters now delay the retiming clock, which moved
     the aperture between the clk2 edges seen from clk0 and clk180.
 
-4. Open items
+5. Open items
 -------------
 
-The slicer trip point moves against the last decision by about 2 mV at the
-data input (the memory figure is the rising-ramp trip point minus the
-falling-ramp one). It stays near 3 mV with 100 ohm sources on thp and thn,
-so the threshold decoupling is not its main cause. Because the delay test
-alternates the data, this memory helps the 1 mV delay figures, which are
-therefore optimistic, and 1 mV repeated in one direction is not resolved
-reliably. The offset search settles within this band.
+The regeneration from 1 mV is 43.2 ps at ss_hot against 45 ps, measured
+without mismatch. q rises through three gates (buffer, inverter and set
+pmos), one more than before the memory was removed, and the rising edge is
+the slower one.
 
-At ff_cold with 50 mV the slicer q changes 9.7 ps after the clk edge,
-earlier than the 25 ps that the demux contract assumes. The demux still
-holds at that corner, because its data hold limit there is 8 ps before the
-edge (33 ps of margin against 25 ps).
+G without mismatch is 4.06 at ss_hot, just above the 3 to 4 of the plan,
+and the seeded slicers reach 5.67 where the threshold pair cancels a large
+offset. A larger G widens the DAC range at the data input but also the
+referred LSB (4.6 mV at G = 5.67), which the threshold-error row counts at
+half an LSB for G up to 4. G with mismatch was read at tt only.
 
-The offset at dvt = 0 (about 1 mV) includes the unequal kickback on the two
-threshold sources of the bench.
+Each 200 fF hold carries kT/C noise of 0.14 mV rms at room temperature,
+0.2 mV differential across the two threshold gates, or about 0.8 mV rms at
+the data input for G = 4. It lies below about 30 MHz, and the input noise
+of the model does not include it.
+
+Under uic the device charges of the selector trees start from zero, and in
+this bench vth then started 2 to 3 mV low at codes 108 and 132 and recovered
+over several ns. The lane decks start from uic with the same initial values
+on the selector nodes, and whether their thresholds start low in the same
+way is not checked. At G = 3.6 such an error puts an upper slicer's
+threshold 7 to 11 mV low, toward deciding level 2 as 3.
 
 The clk2 setup margin (10 ps at ss_hot) is smaller than the hold margin,
 so one more delay stage in the retiming clock would balance them.
