@@ -17,10 +17,10 @@ VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
 # Codes four LSB either side of the middle, on fine taps where the
 # selector's source resistance equals that of the slicer's reference feed.
 # Each ramp is centred on G_CENTRE times the nominal threshold, so any G
-# from about 3.0 to 4.2 crosses it.
+# from about 3.3 to 4.7 crosses it.
 MID_CODE = 128
 CODES = (124, 132)
-G_CENTRE = 3.9
+G_CENTRE = 4.0
 LSB_SPAN = 0.30 / 256   # DAC LSB as a share of the supply
 
 MISMATCH = ("dvt_inp", "dvt_inn", "dvt_thp", "dvt_thn")
@@ -32,7 +32,7 @@ READ_AFTER = 110e-12    # q is read this long after its clock edge
 SKIP_EDGES = 2
 
 # Half span about the expected trip, cycles a leg and legs
-RAMP = (2.0e-3, 12, 2)
+RAMP = (2.5e-3, 12, 2)
 REGEN_CYCLES = 9
 REGEN_OVERDRIVE = 1.0e-3
 

@@ -59,11 +59,11 @@ Nkn2    qb    q     vss   vss  nmos_rvt   l=20n nfin=1   $ weakest keeper
 
 * reference hold
 * thn reaches its gate through a copy of the network that holds the
-* selector output (200 fF behind the trees and up to 40 kohm of string), so
+* selector output (200 fF behind the trees and up to 24 kohm of string), so
 * both threshold gates see the same capacitance at the clock rate and the
 * kickback of the two gates stays common-mode. Decks that start from uic
 * must set ref.
-Rref    thn   ref   {30k*rspread}    $ selector's mean source resistance over the fine codes
+Rref    thn   ref   {20k*rspread}    $ selector's mean source resistance over the fine codes
 Cref    ref   vss   {200f*cspread}   $ equal to Cvth of rx_thsel
 
 * wire loads

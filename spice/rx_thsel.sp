@@ -79,7 +79,8 @@ Ninvp7  code7b  code7  vdd  vdd  pmos_lvt  l=20n nfin=2   $ matches Ninvn7
 
 * coarse trees
 * Each coarse path (four gates) must stay small against one fine
-* resistor, so the fins are wide to keep the boundary step under 2 LSB.
+* resistor, so the fins are wide to keep the boundary step near 2 LSB
+* (2.3 LSB at ss_hot).
 Xlow   taps0 taps1 taps2 taps3 taps4 taps5 taps6 taps7 taps8 taps9 taps10 taps11 taps12 taps13 taps14 taps15
 +      fine0  code7 code6 code5 code4 code7b code6b code5b code4b vdd vss
 +      rx_thsel_mux16 fins=16
@@ -88,22 +89,24 @@ Xhigh  taps1 taps2 taps3 taps4 taps5 taps6 taps7 taps8 taps9 taps10 taps11 taps1
 +      rx_thsel_mux16 fins=16
 
 * fine string
-Rfine0   fine0    fine1   {10k*rspread}
-Rfine1   fine1   fine2   {10k*rspread}
-Rfine2   fine2   fine3   {10k*rspread}
-Rfine3   fine3   fine4   {10k*rspread}
-Rfine4   fine4   fine5   {10k*rspread}
-Rfine5   fine5   fine6   {10k*rspread}
-Rfine6   fine6   fine7   {10k*rspread}
-Rfine7   fine7   fine8   {10k*rspread}
-Rfine8   fine8   fine9   {10k*rspread}
-Rfine9   fine9   fine10  {10k*rspread}
-Rfine10  fine10  fine11  {10k*rspread}
-Rfine11  fine11  fine12  {10k*rspread}
-Rfine12  fine12  fine13  {10k*rspread}
-Rfine13  fine13  fine14  {10k*rspread}
-Rfine14  fine14  fine15  {10k*rspread}
-Rfine15  fine15  fine16   {10k*rspread}
+* 6 kohm units settle vth to 0.1 LSB within 31 ns at ss_hot after a one-code
+* step in the middle of the string, inside the sequencer's 32-cycle dwell.
+Rfine0   fine0    fine1   {6k*rspread}
+Rfine1   fine1   fine2   {6k*rspread}
+Rfine2   fine2   fine3   {6k*rspread}
+Rfine3   fine3   fine4   {6k*rspread}
+Rfine4   fine4   fine5   {6k*rspread}
+Rfine5   fine5   fine6   {6k*rspread}
+Rfine6   fine6   fine7   {6k*rspread}
+Rfine7   fine7   fine8   {6k*rspread}
+Rfine8   fine8   fine9   {6k*rspread}
+Rfine9   fine9   fine10  {6k*rspread}
+Rfine10  fine10  fine11  {6k*rspread}
+Rfine11  fine11  fine12  {6k*rspread}
+Rfine12  fine12  fine13  {6k*rspread}
+Rfine13  fine13  fine14  {6k*rspread}
+Rfine14  fine14  fine15  {6k*rspread}
+Rfine15  fine15  fine16   {6k*rspread}
 
 * fine tree
 Xfine  fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
@@ -111,7 +114,7 @@ Xfine  fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 +      rx_thsel_mux16 fins=4
 
 * output hold
-Cvth     vth     vss     {200f*cspread}   $ keeps the kickback of a 7-fin threshold gate under 1 mV, 16 ns with the string at ss_hot
+Cvth     vth     vss     {200f*cspread}   $ keeps the kickback of a 7-fin threshold gate under 1 mV
 
 * wire loads
 Cw1   code0b  vss  {0.15f*cspread}

@@ -59,9 +59,11 @@ Cw0      w0  0  {0.5f*cspread}
 * ---------------------------------------------------------------- analysis
 * The run starts from an operating point, because under uic the device
 * charges of the selector trees start from zero and pull the held
-* thresholds by a few mV. The demux flops have no DC path, and a 10 Gohm
-* shunt on every node gives them one; it moves vth by under 0.1 mV.
-.option noopiter rshunt=1e10
+* thresholds by a few mV. The demux flops have no DC path, and a 3 Gohm
+* shunt on every node gives them one. It moves thp - thn by about 0.3 mV,
+* which the bench reads from the waveforms; 10 Gohm left some codes without
+* an operating point.
+.option noopiter rshunt=3e9
 .control
 tran 1p $&tstop 0 2p
 let vd    = v(xslice.inp) - v(xslice.inn)

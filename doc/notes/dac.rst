@@ -18,13 +18,13 @@ Each selector uses code = 16 * coarse + fine. Two 16:1 pass trees driven by
 code[7:4] pick taps[coarse] and taps[coarse+1]. Every switch is a single slvt
 nmos device, since the taps lie at 35 to 65% of supply and the trees carry
 only the fine string's DC current. A fine string
-of 16 equal 10 kohm resistors is placed across the two tree outputs, and a
+of 16 equal 6 kohm resistors is placed across the two tree outputs, and a
 third tree on code[3:0] picks one of its lower 16 nodes onto vth. The trees
 are driven by the code bits and their inverses, so no decoder is needed and
 every step is positive by construction. The coarse tree gates are 16 fins
 wide, which keeps the four series gates of a coarse path small against one
-fine resistor and holds the step at a segment boundary under 2 LSB (1.83 LSB
-at ss_hot). vth has no DC load and holds on a 200 fF capacitor against slicer
+fine resistor and holds the step at a segment boundary to 2.33 LSB at
+ss_hot. vth has no DC load and holds on a 200 fF capacitor against slicer
 kickback.
 
 rx_calmux places one 6-fin slvt transmission gate between each CTLE output and
@@ -172,3 +172,12 @@ kickback into vth at every decision: with 50 fF behind the 40 kohm fine
 string, the pattern-dependent part of that kick, multiplied by G at the data
 input, takes a large share of the margin. The hold capacitor is now 200 fF. Full-scale settling grows about fourfold, so the settling bench now
 steps at 1 ns and 201 ns and allows 200 ns and 80 ns.
+
+Settling to 0.1 LSB within the dwell
+------------------------------------
+
+With 10 kohm string units, vth took 41.8 ns at ss_hot to come within 0.1 LSB
+after the step from code 248 to 247, against the 32 ns of the sequencer's
+default dwell. The units are now 6 kohm, which gives 30.6 ns, and the step
+at a segment boundary grew from 1.83 to 2.33 LSB. The settling bench still
+reports the time to 0.5 LSB.

@@ -26,11 +26,11 @@ after a1 falls and falls one inverter after a2 falls, and a weak rvt keeper
 holds q and qb through the precharge phase.
 
 The threshold pair compares vth from rx_thsel with v50. vth is held on
-200 fF behind the selector trees and the fine string. The string adds
-nothing to the source resistance at a coarse tap, 40 kohm in its middle and
-26.6 kohm on average over the fine codes, and the trees add their own on
-top. thn therefore reaches its gate through a copy of that network inside
-the slicer (30 kohm and 200 fF to the internal node ref). Above about 100 MHz both threshold gates
+200 fF behind the selector trees and the fine string of 6 kohm units. The
+string adds nothing to the source resistance at a coarse tap, 24 kohm in its
+middle and 16 kohm on average over the fine codes, and the trees add their
+own on top. thn therefore reaches its gate through a copy of that network
+inside the slicer (20 kohm and 200 fF to the internal node ref). Above about 100 MHz both threshold gates
 see 200 fF, so the kickback of the two gates is equal and cancels in
 thp - thn. Because the net charge that the gates receive in a full clock
 period is zero, the threshold nodes keep no decision-dependent DC shift
@@ -81,11 +81,12 @@ the figures as a dict, and ``python -m mocpamrx.slicer CORNER`` prints them.
 Every run starts from an operating point. Under uic the device charges of
 the selector trees start from zero, take their charge from the 200 fF
 holds and move vth by 2 to 3 mV, which then decays over several ns. The
-demux flops have no DC path, so the deck sets a 10 Gohm shunt on every
-node, which moves vth by under 0.1 mV.
+demux flops have no DC path, so the deck sets a 3 Gohm shunt on every node.
+It moves thp - thn by about 0.3 mV, which the bench reads from the
+waveforms like any other threshold.
 
 Three runs are made at each corner. Two ramps of the data, up and back over
-+-2 mV in 12 clock periods each way, sit at codes 124 and 132, where the
++-2.5 mV in 12 clock periods each way, sit at codes 124 and 132, where the
 selector's source resistance equals that of the reference feed. The trip
 point after a previous 0 lies between the highest data decided 0 and the
 lowest decided 1 among the cycles that follow a 0, and likewise after a 1.
@@ -119,21 +120,22 @@ cpu_seconds                CPU of the three ngspice runs
 
 The slicer figures below come from ``python -m mocpamrx.slicer CORNER`` with
 no mismatch. The memory limit is 1 mV and the regeneration limit 45 ps at
-ss_hot.
+ss_hot. Each trip is known to within half a ramp step, so the memory lies
+within one step of its figure, under 0.85 mV at every corner.
 
 ========================== ======= ======= =======
 Figure                     tt      ss_hot  ff_cold
 ========================== ======= ======= =======
-slicer_memory_mv           0.02    0.28    0.04
-slicer_memory_step_mv      0.34    0.34    0.34
-slicer_offset_mv           0.14    0.08    0.14
-slicer_g                   3.99    4.06    3.81
-slicer_regen_ps            29.2    43.2    20.9
+slicer_memory_mv           0.41    0.05    0.03
+slicer_memory_step_mv      0.42    0.42    0.43
+slicer_offset_mv           0.08    0.05    0.12
+slicer_g                   3.98    4.06    3.80
+slicer_regen_ps            29.4    43.4    20.9
 slicer_kickback_mv         0.18    0.12    0.27
-slicer_kickback_residue_mv 0.001   0.001   0.002
-slicer_power_uw            15.7    17.4    17.3
+slicer_kickback_residue_mv 0.002   0.001   0.004
+slicer_power_uw            15.7    17.4    17.2
 dac_power_uw               123     92      169
-cpu_seconds                55      75      62
+cpu_seconds                70      77      68
 ========================== ======= ======= =======
 
 Six slicers draw 0.09 mW at tt against the 1.5 mW budget. The ladder with
@@ -144,8 +146,9 @@ selectors.
 G with mismatch was read by ``slicer.mismatch_gain`` at tt on the six
 slicer seeds of the lane's mismatch values, with the trips found to about
 0.7 mV, so each G to about 5%. The table below gives G for the shared tail
-and for the tail of each pair. The runs of the second column used an earlier
-size of the inverters behind b1 and b2, which does not touch the input stage.
+and for the tail of each pair. The runs of the second column used 10 kohm
+string units, a 30 kohm reference feed and an earlier size of the inverters
+behind b1 and b2, none of which touches the DC trip of the input stage.
 
 ========== ============= ============= =============
 Seed       offset (mV)   shared tail   own tails
@@ -213,19 +216,21 @@ Slow set-reset latch
     clk_phase buffer.
 
 Threshold pair on unequal sources
-    thp sat on 200 fF behind up to 43 kohm while thn was v50, 1 pF shared by
-    six slicers and the CTLE reference, so the kickback of the two gates
-    differed and reached 8 mV at the data input at ff_cold. thn now reaches
-    its gate through 30 kohm and 200 fF inside the slicer. A first value of
-    20 kohm (the middle of the range) was raised to the mean over the fine
-    codes so that the bench codes see equal time constants on both gates.
+    thp sat on 200 fF behind up to 40 kohm of string while thn was v50, 1 pF
+    shared by six slicers and the CTLE reference, so the kickback of the two
+    gates differed and reached 8 mV at the data input at ff_cold. thn now
+    reaches its gate through a resistor and 200 fF inside the slicer. The
+    resistor is the string's mean over the fine codes with an allowance for
+    the trees (30 kohm with 10 kohm units, 20 kohm with 6 kohm units), so
+    the bench codes see equal time constants on both gates.
 
 Bench started from uic
     The threshold nodes of a run from uic started 2 to 3 mV away from their
     settled values, because the device charges of the selector trees start
     from zero, and the first ramps missed their trip points. The operating
     point fails on the demux flops, which have no DC path, so the deck sets
-    a 10 Gohm shunt on every node and starts from the operating point.
+    a shunt on every node and starts from the operating point. 10 Gohm left
+    code 124 at tt without an operating point, and 3 Gohm is used.
 
 G from a chord
     G taken from the trips at codes 108 and 148 (+-57 mV at the data input)
@@ -248,7 +253,7 @@ Instance names
 Demux operating point
     The dynamic flops leave nodes with no DC path, and the operating point
     of two demuxes ends in NaN. The lane benches start the transient from
-    uic, and the slicer bench uses a 10 Gohm shunt on every node.
+    uic, and the slicer bench uses a 3 Gohm shunt on every node.
 
 clk2 retiming aperture
     The retiming flop sampled clk2 about 15 ps before the falling edge of
@@ -259,7 +264,7 @@ clk2 retiming aperture
 5. Open items
 -------------
 
-The regeneration from 1 mV is 43.2 ps at ss_hot against 45 ps, measured
+The regeneration from 1 mV is 43.4 ps at ss_hot against 45 ps, measured
 without mismatch. q rises through three gates (buffer, inverter and set
 pmos), one more than before the memory was removed, and the rising edge is
 the slower one.
@@ -281,6 +286,10 @@ over several ns. The lane decks start from uic with the same initial values
 on the selector nodes, and whether their thresholds start low in the same
 way is not checked. At G = 3.6 such an error puts an upper slicer's
 threshold 7 to 11 mV low, toward deciding level 2 as 3.
+
+vth settles to 0.1 LSB in 30.6 ns at ss_hot after a one-code step in the
+middle of the string, 1.4 ns inside the 32-cycle dwell that the sequencer
+resets to.
 
 The clk2 setup margin (10 ps at ss_hot) is smaller than the hold margin,
 so one more delay stage in the retiming clock would balance them.
