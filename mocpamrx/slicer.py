@@ -27,7 +27,7 @@ MISMATCH = ("dvt_inp", "dvt_inn", "dvt_thp", "dvt_thn")
 
 PERIOD = 125e-12
 EVALUATE = 62.5e-12
-WARM = 0.35e-9          # first edges settle the slicer and demux from uic
+WARM = 0.35e-9          # first edges settle the demux and the latch state
 READ_AFTER = 110e-12    # q is read this long after its clock edge
 SKIP_EDGES = 2
 

@@ -182,3 +182,14 @@ def test_include_rejects_an_unknown_mismatch_parameter():
     with pytest.raises(ValueError):
         slicer.include(132, VDD, slicer.ramp_points(0.0, 2e-3, 4), 1e-9,
                        {"dvt_tail": 0.01})
+
+
+def test_toggle_alternates_about_each_centre_between_edges():
+    first = 110e-12
+    points = slicer.toggle_points([1e-3, 2e-3, 3e-3], 1e-3, first)
+    assert points[0] == pytest.approx((0.0, 0.0))
+    # level k holds from half a period before edge k to half a period after
+    assert points[2] == pytest.approx((first + 0.5 * slicer.PERIOD + 6e-12, 3e-3))
+    assert points[4] == pytest.approx((first + 1.5 * slicer.PERIOD + 6e-12, 2e-3))
+    times = [t for t, _ in points]
+    assert times == sorted(times)

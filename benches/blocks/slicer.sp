@@ -61,7 +61,7 @@ Cw0      w0  0  {0.5f*cspread}
 * charges of the selector trees start from zero and pull the held
 * thresholds by a few mV. The demux flops have no DC path, and a 3 Gohm
 * shunt on every node gives them one. It moves thp - thn by about 0.3 mV,
-* which the bench reads from the waveforms; 10 Gohm left some codes without
+* which the bench reads from the waveforms. 10 Gohm left some codes without
 * an operating point.
 .option noopiter rshunt=3e9
 .control
