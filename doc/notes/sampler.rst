@@ -146,28 +146,26 @@ selectors.
 G with mismatch was read by ``slicer.mismatch_gain`` at tt on the six
 slicer seeds of the lane's mismatch values, with the trips found to about
 0.7 mV, so each G to about 5%. The table below gives G for the shared tail
-and for the tail of each pair. The runs of the second column used 10 kohm
-string units, a 30 kohm reference feed and an earlier size of the inverters
-behind b1 and b2, none of which touches the DC trip of the input stage.
+of the first design (with 10 kohm string units and a 30 kohm reference feed)
+and for the design above, with a tail for each pair.
 
 ========== ============= ============= =============
 Seed       offset (mV)   shared tail   own tails
 ========== ============= ============= =============
-none       0             3.63          4.00
-slice0     27            3.12          3.79
-slice1     64            3.49          4.63
-slice2     -41           3.03          4.00
-slice3     -96           3.59          5.67
-slice4     45            3.86          4.21
-slice5     20            4.42          4.21
+none       0             3.63          4.03
+slice0     26            3.12          3.83
+slice1     64            3.49          4.65
+slice2     -41           3.03          4.04
+slice3     -97           3.59          5.58
+slice4     44            3.86          4.04
+slice5     20            4.42          4.24
 ========== ============= ============= =============
 
 The offset column is the trip at code 132 less its value without mismatch,
 from the runs with their own tails. The row without mismatch comes from the
 slicer bench for the shared tail and from ``slicer.mismatch_gain`` for the
-own tails. Every seeded slicer now has G of at
-least 3.5 at tt, and G grows with the offset that the threshold pair has
-to cancel.
+own tails. Every seeded slicer now has G of at least 3.5 at tt, and G grows
+with the offset that the threshold pair has to cancel.
 
 The demux figures below come from benches/blocks/demux.sp. A bench
 stand-in for two slicers (one on clk0, one on clk180) sends a 40-bit pattern
@@ -243,8 +241,8 @@ G under mismatch
     the lane's mismatch seed gave G of 3.03 to 4.42 at tt against 3.63
     without mismatch, so three of them missed 3.5. Making the pairs larger
     cannot help, since the 15 mV sigma applies to every input device
-    whatever its size. Each pair now has its own tail, and the results of
-    the same seeds are given in section 3.
+    whatever its size. Each pair now has its own tail, which gives 3.83 to
+    5.58 on the same seeds (section 3).
 
 Instance names
     ngspice reads an instance name starting with P as a coupled line, so
@@ -270,9 +268,9 @@ pmos), one more than before the memory was removed, and the rising edge is
 the slower one.
 
 G without mismatch is 4.06 at ss_hot, just above the 3 to 4 of the plan,
-and the seeded slicers reach 5.67 where the threshold pair cancels a large
+and the seeded slicers reach 5.58 where the threshold pair cancels a large
 offset. A larger G widens the DAC range at the data input but also the
-referred LSB (4.6 mV at G = 5.67), which the threshold-error row counts at
+referred LSB (4.6 mV at G = 5.58), which the threshold-error row counts at
 half an LSB for G up to 4. G with mismatch was read at tt only.
 
 Each 200 fF hold carries kT/C noise of 0.14 mV rms at room temperature,
