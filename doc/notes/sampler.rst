@@ -30,9 +30,9 @@ The threshold pair compares vth from rx_thsel with v50. vth is held on
 string adds nothing to the source resistance at a coarse tap, 24 kohm in its
 middle and 16 kohm on average over the fine codes, and the trees add their
 own on top. thn therefore reaches its gate through a copy of that network
-inside the slicer (20 kohm and 200 fF to the internal node ref). Above about 100 MHz both threshold gates
-see 200 fF, so the kickback of the two gates is equal and cancels in
-thp - thn. Because the net charge that the gates receive in a full clock
+inside the slicer (20 kohm and 200 fF to the internal node ref). Above
+about 100 MHz both threshold gates see 200 fF, so the kickback of the two
+gates is equal and cancels in thp - thn. Because the net charge that the gates receive in a full clock
 period is zero, the threshold nodes keep no decision-dependent DC shift
 beyond the small share that leaks through the resistors. A deck that starts
 from uic must give ref its initial value (vdd/2) beside vth.
@@ -202,9 +202,9 @@ Trip point against the last decision
     node on the side of the last decision was the heavier. At tt the trip
     point was -2.2 mV after a 0 and +1.3 mV after a 1, and the decisions
     alternated over that window of 3.5 mV on a slow ramp. Both pmos now take
-    their gates from a second inverter, and the memory is under the ramp's
-    0.34 mV step at every corner. q rises one gate later, 43.4 ps from
-    1 mV at ss_hot.
+    their gates from a second inverter, and the memory is within the
+    ramp's 0.42 mV step of zero at every corner. q rises one gate later,
+    43.4 ps from 1 mV at ss_hot.
 
 Slow set-reset latch
     A NOR latch behind the buffers needed three gate delays for q to rise,
@@ -275,7 +275,7 @@ half an LSB for G up to 4. G with mismatch was read at tt only.
 
 Each 200 fF hold carries kT/C noise of 0.14 mV rms at room temperature,
 0.2 mV differential across the two threshold gates, or about 0.8 mV rms at
-the data input for G = 4. It lies below about 30 MHz, and the input noise
+the data input for G = 4. It lies below about 40 MHz, and the input noise
 of the model does not include it.
 
 Under uic the device charges of the selector trees start from zero, and in
