@@ -32,9 +32,10 @@ middle and 16 kohm on average over the fine codes, and the trees add their
 own on top. thn therefore reaches its gate through a copy of that network
 inside the slicer (20 kohm and 200 fF to the internal node ref). Above
 about 100 MHz both threshold gates see 200 fF, so the kickback of the two
-gates is equal and cancels in thp - thn. Because the net charge that the gates receive in a full clock
-period is zero, the threshold nodes keep no decision-dependent DC shift
-beyond the small share that leaks through the resistors. A deck that starts
+gates is equal and cancels in thp - thn. Because the net charge that the
+gates receive in a full clock period is zero, the threshold nodes keep no
+decision-dependent DC shift beyond the small share that leaks through the
+resistors. A deck that starts
 from uic must give ref its initial value (vdd/2) beside vth.
 
 rx_demux is a four-stage shift register on its own clk followed by a
