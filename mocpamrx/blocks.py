@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import calibration, ctle, dac, deck, delay, lane, logic, model, termination
+from . import (calibration, ctle, dac, deck, delay, lane, logic, model, slicer,
+               termination)
 from .link import Codes
 from .spice import SpiceError
 
@@ -22,6 +23,8 @@ PRINTED = {
              "term_ohm_8ghz", "term_power_mw", "cal_offset_code",
              "cal_offset_timeout", "cal_runs"),
     "dac": ("dac_low_pct", "dac_high_pct", "dac_min_step_lsb", "dac_lsb_pct"),
+    "slicer": ("slicer_memory_mv", "slicer_kickback_mv", "slicer_kickback_residue_mv",
+               "slicer_g", "slicer_regen_ps", "slicer_power_uw"),
     "ctle": ("ctle_gain", "ctle_peak_ghz", "ctle_cm_error_mv", "ctle_power_mw",
              "ctle_dac_slack_mv", "clk_rx_duty_error_ps"),
     "delay": ("delay_step_ps", "delay_range_ps", "delay_code0_ps",
@@ -137,6 +140,7 @@ def main():
             "term": pool.submit(term_figures, ctx),
             "dac": pool.submit(dac.measure, ctx.corner, ctx.folder / "dac"),
             "delay": pool.submit(delay_figures, ctx),
+            "slicer": pool.submit(slicer.measure, ctx.corner, ctx.folder / "slicer"),
         }
         results = {name: job.result() for name, job in jobs.items()}
     figures_dac, dac_table = results["dac"]
