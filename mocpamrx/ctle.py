@@ -167,7 +167,7 @@ def main():
     ctx = lane.Context("ctle")
     cpu_start = deck.cpu_seconds()
     deck.signoff_files()
-    term = termination.figures(ctx.corner, ctx.folder / "term")
+    term, _ = termination.figures(ctx.corner, ctx.folder / "term")
     codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
     for key, value in figures(ctx.folder, ctx.vdd, codes, ctx.timeout).items():
         print(f"{key} = {value:.6g}")

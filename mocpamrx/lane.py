@@ -13,7 +13,7 @@ from . import (calibration, dac, deck, extract, logic, measure, model, pam4,
                plots, termination, training, trips)
 from .netlist import mismatch_params
 from .pwl import pwl
-from .spice import ROOT, SpiceError, corner_name, corners
+from .spice import ROOT, SpiceError, corner_name, corner_table
 
 # ---------------------------------------------------------------- timing
 UI          = 62.5e-12
@@ -450,7 +450,7 @@ class Context:
     def __init__(self, bench="lane"):
         self.corner = corner_name()
         self.vdd = float(os.environ.get("SIGNOFF_VDD")
-                         or corners()[self.corner]["vdd"])
+                         or corner_table(self.corner)["vdd"])
         self.folder = Path(os.environ.get("SIGNOFF_DIR")
                            or ROOT / "build" / bench / self.corner)
         self.folder.mkdir(parents=True, exist_ok=True)

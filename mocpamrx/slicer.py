@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck
-from .spice import ROOT, SpiceError, corner_name, corners, write_corner_files
+from .spice import ROOT, SpiceError, corner_name, corner_table, write_corner_files
 
 DECK = "blocks/slicer.sp"
 VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
@@ -214,7 +214,7 @@ def measure(corner=None, folder=None, timeout=600):
     under folder; needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
     corner = corner or corner_name()
     folder = Path(folder or ROOT / "build" / "dev" / "slicer" / corner)
-    vdd = float(corners()[corner]["vdd"])
+    vdd = float(corner_table(corner)["vdd"])
     cpu_start = deck.cpu_seconds()
     deck.signoff_files()
 
@@ -285,7 +285,7 @@ def mismatch_gain(corner, folder, mismatch, timeout=600):
     both codes read the trips to 0.7 mV, so G to about 5%.
     """
     folder = Path(folder)
-    vdd = float(corners()[corner]["vdd"])
+    vdd = float(corner_table(corner)["vdd"])
     m = {name: mismatch.get(name, 0.0) for name in MISMATCH}
     # a positive delvtrand strengthens the device here
     offset = G_CENTRE * (m["dvt_thp"] - m["dvt_thn"]) - (m["dvt_inp"] - m["dvt_inn"])

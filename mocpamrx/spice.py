@@ -43,14 +43,19 @@ def crossed_corners():
     return {c["name"]: c for c in tomllib.loads(CROSSED.read_text())["corner"]}
 
 
-def corner_header(name):
-    """Header of the same form as the one signoff writes for a corner."""
+def corner_table(name):
+    """A sign-off corner by name, or else a crossed one."""
     table = corners()
     if name not in table:
         table = crossed_corners()
     if name not in table:
         raise SpiceError(f"no corner named {name}")
-    c = table[name]
+    return table[name]
+
+
+def corner_header(name):
+    """Header of the same form as the one signoff writes for a corner."""
+    c = corner_table(name)
     lines = [f"* {name}",
              ".include " + MODELS.format(pdk_root(), c["process"].upper()),
              ".option seed=1",
