@@ -20,8 +20,10 @@ PRINTED = {
     "term": ("term_ohm", "term_up_code", "term_dn_code", "term_up_timeout",
              "term_dn_timeout", "term_ohm_8ghz", "term_power_mw"),
     "dac": ("dac_low_pct", "dac_high_pct", "dac_min_step_lsb", "dac_lsb_pct"),
-    "delay": ("delay_step_ps", "delay_range_ps", "delay_code0_ps",
-              "delay_duty_shift_ps"),
+    "delay": ("delay_step_ps", "delay_step_rise_ps", "delay_step_fall_ps",
+              "delay_step_ratio", "delay_range_ps", "delay_negative_steps",
+              "delay_code0_ps", "delay_duty_shift_ps", "delay_spacing_min_ps",
+              "delay_spacing_max_ps"),
 }
 
 
@@ -30,13 +32,12 @@ PRINTED = {
 # ---------------------------------------------------------------------------
 
 def delay_figures(ctx):
-    """Step, range and duty shift of clk_delay from its stepped table, and
-    the table itself."""
+    """Step, range and high-phase figures of clk_delay from its stepped
+    table, which is also written to the run folder and returned."""
     table = lane.delay_table(ctx)
-    figures = delay.figures(list(table[:, 0] * 1e12))
-    figures["delay_code0_ps"] = table[0, 0] * 1e12
-    figures["delay_duty_shift_ps"] = float(np.max(np.abs(table[:, 1] - table[:, 0]))) * 1e12
-    return figures, table
+    rise, fall = list(table[:, 0] * 1e12), list(table[:, 1] * 1e12)
+    (ctx.folder / "delay_table.csv").write_text(delay.table_text(rise, fall))
+    return delay.edge_figures(rise, fall), table
 
 
 # ---------------------------------------------------------------------------

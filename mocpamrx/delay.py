@@ -49,3 +49,50 @@ def figures(table):
         "delay_negative_steps": len(negative),
         "delay_mean_step_ps": (values[-1] - values[0]) / (CODES - 1),
     }
+
+
+# ---------------------------------------------------------------- both edges
+
+HALF_PERIOD_PS = 62.5
+
+
+def edge_figures(rise, fall):
+    """Figures of the rising and falling edge tables of one line, in ps.
+
+    clk0 follows the rising edge and clk180 the falling one, which enters
+    half a period later, so their spacing at a code is half a period plus
+    the fall delay less the rise delay. The high-phase shift is the spread
+    of that difference over all codes. The step figures take the worse edge
+    and the range the shorter one.
+    """
+    rise, fall = checked_table(rise), checked_table(fall)
+    by_edge = {"rise": figures(rise), "fall": figures(fall)}
+    spacing = [HALF_PERIOD_PS + f - r for r, f in zip(rise, fall)]
+    ratios = {edge: abs(f["delay_step_ps"]) / f["delay_mean_step_ps"]
+              if f["delay_mean_step_ps"] > 0 else math.inf
+              for edge, f in by_edge.items()}
+    return {
+        "delay_step_ps": max(f["delay_step_ps"] for f in by_edge.values()),
+        "delay_step_rise_ps": by_edge["rise"]["delay_step_ps"],
+        "delay_step_fall_ps": by_edge["fall"]["delay_step_ps"],
+        "delay_step_ratio": max(ratios.values()),
+        "delay_range_ps": min(f["delay_range_ps"] for f in by_edge.values()),
+        "delay_mean_step_ps": min(f["delay_mean_step_ps"] for f in by_edge.values()),
+        "delay_negative_steps": sum(f["delay_negative_steps"] for f in by_edge.values()),
+        "delay_code0_ps": rise[0],
+        "delay_duty_shift_ps": max(spacing) - min(spacing),
+        "delay_spacing_min_ps": min(spacing),
+        "delay_spacing_max_ps": max(spacing),
+    }
+
+
+def table_text(rise, fall):
+    """The step table of both edges as comma-separated text, in ps."""
+    rise, fall = checked_table(rise), checked_table(fall)
+    lines = ["code,rise_ps,fall_ps,rise_step_ps,fall_step_ps,spacing_ps"]
+    for code in range(CODES):
+        steps_at = ((rise[code] - rise[code - 1], fall[code] - fall[code - 1])
+                    if code else (0.0, 0.0))
+        lines.append(f"{code},{rise[code]:.4f},{fall[code]:.4f},{steps_at[0]:.4f},"
+                     f"{steps_at[1]:.4f},{HALF_PERIOD_PS + fall[code] - rise[code]:.4f}")
+    return "\n".join(lines) + "\n"

@@ -277,9 +277,11 @@ def anchor_instants(t, clock, vdd, steps):
 # ---------------------------------------------------------------------------
 
 DELAY_DECK   = "lane/delay.sp"
-# Each code holds four periods: at ss_hot the falling edge, which enters
-# 92.5 ps after the change, takes up to 300 ps through the line.
-DELAY_HOLD   = 4
+# Each code holds six periods. The edges measured enter one period after the
+# change, because the loads switched at a carry disturb the line for most of
+# a period, and at ss_hot the falling edge then takes up to 420 ps through.
+DELAY_HOLD   = 6
+DELAY_SKIP   = 1
 DELAY_SETTLE = 4
 # The bench clock of delay.sp rises through half supply at 20 ps, and each
 # code change is centred LEAD before a rising edge.
@@ -293,8 +295,9 @@ def delay_steps():
 
 
 def edge_delays(t, source, line, vdd, steps, edge):
-    """Delay of the first source edge of one polarity after each code change
-    to the matching line edge, which must arrive before the next change.
+    """Delay of the first source edge of one polarity that enters DELAY_SKIP
+    periods after each code change to the matching line edge, which must
+    arrive before the next change.
 
     The line can hold more than a period of delay, so the matching edge is
     the line edge nearest the entering edge plus the delay of the code
@@ -311,7 +314,8 @@ def edge_delays(t, source, line, vdd, steps, edge):
         raise SpiceError(f"delay run: the first {edge} edge never leaves the line")
     delays = []
     for code, start in steps:
-        entering = into[(into > start + EDGE) & (into < start + PERIOD + EDGE)]
+        skip = start + DELAY_SKIP * PERIOD
+        entering = into[(into > skip + EDGE) & (into < skip + PERIOD + EDGE)]
         if entering.size == 0:
             raise SpiceError(f"delay run: no {edge} edge enters at code {code}")
         nearest = out[np.argmin(np.abs(out - entering[0] - expected))]

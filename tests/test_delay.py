@@ -86,3 +86,89 @@ def test_backward_step_larger_than_forward_ones():
 def test_bad_table_raises(table):
     with pytest.raises(ValueError):
         delay.figures(table)
+
+
+# ---------------------------------------------------------------- both edges
+
+def test_edge_figures_known_answer():
+    rise = ramp(1.0, 200.0)
+    fall = ramp(1.0, 203.0)
+    for code in range(64, delay.CODES):
+        fall[code] += 0.5
+    result = delay.edge_figures(rise, fall)
+    assert result["delay_step_rise_ps"] == pytest.approx(1.0)
+    assert result["delay_step_fall_ps"] == pytest.approx(1.5)
+    assert result["delay_step_ps"] == pytest.approx(1.5)
+    assert result["delay_step_ratio"] == pytest.approx(1.5 / (127.5 / 127))
+    assert result["delay_range_ps"] == pytest.approx(127.0)
+    assert result["delay_code0_ps"] == pytest.approx(200.0)
+    assert result["delay_spacing_min_ps"] == pytest.approx(65.5)
+    assert result["delay_spacing_max_ps"] == pytest.approx(66.0)
+    assert result["delay_duty_shift_ps"] == pytest.approx(0.5)
+    assert result["delay_negative_steps"] == 0
+
+
+def test_spacing_follows_fall_less_rise():
+    rise = ramp(1.0, 210.0)
+    fall = ramp(1.0, 200.0)
+    result = delay.edge_figures(rise, fall)
+    assert result["delay_spacing_min_ps"] == pytest.approx(52.5)
+    assert result["delay_spacing_max_ps"] == pytest.approx(52.5)
+    assert result["delay_duty_shift_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first_wider", [True, False])
+def test_worse_edge_in_both_orders(first_wider):
+    wide = ramp(1.0)
+    wide[40:] = [v + 1.2 for v in wide[40:]]
+    narrow = ramp(1.0, 201.0)
+    rise, fall = (wide, narrow) if first_wider else (narrow, wide)
+    result = delay.edge_figures(rise, fall)
+    assert result["delay_step_ps"] == pytest.approx(2.2)
+    assert result["delay_range_ps"] == pytest.approx(127.0)
+
+
+@pytest.mark.parametrize("shift_early", [True, False])
+def test_duty_shift_is_the_spread_in_both_orders(shift_early):
+    rise = ramp(1.0)
+    fall = ramp(1.0)
+    codes = range(0, 10) if shift_early else range(100, delay.CODES)
+    for code in codes:
+        fall[code] -= 0.8
+    fall[64] += 0.3
+    result = delay.edge_figures(rise, fall)
+    assert result["delay_duty_shift_ps"] == pytest.approx(1.1)
+    assert result["delay_spacing_min_ps"] == pytest.approx(61.7)
+    assert result["delay_spacing_max_ps"] == pytest.approx(62.8)
+
+
+def test_backward_fall_step_counts():
+    rise = ramp(1.0)
+    fall = ramp(1.0)
+    for code in range(80, delay.CODES):
+        fall[code] -= 2.0
+    result = delay.edge_figures(rise, fall)
+    assert result["delay_negative_steps"] == 1
+    assert result["delay_step_fall_ps"] == pytest.approx(1.0)
+
+
+def test_table_text_rows():
+    rise = ramp(1.0, 200.0)
+    fall = ramp(2.0, 210.0)
+    lines = delay.table_text(rise, fall).splitlines()
+    assert len(lines) == delay.CODES + 1
+    assert lines[0].startswith("code,rise_ps,fall_ps")
+    assert lines[1] == "0,200.0000,210.0000,0.0000,0.0000,72.5000"
+    assert lines[3] == "2,202.0000,214.0000,1.0000,2.0000,74.5000"
+
+
+@pytest.mark.parametrize("broken", [None, [], ramp()[:100], "table",
+                                    ramp()[:5] + [float("inf")] + ramp()[6:]])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_figures_bad_table_raises(broken, edge):
+    tables = {"rise": ramp(), "fall": ramp()}
+    tables[edge] = broken
+    with pytest.raises(ValueError):
+        delay.edge_figures(tables["rise"], tables["fall"])
+    with pytest.raises(ValueError):
+        delay.table_text(tables["rise"], tables["fall"])

@@ -21,15 +21,21 @@ Rclock  clock_s  clock  50
 Xdelay  clock delay6 delay5 delay4 delay3 delay2 delay1 delay0 line vdd_clk 0 clk_delay
 
 * ---------------------------------------------------------------- load
-* The first stages of clk_phase: a pass gate and an inverter on the true
-* path and an inverter on the complement path, four fins each.
-Nload_n  load  line  0        0        nmos_lvt  l=20n  nfin=4
-Nload_p  load  line  vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=4
-Ncomp_n  comp  line  0        0        nmos_lvt  l=20n  nfin=2
-Ncomp_p  comp  line  vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=2
-Cline    line  0  {0.15f*cspread}
-Cload    load  0  {1f*cspread}
-Ccomp    comp  0  {1f*cspread}
+* The input stages of clk_phase as drawn there: a pass gate into a 4-fin
+* inverter on the true path, a 2-fin and a 4-fin inverter on the complement.
+Npass_n   line    vdd_clk  true     0        nmos_lvt  l=20n  nfin=2
+Npass_p   line    0        true     vdd_clk  pmos_lvt  l=20n  nfin=2
+Ntrue_n   trueb   true     0        0        nmos_lvt  l=20n  nfin=4
+Ntrue_p   trueb   true     vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=4
+Ncomp_n   comp    line     0        0        nmos_lvt  l=20n  nfin=2
+Ncomp_p   comp    line     vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=2
+Ncompb_n  compb   comp     0        0        nmos_lvt  l=20n  nfin=4
+Ncompb_p  compb   comp     vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=4
+Cline     line    0  {0.15f*cspread}
+Ctrue     true    0  {0.15f*cspread}
+Ccomp     comp    0  {0.15f*cspread}
+Ctrueb    trueb   0  {1f*cspread}
+Ccompb    compb   0  {1f*cspread}
 
 * ---------------------------------------------------------------- analysis
 .csparam tstop={tstop}
