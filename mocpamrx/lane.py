@@ -277,10 +277,10 @@ def anchor_instants(t, clock, vdd, steps):
 # ---------------------------------------------------------------------------
 
 DELAY_DECK   = "lane/delay.sp"
-# Each code holds six periods. The edges measured enter one period after the
+# Each code holds five periods. The edges measured enter one period after the
 # change, because the loads switched at a carry disturb the line for most of
-# a period, and at ss_hot the falling edge then takes up to 420 ps through.
-DELAY_HOLD   = 6
+# a period, and at ss_hot the falling edge then takes up to 310 ps through.
+DELAY_HOLD   = 5
 DELAY_SKIP   = 1
 DELAY_SETTLE = 4
 # The bench clock of delay.sp rises through half supply at 20 ps, and each

@@ -17,9 +17,9 @@ Npullup    out  in  vdd  vdd  pmos_lvt  l=20n  nfin=4  $ equal fins, the twins c
 * periods of a code change. units scales every fin, wire and resistor of
 * the cell, so a coarse cell is exactly that many unit cells in parallel.
 .subckt clk_delay_load first second enable vss units=1
-Ncapfirst    footfirst   first   footfirst   vss  nmos_slvt  l=20n  nfin={5*units}  $ sets the code step
-Ncapsecond   footsecond  second  footsecond  vss  nmos_slvt  l=20n  nfin={5*units}
-Nfootfirst   footfirst   enable  vss         vss  nmos_slvt  l=20n  nfin={units}    $ foot RC 1 ps, a small share of the node edge
+Ncapfirst    footfirst   first   footfirst   vss  nmos_slvt  l=20n  nfin={4*units}  $ 0.8 ps a code over both twins, range near 100 ps at every corner
+Ncapsecond   footsecond  second  footsecond  vss  nmos_slvt  l=20n  nfin={4*units}
+Nfootfirst   footfirst   enable  vss         vss  nmos_slvt  l=20n  nfin={units}    $ one fin a unit, so every cell has the same foot time constant
 Nfootsecond  footsecond  enable  vss         vss  nmos_slvt  l=20n  nfin={units}
 Rleakfirst   footfirst   vss  {1meg*rspread/units}
 Rleaksecond  footsecond  vss  {1meg*rspread/units}
