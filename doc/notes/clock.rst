@@ -77,7 +77,7 @@ The figures below come from the testbenches in benches/blocks run with the devel
 
 The clk_phase testbench loads clk0 and clk180 with three rx_slicer instances each, plus 3 fF of demux clock pins and 2 fF of wire. clk4 and clk2 carry 6 fF of pins and 2 fF of wire, and clk1 carries 4 fF. The lag at ff_cold sits only 0.05 ps above the 20 ps floor.
 
-The clk_delay figures below come from the stepped code table of benches/lane/delay.sp (lane.delay_table, the deck the blocks bench runs), with the line driven from the bench clock through 50 ohm with 15 ps edges and loaded by the input stages of clk_phase. Each code holds five periods, and the edges measured enter one period after the change. The step ratio is the largest step over the mean step, worst of the two edges, and the spacing is half a period plus the fall delay less the rise delay.
+The clk_delay figures below come from the stepped code table of benches/lane/delay.sp (lane.delay_table, the deck the blocks bench runs), with the line driven from the bench clock through 50 ohm with 15 ps edges and loaded by the input stages of clk_phase. Each code holds five periods, and the edges measured enter one period after the change. The step ratio is the largest step over the mean step, worst of the two edges, and the spacing is half a period plus the fall delay less the rise delay. In a static-code run at tt with the same load the line and its decoder draw 0.16 mW at code 0 and 0.26 mW at code 127.
 
 .. list-table::
    :header-rows: 1
@@ -87,41 +87,41 @@ The clk_delay figures below come from the stepped code table of benches/lane/del
      - ss_hot
      - ff_cold
    * - delay at code 0, rising edge (ps)
-     - TT_CODE0
+     - 147.3
      - 208.4
-     - FF_CODE0
+     - 104.1
    * - range, code 0 to 127, shorter edge (ps)
-     - TT_RANGE
+     - 98.6
      - 97.0
-     - FF_RANGE
+     - 100.1
    * - largest step, rising / falling edge (ps)
-     - TT_STEPS
-     - 1.92 / 1.39
-     - FF_STEPS
+     - 1.41 / 1.46
+     - 1.93 / 1.39
+     - 1.40 / 1.43
    * - largest step between carries, rising / falling (ps)
-     - TT_INNER
+     - 0.85 / 0.82
      - 0.84 / 0.96
-     - FF_INNER
+     - 0.98 / 0.95
    * - step ratio
-     - TT_RATIO
+     - 1.86
      - 2.52
-     - FF_RATIO
+     - 1.81
    * - backward steps
-     - TT_NEG
      - 2 (code 111 to 112)
-     - FF_NEG
+     - 2 (code 111 to 112)
+     - 1 (code 111 to 112)
    * - high-phase shift over all codes (ps)
-     - TT_SHIFT
+     - 1.12
      - 4.29
-     - FF_SHIFT
+     - 0.58
    * - clk0 to clk180 spacing, min to max (ps)
-     - TT_SPACING
+     - 62.69 to 63.81
      - 62.52 to 66.81
-     - FF_SPACING
+     - 62.57 to 63.15
    * - CPU seconds of the table run
-     - TT_CPU
-     - 600
-     - FF_CPU
+     - 455
+     - 421
+     - 571
 
 3. Design failures
 ------------------
@@ -203,11 +203,10 @@ With the six-period hold and 5-fin capacitors the line spanned 131 ps at tt and 
 4. Open items
 -------------
 
-The line meets its range at every corner and steps evenly between carries, where the step stays within 1.3 times the mean at all three corners. It misses its targets at the carries and in the high phase.
+The line meets its range at every corner (at least 97 ps, and 100 ps at ff_cold), its largest step at ss_hot is 1.93 ps, and between carries the step stays within 1.3 times the mean at all three corners. It misses its targets at the carries and in the high phase.
 
-- The step at a carry from the fine to the coarse segment is 1.5 to 2.5 times the mean step, and the carry into coarse7 at code 111 to 112 steps back. The step ratio limit of 1.3 is missed at every corner. A coarse cell weighs about one unit more than sixteen fine cells in these runs, although it is the same unit cell scaled by sixteen. coarse7 sits on the last node of each half, whose twins see different following stages (the next half line and the output stage), which is the likely cause of the backward step there.
-- The high-phase shift over all codes is above 1 ps at every corner, and the clk0 to clk180 spacing therefore moves by as much. The twins cancel the shape of the gate capacitance only while every node settles within the half period, and the heavily loaded nodes at the upper codes do not settle at ss_hot.
-- The table run takes TABLE_CPU CPU seconds a corner with the five-period hold, most of the 10 CPU minutes of the whole blocks bench. A four-period hold leaves no room for edges measured one period after the change at ss_hot.
-- The supply current of the line has not been measured against the 4.0 mW shared by the clock path.
+- The step at a carry from the fine to the coarse segment is 1.4 to 2.5 times the mean step, and the carry into coarse7 at code 111 to 112 steps back, so the step ratio limit of 1.3 is missed at every corner. The step after each carry is 0.1 to 0.7 ps smaller than the mean, which shows that the fifteen fine feet switched off at the carry are still settling through their leak resistors when the measured edges pass, five periods later as well. A stronger leak settles them sooner but lets an off cell add more. coarse7 sits on the last node of each half, whose twins are followed by different stages (the next half line and the output stage), which is the likely cause of the backward step there.
+- The high-phase shift over all codes is 1.12 ps at tt and 4.29 ps at ss_hot, against 1 ps, and the clk0 to clk180 spacing moves by as much. At ff_cold it is 0.58 ps. The twins cancel the shape of the gate capacitance only while every node settles within the half period, and the heavily loaded nodes at the upper codes do not settle at ss_hot.
+- The table run takes 420 to 570 CPU seconds a corner with the five-period hold, most of the 10 CPU minutes of the whole blocks bench. A four-period hold leaves no room for edges measured one period after the change at ss_hot.
 
-Three attempts have been recorded for this rebuild (sections 3.11 to 3.13), and the figures above are the best reached.
+Four attempts have been recorded for this rebuild (sections 3.11 to 3.14), and the figures above are the best reached.
