@@ -2,6 +2,7 @@
 # termination.py: termination trim tables and calibration search
 # ---------------------------------------------------------------------------
 import math
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -347,6 +348,10 @@ def main(argv):
     """python3 -m mocpamrx.termination [CORNER ...]: figures per corner."""
     for corner in argv or CORNERS:
         print(f"# {corner}")
+        files = spice.ROOT / "build" / "dev" / "term" / corner / "files"
+        header, netlist = spice.write_corner_files(files, corner)
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = \
+            str(header), str(netlist)
         for key, value in figures(corner)[0].items():
             print(f"{key} = {value:.6g}")
 
