@@ -91,9 +91,9 @@ def trip_include(pads, codes, vdd, sel=0):
     return "\n".join(lines)
 
 
-def trip_run(folder, mismatch_text, pads, codes, vdd):
+def trip_run(folder, mismatch_text, pads, codes, vdd, trip_deck=TRIP_DECK):
     """Decisions and differential data inputs of the six slicers (V)."""
-    found = deck.run(TRIP_DECK, folder, {"mismatch.inc": mismatch_text,
+    found = deck.run(trip_deck, folder, {"mismatch.inc": mismatch_text,
                                          "trip.inc": trip_include(pads, codes, vdd)},
                      timeout=10 * 60)
     decisions, inputs = [], []
@@ -106,7 +106,8 @@ def trip_run(folder, mismatch_text, pads, codes, vdd):
     return decisions, inputs
 
 
-def _bisect(folder, mismatch_text, codes, vdd, centre, window, steps):
+def _bisect(folder, mismatch_text, codes, vdd, centre, window, steps,
+            trip_deck=TRIP_DECK):
     """Pad bisection of every slicer: the data inputs last decided 0 and 1
     (None where a slicer never changed), the final pad bracket and the
     probes (pad, data input) of each slicer."""
@@ -119,7 +120,7 @@ def _bisect(folder, mismatch_text, codes, vdd, centre, window, steps):
     for step in range(steps):
         pads = [(a + b) / 2 for a, b in zip(low, high)]
         decisions, inputs = trip_run(folder / f"step{step:02d}", mismatch_text,
-                                     [v50 + u for u in pads], codes, vdd)
+                                     [v50 + u for u in pads], codes, vdd, trip_deck)
         for s in range(SLICERS):
             probes[s].append((pads[s], inputs[s]))
             if decisions[s]:
@@ -132,7 +133,8 @@ def _bisect(folder, mismatch_text, codes, vdd, centre, window, steps):
     return trips, pads, probes
 
 
-def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps):
+def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps,
+                 trip_deck=TRIP_DECK):
     """Trip of each slicer at its code: (data input, pad excursion, CTLE gain).
 
     The pad level of each slicer is bisected around v50 + centre[s]. The trip
@@ -142,7 +144,7 @@ def bisect_trips(folder, mismatch_text, codes, vdd, centre, window, steps):
     window raises SpiceError.
     """
     trips, pads, probes = _bisect(folder, mismatch_text, codes, vdd, centre,
-                                  window, steps)
+                                  window, steps, trip_deck)
     missing = [s for s in range(SLICERS) if trips[s] is None]
     if missing:
         raise SpiceError(f"{folder.name}: slicers {missing} never changed "
@@ -196,7 +198,7 @@ def work_target(slicer):
     return (-WORK_INPUT, 0.0, WORK_INPUT)[slicer % 3]
 
 
-def measure(folder, mismatch_text, dac_table, vdd):
+def measure(folder, mismatch_text, dac_table, vdd, trip_deck=TRIP_DECK):
     """Each slicer's trip at mid-code, at a second code aimed SECOND_STEP
     away at the data input, and at a third where it works. Returns (tables,
     G over the span of each slicer's points, trips at mid-code)."""
@@ -205,7 +207,7 @@ def measure(folder, mismatch_text, dac_table, vdd):
     mid = [MID_CODE] * SLICERS
     trips_mid, pads_mid, gains_ctle = bisect_trips(
         folder / "mid", mismatch_text, mid, vdd, [0.0] * SLICERS,
-        OFFSET_WINDOW, OFFSET_STEPS)
+        OFFSET_WINDOW, OFFSET_STEPS, trip_deck)
 
     targets = [second_target(x) for x in trips_mid]
     second = [int(np.clip(round(MID_CODE + (x - x0) / (G_DESIGN * lsb)), 0, 255))
@@ -213,7 +215,8 @@ def measure(folder, mismatch_text, dac_table, vdd):
     centre = [u + (x - x0) / a for u, x, x0, a in
               zip(pads_mid, targets, trips_mid, gains_ctle)]
     trips_second, _, _ = bisect_trips(folder / "second", mismatch_text, second,
-                                      vdd, centre, SECOND_WINDOW, SECOND_STEPS)
+                                      vdd, centre, SECOND_WINDOW, SECOND_STEPS,
+                                      trip_deck)
 
     # third point where each slicer works, placed by the first two; where G
     # has grown so far that the trip lies past the CTLE's reach, the code is
@@ -226,7 +229,7 @@ def measure(folder, mismatch_text, dac_table, vdd):
         centre = [pads_mid[s] + (lines[s][third[s]] - trips_mid[s]) / gains_ctle[s]
                   for s in range(SLICERS)]
         found, _, _ = _bisect(folder / f"third{attempt}", mismatch_text, third, vdd,
-                              centre, THIRD_WINDOW, THIRD_STEPS)
+                              centre, THIRD_WINDOW, THIRD_STEPS, trip_deck)
         missing = []
         for s in range(SLICERS):
             if trips_third[s] is None and found[s] is not None:

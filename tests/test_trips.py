@@ -177,7 +177,7 @@ class Slicers:
     def threshold(self, s, code):
         return self.offsets[s] + self.slopes[s] * (self.dac[code] - self.dac[128])
 
-    def __call__(self, folder, mismatch_text, pads, codes, vdd):
+    def __call__(self, folder, mismatch_text, pads, codes, vdd, trip_deck=None):
         self.calls.append((Path(folder), mismatch_text, list(pads), list(codes)))
         inputs = [a * (p - vdd / 2) for a, p in zip(self.ctle, pads)]
         decisions = [int(x > self.threshold(s, code))
@@ -407,7 +407,7 @@ class LimitedSlicers(Slicers):
 
     top = 0.040
 
-    def __call__(self, folder, mismatch_text, pads, codes, vdd):
+    def __call__(self, folder, mismatch_text, pads, codes, vdd, trip_deck=None):
         self.calls.append((Path(folder), mismatch_text, list(pads), list(codes)))
         inputs = [a * (p - vdd / 2) for a, p in zip(self.ctle, pads)]
         inputs[2] = min(inputs[2], self.top)
