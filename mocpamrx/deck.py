@@ -83,3 +83,33 @@ def read_waveform(path, names, t_stop):
         raise SpiceError(f"{path.name} ends at {t[-1]:.4e} s, before its "
                          f"stop time {t_stop:.4e} s")
     return t, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def read_state(path, t_stop):
+    """Every node voltage at the last point of an ngspice binary raw file,
+    by node name; the run must have reached t_stop."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no state file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path.name} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(header.split("No. Variables:")[1].split()[0])
+        points = int(header.split("No. Points:")[1].split()[0])
+        rows = header.split("Variables:\n")[1].splitlines()
+        names = [row.split("\t")[2] for row in rows if row.strip()]
+    except (IndexError, ValueError) as exc:
+        raise SpiceError(f"{path.name}: unreadable header") from exc
+    values = np.frombuffer(data[marker + 8:], dtype=np.float64)
+    if len(names) != count or names[0] != "time" or values.size != count * points:
+        raise SpiceError(f"{path.name}: {values.size} values for {count} "
+                         f"vectors of {points} points")
+    last = values[-count:]
+    if last[0] < t_stop * (1 - 1e-6):
+        raise SpiceError(f"{path.name} ends at {last[0]:.4e} s, before its "
+                         f"stop time {t_stop:.4e} s")
+    return {name[2:-1]: float(value) for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name}

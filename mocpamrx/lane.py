@@ -132,11 +132,16 @@ def tx_data(levels, vdd):
     return "\n".join(lines)
 
 
-def stimulus_include(levels, vdd, delay_steps=None):
+def stimulus_include(levels, vdd, delay_steps=None, settled=False, save_state=False):
     """TX data and clock of the given symbols, the stop time, and the delay
-    code stepped through (code, start) pairs where given."""
+    code stepped through (code, start) pairs where given. A settled run
+    starts its supplies at vdd, and save_state has the deck write every
+    node at its end."""
     t_stop = T0 + len(levels) * UI
-    parts = [f".param tstop={t_stop:.6e}", tx_clock(vdd), tx_data(levels, vdd)]
+    parts = [f".param tstop={t_stop:.6e}",
+             f".param vstart={vdd if settled else 0:.4f}",
+             f".param save_state={int(save_state)}",
+             tx_clock(vdd), tx_data(levels, vdd)]
     if delay_steps:
         codes = [code for code, _ in delay_steps]
         window = delay_steps[1][1] - delay_steps[0][1]
@@ -152,8 +157,11 @@ def stimulus_include(levels, vdd, delay_steps=None):
 RAMP = 50e-12
 
 
-def static(net, bit, vdd):
-    """Register bit from the logic, ramped with the supplies."""
+def static(net, bit, vdd, settled=False):
+    """Register bit from the logic, ramped with the supplies unless the run
+    starts settled."""
+    if settled:
+        return f"V{net} {net} 0 {vdd if bit else 0:.4f}"
     level = f"pwl(0 0 {RAMP:.3e} {vdd:.4f})" if bit else "0"
     return f"V{net} {net} 0 {level}"
 
@@ -177,7 +185,7 @@ def check_code(value, top, name):
     return int(value)
 
 
-def codes_include(codes, vdd, with_delay=True):
+def codes_include(codes, vdd, with_delay=True, settled=False):
     check_code(codes.term[0], 31, "pull-up")
     check_code(codes.term[1], 31, "pull-down")
     check_code(codes.delay, 127, "delay")
@@ -186,48 +194,81 @@ def codes_include(codes, vdd, with_delay=True):
         raise ValueError("six threshold codes are needed")
     for code in codes.thresholds:
         check_code(code, 255, "threshold")
+    def bit(net, value):
+        return static(net, value, vdd, settled)
+
     lines = []
     for prefix, value in (("up", codes.term[0]), ("dn", codes.term[1])):
-        lines += [static(f"{prefix}{k}", (value >> k) & 1, vdd) for k in range(5)]
-    lines += [static("cal_en", codes.cal_en, vdd), static("boost", codes.boost, vdd)]
+        lines += [bit(f"{prefix}{k}", (value >> k) & 1) for k in range(5)]
+    lines += [bit("cal_en", codes.cal_en), bit("boost", codes.boost)]
     if with_delay:
-        lines += [static(f"delay{k}", (codes.delay >> k) & 1, vdd) for k in range(7)]
+        lines += [bit(f"delay{k}", (codes.delay >> k) & 1) for k in range(7)]
     for s in range(6):
-        lines += [static(f"sel{s}_{k}", (codes.sel >> k) & 1, vdd) for k in range(2)]
-        lines += [static(f"code{s}_{k}", (codes.thresholds[s] >> k) & 1, vdd)
+        lines += [bit(f"sel{s}_{k}", (codes.sel >> k) & 1) for k in range(2)]
+        lines += [bit(f"code{s}_{k}", (codes.thresholds[s] >> k) & 1)
                   for k in range(8)]
     return "\n".join(lines)
 
 
-def initial_include(vdd, thresholds, dac_table):
-    """Settled values of the ladder, the DAC selectors and outputs and the
-    clock receiver. Every selector node is given, because a tree node that
-    started at zero would take its charge from the 200 fF output and move
-    the threshold by a few LSB for tens of ns."""
-    values = {f"xlane.taps{k}": vdd * (0.35 + 0.30 * k / 16) for k in range(17)}
-    values["xlane.v50"] = vdd / 2
-    values.update({"xlane.xclk_rx.x": vdd / 2, "xlane.xclk_rx.y1": vdd / 2})
+# Nodes of the lane that a settled run takes from the state that the front
+# run ends in. The delay line's feet settle over nanoseconds to the code in
+# force, and the front run ends at another code, so its nodes start at zero
+# as in the front run itself.
+STATE_PREFIX  = "xlane."
+STATE_EXCLUDE = ("xlane.xdelay.",)
+
+
+def settled_nodes(state):
+    """The lane's own nodes of a saved state, without the delay line."""
+    return {name: value for name, value in state.items()
+            if name.startswith(STATE_PREFIX)
+            and not name.startswith(STATE_EXCLUDE)}
+
+
+def initial_include(vdd, thresholds, dac_table, state=None):
+    """Initial node voltages of a lane run: the settled state that the front
+    run ended in where given, or else the ideal ladder, v50 and clock
+    receiver bias, and in both the DAC selectors and outputs at their codes.
+    Every selector node is given, because a tree node that started at zero
+    would take its charge from the 200 fF output and move the threshold by a
+    few LSB for tens of ns."""
+    if state:
+        values = settled_nodes(state)
+    else:
+        values = {f"xlane.taps{k}": vdd * (0.35 + 0.30 * k / 16) for k in range(17)}
+        values["xlane.v50"] = vdd / 2
+        values.update({"xlane.xclk_rx.x": vdd / 2, "xlane.xclk_rx.y1": vdd / 2})
+        values.update({f"xlane.xslice{s}.xslicer.ref": vdd / 2 for s in range(6)})
     for s, code in enumerate(thresholds):
         nodes = trips.selector_levels(check_code(code, 255, "threshold"), vdd)
         nodes.pop("vth")
         values.update({f"xlane.xslice{s}.xth.{n}": v for n, v in nodes.items()})
         values[f"xlane.xslice{s}.vth"] = dac_table[code]
-        values[f"xlane.xslice{s}.xslicer.ref"] = vdd / 2
     return ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in values.items())
 
 
-def run_lane(ctx, name, levels, codes, dac_table, delay_steps=None):
-    """One transient of the lane deck; returns time and vectors by name."""
-    stimulus, t_stop = stimulus_include(levels, ctx.vdd, delay_steps)
+def run_lane(ctx, name, levels, codes, dac_table, delay_steps=None, state=None,
+             save_state=False):
+    """One transient of the lane deck; returns time and vectors by name, and
+    with save_state also every node at the end of the run. A run given a
+    state starts from it with its supplies at vdd."""
+    settled = state is not None
+    stimulus, t_stop = stimulus_include(levels, ctx.vdd, delay_steps, settled,
+                                        save_state)
     includes = {
         "mismatch.inc": mismatch_include(ctx.values),
         "stimulus.inc": stimulus,
-        "codes.inc": codes_include(codes, ctx.vdd, with_delay=not delay_steps),
-        "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table),
+        "codes.inc": codes_include(codes, ctx.vdd, not delay_steps, settled),
+        "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table, state),
     }
     folder = ctx.folder / name
     deck.run(LANE_DECK, folder, includes, timeout=ctx.timeout)
-    return deck.read_waveform(folder / "lane.dat", VECTORS, t_stop)
+    t, columns = deck.read_waveform(folder / "lane.dat", VECTORS, t_stop)
+    if save_state:
+        final = deck.read_state(folder / "state.raw", t_stop)
+        (folder / "state.raw").unlink()
+        return t, columns, final
+    return t, columns
 
 
 # ---------------------------------------------------------------------------
@@ -801,10 +842,11 @@ def prerun(ctx):
                                mismatch_include(ctx.values), pre.dac_table, ctx.vdd)
         delay_job = pool.submit(delay_table, ctx)
         front_job = pool.submit(run_lane, ctx, "front", front_levels, codes,
-                                pre.dac_table, front_delay_steps())
+                                pre.dac_table, front_delay_steps(),
+                                save_state=True)
         pre.tables, gains, trips_mid = trip_job.result()
         line = delay_job.result()
-        t_front, front = front_job.result()
+        t_front, front, pre.state = front_job.result()
     pre.trim = offset_trim(pre.tables, trips_mid)
     pre.trim["gain"] = gains
 
@@ -869,7 +911,8 @@ def main():
 
     def segment(index):
         part = segment_symbols(levels, index)
-        t, columns = run_lane(ctx, f"segment{index}", part, codes, pre.dac_table)
+        t, columns = run_lane(ctx, f"segment{index}", part, codes, pre.dac_table,
+                              state=pre.state)
         return segment_figures(ctx, t, columns, part)
 
     with ThreadPoolExecutor(SEGMENTS) as pool:

@@ -281,3 +281,39 @@ def test_spice_context_without_signoff_files_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(spice.SpiceError):
         spice.context(tmp_path, "tt")
+
+
+# ---------------------------------------------------------------- saved state
+def raw_file(path, names, rows):
+    header = ("Title: state\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n")
+    header += "".join(f"\t{k}\t{n}\tvoltage\n" for k, n in enumerate(names))
+    path.write_bytes(header.encode() + b"Binary:\n"
+                     + np.asarray(rows, dtype=np.float64).tobytes())
+
+
+def test_read_state_takes_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    raw_file(path, ["time", "v(xlane.v50)", "v(n.xlane.n1#t)", "i(vdd)"],
+             [[0.0, 0.1, 9.0, 1.0], [1e-9, 0.35, 9.0, 2.0]])
+    assert deck.read_state(path, 1e-9) == {"xlane.v50": 0.35}
+
+
+def test_read_state_fails_on_a_short_run(tmp_path):
+    path = tmp_path / "state.raw"
+    raw_file(path, ["time", "v(a)"], [[0.0, 0.1], [0.5e-9, 0.2]])
+    with pytest.raises(SpiceError):
+        deck.read_state(path, 1e-9)
+
+
+def test_read_state_fails_on_missing_or_garbled_files(tmp_path):
+    with pytest.raises(SpiceError):
+        deck.read_state(tmp_path / "none.raw", 1e-9)
+    path = tmp_path / "state.raw"
+    path.write_bytes(b"Title: state\nNo. Variables: 2\n")
+    with pytest.raises(SpiceError):
+        deck.read_state(path, 1e-9)
+    raw_file(path, ["time", "v(a)"], [[0.0, 0.1], [1e-9, 0.2]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(SpiceError):
+        deck.read_state(path, 1e-9)

@@ -1050,3 +1050,24 @@ def test_divided_lag_without_edges_fails():
     clk0 = square(t, 125e-12, 10e-12)
     with pytest.raises(ValueError):
         lane.divided_lag(t, clk0, [np.zeros_like(t)], 0.7, 1e-9, 3.5e-9)
+
+
+# ---------------------------------------------------------------- settled start
+def test_initial_include_takes_the_settled_state():
+    dac_table = np.linspace(0.245, 0.455, 256)
+    state = {"xlane.v50": 0.3512, "xlane.xdelay.foot3": 0.2, "clk1": 0.7,
+             "xlane.xslice0.vth": 0.1, "xlane.xctle.cm": 0.4}
+    text = lane.initial_include(0.7, [100] * 6, dac_table, state)
+    assert "v(xlane.v50)=0.35120" in text and "v(xlane.xctle.cm)=0.40000" in text
+    assert "xdelay" not in text and "v(clk1)" not in text
+    assert f"v(xlane.xslice0.vth)={dac_table[100]:.5f}" in text
+    assert "xlane.taps3" not in text
+
+
+def test_settled_codes_and_supplies_start_at_vdd():
+    assert lane.static("boost", 1, 0.7, settled=True) == "Vboost boost 0 0.7000"
+    assert "pwl" in lane.static("boost", 1, 0.7)
+    text, _ = lane.stimulus_include([0, 1, 2, 3], 0.7, settled=True, save_state=True)
+    assert ".param vstart=0.7000" in text and ".param save_state=1" in text
+    text, _ = lane.stimulus_include([0, 1, 2, 3], 0.7)
+    assert ".param vstart=0.0000" in text and ".param save_state=0" in text

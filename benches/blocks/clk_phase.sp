@@ -39,10 +39,9 @@ Cl1   clk1   0  {4f*cspread}
 
 * ---------------------------------------------------------------- figures
 .meas tran phase_supply_a avg i(vph) from=1.2n to=2.2n
-.tran 0.5p 2.3n 0 0.5p
 
 .control
-run
+tran 0.5p 2.3n 0 0.5p
 let half = v(vdd)[0]/2
 meas tran skew_r trig v(clk0) val=$&half rise=10 targ v(clk180) val=$&half fall=10
 meas tran skew_f trig v(clk0) val=$&half fall=10 targ v(clk180) val=$&half rise=10

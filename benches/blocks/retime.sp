@@ -57,9 +57,8 @@ Cl5  w5_0  0  {0.5f*cspread}
 * The demux loads its word on clk2 and shifts on clk4, both timed from the
 * clk0 edge that they follow. The dynamic demux stages have no DC path,
 * so the run starts from uic.
-.tran 1p 2.1n 0 1p uic
 .control
-run
+tran 1p 2.1n 0 1p uic
 let half = v(vdd)[0]/2
 let lag_min = 1
 let lag_max = 0

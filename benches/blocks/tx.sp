@@ -129,13 +129,12 @@ Rwin_up    vdd_win  pad_win  100
 Rwin_dn    pad_win  0        100
 Cpad_win   pad_win  0        {150f*cspread}
 
-.tran 0.5p 4450p 0 0.5p
 
 .control
 save v(msb) v(lsb) v(msb_early) v(msb_late) v(pad) v(pad_clk) v(vdd_ser) v(clk_source) v(clkb_source)
 + i(vser) i(vsst) i(vterm) i(vclk) i(vclk_p) i(vclk_n)
 + @r.xsst.x1.r1[i] @r.xsst.x2.r1[i] @r.xsst.x3.r1[i]
-run
+tran 0.5p 4450p 0 0.5p
 
 let supply = v(vdd_ser)[0]
 let low    = 0.1*supply

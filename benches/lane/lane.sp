@@ -17,17 +17,20 @@ lane: PAM4 over the long trace, every block on transistors
 
 * ---------------------------------------------------------------- supplies
 * Ramped from zero with uic, because the demux flops hold their state on
-* nodes with no DC path and the lane has no operating point.
-Vdd_ser    vdd_ser    0  pwl(0 0 50p {vdd})
-Vdd_sst    vdd_sst    0  pwl(0 0 50p {vdd})
-Vdd_term   vdd_term   0  pwl(0 0 50p {vdd})
-Vdd_csst   vdd_csst   0  pwl(0 0 50p {vdd})
-Vdd_cterm  vdd_cterm  0  pwl(0 0 50p {vdd})
-Vdd_clk    vdd_clk    0  pwl(0 0 50p {vdd})
-Vdd_ctle   vdd_ctle   0  pwl(0 0 50p {vdd})
-Vdd_slc    vdd_slc    0  pwl(0 0 50p {vdd})
-Vdd_dac    vdd_dac    0  pwl(0 0 50p {vdd})
-Vdd_dmx    vdd_dmx    0  pwl(0 0 50p {vdd})
+* nodes with no DC path and the lane has no operating point. A segment run
+* starts at vdd from the state that the front run ended in, since v50, the
+* slicers' reference holds and the CTLE's common-mode loop take nanoseconds
+* to settle from zero.
+Vdd_ser    vdd_ser    0  pwl(0 {vstart} 50p {vdd})
+Vdd_sst    vdd_sst    0  pwl(0 {vstart} 50p {vdd})
+Vdd_term   vdd_term   0  pwl(0 {vstart} 50p {vdd})
+Vdd_csst   vdd_csst   0  pwl(0 {vstart} 50p {vdd})
+Vdd_cterm  vdd_cterm  0  pwl(0 {vstart} 50p {vdd})
+Vdd_clk    vdd_clk    0  pwl(0 {vstart} 50p {vdd})
+Vdd_ctle   vdd_ctle   0  pwl(0 {vstart} 50p {vdd})
+Vdd_slc    vdd_slc    0  pwl(0 {vstart} 50p {vdd})
+Vdd_dac    vdd_dac    0  pwl(0 {vstart} 50p {vdd})
+Vdd_dmx    vdd_dmx    0  pwl(0 {vstart} 50p {vdd})
 
 * ---------------------------------------------------------------- lane
 Xlane  dm0 dm1 dl0 dl1 tclk tclkb rref
@@ -47,10 +50,15 @@ Rref   rref  0  100   $ bench reference resistor, fixed at every corner
 * ---------------------------------------------------------------- analysis
 * stimulus.inc sets tstop, the end of the symbols it holds
 .csparam tstop={tstop}
+.csparam save_state={save_state}
 .control
 set wr_vecnames
 tran 2p $&tstop 0 2p uic
 wrdata lane.dat v(xlane.xslice0.inp,xlane.xslice0.inn) v(xlane.xslice3.inp,xlane.xslice3.inn) v(xlane.ctlep) v(xlane.clk0) v(xlane.clk180) v(clk1) v(xlane.clk2) v(xlane.clk4) v(dq0_0) v(dq0_1) v(dq0_2) v(dq0_3) v(dq1_0) v(dq1_1) v(dq1_2) v(dq1_3) v(dq2_0) v(dq2_1) v(dq2_2) v(dq2_3) v(dq3_0) v(dq3_1) v(dq3_2) v(dq3_3) v(dq4_0) v(dq4_1) v(dq4_2) v(dq4_3) v(dq5_0) v(dq5_1) v(dq5_2) v(dq5_3) i(vdd_ser) i(vdd_sst) i(vdd_term) i(vdd_csst) i(vdd_cterm) i(vdd_clk) i(vdd_ctle) i(vdd_slc) i(vdd_dac) i(vdd_dmx)
+if save_state > 0
+  set filetype=binary
+  write state.raw
+end
 echo run_done
 .endc
 .end

@@ -165,9 +165,8 @@ Cw_qb5     qb5     0  {0.15f*cspread}
 * Direct Newton on the unbiased switch trees of the DAC fails, so the
 * operating point goes straight to gmin stepping.
 .option noopiter
-.tran 2p 310p 0 2p
 .control
-run
+tran 2p 310p 0 2p
 echo run_done
 .endc
 .end
