@@ -26,6 +26,9 @@ SIGMA   = 0.015
 CODES   = 256
 MID     = 128
 
+# q read within this share of vdd from vdd/2 is not a decision
+UNDECIDED = 0.25
+
 # ---------------------------------------------------------------- searches
 # The code search is the bisection of the sequencer's offset step over the
 # whole DAC. The residue bisects the pad around v50 (the CTLE gain from the
@@ -141,6 +144,9 @@ def read_probes(found, vdd, count):
         values = [found[k] for k in keys]
         if not all(math.isfinite(v) for v in values):
             raise SpiceError(f"offset deck measure of slot {slot} is not finite")
+        if abs(values[0] - vdd / 2) < UNDECIDED * vdd:
+            raise SpiceError(f"slot {slot}: q is {values[0]:.3f} V at its read "
+                             "instant, not yet decided")
         probes.append(Probe(int(values[0] > vdd / 2), values[1], values[2]))
     return probes
 
@@ -173,11 +179,20 @@ class Runner:
             chunk_pads = list(pads[start:stop]) + [0.0] * fill
             chunk_codes = list(codes[start:stop]) + [MID] * fill
             groups = self.groups[start // SLICERS:stop // SLICERS]
-            found = deck.run(OFFSET_DECK, self.folder / f"{name}_{start // width}",
-                             {"mismatch.inc": mismatch_include(groups),
-                              "offset.inc": offset_include(chunk_pads, chunk_codes,
-                                                           self.vdd, sel)},
-                             timeout=10 * 60)
+            includes = {"mismatch.inc": mismatch_include(groups),
+                        "offset.inc": offset_include(chunk_pads, chunk_codes,
+                                                     self.vdd, sel)}
+            folder = self.folder / f"{name}_{start // width}"
+            # The gmin and source stepping of the default solver fail at a few
+            # code sets where KLU finds the operating point, so such a run is
+            # repeated once with KLU.
+            try:
+                found = deck.run(OFFSET_DECK, folder, includes, timeout=10 * 60)
+            except SpiceError as exc:
+                log(f"{folder.name}: {exc}; repeated with KLU")
+                includes["offset.inc"] += "\n.option klu"
+                found = deck.run(OFFSET_DECK, folder.with_name(folder.name + "_klu"),
+                                 includes, timeout=10 * 60)
             return read_probes(found, self.vdd, stop - start)
 
         with ThreadPoolExecutor(JOBS) as pool:

@@ -301,13 +301,15 @@ def test_read_probes_decisions_and_values():
     assert probes[4].threshold == pytest.approx(-0.008)
 
 
-@pytest.mark.parametrize("garble", ["missing", "nan"])
+@pytest.mark.parametrize("garble", ["missing", "nan", "undecided"])
 def test_read_probes_missing_or_garbled_raise(garble):
     found = {f"{k}0_{s}": 0.0 for k in "qdt" for s in range(6)}
     if garble == "missing":
         del found["d0_3"]
-    else:
+    elif garble == "nan":
         found["t0_2"] = math.nan
+    else:
+        found["q0_1"] = 0.4
     with pytest.raises(SpiceError):
         mismatch.read_probes(found, VDD, 6)
 
@@ -317,3 +319,57 @@ def test_main_without_signoff_files_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SpiceError, match="SIGNOFF_HEADER"):
         mismatch.main()
+
+
+# ---------------------------------------------------------------------------
+# Runner
+# ---------------------------------------------------------------------------
+
+def measures(decisions):
+    found = {}
+    for s, q in enumerate(decisions):
+        found.update({f"q0_{s}": VDD * q, f"d0_{s}": 0.0, f"t0_{s}": 0.0})
+    return found
+
+
+def test_runner_repeats_a_failed_run_with_klu(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck_name, folder, includes, timeout):
+        calls.append((folder.name, includes["offset.inc"]))
+        if len(calls) == 1:
+            raise SpiceError("code00_0: Transient solution failed -")
+        return measures([1, 0, 1, 0, 1, 0])
+
+    monkeypatch.setattr(mismatch.deck, "run", run)
+    runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(11)], VDD)
+    probes = runner.run("code00", [0.0] * 6, [128] * 6, 1)
+    assert [p.decision for p in probes] == [1, 0, 1, 0, 1, 0]
+    assert [c[0] for c in calls] == ["code00_0", "code00_0_klu"]
+    assert calls[1][1].endswith(".option klu")
+    assert ".option klu" not in calls[0][1]
+
+
+def test_runner_failing_twice_raises(monkeypatch, tmp_path):
+    def run(deck_name, folder, includes, timeout):
+        raise SpiceError("Transient solution failed -")
+
+    monkeypatch.setattr(mismatch.deck, "run", run)
+    runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(11)], VDD)
+    with pytest.raises(SpiceError):
+        runner.run("code00", [0.0] * 6, [128] * 6, 1)
+
+
+def test_runner_splits_seeds_one_deck_each(monkeypatch, tmp_path):
+    folders = []
+
+    def run(deck_name, folder, includes, timeout):
+        folders.append(folder.name)
+        return measures([0] * 6)
+
+    monkeypatch.setattr(mismatch.deck, "run", run)
+    runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(s) for s in (1, 2, 3)], VDD)
+    assert len(runner.run("residue08", [0.0] * 18, [128] * 18, 0)) == 18
+    assert sorted(folders) == ["residue08_0", "residue08_1", "residue08_2"]
+    with pytest.raises(ValueError):
+        runner.run("residue09", [0.0] * 12, [128] * 12, 0)
