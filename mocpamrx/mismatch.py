@@ -19,6 +19,8 @@ OFFSET_DECK = "mismatch/offset.sp"
 SLICERS     = 6
 PER_DECK    = 1
 JOBS        = 2
+MAX_STEP    = 5e-12
+RETRY_STEP  = 2e-12
 
 # ---------------------------------------------------------------- seeds
 SEEDS   = (11, 23, 37, 41, 53, 67, 79, 97)
@@ -109,7 +111,7 @@ def offset_include(pads, codes, vdd, sel):
     if len(pads) != PER_DECK * SLICERS or len(codes) != PER_DECK * SLICERS:
         raise ValueError(f"{len(pads)} pads and {len(codes)} codes for "
                          f"{PER_DECK * SLICERS} slicers")
-    lines = [f".param sel1=0 sel0={vdd * sel:.4f}"]
+    lines = [f".param sel1=0 sel0={vdd * sel:.4f}", f".csparam maxstep={MAX_STEP}"]
     for g in range(PER_DECK):
         for s in range(SLICERS):
             slot = g * SLICERS + s
@@ -183,13 +185,16 @@ class Runner:
                         "offset.inc": offset_include(chunk_pads, chunk_codes,
                                                      self.vdd, sel)}
             folder = self.folder / f"{name}_{start // width}"
-            # The gmin and source stepping of the default solver fail at a few
-            # code sets where KLU finds the operating point, so such a run is
-            # repeated once with KLU.
+            # The default solver's gmin and source stepping fail at a few code
+            # sets where KLU finds the operating point, and a 5 ps largest step
+            # can stop at a corner of the bench clock, so such a run is
+            # repeated once with KLU and a 2 ps largest step.
             try:
                 found = deck.run(OFFSET_DECK, folder, includes, timeout=10 * 60)
             except SpiceError as exc:
                 log(f"{folder.name}: {exc}; repeated with KLU")
+                includes["offset.inc"] = includes["offset.inc"].replace(
+                    f".csparam maxstep={MAX_STEP}", f".csparam maxstep={RETRY_STEP}")
                 includes["offset.inc"] += "\n.option klu"
                 found = deck.run(OFFSET_DECK, folder.with_name(folder.name + "_klu"),
                                  includes, timeout=10 * 60)

@@ -5,7 +5,7 @@ offset: slicer decisions of one mismatch seed at static codes and pads
 
 * ---------------------------------------------------------------- includes
 * mismatch.inc holds the delvtrand values of the seed, offset.inc the mux
-* select and the pad level and code of every slicer
+* select, the pad level and code of every slicer and the largest step
 .include header.spice
 .include cells.spice
 .include mismatch.inc
@@ -172,7 +172,7 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 * would run a second time after the block in batch mode.
 .option noopiter
 .control
-tran 2p 205p 0 5p
+tran 2p 205p 0 $&maxstep
 echo run_done
 .endc
 .end
