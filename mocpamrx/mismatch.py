@@ -18,7 +18,7 @@ from .trips import ctle_gain
 OFFSET_DECK = "mismatch/offset.sp"
 SLICERS     = 6
 PER_DECK    = 1
-JOBS        = 2
+JOBS        = int(os.environ.get("MISMATCH_JOBS", "2"))
 MAX_STEP    = 5e-12
 RETRY_STEP  = 2e-12
 
@@ -34,12 +34,12 @@ UNDECIDED = 0.25
 # ---------------------------------------------------------------- searches
 # The code search is the bisection of the sequencer's offset step over the
 # whole DAC. The residue bisects the pad around v50 (the CTLE gain from the
-# pad is 0.55 to 0.9, so 12 mV covers 6.6 mV at the data input). The second
+# pad is 0.55 to 0.9, so 30 mV covers 16 mV at the data input). The second
 # trip for G is aimed SECOND_INPUT away at the data input, and its window
 # covers G from 2.5 to 5.
 CODE_STEPS     = 8
-RESIDUE_WINDOW = 0.012
-RESIDUE_STEPS  = 6
+RESIDUE_WINDOW = 0.030
+RESIDUE_STEPS  = 7
 SECOND_INPUT   = 0.030
 G_DESIGN       = 3.5
 G_LOW          = 2.5

@@ -140,14 +140,15 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 +       ctle_in={mm0_ctle_in} ctle_ref={mm0_ctle_ref} ctle_in_p={mm0_ctle_in_p} ctle_ref_p={mm0_ctle_ref_p}
 
 * ---------------------------------------------------------------- decisions
-* Each slicer decides once on each clock phase edge. The clk0 slicers start
-* from a reset latch and decide first at about 45 ps (55 ps at ss_hot); the
-* clk180 slicers decide at the operating point and then first on a clock
-* edge at about 110 ps. Both decisions are read before the next edge of
-* their phase. The data input and threshold are read before any edge.
-.meas tran q0_0 find v(xseed0.q0) at=150p
-.meas tran q0_1 find v(xseed0.q1) at=150p
-.meas tran q0_2 find v(xseed0.q2) at=150p
+* Every decision read follows a decision of the slicer's own at the same
+* inputs, as in the sequencer's dwell on one code. The clk0 slicers start
+* from a reset latch, decide at about 45 ps and again at about 170 ps
+* (185 ps at ss_hot). The clk180 slicers decide at the operating point and
+* then on a clock edge at about 110 ps. Each decision is read before the
+* next edge of its phase, and the data input and threshold before any edge.
+.meas tran q0_0 find v(xseed0.q0) at=250p
+.meas tran q0_1 find v(xseed0.q1) at=250p
+.meas tran q0_2 find v(xseed0.q2) at=250p
 .meas tran q0_3 find v(xseed0.q3) at=200p
 .meas tran q0_4 find v(xseed0.q4) at=200p
 .meas tran q0_5 find v(xseed0.q5) at=200p
@@ -172,7 +173,7 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 * would run a second time after the block in batch mode.
 .option noopiter
 .control
-tran 2p 205p 0 $&maxstep
+tran 2p 255p 0 $&maxstep
 echo run_done
 .endc
 .end
