@@ -1,6 +1,6 @@
-===========================================
+===============================================
 Slicer offset trim under mismatch (bench notes)
-===========================================
+===============================================
 
 1. Design
 =========
@@ -26,12 +26,15 @@ phases carry the demux pin loads of the clk_phase testbench. Eight decks
 run for each search step, two side by side.
 
 Each run starts from an operating point, so every threshold is the one
-that the ladder and selector settle to at the probed code. The clk0
-slicers then make their first decision from a reset latch at about 45 ps,
-and the clk180 slicers, which are evaluating at the operating point, make
-their first decision on a clock edge at about 110 ps. Each decision is
-read before the next edge of its phase. The data input (inp - inn at the
-slicer) and the threshold (vth - v50) are read before the first edge.
+that the ladder and selector settle to at the probed code. Every decision
+that is read follows a decision of the slicer's own at the same inputs,
+as in the sequencer's dwell on one code. The clk0 slicers start from a
+reset latch and are read after their second clock edge (about 170 ps).
+The clk180 slicers decide at the operating point, where their clock is
+high, and are read after their first clock edge (about 110 ps). The data
+input (inp - inn at the slicer) and the threshold (vth - v50) are read
+before the first edge. A q within 25% of vdd from vdd/2 at its read
+instant fails the run.
 
 The trim takes three searches, run for all 48 slicers at once.
 
@@ -42,7 +45,7 @@ The trim takes three searches, run for all 48 slicers at once.
    decided 1 below 128 otherwise. A slicer whose bracket ends at a DAC rail
    fails the bench.
 2. The residue. The mux select is 0 and the held code is applied. The pad
-   is bisected in six runs over 12 mV about v50, and the trip is the middle
+   is bisected in seven runs over 30 mV about v50, and the trip is the middle
    of the data inputs of the last pads decided 0 and 1. The trip at the
    data input is the trimmed offset. The CTLE gain from the pad is the
    slope of data input against pad over the same probes.
@@ -75,18 +78,116 @@ offset, G, CTLE gain) for each seed, and the number of search steps.
 2. Results
 ==========
 
-The figures below were printed by ``signoff sim signoff/pam4_lane.toml
-mismatch --corner CORNER`` (schematic, eight seeds, 48 slicers). Offsets
-are at the data input, worst of all slicers.
+No corner has completed the bench yet, so it prints no figure and the
+offset rows stay open. The runs below are ``signoff sim
+signoff/pam4_lane.toml mismatch --corner CORNER --out
+build/signoff/mm_CORNER`` with ``MISMATCH_JOBS=1`` (schematic, eight
+seeds, 48 slicers).
 
-RESULTS
+At tt the code search and the residue search finished for all 48
+slicers, and the second trip search stopped because 14 slicers never
+changed decision inside the window of G from 2.5 to 5. The residues below
+were taken from the seven residue runs of each seed in that run folder,
+as the middle of the data inputs at the last pads decided 0 and 1, in the
+same way as the bench. They are the trimmed offsets at the data input, in
+mV, with the CTLE gain from the pad at 0.61.
+
+The table lists the residue of each slicer at tt (slicers 0 to 2 on
+clk0, 3 to 5 on clk180).
+
+====  ======  ======  ======  ======  ======  ======
+Seed  0       1       2       3       4       5
+====  ======  ======  ======  ======  ======  ======
+11    0.15    -1.00   -7.59   -4.73   -4.15   -6.16
+23    -1.86   -3.30   -0.72   -0.14   -2.44   -2.15
+37    -0.15   1.57    1.86    -3.59   -3.30   -1.30
+41    1.86    0.42    3.58    -3.30   -2.73   -1.01
+53    -3.30   -1.29   1.87    -1.86   -7.02   -5.30
+67    0.44    -0.71   0.44    -6.44   -7.59   -2.15
+79    -4.72   -0.42   0.44    -5.29   -2.72   -4.72
+97    0.72    -0.71   -4.44   -3.58   -3.01   -4.15
+====  ======  ======  ======  ======  ======  ======
+
+The worst trimmed offset at tt is 7.59 mV against the specification's
+5 mV, and 9 of 48 slicers exceed 5 mV. The residues lean negative (mean
+-2.2 mV) and are larger on the clk180 slicers, so the trip on the mission
+path sits below the trip on the v50 path at the same code. One referred
+LSB is about 2.9 mV, so a residue above about 1.5 mV is not the code
+step.
+
+At ss_hot the run stopped in its seventh residue step, because one
+clk0 slicer's q was 0.478 V at its read instant of 250 ps. ff_cold was
+started and stopped unfinished, so it has no result.
 
 3. Design failures
 ==================
 
-CPU_NOTES
+Four receivers in one deck
+    The operating point of a deck of four receivers took 42 to 65 s of
+    CPU (392 iterations of gmin stepping), against about 4 s for one
+    receiver alone. The deck now holds one receiver, and the runs of a
+    search step are separate decks.
+
+Node sets on the selector trees
+    With .nodeset on every tree node at its ideal level and direct Newton
+    allowed, the operating point of four receivers took 574 s. With .ic on
+    the same nodes it did not finish in 600 s. Both were dropped, and the
+    operating point goes straight to gmin stepping as in the trip deck.
+
+Transient run twice
+    A deck with a .tran line and a control block that calls run performs
+    the transient twice in batch mode, once in the block and once after
+    it. The offset deck calls tran from the control block alone, which
+    halved its CPU time. benches/lane/trip.sp still has both.
+
+Operating point and time step failures
+    At one code set (91, 119, 109, 145, 147, 111) the default solver's gmin
+    and source stepping failed at tt, and KLU found the operating point.
+    With a 5 ps largest step one run stopped with a time step too small at
+    the bench clock node. A failed run is repeated once with KLU and a
+    2 ps largest step, and fails the bench if it fails again.
+
+First decisions read
+    The first tt run read each slicer's first decision on a clock edge,
+    from a reset latch for clk0 and after the decision at the operating
+    point for clk180, with a residue window of 12 mV at the pad (7.3 mV at
+    the data input, CTLE gain 0.61). Two clk180 slicers (seed 41 slicer 3
+    at held code 177, seed 67 slicer 4 at held code 113) decided 1 down to
+    -7.1 mV at the data input on the mission path, although one code
+    either side of the held code gave opposite decisions on the v50 path.
+    The two reads start from different latch histories, and the slicer's
+    trip moves with its last decision by 2.4 to 4.2 mV, so every read now
+    follows a decision of the slicer's own and the window is 30 mV.
 
 4. Open items
 =============
 
-OPEN_ITEMS
+The offset rows (offset_trimmed, offset_samples, offset_untrimmed) have
+no figure at any corner, and the figures are therefore still open.
+
+The residue exceeds 5 mV on 9 of 48 slicers at tt. The v50 path and the
+mission path give different trips at the same code by up to 7.6 mV. The
+causes that remain are the slicer's decision memory (2.4 to 4.2 mV), the
+different source impedance of the two paths during kickback recovery, and
+the CTLE common mode against v50, which moves G by about 1% a millivolt
+on offsets of up to 150 mV at the data input. Each needs a run that
+separates it, which has not been made.
+
+The window of the second trip assumes a trip 30 mV away at G = 3.5 and a
+CTLE gain read from the residue probes. At tt 14 slicers fell outside
+it. The window must be taken from the data inputs measured in the
+residue runs rather than from the pad, or the search must widen until it
+brackets the trip.
+
+The clk0 read instant of 250 ps is too close to the decision at ss_hot
+for a slicer near its trip, so the read must move later or the transient
+must run one more period.
+
+The CPU time of one corner is about 20 deck runs of eight seeds at 8 to
+10 s each, 1,300 to 1,600 s, against the 600 s budget. Most of it is the
+operating point of the selector trees under gmin stepping, which node sets
+and initial conditions did not shorten (section 3).
+
+The slicer q is loaded with 1 fF for the demux input and the clock phases
+with the demux pin capacitance of the clk_phase testbench, as in the trip
+deck, rather than with rx_demux itself.
