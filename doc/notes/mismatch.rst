@@ -109,8 +109,8 @@ Seed  0       1       2       3       4       5
 ====  ======  ======  ======  ======  ======  ======
 
 The worst trimmed offset at tt is 7.59 mV against the specification's
-5 mV, and 9 of 48 slicers exceed 5 mV. The residues lean negative (mean
--2.2 mV) and are larger on the clk180 slicers, so the trip on the mission
+5 mV, and 7 of 48 slicers exceed 5 mV. The residues lean negative (mean
+-2.2 mV, -0.7 mV on clk0 and -3.7 mV on clk180), so the trip on the mission
 path sits below the trip on the v50 path at the same code. One referred
 LSB is about 2.9 mV, so a residue above about 1.5 mV is not the code
 step.
@@ -165,7 +165,7 @@ First decisions read
 The offset rows (offset_trimmed, offset_samples, offset_untrimmed) have
 no figure at any corner, and the figures are therefore still open.
 
-The residue exceeds 5 mV on 9 of 48 slicers at tt. The v50 path and the
+The residue exceeds 5 mV on 7 of 48 slicers at tt. The v50 path and the
 mission path give different trips at the same code by up to 7.6 mV. The
 causes that remain are the slicer's decision memory (2.4 to 4.2 mV), the
 different source impedance of the two paths during kickback recovery, and
