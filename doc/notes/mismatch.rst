@@ -183,8 +183,10 @@ The clk0 read instant of 250 ps is too close to the decision at ss_hot
 for a slicer near its trip, so the read must move later or the transient
 must run one more period.
 
-The CPU time of one corner is about 20 deck runs of eight seeds at 8 to
-10 s each, 1,300 to 1,600 s, against the 600 s budget. Most of it is the
+The CPU time of one corner is about 20 steps of eight deck runs at 8 to
+10 s each, 1,300 to 1,600 s, against the 600 s budget. The tt run took
+about 25 minutes of wall time for its 15 steps with one deck at a time,
+and no run has printed cpu_seconds yet. Most of it is the
 operating point of the selector trees under gmin stepping, which node sets
 and initial conditions did not shorten (section 3).
 
