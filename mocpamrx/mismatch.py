@@ -36,15 +36,16 @@ UNDECIDED = 0.25
 # whole DAC. The residue bisects the pad around v50 (the CTLE gain from the
 # pad is 0.55 to 0.9, so 30 mV covers 16 mV at the data input). The second
 # trip for G is aimed SECOND_INPUT away at the data input, and its window
-# covers G from 2.5 to 5.
+# covers G from 2.5 to 7.5, since each pair has its own tail and G reaches
+# 5.6 with mismatch.
 CODE_STEPS     = 8
 RESIDUE_WINDOW = 0.030
 RESIDUE_STEPS  = 7
 SECOND_INPUT   = 0.030
 G_DESIGN       = 3.5
 G_LOW          = 2.5
-G_HIGH         = 5.0
-SECOND_STEPS   = 5
+G_HIGH         = 7.5
+SECOND_STEPS   = 6
 
 # ---------------------------------------------------------------- outer threshold
 # The outer thresholds lie one level spacing (117 mV, two half-spacing units)

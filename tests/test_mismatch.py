@@ -142,7 +142,7 @@ GAINS   = [3.1, 3.6, 4.1, 3.5, 3.3, 3.9]
 
 def test_trim_recovers_offsets_gains_and_residues():
     trims, runs, runner = fake_trims(OFFSETS, GAINS)
-    assert runs == 8 + 7 + 5
+    assert runs == 8 + 7 + 6
     for t, offset, gain in zip(trims[0], OFFSETS, GAINS):
         # G to 2% carried over the code distance
         assert t.untrimmed == pytest.approx(offset, rel=0.015, abs=0.6e-3)
@@ -156,7 +156,7 @@ def test_trim_recovers_offsets_gains_and_residues():
 def test_trim_runs_the_code_search_on_v50_and_the_trips_on_the_mission_path():
     _, _, runner = fake_trims(OFFSETS, GAINS)
     selects = [call[3] for call in runner.calls]
-    assert selects == [1] * 8 + [0] * 12
+    assert selects == [1] * 8 + [0] * 13
     assert runner.calls[0][2] == [128] * 6
 
 

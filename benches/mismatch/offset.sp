@@ -143,12 +143,13 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 * Every decision read follows a decision of the slicer's own at the same
 * inputs, as in the sequencer's dwell on one code. The clk0 slicers start
 * from a reset latch, decide at about 45 ps and again at about 170 ps
-* (185 ps at ss_hot). The clk180 slicers decide at the operating point and
-* then on a clock edge at about 110 ps. Each decision is read before the
+* (185 ps at ss_hot), and are read about 95 ps later to give a decision near
+* its trip point time to regenerate. The clk180 slicers decide at the
+* operating point and then on a clock edge at about 110 ps. Each decision is read before the
 * next edge of its phase, and the data input and threshold before any edge.
-.meas tran q0_0 find v(xseed0.q0) at=250p
-.meas tran q0_1 find v(xseed0.q1) at=250p
-.meas tran q0_2 find v(xseed0.q2) at=250p
+.meas tran q0_0 find v(xseed0.q0) at=280p
+.meas tran q0_1 find v(xseed0.q1) at=280p
+.meas tran q0_2 find v(xseed0.q2) at=280p
 .meas tran q0_3 find v(xseed0.q3) at=200p
 .meas tran q0_4 find v(xseed0.q4) at=200p
 .meas tran q0_5 find v(xseed0.q5) at=200p
@@ -173,7 +174,7 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 * would run a second time after the block in batch mode.
 .option noopiter
 .control
-tran 2p 255p 0 $&maxstep
+tran 2p 285p 0 $&maxstep
 echo run_done
 .endc
 .end
