@@ -49,18 +49,13 @@ logic-cases: venv
 model-cases: venv
 	$(RUN) python -m mocpamrx.cases
 
-# block decks at the crossed corners of benches/blocks/crossed.toml, outside
-# sign-off; about 3 CPU hours, one run at a time
+# block figures at the crossed corners of benches/blocks/crossed.toml,
+# outside sign-off; about 25 CPU minutes a corner
 CROSSED := ss_cold ff_hot_low ss_hot_rc_low ff_cold_rc_high
 crossed: venv
 	mkdir -p build/crossed
 	for corner in $(CROSSED); do \
-	  for block in tx dac calmux clk_phase demux; do \
-	    $(RUN) python -m mocpamrx.spice benches/blocks/$$block.sp $$corner \
-	      > build/crossed/$${block}_$$corner.txt || exit 1; \
-	  done; \
-	  $(RUN) python -m mocpamrx.termination $$corner > build/crossed/term_$$corner.txt || exit 1; \
-	  $(RUN) python -m mocpamrx.slicer $$corner > build/crossed/slicer_$$corner.txt || exit 1; \
+	  $(RUN) python -m mocpamrx.crossed $$corner > build/crossed/$$corner.txt || exit 1; \
 	done
 
 # plots of the last make lane and make blocks runs at tt
