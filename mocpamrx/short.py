@@ -74,11 +74,15 @@ def clock_source(vdd):
     return lane.source("clock", "clock", text)
 
 
-def stimulus_include(levels, vdd, delay_steps=None):
+def stimulus_include(levels, vdd, delay_steps=None, settled=False, save_state=False):
     """Data, clock and stop time, and the delay code stepped through
-    (code, start) pairs where given."""
+    (code, start) pairs where given. A settled run starts its supplies at
+    vdd, and save_state has the deck write every node at its end."""
     t_stop = T0 + len(levels) * UI
-    parts = [f".param tstop={t_stop:.6e}", clock_source(vdd), data_source(levels, vdd)]
+    parts = [f".param tstop={t_stop:.6e}",
+             f".param vstart={vdd if settled else 0:.4f}",
+             f".param save_state={int(save_state)}",
+             clock_source(vdd), data_source(levels, vdd)]
     if delay_steps:
         codes = [lane.check_code(code, 127, "delay") for code, _ in delay_steps]
         window = delay_steps[1][1] - delay_steps[0][1]
@@ -90,10 +94,29 @@ def stimulus_include(levels, vdd, delay_steps=None):
     return "\n".join(parts), t_stop
 
 
-def initial_include(vdd, thresholds, dac_table):
-    """Settled ladder, v50, selector nodes and DAC outputs at their codes."""
-    values = {f"taps{k}": v for k, v in enumerate(trips.ladder_taps(vdd))}
-    values["v50"] = vdd / 2
+# Nodes that a settled run takes from the state that the front run ends in:
+# the nets between blocks and every node inside them, but not the delay
+# line, whose feet settle over nanoseconds to the code in force.
+STATE_NETS = tuple([f"taps{k}" for k in range(17)] +
+                   ["v50", "pad_rx", "ctlep", "ctlen", "vcal_up", "vcal_dn"])
+
+
+def settled_nodes(state):
+    return {name: value for name, value in state.items()
+            if (name.startswith("x") and not name.startswith("xdelay."))
+            or name in STATE_NETS}
+
+
+def initial_include(vdd, thresholds, dac_table, state=None):
+    """Initial node voltages: the front run's final state where given, or
+    else the ideal ladder, v50 and slicer reference holds, and in both the
+    selector nodes and DAC outputs at their codes."""
+    if state:
+        values = settled_nodes(state)
+    else:
+        values = {f"taps{k}": v for k, v in enumerate(trips.ladder_taps(vdd))}
+        values["v50"] = vdd / 2
+        values.update({f"xslice{s}.xslicer.ref": vdd / 2 for s in range(6)})
     for s, code in enumerate(thresholds):
         nodes = trips.selector_levels(lane.check_code(code, 255, "threshold"), vdd)
         nodes.pop("vth")
@@ -102,18 +125,27 @@ def initial_include(vdd, thresholds, dac_table):
     return ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in values.items())
 
 
-def run_short(ctx, name, levels, codes, dac_table, delay_steps=None):
-    """One transient of the short deck; returns time and vectors by name."""
-    stimulus, t_stop = stimulus_include(levels, ctx.vdd, delay_steps)
+def run_short(ctx, name, levels, codes, dac_table, delay_steps=None, state=None,
+              save_state=False):
+    """One transient of the short deck; returns time and vectors by name,
+    and with save_state also every node at the end of the run."""
+    settled = state is not None
+    stimulus, t_stop = stimulus_include(levels, ctx.vdd, delay_steps, settled,
+                                        save_state)
     includes = {
         "mismatch.inc": lane.mismatch_include(ctx.values),
         "stimulus.inc": stimulus,
-        "codes.inc": lane.codes_include(codes, ctx.vdd, with_delay=not delay_steps),
-        "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table),
+        "codes.inc": lane.codes_include(codes, ctx.vdd, not delay_steps, settled),
+        "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table, state),
     }
     folder = ctx.folder / name
     deck.run(SHORT_DECK, folder, includes, timeout=ctx.timeout)
-    return deck.read_waveform(folder / "short.dat", VECTORS, t_stop)
+    t, columns = deck.read_waveform(folder / "short.dat", VECTORS, t_stop)
+    if save_state:
+        final = deck.read_state(folder / "state.raw", t_stop)
+        (folder / "state.raw").unlink()
+        return t, columns, final
+    return t, columns
 
 
 # ---------------------------------------------------------------------------
@@ -161,11 +193,11 @@ def prerun(ctx):
                                lane.mismatch_include(ctx.values), pre.dac_table,
                                ctx.vdd, TRIP_DECK)
         front_job = pool.submit(run_short, ctx, "front", levels, codes,
-                                pre.dac_table, front_steps())
+                                pre.dac_table, front_steps(), save_state=True)
         delay_job = pool.submit(lane.delay_table, ctx)
         noise_job = pool.submit(front_noise, ctx, codes)
         pre.tables, gains, trips_mid = trip_job.result()
-        t_front, front = front_job.result()
+        t_front, front, pre.state = front_job.result()
         line = delay_job.result()
         noise = noise_job.result()
     pre.trim = lane.offset_trim(pre.tables, trips_mid)
@@ -285,7 +317,8 @@ def main():
 
     def segment(index):
         part = segment_symbols(levels, index)
-        t, columns = run_short(ctx, f"segment{index}", part, codes, pre.dac_table)
+        t, columns = run_short(ctx, f"segment{index}", part, codes, pre.dac_table,
+                               state=pre.state)
         return segment_figures(t, columns, part, ctx.vdd)
 
     cpu_symbols = deck.cpu_seconds()

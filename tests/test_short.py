@@ -351,3 +351,19 @@ def test_main_without_the_signoff_files_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SpiceError):
         short.main()
+
+
+# ---------------------------------------------------------------- settled start
+def test_initial_include_takes_the_settled_state():
+    dac_table = np.linspace(0.245, 0.455, 256)
+    state = {"v50": 0.3498, "xctle.cm": 0.41, "xdelay.foot2": 0.3,
+             "code0_1": 0.7, "xslice2.vth": 0.2}
+    text = short.initial_include(0.7, [90] * 6, dac_table, state)
+    assert "v(v50)=0.34980" in text and "v(xctle.cm)=0.41000" in text
+    assert "xdelay" not in text and "code0_1" not in text
+    assert f"v(xslice2.vth)={dac_table[90]:.5f}" in text
+
+
+def test_initial_include_without_state_holds_the_references():
+    text = short.initial_include(0.7, [90] * 6, np.linspace(0.245, 0.455, 256))
+    assert "v(xslice5.xslicer.ref)=0.35000" in text and "v(v50)=0.35000" in text

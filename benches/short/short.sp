@@ -16,13 +16,15 @@ short: PAM4 over the short trace, CTLE and six slices on transistors
 
 * ---------------------------------------------------------------- supplies
 * Ramped from zero with uic, because the demux flops hold their state on
-* nodes with no DC path and the deck has no operating point.
-Vdd_term  vdd_term  0  pwl(0 0 50p {vdd})
-Vdd_clk   vdd_clk   0  pwl(0 0 50p {vdd})
-Vdd_ctle  vdd_ctle  0  pwl(0 0 50p {vdd})
-Vdd_slc   vdd_slc   0  pwl(0 0 50p {vdd})
-Vdd_dac   vdd_dac   0  pwl(0 0 50p {vdd})
-Vdd_dmx   vdd_dmx   0  pwl(0 0 50p {vdd})
+* nodes with no DC path and the deck has no operating point. A segment run
+* starts at vdd from the state that the front run ended in, since v50 and
+* the slicers' reference holds take nanoseconds to settle from zero.
+Vdd_term  vdd_term  0  pwl(0 {vstart} 50p {vdd})
+Vdd_clk   vdd_clk   0  pwl(0 {vstart} 50p {vdd})
+Vdd_ctle  vdd_ctle  0  pwl(0 {vstart} 50p {vdd})
+Vdd_slc   vdd_slc   0  pwl(0 {vstart} 50p {vdd})
+Vdd_dac   vdd_dac   0  pwl(0 {vstart} 50p {vdd})
+Vdd_dmx   vdd_dmx   0  pwl(0 {vstart} 50p {vdd})
 
 * ---------------------------------------------------------------- trace
 * stimulus.inc drives pad_tx through 50 ohm, the SST driver's impedance
@@ -120,10 +122,15 @@ Cclk1        clk1         0  {0.15f*cspread}
 * ---------------------------------------------------------------- analysis
 * stimulus.inc sets tstop, the end of the symbols it holds
 .csparam tstop={tstop}
+.csparam save_state={save_state}
 .control
 set wr_vecnames
 tran 2p $&tstop 0 2p uic
 wrdata short.dat v(xslice0.inp,xslice0.inn) v(xslice3.inp,xslice3.inn) v(ctlep) v(clk0) v(clk180) v(clk1) v(dq0_0) v(dq0_1) v(dq0_2) v(dq0_3) v(dq1_0) v(dq1_1) v(dq1_2) v(dq1_3) v(dq2_0) v(dq2_1) v(dq2_2) v(dq2_3) v(dq3_0) v(dq3_1) v(dq3_2) v(dq3_3) v(dq4_0) v(dq4_1) v(dq4_2) v(dq4_3) v(dq5_0) v(dq5_1) v(dq5_2) v(dq5_3)
+if save_state > 0
+  set filetype=binary
+  write state.raw
+end
 echo run_done
 .endc
 .end
