@@ -129,15 +129,22 @@ def fit_link(t, v, levels, t0, ui, lead, cursors, start, stop, passes=3,
     pulse response to the waveform with the curve undone. A pass whose curve
     comes out bent backwards, as where a short trace's swing drives the CTLE
     hard into compression, ends the passes, and the last pair that held is
-    kept. Returns ((pulse, mid, rms residual of the last linear fit),
-    (inputs, outputs)).
+    kept. A first curve already bent backwards leaves the link linear.
+    Returns ((pulse, mid, rms residual of the last linear fit), (inputs,
+    outputs)).
     """
     if passes < 1:
         raise ValueError("at least one pass")
     v = np.asarray(v, dtype=float)
     fit = fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui, lead)
-    curve = fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start, stop,
-                            per_ui)
+    try:
+        curve = fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start, stop,
+                                per_ui)
+    except NonMonotonic:
+        # Driven so hard that no cubic from the linear fit stays monotonic,
+        # the link is kept linear: a straight curve, the linear pulse fit.
+        return fit, fit_compression(t, v, levels, t0, ui, fit[0], fit[1], start,
+                                    stop, per_ui, order=1)
     for _ in range(passes):
         better = fit_pulse(t, _inverse(v, *curve), levels, t0, ui, cursors, start,
                            stop, per_ui, lead)

@@ -266,9 +266,19 @@ def test_joint_fit_of_a_limited_wave_keeps_a_monotonic_curve(levels):
     assert np.all(np.isfinite(pulse)) and pulse.max() > 0
 
 
-def test_joint_fit_of_a_wave_past_any_cubic_fails(levels):
+def test_joint_fit_of_a_wave_past_any_cubic_stays_linear(levels):
     # a limiter so hard that no cubic from the linear fit stays monotonic
-    t, v = prbs_wave(levels, squash=lambda x: MID + 0.045 * np.tanh((x - MID) / 0.03))
+    squash = lambda x: MID + 0.045 * np.tanh((x - MID) / 0.03)
+    t, v = prbs_wave(levels, squash=squash)
+    start, stop = T0 + 10 * UI, T0 + (SYMBOLS - 10) * UI
     with pytest.raises(extract.NonMonotonic):
-        extract.fit_link(t, v, levels, T0, UI, 0, CURSORS, T0 + 10 * UI,
-                         T0 + (SYMBOLS - 10) * UI, per_ui=PER_UI)
+        linear = extract.fit_pulse(t, v, levels, T0, UI, CURSORS, start, stop,
+                                   per_ui=PER_UI)
+        extract.fit_compression(t, v, levels, T0, UI, linear[0], linear[1], start,
+                                stop, per_ui=PER_UI)
+    (pulse, mid, rms), (inputs, outputs) = extract.fit_link(
+        t, v, levels, T0, UI, 0, CURSORS, start, stop, per_ui=PER_UI)
+    assert rms == pytest.approx(linear[2])
+    assert np.allclose(pulse, linear[0])
+    slopes = np.diff(outputs) / np.diff(inputs)
+    assert np.all(slopes > 0) and np.ptp(slopes) < 1e-9 * slopes.mean()
