@@ -77,7 +77,10 @@ Xmux5_short    ctlep_short ctlen_short v50 v50 v50 0 0 inp5_short inn5_short vdd
 Xslicer5_short inp5_short inn5_short v50 v50 0 q5_short qb5_short vdd_slc 0 rx_slicer
 
 * ---------------------------------------------------------------- analysis
+* The slicers' reference holds start at v50, because twelve 200 fF holds
+* charged from zero would pull v50 down for nanoseconds.
 .ic v(v50)={vdd/2}
+.ic v(xslicer0_long.ref)={vdd/2} v(xslicer1_long.ref)={vdd/2} v(xslicer2_long.ref)={vdd/2} v(xslicer3_long.ref)={vdd/2} v(xslicer4_long.ref)={vdd/2} v(xslicer5_long.ref)={vdd/2} v(xslicer0_short.ref)={vdd/2} v(xslicer1_short.ref)={vdd/2} v(xslicer2_short.ref)={vdd/2} v(xslicer3_short.ref)={vdd/2} v(xslicer4_short.ref)={vdd/2} v(xslicer5_short.ref)={vdd/2}
 .csparam tstop={tstop}
 .control
 set wr_vecnames
