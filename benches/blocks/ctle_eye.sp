@@ -55,7 +55,7 @@ Xslicer5 inp5 inn5 v50 v50 0 q5 qb5 vdd_slc 0 rx_slicer
 
 * ---------------------------------------------------------------- analysis
 .ic v(v50)={vdd/2}
-.ic v(xslicer0.ref)={vdd/2} v(xslicer1.ref)={vdd/2} v(xslicer2.ref)={vdd/2} v(xslicer3.ref)={vdd/2} v(xslicer4.ref)={vdd/2} v(xslicer5.ref)={vdd/2}   $ reference holds start at v50
+.ic v(xslicer0.ref)={vdd/2} v(xslicer1.ref)={vdd/2} v(xslicer2.ref)={vdd/2} v(xslicer3.ref)={vdd/2} v(xslicer4.ref)={vdd/2} v(xslicer5.ref)={vdd/2}
 .csparam tstop={tstop}
 .control
 set wr_vecnames
