@@ -222,41 +222,52 @@ are entered below with what the lane does about each now.
        and the residue checked on another path; the termination searches
        compared replica voltages in Python.
      - high
-     - Each slicer's threshold table is now measured through the real path
-       (pad source, CTLE, rx_calmux, rx_thsel on rx_ladder), and the RTL
-       finds the offset and termination codes on the model built from those
-       tables and the replica leg tables. The bisection on transistors at
-       the held code and the termination decisions of the trimmed slicer on
-       transistors are not built yet.
-     - ``benches/lane/trip.sp``; the mismatch bench is not built yet. In
-       the CI run of commit 937e222 the RTL's termination codes on the model
-       lay one code below the blocks bench's own search on the replica
-       tables at tt and ss_hot, and one and two codes below it at ff_cold.
+     - The mismatch bench finds each slicer's offset code by bisection on
+       transistors with rx_calmux tying both inputs to v50 and the threshold
+       from rx_ladder and rx_thsel settled at each probed code, and measures
+       the residue at the held code on the mission path behind the real
+       CTLE. The termination codes of the blocks and lane benches come from
+       the calibration slicer's own decisions on vcal_up and vcal_dn at its
+       trimmed code (``benches/lane/cal.sp``). The sequencer's running walk
+       from code 128 as a make target is not built yet.
+     - ``mismatch`` bench, rows ``offset_trimmed`` and ``offset_samples``;
+       ``termination`` row. Figures: XXL1.
    * - L2
      - Decision memory of 2.4 to 4.2 mV and differential kickback on thp.
      - high
-     - Not fixed yet. The model takes no decision memory.
-     - Not covered yet.
+     - The set and reset devices of the output latch take their gates from
+       a second inverter, so the latch nodes see a load that does not
+       depend on the stored state, and thn reaches its gate through a copy
+       of the selector's output network (20 kohm and 200 fF), so kickback
+       is common-mode. Each input pair has its own tail.
+     - ``blocks`` bench, ``slicer_memory_mv`` and ``slicer_kickback_mv``;
+       ``mismatch`` bench, ``gain_min``. Figures: XXL2.
    * - L3
      - 34 symbol errors at ff_cold could not be located.
      - high
-     - The lane prints its errors by phase, by slicer and by level sent, and
-       the latency of the comparison; the tables are taken with the real
-       CTLE in front, at the mission common mode.
-     - ``lane`` bench at ff_cold (``errors_*`` figures); the cause is not
-       fixed yet. In the CI run of commit 937e222 the lane made 36, 19 and
-       20 symbol errors at tt, ss_hot and ff_cold, every one at tt and
-       ff_cold a level 3 that the clk0 upper slicer decided low
-       (schematic).
+     - The lane prints its errors by phase, by slicer and by level, the
+       tables are taken at the mission common mode behind the real CTLE,
+       whose output common mode a loop now holds within 3 mV of v50, and
+       the lane prints the lag of clk2 and clk4 behind clk0 with the six
+       real demuxes on clk_phase. The errors came from thresholds that
+       moved after the start of each segment (section 3 of the lane note),
+       and the segments now start from the front run's settled state.
+     - ``lane`` bench at every corner, ``prbs_corners``,
+       ``divided_lag_*_ps``. Figures: XXL3.
    * - L4
      - The delay line steps backwards at codes 7 to 8 and 15 to 16 and
        shifts the high phase across its codes.
      - high
-     - Not fixed yet. The stepped table now in use measures the line in a
-       running clock and prints the duty shift.
-     - ``blocks`` bench, ``delay_step`` and ``delay_duty_shift_ps``, 4.14,
-       6.30 and 2.43 ps and 3.45, 5.74 and 2.02 ps at tt, ss_hot and
-       ff_cold in the CI run of commit 937e222 (schematic).
+     - clk_delay is rebuilt from one footed gate-capacitor unit cell,
+       thermometer-coded in 15 fine and 7 coarse cells, on twin nodes of
+       two half lines so that both edges see the same loads. The step
+       between carries is within 1.3 times the mean at every corner, but
+       the carries reach 1.8 to 2.5 times the mean and one steps back, and
+       the high phase still shifts by up to 4.3 ps at ss_hot (four
+       attempts in the clock note).
+     - ``blocks`` bench, ``delay_step``, ``delay_range``,
+       ``delay_step_ratio``, ``delay_duty_shift_ps`` and the clk0 to clk180
+       spacing. Figures: XXL4.
    * - L5
      - The clock pre-run replaced the demuxes by 1 fF and dropped the muxes,
        and its instants sat 2.8 ps from the lane's own.
@@ -290,9 +301,15 @@ are entered below with what the lane does about each now.
      - CTLE gain 0.56 to 0.64, peaking at 14 to 20 GHz, dividers drawing
        most of its current.
      - medium
-     - Not fixed yet.
-     - Eye and margin rows. The CI run of commit 937e222 gave a worst eye of
-       25.6 mV and 0.706 UI at ss_hot (schematic).
+     - The load dividers are 4.0 and 2.4 kohm with tracking diodes, and a
+       loop holds the output common mode on v50. The gain from the pad is
+       0.72 to 0.75 and the power 0.28 to 0.50 mW. The boost at 8 GHz is
+       3.8 to 5.7 dB and the first peak lies at 8.5 GHz only at ss_hot
+       (12.5 GHz at tt, 18.9 GHz at ff_cold), because the full 7 dB closed
+       the ss_hot eye; the ss_hot eye did not grow.
+     - ``blocks`` bench, ``ctle_gain``, ``ctle_peak_ghz``,
+       ``ctle_cm_error_mv`` and ``ctle_dac_slack_mv``; eye and margin rows.
+       Figures: XXL8.
    * - L9
      - The lane took 77 CPU minutes a corner and passed its time-out.
      - high
@@ -306,8 +323,11 @@ are entered below with what the lane does about each now.
    * - L10
      - The bias resistor of clk_rx costs 0.7 ps of duty cycle.
      - low
-     - Not fixed yet.
-     - Not covered yet.
+     - The pull-down is gone and the first stage alone holds the bias
+       through 20 kohm. Every deck with clk_rx starts from a supply ramp
+       with its bias nodes at mid-supply. One sigma of mismatch on the
+       first stage still moves the duty cycle by about 1.4 ps.
+     - ``blocks`` bench, ``clk_rx_duty_error_ps``. Figures: XXL10.
    * - L11
      - The TX driver is not trimmed and its swing moves by 17% over corners.
      - low

@@ -287,3 +287,54 @@ hold node of thp, a node that thn, on the stiff 50% tap, does not have
 input, where its decision and so its kickback differ from those in the
 lane. Equal source impedance on thp and thn is the fix that the review
 asks for, and it is not built yet.
+
+3. Settled start and the three corners
+======================================
+
+Thresholds away from their tables at the start of a segment
+-----------------------------------------------------------
+
+Every segment started from zero with ramped supplies and initial
+conditions on the ladder, v50 and the selector nodes only. The nodes that
+v50 feeds (the CTLE's reference branch and common-mode loop, and, once thn
+got its own 20 kohm and 200 fF hold in rx_slicer, the six reference holds)
+charged from v50, which dipped by about 30 mV and came back with a time
+constant near 1 ns (short bench, tt, schematic). The DAC outputs held
+their initial values meanwhile, so each threshold pair saw the difference
+times G, and the upper slicers decided level 2 as 3 in the first checked
+symbols. A warm-up long enough to wait this out would take about 100
+symbols a segment. The front run now writes every node of the lane at its
+end, and each segment starts from that state with its supplies at vdd. The
+delay line's nodes are left out, since the front run ends at another code
+and an off foot settles over nanoseconds, and the selector nodes and DAC
+outputs are set for the trained codes as before. With this start and the
+slicer of equal reference impedance the lane made no error in 512 symbols
+at tt (``signoff sim signoff/pam4_lane.toml lane --corner tt`` on commit
+ed25be0, schematic), against 23 before.
+
+Transients run twice
+--------------------
+
+The trip and calibration decks carried a ``.tran`` line beside a control
+block that called ``run``, and in batch mode ngspice ran the transient once
+for the line and again for the block. Every trip run cost twice its CPU
+time. The transient is now started from the control block alone.
+
+Reference holds in the pulse deck
+---------------------------------
+
+The pulse deck holds twelve slicers in precharge and starts from zero. With
+the reference hold inside rx_slicer, their twelve 200 fF holds charged from
+v50, and the first blocks run with the new slicer fitted a mid-level of
+46 mV and a residue of 14 mV rms on both traces (blocks bench at tt,
+schematic). The holds now start at v50.
+
+A link that no cubic can follow
+-------------------------------
+
+With the CTLE's gain raised to 0.75, the compression that a cubic fitted to
+the linear prediction bent backwards on the first pass, and the blocks
+bench stopped on it. Where that happens the link is now kept linear: the
+linear pulse fit with a straight curve. The model then gives the outer
+eyes without compression for that trace, which the model agreement rows
+show.
