@@ -154,7 +154,7 @@ def clk_rx_run(folder, vdd, timeout):
     return {"clk_rx_duty_error_ps": duty_error_ps(t, columns["v(out)"], vdd / 2)}
 
 
-def figures(folder, vdd, codes, timeout=20 * 60):
+def figures(folder, vdd, codes, timeout=60 * 60):
     """Every figure of this module at one corner; codes are the trimmed
     (pull-up, pull-down) termination codes."""
     out = ctle_run(folder / "ctle", vdd, codes, timeout)

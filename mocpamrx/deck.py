@@ -36,7 +36,7 @@ def prepare(folder, includes):
     return folder
 
 
-def run(deck, folder, includes, timeout=20 * 60):
+def run(deck, folder, includes, timeout=60 * 60):
     """Runs one bench deck in folder and returns its measures.
 
     deck is a path under benches/; includes maps file names in the run

@@ -500,7 +500,7 @@ class Context:
                            or ROOT / "build" / bench / self.corner)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.values = mismatch()
-        self.timeout = 20 * 60
+        self.timeout = 60 * 60
 
 
 def symbols(count, order=15):

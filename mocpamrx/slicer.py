@@ -209,7 +209,7 @@ def run_wave(folder, code, vdd, points, timeout, mismatch=None):
     return deck.read_waveform(Path(folder) / "slicer.dat", VECTORS, t_stop)
 
 
-def measure(corner=None, folder=None, timeout=600):
+def measure(corner=None, folder=None, timeout=3600):
     """Slicer figures at one corner, from three runs in their own folders
     under folder; needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
     corner = corner or corner_name()
@@ -277,7 +277,7 @@ def measure(corner=None, folder=None, timeout=600):
     }
 
 
-def mismatch_gain(corner, folder, mismatch, timeout=600):
+def mismatch_gain(corner, folder, mismatch, timeout=3600):
     """G of one slicer with delvtrand on its input devices.
 
     A rising ramp over +-50 mV finds the trip at the upper code about the

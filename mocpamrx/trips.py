@@ -95,7 +95,7 @@ def trip_run(folder, mismatch_text, pads, codes, vdd, trip_deck=TRIP_DECK):
     """Decisions and differential data inputs of the six slicers (V)."""
     found = deck.run(trip_deck, folder, {"mismatch.inc": mismatch_text,
                                          "trip.inc": trip_include(pads, codes, vdd)},
-                     timeout=10 * 60)
+                     timeout=60 * 60)
     decisions, inputs = [], []
     for s in range(SLICERS):
         for key in (f"q{s}", f"inp{s}", f"inn{s}"):
