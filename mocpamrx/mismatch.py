@@ -19,7 +19,7 @@ OFFSET_DECK = "mismatch/offset.sp"
 SLICERS     = 6
 PER_DECK    = 1
 JOBS        = int(os.environ.get("MISMATCH_JOBS", "2"))
-MAX_STEP    = 2e-12
+MAX_STEP    = 5e-12
 RETRY_STEP  = 2e-12
 
 # ---------------------------------------------------------------- seeds
@@ -187,10 +187,9 @@ class Runner:
                                                      self.vdd, sel)}
             folder = self.folder / f"{name}_{start // width}"
             # The default solver's gmin and source stepping fail at a few code
-            # sets where KLU finds the operating point, so such a run is
-            # repeated once with KLU. A 5 ps largest step stopped at a corner
-            # of the bench clock in most runs, so the step is 2 ps from the
-            # start.
+            # sets where KLU finds the operating point, and a 5 ps largest step
+            # can stop at a corner of the bench clock, so such a run is
+            # repeated once with KLU and a 2 ps largest step.
             try:
                 found = deck.run(OFFSET_DECK, folder, includes, timeout=60 * 60)
             except SpiceError as exc:
