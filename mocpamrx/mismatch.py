@@ -18,7 +18,7 @@ from .trips import ctle_gain
 OFFSET_DECK = "mismatch/offset.sp"
 SLICERS     = 6
 PER_DECK    = 1
-JOBS        = int(os.environ.get("MISMATCH_JOBS", "2"))
+JOBS        = int(os.environ.get("MISMATCH_JOBS", "4"))
 MAX_STEP    = 5e-12
 RETRY_STEP  = 2e-12
 

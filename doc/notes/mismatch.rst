@@ -23,13 +23,15 @@ has its own CTLE copy on its own pad source behind 50 ohm, so that every
 pad can be bisected on its own. The code bits and the mux select are static
 register levels. q is loaded with 1 fF for the demux input, and the clock
 phases carry the demux pin loads of the clk_phase testbench. Eight decks
-run for each search step, two side by side.
+run for each search step, four side by side.
 
 Each run starts from an operating point, so every threshold is the one
 that the ladder and selector settle to at the probed code. Every decision
 that is read follows a decision of the slicer's own at the same inputs,
 as in the sequencer's dwell on one code. The clk0 slicers start from a
-reset latch and are read after their second clock edge (about 170 ps).
+reset latch, decide again at their second clock edge (about 170 ps) and
+are read at 280 ps, so that a decision near its trip point has time to
+regenerate.
 The clk180 slicers decide at the operating point, where their clock is
 high, and are read after their first clock edge (about 110 ps). The data
 input (inp - inn at the slicer) and the threshold (vth - v50) are read
@@ -52,7 +54,8 @@ The trim takes three searches, run for all 48 slicers at once.
 3. The gain. A second code about 30 mV away at the data input (ten codes at
    G = 3.5) is applied, downwards for the low slicers, upwards for the high
    ones and alternately for the middle ones, and the pad is bisected in
-   five runs over the window that G from 2.5 to 5 would need. G is the
+   six runs over the window that G from 2.5 to 7.5 would need, since each
+   input pair has its own tail and G reaches 5.6 with mismatch. G is the
    change of trip over the change of the measured threshold.
 
 The untrimmed offset is the trip at code 128, taken as the residue plus G
