@@ -231,7 +231,10 @@ are entered below with what the lane does about each now.
        trimmed code (``benches/lane/cal.sp``). The sequencer's running walk
        from code 128 as a make target is not built yet.
      - ``mismatch`` bench, rows ``offset_trimmed`` and ``offset_samples``;
-       ``termination`` row. Figures: XXL1.
+       ``termination`` row. In the CI run of commit 9a0e4bc the worst trimmed
+       offset at ss_hot was 5.38 mV (8 seeds, schematic) and the
+       termination 49.9 ohm; the lane's calibration slicer found codes
+       14 and 15 at tt (lane bench on commit ed25be0).
    * - L2
      - Decision memory of 2.4 to 4.2 mV and differential kickback on thp.
      - high
@@ -241,7 +244,10 @@ are entered below with what the lane does about each now.
        of the selector's output network (20 kohm and 200 fF), so kickback
        is common-mode. Each input pair has its own tail.
      - ``blocks`` bench, ``slicer_memory_mv`` and ``slicer_kickback_mv``;
-       ``mismatch`` bench, ``gain_min``. Figures: XXL2.
+       ``mismatch`` bench, ``gain_min``. Memory 0.41, 0.05 and 0.03 mV and
+       kickback 0.18, 0.12 and 0.27 mV at tt, ss_hot and ff_cold (the
+       slicer's own deck, schematic); G from 3.56 to 5.56 over 48 slicers
+       at ss_hot (CI run of commit 9a0e4bc).
    * - L3
      - 34 symbol errors at ff_cold could not be located.
      - high
@@ -267,7 +273,9 @@ are entered below with what the lane does about each now.
        attempts in the clock note).
      - ``blocks`` bench, ``delay_step``, ``delay_range``,
        ``delay_step_ratio``, ``delay_duty_shift_ps`` and the clk0 to clk180
-       spacing. Figures: XXL4.
+       spacing. Largest step 1.46, 1.93 and 1.43 ps and high-phase shift
+       1.12, 4.29 and 0.58 ps at tt, ss_hot and ff_cold (stepped table,
+       schematic); 1.92 ps at ss_hot in the CI run of commit 9a0e4bc.
    * - L5
      - The clock pre-run replaced the demuxes by 1 fF and dropped the muxes,
        and its instants sat 2.8 ps from the lane's own.
@@ -309,14 +317,22 @@ are entered below with what the lane does about each now.
        the ss_hot eye; the ss_hot eye did not grow.
      - ``blocks`` bench, ``ctle_gain``, ``ctle_peak_ghz``,
        ``ctle_cm_error_mv`` and ``ctle_dac_slack_mv``; eye and margin rows.
-       Figures: XXL8.
+       Gain 0.748, 0.744 and 0.720 at tt, ss_hot and ff_cold (the CTLE's
+       own deck, schematic); 0.742 and a common mode 2.4 mV from v50 at
+       ss_hot in the CI run of commit 9a0e4bc.
    * - L9
      - The lane took 77 CPU minutes a corner and passed its time-out.
      - high
      - 512 symbols in four segments of 128 with a warm-up of 24 symbols, the
        delay table in one transient, the trip tables from two points a
-       slicer, and the selector trees with half their devices. Each bench
-       prints its CPU seconds, and the lane's time-out is 90 minutes.
+       slicer, the selector trees with half their devices, each trip
+       transient run once instead of twice, and the segments started from
+       the front run's settled state. Each bench prints its CPU seconds.
+       In a clean-clone CI run of commit 9a0e4bc the lane, blocks and
+       mismatch benches ran side by side with the short bench, and single
+       runs passed their 20-minute wall-time limit under that load, so
+       every run now has an hour and the benches' time-outs are 90 to 115
+       minutes.
      - ``cpu_seconds`` of each bench and the stretch rows ``lane_cpu``,
        ``blocks_cpu`` and ``logic_cpu``. In the CI run of commit 937e222 the
        lane took 3,936 to 4,358 CPU seconds a corner (66 to 73 minutes).
@@ -327,7 +343,9 @@ are entered below with what the lane does about each now.
        through 20 kohm. Every deck with clk_rx starts from a supply ramp
        with its bias nodes at mid-supply. One sigma of mismatch on the
        first stage still moves the duty cycle by about 1.4 ps.
-     - ``blocks`` bench, ``clk_rx_duty_error_ps``. Figures: XXL10.
+     - ``blocks`` bench, ``clk_rx_duty_error_ps``: -0.18, -0.39 and
+       +0.26 ps at tt, ss_hot and ff_cold without mismatch (its own deck,
+       schematic).
    * - L11
      - The TX driver is not trimmed and its swing moves by 17% over corners.
      - low

@@ -81,46 +81,38 @@ offset, G, CTLE gain) for each seed, and the number of search steps.
 2. Results
 ==========
 
-No corner has completed the bench yet, so it prints no figure and the
-offset rows stay open. The runs below are ``signoff sim
-signoff/pam4_lane.toml mismatch --corner CORNER --out
-build/signoff/mm_CORNER`` with ``MISMATCH_JOBS=1`` (schematic, eight
-seeds, 48 slicers).
+The bench completed at ss_hot in the CI run of commit 9a0e4bc (``signoff
+run`` on a fresh clone, schematic, eight seeds, 48 slicers), with the
+slicer whose input pairs have their own tails and whose reference hold
+matches the selector's output. The tt and ff_cold runs of that CI were
+stopped unfinished, so only ss_hot has figures from this revision.
 
-At tt the code search and the residue search finished for all 48
-slicers, and the second trip search stopped because 14 slicers never
-changed decision inside the window of G from 2.5 to 5. The residues below
-were taken from the seven residue runs of each seed in that run folder,
-as the middle of the data inputs at the last pads decided 0 and 1, in the
-same way as the bench. They are the trimmed offsets at the data input, in
-mV, with the CTLE gain from the pad at 0.61.
+The table below gives the ss_hot figures.
 
-The table lists the residue of each slicer at tt (slicers 0 to 2 on
-clk0, 3 to 5 on clk180).
+=============================================== ========
+Figure                                          ss_hot
+=============================================== ========
+worst trimmed offset at the data input (mV)     5.38
+worst untrimmed offset at the data input (mV)   209.4
+seeds                                           8
+smallest G with mismatch                        3.56
+largest G with mismatch                         5.56
+codes left below the low outer threshold        55
+codes left above the high outer threshold       57
+CTLE gain from the pad                          0.748
+outer threshold at the data input (mV)          87.6
+CPU seconds                                     2,070
+=============================================== ========
 
-====  ======  ======  ======  ======  ======  ======
-Seed  0       1       2       3       4       5
-====  ======  ======  ======  ======  ======  ======
-11    0.15    -1.00   -7.59   -4.73   -4.15   -6.16
-23    -1.86   -3.30   -0.72   -0.14   -2.44   -2.15
-37    -0.15   1.57    1.86    -3.59   -3.30   -1.30
-41    1.86    0.42    3.58    -3.30   -2.73   -1.01
-53    -3.30   -1.29   1.87    -1.86   -7.02   -5.30
-67    0.44    -0.71   0.44    -6.44   -7.59   -2.15
-79    -4.72   -0.42   0.44    -5.29   -2.72   -4.72
-97    0.72    -0.71   -4.44   -3.58   -3.01   -4.15
-====  ======  ======  ======  ======  ======  ======
+The worst trimmed offset of each seed was 2.60, 4.00, 2.61, 4.01, 4.00,
+5.38, 3.99 and 4.34 mV (seeds 11, 23, 37, 41, 53, 67, 79 and 97). The DAC
+range closes with more than 50 codes to spare at each end, and G is at
+least 3.5 on every slicer.
 
-The worst trimmed offset at tt is 7.59 mV against the specification's
-5 mV, and 7 of 48 slicers exceed 5 mV. The residues lean negative (mean
--2.2 mV, -0.7 mV on clk0 and -3.7 mV on clk180), so the trip on the mission
-path sits below the trip on the v50 path at the same code. One referred
-LSB is about 2.9 mV, so a residue above about 1.5 mV is not the code
-step.
-
-At ss_hot the run stopped in its seventh residue step, because one
-clk0 slicer's q was 0.478 V at its read instant of 250 ps. ff_cold was
-started and stopped unfinished, so it has no result.
+An earlier run at tt, with the slicer of one shared tail and the reference
+hold on v50 alone, gave residues of up to 7.59 mV (7 of 48 slicers over
+5 mV) and stopped in its G search, because 14 slicers lay outside the
+window of G from 2.5 to 5 that it then had.
 
 3. Design failures
 ==================
@@ -165,33 +157,19 @@ First decisions read
 4. Open items
 =============
 
-The offset rows (offset_trimmed, offset_samples, offset_untrimmed) have
-no figure at any corner, and the figures are therefore still open.
+The worst trimmed offset at ss_hot is 5.38 mV against the specification's
+5 mV. The walk holds the first code at which the slicer toggles, so the
+residue can reach one referred LSB, and with G up to 5.6 one LSB is
+4.6 mV at the data input. A residue over one LSB comes from the
+difference between the v50 path of the search and the mission path of the
+residue. No run has yet separated the slicer's remaining decision memory,
+the two paths' source impedance and the CTLE's common mode.
 
-The residue exceeds 5 mV on 7 of 48 slicers at tt. The v50 path and the
-mission path give different trips at the same code by up to 7.6 mV. The
-causes that remain are the slicer's decision memory (2.4 to 4.2 mV), the
-different source impedance of the two paths during kickback recovery, and
-the CTLE common mode against v50, which moves G by about 1% a millivolt
-on offsets of up to 150 mV at the data input. Each needs a run that
-separates it, which has not been made.
-
-The window of the second trip assumes a trip 30 mV away at G = 3.5 and a
-CTLE gain read from the residue probes. At tt 14 slicers fell outside
-it. The window must be taken from the data inputs measured in the
-residue runs rather than from the pad, or the search must widen until it
-brackets the trip.
-
-The clk0 read instant of 250 ps is too close to the decision at ss_hot
-for a slicer near its trip, so the read must move later or the transient
-must run one more period.
-
-The CPU time of one corner is about 20 steps of eight deck runs at 8 to
-10 s each, 1,300 to 1,600 s, against the 600 s budget. The tt run took
-about 25 minutes of wall time for its 15 steps with one deck at a time,
-and no run has printed cpu_seconds yet. Most of it is the
-operating point of the selector trees under gmin stepping, which node sets
-and initial conditions did not shorten (section 3).
+The CPU time of one corner is 2,070 s at ss_hot against the 600 s budget.
+Most of it is the operating point of the selector trees under gmin
+stepping, which node sets and initial conditions did not shorten
+(section 3), and a 5 ps largest step that stops at a corner of the bench
+clock in many runs, which are then repeated with KLU and a 2 ps step.
 
 The slicer q is loaded with 1 fF for the demux input and the clock phases
 with the demux pin capacitance of the clk_phase testbench, as in the trip
