@@ -1138,71 +1138,45 @@ training step on either model at any corner.
 9. Open items
 =============
 
-The CI run of commit d139ae6 ended in SIGNOFF FAIL rather than SIGNOFF OPEN,
-only because the 23 symbol errors at tt miss the row ``prbs_tt``, which had no
-entry in ``signoff/pending`` at that commit. That row now stands there with
-its reason. Every binding miss of the run has an entry in ``signoff/pending``,
-and the entries are described below.
+Every binding miss has an entry in ``signoff/pending``, described below.
+The figures of this section come from single bench runs of this revision
+and from a clean-clone CI run of commit 9a0e4bc whose lane and blocks runs
+at tt and ff_cold passed their 20-minute wall-time limit a run under the
+load of every bench side by side, and whose short and mismatch runs at tt
+and ff_cold were stopped unfinished. Each run now has an hour.
 
-The lane makes symbol errors at every corner (``prbs_tt`` and
-``prbs_corners``): 23 at tt, 30 at ss_hot and 57 at ff_cold in 512 (lane
-bench, schematic, three-point slicer tables). At tt 21 of them are a level 2
-that the clk180 upper slicer decided as 3, although the trip-table thresholds
-of all six slicers lie within 4.3 mV of their eye centres. At ff_cold 44 are
-the same error on the clk180 upper slicer and 13 on the clk0 upper slicer.
-The row ``prbs_tt`` was met by the first lane, whose codes came from a Python
-training reference, and it misses since the lane applies the codes that the
-RTL trains on its model. Why the slicers decide in the lane away from the
-static trip points of the trip deck at the same codes is not found yet. At
-ss_hot every slicer misdecides the first six checked symbols of each segment,
-because the 24-symbol warm-up is shorter than the clock receiver takes to
-settle there, and the other errors are a level 2 decided as 3. A warm-up of
-40 symbols is the fix, and it is not applied yet.
+The timing margins (``margin_long`` and ``margin_short``) miss at ss_hot
+with -0.205 and -0.218 UI (blocks bench in the CI run of commit 9a0e4bc,
+model estimate). At the trained codes the worst slicer's BER stays above
+1e-12 at every phase, because 7.03 sigma of the input noise (13.6 mV), half
+a referred LSB (2.5 mV) and the trim residue take most of the ss_hot eye.
+The CTLE of gain 0.75 did not widen that eye.
 
-The largest step of clk_delay (``delay_step``) is 4.14 ps at tt, 6.30 ps at
-ss_hot and 2.43 ps at ff_cold against 2.5 ps (blocks bench, schematic), with
-the line stepped in a running 8 GHz clock. The first lane's table of the idle
-line gave 2.11 ps at tt and 3.08 ps at ss_hot. The line steps backwards at
-code 15 to 16, because its small switched loads are not binary, and its
-falling edge moves by up to 5.74 ps against its rising edge across the codes
-at ss_hot (3.45 ps at tt, 2.02 ps at ff_cold). Three attempts are recorded
-in the clock design note, and the line is to be rebuilt from one unit cell.
-
-The timing margins (``margin_long`` and ``margin_short``) miss at tt and
-ss_hot, with -0.317 and -0.467 UI on the long trace and -0.079 and -0.458 UI
-on the short trace, as section 8 gives (blocks bench, model estimate). At
-ff_cold they are 0.202 and 0.392 UI. At the trained codes the worst slicer's
-BER stays above 1e-12 at every phase on the long trace at tt and ss_hot and
-on the short trace at ss_hot. The input noise, half a referred LSB and the
-trim residue take 23 to 33 mV from each eye, and the model's slicer tables in
-the blocks bench are the DAC table through the design G of 3.5. The lane
-design note gives 5.1 mV rms of residue for the short trace's pulse fit at
-tt. The stretch rows at 0.25 UI are missed as well, the long trace's at every
-corner and the short trace's at tt and ss_hot.
+The worst trimmed slicer offset (``offset_trimmed``) is 5.38 mV at ss_hot
+against 5 mV (mismatch bench, 8 seeds, schematic, CI run of commit 9a0e4bc).
+With G up to 5.6 one referred LSB is 4.6 mV, and the walk holds the first
+code that toggles.
 
 One of the 14 logic cases fails (``logic_failures``). On the short trace's
 model at tt (``model_tt_short``) the RTL centres the delay at code 75 and the
-Python reference at code 30, and the cause is not found yet. The other 13
-cases pass, among them the three long-trace model cases, the skew sweep, both
-reference resistors beyond the trim range, the dead stream and the stuck
-slicer.
+Python reference at code 30, and the cause is not found yet.
 
-The mismatch bench (8 seeds, six slicers, ``codes_left`` at the DAC's ends)
-is not built, so ``offset_trimmed`` and ``offset_samples`` are not measured.
-The lane prints each slicer's offset before and after trim from its trip
-table instead (section 7). The short-trace CTLE and slicer bench is not built,
-so ``short_trace`` and ``short_symbols`` are not measured. The OpenROAD flow of
-the logic is not built, so its routing and slack rows (``flow_violations``,
-``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and
-``flow_hold_fast``) are not measured.
+The OpenROAD flow of the logic is not built, so its routing and slack rows
+are not measured. None of the four faults is built, and the eyes and margin
+with every wire load doubled are not built either.
 
-None of the four faults is built: the circuit fault that moves a model row,
-the second circuit fault, the logic fault and the layout fault of the logic
-flow. The eyes and margin of this datasheet with every wire load doubled are
-not built either.
+The benches exceed the architecture's CPU budget: the lane took 5,236 CPU
+seconds at tt against 3,780 (lane bench on commit ed25be0), the blocks bench
+1,123 s at ss_hot against 600, the mismatch bench 2,070 s at ss_hot against
+600, and the short bench about 3,500 s against 360.
 
-The lane took 4,891 to 5,342 CPU seconds a corner against the architecture's
-budget of 63 minutes (3,780 s), and the blocks bench 727 to 768 s against
-600 s. The trip tables' three chains of bisection and the delay table of four
-periods a code account for the growth since the first CI run of this lane,
-which took 4,094 s at tt.
+Three blocks miss at crossed corners outside sign-off (the crossed-corner
+design note): the largest delay step is 2.64 ps at ss_hot with low
+passives, the CTLE's own deck did not finish at ss_cold, and the CTLE's
+gain is 0.62 at ff_cold with high passives.
+
+Targets of the architecture without a row of their own are missed too: the
+delay line's carry steps reach 1.8 to 2.5 times its mean step and its high
+phase shifts by 4.3 ps at ss_hot, the CTLE's boost at 8 GHz is 3.8 to
+5.7 dB with its first peak at 8.5 GHz only at ss_hot, and one sigma of
+mismatch moves the clock receiver's duty cycle by about 1.4 ps.
