@@ -259,7 +259,12 @@ are entered below with what the lane does about each now.
        moved after the start of each segment (section 3 of the lane note),
        and the segments now start from the front run's settled state.
      - ``lane`` bench at every corner, ``prbs_corners``,
-       ``divided_lag_*_ps``. Figures: XXL3.
+       ``divided_lag_*_ps``. The lane made 0, 1 and 0 symbol errors at tt,
+       ss_hot and ff_cold (lane bench on commits ed25be0, a6fe9ca and
+       fecb33f, schematic), the one at ss_hot a level 3 that the clk180
+       upper slicer decided lower, and clk2 and clk4 followed clk0 by
+       21.3 to 23.3, 28.3 to 32.1 and 16.7 to 17.8 ps, inside the demux's
+       working window.
    * - L4
      - The delay line steps backwards at codes 7 to 8 and 15 to 16 and
        shifts the high phase across its codes.
