@@ -186,6 +186,16 @@ clk2 hold margin (ps)        22.6    26.4    21.3
 power per demux (uW)         17.4    16.8    18.3
 ============================ ======= ======= =======
 
+With the real clk_phase load (six slices and six demuxes in the whole
+lane), clk2 and clk4 follow clk0 by 21.3 to 23.3 ps at tt, 28.3 to 32.1 ps
+at ss_hot and 16.7 to 17.8 ps at ff_cold (``divided_lag_*_ps`` of the lane
+bench on commits ed25be0, a6fe9ca and fecb33f, schematic). By the margins
+above the demux works for a clk2 lag from -2.6 to 57.6 ps at tt (the tt
+deck was run again on this revision with the same figures), -6.4 to
+55.2 ps at ss_hot and -1.3 to 60.0 ps at ff_cold. The retiming margin with
+the real load is therefore 23.9, 23.1 and 18.0 ps at tt, ss_hot and
+ff_cold, against the 10 ps that the demux needs.
+
 The slicer has 30 transistors and the demux 102.
 
 4. Design failures
