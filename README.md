@@ -94,10 +94,10 @@ wire loads and three misses at crossed corners outside sign-off.
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
-lines. In the CI run of commit d139ae6 it took 5,110 CPU seconds at tt, with up
-to four ngspice runs side by side, about 40 minutes of wall time on an idle
-8-core machine. The second runs the project's tests, 762 of them in 53 s in
-that run.
+lines. On commit ed25be0 it took 5,236 CPU seconds at tt, with up to four
+ngspice runs side by side, about 40 minutes of wall time on an idle 8-core
+machine. The second runs the project's tests, about 940 of them in under
+three minutes.
 
 ```
 make lane
@@ -105,14 +105,18 @@ make test
 ```
 
 `make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
-`PRBS31` changes the checked pattern from PRBS15), `make blocks` runs
-the block bench (block figures, the model and its margins, 753 CPU seconds at
-tt), and `make logic` the logic bench (138 CPU seconds). `make signoff` runs
-the whole sign-off, as CI does, and its bench runs took 2,648 s of wall time in
-the CI run, three corners side by side. `make model-cases` writes the logic
-bench's model cases under `tests/cases/model/` from the lane's pre-runs at the
-three corners, and `make logic-cases` its parameter sets under
-`tests/cases/logic/`.
+`PRBS31` changes the checked pattern from PRBS15), `make blocks` runs the
+block bench (block figures, the model and its margins, 1,123 CPU seconds at
+ss_hot), and `make logic` the logic bench (106 CPU seconds). The mismatch
+bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`, 2,070 CPU
+seconds at ss_hot, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
+short-trace bench (`... short --corner C`, about 3,500 CPU seconds) run the
+same way. `make signoff` runs the whole sign-off, as CI does. `make crossed`
+runs every block's own deck at the crossed corners of
+`benches/blocks/crossed.toml`, outside sign-off. `make model-cases` writes
+the logic bench's model cases under `tests/cases/model/` from the lane's
+pre-runs at the three corners, and `make logic-cases` its parameter sets
+under `tests/cases/logic/`.
 
 ## Tools
 
@@ -131,7 +135,9 @@ installed from PyPI into `build/venv`.
 |-----------------|---------------------------------------------------------------------------------------|
 | spice/          | one subcircuit a block, the lane's top level and slice, and the two generated channel ladders |
 | channel/        | the channel generator (scikit-rf RLGC lines fitted to ladders)                        |
-| benches/lane/   | plain ngspice decks of the lane bench (lane, trip, delay, noise)                      |
+| benches/lane/   | plain ngspice decks of the lane bench (lane, trip, calibration, delay, noise)         |
+| benches/mismatch/ | the offset deck of the mismatch bench                                               |
+| benches/short/  | the decks of the short-trace bench                                                    |
 | benches/blocks/ | ngspice decks of the block benches                                                    |
 | benches/logic/  | the cocotb logic bench and the Icarus reset bench                                     |
 | rtl/            | the lane logic in SystemVerilog, one module a file                                    |
