@@ -609,7 +609,7 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - 0 at every corner
      - none
      - none
-     - SFF_ERR
+     - 0      
      - short
    * - Logic bench failures / cases
      - 0 / at least 6
@@ -645,7 +645,7 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - at most 360 (stretch)
      - none
      - none
-     - SFF_CPU
+     - 3,256  
      - short
    * - CPU seconds, logic bench
      - at most 180 (stretch)

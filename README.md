@@ -72,13 +72,13 @@ show a low error rate.
 | Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | none   | -0.218 | none    | blocks   |
 | Slicer offset after trim, worst of 48 (mV)      | at most 5               | none   | 5.38   | none    | mismatch |
 | Mismatch seeds, six slicers each                | at least 8              | none   | 8      | none    | mismatch |
-| PRBS15 symbol errors, short trace               | 0 at every corner       | none   | none   | SFF_ERR | short    |
+| PRBS15 symbol errors, short trace               | 0 at every corner       | none   | none   | 0       | short    |
 | Logic bench failures / cases                    | 0 / at least 6          | 1 / 14 | n/a    | n/a     | logic    |
 | Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic    |
 | CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,236  | 4,881   | 5,438  | lane     |
 | CPU seconds, blocks bench                       | at most 600 (stretch)   | none   | 1,123  | none    | blocks   |
 | CPU seconds, mismatch bench                     | at most 600 (stretch)   | none   | 2,070  | none    | mismatch |
-| CPU seconds, short bench                        | at most 360 (stretch)   | none   | none   | SFF_CPU | short   |
+| CPU seconds, short bench                        | at most 360 (stretch)   | none   | none   | 3,256   | short   |
 | CPU seconds, logic bench                        | at most 180 (stretch)   | 106    | n/a    | n/a     | logic    |
 
 "none" marks a corner that no run of this revision has measured yet. The
