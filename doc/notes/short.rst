@@ -88,7 +88,7 @@ The printed figures are listed below.
 4. Figures
 ----------
 
-The bench was run again at ff_cold on commit a711aae, with the slicer whose reference hold matches the selector's output, the CTLE of gain 0.72 to 0.75 and the segments started from the front run's settled state (``signoff sim signoff/pam4_lane.toml short --corner ff_cold``, schematic, mismatch seed 7, PRBS15). It compared 256 symbols with no error, with a worst eye of 45.9 mV and 0.658 UI at the slicer input, trained delay code 37, termination codes 4 and 4, and 3,256 CPU seconds. SHORT_RERUN
+The bench was run again at ff_cold on commit a711aae, with the slicer whose reference hold matches the selector's output, the CTLE of gain 0.72 to 0.75 and the segments started from the front run's settled state (``signoff sim signoff/pam4_lane.toml short --corner ff_cold``, schematic, mismatch seed 7, PRBS15). It compared 256 symbols with no error, with a worst eye of 45.9 mV and 0.658 UI at the slicer input, trained delay code 37, termination codes 4 and 4, and 3,256 CPU seconds.
 
 The figures below are from the first runs, ``signoff sim signoff/pam4_lane.toml short --corner CORNER --out build/signoff/short_CORNER`` on commit 06a0003 (schematic, mismatch seed 7, PRBS15), before those changes.
 

@@ -85,7 +85,7 @@ show a low error rate.
 block figures at tt and ff_cold from each block's own deck (delay line,
 CTLE, clock receiver, slicer) are in the design notes under `doc/notes/`.
 The rows that miss stand in `signoff/pending` with their reasons: the two
-margins, the trimmed offset, one logic case, the flow rows, PENDING_EXTRA
+margins, the trimmed offset, one logic case, the flow rows, the corner PRBS row (one error at ss_hot)
 and, under keys of their own, the CPU budget, the four faults, the doubled
 wire loads and three misses at crossed corners outside sign-off.
 `doc/datasheet.rst` gives the design, the training and the open items.
