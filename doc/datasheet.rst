@@ -479,7 +479,8 @@ signoff/pam4_lane.toml lane --corner C`` runs (tt on commit ed25be0,
 ss_hot on commit a6fe9ca and ff_cold on commit fecb33f), the blocks,
 mismatch and logic figures from the clean-clone CI run of commit 9a0e4bc,
 where only ss_hot of the blocks and mismatch benches finished, and the
-short-trace figure from a run at ff_cold on commit a711aae. "none" marks a
+short-trace figures from runs at ff_cold on commit a711aae and at tt and
+ss_hot on commit 0f88c45. "none" marks a
 corner that no run of this revision has measured. Every figure is from
 schematic simulation except the margins (model) and the logic rows (RTL in
 Icarus). Each corner of the lane compares 512 PAM4 symbols (1,024 bits),
@@ -607,9 +608,9 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - mismatch
    * - PRBS15 symbol errors, short trace
      - 0 at every corner
-     - none
-     - none
-     - 0      
+     - 12
+     - 30
+     - 0
      - short
    * - Logic bench failures / cases
      - 0 / at least 6
@@ -643,9 +644,9 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - mismatch
    * - CPU seconds, short bench
      - at most 360 (stretch)
-     - none
-     - none
-     - 3,256  
+     - 2,808
+     - 2,726
+     - 3,256
      - short
    * - CPU seconds, logic bench
      - at most 180 (stretch)
@@ -655,7 +656,8 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - logic
 
 The lane carries PRBS15 with no error at tt and ff_cold and with one error
-at ss_hot. Both margins, the trimmed offset at ss_hot and one logic case
+at ss_hot. The short-trace bench makes 12 and 30 errors at tt and ss_hot.
+Both margins, the trimmed offset at ss_hot and one logic case
 (``model_tt_short``) miss, and the CPU rows miss their stretch limits,
 which gate nothing. Section 9 gives every open item.
 
@@ -1124,6 +1126,10 @@ The worst trimmed slicer offset (``offset_trimmed``) is 5.38 mV at ss_hot
 against 5 mV (mismatch bench, 8 seeds, schematic, CI run of commit 9a0e4bc).
 With G up to 5.6 one referred LSB is 4.6 mV, and the walk holds the first
 code that toggles.
+
+The short-trace bench (``short_trace``) makes 12 symbol errors in 256 at tt
+and 30 at ss_hot, and none at ff_cold (short bench, schematic), almost all a
+level 3 that an upper slicer decides lower.
 
 One of the 14 logic cases fails (``logic_failures``). On the short trace's
 model at tt (``model_tt_short``) the RTL centres the delay at code 75 and the

@@ -88,7 +88,7 @@ The printed figures are listed below.
 4. Figures
 ----------
 
-The bench was run again at ff_cold on commit a711aae, with the slicer whose reference hold matches the selector's output, the CTLE of gain 0.72 to 0.75 and the segments started from the front run's settled state (``signoff sim signoff/pam4_lane.toml short --corner ff_cold``, schematic, mismatch seed 7, PRBS15). It compared 256 symbols with no error, with a worst eye of 45.9 mV and 0.658 UI at the slicer input, trained delay code 37, termination codes 4 and 4, and 3,256 CPU seconds.
+The bench was run again at ff_cold on commit a711aae, with the slicer whose reference hold matches the selector's output, the CTLE of gain 0.72 to 0.75 and the segments started from the front run's settled state (``signoff sim signoff/pam4_lane.toml short --corner ff_cold``, schematic, mismatch seed 7, PRBS15). It compared 256 symbols with no error, with a worst eye of 45.9 mV and 0.658 UI at the slicer input, trained delay code 37, termination codes 4 and 4, and 3,256 CPU seconds. At tt and ss_hot on commit 0f88c45 it made 12 and 30 errors in 256 symbols (2,808 and 2,726 CPU seconds), almost all a level 3 that an upper slicer (slicers 2 and 5) decided lower, with worst eyes of 39.1 and 33.1 mV. The cause is not found.
 
 The figures below are from the first runs, ``signoff sim signoff/pam4_lane.toml short --corner CORNER --out build/signoff/short_CORNER`` on commit 06a0003 (schematic, mismatch seed 7, PRBS15), before those changes.
 

@@ -72,20 +72,21 @@ show a low error rate.
 | Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | none   | -0.218 | none    | blocks   |
 | Slicer offset after trim, worst of 48 (mV)      | at most 5               | none   | 5.38   | none    | mismatch |
 | Mismatch seeds, six slicers each                | at least 8              | none   | 8      | none    | mismatch |
-| PRBS15 symbol errors, short trace               | 0 at every corner       | none   | none   | 0       | short    |
+| PRBS15 symbol errors, short trace               | 0 at every corner       | 12     | 30     | 0       | short    |
 | Logic bench failures / cases                    | 0 / at least 6          | 1 / 14 | n/a    | n/a     | logic    |
 | Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic    |
 | CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,236  | 4,881   | 5,438  | lane     |
 | CPU seconds, blocks bench                       | at most 600 (stretch)   | none   | 1,123  | none    | blocks   |
 | CPU seconds, mismatch bench                     | at most 600 (stretch)   | none   | 2,070  | none    | mismatch |
-| CPU seconds, short bench                        | at most 360 (stretch)   | none   | none   | 3,256   | short   |
+| CPU seconds, short bench                        | at most 360 (stretch)   | 2,808  | 2,726  | 3,256   | short   |
 | CPU seconds, logic bench                        | at most 180 (stretch)   | 106    | n/a    | n/a     | logic    |
 
 "none" marks a corner that no run of this revision has measured yet. The
 block figures at tt and ff_cold from each block's own deck (delay line,
 CTLE, clock receiver, slicer) are in the design notes under `doc/notes/`.
 The rows that miss stand in `signoff/pending` with their reasons: the two
-margins, the trimmed offset, one logic case, the flow rows, the corner PRBS row (one error at ss_hot)
+margins, the trimmed offset, one logic case, the flow rows, the corner PRBS row (one error at ss_hot), the short trace's
+PRBS row (12 and 30 errors at tt and ss_hot)
 and, under keys of their own, the CPU budget, the four faults, the doubled
 wire loads and three misses at crossed corners outside sign-off.
 `doc/datasheet.rst` gives the design, the training and the open items.
