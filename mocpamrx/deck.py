@@ -113,3 +113,12 @@ def read_state(path, t_stop):
                          f"stop time {t_stop:.4e} s")
     return {name[2:-1]: float(value) for name, value in zip(names, last)
             if name.startswith("v(") and "#" not in name}
+
+
+def take_state(folder, t_stop):
+    """The saved state of a run in folder, read once and then removed, since
+    it holds every node at every time point."""
+    path = Path(folder) / "state.raw"
+    state = read_state(path, t_stop)
+    path.unlink()
+    return state

@@ -265,9 +265,7 @@ def run_lane(ctx, name, levels, codes, dac_table, delay_steps=None, state=None,
     deck.run(LANE_DECK, folder, includes, timeout=ctx.timeout)
     t, columns = deck.read_waveform(folder / "lane.dat", VECTORS, t_stop)
     if save_state:
-        final = deck.read_state(folder / "state.raw", t_stop)
-        (folder / "state.raw").unlink()
-        return t, columns, final
+        return t, columns, deck.take_state(folder, t_stop)
     return t, columns
 
 
