@@ -28,12 +28,16 @@ LANE_DECK   = "lane/lane.sp"
 # The checked symbols run in SEGMENTS transients side by side. Each has WARM
 # symbols before its checked stretch, for the channel's memory and the
 # clock path to start, and TAIL after it, for the demux and the 1:2 capture
-# to deliver the last word. The clock receiver's bias takes about 2 ns to
-# settle from the supply ramp at ss_hot, so WARM covers 2 ns.
+# to deliver the last word. Each segment starts from the state that the
+# front run ended in, but under uic the transistors' internal nodes, which
+# .ic can't set, start at zero; the kick that this gives the CTLE's outputs
+# pulls v50 down by about 30 mV, and v50 and the thresholds take 2 ns at tt
+# and about 4 ns at ss_hot to recover (doc/notes/lane.rst), so WARM covers
+# 4 ns.
 CHECKED     = 512
 SEGMENTS    = 4
 PER_SEGMENT = CHECKED // SEGMENTS
-WARM        = 32
+WARM        = 64
 TAIL        = 24
 MSB_SEED    = 0x1357
 LSB_SEED    = 0x52C9
@@ -536,9 +540,10 @@ def common_centre(eye):
     return (low + high) / 2
 
 
-def phase_error(t, clock, t_first, centre, vdd):
-    """Mean distance of a clock phase's rising edges from its eye centre (s)."""
-    start, stop = checked_window()
+def phase_error(t, clock, t_first, centre, vdd, window=None):
+    """Mean distance of a clock phase's rising edges from its eye centre (s),
+    over the checked window (start, stop) given, the lane's by default."""
+    start, stop = window or checked_window()
     edges = measure.crossings(t, clock, vdd / 2, "rise")
     edges = edges[(edges > start) & (edges < stop)]
     if edges.size == 0:
@@ -611,6 +616,29 @@ def instant_errors(segments, instants, delay, vdd):
     return worst
 
 
+def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None):
+    """Trained phase and thresholds against each phase's own eye: the
+    phase error of each phase (ps, worst segment) and the threshold error
+    of each slicer (mV), the applied threshold read from its trip table at
+    the trained code, against the centre of its eye."""
+    out = {}
+    for p in (0, 1):
+        centre = common_centre(eyes[p])
+        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd, window)
+                  for s in segments]
+        out[f"phase{p}_error_ps"] = max(abs(e) for e in errors) * 1e12
+    out["phase_error_ps"] = max(out["phase0_error_ps"], out["phase1_error_ps"])
+    worst = 0.0
+    for index, (phase, eye) in enumerate(SLICERS):
+        applied = tables[index][codes.thresholds[index]]
+        error = applied - eyes[phase].eyes[eye].voltage
+        out[f"threshold_error_mv_{index}"] = abs(error) * 1e3
+        out[f"threshold_signed_error_mv_{index}"] = error * 1e3
+        worst = max(worst, abs(error))
+    out["threshold_error_mv"] = worst * 1e3
+    return out
+
+
 def figures(segments, codes, tables, trim, flags, t_first, vdd):
     out = {}
 
@@ -632,20 +660,7 @@ def figures(segments, codes, tables, trim, flags, t_first, vdd):
     out["eye_height_mv"] = min(e.worst_height for e in eyes.values()) * 1e3
     out["eye_width_ui"] = min(e.worst_width for e in eyes.values())
 
-    # trained phase and thresholds against each phase's own eye
-    for p in (0, 1):
-        centre = common_centre(eyes[p])
-        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd)
-                  for s in segments]
-        out[f"phase{p}_error_ps"] = max(abs(e) for e in errors) * 1e12
-    out["phase_error_ps"] = max(out["phase0_error_ps"], out["phase1_error_ps"])
-    worst = 0.0
-    for index, (phase, eye) in enumerate(SLICERS):
-        applied = tables[index][codes.thresholds[index]]
-        error = abs(applied - eyes[phase].eyes[eye].voltage)
-        out[f"threshold_error_mv_{index}"] = error * 1e3
-        worst = max(worst, error)
-    out["threshold_error_mv"] = worst * 1e3
+    out.update(training_errors(segments, eyes, codes, tables, t_first, vdd))
 
     # energy, the whole clock wire counted
     powers = {n: float(np.mean([s["powers"][n] for s in segments]))

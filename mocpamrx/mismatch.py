@@ -19,8 +19,8 @@ OFFSET_DECK = "mismatch/offset.sp"
 SLICERS     = 6
 PER_DECK    = 1
 JOBS        = int(os.environ.get("MISMATCH_JOBS", "4"))
-MAX_STEP    = 5e-12
-RETRY_STEP  = 2e-12
+MAX_STEP    = 2e-12
+RETRY_STEP  = 1e-12
 
 # ---------------------------------------------------------------- seeds
 SEEDS   = (11, 23, 37, 41, 53, 67, 79, 97)
@@ -188,8 +188,9 @@ class Runner:
             folder = self.folder / f"{name}_{start // width}"
             # The default solver's gmin and source stepping fail at a few code
             # sets where KLU finds the operating point, and a 5 ps largest step
-            # can stop at a corner of the bench clock, so such a run is
-            # repeated once with KLU and a 2 ps largest step.
+            # stopped every run at tt on the first clock edge (time step too
+            # small at 35 ps), so the runs take 2 ps, and a run that fails is
+            # repeated once with KLU and a 1 ps largest step.
             try:
                 found = deck.run(OFFSET_DECK, folder, includes, timeout=60 * 60)
             except SpiceError as exc:

@@ -22,14 +22,18 @@ NOISE_DECK  = "short/noise.sp"
 BOOST_SHORT = 0
 
 # ---------------------------------------------------------------- pattern
-# The checked symbols run in SEGMENTS transients side by side. The clock
-# enters the delay line straight from its bench source and every DAC output
-# starts settled, so WARM only covers the trace's memory and the dividers'
-# start; TAIL lets the demux and the 1:2 capture deliver the last word.
+# The checked symbols run in SEGMENTS transients side by side, each from
+# the state that the front run ended in. Under uic the transistors' internal
+# nodes, which .ic can't set, start at zero, and the kick that this gives
+# the CTLE's outputs pulls v50 down by about 30 mV through the reference
+# branch; v50 and the thresholds take 2 ns at tt and about 4 ns at ss_hot to
+# recover (doc/notes/short.rst), so WARM covers 4 ns. Two segments of 128
+# checked symbols pay that warm-up twice rather than four times. TAIL lets
+# the demux and the 1:2 capture deliver the last word.
 CHECKED     = 256
-SEGMENTS    = 4
+SEGMENTS    = 2
 PER_SEGMENT = CHECKED // SEGMENTS
-WARM        = 16
+WARM        = 64
 TAIL        = 24
 
 # ---------------------------------------------------------------- front run
@@ -255,15 +259,20 @@ def segment_figures(t, columns, part, vdd):
     return dict(errors=errors, compared=compared, latency=shift, first=first,
                 split=lane.error_split(sent, streams, shift, first),
                 t=t[keep], levels=part,
-                inputs={p: columns[PHASE_INPUT[p]][keep] for p in (0, 1)})
+                inputs={p: columns[PHASE_INPUT[p]][keep] for p in (0, 1)},
+                clocks={p: columns[PHASE_CLOCK[p]][keep] for p in (0, 1)})
 
 
 def eye_figures(eyes):
-    """Height and width of each phase's eye and the worst of both."""
+    """Height and width of each phase's eye and of its three eyes, and the
+    worst of both phases."""
     out = {}
     for p, eye in eyes.items():
         out[f"eye_phase{p}_height_mv"] = eye.worst_height * 1e3
         out[f"eye_phase{p}_width_ui"] = eye.worst_width
+        for k in range(3):
+            out[f"eye_phase{p}_{lane.NAMES[k]}_height_mv"] = eye.eyes[k].height * 1e3
+            out[f"eye_phase{p}_{lane.NAMES[k]}_width_ui"] = eye.eyes[k].width
     out["eye_height_mv"] = min(e.worst_height for e in eyes.values()) * 1e3
     out["eye_width_ui"] = min(e.worst_width for e in eyes.values())
     return out
@@ -327,8 +336,10 @@ def main():
     out = figures(segments, codes, flags)
     t_first = T0 + pre.latency
     waves = {p: [(s["t"], s["inputs"][p], s["levels"]) for s in segments] for p in (0, 1)}
-    out.update(eye_figures({p: measure.eye_pam4_joined(w, UI, t_first)
-                            for p, w in waves.items()}))
+    eyes = {p: measure.eye_pam4_joined(w, UI, t_first) for p, w in waves.items()}
+    out.update(eye_figures(eyes))
+    out.update(lane.training_errors(segments, eyes, codes, pre.tables, t_first,
+                                    ctx.vdd, checked_window()))
     for index in range(6):
         out[f"offset_untrimmed_mv_{index}"] = pre.trim["untrimmed"][index] * 1e3
         out[f"offset_trimmed_mv_{index}"] = pre.trim["trimmed"][index] * 1e3

@@ -1071,3 +1071,55 @@ def test_settled_codes_and_supplies_start_at_vdd():
     assert ".param vstart=0.7000" in text and ".param save_state=1" in text
     text, _ = lane.stimulus_include([0, 1, 2, 3], 0.7)
     assert ".param vstart=0.0000" in text and ".param save_state=0" in text
+
+
+# ---------------------------------------------------------------------------
+# Trained phase and thresholds against the eyes
+# ---------------------------------------------------------------------------
+
+def trained_segment(shift_ps, t_first, phase_centre):
+    t = segment_time()
+    clocks = {p: clock(t, t_first + phase_centre + p * UI + shift_ps * 1e-12)
+              for p in (0, 1)}
+    return {"t": t, "clocks": clocks}
+
+
+@pytest.mark.parametrize("shifts, worst", [((2.0, -3.0), 3.0), ((-3.0, 2.0), 3.0)])
+def test_training_errors_take_the_worst_segment_in_either_order(shifts, worst):
+    t_first = 540e-12
+    eyes = {p: eye_of([0.0] * 3, [0.5] * 3, (-0.04, 0.0, 0.04)) for p in (0, 1)}
+    segments = [trained_segment(s, t_first, 0.0) for s in shifts]
+    tables = [np.linspace(-0.1, 0.1, 256)] * 6
+    codes = lane.Codes(thresholds=[77, 128, 179, 77, 128, 179])
+    out = lane.training_errors(segments, eyes, codes, tables, t_first, VDD)
+    assert out["phase0_error_ps"] == pytest.approx(worst, abs=0.01)
+    assert out["phase_error_ps"] == pytest.approx(worst, abs=0.01)
+
+
+def test_training_errors_sign_of_each_threshold():
+    # table code k gives -0.1 + 0.2 k / 255 V; code 179 gives 40.39 mV,
+    # 0.39 mV above the high eye; code 64 gives -49.8 mV, 9.8 mV below
+    t_first = 540e-12
+    eyes = {p: eye_of([0.0] * 3, [0.5] * 3, (-0.04, 0.0, 0.04)) for p in (0, 1)}
+    segments = [trained_segment(0.0, t_first, 0.0)]
+    tables = [np.linspace(-0.1, 0.1, 256)] * 6
+    codes = lane.Codes(thresholds=[64, 128, 179, 77, 128, 179])
+    out = lane.training_errors(segments, eyes, codes, tables, t_first, VDD)
+    assert out["threshold_signed_error_mv_0"] == pytest.approx(-9.80, abs=0.01)
+    assert out["threshold_signed_error_mv_2"] == pytest.approx(0.392, abs=0.01)
+    assert out["threshold_error_mv_0"] == pytest.approx(9.80, abs=0.01)
+    assert out["threshold_error_mv"] == pytest.approx(9.80, abs=0.01)
+
+
+def test_training_errors_over_a_given_window():
+    t_first = 540e-12
+    eyes = {p: eye_of([0.0] * 3, [0.5] * 3) for p in (0, 1)}
+    segments = [trained_segment(1.5, t_first, 0.0)]
+    tables = [np.zeros(256)] * 6
+    start = lane.T0 + 4 * UI
+    out = lane.training_errors(segments, eyes, lane.Codes(thresholds=[128] * 6),
+                               tables, t_first, VDD, (start, start + 16 * UI))
+    assert out["phase1_error_ps"] == pytest.approx(1.5, abs=0.01)
+    with pytest.raises(lane.SpiceError):
+        lane.training_errors(segments, eyes, lane.Codes(thresholds=[128] * 6),
+                             tables, t_first, VDD, (start, start + 1e-13))

@@ -276,7 +276,7 @@ def test_offset_include_values():
                                    VDD, 1)
     lines = text.splitlines()
     assert lines[0] == f".param sel1=0 sel0={VDD:.4f}"
-    assert lines[1] == ".csparam maxstep=5e-12"
+    assert lines[1] == ".csparam maxstep=2e-12"
     assert lines[7] == ".param pad0_5=0.0050000 code0_5=255"
     assert mismatch.offset_include([0.0] * 6, [128] * 6, VDD, 0).splitlines()[0] == \
         ".param sel1=0 sel0=0.0000"
@@ -348,9 +348,9 @@ def test_runner_repeats_a_failed_run_with_klu(monkeypatch, tmp_path):
     assert [p.decision for p in probes] == [1, 0, 1, 0, 1, 0]
     assert [c[0] for c in calls] == ["code00_0", "code00_0_klu"]
     assert calls[1][1].endswith(".option klu")
-    assert ".csparam maxstep=2e-12" in calls[1][1]
+    assert ".csparam maxstep=1e-12" in calls[1][1]
     assert ".option klu" not in calls[0][1]
-    assert ".csparam maxstep=5e-12" in calls[0][1]
+    assert ".csparam maxstep=2e-12" in calls[0][1]
 
 
 def test_runner_failing_twice_raises(monkeypatch, tmp_path):

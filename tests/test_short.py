@@ -193,7 +193,7 @@ def demux_columns(levels, wrong=None):
             decisions[wrong[1] // 2] ^= 1
         for bit in range(4):
             columns[f"v(dq{slicer}_{bit})"] = VDD * decisions[4 * index + bit]
-    for name in short.PHASE_INPUT.values():
+    for name in list(short.PHASE_INPUT.values()) + list(short.PHASE_CLOCK.values()):
         columns[name] = np.zeros_like(t)
     return t, columns
 
@@ -283,7 +283,9 @@ def test_figures_of_segments_split_differently_fail():
 
 
 def eye(height, width):
-    return SimpleNamespace(worst_height=height, worst_width=width)
+    eyes = [SimpleNamespace(height=height + 0.01 * k, width=width + 0.01 * k)
+            for k in range(3)]
+    return SimpleNamespace(worst_height=height, worst_width=width, eyes=eyes)
 
 
 @pytest.mark.parametrize("first, second", [((0.030, 0.60), (0.024, 0.66)),
@@ -294,6 +296,8 @@ def test_eye_figures_take_the_worse_phase_in_either_order(first, second):
     assert out["eye_width_ui"] == pytest.approx(0.60)
     assert out["eye_phase0_height_mv"] == pytest.approx(first[0] * 1e3)
     assert out["eye_phase1_width_ui"] == pytest.approx(second[1])
+    assert out["eye_phase0_high_height_mv"] == pytest.approx(first[0] * 1e3 + 20)
+    assert out["eye_phase1_mid_width_ui"] == pytest.approx(second[1] + 0.01)
 
 
 # ---------------------------------------------------------------------------
