@@ -146,7 +146,8 @@ design note.
        without a plateau
    * - 7 fine delay
      - delay codes 0 to 127, symbol errors of both Gray checkers counted
-     - as the coarse delay
+     - centre of the widest error-free run, flag when no code is
+       error-free
    * - 8 final thresholds
      - all six slicers swept at the fine delay
      - as steps 4 and 6

@@ -370,7 +370,8 @@ def delay_scan(link, codes, delays, symbol_errors):
     for delay in delays:
         codes.delay = delay
         errors.append(int(link.errors(codes, symbol_errors)))
-    code, flag, touched = training.widest_run(errors, np.asarray(delays))
+    code, flag, touched = training.widest_run(errors, np.asarray(delays),
+                                              prefer_inner=not symbol_errors)
     codes.delay = int(code)
     return bool(flag), bool(touched), {"codes": delays, "errors": errors}
 
@@ -378,18 +379,15 @@ def delay_scan(link, codes, delays, symbol_errors):
 def fine_candidates(delays, errors):
     """Centres of the fine runs the delay may take, the scan rule's own first.
 
-    Runs of the pool that the scan rule picks from (those touching neither
-    end, when there are any) count when they are within RUN_TOLERANCE codes
-    as wide as the widest. The delay line spans nearly two UI, so the same
-    eye appears twice and noise decides between two near-equal runs.
+    Error-free runs count when they are within RUN_TOLERANCE codes as wide
+    as the widest. The delay line spans nearly two UI, so the same eye
+    appears twice and noise decides between two near-equal runs.
     """
-    own, flag, _ = training.widest_run(errors, np.asarray(delays))
+    own, flag, _ = training.widest_run(errors, np.asarray(delays), prefer_inner=False)
     if flag:
         return [own]
     delays = np.asarray(delays)
-    clean = training.runs(np.asarray(errors) == 0)
-    inner = [run for run in clean if run[0] > 0 and run[1] < len(errors) - 1]
-    pool = inner or clean
+    pool = training.runs(np.asarray(errors) == 0)
     widths = [int(delays[last] - delays[first]) for first, last in pool]
     centres = [int(delays[first] + delays[last]) // 2 for first, last in pool]
     return [own] + [centre for centre, width in zip(centres, widths)

@@ -147,12 +147,13 @@ def prbs_checker_errors(msb_bits):
 # Delay scan
 # ---------------------------------------------------------------------------
 
-def widest_run(errors_by_code, codes):
+def widest_run(errors_by_code, codes, prefer_inner=True):
     """(code, flag, touched): centre of the widest error-free run.
 
-    A run that touches neither end of the scan is preferred. Failing that the
-    widest run is taken and touched is set. The flag is set when no code is
-    error-free.
+    With prefer_inner (the coarse scan) a run that touches neither end of
+    the scan is preferred, and failing that the widest run is taken. Without
+    it (the fine scan) the widest run is taken. touched is set when the run
+    taken touches an end, and the flag when no code is error-free.
     """
     errors = np.asarray(errors_by_code, dtype=float)
     codes = np.asarray(codes)
@@ -168,8 +169,9 @@ def widest_run(errors_by_code, codes):
         return int(codes[np.argmin(errors)]), True, False
     last = errors.size - 1
     inner = [run for run in clean if run[0] > 0 and run[1] < last]
-    first, final = _widest(inner or clean)
-    return int(codes[first] + codes[final]) // 2, False, not inner
+    first, final = _widest(inner if prefer_inner and inner else clean)
+    touched = first == 0 or final == last
+    return int(codes[first] + codes[final]) // 2, False, touched
 
 
 # ---------------------------------------------------------------------------
@@ -205,7 +207,7 @@ def _outer(link, delay, codes):
 
 def _delay_scan(link, codes, thresholds, msb_only):
     errors = [link.errors(code, thresholds, msb_only) for code in codes]
-    return widest_run(errors, codes)
+    return widest_run(errors, codes, prefer_inner=msb_only)
 
 
 def train(link, threshold_codes=range(256), delay_codes=range(128),

@@ -6,7 +6,9 @@ module scan_track (
     input  logic        rst_n,
     input  logic        clear,
     input  logic        update,
+    input  logic        prefer_inner,
     input  logic        first_point,
+    input  logic        final_point,
     input  logic [6:0]  code,
     input  logic [17:0] errors,
     output logic [6:0]  result,
@@ -25,6 +27,9 @@ module scan_track (
     logic        any_valid;
     logic [6:0]  any_first;
     logic [6:0]  any_last;
+    logic        any_at_start;
+    logic        any_at_end;
+    logic        use_inner;
     logic        fewest_valid;
     logic [17:0] fewest_errors;
     logic [6:0]  fewest_code;
@@ -34,9 +39,13 @@ module scan_track (
 
     // A run is known to touch neither end only once a code with errors
     // closes it, so inner runs are judged on closing. A run still open at
-    // the last point touches the end.
+    // the last point touches the end. The coarse scan prefers an inner run,
+    // whose centre is the eye's; the fine scan takes the widest run, so
+    // that a narrow run that noise cuts out near an eye edge can't win.
+    assign use_inner = prefer_inner && inner_valid;
+
     always_comb begin
-        if (inner_valid)
+        if (use_inner)
             result = 7'(({1'b0, inner_first} + {1'b0, inner_last}) >> 1);
         else if (any_valid)
             result = 7'(({1'b0, any_first} + {1'b0, any_last}) >> 1);
@@ -45,7 +54,7 @@ module scan_track (
     end
 
     assign flag    = !any_valid;
-    assign touched = any_valid && !inner_valid;
+    assign touched = any_valid && !use_inner && (prefer_inner || any_at_start || any_at_end);
     assign seen    = fewest_valid;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -60,6 +69,8 @@ module scan_track (
             any_valid     <= 1'b0;
             any_first     <= '0;
             any_last      <= '0;
+            any_at_start  <= 1'b0;
+            any_at_end    <= 1'b0;
             fewest_valid  <= 1'b0;
             fewest_errors <= '0;
             fewest_code   <= '0;
@@ -74,6 +85,8 @@ module scan_track (
             any_valid     <= 1'b0;
             any_first     <= '0;
             any_last      <= '0;
+            any_at_start  <= 1'b0;
+            any_at_end    <= 1'b0;
             fewest_valid  <= 1'b0;
             fewest_errors <= '0;
             fewest_code   <= '0;
@@ -85,9 +98,11 @@ module scan_track (
                 if (!run_active)
                     run_at_start <= first_point;
                 if (!any_valid || (code - first_now) > (any_last - any_first)) begin
-                    any_valid <= 1'b1;
-                    any_first <= first_now;
-                    any_last  <= code;
+                    any_valid    <= 1'b1;
+                    any_first    <= first_now;
+                    any_last     <= code;
+                    any_at_start <= run_active ? run_at_start : first_point;
+                    any_at_end   <= final_point;
                 end
             end else begin
                 run_active <= 1'b0;

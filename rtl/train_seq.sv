@@ -252,17 +252,19 @@ module train_seq (
     assign scan_code = state == COARSE ? {point[4:0], 2'b00} : point[6:0];
 
     scan_track scan (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .clear       (scan_clear),
-        .update      (scan_update),
-        .first_point (point == '0),
-        .code        (scan_code),
-        .errors      (error_total),
-        .result      (scan_result),
-        .flag        (scan_flag),
-        .touched     (scan_touched),
-        .seen        (scan_seen)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .clear        (scan_clear),
+        .update       (scan_update),
+        .prefer_inner (state == COARSE),
+        .first_point  (point == '0),
+        .final_point  (point == last_point),
+        .code         (scan_code),
+        .errors       (error_total),
+        .result       (scan_result),
+        .flag         (scan_flag),
+        .touched      (scan_touched),
+        .seen         (scan_seen)
     );
 
     // ------------------------------------------------------------------ step control

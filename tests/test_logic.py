@@ -281,11 +281,15 @@ def test_judge_takes_the_final_flag_of_the_chosen_run():
     assert logic.judge(case, result_at(reference, 25, 25), reference) == []
 
 
-def test_fine_candidates_keep_the_inner_preference():
+def test_fine_candidates_take_the_widest_run():
     scan = fine_scan((0, 50), (70, 100))
-    assert logic.fine_candidates(scan["codes"], scan["errors"]) == [85]
+    assert logic.fine_candidates(scan["codes"], scan["errors"]) == [25]
+    scan = fine_scan((0, 30), (70, 100))
+    assert logic.fine_candidates(scan["codes"], scan["errors"]) == [15, 85]
     scan = fine_scan((5, 50), (70, 100), (110, 127))
     assert logic.fine_candidates(scan["codes"], scan["errors"]) == [27]
+    scan = fine_scan((0, 40), (70, 109))
+    assert logic.fine_candidates(scan["codes"], scan["errors"]) == [20, 89]
     dead = {"codes": list(range(128)), "errors": [9] * 60 + [3] + [9] * 67}
     assert logic.fine_candidates(dead["codes"], dead["errors"]) == [60]
 

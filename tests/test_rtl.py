@@ -248,7 +248,8 @@ def test_checker_agrees_with_the_reference_on_long_runs(tmp_path, value, extra):
 SCAN_BENCH = """
 `timescale 1ns / 1ps
 module scan_tb;
-    logic clk = 0, rst_n = 0, clear = 0, update = 0, first_point = 0;
+    logic clk = 0, rst_n = 0, clear = 0, update = 0, first_point = 0, final_point = 0;
+    logic prefer_inner = PREFER;
     logic [6:0] code;
     logic [17:0] errors;
     logic [6:0] result;
@@ -267,6 +268,7 @@ module scan_tb;
         for (int p = 0; p < POINTS; p++) begin
             {code, errors} = points[p];
             first_point = p == 0;
+            final_point = p == POINTS - 1;
             update = 1;
             @(posedge clk);
             #0.1 update = 0;
@@ -280,10 +282,11 @@ endmodule
 """
 
 
-def scan_rtl(tmp_path, codes, errors):
+def scan_rtl(tmp_path, codes, errors, prefer_inner=True):
     data = tmp_path / "scan.hex"
     data.write_text("\n".join(f"{(c << 18) | e:07x}" for c, e in zip(codes, errors)) + "\n")
-    text = SCAN_BENCH.replace("POINTS", str(len(codes))).replace("FILE", str(data))
+    text = (SCAN_BENCH.replace("POINTS", str(len(codes))).replace("FILE", str(data))
+            .replace("PREFER", str(int(prefer_inner))))
     out = run_bench(tmp_path, text, "scan_tb", [ROOT / "rtl" / "scan_track.sv"])
     return (logic.figure(out, "result"), bool(logic.figure(out, "flag")),
             bool(logic.figure(out, "touched")))
@@ -309,6 +312,20 @@ def test_scan_tracker_matches_the_reference(tmp_path, codes, runs, expected):
     reference = training.widest_run(errors, np.asarray(codes))
     assert reference[0] == expected
     assert scan_rtl(tmp_path, codes, errors) == reference
+
+
+@pytest.mark.parametrize("codes, runs, expected", [
+    (list(range(64)), [(0, 30), (40, 48)], 15),
+    (list(range(64)), [(0, 9), (50, 63)], 56),
+    (list(range(64)), [(0, 8), (12, 14), (30, 63)], 46),
+    (list(range(64)), [(10, 20), (40, 44)], 15),
+    (list(range(128)), [(0, 61), (74, 76), (78, 127)], 30),
+])
+def test_fine_scan_tracker_matches_the_reference(tmp_path, codes, runs, expected):
+    errors = clean_runs(codes, runs)
+    reference = training.widest_run(errors, np.asarray(codes), prefer_inner=False)
+    assert reference[0] == expected
+    assert scan_rtl(tmp_path, codes, errors, prefer_inner=False) == reference
 
 
 @pytest.mark.parametrize("errors", [[5, 3, 9, 3, 8], [9, 8, 4, 6, 4]])

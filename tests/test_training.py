@@ -234,6 +234,19 @@ def test_widest_run_prefers_an_inner_run():
     assert widest_run(errors, range(11)) == (7, False, False)
 
 
+def test_widest_run_of_the_fine_scan_takes_a_wider_end_run():
+    # a run cut out by noise next to an eye edge against a wider end run
+    errors = [0] * 8 + [3, 5, 0, 0, 2, 0, 0, 0, 0, 0]
+    assert widest_run(errors, range(18)) == (10, False, False)
+    assert widest_run(errors, range(18), prefer_inner=False) == (3, False, True)
+    assert widest_run(errors[::-1], range(18), prefer_inner=False) == (13, False, True)
+
+
+def test_widest_run_of_the_fine_scan_takes_a_wider_inner_run():
+    errors = [0, 0, 1, 0, 0, 0, 0, 0, 3, 0, 0]
+    assert widest_run(errors, range(11), prefer_inner=False) == (5, False, False)
+
+
 def test_widest_run_touching_when_no_inner_run():
     errors = [0, 0, 3, 1, 0, 0, 0]
     assert widest_run(errors, range(7)) == (5, False, True)

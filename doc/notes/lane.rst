@@ -312,6 +312,31 @@ slicer of equal reference impedance the lane made no error in 512 symbols
 at tt (``signoff sim signoff/pam4_lane.toml lane --corner tt`` on commit
 ed25be0, schematic), against 23 before.
 
+A kick from the transistors' internal nodes
+-------------------------------------------
+
+The settled start did not remove every start-up error. The one error of the
+lane at ss_hot (commit a6fe9ca) fell on the fourth checked symbol of a
+segment, and the short bench at tt made all of its 12 errors in the first
+16 checked symbols of its segments, on levels 81 to 92 mV at the slicer
+input against upper thresholds of 63 to 70 mV. A segment of the short
+bench at tt, run again with v50, the CTLE outputs and two slicers'
+threshold and reference nodes written out, showed the cause. The BSIM-CMG
+devices have internal drain and thermal nodes, which the raw file lists
+but ``.ic`` rejects as non-existent, so under ``uic`` they start at zero.
+In the first 0.6 ps the CTLE's outputs jump by about 200 mV, and through
+the reference branch's input devices this pulls v50 down by 29 mV at
+0.2 ns. v50 recovers with a time constant near 1.2 ns (10 mV low at 1 ns,
+3.6 mV at 2 ns, 1.5 mV at 3 ns), and the data input follows it through
+the CTLE. A start from an operating point instead, with the state as
+``.ic`` or as ``.nodeset``, did not run: with ``.ic`` the transient stopped
+at its first time point (time step too small at the delay line's stack
+node, or at the clock node with a 1 Tohm shunt on every node), and with
+``.nodeset`` neither gmin nor source stepping found an operating point.
+At ss_hot the short bench still misdecided symbols 3.6 ns after a
+segment's start. The segments now begin their checked symbols after 64
+warm-up symbols (4 ns) in the lane and in the short bench.
+
 Transients run twice
 --------------------
 

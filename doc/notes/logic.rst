@@ -61,7 +61,7 @@ The rules follow ``mocpamrx.training`` and count ones out of N = 8 x COUNT_WINDO
 
 - Plateau rule: codes whose ones lie within N/16 of the target form runs. The widest run wins, the lower codes on a tie, and a run of at least 3 codes gives its centre, rounded down. Otherwise the code nearest the target is taken (the first of equals) and the flag is set.
 - Middle rule: the plateau rule at N/2, with the flag set only when no code has at least N/2 ones or none has at most N/2. Without a plateau the RTL takes the nearest code, where ``training.middle_threshold`` takes the centre of the codes within 1/64 of the nearest.
-- Scan rule: the widest error-free run that touches neither end of the scan wins, else the widest run. Its centre, rounded down, is taken. Without an error-free code the code with the fewest errors is taken and the flag is set.
+- Scan rule: in the coarse scan the widest error-free run that touches neither end of the scan wins, else the widest run. The fine scan takes the widest run. The run's centre, rounded down, is taken. Without an error-free code the code with the fewest errors is taken and the flag is set.
 
 4. PRBS checker
 ---------------
@@ -109,10 +109,16 @@ The cases are JSON files written by ``python -m mocpamrx.logic_cases``. Every ca
 
 The synthetic link is a two-pole pulse with a package tail, about 65 mV a level unit at the slicer input, 1 mV of noise and 0.9 ps a delay code (mocpamrx/logic_cases.py). Code 0 samples the eye crossing at no skew.
 
-A case passes when training finishes within 60,000 cycles with its expected flags, the delay output never moves more than one code in a cycle, and the PRBS after training is as expected. Where the case asks for it, the codes are compared with the Python reference. The delay line spans about 1.7 to 1.8 UI, so the fine scan holds the same eye twice and the noise can decide between two error-free runs of nearly equal width. The trained delay must therefore lie within 2 codes of the centre of an error-free run of the reference's fine scan that the scan rule could take (one touching neither end of the scan, when there is one) and that is at most 2 codes narrower than the widest, and every threshold must lie within 3 codes of the reference's final thresholds trained at that run. Where the widest run leads every other by more than 2 codes, this is the reference's own delay. Each trim code must lie within 1 code of the reference, and every flag outside the case's optional ones must equal the reference's, with the final-threshold flag taken at the chosen run. A missing or garbled fine scan fails the case.
+A case passes when training finishes within 60,000 cycles with its expected flags, the delay output never moves more than one code in a cycle, and the PRBS after training is as expected. Where the case asks for it, the codes are compared with the Python reference. The delay line spans about 1.7 to 1.8 UI, so the fine scan holds the same eye twice and the noise can decide between two error-free runs of nearly equal width. The trained delay must therefore lie within 2 codes of the centre of an error-free run of the reference's fine scan that is at most 2 codes narrower than the widest, and every threshold must lie within 3 codes of the reference's final thresholds trained at that run. Where the widest run leads every other by more than 2 codes, this is the reference's own delay. Each trim code must lie within 1 code of the reference, and every flag outside the case's optional ones must equal the reference's, with the final-threshold flag taken at the chosen run. A missing or garbled fine scan fails the case.
 
 The reference (``logic.reference_training``) makes the same steps in the same order with ``training.step_search``, ``middle_threshold``, ``plateau_threshold``, ``widest_run`` and ``prbs_checker_errors``, on its own instance of the same model, fed 16 symbols a call with the pattern restarted at every point. It keeps the error count of every fine code and, after its own final thresholds, trains them again at the centre of every other run that the delay may take. Its own result therefore sees the same noise draws as a reference without the extra runs.
 
 ``mocpamrx.logic.train_on_model(case, workdir, rref_ohm, seed)`` runs the same bench on one model case and returns the codes that lane_logic drives at the end of training with the flags by step name. It raises LogicError when the simulation fails or training does not finish.
 
 tests/test_rtl.py synthesises lane_logic with Yosys and its slang front end and fails on any error, latch or register without reset. It compiles the RTL and both testbenches with Icarus, compares the generator with ``pam4.prbs15``, and checks the checker and the trackers against the reference steps. tests/test_logic.py covers the bench's parsing and judgement, the reset test and ``train_on_model``.
+
+6. Design failures
+------------------
+
+Fine delay on a run that noise cut out
+    On the short trace's model at tt (case model_tt_short) the RTL trained the delay to code 75 and the reference to code 30. The reference's fine scan had error-free runs at codes 0 to 61 and 74 to 127, with errors at 62 to 73. In the RTL's own run the model's noise put one error on either side of codes 74 to 76, so that a run of three codes touched neither end of the scan, and the rule that preferred such a run over any run touching an end put the delay one code from the eye's edge. The fine scan now takes the widest run, as the coarse scan's result is only a starting phase for the outer thresholds. The RTL then trained code 30 and every case passed (logic bench, commit after 5eacdda).

@@ -84,30 +84,37 @@ offset, G, CTLE gain) for each seed, and the number of search steps.
 The bench completed at ss_hot in the CI run of commit 9a0e4bc (``signoff
 run`` on a fresh clone, schematic, eight seeds, 48 slicers), with the
 slicer whose input pairs have their own tails and whose reference hold
-matches the selector's output. The tt and ff_cold runs of that CI were
-stopped unfinished, so only ss_hot has figures from this revision.
+matches the selector's output. In the same CI run every deck at tt stopped
+with a time step too small at the bench clock, and the bench gave no
+figure there. With a 2 ps largest step the bench completed at tt and at
+ff_cold on commit 5eacdda (``signoff sim signoff/pam4_lane.toml mismatch
+--corner CORNER``, schematic, the two corners side by side on one machine).
 
-The table below gives the ss_hot figures.
+The table below gives the figures of the three corners.
 
-=============================================== ========
-Figure                                          ss_hot
-=============================================== ========
-worst trimmed offset at the data input (mV)     5.38
-worst untrimmed offset at the data input (mV)   209.4
-seeds                                           8
-smallest G with mismatch                        3.56
-largest G with mismatch                         5.56
-codes left below the low outer threshold        55
-codes left above the high outer threshold       57
-CTLE gain from the pad                          0.748
-outer threshold at the data input (mV)          87.6
-CPU seconds                                     2,070
-=============================================== ========
+=============================================== ======= ======== ========
+Figure                                          tt      ss_hot   ff_cold
+=============================================== ======= ======== ========
+worst trimmed offset at the data input (mV)     4.38    5.38     5.29
+worst untrimmed offset at the data input (mV)   203.6   209.4    205.1
+seeds                                           8       8        8
+smallest G with mismatch                        3.39    3.56     3.37
+largest G with mismatch                         5.39    5.56     5.17
+codes left below the low outer threshold        57      55       59
+codes left above the high outer threshold       60      57       63
+CTLE gain from the pad                          0.748   0.748    0.733
+outer threshold at the data input (mV)          87.6    87.6     85.7
+CPU seconds                                     2,644   2,070    3,151
+=============================================== ======= ======== ========
 
-The worst trimmed offset of each seed was 2.60, 4.00, 2.61, 4.01, 4.00,
-5.38, 3.99 and 4.34 mV (seeds 11, 23, 37, 41, 53, 67, 79 and 97). The DAC
-range closes with more than 50 codes to spare at each end, and G is at
-least 3.5 on every slicer.
+The worst trimmed offset of each seed at ss_hot was 2.60, 4.00, 2.61, 4.01,
+4.00, 5.38, 3.99 and 4.34 mV (seeds 11, 23, 37, 41, 53, 67, 79 and 97), at
+tt 4.38, 1.58, 3.32, 2.27, 3.33, 3.32, 3.67 and 2.29 mV, and at ff_cold
+5.29, 3.61, 3.19, 3.19, 2.19, 3.15, 4.90 and 2.86 mV. The DAC range closes
+with more than 50 codes to spare at each end at every corner. G falls below
+3.5 on at least one slicer at tt and at ff_cold. The CPU seconds at tt and
+ff_cold were counted with both runs and a short-trace run sharing eight
+cores.
 
 An earlier run at tt, with the slicer of one shared tail and the reference
 hold on v50 alone, gave residues of up to 7.59 mV (7 of 48 slicers over
@@ -138,9 +145,14 @@ Transient run twice
 Operating point and time step failures
     At one code set (91, 119, 109, 145, 147, 111) the default solver's gmin
     and source stepping failed at tt, and KLU found the operating point.
-    With a 5 ps largest step one run stopped with a time step too small at
-    the bench clock node. A failed run is repeated once with KLU and a
-    2 ps largest step, and fails the bench if it fails again.
+    With a 5 ps largest step every deck at tt stopped with a time step too
+    small at the bench clock node at 35 ps, and in a CI run a repeat with
+    KLU and a 2 ps step also failed once, so the bench gave no figure at
+    tt. A 5 ps step with Gear integration, a larger transient tolerance or
+    2 fF on the clock node failed the same way, and a 2 ps step ran the
+    same deck in 12 s against 22 s for the failed one. Every deck now runs
+    with a 2 ps largest step, and a failed run is repeated once with KLU
+    and a 1 ps step and fails the bench if it fails again.
 
 First decisions read
     The first tt run read each slicer's first decision on a clock edge,
@@ -157,19 +169,23 @@ First decisions read
 4. Open items
 =============
 
-The worst trimmed offset at ss_hot is 5.38 mV against the specification's
-5 mV. The walk holds the first code at which the slicer toggles, so the
+The worst trimmed offset is 5.38 mV at ss_hot and 5.29 mV at ff_cold
+against the specification's 5 mV, and 4.38 mV at tt. The walk holds the first code at which the slicer toggles, so the
 residue can reach one referred LSB, and with G up to 5.6 one LSB is
 4.6 mV at the data input. A residue over one LSB comes from the
 difference between the v50 path of the search and the mission path of the
 residue. No run has yet separated the slicer's remaining decision memory,
 the two paths' source impedance and the CTLE's common mode.
 
-The CPU time of one corner is 2,070 s at ss_hot against the 600 s budget.
-Most of it is the operating point of the selector trees under gmin
-stepping, which node sets and initial conditions did not shorten
-(section 3), and a 5 ps largest step that stops at a corner of the bench
-clock in many runs, which are then repeated with KLU and a 2 ps step.
+The smallest G with mismatch is 3.39 at tt and 3.37 at ff_cold, below the
+3.5 that the trim's referred LSB and the DAC range assume. G is the ratio of
+the two pairs' transconductances, and with each pair on its own tail a
+threshold-pair device that mismatch makes stronger lowers it.
+
+The CPU time of one corner is 2,070 to 3,151 s against the 600 s budget.
+A deck costs about 13 s, of which the operating point of the selector
+trees under gmin stepping takes about 4 s (KLU cuts it to 3 s but not the
+whole run), and a search takes 21 steps of eight decks.
 
 The slicer q is loaded with 1 fF for the demux input and the clock phases
 with the demux pin capacitance of the clk_phase testbench, as in the trip
