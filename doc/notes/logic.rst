@@ -121,4 +121,4 @@ tests/test_rtl.py synthesises lane_logic with Yosys and its slang front end and 
 ------------------
 
 Fine delay on a run that noise cut out
-    On the short trace's model at tt (case model_tt_short) the RTL trained the delay to code 75 and the reference to code 30. The reference's fine scan had error-free runs at codes 0 to 61 and 74 to 127, with errors at 62 to 73. In the RTL's own run the model's noise put one error on either side of codes 74 to 76, so that a run of three codes touched neither end of the scan, and the rule that preferred such a run over any run touching an end put the delay one code from the eye's edge. The fine scan now takes the widest run, as the coarse scan's result is only a starting phase for the outer thresholds. The RTL then trained code 30 and every case passed (logic bench, commit after 5eacdda).
+    On the short trace's model at tt (case model_tt_short) the RTL trained the delay to code 75 and the reference to code 30. The reference's fine scan had error-free runs at codes 0 to 61 and 74 to 127, with errors at 62 to 73. In the RTL's own run the model's noise put one error on either side of codes 74 to 76, so that a run of three codes touched neither end of the scan, and the rule that preferred such a run over any run touching an end put the delay one code from the eye's edge. The fine scan now takes the widest run, as the coarse scan's result is only a starting phase for the outer thresholds. The RTL then trained code 30 and every case passed (logic bench on commit 439ed53).
