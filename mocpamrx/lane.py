@@ -283,7 +283,12 @@ ANCHORS     = [64, 0, 127, 32, 96, 16, 112, 48]
 HOLD        = 4
 SETTLE      = 20
 FRONT       = 112
-FIT_START   = 24
+
+# The front run starts from zero, and v50 and the CTLE's common mode settle
+# over about 3 ns at ss_hot. A fit from symbol 24 took that settling into the
+# pulse and made the model's middle and upper eyes 20% smaller than the
+# transistor eyes there, so the fit starts at symbol 48.
+FIT_START   = 48
 
 
 def front_delay_steps():
@@ -807,9 +812,10 @@ SPAN_CURSORS  = 24
 PULSE_CURSORS = 14
 
 
-def link_fit(t, v, levels, stop):
-    """((pulse, mid, rms residual), compression curve) of one slicer input."""
-    start = T0 + FIT_START * UI
+def link_fit(t, v, levels, stop, fit_start=FIT_START):
+    """((pulse, mid, rms residual), compression curve) of one slicer input,
+    fitted from symbol fit_start to stop."""
+    start = T0 + fit_start * UI
     first, _, _ = extract.fit_pulse(t, v, levels, T0, UI, SPAN_CURSORS, start, stop)
     lead = extract.trace_lead(first, UI)
     return extract.fit_link(t, v, levels, T0, UI, lead, PULSE_CURSORS, start, stop)

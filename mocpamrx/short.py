@@ -43,6 +43,7 @@ ANCHORS     = [64, 0, 127, 32, 96, 16, 112, 48]
 HOLD        = lane.HOLD
 SETTLE      = 8
 FRONT       = 96
+FIT_START   = 24
 
 VECTORS = (["v(xslice0.inp,xslice0.inn)", "v(xslice3.inp,xslice3.inn)",
             "v(ctlep)", "v(clk0)", "v(clk180)", "v(clk1)"]
@@ -216,7 +217,7 @@ def prerun(ctx):
 
     # pulse response at the slicer inputs
     stop = T0 + (FRONT - 1) * UI
-    fits = {p: lane.link_fit(t_front, front[PHASE_INPUT[p]], levels, stop)
+    fits = {p: lane.link_fit(t_front, front[PHASE_INPUT[p]], levels, stop, FIT_START)
             for p in (0, 1)}
     for p, ((pulse, mid, rms), _) in fits.items():
         log(f"phase {p}: pulse peak {pulse.max() * 1e3:.1f} mV at "
