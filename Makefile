@@ -9,7 +9,7 @@ CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 PATTERN ?= PRBS15
 
-.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed clean
+.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk clean
 
 all: test
 
@@ -57,6 +57,11 @@ crossed: venv
 	for corner in $(CROSSED); do \
 	  $(RUN) python -m mocpamrx.crossed $$corner > build/crossed/$$corner.txt || exit 1; \
 	done
+
+# the sequencer's offset walk on the lane's mismatch seed at tt, one
+# running transient after a bisection; outside sign-off, about 12 CPU minutes
+walk: venv
+	$(RUN) python -m mocpamrx.walk tt
 
 # plots of the last make lane and make blocks runs at tt
 SIM     := build/signoff/pam4_lane.sim
