@@ -109,12 +109,17 @@ def walk_include(streams, vdd, dwell=DWELL):
             lines.append(f"Vcode{s}_{bit} source{s}_{bit} 0 {text}")
             lines.append(f"Rcode{s}_{bit} source{s}_{bit} code{s}_{bit} {R_REGISTER}")
 
+    # The threshold is read against the slicer's own filtered copy of v50,
+    # which its reference gate sees, since v50 itself rings on every change
+    # of the shared ladder. ngspice takes no more than 99 par() calls, so
+    # the two nodes are read apart.
     lines.append("\n* decision and threshold at the end of every dwell")
     for n in range(dwells):
         for s in range(SLICERS):
             at = f"{read_time(n, s, dwell) * 1e12:.1f}p"
             lines.append(f".meas tran q{s}_{n} find v(q{s}) at={at}")
-            lines.append(f".meas tran t{s}_{n} find par('v(xch{s}.vth)-v(v50)') at={at}")
+            lines.append(f".meas tran v{s}_{n} find v(xch{s}.vth) at={at}")
+            lines.append(f".meas tran r{s}_{n} find v(xch{s}.xslicer.ref) at={at}")
     return "\n".join(lines)
 
 
@@ -123,18 +128,19 @@ def walk_include(streams, vdd, dwell=DWELL):
 # ---------------------------------------------------------------------------
 
 def read_walk(found, vdd, dwells):
-    """Decision and threshold of every slicer at the end of every dwell:
-    (decisions, thresholds), each one list of dwells a slicer."""
+    """Decision and threshold (vth - ref) of every slicer at the end of
+    every dwell: (decisions, thresholds), each one list of dwells a slicer."""
     decisions, thresholds = [], []
     for s in range(SLICERS):
         q_row, t_row = [], []
         for n in range(dwells):
-            keys = (f"q{s}_{n}", f"t{s}_{n}")
+            keys = (f"q{s}_{n}", f"v{s}_{n}", f"r{s}_{n}")
             missing = [k for k in keys if k not in found]
             if missing:
                 raise SpiceError(f"walk deck printed no {missing}")
-            q, t = (found[k] for k in keys)
-            if not (math.isfinite(q) and math.isfinite(t)):
+            q, vth, ref = (found[k] for k in keys)
+            t = vth - ref
+            if not all(math.isfinite(x) for x in (q, vth, ref)):
                 raise SpiceError(f"slicer {s} dwell {n}: measure is not finite")
             if abs(q - vdd / 2) < mismatch.UNDECIDED * vdd:
                 raise SpiceError(f"slicer {s} dwell {n}: q is {q:.3f} V at its "

@@ -90,6 +90,8 @@ def test_include_steps_on_the_dwell():
     # every read lies before its change, clk0 further ahead than clk180
     assert ".meas tran q0_1 find v(q0) at=1020.0p" in text
     assert ".meas tran q3_1 find v(q3) at=1100.0p" in text
+    assert ".meas tran r3_1 find v(xch3.xslicer.ref) at=1100.0p" in text
+    assert ".meas tran v0_1 find v(xch0.vth) at=1020.0p" in text
     assert ".csparam tstop=1.615000e-09" in text
 
 
@@ -144,7 +146,8 @@ def measures(dwells, q=None, t=None):
     for s in range(SLICERS):
         for n in range(dwells):
             found[f"q{s}_{n}"] = VDD if (q or {}).get((s, n), 0) else 0.0
-            found[f"t{s}_{n}"] = (t or {}).get((s, n), 1e-4 * n)
+            found[f"v{s}_{n}"] = VDD / 2 + (t or {}).get((s, n), 1e-4 * n)
+            found[f"r{s}_{n}"] = VDD / 2 - 2e-3
     return found
 
 
@@ -153,13 +156,13 @@ def test_read_walk_known_answer():
     decisions, thresholds = walk.read_walk(found, VDD, 3)
     assert decisions[2] == [1, 1, 0]
     assert decisions[0] == [0, 0, 0]
-    assert thresholds[4][2] == -2.5e-3
-    assert thresholds[1][1] == pytest.approx(1e-4)
+    assert thresholds[4][2] == pytest.approx(-0.5e-3)
+    assert thresholds[1][1] == pytest.approx(2.1e-3)
 
 
 def test_read_walk_missing_measure():
     found = measures(3)
-    del found["t5_2"]
+    del found["r5_2"]
     with pytest.raises(SpiceError):
         walk.read_walk(found, VDD, 3)
 
