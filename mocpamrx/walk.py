@@ -190,7 +190,12 @@ def log(text):
 
 
 def walk(folder, values, vdd, dwell=DWELL):
-    """Bisection, running walk and static check of one seed's six slicers."""
+    """Bisection, running walk and static check of one seed's six slicers.
+
+    Returns the bisection's held codes, the walk's held code and dwell of
+    each slicer (None where it never toggled), the threshold errors by
+    (slicer, dwell), the decisions and the code streams.
+    """
     folder = Path(folder)
     runner = mismatch.Runner(folder / "search", [values], vdd)
     static = {}
@@ -220,13 +225,32 @@ def walk(folder, values, vdd, dwell=DWELL):
         raise SpiceError(f"slicers {wrong} decided otherwise at code {MID} in the "
                          "walk than at the operating point, so they walked the "
                          "wrong way")
-    held = [held_code(streams[s], decisions[s]) for s in range(SLICERS)]
+    held = []
+    for s in range(SLICERS):
+        try:
+            held.append(held_code(streams[s], decisions[s]))
+        except SpiceError as exc:
+            log(f"slicer {s}: {exc}")
+            held.append(None)
 
-    # threshold at the end of every dwell against its static value, where
-    # the bisection or the run at the held codes gave one
-    probe("static", [code for code, _ in held])
+    # static threshold at each end code, where every walk holds
+    probe("static", ends)
     errors = settle_errors(streams, thresholds, static)
     return bisection, held, errors, decisions, streams
+
+
+def time_constant(codes, errors, dwell):
+    """Settling time constant of the threshold while a walk holds its last
+    code, from the errors at the first and last dwells of the hold."""
+    first = codes.index(codes[-1])
+    last = len(codes) - 1
+    if last - first < 2 or first not in errors or last not in errors:
+        raise ValueError(f"a hold of dwells {first} to {last} with errors at "
+                         f"{sorted(errors)} gives no time constant")
+    start, stop = errors[first], errors[last]
+    if start * stop <= 0 or abs(stop) >= abs(start):
+        raise ValueError(f"threshold error {start:.3g} V to {stop:.3g} V is no decay")
+    return (last - first) * dwell / math.log(start / stop)
 
 
 def main(argv):
@@ -249,18 +273,31 @@ def main(argv):
             + "".join(str(d) for d in decisions[s]))
         log(f"slicer {s}: threshold error (LSB) by dwell " + ", ".join(
             f"{n}:{errors[k, n] / lsb:+.2f}" for k, n in sorted(errors) if k == s))
+
+    # lag at the first dwell on each end code, and settling over the longest hold
+    arrivals = [streams[s].index(streams[s][-1]) for s in range(SLICERS)]
+    longest = min(range(SLICERS), key=lambda s: arrivals[s])
+    untoggled = [s for s in range(SLICERS) if held[s] is None]
+
     out = {}
     for s in range(SLICERS):
-        out[f"walk_held_code_{s}"] = held[s][0]
+        if held[s] is not None:
+            out[f"walk_held_code_{s}"] = held[s][0]
         out[f"bisection_held_code_{s}"] = bisection[s]
-    out["walk_difference_max"] = max(abs(h[0] - b) for h, b in zip(held, bisection))
+    if not untoggled:
+        out["walk_difference_max"] = max(abs(h[0] - b) for h, b in zip(held, bisection))
+    out["walk_untoggled"] = len(untoggled)
     out["first_dwell_error_lsb"] = max(abs(errors[s, 0]) for s in range(SLICERS)) / lsb
-    out["held_dwell_error_lsb"] = max(abs(errors[s, n]) for s, (_, n) in enumerate(held)) / lsb
-    out["dwell_settle_error_lsb"] = max(abs(e) for e in errors.values()) / lsb
+    out["walk_lag_lsb"] = max(abs(errors[s, arrivals[s]]) for s in range(SLICERS)) / lsb
+    out["dac_time_constant_ns"] = time_constant(
+        streams[longest], {n: e for (k, n), e in errors.items() if k == longest}, dwell) * 1e9
     out["dwell_ps"] = dwell * 1e12
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
+    if untoggled:
+        raise SystemExit(f"slicers {untoggled} never changed decision within "
+                         f"{BEYOND} codes beyond the bisection's held code")
 
 
 if __name__ == "__main__":

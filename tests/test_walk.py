@@ -160,9 +160,10 @@ def test_read_walk_known_answer():
     assert thresholds[1][1] == pytest.approx(2.1e-3)
 
 
-def test_read_walk_missing_measure():
+@pytest.mark.parametrize("key", ["q0_0", "v2_1", "r5_2"])
+def test_read_walk_missing_measure(key):
     found = measures(3)
-    del found["r5_2"]
+    del found[key]
     with pytest.raises(SpiceError):
         walk.read_walk(found, VDD, 3)
 
@@ -199,3 +200,30 @@ def test_settle_errors_without_static_raises():
         walk.settle_errors([[128]] * SLICERS, [[0.0]] * SLICERS, {})
     with pytest.raises(ValueError):
         walk.settle_errors([[128, 129]] * SLICERS, [[0.0]] * SLICERS, {(0, 128): 0.0})
+
+
+# ---------------------------------------------------------------------------
+# Time constant
+# ---------------------------------------------------------------------------
+
+def test_time_constant_known_answer():
+    codes = [128, 127, 126, 126, 126, 126, 126]
+    errors = {2: 4e-3, 6: 4e-3 * 2.718281828 ** -2}
+    assert walk.time_constant(codes, errors, 500e-12) == pytest.approx(1e-9)
+    negative = {2: -4e-3, 6: -4e-3 * 2.718281828 ** -2}
+    assert walk.time_constant(codes, negative, 500e-12) == pytest.approx(1e-9)
+
+
+def test_time_constant_rejects_growth_and_sign_change():
+    codes = [128, 127, 126, 126, 126, 126, 126]
+    with pytest.raises(ValueError):
+        walk.time_constant(codes, {2: 1e-3, 6: 4e-3}, 500e-12)
+    with pytest.raises(ValueError):
+        walk.time_constant(codes, {2: 4e-3, 6: -1e-3}, 500e-12)
+
+
+def test_time_constant_without_hold_raises():
+    with pytest.raises(ValueError):
+        walk.time_constant([128, 127, 126, 126], {2: 4e-3, 3: 2e-3}, 500e-12)
+    with pytest.raises(ValueError):
+        walk.time_constant([128, 127, 126, 126, 126], {4: 2e-3}, 500e-12)
