@@ -236,7 +236,27 @@ def walk(folder, values, vdd, dwell=DWELL):
     # static threshold at each end code, where every walk holds
     probe("static", ends)
     errors = settle_errors(streams, thresholds, static)
-    return bisection, held, errors, decisions, streams
+    trips = [None if h is None else
+             trip_difference(thresholds[s], h[1], static, s, bisection[s], steps[s])
+             for s, h in enumerate(held)]
+    return bisection, held, errors, decisions, streams, trips
+
+
+def trip_difference(thresholds, toggle, static, slicer, held, step):
+    """Threshold at which the walk toggled less the static trip, V.
+
+    The walk's trip is the middle of its reads at the toggle dwell and the
+    one before. The static trip is the middle of the static thresholds at
+    the bisection's held code and at its neighbour towards MID.
+    """
+    if not 1 <= toggle < len(thresholds):
+        raise ValueError(f"toggle dwell {toggle} of a walk of {len(thresholds)}")
+    pair = [(slicer, held), (slicer, held - step)]
+    missing = [key for key in pair if key not in static]
+    if missing:
+        raise ValueError(f"no static threshold at {missing}")
+    walked = (thresholds[toggle - 1] + thresholds[toggle]) / 2
+    return walked - (static[pair[0]] + static[pair[1]]) / 2
 
 
 def time_constant(codes, errors, dwell):
@@ -267,7 +287,8 @@ def main(argv):
     log(f"walk at {corner}, mismatch seed {lane.MISMATCH_SEED}, dwell "
         f"{dwell * 1e12:.0f} ps")
 
-    bisection, held, errors, decisions, streams = walk(folder, lane.mismatch(), vdd, dwell)
+    bisection, held, errors, decisions, streams, trips = \
+        walk(folder, lane.mismatch(), vdd, dwell)
     for s in range(SLICERS):
         log(f"slicer {s}: codes {streams[s][0]}..{streams[s][-1]}, decisions "
             + "".join(str(d) for d in decisions[s]))
@@ -284,6 +305,9 @@ def main(argv):
         if held[s] is not None:
             out[f"walk_held_code_{s}"] = held[s][0]
         out[f"bisection_held_code_{s}"] = bisection[s]
+    for s in range(SLICERS):
+        if trips[s] is not None:
+            out[f"trip_difference_lsb_{s}"] = trips[s] / lsb
     if not untoggled:
         out["walk_difference_max"] = max(abs(h[0] - b) for h, b in zip(held, bisection))
     out["walk_untoggled"] = len(untoggled)

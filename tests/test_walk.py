@@ -227,3 +227,28 @@ def test_time_constant_without_hold_raises():
         walk.time_constant([128, 127, 126, 126], {2: 4e-3, 3: 2e-3}, 500e-12)
     with pytest.raises(ValueError):
         walk.time_constant([128, 127, 126, 126, 126], {4: 2e-3}, 500e-12)
+
+
+# ---------------------------------------------------------------------------
+# Trip of the walk against the static trip
+# ---------------------------------------------------------------------------
+
+def test_trip_difference_walking_up():
+    static = {(2, 142): 11.0e-3, (2, 141): 10.0e-3}
+    thresholds = [0.0, 9.0e-3, 10.8e-3, 11.2e-3]
+    difference = walk.trip_difference(thresholds, 3, static, 2, 142, 1)
+    assert difference == pytest.approx(0.5e-3)
+
+
+def test_trip_difference_walking_down():
+    static = {(0, 119): -7.0e-3, (0, 120): -6.0e-3}
+    thresholds = [0.0, -5.0e-3, -7.5e-3]
+    difference = walk.trip_difference(thresholds, 2, static, 0, 119, -1)
+    assert difference == pytest.approx(0.25e-3)
+
+
+def test_trip_difference_without_neighbour_raises():
+    with pytest.raises(ValueError):
+        walk.trip_difference([0.0, 1e-3], 1, {(0, 142): 1e-3}, 0, 142, 1)
+    with pytest.raises(ValueError):
+        walk.trip_difference([0.0, 1e-3], 0, {(0, 142): 1e-3, (0, 141): 0.0}, 0, 142, 1)
