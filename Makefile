@@ -59,7 +59,7 @@ crossed: venv
 	done
 
 # the sequencer's offset walk on the lane's mismatch seed at tt, one
-# running transient after a bisection; outside sign-off, about 12 CPU minutes
+# running transient after a bisection; outside sign-off, about 10 CPU minutes
 walk: venv
 	$(RUN) python -m mocpamrx.walk tt
 
