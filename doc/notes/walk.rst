@@ -71,8 +71,8 @@ cpu_seconds                    CPU of every ngspice run of the target
 ==========
 
 The target ran at tt on commit 910a0f1 (``make walk``, schematic, mismatch
-seed 7, dwell 500 ps, 32 dwells). It took 615 CPU seconds, of which about
-110 s were the bisection. Two slicers never toggled, so the target ended
+seed 7, dwell 500 ps, 32 dwells). It took 615 CPU seconds, and the
+bisection alone took 108 CPU seconds in a run of its own. Two slicers never toggled, so the target ended
 with an error. The same walk with a 2 ns dwell ran on commit f202aaf
 (``python -m mocpamrx.walk tt 2000``) in 1,968 CPU seconds. That revision
 checked the static threshold at the walk's held codes rather than at the
