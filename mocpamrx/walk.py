@@ -12,7 +12,10 @@ from .spice import ROOT, SpiceError, corners, write_corner_files
 
 WALK_DECK = "mismatch/walk.sp"
 BITS      = 8
-BEYOND    = 3
+# The DAC output settles with a time constant near 7 ns, so at a 500 ps
+# dwell the threshold lags the code by up to 9 LSB and the walk must go on
+# well past the static trip code to toggle.
+BEYOND    = 12
 
 # ---------------------------------------------------------------- timing
 # The code changes CHANGE_PHASE after a bench clock edge, on the clk180

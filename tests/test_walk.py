@@ -36,8 +36,9 @@ def test_walk_too_short_raises():
 
 
 def test_walk_end_beyond_held():
-    assert walk.walk_end(142, 1) == 145
-    assert walk.walk_end(119, -1) == 116
+    assert walk.BEYOND == 12
+    assert walk.walk_end(142, 1) == 142 + walk.BEYOND
+    assert walk.walk_end(119, -1) == 119 - walk.BEYOND
 
 
 def test_walk_end_bounds():

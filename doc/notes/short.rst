@@ -61,7 +61,7 @@ The front run is also the pulse run. It steps the delay code through eight ancho
 3. Segments
 -----------
 
-The 256 checked symbols run as four segments of 64 side by side, each with 16 warm-up symbols taken from the sequence before it and 24 symbols after it for the demux and the 1:2 capture. The demux words are sampled on both edges of clk1 as the logic captures them, and the errors are counted and split as the lane does.
+The 256 checked symbols run as two segments of 128 side by side, each with 64 warm-up symbols (4 ns) taken from the sequence before it and 24 symbols after it for the demux and the 1:2 capture. Each segment starts from the state that the front run ended in. The warm-up covers the kick that the transistors' internal nodes give the CTLE at the start of a run, which pulls v50 down by about 30 mV (section 5). The demux words are sampled on both edges of clk1 as the logic captures them, and the errors are counted and split as the lane does.
 
 The printed figures are listed below.
 
@@ -81,14 +81,46 @@ The printed figures are listed below.
    * - flag_{step}, training_flags
      - training flags of the RTL and their count
    * - eye_height_mv, eye_width_ui
-     - noise-free eye at the slicer input, worse phase, over the segments
+     - noise-free eye at the slicer input, worse phase, over the segments, and the same for each eye of each phase
+   * - phase_error_ps, threshold_error_mv
+     - trained sampling instant against the centre of its phase's eye, and each slicer's threshold at its trained code (from its trip table) against its eye's centre, as the lane prints them
    * - cpu_prerun_seconds, cpu_symbol_seconds, cpu_seconds
      - CPU seconds of the pre-runs, the segments and the whole bench
 
 4. Figures
 ----------
 
-The bench was run again at ff_cold on commit a711aae, with the slicer whose reference hold matches the selector's output, the CTLE of gain 0.72 to 0.75 and the segments started from the front run's settled state (``signoff sim signoff/pam4_lane.toml short --corner ff_cold``, schematic, mismatch seed 7, PRBS15). It compared 256 symbols with no error, with a worst eye of 45.9 mV and 0.658 UI at the slicer input, trained delay code 37, termination codes 4 and 4, and 3,256 CPU seconds. At tt and ss_hot on commit 0f88c45 it made 12 and 30 errors in 256 symbols (2,808 and 2,726 CPU seconds), almost all a level 3 that an upper slicer (slicers 2 and 5) decided lower, with worst eyes of 39.1 and 33.1 mV. The cause is not found.
+With the segments started 4 ns before their checked symbols, the bench compared 256 symbols with no error at tt and at ss_hot (``signoff sim signoff/pam4_lane.toml short --corner CORNER`` on commit 5eacdda, schematic, mismatch seed 7, PRBS15). The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - symbol errors in 256
+     - 0
+     - 0
+   * - worst eye at the slicer input (mV, UI)
+     - 48.8, 0.783
+     - 32.4, 0.732
+   * - phase error (ps)
+     - 0.25
+     - 0.73
+   * - worst threshold error (mV)
+     - 3.99
+     - 6.44
+   * - delay code, termination codes
+     - 59, 14/14
+     - 54, 26/26
+   * - pulse fit residual (mV rms)
+     - 3.02
+     - 7.46
+   * - CPU seconds, pre-runs and symbols
+     - 1,337 and 1,345
+     - 1,336 and 1,354
+
+With four segments of 16 warm-up symbols the same bench made 12 errors at tt and 30 at ss_hot (commit 0f88c45), and 0 at ff_cold (commit a711aae). Every error at tt fell in the first 16 checked symbols of a segment and every one at ss_hot in the first 42 (section 5).
 
 The figures below are from the first runs, ``signoff sim signoff/pam4_lane.toml short --corner CORNER --out build/signoff/short_CORNER`` on commit 06a0003 (schematic, mismatch seed 7, PRBS15), before those changes.
 
@@ -184,3 +216,9 @@ Upper slicers deciding level 2 as 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every one of the 26 errors at ff_cold is a level 2 that the clk180 upper slicer (slicer 5, code 134) decided as 3, spread over all four segments. At the clk180 instants the slicer input carried level 2 at 25 to 44 mV and level 3 at 80 to 87 mV, and the slicer's trip table puts code 134 at 56.0 mV, near the centre of that eye. In the segments the slicer therefore trips at least 12 mV below its table. The table rises by 5.8 mV a code there, a G near 6.7 against the 3 to 4 of the design, so the threshold pair works far off balance at this code. The two errors at ss_hot outside the start-up are of the same kind on the clk0 upper slicer (checked symbol 52 of segment 0 and 62 of segment 1). This is the pattern of the lane's open PRBS rows, where the upper slicers decide away from the static trip points of the trip deck at the same codes. Kickback into the threshold selector's output (L2 of the design review), which a static trip run does not show, is the suspected cause, and the fix lies in rx_slicer and rx_thsel rather than in this bench.
+
+5. Design failures
+------------------
+
+Start-up errors on the upper slicers
+    At tt the bench made 12 errors in 256 symbols, nearly all a level 3 that an upper slicer decided lower, although at each of them the slicer input lay 12 to 29 mV above the slicer's threshold and the phase and threshold errors against the eye were under 0.5 ps and 5.3 mV. All of them fell in the first 16 checked symbols of a segment (1 to 2 ns into the run). A segment run again with v50 and the CTLE outputs written out showed the cause. Under ``uic`` the transistors' internal drain and thermal nodes, which ``.ic`` rejects, start at zero, the CTLE outputs jump by about 200 mV in the first picosecond, and v50 is pulled 29 mV down through the reference branch and recovers with a time constant near 1.2 ns. At ss_hot errors came up to 3.6 ns into the run. Starts from an operating point with the state as ``.ic`` or ``.nodeset`` did not run (lane design notes, section 3). The warm-up is now 64 symbols, and the checked symbols run in two segments so that the warm-up is paid twice.
