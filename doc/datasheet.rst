@@ -161,7 +161,9 @@ the slicer input from a front run of the whole lane, and the input noise from
 a ``.noise`` run. The RTL then trains in Icarus under cocotb, with the link
 model answering every code that it applies, and the transistor lane carries
 512 PRBS15 symbols, in four segments of 128 side by side, with the codes that
-the RTL holds at the end of training.
+the RTL holds at the end of training. Each segment starts from the state that
+the front run ended in and checks its symbols after 64 warm-up symbols (4 ns),
+which the start of a transient run needs to settle v50.
 
 Each slicer's threshold table is piecewise linear in the DAC voltage through
 trip points measured on transistors through the real path (pad source, CTLE,
@@ -372,7 +374,9 @@ together with the boost and override bits that are to stay.
      - RW
      - 32
      - cycles added to the settling of every point for the DAC, TX, channel
-       and demux
+       and demux. The DAC output settles with a time constant near 7 ns at tt
+       (offset walk design note), so DWELL must be at least 16 for the
+       threshold to settle to 0.1 LSB
    * - 0x03
      - COUNT_WINDOW
      - RW

@@ -34,7 +34,10 @@ Where that run is not built yet, the entry says so, and the item stands in
        the sequencer RTL closing its loops through the model. In the CI run
        of commit 937e222 the skew cases and the three long-trace model cases
        passed, and ``model_tt_short`` failed (RTL delay code 75 against the
-       reference's 30).
+       reference's 30), because the fine scan preferred a run of three
+       codes that noise had cut out near the eye's edge. The fine scan now
+       takes the widest run, and every case passed (logic bench on commit
+       439ed53).
    * - R2
      - A dead stream decodes to all zeros, which a self-synchronising PRBS15
        checker passes as error-free.
@@ -257,12 +260,15 @@ are entered below with what the lane does about each now.
        the lane prints the lag of clk2 and clk4 behind clk0 with the six
        real demuxes on clk_phase. The errors came from thresholds that
        moved after the start of each segment (section 3 of the lane note),
-       and the segments now start from the front run's settled state.
+       and the segments now start from the front run's settled state and
+       check their symbols after a warm-up of 4 ns, which the kick of the
+       transistors' internal nodes at the start of a run needs.
      - ``lane`` bench at every corner, ``prbs_corners``,
        ``divided_lag_*_ps``. The lane made 0, 1 and 0 symbol errors at tt,
        ss_hot and ff_cold (lane bench on commits ed25be0, a6fe9ca and
-       fecb33f, schematic), the one at ss_hot a level 3 that the clk180
-       upper slicer decided lower, and clk2 and clk4 followed clk0 by
+       fecb33f, schematic), the one at ss_hot on the fourth checked symbol
+       of a segment, and none at tt and ss_hot with the 4 ns warm-up
+       (commit 5eacdda). clk2 and clk4 followed clk0 by
        21.3 to 23.3, 28.3 to 32.1 and 16.7 to 17.8 ps, inside the demux's
        working window.
    * - L4
@@ -328,7 +334,7 @@ are entered below with what the lane does about each now.
    * - L9
      - The lane took 77 CPU minutes a corner and passed its time-out.
      - high
-     - 512 symbols in four segments of 128 with a warm-up of 24 symbols, the
+     - 512 symbols in four segments of 128 with a warm-up of 64 symbols, the
        delay table in one transient, the trip tables from two points a
        slicer, the selector trees with half their devices, each trip
        transient run once instead of twice, and the segments started from

@@ -70,7 +70,29 @@ cpu_seconds                    CPU of every ngspice run of the target
 2. Results
 ==========
 
-The target ran at tt on commit 910a0f1 (``make walk``, schematic, mismatch
+With the walk taken twelve codes past each bisection's held code, the
+target ran at tt on commit 89df608 (``make walk``, schematic, mismatch seed 7,
+dwell 500 ps, 41 dwells, 850 CPU seconds) and every slicer toggled. The
+table below gives its held codes.
+
+======  ==========  ==========  ===========
+Slicer  Bisection   Walk held   Trip diff.
+        held code   code        (LSB)
+======  ==========  ==========  ===========
+0       119         112         +0.67
+1       109         99          +0.67
+2       142         149         -0.10
+3       156         164         -0.04
+4       115         106         -0.54
+5       123         114         -0.82
+======  ==========  ==========  ===========
+
+The walk held codes 7 to 10 codes beyond the bisection's
+(walk_difference_max 10), with a lag of 9.7 LSB when a walk reached its
+end code and a threshold error of 0.06 LSB at the end of the first dwell.
+The threshold at each toggle lies within 0.82 LSB of the static trip.
+
+The first runs took the walk three codes past the held code. The target ran at tt on commit 910a0f1 (``make walk``, schematic, mismatch
 seed 7, dwell 500 ps, 32 dwells). It took 615 CPU seconds, and the
 bisection alone took 108 CPU seconds in a run of its own. Two slicers never toggled, so the target ended
 with an error. The same walk with a 2 ns dwell ran on commit f202aaf
@@ -162,15 +184,15 @@ Threshold against v50
 Walk ends short of the toggle
     At a 500 ps dwell slicers 1 and 3 never changed their decision within
     three codes beyond their bisection's held codes, because the threshold
-    lagged by more than three LSB (section 3). The target lists them and
-    ends with an error. With a 2 ns dwell every slicer toggled.
+    lagged by more than three LSB (section 3). With a 2 ns dwell every
+    slicer toggled. The walk now goes twelve codes past the held code, and
+    every slicer toggles at 500 ps.
 
 5. Open items
 =============
 
 The walk has not been run with a dwell that settles the DAC, so the held
-code of a settled walk is known only through the trip difference, and
-``make walk`` ends with two slicers untoggled. The trip difference
+code of a settled walk is known only through the trip difference. The trip difference
 resolves about one LSB (0.82 mV at the threshold, 3 to 4.6 mV at the data
 input with G of 3.5 to 5.6), which is larger than the slicer's decision
 memory of 0.41 mV at the data input at tt. A finer check needs a dwell
