@@ -1114,40 +1114,37 @@ training step on either model at any corner.
 =============
 
 Every binding miss has an entry in ``signoff/pending``, described below.
-The figures of this section come from single bench runs of this revision
-and from a clean-clone CI run of commit 9a0e4bc whose lane and blocks runs
-at tt and ff_cold passed their 20-minute wall-time limit a run under the
-load of every bench side by side, and whose short and mismatch runs at tt
-and ff_cold were stopped unfinished. Each run now has an hour.
+The figures of this section come from single bench runs of this revision,
+each named by its commit, and the lane, short-trace, blocks, mismatch and
+logic benches of commit 0957d7a also ran together in a clean-clone CI run.
 
 The timing margins (``margin_long`` and ``margin_short``) miss at ss_hot
-with -0.205 and -0.218 UI (blocks bench in the CI run of commit 9a0e4bc,
-model estimate). At the trained codes the worst slicer's BER stays above
-1e-12 at every phase, because 7.03 sigma of the input noise (13.6 mV), half
-a referred LSB (2.5 mV) and the trim residue take most of the ss_hot eye.
-The CTLE of gain 0.75 did not widen that eye.
+with -0.204 and -0.218 UI (blocks bench on commit 822e6bf, model
+estimate). At the trained codes the worst slicer's BER stays above 1e-12
+at every phase, because 7.03 sigma of the input noise (13.6 mV), half a
+referred LSB (2.5 mV) and the trim residue take most of the ss_hot eye.
+Neither the CTLE of gain 0.75 nor a pulse fit that starts after v50 has
+settled widened that eye.
 
 The worst trimmed slicer offset (``offset_trimmed``) is 5.38 mV at ss_hot
-against 5 mV (mismatch bench, 8 seeds, schematic, CI run of commit 9a0e4bc).
-With G up to 5.6 one referred LSB is 4.6 mV, and the walk holds the first
-code that toggles.
-
-The short-trace bench (``short_trace``) makes 12 symbol errors in 256 at tt
-and 30 at ss_hot, and none at ff_cold (short bench, schematic), almost all a
-level 3 that an upper slicer decides lower.
-
-One of the 14 logic cases fails (``logic_failures``). On the short trace's
-model at tt (``model_tt_short``) the RTL centres the delay at code 75 and the
-Python reference at code 30, and the cause is not found yet.
+and 5.29 mV at ff_cold against 5 mV, and 4.38 mV at tt (mismatch bench, 8
+seeds, schematic, commits 9a0e4bc and 5eacdda). With G up to 5.6 one
+referred LSB is 4.6 mV, and the walk holds the first code that toggles.
+The smallest G with mismatch (``slicer_gain``) is 3.39 at tt and 3.37 at
+ff_cold against 3.5, because with each input pair on its own tail a
+threshold-pair device that mismatch makes stronger lowers G.
 
 The OpenROAD flow of the logic is not built, so its routing and slack rows
 are not measured. None of the four faults is built, and the eyes and margin
 with every wire load doubled are not built either.
 
-The benches exceed the architecture's CPU budget: the lane took 5,236 CPU
-seconds at tt against 3,780 (lane bench on commit ed25be0), the blocks bench
-1,123 s at ss_hot against 600, the mismatch bench 2,070 s at ss_hot against
-600, and the short bench about 3,500 s against 360.
+The benches exceed the architecture's CPU budget: the lane took 4,634 to
+5,566 CPU seconds a corner against 3,780, the blocks bench 913 s at ss_hot
+against 600, the mismatch bench 2,644 and 3,151 s at tt and ff_cold against
+600, and the short bench 2,689 to 3,180 s against 360 (bench runs on
+commits 5eacdda and 822e6bf with up to four benches sharing eight cores).
+A third of each lane segment is the 4 ns warm-up that the start of a
+transient needs.
 
 Three blocks miss at crossed corners outside sign-off (the crossed-corner
 design note): the largest delay step is 2.64 ps at ss_hot with low
@@ -1158,4 +1155,7 @@ Targets of the architecture without a row of their own are missed too: the
 delay line's carry steps reach 1.8 to 2.5 times its mean step and its high
 phase shifts by 4.3 ps at ss_hot, the CTLE's boost at 8 GHz is 3.8 to
 5.7 dB with its first peak at 8.5 GHz only at ss_hot, and one sigma of
-mismatch moves the clock receiver's duty cycle by about 1.4 ps.
+mismatch moves the clock receiver's duty cycle by about 1.4 ps. The DAC
+output settles with a time constant near 7 ns at tt, so a walk at the
+sequencer's own dwell passes its trip code unless DWELL is at least 16
+cycles (offset walk design note).

@@ -14,6 +14,11 @@ from .spice import SpiceError
 
 PULSE_DECK = "blocks/pulse.sp"
 PULSE_SYMBOLS = 112
+
+# The lane's later fit start left 62 symbols of this run for 24 cursors, and
+# the short trace's margin at tt fell from +0.33 to -0.19 UI on the same
+# pulse run, so the pulse run keeps its fit from symbol 24.
+FIT_START = 24
 TRACES = {"long": "v(inp0_long,inn0_long)", "short": "v(inp0_short,inn0_short)"}
 
 # Figures the sign-off rows read, and the trim codes beside them
@@ -87,7 +92,7 @@ def pulse_run(ctx, term_codes):
              timeout=ctx.timeout)
     t, columns = deck.read_waveform(folder / "pulse.dat", list(TRACES.values()),
                                     t_stop)
-    return {trace: lane.link_fit(t, columns[name], levels, t_stop - lane.UI)
+    return {trace: lane.link_fit(t, columns[name], levels, t_stop - lane.UI, FIT_START)
             for trace, name in TRACES.items()}
 
 

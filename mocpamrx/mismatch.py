@@ -129,14 +129,17 @@ def offset_include(pads, codes, vdd, sel):
 
 @dataclass
 class Probe:
-    """Decision, data input and threshold (vth - v50) of one slicer, V."""
-    decision: int
+    """Decision, data input and threshold (vth - v50) of one slicer, V. The
+    decision is None where q had not left the middle of the supply at its
+    read instant."""
+    decision: int | None
     data: float
     threshold: float
 
 
 def read_probes(found, vdd, count):
-    """The probes of the first count slots of one offset deck's measures."""
+    """The probes of the first count slots of one offset deck's measures; a
+    q within UNDECIDED of vdd/2 gives a probe without a decision."""
     probes = []
     for slot in range(count):
         g, s = divmod(slot, SLICERS)
@@ -148,9 +151,9 @@ def read_probes(found, vdd, count):
         if not all(math.isfinite(v) for v in values):
             raise SpiceError(f"offset deck measure of slot {slot} is not finite")
         if abs(values[0] - vdd / 2) < UNDECIDED * vdd:
-            raise SpiceError(f"slot {slot}: q is {values[0]:.3f} V at its read "
-                             "instant, not yet decided")
-        probes.append(Probe(int(values[0] > vdd / 2), values[1], values[2]))
+            probes.append(Probe(None, values[1], values[2]))
+        else:
+            probes.append(Probe(int(values[0] > vdd / 2), values[1], values[2]))
     return probes
 
 
@@ -233,6 +236,9 @@ def code_search(run, slots, steps=CODE_STEPS):
                 raise ValueError("the first probe of the code search must be MID")
             at_mid = probes
         for k, probe in enumerate(probes):
+            if probe.decision is None:
+                raise SpiceError(f"slot {k}: no decision at code {codes[k]} by its "
+                                 "read instant")
             if probe.decision:
                 low[k] = codes[k]
             else:
@@ -259,8 +265,10 @@ def pad_search(run, centres, windows, steps):
     width, one for all slots or one each) around its centre.
 
     run(pads) returns one Probe a slot. The trip is the middle of the data
-    inputs at the last pads decided 0 and 1. A slot never decided both ways
-    inside its window raises SpiceError.
+    inputs at the last pads decided 0 and 1. A probe without a decision has
+    met the trip so closely that the latch had not resolved by its read, and
+    its data input is taken as the trip, with the pad held there. A slot
+    never decided both ways inside its window raises SpiceError.
     """
     slots = len(centres)
     if np.ndim(windows) == 0:
@@ -279,7 +287,12 @@ def pad_search(run, centres, windows, steps):
         for k, probe in enumerate(found):
             probes[k].append((pads[k], probe.data))
             thresholds[k].append(probe.threshold)
-            if probe.decision:
+            if probe.decision is None:
+                low[k] = high[k] = pads[k]
+                below[k] = above[k] = probe.data
+            elif low[k] == high[k]:
+                continue
+            elif probe.decision:
                 high[k], above[k] = pads[k], probe.data
             else:
                 low[k], below[k] = pads[k], probe.data

@@ -114,6 +114,36 @@ def test_pad_search_finds_each_trip_at_the_data_input():
         assert len(result.probes) == 6
 
 
+def undecided_runner(trips, near, gain=0.8, offset=0.001):
+    """pad_runner whose slicers leave a data input within near of the trip
+    undecided."""
+    def run(pads):
+        probes = []
+        for pad, trip in zip(pads, trips):
+            data = gain * pad + offset
+            decision = None if abs(data - trip) < near else int(data > trip)
+            probes.append(Probe(decision, data, 0.01))
+        return probes
+    return run
+
+
+@pytest.mark.parametrize("trips", [[0.0010, -0.0042], [-0.0042, 0.0010]])
+def test_pad_search_takes_an_undecided_probe_as_the_trip(trips):
+    # the first probe at pad 0 gives 1.0 mV, within 0.05 mV of the 1.0 mV trip
+    found = mismatch.pad_search(undecided_runner(trips, 0.05e-3), [0.0, 0.0], 0.012, 6)
+    exact = trips.index(0.0010)
+    assert found[exact].data == pytest.approx(0.0010, abs=1e-9)
+    assert found[exact].pad == pytest.approx(0.0)
+    assert found[1 - exact].data == pytest.approx(-0.0042, abs=0.2e-3)
+
+
+def test_code_search_without_a_decision_raises():
+    def run(codes):
+        return [Probe(None if c == 128 else int(c < 120), 0.0, 0.0) for c in codes]
+    with pytest.raises(SpiceError, match="no decision"):
+        mismatch.code_search(run, 2)
+
+
 def test_pad_search_with_a_window_each_around_its_centre():
     trips = [0.030, -0.031]
     centres = [0.040, -0.040]
@@ -302,17 +332,26 @@ def test_read_probes_decisions_and_values():
     assert probes[4].threshold == pytest.approx(-0.008)
 
 
-@pytest.mark.parametrize("garble", ["missing", "nan", "undecided"])
+@pytest.mark.parametrize("garble", ["missing", "nan"])
 def test_read_probes_missing_or_garbled_raise(garble):
     found = {f"{k}0_{s}": 0.0 for k in "qdt" for s in range(6)}
     if garble == "missing":
         del found["d0_3"]
-    elif garble == "nan":
-        found["t0_2"] = math.nan
     else:
-        found["q0_1"] = 0.4
+        found["t0_2"] = math.nan
     with pytest.raises(SpiceError):
         mismatch.read_probes(found, VDD, 6)
+
+
+@pytest.mark.parametrize("q, decision", [(0.4, None), (0.3, None), (0.56, 1), (0.13, 0)])
+def test_read_probes_q_near_mid_supply_has_no_decision(q, decision):
+    found = {f"{k}0_{s}": 0.0 for k in "qdt" for s in range(6)}
+    found["q0_1"] = q
+    found["d0_1"] = 0.0021
+    probes = mismatch.read_probes(found, VDD, 6)
+    assert probes[1].decision == decision
+    assert probes[1].data == pytest.approx(0.0021)
+    assert probes[0].decision == 0
 
 
 def test_main_without_signoff_files_fails(monkeypatch, tmp_path):
