@@ -479,14 +479,14 @@ together with the boost and override bits that are to stay.
 ==============
 
 The table below gives the figures of this revision at the three corners of
-section 1.1. The lane figures come from ``signoff sim
-signoff/pam4_lane.toml lane --corner C`` runs (tt on commit ed25be0,
-ss_hot on commit a6fe9ca and ff_cold on commit fecb33f), the blocks,
-mismatch and logic figures from the clean-clone CI run of commit 9a0e4bc,
-where only ss_hot of the blocks and mismatch benches finished, and the
-short-trace figures from runs at ff_cold on commit a711aae and at tt and
-ss_hot on commit 0f88c45. "none" marks a
-corner that no run of this revision has measured. Every figure is from
+section 1.1, from a clean-clone CI run of commit 0957d7a (every bench side
+by side, 92 minutes of wall time on an idle 8-core machine). That run's
+mismatch bench stopped at ss_hot on a slicer that had not resolved by its
+read, and the ss_hot mismatch figures are from a run of the bench on commit
+330880c, where the pad search takes such a probe as the trip. Commit 330880c
+also returned the blocks bench's pulse fit to symbol 24, and the tt margins
+are from a run of the blocks bench on that commit, the ff_cold margins from
+the CI run of commit 9a0e4bc with the same fit. Every figure is from
 schematic simulation except the margins (model) and the logic rows (RTL in
 Icarus). Each corner of the lane compares 512 PAM4 symbols (1,024 bits),
 and ngspice's devices carry no noise in transient, so a short run proves no
@@ -506,7 +506,7 @@ before this revision's slicer, CTLE, clock receiver and delay line.
    * - PRBS15 symbol errors, long trace
      - 0 at every corner
      - 0
-     - 1
+     - 0
      - 0
      - lane
    * - PAM4 symbols compared
@@ -517,109 +517,121 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - lane
    * - Worst eye height at the slicer input (mV)
      - at least 20 at ss_hot
-     - 42.5
+     - 43.7
      - 28.7
-     - 41.0
+     - 41.3
      - lane
    * - Worst eye width at the slicer input (UI)
      - at least 0.30 at ss_hot
-     - 0.681
-     - 0.623
-     - 0.648
+     - 0.683
+     - 0.626
+     - 0.650
      - lane
    * - Energy, whole clock wire counted (pJ/bit)
      - at most 0.6 at tt
      - 0.304
      - 0.262
-     - 0.361
+     - 0.362
      - lane
    * - Model against schematic, eye height (%)
      - at most 20
-     - 7.4
-     - 18.6
-     - 7.3
+     - 5.2
+     - 12.7
+     - 13.6
      - lane
    * - Model against schematic, eye width (%)
      - at most 20
-     - 3.7
      - 4.0
-     - 6.7
+     - 4.2
+     - 6.5
      - lane
    * - Trained phase against the eye centre (ps)
      - at most 3
-     - 0.57
-     - 1.06
-     - 2.21
+     - 0.58
+     - 0.77
+     - 2.23
      - lane
    * - Trained thresholds against the eye centres (mV)
      - at most 6.6
-     - 4.46
-     - 3.67
-     - 5.10
+     - 4.45
+     - 5.18
+     - 5.14
      - lane
    * - Termination after calibration (ohm)
      - 45 to 55
-     - none
+     - 50.1
      - 49.9
-     - none
+     - 49.2
      - blocks
    * - Threshold at code 0 / 255 (% of vdd)
      - at most 36 / at least 64
-     - none
      - 35.0 / 64.8
-     - none
+     - 35.0 / 64.8
+     - 35.0 / 64.8
      - blocks
    * - Smallest / mean DAC step (LSB / % of vdd)
      - at least 0.1 / at most 0.12
-     - none
+     - 0.916 / 0.1168
      - 0.906 / 0.1167
-     - none
+     - 0.926 / 0.1168
      - blocks
    * - Largest delay step (ps)
      - at most 2.5
-     - none
+     - 1.46
      - 1.92
-     - none
+     - 1.43
      - blocks
    * - Delay range (ps)
      - at least 70
-     - none
+     - 98.6
      - 97.0
-     - none
+     - 100.1
      - blocks
    * - Timing margin at 1e-12, long trace (UI, model)
      - at least 0.15
-     - none
-     - -0.205
-     - none
+     - -0.194
+     - -0.204
+     - 0.112 (CI 9a0e4bc)
      - blocks
    * - Timing margin at 1e-12, short trace (UI, model)
      - at least 0.15
-     - none
+     - 0.332
      - -0.218
-     - none
+     - 0.432 (CI 9a0e4bc)
      - blocks
    * - Slicer offset after trim, worst of 48 (mV)
      - at most 5
-     - none
+     - 4.38
      - 5.38
-     - none
+     - 5.29
+     - mismatch
+   * - Smallest G with mismatch, 48 slicers
+     - at least 3.5
+     - 3.39
+     - 3.56
+     - 3.37
      - mismatch
    * - Mismatch seeds, six slicers each
      - at least 8
-     - none
      - 8
-     - none
+     - 8
+     - 8
      - mismatch
    * - PRBS15 symbol errors, short trace
      - 0 at every corner
-     - 12
-     - 30
      - 0
+     - 0
+     - 0
+     - short
+   * - Short-trace symbols compared
+     - at least 256
+     - 256
+     - 256
+     - 256
      - short
    * - Logic bench failures / cases
      - 0 / at least 6
-     - 1 / 14
+     - 0 / 14
      - n/a
      - n/a
      - logic
@@ -631,40 +643,40 @@ before this revision's slicer, CTLE, clock receiver and delay line.
      - logic
    * - CPU seconds, lane bench
      - at most 3,780 (stretch)
-     - 5,236
-     - 4,881
-     - 5,438
+     - 5,529
+     - 5,230
+     - 6,010
      - lane
    * - CPU seconds, blocks bench
      - at most 600 (stretch)
-     - none
-     - 1,123
-     - none
+     - 1,229
+     - 1,201
+     - 1,293
      - blocks
    * - CPU seconds, mismatch bench
      - at most 600 (stretch)
-     - none
-     - 2,070
-     - none
+     - 2,794
+     - 2,908
+     - 3,144
      - mismatch
    * - CPU seconds, short bench
      - at most 360 (stretch)
-     - 2,808
-     - 2,726
-     - 3,256
+     - 3,134
+     - 3,014
+     - 3,438
      - short
    * - CPU seconds, logic bench
      - at most 180 (stretch)
-     - 106
+     - 121
      - n/a
      - n/a
      - logic
 
-The lane carries PRBS15 with no error at tt and ff_cold and with one error
-at ss_hot. The short-trace bench makes 12 and 30 errors at tt and ss_hot.
-Both margins, the trimmed offset at ss_hot and one logic case
-(``model_tt_short``) miss, and the CPU rows miss their stretch limits,
-which gate nothing. Section 9 gives every open item.
+The lane carries PRBS15 with no error at any corner, and so does the
+short-trace bench. The long trace's margin misses at every corner and the
+short trace's at ss_hot, the trimmed offset misses at ss_hot and ff_cold, G
+with mismatch falls below 3.5 at tt and ff_cold, and the CPU rows miss their
+stretch limits, which gate nothing. Section 9 gives every open item.
 
 The eye at the slicer input at the typical corner is shown below, folded over
 two UI from segment 0 of the lane bench at tt in the CI run of commit d139ae6
@@ -1118,19 +1130,20 @@ The figures of this section come from single bench runs of this revision,
 each named by its commit, and the lane, short-trace, blocks, mismatch and
 logic benches of commit 0957d7a also ran together in a clean-clone CI run.
 
-The timing margins (``margin_long`` and ``margin_short``) miss at ss_hot
-with -0.204 and -0.218 UI (blocks bench on commit 822e6bf, model
-estimate). At the trained codes the worst slicer's BER stays above 1e-12
-at every phase, because 7.03 sigma of the input noise (13.6 mV), half a
-referred LSB (2.5 mV) and the trim residue take most of the ss_hot eye.
-Neither the CTLE of gain 0.75 nor a pulse fit that starts after v50 has
-settled widened that eye.
+The long trace's timing margin (``margin_long``) misses at every corner
+with -0.194, -0.204 and 0.112 UI at tt, ss_hot and ff_cold, and the short
+trace's (``margin_short``) at ss_hot with -0.218 UI (blocks bench, model,
+runs named in section 5). At the trained codes the worst slicer's BER stays
+above 1e-12 at every phase at tt and ss_hot, because 7.03 sigma of the
+input noise (10.9 to 13.6 mV), half a referred LSB (2.4 mV) and the trim
+residue take most of the long trace's eye. Neither the CTLE of gain 0.75
+nor a pulse fit that starts after v50 has settled widened that eye.
 
 The worst trimmed slicer offset (``offset_trimmed``) is 5.38 mV at ss_hot
 and 5.29 mV at ff_cold against 5 mV, and 4.38 mV at tt (mismatch bench, 8
-seeds, schematic, commits 9a0e4bc and 5eacdda). With G up to 5.6 one
-referred LSB is 4.6 mV, and the walk holds the first code that toggles.
-The smallest G with mismatch (``slicer_gain``) is 3.39 at tt and 3.37 at
+seeds, schematic, runs named in section 5). With G up to 5.6 one referred
+LSB is 4.6 mV, and the walk holds the first code that toggles. The
+smallest G with mismatch (``slicer_gain``) is 3.39 at tt and 3.37 at
 ff_cold against 3.5, because with each input pair on its own tail a
 threshold-pair device that mismatch makes stronger lowers G.
 
@@ -1138,13 +1151,12 @@ The OpenROAD flow of the logic is not built, so its routing and slack rows
 are not measured. None of the four faults is built, and the eyes and margin
 with every wire load doubled are not built either.
 
-The benches exceed the architecture's CPU budget: the lane took 4,634 to
-5,566 CPU seconds a corner against 3,780, the blocks bench 913 s at ss_hot
-against 600, the mismatch bench 2,644 and 3,151 s at tt and ff_cold against
-600, and the short bench 2,689 to 3,180 s against 360 (bench runs on
-commits 5eacdda and 822e6bf with up to four benches sharing eight cores).
-A third of each lane segment is the 4 ns warm-up that the start of a
-transient needs.
+The benches exceed the architecture's CPU budget (CI run of commit
+0957d7a): the lane took 5,230 to 6,010 CPU seconds a corner against 3,780,
+the blocks bench 1,201 to 1,293 s against 600, the mismatch bench 2,794 to
+3,144 s against 600, and the short bench 3,014 to 3,438 s against 360. The
+whole CI run took 92 minutes against the 45 aimed for. A third of each lane
+segment is the 4 ns warm-up that the start of a transient needs.
 
 Three blocks miss at crossed corners outside sign-off (the crossed-corner
 design note): the largest delay step is 2.64 ps at ss_hot with low

@@ -90,7 +90,7 @@ The printed figures are listed below.
 4. Figures
 ----------
 
-With the segments started 4 ns before their checked symbols, the bench compared 256 symbols with no error at tt and at ss_hot (``signoff sim signoff/pam4_lane.toml short --corner CORNER`` on commit 5eacdda, schematic, mismatch seed 7, PRBS15). The table below gives its figures.
+With the segments started 4 ns before their checked symbols, the bench compared 256 symbols with no error at every corner (clean-clone CI run of commit 0957d7a, schematic, mismatch seed 7, PRBS15; the tt and ss_hot runs on commit 5eacdda gave the same figures). The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -98,27 +98,33 @@ With the segments started 4 ns before their checked symbols, the bench compared 
    * - Figure
      - tt
      - ss_hot
+     - ff_cold
    * - symbol errors in 256
+     - 0
      - 0
      - 0
    * - worst eye at the slicer input (mV, UI)
      - 48.8, 0.783
      - 32.4, 0.732
+     - 49.4, 0.658
    * - phase error (ps)
      - 0.25
      - 0.73
+     - 5.04
    * - worst threshold error (mV)
      - 3.99
      - 6.44
-   * - delay code, termination codes
-     - 59, 14/14
-     - 54, 26/26
-   * - pulse fit residual (mV rms)
-     - 3.02
-     - 7.46
-   * - CPU seconds, pre-runs and symbols
-     - 1,337 and 1,345
-     - 1,336 and 1,354
+     - 5.31
+   * - delay code
+     - 59
+     - 54
+     - 37
+   * - CPU seconds
+     - 3,134
+     - 3,014
+     - 3,438
+
+The phase error at ff_cold, 5.0 ps, is larger than the lane's 2.2 ps there. The short trace has no row on it, and its eye is 0.66 UI wide.
 
 With four segments of 16 warm-up symbols the same bench made 12 errors at tt and 30 at ss_hot (commit 0f88c45), and 0 at ff_cold (commit a711aae). Every error at tt fell in the first 16 checked symbols of a segment and every one at ss_hot in the first 42 (section 5).
 

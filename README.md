@@ -39,65 +39,67 @@ transistor lane then carries PRBS15 with the codes that the RTL found.
 
 ## Results
 
-The figures below come from schematic simulation of this revision, except
-the margins (model estimates) and the logic rows (RTL in Icarus at no
-corner). A clean-clone CI run of commit 9a0e4bc could not give every
-corner: under the load of every bench side by side, single lane and blocks
-runs passed the 20-minute wall-time limit that each run then had, and its
-short and mismatch runs at tt and ff_cold were stopped unfinished. Each run
-now has an hour. The lane figures are therefore from `signoff sim
-signoff/pam4_lane.toml lane --corner C` runs (tt on commit ed25be0, ss_hot
-on commit a6fe9ca and ff_cold on commit fecb33f), and the blocks, mismatch and logic figures
-from the CI run of commit 9a0e4bc, at ss_hot where no other corner ran.
-Each corner of the lane compares 512 PAM4 symbols (1,024 bits), too few to
-show a low error rate.
+The figures below come from a clean-clone CI run of commit 0957d7a (`.ci/run`
+on an idle 8-core machine, 92 minutes of wall time), from schematic
+simulation except the margins (model estimates) and the logic rows (RTL in
+Icarus at no corner). That run's mismatch bench stopped at ss_hot on a
+slicer that had not resolved by its read. The pad search now takes such a
+probe as the trip, and the ss_hot mismatch figures are from a run of the
+bench on commit 330880c. The same commit returned the blocks bench's pulse
+fit to symbol 24 after the CI run, which sets the margins at tt (model, on
+that run's pulse responses). Each corner of the lane compares 512 PAM4
+symbols (1,024 bits), too few to show a low error rate.
 
 | Figure                                          | Limit                   | tt     | ss_hot | ff_cold | Bench    |
 |-------------------------------------------------|-------------------------|--------|--------|---------|----------|
-| PRBS15 symbol errors, long trace                | 0 at every corner       | 0      | 1 | 0       | lane     |
+| PRBS15 symbol errors, long trace                | 0 at every corner       | 0      | 0      | 0       | lane     |
 | PAM4 symbols compared                           | at least 512            | 512    | 512    | 512     | lane     |
-| Worst eye height at the slicer input (mV)       | at least 20 at ss_hot   | 42.5   | 28.7  | 41.0    | lane     |
-| Worst eye width at the slicer input (UI)        | at least 0.30 at ss_hot | 0.681  | 0.623  | 0.648   | lane     |
-| Energy, whole clock wire counted (pJ/bit)       | at most 0.6 at tt       | 0.304  | 0.262  | 0.361   | lane     |
-| Model against schematic, eye height (%)         | at most 20              | 7.4    | 18.6   | 7.3     | lane     |
-| Model against schematic, eye width (%)          | at most 20              | 3.7    | 4.0    | 6.7     | lane     |
-| Trained phase against the eye centre (ps)       | at most 3               | 0.57   | 1.06   | 2.21    | lane     |
-| Trained thresholds against the eye centres (mV) | at most 6.6             | 4.46   | 3.67   | 5.10    | lane     |
-| Termination after calibration (ohm)             | 45 to 55                | none   | 49.9   | none    | blocks   |
-| Threshold at code 0 / 255 (% of vdd)            | at most 36 / at least 64 | none  | 35.0 / 64.8 | none | blocks |
-| Smallest / mean DAC step (LSB / % of vdd)       | at least 0.1 / at most 0.12 | none | 0.906 / 0.1167 | none | blocks |
-| Largest delay step (ps)                         | at most 2.5             | none   | 1.92   | none    | blocks   |
-| Delay range (ps)                                | at least 70             | none   | 97.0   | none    | blocks   |
-| Timing margin at 1e-12, long trace (UI, model)  | at least 0.15           | none   | -0.205 | none    | blocks   |
-| Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | none   | -0.218 | none    | blocks   |
-| Slicer offset after trim, worst of 48 (mV)      | at most 5               | none   | 5.38   | none    | mismatch |
-| Mismatch seeds, six slicers each                | at least 8              | none   | 8      | none    | mismatch |
-| PRBS15 symbol errors, short trace               | 0 at every corner       | 12     | 30     | 0       | short    |
-| Logic bench failures / cases                    | 0 / at least 6          | 1 / 14 | n/a    | n/a     | logic    |
+| Worst eye height at the slicer input (mV)       | at least 20 at ss_hot   | 43.7   | 28.7   | 41.3    | lane     |
+| Worst eye width at the slicer input (UI)        | at least 0.30 at ss_hot | 0.683  | 0.626  | 0.650   | lane     |
+| Energy, whole clock wire counted (pJ/bit)       | at most 0.6 at tt       | 0.304  | 0.262  | 0.362   | lane     |
+| Model against schematic, eye height (%)         | at most 20              | 5.2    | 12.7   | 13.6    | lane     |
+| Model against schematic, eye width (%)          | at most 20              | 4.0    | 4.2    | 6.5     | lane     |
+| Trained phase against the eye centre (ps)       | at most 3               | 0.58   | 0.77   | 2.23    | lane     |
+| Trained thresholds against the eye centres (mV) | at most 6.6             | 4.45   | 5.18   | 5.14    | lane     |
+| Termination after calibration (ohm)             | 45 to 55                | 50.1   | 49.9   | 49.2    | blocks   |
+| Threshold at code 0 / 255 (% of vdd)            | at most 36 / at least 64 | 35.0 / 64.8 | 35.0 / 64.8 | 35.0 / 64.8 | blocks |
+| Smallest / mean DAC step (LSB / % of vdd)       | at least 0.1 / at most 0.12 | 0.916 / 0.1168 | 0.906 / 0.1167 | 0.926 / 0.1168 | blocks |
+| Largest delay step (ps)                         | at most 2.5             | 1.46   | 1.92   | 1.43    | blocks   |
+| Delay range (ps)                                | at least 70             | 98.6   | 97.0   | 100.1   | blocks   |
+| Timing margin at 1e-12, long trace (UI, model)  | at least 0.15           | -0.194 | -0.204 | 0.112 (CI 9a0e4bc) | blocks   |
+| Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | 0.332  | -0.218 | 0.432 (CI 9a0e4bc) | blocks   |
+| Slicer offset after trim, worst of 48 (mV)      | at most 5               | 4.38   | 5.38   | 5.29    | mismatch |
+| Smallest G with mismatch, 48 slicers            | at least 3.5            | 3.39   | 3.56   | 3.37    | mismatch |
+| Mismatch seeds, six slicers each                | at least 8              | 8      | 8      | 8       | mismatch |
+| PRBS15 symbol errors, short trace               | 0 at every corner       | 0      | 0      | 0       | short    |
+| Short-trace symbols compared                    | at least 256            | 256    | 256    | 256     | short    |
+| Logic bench failures / cases                    | 0 / at least 6          | 0 / 14 | n/a    | n/a     | logic    |
 | Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic    |
-| CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,236  | 4,881   | 5,438  | lane     |
-| CPU seconds, blocks bench                       | at most 600 (stretch)   | none   | 1,123  | none    | blocks   |
-| CPU seconds, mismatch bench                     | at most 600 (stretch)   | none   | 2,070  | none    | mismatch |
-| CPU seconds, short bench                        | at most 360 (stretch)   | 2,808  | 2,726  | 3,256   | short   |
-| CPU seconds, logic bench                        | at most 180 (stretch)   | 106    | n/a    | n/a     | logic    |
+| CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,529  | 5,230  | 6,010   | lane     |
+| CPU seconds, blocks bench                       | at most 600 (stretch)   | 1,229  | 1,201  | 1,293   | blocks   |
+| CPU seconds, mismatch bench                     | at most 600 (stretch)   | 2,794  | 2,908  | 3,144   | mismatch |
+| CPU seconds, short bench                        | at most 360 (stretch)   | 3,134  | 3,014  | 3,438   | short    |
+| CPU seconds, logic bench                        | at most 180 (stretch)   | 121    | n/a    | n/a     | logic    |
 
-"none" marks a corner that no run of this revision has measured yet. The
-block figures at tt and ff_cold from each block's own deck (delay line,
-CTLE, clock receiver, slicer) are in the design notes under `doc/notes/`.
-The rows that miss stand in `signoff/pending` with their reasons: the two
-margins, the trimmed offset, one logic case, the flow rows, the corner PRBS row (one error at ss_hot), the short trace's
-PRBS row (12 and 30 errors at tt and ss_hot)
-and, under keys of their own, the CPU budget, the four faults, the doubled
-wire loads and three misses at crossed corners outside sign-off.
-`doc/datasheet.rst` gives the design, the training and the open items.
+The margins at ff_cold are from the CI run of commit 9a0e4bc, whose blocks
+bench fitted its pulses from symbol 24 as this revision does. The block
+figures from each block's own deck (delay line, CTLE, clock receiver,
+slicer) are in the design notes under `doc/notes/`. The rows that miss
+stand in `signoff/pending` with their reasons: the two margins, the trimmed
+offset, the smallest G with mismatch and the flow rows, and, under keys of
+their own, the CPU budget, the four faults, the doubled wire loads, three
+misses at crossed corners outside sign-off and three targets of the
+architecture without a row (the delay line's step ratio and duty shift and
+the CTLE's peaking). `doc/datasheet.rst` gives the design, the training and
+the open items.
 
 ## Use
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
-lines. On commit ed25be0 it took 5,236 CPU seconds at tt, with up to four
-ngspice runs side by side, about 40 minutes of wall time on an idle 8-core
-machine. The second runs the project's tests, about 940 of them in under
+lines. In the CI run of commit 0957d7a it took 5,529 CPU seconds at tt, with
+up to four ngspice runs side by side, about 35 minutes of wall time alone on
+an idle 8-core machine. The second runs the project's tests, about 940 of them in under
 three minutes.
 
 ```
@@ -107,12 +109,13 @@ make test
 
 `make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
 `PRBS31` changes the checked pattern from PRBS15), `make blocks` runs the
-block bench (block figures, the model and its margins, 1,123 CPU seconds at
-ss_hot), and `make logic` the logic bench (106 CPU seconds). The mismatch
-bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`, 2,070 CPU
-seconds at ss_hot, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
-short-trace bench (`... short --corner C`, about 3,500 CPU seconds) run the
-same way. `make signoff` runs the whole sign-off, as CI does. `make crossed`
+block bench (block figures, the model and its margins, about 1,250 CPU
+seconds), and `make logic` the logic bench (about 120 CPU seconds). The
+mismatch bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`,
+2,800 to 3,150 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
+short-trace bench (`... short --corner C`, 3,000 to 3,450 CPU seconds) run the
+same way. `make walk` runs the sequencer's offset walk in one transient on
+the lane's mismatch seed at tt (850 CPU seconds). `make signoff` runs the whole sign-off, as CI does. `make crossed`
 runs every block's own deck at the crossed corners of
 `benches/blocks/crossed.toml`, outside sign-off. `make model-cases` writes
 the logic bench's model cases under `tests/cases/model/` from the lane's
