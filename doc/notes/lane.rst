@@ -335,7 +335,10 @@ node, or at the clock node with a 1 Tohm shunt on every node), and with
 ``.nodeset`` neither gmin nor source stepping found an operating point.
 At ss_hot the short bench still misdecided symbols 3.6 ns after a
 segment's start. The segments now begin their checked symbols after 64
-warm-up symbols (4 ns) in the lane and in the short bench.
+warm-up symbols (4 ns) in the lane and in the short bench. With it the lane
+and the short bench made no error at any corner in the clean-clone CI run
+of commit 0957d7a (schematic), and the lane's eyes at ss_hot grew to 28.7,
+53.5 and 40.6 mV from 28.7, 52.6 and 35.7 mV.
 
 Transients run twice
 --------------------

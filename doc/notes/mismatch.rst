@@ -154,6 +154,17 @@ Operating point and time step failures
     with a 2 ps largest step, and a failed run is repeated once with KLU
     and a 1 ps step and fails the bench if it fails again.
 
+A latch that had not resolved
+    In the clean-clone CI run of commit 0957d7a the ss_hot run stopped at
+    its 19th search step, where a clk180 slicer's q read 0.358 V at its
+    read instant: the pad bisection had put its data input so close to the
+    trip that the latch had not regenerated in the 90 ps before the read.
+    Such a probe has found the trip within the latch's resolution, so the
+    pad search now takes its data input as the trip and holds the pad
+    there. The code search still fails on a probe without a decision. The
+    bench then completed at ss_hot on commit 330880c with 5.38 mV, G from
+    3.56 to 5.43 and 2,908 CPU seconds.
+
 First decisions read
     The first tt run read each slicer's first decision on a clock edge,
     from a reset latch for clk0 and after the decision at the operating
