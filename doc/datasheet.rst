@@ -679,17 +679,19 @@ with mismatch falls below 3.5 at tt and ff_cold, and the CPU rows miss their
 stretch limits, which gate nothing. Section 9 gives every open item.
 
 The eye at the slicer input at the typical corner is shown below, folded over
-two UI from segment 0 of the lane bench at tt in the CI run of commit d139ae6
-(schematic).
+two UI from segment 0 of the lane bench at tt in the clean-clone CI run of
+commit 0957d7a (schematic).
 
 .. image:: ../plots/eye_tt.png
 
-The bathtub below is from the CI run of commit d139ae6 (blocks bench at tt,
-model). It gives the worst slicer's BER against phase at the codes that the
-RTL trained on the blocks bench's model of each trace. The long trace's BER
-stays above 1e-12 at every phase, and the short trace's falls below 1e-12
-around the trained phase (section 8 gives the distance to its nearer
-contour).
+The bathtub below is from the blocks bench at tt on commit 330880c (model).
+It gives the worst slicer's BER against phase at the codes that the RTL
+trained on the blocks bench's model of each trace. The long trace's BER
+stays above 1e-12 over the trained phase and dips below it only near
+-0.18 and +0.16 UI, and the short trace's falls below 1e-12 from -0.26 to
++0.30 UI. Both curves rise at the trained phase itself, which the worst of
+six slicers takes from slicers whose best phases lie apart. The cause is
+not yet separated.
 
 .. image:: ../plots/bathtub_tt.png
 
