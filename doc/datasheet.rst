@@ -689,9 +689,8 @@ It gives the worst slicer's BER against phase at the codes that the RTL
 trained on the blocks bench's model of each trace. The long trace's BER
 stays above 1e-12 over the trained phase and dips below it only near
 -0.18 and +0.16 UI, and the short trace's falls below 1e-12 from -0.26 to
-+0.30 UI. Both curves rise at the trained phase itself, which the worst of
-six slicers takes from slicers whose best phases lie apart. The cause is
-not yet separated.
++0.30 UI. Both curves rise at the trained phase itself, and the cause is
+not found yet.
 
 .. image:: ../plots/bathtub_tt.png
 
