@@ -340,6 +340,23 @@ and the short bench made no error at any corner in the clean-clone CI run
 of commit 0957d7a (schematic), and the lane's eyes at ss_hot grew to 28.7,
 53.5 and 40.6 mV from 28.7, 52.6 and 35.7 mV.
 
+Model eyes smaller than the transistor eyes at ss_hot
+----------------------------------------------------
+
+Once the warm-up kept the start-up kick out of the checked symbols, the
+transistor eyes at ss_hot grew and the model's middle and upper eyes came
+out 20.5 and 21.9% smaller than them (lane bench on commit 5eacdda, model
+against schematic), against the 20% of model_height. The front run, from
+which the model's pulse response comes, also starts from zero, and its fit
+from symbol 24 took the settling of v50 and the CTLE common mode into the
+pulse. Refitting the same front run from symbols 24, 40, 48 and 56 gave
+errors of 21.9, 15.7, 12.7 and 13.7% at ss_hot, and the fit now starts at
+symbol 48. The lane then gave 5.2, 12.7 and 13.6% at tt, ss_hot and
+ff_cold (clean-clone CI run of commit 0957d7a). The blocks bench keeps its
+fit from symbol 24, because its 112-symbol pulse run leaves too few symbols
+after 48 for the 24 cursors, and the short trace's margin at tt fell from
+0.33 to -0.19 UI on such a fit.
+
 Transients run twice
 --------------------
 
