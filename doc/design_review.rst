@@ -250,7 +250,9 @@ are entered below with what the lane does about each now.
        ``mismatch`` bench, ``gain_min``. Memory 0.41, 0.05 and 0.03 mV and
        kickback 0.18, 0.12 and 0.27 mV at tt, ss_hot and ff_cold (the
        slicer's own deck, schematic); G from 3.56 to 5.56 over 48 slicers
-       at ss_hot (CI run of commit 9a0e4bc).
+       at ss_hot (CI run of commit 9a0e4bc), and down to 3.39 and 3.37 at
+       tt and ff_cold (CI run of commit 0957d7a), below the 3.5 asked for
+       (row slicer_gain, pending).
    * - L3
      - 34 symbol errors at ff_cold could not be located.
      - high
