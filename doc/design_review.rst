@@ -231,13 +231,19 @@ are entered below with what the lane does about each now.
        the residue at the held code on the mission path behind the real
        CTLE. The termination codes of the blocks and lane benches come from
        the calibration slicer's own decisions on vcal_up and vcal_dn at its
-       trimmed code (``benches/lane/cal.sp``). The sequencer's running walk
-       from code 128 as a make target is not built yet.
+       trimmed code (``benches/lane/cal.sp``). ``make walk`` runs the
+       sequencer's walk from code 128 in one transient on the lane seed at
+       tt.
      - ``mismatch`` bench, rows ``offset_trimmed`` and ``offset_samples``;
-       ``termination`` row. In the CI run of commit 9a0e4bc the worst trimmed
-       offset at ss_hot was 5.38 mV (8 seeds, schematic) and the
-       termination 49.9 ohm; the lane's calibration slicer found codes
-       14 and 15 at tt (lane bench on commit ed25be0).
+       ``termination`` row; ``make walk``. The worst trimmed offset was
+       4.38, 5.38 and 5.29 mV at tt, ss_hot and ff_cold (8 seeds,
+       schematic, runs named in section 5 of the datasheet) and the
+       termination 49.2 to 50.1 ohm (CI run of commit 0957d7a); the lane's
+       calibration slicer found codes 14 and 15 at tt (lane bench on commit
+       ed25be0). The walk at a 500 ps dwell held codes 7 to 10 beyond the
+       bisection's because the DAC settles with a time constant near 7 ns,
+       with its threshold at each toggle within 0.82 LSB of the static trip
+       (commit 89df608).
    * - L2
      - Decision memory of 2.4 to 4.2 mV and differential kickback on thp.
      - high
