@@ -621,6 +621,21 @@ def instant_errors(segments, instants, delay, vdd):
     return worst
 
 
+def eye_figures(eyes):
+    """Height and width of each phase's eye and of its three eyes, and the
+    worst of both phases."""
+    out = {}
+    for p, eye in eyes.items():
+        out[f"eye_phase{p}_height_mv"] = eye.worst_height * 1e3
+        out[f"eye_phase{p}_width_ui"] = eye.worst_width
+        for k in range(3):
+            out[f"eye_phase{p}_{NAMES[k]}_height_mv"] = eye.eyes[k].height * 1e3
+            out[f"eye_phase{p}_{NAMES[k]}_width_ui"] = eye.eyes[k].width
+    out["eye_height_mv"] = min(e.worst_height for e in eyes.values()) * 1e3
+    out["eye_width_ui"] = min(e.worst_width for e in eyes.values())
+    return out
+
+
 def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None):
     """Trained phase and thresholds against each phase's own eye: the
     phase error of each phase (ps, worst segment) and the threshold error
@@ -656,14 +671,7 @@ def figures(segments, codes, tables, trim, flags, t_first, vdd):
 
     # eye of each phase at the slicer input, over every segment
     eyes = {p: joined_eye(segments, p, t_first) for p in (0, 1)}
-    for p, eye in eyes.items():
-        out[f"eye_phase{p}_height_mv"] = eye.worst_height * 1e3
-        out[f"eye_phase{p}_width_ui"] = eye.worst_width
-        for k in range(3):
-            out[f"eye_phase{p}_{NAMES[k]}_height_mv"] = eye.eyes[k].height * 1e3
-            out[f"eye_phase{p}_{NAMES[k]}_width_ui"] = eye.eyes[k].width
-    out["eye_height_mv"] = min(e.worst_height for e in eyes.values()) * 1e3
-    out["eye_width_ui"] = min(e.worst_width for e in eyes.values())
+    out.update(eye_figures(eyes))
 
     out.update(training_errors(segments, eyes, codes, tables, t_first, vdd))
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import dac, deck, extract, lane, logic, measure, termination, trips
+from . import dac, deck, extract, lane, logic, termination, trips
 from .pwl import pwl
 from .spice import SpiceError
 
@@ -264,21 +264,6 @@ def segment_figures(t, columns, part, vdd):
                 clocks={p: columns[PHASE_CLOCK[p]][keep] for p in (0, 1)})
 
 
-def eye_figures(eyes):
-    """Height and width of each phase's eye and of its three eyes, and the
-    worst of both phases."""
-    out = {}
-    for p, eye in eyes.items():
-        out[f"eye_phase{p}_height_mv"] = eye.worst_height * 1e3
-        out[f"eye_phase{p}_width_ui"] = eye.worst_width
-        for k in range(3):
-            out[f"eye_phase{p}_{lane.NAMES[k]}_height_mv"] = eye.eyes[k].height * 1e3
-            out[f"eye_phase{p}_{lane.NAMES[k]}_width_ui"] = eye.eyes[k].width
-    out["eye_height_mv"] = min(e.worst_height for e in eyes.values()) * 1e3
-    out["eye_width_ui"] = min(e.worst_width for e in eyes.values())
-    return out
-
-
 def figures(segments, codes, flags):
     """Symbols and errors summed over the segments, the split as the lane
     prints it, and the trained codes and flags."""
@@ -336,9 +321,8 @@ def main():
 
     out = figures(segments, codes, flags)
     t_first = T0 + pre.latency
-    waves = {p: [(s["t"], s["inputs"][p], s["levels"]) for s in segments] for p in (0, 1)}
-    eyes = {p: measure.eye_pam4_joined(w, UI, t_first) for p, w in waves.items()}
-    out.update(eye_figures(eyes))
+    eyes = {p: lane.joined_eye(segments, p, t_first) for p in (0, 1)}
+    out.update(lane.eye_figures(eyes))
     out.update(lane.training_errors(segments, eyes, codes, pre.tables, t_first,
                                     ctx.vdd, checked_window()))
     for index in range(6):

@@ -291,7 +291,7 @@ def eye(height, width):
 @pytest.mark.parametrize("first, second", [((0.030, 0.60), (0.024, 0.66)),
                                            ((0.024, 0.66), (0.030, 0.60))])
 def test_eye_figures_take_the_worse_phase_in_either_order(first, second):
-    out = short.eye_figures({0: eye(*first), 1: eye(*second)})
+    out = lane.eye_figures({0: eye(*first), 1: eye(*second)})
     assert out["eye_height_mv"] == pytest.approx(24.0)
     assert out["eye_width_ui"] == pytest.approx(0.60)
     assert out["eye_phase0_height_mv"] == pytest.approx(first[0] * 1e3)
