@@ -9,7 +9,7 @@ CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 PATTERN ?= PRBS15
 
-.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk clean
+.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk doubled clean
 
 all: test
 
@@ -62,6 +62,15 @@ crossed: venv
 # running transient after a bisection; outside sign-off, about 10 CPU minutes
 walk: venv
 	$(RUN) python -m mocpamrx.walk tt
+
+# the lane, the model and the short bench with every wire load doubled, at
+# the three corners, two runs side by side; outside sign-off, about 9 CPU
+# hours. The table sets these runs beside a sign-off run at scale 1.
+DOUBLED := build/doubled
+doubled: venv
+	-$(RUN) WIRE_SCALE=2 signoff sim $(CONFIG) lane short blocks \
+	  --corner tt,ss_hot,ff_cold -j 2 --out $(DOUBLED) > $(DOUBLED).log 2>&1
+	$(RUN) python -m mocpamrx.doubled $(DOUBLED) build/signoff/pam4_lane
 
 # plots of the last make lane and make blocks runs at tt
 SIM     := build/signoff/pam4_lane.sim

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import (ROOT, SpiceError, check_log, parse_measures, pdk_root,
-                    signoff_files)
+from .spice import (ROOT, SpiceError, check_log, header_text, parse_measures,
+                    pdk_root, signoff_files)
 
 BENCHES = ROOT / "benches"
 
@@ -24,11 +24,11 @@ def prepare(folder, includes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = signoff_files()
-    for name, target in (("header.spice", header), ("cells.spice", netlist)):
-        link = folder / name
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(target)
+    for name in ("header.spice", "cells.spice"):
+        if (folder / name).is_symlink() or (folder / name).exists():
+            (folder / name).unlink()
+    (folder / "header.spice").write_text(header_text(header))
+    (folder / "cells.spice").symlink_to(netlist)
     init = f"set num_threads=1\nosdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n"
     (folder / ".spiceinit").write_text(init)
     for name, text in includes.items():

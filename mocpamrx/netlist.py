@@ -6,7 +6,7 @@ from functools import lru_cache
 
 from .spice import SPICE, SpiceError
 
-WIRE = "{0.15f*cspread}"
+WIRE = "{0.15f*wire_scale*cspread}"
 
 
 def _norm(port):

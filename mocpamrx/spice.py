@@ -65,6 +65,24 @@ def corner_header(name):
     return "\n".join(lines) + "\n"
 
 
+def wire_scale():
+    """Scale of every 0.15 fF wire load: 1 in sign-off, 2 for the doubled-load
+    runs that stand in for a drawn layout ($WIRE_SCALE)."""
+    text = os.environ.get("WIRE_SCALE", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"$WIRE_SCALE is {text!r}, not a number") from None
+    if not 0.5 <= value <= 4:
+        raise SpiceError(f"$WIRE_SCALE is {value:g}, outside 0.5 to 4")
+    return value
+
+
+def header_text(header):
+    """The corner header with the wire-load scale behind it."""
+    return f'.include "{header}"\n.param wire_scale={wire_scale():g}\n'
+
+
 def signoff_files():
     """The corner header and cell netlist that signoff wrote for this run.
 
@@ -131,7 +149,7 @@ def run(deck, workdir, corner=None, name="run", timeout=3600):
         temporary.write_text(init)
         os.replace(temporary, target)
     path = workdir / f"{name}.sp"
-    path.write_text(f"{name}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+    path.write_text(f"{name}\n{header_text(header)}.include \"{netlist}\"\n"
                     + deck + "\n.end\n")
     log = workdir / f"{name}.log"
     try:

@@ -23,8 +23,8 @@ Nfootfirst   footfirst   enable  vss         vss  nmos_slvt  l=20n  nfin={units}
 Nfootsecond  footsecond  enable  vss         vss  nmos_slvt  l=20n  nfin={units}
 Rleakfirst   footfirst   vss  {1meg*rspread/units}
 Rleaksecond  footsecond  vss  {1meg*rspread/units}
-Cfootfirst   footfirst   vss  {0.15f*units*cspread}
-Cfootsecond  footsecond  vss  {0.15f*units*cspread}
+Cfootfirst   footfirst   vss  {0.15f*wire_scale*units*cspread}
+Cfootsecond  footsecond  vss  {0.15f*wire_scale*units*cspread}
 .ends clk_delay_load
 
 * ---------------------------------------------------------------- decode gates
@@ -34,7 +34,7 @@ Cfootsecond  footsecond  vss  {0.15f*units*cspread}
 .subckt clk_delay_inv a y vdd vss
 Npulldown  y  a  vss  vss  nmos_lvt  l=20n  nfin=1
 Npullup    y  a  vdd  vdd  pmos_lvt  l=20n  nfin=1
-Cwire      y  vss  {0.15f*cspread}
+Cwire      y  vss  {0.15f*wire_scale*cspread}
 .ends clk_delay_inv
 
 .subckt clk_delay_nand2 a b y vdd vss
@@ -43,8 +43,8 @@ Npulldownb  stack  b  vss    vss  nmos_lvt  l=20n  nfin=1
 Npullupa    y      a  vdd    vdd  pmos_lvt  l=20n  nfin=1
 Npullupb    y      b  vdd    vdd  pmos_lvt  l=20n  nfin=1
 Rleak       stack  vss  {10meg*rspread}
-Cwire       y      vss  {0.15f*cspread}
-Cstack      stack  vss  {0.15f*cspread}
+Cwire       y      vss  {0.15f*wire_scale*cspread}
+Cstack      stack  vss  {0.15f*wire_scale*cspread}
 .ends clk_delay_nand2
 
 .subckt clk_delay_nor2 a b y vdd vss
@@ -53,8 +53,8 @@ Npulldownb  y      b  vss    vss  nmos_lvt  l=20n  nfin=1
 Npullupa    stack  a  vdd    vdd  pmos_lvt  l=20n  nfin=1
 Npullupb    y      b  stack  vdd  pmos_lvt  l=20n  nfin=1
 Rleak       stack  vdd  {10meg*rspread}
-Cwire       y      vss  {0.15f*cspread}
-Cstack      stack  vss  {0.15f*cspread}
+Cwire       y      vss  {0.15f*wire_scale*cspread}
+Cstack      stack  vss  {0.15f*wire_scale*cspread}
 .ends clk_delay_nor2
 
 * y = not(a and (b or c))
@@ -67,9 +67,9 @@ Npullupb    upper  b  vdd    vdd  pmos_lvt  l=20n  nfin=1
 Npullupc    y      c  upper  vdd  pmos_lvt  l=20n  nfin=1
 Rleaklower  stack  vss  {10meg*rspread}
 Rleakupper  upper  vdd  {10meg*rspread}
-Cwire       y      vss  {0.15f*cspread}
-Cstack      stack  vss  {0.15f*cspread}
-Cupper      upper  vss  {0.15f*cspread}
+Cwire       y      vss  {0.15f*wire_scale*cspread}
+Cstack      stack  vss  {0.15f*wire_scale*cspread}
+Cupper      upper  vss  {0.15f*wire_scale*cspread}
 .ends clk_delay_oai21
 
 * ----------------------------------------------------------------
@@ -167,24 +167,24 @@ Xloadcoarse6   first8 second8 coarse6 vss clk_delay_load units=16
 Xloadcoarse7   first9 second9 coarse7 vss clk_delay_load units=16
 
 * ---------------------------------------------------------------- wire loads
-Cline     line     vss  {0.15f*cspread}
-Cfirst1   first1   vss  {0.15f*cspread}
-Cfirst2   first2   vss  {0.15f*cspread}
-Cfirst3   first3   vss  {0.15f*cspread}
-Cfirst4   first4   vss  {0.15f*cspread}
-Cfirst5   first5   vss  {0.15f*cspread}
-Cfirst6   first6   vss  {0.15f*cspread}
-Cfirst7   first7   vss  {0.15f*cspread}
-Cfirst8   first8   vss  {0.15f*cspread}
-Cfirst9   first9   vss  {0.15f*cspread}
-Csecond1  second1  vss  {0.15f*cspread}
-Csecond2  second2  vss  {0.15f*cspread}
-Csecond3  second3  vss  {0.15f*cspread}
-Csecond4  second4  vss  {0.15f*cspread}
-Csecond5  second5  vss  {0.15f*cspread}
-Csecond6  second6  vss  {0.15f*cspread}
-Csecond7  second7  vss  {0.15f*cspread}
-Csecond8  second8  vss  {0.15f*cspread}
-Csecond9  second9  vss  {0.15f*cspread}
+Cline     line     vss  {0.15f*wire_scale*cspread}
+Cfirst1   first1   vss  {0.15f*wire_scale*cspread}
+Cfirst2   first2   vss  {0.15f*wire_scale*cspread}
+Cfirst3   first3   vss  {0.15f*wire_scale*cspread}
+Cfirst4   first4   vss  {0.15f*wire_scale*cspread}
+Cfirst5   first5   vss  {0.15f*wire_scale*cspread}
+Cfirst6   first6   vss  {0.15f*wire_scale*cspread}
+Cfirst7   first7   vss  {0.15f*wire_scale*cspread}
+Cfirst8   first8   vss  {0.15f*wire_scale*cspread}
+Cfirst9   first9   vss  {0.15f*wire_scale*cspread}
+Csecond1  second1  vss  {0.15f*wire_scale*cspread}
+Csecond2  second2  vss  {0.15f*wire_scale*cspread}
+Csecond3  second3  vss  {0.15f*wire_scale*cspread}
+Csecond4  second4  vss  {0.15f*wire_scale*cspread}
+Csecond5  second5  vss  {0.15f*wire_scale*cspread}
+Csecond6  second6  vss  {0.15f*wire_scale*cspread}
+Csecond7  second7  vss  {0.15f*wire_scale*cspread}
+Csecond8  second8  vss  {0.15f*wire_scale*cspread}
+Csecond9  second9  vss  {0.15f*wire_scale*cspread}
 
 .ends clk_delay

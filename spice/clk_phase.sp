@@ -23,10 +23,10 @@ N13  sf   q       vss  vss  nmos_lvt  l=20n  nfin=1
 N14  sf   q       vdd  vdd  pmos_lvt  l=20n  nfin=1
 N15  sf   clk180  s    vss  nmos_lvt  l=20n  nfin=1
 N16  sf   clk0    s    vdd  pmos_lvt  l=20n  nfin=1
-C1   m    vss  {0.15f*cspread}
-C2   mb   vss  {0.15f*cspread}
-C3   mf   vss  {0.15f*cspread}
-C4   sf   vss  {0.15f*cspread}
+C1   m    vss  {0.15f*wire_scale*cspread}
+C2   mb   vss  {0.15f*wire_scale*cspread}
+C3   mf   vss  {0.15f*wire_scale*cspread}
+C4   sf   vss  {0.15f*wire_scale*cspread}
 .ends clk_phase_flop
 
 * ---------------------------------------------------------------- divider output buffer
@@ -37,8 +37,8 @@ N3   x2   x1   vss  vss  nmos_lvt  l=20n  nfin=4
 N4   x2   x1   vdd  vdd  pmos_lvt  l=20n  nfin=4
 N5   out  x2   vss  vss  nmos_lvt  l=20n  nfin={fins}
 N6   out  x2   vdd  vdd  pmos_lvt  l=20n  nfin={fins}
-C1   x1   vss  {0.15f*cspread}
-C2   x2   vss  {0.15f*cspread}
+C1   x1   vss  {0.15f*wire_scale*cspread}
+C2   x2   vss  {0.15f*wire_scale*cspread}
 .ends clk_phase_obuf
 
 .subckt clk_phase in clk0 clk180 clk4 clk2 clk1 vdd vss
@@ -98,19 +98,19 @@ Xb1  s1   clk2 vdd  vss  clk_phase_obuf fins=14
 Xb2  s2   clk1 vdd  vss  clk_phase_obuf fins=5   $ half the load of clk4, same delay
 
 * ---------------------------------------------------------------- wire loads
-C1   a0   vss  {0.15f*cspread}
-C2   a1   vss  {0.15f*cspread}
-C3   b0   vss  {0.15f*cspread}
-C4   b1   vss  {0.15f*cspread}
-C5   q0   vss  {0.15f*cspread}
-C6   q1   vss  {0.15f*cspread}
-C7   q2   vss  {0.15f*cspread}
-C8   s0   vss  {0.15f*cspread}
-C9   s1   vss  {0.15f*cspread}
-C10  s2   vss  {0.15f*cspread}
-C11  d1   vss  {0.15f*cspread}
-C12  d2   vss  {0.15f*cspread}
-C13  nc   vss  {0.15f*cspread}
-C14  cy   vss  {0.15f*cspread}
+C1   a0   vss  {0.15f*wire_scale*cspread}
+C2   a1   vss  {0.15f*wire_scale*cspread}
+C3   b0   vss  {0.15f*wire_scale*cspread}
+C4   b1   vss  {0.15f*wire_scale*cspread}
+C5   q0   vss  {0.15f*wire_scale*cspread}
+C6   q1   vss  {0.15f*wire_scale*cspread}
+C7   q2   vss  {0.15f*wire_scale*cspread}
+C8   s0   vss  {0.15f*wire_scale*cspread}
+C9   s1   vss  {0.15f*wire_scale*cspread}
+C10  s2   vss  {0.15f*wire_scale*cspread}
+C11  d1   vss  {0.15f*wire_scale*cspread}
+C12  d2   vss  {0.15f*wire_scale*cspread}
+C13  nc   vss  {0.15f*wire_scale*cspread}
+C14  cy   vss  {0.15f*wire_scale*cspread}
 
 .ends clk_phase

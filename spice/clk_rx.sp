@@ -26,9 +26,9 @@ N7   out  y3   vss  vss  nmos_lvt  l=20n  nfin=4    $ drives the clk_delay input
 N8   out  y3   vdd  vdd  pmos_lvt  l=20n  nfin=4
 
 * ---------------------------------------------------------------- wire loads
-C2   x    vss  {0.15f*cspread}
-C3   y1   vss  {0.15f*cspread}
-C4   y2   vss  {0.15f*cspread}
-C5   y3   vss  {0.15f*cspread}
+C2   x    vss  {0.15f*wire_scale*cspread}
+C3   y1   vss  {0.15f*wire_scale*cspread}
+C4   y2   vss  {0.15f*wire_scale*cspread}
+C5   y3   vss  {0.15f*wire_scale*cspread}
 
 .ends clk_rx

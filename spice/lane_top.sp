@@ -103,19 +103,19 @@ Clogic5_0  dq5_0  vss  {0.5f*cspread}
 Clogic_clk1  clk1  vss  {2f*cspread}
 
 * ---------------------------------------------------------------- wire loads
-Cser_msb     ser_msb      vss  {0.15f*cspread}
-Cser_lsb     ser_lsb      vss  {0.15f*cspread}
-Cser_clk     ser_clk      vss  {0.15f*cspread}
-Cctlep       ctlep        vss  {0.15f*cspread}
-Cctlen       ctlen        vss  {0.15f*cspread}
-Cvcal_up     vcal_up      vss  {0.15f*cspread}
-Cvcal_dn     vcal_dn      vss  {0.15f*cspread}
-Cv50         v50          vss  {0.15f*cspread}
-Cclk_rx      clk_rx       vss  {0.15f*cspread}
-Cclk_delayed clk_delayed  vss  {0.15f*cspread}
-Cclk0        clk0         vss  {0.15f*cspread}
-Cclk180      clk180       vss  {0.15f*cspread}
-Cclk4        clk4         vss  {0.15f*cspread}
-Cclk2        clk2         vss  {0.15f*cspread}
-Cclk1        clk1         vss  {0.15f*cspread}
+Cser_msb     ser_msb      vss  {0.15f*wire_scale*cspread}
+Cser_lsb     ser_lsb      vss  {0.15f*wire_scale*cspread}
+Cser_clk     ser_clk      vss  {0.15f*wire_scale*cspread}
+Cctlep       ctlep        vss  {0.15f*wire_scale*cspread}
+Cctlen       ctlen        vss  {0.15f*wire_scale*cspread}
+Cvcal_up     vcal_up      vss  {0.15f*wire_scale*cspread}
+Cvcal_dn     vcal_dn      vss  {0.15f*wire_scale*cspread}
+Cv50         v50          vss  {0.15f*wire_scale*cspread}
+Cclk_rx      clk_rx       vss  {0.15f*wire_scale*cspread}
+Cclk_delayed clk_delayed  vss  {0.15f*wire_scale*cspread}
+Cclk0        clk0         vss  {0.15f*wire_scale*cspread}
+Cclk180      clk180       vss  {0.15f*wire_scale*cspread}
+Cclk4        clk4         vss  {0.15f*wire_scale*cspread}
+Cclk2        clk2         vss  {0.15f*wire_scale*cspread}
+Cclk1        clk1         vss  {0.15f*wire_scale*cspread}
 .ends lane_top

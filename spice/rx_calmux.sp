@@ -44,13 +44,13 @@ Ncalnn    caln      missionb  inn      vss  nmos_lvt   l=20n nfin=2   $ same as 
 Ncalnp    caln      mission   inn      vdd  pmos_lvt   l=20n nfin=2   $ same as Ncalpp
 
 * wire loads
-Cw1       sel0b     vss  {0.15f*cspread}
-Cw2       sel1b     vss  {0.15f*cspread}
-Cw3       mission   vss  {0.15f*cspread}
-Cw4       missionb  vss  {0.15f*cspread}
-Cw5       norstack  vss  {0.15f*cspread}
-Cw6       pick      vss  {0.15f*cspread}
-Cw7       calp      vss  {0.15f*cspread}
-Cw8       caln      vss  {0.15f*cspread}
+Cw1       sel0b     vss  {0.15f*wire_scale*cspread}
+Cw2       sel1b     vss  {0.15f*wire_scale*cspread}
+Cw3       mission   vss  {0.15f*wire_scale*cspread}
+Cw4       missionb  vss  {0.15f*wire_scale*cspread}
+Cw5       norstack  vss  {0.15f*wire_scale*cspread}
+Cw6       pick      vss  {0.15f*wire_scale*cspread}
+Cw7       calp      vss  {0.15f*wire_scale*cspread}
+Cw8       caln      vss  {0.15f*wire_scale*cspread}
 
 .ends rx_calmux

@@ -39,10 +39,10 @@ Ntrim  out  trim   vdd  vdd  pmos_slvt  l=20n nfin=20                      $ 65 
 Cout   out  vss    {6f*cspread}                                            $ output pole near 9 GHz at tt
 
 * ---------------------------------------------------------------- wire loads
-Cwsn   sn   vss    {0.15f*cspread}
-Cwsp   sp   vss    {0.15f*cspread}
-Cwbn   bn   vss    {0.15f*cspread}
-Cwbp   bp   vss    {0.15f*cspread}
+Cwsn   sn   vss    {0.15f*wire_scale*cspread}
+Cwsp   sp   vss    {0.15f*wire_scale*cspread}
+Cwbn   bn   vss    {0.15f*wire_scale*cspread}
+Cwbp   bp   vss    {0.15f*wire_scale*cspread}
 .ends rx_ctle_branch
 
 * The data branch inverts onto outn and the reference branch onto outp, so
@@ -67,7 +67,7 @@ Rtail  tail  vss    {6k*rspread}                                           $ abo
 Ccomp  trim  vdd    {50f*cspread}
 
 * ---------------------------------------------------------------- wire loads
-Cwtrim  trim   vss  {0.15f*cspread}
-Cwsense sense  vss  {0.15f*cspread}
-Cwtail  tail   vss  {0.15f*cspread}
+Cwtrim  trim   vss  {0.15f*wire_scale*cspread}
+Cwsense sense  vss  {0.15f*wire_scale*cspread}
+Cwtail  tail   vss  {0.15f*wire_scale*cspread}
 .ends rx_ctle

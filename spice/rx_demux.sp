@@ -14,11 +14,11 @@ Nsp2    q     ckn   sp    vdd  pmos_lvt   l=20n nfin=1  $ minimum
 Nsn2    q     ck    sn    vss  nmos_lvt   l=20n nfin=1  $ minimum
 Nsn1    sn    m     vss   vss  nmos_lvt   l=20n nfin=1  $ minimum
 
-Cmp     mp    vss   {0.15f*cspread}
-Cm      m     vss   {0.15f*cspread}
-Cmn     mn    vss   {0.15f*cspread}
-Csp     sp    vss   {0.15f*cspread}
-Csn     sn    vss   {0.15f*cspread}
+Cmp     mp    vss   {0.15f*wire_scale*cspread}
+Cm      m     vss   {0.15f*wire_scale*cspread}
+Cmn     mn    vss   {0.15f*wire_scale*cspread}
+Csp     sp    vss   {0.15f*wire_scale*cspread}
+Csn     sn    vss   {0.15f*wire_scale*cspread}
 .ends rx_demux_flop
 
 * ---------------------------------------------------------------- demux
@@ -68,20 +68,20 @@ Nq3p    q3    o3    vdd   vdd  pmos_lvt   l=20n nfin=1  $ one logic input and wi
 Nq3n    q3    o3    vss   vss  nmos_lvt   l=20n nfin=1  $ one logic input and wire
 
 * wire loads
-Cdn     dn    vss   {0.15f*cspread}
-Cclkn   clkn  vss   {0.15f*cspread}
-Cs1     s1    vss   {0.15f*cspread}
-Cs2     s2    vss   {0.15f*cspread}
-Cs3     s3    vss   {0.15f*cspread}
-Cs4     s4    vss   {0.15f*cspread}
-Cclkd1  clkd1 vss   {0.15f*cspread}
-Cclkd2  clkd2 vss   {0.15f*cspread}
-Cwraw   wraw  vss   {0.15f*cspread}
-Cldn    ldn   vss   {0.15f*cspread}
-Cld     ld    vss   {0.15f*cspread}
-Cldb    ldb   vss   {0.15f*cspread}
-Co0     o0    vss   {0.15f*cspread}
-Co1     o1    vss   {0.15f*cspread}
-Co2     o2    vss   {0.15f*cspread}
-Co3     o3    vss   {0.15f*cspread}
+Cdn     dn    vss   {0.15f*wire_scale*cspread}
+Cclkn   clkn  vss   {0.15f*wire_scale*cspread}
+Cs1     s1    vss   {0.15f*wire_scale*cspread}
+Cs2     s2    vss   {0.15f*wire_scale*cspread}
+Cs3     s3    vss   {0.15f*wire_scale*cspread}
+Cs4     s4    vss   {0.15f*wire_scale*cspread}
+Cclkd1  clkd1 vss   {0.15f*wire_scale*cspread}
+Cclkd2  clkd2 vss   {0.15f*wire_scale*cspread}
+Cwraw   wraw  vss   {0.15f*wire_scale*cspread}
+Cldn    ldn   vss   {0.15f*wire_scale*cspread}
+Cld     ld    vss   {0.15f*wire_scale*cspread}
+Cldb    ldb   vss   {0.15f*wire_scale*cspread}
+Co0     o0    vss   {0.15f*wire_scale*cspread}
+Co1     o1    vss   {0.15f*wire_scale*cspread}
+Co2     o2    vss   {0.15f*wire_scale*cspread}
+Co3     o3    vss   {0.15f*wire_scale*cspread}
 .ends rx_demux

@@ -27,9 +27,9 @@ Xslicer inp inn vth v50 clk decision decisionb vdd_slc vss rx_slicer
 Xdemux  decision clk clk4 clk2 q3 q2 q1 q0 vdd_dmx vss rx_demux
 
 * wire loads
-Cinp        inp        vss  {0.15f*cspread}
-Cinn        inn        vss  {0.15f*cspread}
-Cvth        vth        vss  {0.15f*cspread}
-Cdecision   decision   vss  {0.15f*cspread}
-Cdecisionb  decisionb  vss  {0.15f*cspread}
+Cinp        inp        vss  {0.15f*wire_scale*cspread}
+Cinn        inn        vss  {0.15f*wire_scale*cspread}
+Cvth        vth        vss  {0.15f*wire_scale*cspread}
+Cdecision   decision   vss  {0.15f*wire_scale*cspread}
+Cdecisionb  decisionb  vss  {0.15f*wire_scale*cspread}
 .ends rx_slice

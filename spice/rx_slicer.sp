@@ -67,15 +67,15 @@ Rref    thn   ref   {20k*rspread}    $ selector's mean source resistance over th
 Cref    ref   vss   {200f*cspread}   $ equal to Cvth of rx_thsel
 
 * wire loads
-Ctaild  taild vss   {0.15f*cspread}
-Ctailt  tailt vss   {0.15f*cspread}
-Cx1     x1    vss   {0.15f*cspread}
-Cx2     x2    vss   {0.15f*cspread}
-Ca1     a1    vss   {0.15f*cspread}
-Ca2     a2    vss   {0.15f*cspread}
-Cb1     b1    vss   {0.15f*cspread}
-Cb2     b2    vss   {0.15f*cspread}
-Cc1     c1    vss   {0.15f*cspread}
-Cc2     c2    vss   {0.15f*cspread}
-Cref_w  ref   vss   {0.15f*cspread}
+Ctaild  taild vss   {0.15f*wire_scale*cspread}
+Ctailt  tailt vss   {0.15f*wire_scale*cspread}
+Cx1     x1    vss   {0.15f*wire_scale*cspread}
+Cx2     x2    vss   {0.15f*wire_scale*cspread}
+Ca1     a1    vss   {0.15f*wire_scale*cspread}
+Ca2     a2    vss   {0.15f*wire_scale*cspread}
+Cb1     b1    vss   {0.15f*wire_scale*cspread}
+Cb2     b2    vss   {0.15f*wire_scale*cspread}
+Cc1     c1    vss   {0.15f*wire_scale*cspread}
+Cc2     c2    vss   {0.15f*wire_scale*cspread}
+Cref_w  ref   vss   {0.15f*wire_scale*cspread}
 .ends rx_slicer

@@ -44,22 +44,22 @@ R11  pd1      pad    {2100*rspread}
 R12  pd0      pad    {4200*rspread}
 
 * ---------------------------------------------------------------- wire loads
-C1   up4_b    vss  {0.15f*cspread}
-C2   up3_b    vss  {0.15f*cspread}
-C3   up2_b    vss  {0.15f*cspread}
-C4   up1_b    vss  {0.15f*cspread}
-C5   up0_b    vss  {0.15f*cspread}
-C6   pu_base  vss  {0.15f*cspread}
-C7   pu4      vss  {0.15f*cspread}
-C8   pu3      vss  {0.15f*cspread}
-C9   pu2      vss  {0.15f*cspread}
-C10  pu1      vss  {0.15f*cspread}
-C11  pu0      vss  {0.15f*cspread}
-C12  pd_base  vss  {0.15f*cspread}
-C13  pd4      vss  {0.15f*cspread}
-C14  pd3      vss  {0.15f*cspread}
-C15  pd2      vss  {0.15f*cspread}
-C16  pd1      vss  {0.15f*cspread}
-C17  pd0      vss  {0.15f*cspread}
+C1   up4_b    vss  {0.15f*wire_scale*cspread}
+C2   up3_b    vss  {0.15f*wire_scale*cspread}
+C3   up2_b    vss  {0.15f*wire_scale*cspread}
+C4   up1_b    vss  {0.15f*wire_scale*cspread}
+C5   up0_b    vss  {0.15f*wire_scale*cspread}
+C6   pu_base  vss  {0.15f*wire_scale*cspread}
+C7   pu4      vss  {0.15f*wire_scale*cspread}
+C8   pu3      vss  {0.15f*wire_scale*cspread}
+C9   pu2      vss  {0.15f*wire_scale*cspread}
+C10  pu1      vss  {0.15f*wire_scale*cspread}
+C11  pu0      vss  {0.15f*wire_scale*cspread}
+C12  pd_base  vss  {0.15f*wire_scale*cspread}
+C13  pd4      vss  {0.15f*wire_scale*cspread}
+C14  pd3      vss  {0.15f*wire_scale*cspread}
+C15  pd2      vss  {0.15f*wire_scale*cspread}
+C16  pd1      vss  {0.15f*wire_scale*cspread}
+C17  pd0      vss  {0.15f*wire_scale*cspread}
 
 .ends rx_term

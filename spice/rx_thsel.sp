@@ -38,20 +38,20 @@ Xupper1 b2   b3   c1   s2  s2b  vdd vss rx_thsel_mux2 fins={fins}
 Xroot    c0   c1   out  s3  s3b  vdd vss rx_thsel_mux2 fins={fins}
 
 * wire loads
-C1   a0   vss  {0.15f*cspread}
-C2   a1   vss  {0.15f*cspread}
-C3   a2   vss  {0.15f*cspread}
-C4   a3   vss  {0.15f*cspread}
-C5   a4   vss  {0.15f*cspread}
-C6   a5   vss  {0.15f*cspread}
-C7   a6   vss  {0.15f*cspread}
-C8   a7   vss  {0.15f*cspread}
-C9   b0   vss  {0.15f*cspread}
-C10  b1   vss  {0.15f*cspread}
-C11  b2   vss  {0.15f*cspread}
-C12  b3   vss  {0.15f*cspread}
-C13  c0   vss  {0.15f*cspread}
-C14  c1   vss  {0.15f*cspread}
+C1   a0   vss  {0.15f*wire_scale*cspread}
+C2   a1   vss  {0.15f*wire_scale*cspread}
+C3   a2   vss  {0.15f*wire_scale*cspread}
+C4   a3   vss  {0.15f*wire_scale*cspread}
+C5   a4   vss  {0.15f*wire_scale*cspread}
+C6   a5   vss  {0.15f*wire_scale*cspread}
+C7   a6   vss  {0.15f*wire_scale*cspread}
+C8   a7   vss  {0.15f*wire_scale*cspread}
+C9   b0   vss  {0.15f*wire_scale*cspread}
+C10  b1   vss  {0.15f*wire_scale*cspread}
+C11  b2   vss  {0.15f*wire_scale*cspread}
+C12  b3   vss  {0.15f*wire_scale*cspread}
+C13  c0   vss  {0.15f*wire_scale*cspread}
+C14  c1   vss  {0.15f*wire_scale*cspread}
 .ends rx_thsel_mux16
 
 * ----------------------------------------------------------------
@@ -117,30 +117,30 @@ Xfine  fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 Cvth     vth     vss     {200f*cspread}   $ keeps the kickback of a 7-fin threshold gate under 1 mV
 
 * wire loads
-Cw1   code0b  vss  {0.15f*cspread}
-Cw2   code1b  vss  {0.15f*cspread}
-Cw3   code2b  vss  {0.15f*cspread}
-Cw4   code3b  vss  {0.15f*cspread}
-Cw5   code4b  vss  {0.15f*cspread}
-Cw6   code5b  vss  {0.15f*cspread}
-Cw7   code6b  vss  {0.15f*cspread}
-Cw8   code7b  vss  {0.15f*cspread}
-Cw9   fine0    vss  {0.15f*cspread}
-Cw10  fine16   vss  {0.15f*cspread}
-Cw11  fine1   vss  {0.15f*cspread}
-Cw12  fine2   vss  {0.15f*cspread}
-Cw13  fine3   vss  {0.15f*cspread}
-Cw14  fine4   vss  {0.15f*cspread}
-Cw15  fine5   vss  {0.15f*cspread}
-Cw16  fine6   vss  {0.15f*cspread}
-Cw17  fine7   vss  {0.15f*cspread}
-Cw18  fine8   vss  {0.15f*cspread}
-Cw19  fine9   vss  {0.15f*cspread}
-Cw20  fine10  vss  {0.15f*cspread}
-Cw21  fine11  vss  {0.15f*cspread}
-Cw22  fine12  vss  {0.15f*cspread}
-Cw23  fine13  vss  {0.15f*cspread}
-Cw24  fine14  vss  {0.15f*cspread}
-Cw25  fine15  vss  {0.15f*cspread}
+Cw1   code0b  vss  {0.15f*wire_scale*cspread}
+Cw2   code1b  vss  {0.15f*wire_scale*cspread}
+Cw3   code2b  vss  {0.15f*wire_scale*cspread}
+Cw4   code3b  vss  {0.15f*wire_scale*cspread}
+Cw5   code4b  vss  {0.15f*wire_scale*cspread}
+Cw6   code5b  vss  {0.15f*wire_scale*cspread}
+Cw7   code6b  vss  {0.15f*wire_scale*cspread}
+Cw8   code7b  vss  {0.15f*wire_scale*cspread}
+Cw9   fine0    vss  {0.15f*wire_scale*cspread}
+Cw10  fine16   vss  {0.15f*wire_scale*cspread}
+Cw11  fine1   vss  {0.15f*wire_scale*cspread}
+Cw12  fine2   vss  {0.15f*wire_scale*cspread}
+Cw13  fine3   vss  {0.15f*wire_scale*cspread}
+Cw14  fine4   vss  {0.15f*wire_scale*cspread}
+Cw15  fine5   vss  {0.15f*wire_scale*cspread}
+Cw16  fine6   vss  {0.15f*wire_scale*cspread}
+Cw17  fine7   vss  {0.15f*wire_scale*cspread}
+Cw18  fine8   vss  {0.15f*wire_scale*cspread}
+Cw19  fine9   vss  {0.15f*wire_scale*cspread}
+Cw20  fine10  vss  {0.15f*wire_scale*cspread}
+Cw21  fine11  vss  {0.15f*wire_scale*cspread}
+Cw22  fine12  vss  {0.15f*wire_scale*cspread}
+Cw23  fine13  vss  {0.15f*wire_scale*cspread}
+Cw24  fine14  vss  {0.15f*wire_scale*cspread}
+Cw25  fine15  vss  {0.15f*wire_scale*cspread}
 
 .ends rx_thsel

@@ -110,49 +110,49 @@ R18  pd0        vcal_dn   {4200*rspread}
 R19  rref       vcal_up   {10*rspread}
 
 * ----------------------------------------------------- wire loads
-C1   cal_b      vss       {0.15f*cspread}
-C2   up_gate4   vss       {0.15f*cspread}
-C3   up_gate3   vss       {0.15f*cspread}
-C4   up_gate2   vss       {0.15f*cspread}
-C5   up_gate1   vss       {0.15f*cspread}
-C6   up_gate0   vss       {0.15f*cspread}
-C7   up_stack4  vss       {0.15f*cspread}
-C8   up_stack3  vss       {0.15f*cspread}
-C9   up_stack2  vss       {0.15f*cspread}
-C10  up_stack1  vss       {0.15f*cspread}
-C11  up_stack0  vss       {0.15f*cspread}
-C12  dn_nand4   vss       {0.15f*cspread}
-C13  dn_nand3   vss       {0.15f*cspread}
-C14  dn_nand2   vss       {0.15f*cspread}
-C15  dn_nand1   vss       {0.15f*cspread}
-C16  dn_nand0   vss       {0.15f*cspread}
-C17  dn_stack4  vss       {0.15f*cspread}
-C18  dn_stack3  vss       {0.15f*cspread}
-C19  dn_stack2  vss       {0.15f*cspread}
-C20  dn_stack1  vss       {0.15f*cspread}
-C21  dn_stack0  vss       {0.15f*cspread}
-C22  dn_gate4   vss       {0.15f*cspread}
-C23  dn_gate3   vss       {0.15f*cspread}
-C24  dn_gate2   vss       {0.15f*cspread}
-C25  dn_gate1   vss       {0.15f*cspread}
-C26  dn_gate0   vss       {0.15f*cspread}
-C27  ref_base   vss       {0.15f*cspread}
-C28  ref4       vss       {0.15f*cspread}
-C29  ref3       vss       {0.15f*cspread}
-C30  ref2       vss       {0.15f*cspread}
-C31  ref1       vss       {0.15f*cspread}
-C32  ref0       vss       {0.15f*cspread}
-C33  copy_base  vss       {0.15f*cspread}
-C34  copy4      vss       {0.15f*cspread}
-C35  copy3      vss       {0.15f*cspread}
-C36  copy2      vss       {0.15f*cspread}
-C37  copy1      vss       {0.15f*cspread}
-C38  copy0      vss       {0.15f*cspread}
-C39  pd_base    vss       {0.15f*cspread}
-C40  pd4        vss       {0.15f*cspread}
-C41  pd3        vss       {0.15f*cspread}
-C42  pd2        vss       {0.15f*cspread}
-C43  pd1        vss       {0.15f*cspread}
-C44  pd0        vss       {0.15f*cspread}
+C1   cal_b      vss       {0.15f*wire_scale*cspread}
+C2   up_gate4   vss       {0.15f*wire_scale*cspread}
+C3   up_gate3   vss       {0.15f*wire_scale*cspread}
+C4   up_gate2   vss       {0.15f*wire_scale*cspread}
+C5   up_gate1   vss       {0.15f*wire_scale*cspread}
+C6   up_gate0   vss       {0.15f*wire_scale*cspread}
+C7   up_stack4  vss       {0.15f*wire_scale*cspread}
+C8   up_stack3  vss       {0.15f*wire_scale*cspread}
+C9   up_stack2  vss       {0.15f*wire_scale*cspread}
+C10  up_stack1  vss       {0.15f*wire_scale*cspread}
+C11  up_stack0  vss       {0.15f*wire_scale*cspread}
+C12  dn_nand4   vss       {0.15f*wire_scale*cspread}
+C13  dn_nand3   vss       {0.15f*wire_scale*cspread}
+C14  dn_nand2   vss       {0.15f*wire_scale*cspread}
+C15  dn_nand1   vss       {0.15f*wire_scale*cspread}
+C16  dn_nand0   vss       {0.15f*wire_scale*cspread}
+C17  dn_stack4  vss       {0.15f*wire_scale*cspread}
+C18  dn_stack3  vss       {0.15f*wire_scale*cspread}
+C19  dn_stack2  vss       {0.15f*wire_scale*cspread}
+C20  dn_stack1  vss       {0.15f*wire_scale*cspread}
+C21  dn_stack0  vss       {0.15f*wire_scale*cspread}
+C22  dn_gate4   vss       {0.15f*wire_scale*cspread}
+C23  dn_gate3   vss       {0.15f*wire_scale*cspread}
+C24  dn_gate2   vss       {0.15f*wire_scale*cspread}
+C25  dn_gate1   vss       {0.15f*wire_scale*cspread}
+C26  dn_gate0   vss       {0.15f*wire_scale*cspread}
+C27  ref_base   vss       {0.15f*wire_scale*cspread}
+C28  ref4       vss       {0.15f*wire_scale*cspread}
+C29  ref3       vss       {0.15f*wire_scale*cspread}
+C30  ref2       vss       {0.15f*wire_scale*cspread}
+C31  ref1       vss       {0.15f*wire_scale*cspread}
+C32  ref0       vss       {0.15f*wire_scale*cspread}
+C33  copy_base  vss       {0.15f*wire_scale*cspread}
+C34  copy4      vss       {0.15f*wire_scale*cspread}
+C35  copy3      vss       {0.15f*wire_scale*cspread}
+C36  copy2      vss       {0.15f*wire_scale*cspread}
+C37  copy1      vss       {0.15f*wire_scale*cspread}
+C38  copy0      vss       {0.15f*wire_scale*cspread}
+C39  pd_base    vss       {0.15f*wire_scale*cspread}
+C40  pd4        vss       {0.15f*wire_scale*cspread}
+C41  pd3        vss       {0.15f*wire_scale*cspread}
+C42  pd2        vss       {0.15f*wire_scale*cspread}
+C43  pd1        vss       {0.15f*wire_scale*cspread}
+C44  pd0        vss       {0.15f*wire_scale*cspread}
 
 .ends rx_zqcal

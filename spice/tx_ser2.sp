@@ -35,16 +35,16 @@ N19 out      mux     vdd      vdd  pmos_lvt l=20n nfin=5  $ 10 ps edge at ss_hot
 N20 out      mux     vss      vss  nmos_lvt l=20n nfin=4  $ 10 ps edge at ss_hot into a tx_sst msb input
 
 * ---------------------------------------------------------------- wire loads
-C1  latch_p  vss  {0.15f*cspread}
-C2  latch_n  vss  {0.15f*cspread}
-C3  held_b   vss  {0.15f*cspread}
-C4  keep_p   vss  {0.15f*cspread}
-C5  keep_n   vss  {0.15f*cspread}
-C6  held     vss  {0.15f*cspread}
-C7  even_p   vss  {0.15f*cspread}
-C8  even_n   vss  {0.15f*cspread}
-C9  odd_p    vss  {0.15f*cspread}
-C10 odd_n    vss  {0.15f*cspread}
-C11 mux      vss  {0.15f*cspread}
+C1  latch_p  vss  {0.15f*wire_scale*cspread}
+C2  latch_n  vss  {0.15f*wire_scale*cspread}
+C3  held_b   vss  {0.15f*wire_scale*cspread}
+C4  keep_p   vss  {0.15f*wire_scale*cspread}
+C5  keep_n   vss  {0.15f*wire_scale*cspread}
+C6  held     vss  {0.15f*wire_scale*cspread}
+C7  even_p   vss  {0.15f*wire_scale*cspread}
+C8  even_n   vss  {0.15f*wire_scale*cspread}
+C9  odd_p    vss  {0.15f*wire_scale*cspread}
+C10 odd_n    vss  {0.15f*wire_scale*cspread}
+C11 mux      vss  {0.15f*wire_scale*cspread}
 
 .ends tx_ser2

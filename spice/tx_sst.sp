@@ -9,7 +9,7 @@
 N1  leg  gate  vdd  vdd  pmos_lvt l=20n nfin=250  $ 30 ohm on, matches the pull-down at tt
 N2  leg  gate  vss  vss  nmos_lvt l=20n nfin=182  $ 30 ohm on, matches the pull-up at tt
 R1  leg  pad   {120*rspread}
-C1  leg  vss   {0.15f*cspread}
+C1  leg  vss   {0.15f*wire_scale*cspread}
 .ends tx_sst_unit
 
 .subckt tx_sst msb lsb pad vdd vss
@@ -39,11 +39,11 @@ X2  msb_gate  pad  vdd  vss  tx_sst_unit
 X3  lsb_gate  pad  vdd  vss  tx_sst_unit
 
 * ---------------------------------------------------------------- wire loads
-C1  msb_stage1  vss  {0.15f*cspread}
-C2  msb_stage2  vss  {0.15f*cspread}
-C3  msb_gate    vss  {0.15f*cspread}
-C4  lsb_stage1  vss  {0.15f*cspread}
-C5  lsb_stage2  vss  {0.15f*cspread}
-C6  lsb_gate    vss  {0.15f*cspread}
+C1  msb_stage1  vss  {0.15f*wire_scale*cspread}
+C2  msb_stage2  vss  {0.15f*wire_scale*cspread}
+C3  msb_gate    vss  {0.15f*wire_scale*cspread}
+C4  lsb_stage1  vss  {0.15f*wire_scale*cspread}
+C5  lsb_stage2  vss  {0.15f*wire_scale*cspread}
+C6  lsb_gate    vss  {0.15f*wire_scale*cspread}
 
 .ends tx_sst

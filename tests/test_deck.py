@@ -59,7 +59,8 @@ def test_prepare_links_and_writes_includes(signoff, tmp_path):
     folder = deck.prepare(tmp_path / "run" / "step00",
                           {"trip.inc": ".param pad0=0.35\n\n", "codes.inc": "Vx x 0 0"})
 
-    assert (folder / "header.spice").resolve() == header.resolve()
+    assert (folder / "header.spice").read_text().splitlines() == [
+        f'.include "{header.resolve()}"', ".param wire_scale=1"]
     assert (folder / "cells.spice").resolve() == netlist.resolve()
     assert (folder / "trip.inc").read_text() == ".param pad0=0.35\n"
     assert (folder / "codes.inc").read_text() == "Vx x 0 0\n"
@@ -76,8 +77,21 @@ def test_prepare_again_replaces_old_links(signoff, tmp_path, monkeypatch):
     other.write_text("* ss_hot\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(other))
     deck.prepare(folder, {})
-    assert (folder / "header.spice").resolve() == other.resolve()
+    assert f'.include "{other.resolve()}"' in (folder / "header.spice").read_text()
     assert (folder / "cells.spice").resolve() == netlist.resolve()
+
+
+def test_prepare_takes_the_wire_scale(signoff, tmp_path, monkeypatch):
+    monkeypatch.setenv("WIRE_SCALE", "2")
+    folder = deck.prepare(tmp_path / "run", {})
+    assert (folder / "header.spice").read_text().splitlines()[1] == ".param wire_scale=2"
+
+
+@pytest.mark.parametrize("text", ["two", "", "0", "20"])
+def test_prepare_refuses_a_garbled_wire_scale(signoff, tmp_path, monkeypatch, text):
+    monkeypatch.setenv("WIRE_SCALE", text)
+    with pytest.raises(SpiceError):
+        deck.prepare(tmp_path / "run", {})
 
 
 @pytest.mark.parametrize("kit", ["unset", "no_asap7"])

@@ -14,7 +14,7 @@ N1    b    clk  0    0    nmos_lvt  l=20n  nfin=2
 N2    b    clk  vdd  vdd  pmos_lvt  l=20n  nfin=2
 N3    in   b    0    0    nmos_lvt  l=20n  nfin=4
 N4    in   b    vdd  vdd  pmos_lvt  l=20n  nfin=4
-C1    b    0    {0.15f*cspread}
+C1    b    0    {0.15f*wire_scale*cspread}
 
 Xph   in   clk0 clk180 clk4 clk2 clk1 vph 0 clk_phase
 

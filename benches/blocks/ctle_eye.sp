@@ -30,13 +30,13 @@ Xser_lsb  dl0 dl1 tclk tclkb ser_lsb vdd_ser 0 tx_ser2
 Xsst      ser_msb ser_lsb pad_tx vdd_sst 0 tx_sst
 Xchan     pad_tx pad_rx chan_long
 Xterm     pad_rx up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 vdd_term 0 rx_term
-Cser_msb  ser_msb  0  {0.15f*cspread}
-Cser_lsb  ser_lsb  0  {0.15f*cspread}
+Cser_msb  ser_msb  0  {0.15f*wire_scale*cspread}
+Cser_lsb  ser_lsb  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- equaliser, boost on
 Xctle     pad_rx v50 vdd_ctle ctlep ctlen vdd_ctle 0 rx_ctle
-Cctlep    ctlep  0  {0.15f*cspread}
-Cctlen    ctlen  0  {0.15f*cspread}
+Cctlep    ctlep  0  {0.15f*wire_scale*cspread}
+Cctlen    ctlen  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- muxes and slicers
 * six muxes on mission, each into a slicer held in precharge

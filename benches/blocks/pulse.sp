@@ -32,10 +32,10 @@ Xsst_long      ser_msb_long ser_lsb_long pad_tx_long vdd_sst 0 tx_sst
 Xchan_long     pad_tx_long pad_rx_long chan_long
 Xterm_long     pad_rx_long up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 vdd_term 0 rx_term
 Xctle_long     pad_rx_long v50 vdd_ctle ctlep_long ctlen_long vdd_ctle 0 rx_ctle
-Cser_msb_long  ser_msb_long  0  {0.15f*cspread}
-Cser_lsb_long  ser_lsb_long  0  {0.15f*cspread}
-Cctlep_long    ctlep_long    0  {0.15f*cspread}
-Cctlen_long    ctlen_long    0  {0.15f*cspread}
+Cser_msb_long  ser_msb_long  0  {0.15f*wire_scale*cspread}
+Cser_lsb_long  ser_lsb_long  0  {0.15f*wire_scale*cspread}
+Cctlep_long    ctlep_long    0  {0.15f*wire_scale*cspread}
+Cctlen_long    ctlen_long    0  {0.15f*wire_scale*cspread}
 * six muxes on mission, each into a slicer held in precharge
 Xmux0_long    ctlep_long ctlen_long v50 v50 v50 0 0 inp0_long inn0_long vdd_dac 0 rx_calmux
 Xslicer0_long inp0_long inn0_long v50 v50 0 q0_long qb0_long vdd_slc 0 rx_slicer
@@ -58,10 +58,10 @@ Xsst_short      ser_msb_short ser_lsb_short pad_tx_short vdd_sst 0 tx_sst
 Xchan_short     pad_tx_short pad_rx_short chan_short
 Xterm_short     pad_rx_short up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 vdd_term 0 rx_term
 Xctle_short     pad_rx_short v50 0 ctlep_short ctlen_short vdd_ctle 0 rx_ctle
-Cser_msb_short  ser_msb_short  0  {0.15f*cspread}
-Cser_lsb_short  ser_lsb_short  0  {0.15f*cspread}
-Cctlep_short    ctlep_short    0  {0.15f*cspread}
-Cctlen_short    ctlen_short    0  {0.15f*cspread}
+Cser_msb_short  ser_msb_short  0  {0.15f*wire_scale*cspread}
+Cser_lsb_short  ser_lsb_short  0  {0.15f*wire_scale*cspread}
+Cctlep_short    ctlep_short    0  {0.15f*wire_scale*cspread}
+Cctlen_short    ctlen_short    0  {0.15f*wire_scale*cspread}
 * six muxes on mission, each into a slicer held in precharge
 Xmux0_short    ctlep_short ctlen_short v50 v50 v50 0 0 inp0_short inn0_short vdd_dac 0 rx_calmux
 Xslicer0_short inp0_short inn0_short v50 v50 0 q0_short qb0_short vdd_slc 0 rx_slicer

@@ -40,11 +40,11 @@ Xm4  q4 clk180 clk4 clk2 w4_3 w4_2 w4_1 w4_0 vdmx 0 rx_demux
 Xm5  q5 clk180 clk4 clk2 w5_3 w5_2 w5_1 w5_0 vdmx 0 rx_demux
 
 * ---------------------------------------------------------------- wire and logic loads
-Cw_line   line    0  {0.15f*cspread}
-Cw_clk0   clk0    0  {0.15f*cspread}
-Cw_clk180 clk180  0  {0.15f*cspread}
-Cw_clk4   clk4    0  {0.15f*cspread}
-Cw_clk2   clk2    0  {0.15f*cspread}
+Cw_line   line    0  {0.15f*wire_scale*cspread}
+Cw_clk0   clk0    0  {0.15f*wire_scale*cspread}
+Cw_clk180 clk180  0  {0.15f*wire_scale*cspread}
+Cw_clk4   clk4    0  {0.15f*wire_scale*cspread}
+Cw_clk2   clk2    0  {0.15f*wire_scale*cspread}
 Cl_clk1   clk1    0  {2f*cspread}   $ logic clock tree
 Cl0  w0_0  0  {0.5f*cspread}
 Cl1  w1_0  0  {0.5f*cspread}

@@ -24,8 +24,8 @@ Xmux4    p n v50 v50 v50 vss vss inp4 inn4 vdd_dac vss rx_calmux
 Xslicer4 inp4 inn4 v50 v50 vss q4 qb4 vdd_slc vss rx_slicer
 Xmux5    p n v50 v50 v50 vss vss inp5 inn5 vdd_dac vss rx_calmux
 Xslicer5 inp5 inn5 v50 v50 vss q5 qb5 vdd_slc vss rx_slicer
-Cwp      p    vss  {0.15f*cspread}
-Cwn      n    vss  {0.15f*cspread}
+Cwp      p    vss  {0.15f*wire_scale*cspread}
+Cwn      n    vss  {0.15f*wire_scale*cspread}
 .ends ctle_load
 
 * ---------------------------------------------------------------- supplies and reference

@@ -46,14 +46,14 @@ Xth      taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer  inp inn vth v50 clk0 q qb vdd_slc 0 rx_slicer
 +        dvt_inp={mm_slice1_inp} dvt_inn={mm_slice1_inn} dvt_thp={mm_slice1_thp} dvt_thn={mm_slice1_thn}
 Cq       q  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep ctlep  0  {0.15f*cspread}
-Cw_ctlen ctlen  0  {0.15f*cspread}
-Cw_inp   inp    0  {0.15f*cspread}
-Cw_inn   inn    0  {0.15f*cspread}
-Cw_vth   vth    0  {0.15f*cspread}
-Cw_qb    qb     0  {0.15f*cspread}
-Cw_up    vcal_up  0  {0.15f*cspread}
-Cw_dn    vcal_dn  0  {0.15f*cspread}
+Cw_ctlep ctlep  0  {0.15f*wire_scale*cspread}
+Cw_ctlen ctlen  0  {0.15f*wire_scale*cspread}
+Cw_inp   inp    0  {0.15f*wire_scale*cspread}
+Cw_inn   inn    0  {0.15f*wire_scale*cspread}
+Cw_vth   vth    0  {0.15f*wire_scale*cspread}
+Cw_qb    qb     0  {0.15f*wire_scale*cspread}
+Cw_up    vcal_up  0  {0.15f*wire_scale*cspread}
+Cw_dn    vcal_dn  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- decision
 * The decision of the second clk0 edge is read, and the inputs before it.

@@ -31,9 +31,9 @@ Ncomp_n   comp    line     0        0        nmos_lvt  l=20n  nfin=2
 Ncomp_p   comp    line     vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=2
 Ncompb_n  compb   comp     0        0        nmos_lvt  l=20n  nfin=4
 Ncompb_p  compb   comp     vdd_clk  vdd_clk  pmos_lvt  l=20n  nfin=4
-Cline     line    0  {0.15f*cspread}
-Ctrue     true    0  {0.15f*cspread}
-Ccomp     comp    0  {0.15f*cspread}
+Cline     line    0  {0.15f*wire_scale*cspread}
+Ctrue     true    0  {0.15f*wire_scale*cspread}
+Ccomp     comp    0  {0.15f*wire_scale*cspread}
 Ctrueb    trueb   0  {1f*cspread}
 Ccompb    compb   0  {1f*cspread}
 

@@ -26,35 +26,35 @@ Cpad   pad    0  {150f*cspread}
 Xterm   pad up4 up3 up2 up1 up0 dn4 dn3 dn2 dn1 dn0 vdd_term 0 rx_term
 Xladder vdd_dac 0 taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps6 taps5 taps4 taps3 taps2 taps1 taps0 v50 rx_ladder
 Xctle   pad v50 vdd_ctle ctlep ctlen vdd_ctle 0 rx_ctle
-Cctlep  ctlep  0  {0.15f*cspread}
-Cctlen  ctlen  0  {0.15f*cspread}
+Cctlep  ctlep  0  {0.15f*wire_scale*cspread}
+Cctlen  ctlen  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- slicer inputs
 * six muxes on mission, each into a slicer held in precharge
 Xmux0    ctlep ctlen v50 v50 v50 0 0 inp0 inn0 vdd_dac 0 rx_calmux
 Xslicer0 inp0 inn0 v50 v50 0 q0 qb0 vdd_slc 0 rx_slicer
-Cinp0    inp0  0  {0.15f*cspread}
-Cinn0    inn0  0  {0.15f*cspread}
+Cinp0    inp0  0  {0.15f*wire_scale*cspread}
+Cinn0    inn0  0  {0.15f*wire_scale*cspread}
 Xmux1    ctlep ctlen v50 v50 v50 0 0 inp1 inn1 vdd_dac 0 rx_calmux
 Xslicer1 inp1 inn1 v50 v50 0 q1 qb1 vdd_slc 0 rx_slicer
-Cinp1    inp1  0  {0.15f*cspread}
-Cinn1    inn1  0  {0.15f*cspread}
+Cinp1    inp1  0  {0.15f*wire_scale*cspread}
+Cinn1    inn1  0  {0.15f*wire_scale*cspread}
 Xmux2    ctlep ctlen v50 v50 v50 0 0 inp2 inn2 vdd_dac 0 rx_calmux
 Xslicer2 inp2 inn2 v50 v50 0 q2 qb2 vdd_slc 0 rx_slicer
-Cinp2    inp2  0  {0.15f*cspread}
-Cinn2    inn2  0  {0.15f*cspread}
+Cinp2    inp2  0  {0.15f*wire_scale*cspread}
+Cinn2    inn2  0  {0.15f*wire_scale*cspread}
 Xmux3    ctlep ctlen v50 v50 v50 0 0 inp3 inn3 vdd_dac 0 rx_calmux
 Xslicer3 inp3 inn3 v50 v50 0 q3 qb3 vdd_slc 0 rx_slicer
-Cinp3    inp3  0  {0.15f*cspread}
-Cinn3    inn3  0  {0.15f*cspread}
+Cinp3    inp3  0  {0.15f*wire_scale*cspread}
+Cinn3    inn3  0  {0.15f*wire_scale*cspread}
 Xmux4    ctlep ctlen v50 v50 v50 0 0 inp4 inn4 vdd_dac 0 rx_calmux
 Xslicer4 inp4 inn4 v50 v50 0 q4 qb4 vdd_slc 0 rx_slicer
-Cinp4    inp4  0  {0.15f*cspread}
-Cinn4    inn4  0  {0.15f*cspread}
+Cinp4    inp4  0  {0.15f*wire_scale*cspread}
+Cinn4    inn4  0  {0.15f*wire_scale*cspread}
 Xmux5    ctlep ctlen v50 v50 v50 0 0 inp5 inn5 vdd_dac 0 rx_calmux
 Xslicer5 inp5 inn5 v50 v50 0 q5 qb5 vdd_slc 0 rx_slicer
-Cinp5    inp5  0  {0.15f*cspread}
-Cinn5    inn5  0  {0.15f*cspread}
+Cinp5    inp5  0  {0.15f*wire_scale*cspread}
+Cinn5    inn5  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- analysis
 * The slicer's aperture of about 12 ps sets a noise bandwidth near 40 GHz.

@@ -49,12 +49,12 @@ Xslicer inp inn vth v50 clk q qb vdd_slc 0 rx_slicer
 
 * loads
 Cq      q      0  {1f*cspread}      $ demux input and wire
-Cctlep  ctlep  0  {0.15f*cspread}
-Cctlen  ctlen  0  {0.15f*cspread}
-Cinp    inp    0  {0.15f*cspread}
-Cinn    inn    0  {0.15f*cspread}
-Cvth    vth    0  {0.15f*cspread}
-Cqb     qb     0  {0.15f*cspread}
+Cctlep  ctlep  0  {0.15f*wire_scale*cspread}
+Cctlen  ctlen  0  {0.15f*wire_scale*cspread}
+Cinp    inp    0  {0.15f*wire_scale*cspread}
+Cinn    inn    0  {0.15f*wire_scale*cspread}
+Cvth    vth    0  {0.15f*wire_scale*cspread}
+Cqb     qb     0  {0.15f*wire_scale*cspread}
 .ends mm_channel
 
 * ---------------------------------------------------------------- receiver

@@ -39,20 +39,20 @@ Xslicer inp inn vth v50 clk q qb vdd_slc 0 rx_slicer
 
 * loads
 Cq      q      0  {1f*cspread}      $ demux input and wire
-Cctlep  ctlep  0  {0.15f*cspread}
-Cctlen  ctlen  0  {0.15f*cspread}
-Cinp    inp    0  {0.15f*cspread}
-Cinn    inn    0  {0.15f*cspread}
-Cvth    vth    0  {0.15f*cspread}
-Cqb     qb     0  {0.15f*cspread}
-Ccode7  code7  0  {0.15f*cspread}
-Ccode6  code6  0  {0.15f*cspread}
-Ccode5  code5  0  {0.15f*cspread}
-Ccode4  code4  0  {0.15f*cspread}
-Ccode3  code3  0  {0.15f*cspread}
-Ccode2  code2  0  {0.15f*cspread}
-Ccode1  code1  0  {0.15f*cspread}
-Ccode0  code0  0  {0.15f*cspread}
+Cctlep  ctlep  0  {0.15f*wire_scale*cspread}
+Cctlen  ctlen  0  {0.15f*wire_scale*cspread}
+Cinp    inp    0  {0.15f*wire_scale*cspread}
+Cinn    inn    0  {0.15f*wire_scale*cspread}
+Cvth    vth    0  {0.15f*wire_scale*cspread}
+Cqb     qb     0  {0.15f*wire_scale*cspread}
+Ccode7  code7  0  {0.15f*wire_scale*cspread}
+Ccode6  code6  0  {0.15f*wire_scale*cspread}
+Ccode5  code5  0  {0.15f*wire_scale*cspread}
+Ccode4  code4  0  {0.15f*wire_scale*cspread}
+Ccode3  code3  0  {0.15f*wire_scale*cspread}
+Ccode2  code2  0  {0.15f*wire_scale*cspread}
+Ccode1  code1  0  {0.15f*wire_scale*cspread}
+Ccode0  code0  0  {0.15f*wire_scale*cspread}
 .ends walk_channel
 
 * ---------------------------------------------------------------- supplies

@@ -106,18 +106,18 @@ Clogic5_0  dq5_0  0  {0.5f*cspread}
 Clogic_clk1  clk1  0  {2f*cspread}
 
 * ---------------------------------------------------------------- wire loads
-Cctlep       ctlep        0  {0.15f*cspread}
-Cctlen       ctlen        0  {0.15f*cspread}
-Cvcal_up     vcal_up      0  {0.15f*cspread}
-Cvcal_dn     vcal_dn      0  {0.15f*cspread}
-Cv50         v50          0  {0.15f*cspread}
-Cclock       clock        0  {0.15f*cspread}
-Cclk_delayed clk_delayed  0  {0.15f*cspread}
-Cclk0        clk0         0  {0.15f*cspread}
-Cclk180      clk180       0  {0.15f*cspread}
-Cclk4        clk4         0  {0.15f*cspread}
-Cclk2        clk2         0  {0.15f*cspread}
-Cclk1        clk1         0  {0.15f*cspread}
+Cctlep       ctlep        0  {0.15f*wire_scale*cspread}
+Cctlen       ctlen        0  {0.15f*wire_scale*cspread}
+Cvcal_up     vcal_up      0  {0.15f*wire_scale*cspread}
+Cvcal_dn     vcal_dn      0  {0.15f*wire_scale*cspread}
+Cv50         v50          0  {0.15f*wire_scale*cspread}
+Cclock       clock        0  {0.15f*wire_scale*cspread}
+Cclk_delayed clk_delayed  0  {0.15f*wire_scale*cspread}
+Cclk0        clk0         0  {0.15f*wire_scale*cspread}
+Cclk180      clk180       0  {0.15f*wire_scale*cspread}
+Cclk4        clk4         0  {0.15f*wire_scale*cspread}
+Cclk2        clk2         0  {0.15f*wire_scale*cspread}
+Cclk1        clk1         0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- analysis
 * stimulus.inc sets tstop, the end of the symbols it holds

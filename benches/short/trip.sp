@@ -42,12 +42,12 @@ Xth0     taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer0 inp0 inn0 vth0 v50 clk0 q0 qb0 vdd_slc 0 rx_slicer
 +         dvt_inp={mm_slice0_inp} dvt_inn={mm_slice0_inn} dvt_thp={mm_slice0_thp} dvt_thn={mm_slice0_thn}
 Cq0      q0  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep0  ctlep0  0  {0.15f*cspread}
-Cw_ctlen0  ctlen0  0  {0.15f*cspread}
-Cw_inp0    inp0    0  {0.15f*cspread}
-Cw_inn0    inn0    0  {0.15f*cspread}
-Cw_vth0    vth0    0  {0.15f*cspread}
-Cw_qb0     qb0     0  {0.15f*cspread}
+Cw_ctlep0  ctlep0  0  {0.15f*wire_scale*cspread}
+Cw_ctlen0  ctlen0  0  {0.15f*wire_scale*cspread}
+Cw_inp0    inp0    0  {0.15f*wire_scale*cspread}
+Cw_inn0    inn0    0  {0.15f*wire_scale*cspread}
+Cw_vth0    vth0    0  {0.15f*wire_scale*cspread}
+Cw_qb0     qb0     0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- slicer 1
 Vpad1    pad1_s  0  {pad1}
@@ -60,12 +60,12 @@ Xth1     taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer1 inp1 inn1 vth1 v50 clk0 q1 qb1 vdd_slc 0 rx_slicer
 +         dvt_inp={mm_slice1_inp} dvt_inn={mm_slice1_inn} dvt_thp={mm_slice1_thp} dvt_thn={mm_slice1_thn}
 Cq1      q1  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep1  ctlep1  0  {0.15f*cspread}
-Cw_ctlen1  ctlen1  0  {0.15f*cspread}
-Cw_inp1    inp1    0  {0.15f*cspread}
-Cw_inn1    inn1    0  {0.15f*cspread}
-Cw_vth1    vth1    0  {0.15f*cspread}
-Cw_qb1     qb1     0  {0.15f*cspread}
+Cw_ctlep1  ctlep1  0  {0.15f*wire_scale*cspread}
+Cw_ctlen1  ctlen1  0  {0.15f*wire_scale*cspread}
+Cw_inp1    inp1    0  {0.15f*wire_scale*cspread}
+Cw_inn1    inn1    0  {0.15f*wire_scale*cspread}
+Cw_vth1    vth1    0  {0.15f*wire_scale*cspread}
+Cw_qb1     qb1     0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- slicer 2
 Vpad2    pad2_s  0  {pad2}
@@ -78,12 +78,12 @@ Xth2     taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer2 inp2 inn2 vth2 v50 clk0 q2 qb2 vdd_slc 0 rx_slicer
 +         dvt_inp={mm_slice2_inp} dvt_inn={mm_slice2_inn} dvt_thp={mm_slice2_thp} dvt_thn={mm_slice2_thn}
 Cq2      q2  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep2  ctlep2  0  {0.15f*cspread}
-Cw_ctlen2  ctlen2  0  {0.15f*cspread}
-Cw_inp2    inp2    0  {0.15f*cspread}
-Cw_inn2    inn2    0  {0.15f*cspread}
-Cw_vth2    vth2    0  {0.15f*cspread}
-Cw_qb2     qb2     0  {0.15f*cspread}
+Cw_ctlep2  ctlep2  0  {0.15f*wire_scale*cspread}
+Cw_ctlen2  ctlen2  0  {0.15f*wire_scale*cspread}
+Cw_inp2    inp2    0  {0.15f*wire_scale*cspread}
+Cw_inn2    inn2    0  {0.15f*wire_scale*cspread}
+Cw_vth2    vth2    0  {0.15f*wire_scale*cspread}
+Cw_qb2     qb2     0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- slicer 3
 Vpad3    pad3_s  0  {pad3}
@@ -96,12 +96,12 @@ Xth3     taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer3 inp3 inn3 vth3 v50 clk180 q3 qb3 vdd_slc 0 rx_slicer
 +         dvt_inp={mm_slice3_inp} dvt_inn={mm_slice3_inn} dvt_thp={mm_slice3_thp} dvt_thn={mm_slice3_thn}
 Cq3      q3  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep3  ctlep3  0  {0.15f*cspread}
-Cw_ctlen3  ctlen3  0  {0.15f*cspread}
-Cw_inp3    inp3    0  {0.15f*cspread}
-Cw_inn3    inn3    0  {0.15f*cspread}
-Cw_vth3    vth3    0  {0.15f*cspread}
-Cw_qb3     qb3     0  {0.15f*cspread}
+Cw_ctlep3  ctlep3  0  {0.15f*wire_scale*cspread}
+Cw_ctlen3  ctlen3  0  {0.15f*wire_scale*cspread}
+Cw_inp3    inp3    0  {0.15f*wire_scale*cspread}
+Cw_inn3    inn3    0  {0.15f*wire_scale*cspread}
+Cw_vth3    vth3    0  {0.15f*wire_scale*cspread}
+Cw_qb3     qb3     0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- slicer 4
 Vpad4    pad4_s  0  {pad4}
@@ -114,12 +114,12 @@ Xth4     taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer4 inp4 inn4 vth4 v50 clk180 q4 qb4 vdd_slc 0 rx_slicer
 +         dvt_inp={mm_slice4_inp} dvt_inn={mm_slice4_inn} dvt_thp={mm_slice4_thp} dvt_thn={mm_slice4_thn}
 Cq4      q4  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep4  ctlep4  0  {0.15f*cspread}
-Cw_ctlen4  ctlen4  0  {0.15f*cspread}
-Cw_inp4    inp4    0  {0.15f*cspread}
-Cw_inn4    inn4    0  {0.15f*cspread}
-Cw_vth4    vth4    0  {0.15f*cspread}
-Cw_qb4     qb4     0  {0.15f*cspread}
+Cw_ctlep4  ctlep4  0  {0.15f*wire_scale*cspread}
+Cw_ctlen4  ctlen4  0  {0.15f*wire_scale*cspread}
+Cw_inp4    inp4    0  {0.15f*wire_scale*cspread}
+Cw_inn4    inn4    0  {0.15f*wire_scale*cspread}
+Cw_vth4    vth4    0  {0.15f*wire_scale*cspread}
+Cw_qb4     qb4     0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- slicer 5
 Vpad5    pad5_s  0  {pad5}
@@ -132,12 +132,12 @@ Xth5     taps16 taps15 taps14 taps13 taps12 taps11 taps10 taps9 taps8 taps7 taps
 Xslicer5 inp5 inn5 vth5 v50 clk180 q5 qb5 vdd_slc 0 rx_slicer
 +         dvt_inp={mm_slice5_inp} dvt_inn={mm_slice5_inn} dvt_thp={mm_slice5_thp} dvt_thn={mm_slice5_thn}
 Cq5      q5  0  {1f*cspread}   $ demux input and wire
-Cw_ctlep5  ctlep5  0  {0.15f*cspread}
-Cw_ctlen5  ctlen5  0  {0.15f*cspread}
-Cw_inp5    inp5    0  {0.15f*cspread}
-Cw_inn5    inn5    0  {0.15f*cspread}
-Cw_vth5    vth5    0  {0.15f*cspread}
-Cw_qb5     qb5     0  {0.15f*cspread}
+Cw_ctlep5  ctlep5  0  {0.15f*wire_scale*cspread}
+Cw_ctlen5  ctlen5  0  {0.15f*wire_scale*cspread}
+Cw_inp5    inp5    0  {0.15f*wire_scale*cspread}
+Cw_inn5    inn5    0  {0.15f*wire_scale*cspread}
+Cw_vth5    vth5    0  {0.15f*wire_scale*cspread}
+Cw_qb5     qb5     0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- decisions
 * q holds each decision from about 40 ps after a clock edge to the next edge.
