@@ -581,6 +581,9 @@ def segment_figures(ctx, t, columns, levels):
                 lag=divided_lag(t, columns["v(xlane.clk0)"],
                                 [columns["v(xlane.clk2)"], columns["v(xlane.clk4)"]],
                                 ctx.vdd, start, stop),
+                window=word_window(t, columns["v(clk1)"],
+                                   [columns[f"v(dq{i}_{k})"] for i in range(6) for k in range(4)],
+                                   ctx.vdd, start, stop),
                 powers=powers)
 
 
@@ -600,6 +603,25 @@ def divided_lag(t, clk0, divided, vdd, start, stop):
     if not lags:
         raise ValueError("no divided clock edge after a clk0 edge in the window")
     return min(lags), max(lags)
+
+
+def word_window(t, clk1, words, vdd, start, stop):
+    """Delay of each demux word bit's change after the clk1 edge, rising or
+    falling, that it follows (s), over the window: (smallest, largest). The
+    logic captures on both edges, so these become its input delays. A window
+    without a change raises ValueError."""
+    edges = np.sort(np.concatenate([measure.crossings(t, clk1, vdd / 2, "rise"),
+                                    measure.crossings(t, clk1, vdd / 2, "fall")]))
+    delays = []
+    for wave in words:
+        for edge in ("rise", "fall"):
+            for time in measure.crossings(t, wave, vdd / 2, edge):
+                before = edges[edges <= time]
+                if start <= time <= stop and before.size:
+                    delays.append(time - before[-1])
+    if not delays:
+        raise ValueError("no demux word change after a clk1 edge in the window")
+    return min(delays), max(delays)
 
 
 def instant_errors(segments, instants, delay, vdd):
@@ -957,6 +979,8 @@ def main():
                    f"(schematic)", ctx.folder / "eye.png")
     out["divided_lag_min_ps"] = min(s["lag"][0] for s in segments) * 1e12
     out["divided_lag_max_ps"] = max(s["lag"][1] for s in segments) * 1e12
+    out["word_change_early_ps"] = min(s["window"][0] for s in segments) * 1e12
+    out["word_change_late_ps"] = max(s["window"][1] for s in segments) * 1e12
     offset, up, dn, _ = pre.cal
     out["cal_offset_code"] = offset.code
     out["cal_term_up_code"], out["cal_term_dn_code"] = up.code, dn.code

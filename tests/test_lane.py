@@ -1052,6 +1052,33 @@ def test_divided_lag_without_edges_fails():
         lane.divided_lag(t, clk0, [np.zeros_like(t)], 0.7, 1e-9, 3.5e-9)
 
 
+# ---------------------------------------------------------------- demux word window
+def test_word_window_known_answer():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    clk1 = square(t, 1e-9, 0.2e-9)
+    early, late = square(t, 1e-9, 0.32e-9), square(t, 2e-9, 0.85e-9)
+    low, high = lane.word_window(t, clk1, [early, late], 0.7, 0.5e-9, 3.9e-9)
+    assert low == pytest.approx(120e-12, abs=0.2e-12)
+    assert high == pytest.approx(150e-12, abs=0.2e-12)
+
+
+def test_word_window_order_of_words():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    clk1 = square(t, 1e-9, 0.2e-9)
+    early, late = square(t, 1e-9, 0.31e-9), square(t, 1e-9, 0.59e-9)
+    assert lane.word_window(t, clk1, [early, late], 0.7, 0.5e-9, 3.9e-9) == \
+        pytest.approx(lane.word_window(t, clk1, [late, early], 0.7, 0.5e-9, 3.9e-9))
+    low, high = lane.word_window(t, clk1, [early, late], 0.7, 0.5e-9, 3.9e-9)
+    assert low == pytest.approx(110e-12, abs=0.2e-12)
+    assert high == pytest.approx(390e-12, abs=0.2e-12)
+
+
+def test_word_window_without_changes_fails():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    with pytest.raises(ValueError):
+        lane.word_window(t, square(t, 1e-9, 0.2e-9), [np.zeros_like(t)], 0.7, 0.5e-9, 3.9e-9)
+
+
 # ---------------------------------------------------------------- settled start
 def test_initial_include_takes_the_settled_state():
     dac_table = np.linspace(0.245, 0.455, 256)
