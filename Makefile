@@ -9,7 +9,7 @@ CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 PATTERN ?= PRBS15
 
-.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk doubled clean
+.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk doubled training-plot clean
 
 all: test
 
@@ -72,11 +72,17 @@ doubled: venv
 	  --corner tt,ss_hot,ff_cold -j 2 --out $(DOUBLED) > $(DOUBLED).log 2>&1
 	$(RUN) python -m mocpamrx.doubled $(DOUBLED) build/signoff/pam4_lane
 
-# plots of the last make lane and make blocks runs at tt
-SIM     := build/signoff/pam4_lane.sim
+# datasheet plots from a whole sign-off run (make signoff, or CI's build
+# folder given as RUNS), and the training trace of one model case
+RUNS    ?= build/signoff/pam4_lane
 plots:
-	cp $(SIM).lane/spec/lane/tt/eye.png plots/eye_tt.png
-	cp $(SIM).blocks/spec/blocks/tt/bathtub.png plots/bathtub_tt.png
+	cp $(RUNS)/spec/lane/ss_hot/eye_phase0.png plots/eye_ss_hot_clk0.png
+	cp $(RUNS)/spec/lane/ss_hot/eye_phase1.png plots/eye_ss_hot_clk180.png
+	cp $(RUNS)/spec/lane/ss_hot/training.png plots/training_ss_hot.png
+	cp $(RUNS)/spec/blocks/tt/bathtub.png plots/bathtub_tt.png
+
+training-plot: venv
+	$(RUN) python -m mocpamrx.plots training tests/cases/model/ss_hot_long.json plots/training_ss_hot.png
 
 clean:
 	rm -rf build

@@ -974,9 +974,14 @@ def main():
         out[f"instant_error_phase{p}_ps"] = error * 1e12
     start, stop = checked_window()
     first = segments[0]
-    plots.eye_plot(first["t"], first["inputs"][0], UI, t_first, start, stop,
-                   f"slicer input, long trace, {ctx.corner}, lane bench "
-                   f"(schematic)", ctx.folder / "eye.png")
+    for p, clock in enumerate(("clk0", "clk180")):
+        plots.eye_plot(first["t"], first["inputs"][p], UI, t_first, start, stop,
+                       f"{clock} slicer input, long trace, {ctx.corner}, lane bench "
+                       f"(schematic)", ctx.folder / f"eye_phase{p}.png")
+    result = json.loads((ctx.folder / "logic" / "train" / "result.json").read_text())
+    plots.training_plot(result["trace"], result["cycles"],
+                        f"sequencer RTL on the lane's model, {ctx.corner}",
+                        ctx.folder / "training.png")
     out["divided_lag_min_ps"] = min(s["lag"][0] for s in segments) * 1e12
     out["divided_lag_max_ps"] = max(s["lag"][1] for s in segments) * 1e12
     out["word_change_early_ps"] = min(s["window"][0] for s in segments) * 1e12

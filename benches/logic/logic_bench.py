@@ -27,6 +27,7 @@ class Lane:
         self.cycle = 0
         self.delay = None
         self.delay_jumps = 0
+        self.trace = []
         self.key = None
         self.codes = None
         self.done = False
@@ -45,6 +46,8 @@ class Lane:
         key = value >> 32
         if key != self.key:
             self.key, self.codes = key, logic.codes_from_observed(key)
+            self.trace.append([self.cycle, self.codes.delay, *self.codes.thresholds,
+                               self.codes.term_up, self.codes.term_dn])
         return self.codes, value & 0xFFFFFFFF, bool(value >> 111)
 
     async def run(self):
@@ -183,6 +186,7 @@ async def lane_case(dut):
         if done and job["delay_move"]:
             result["delay_move"] = await delay_move(lane, int(job["delay_move"]), boost)
         result["delay_jumps"] = lane.delay_jumps
+        result["trace"] = lane.trace
     except Exception:
         result["error"] = traceback.format_exc(limit=4).strip().splitlines()[-1]
         (Path(job["result"]).parent / "error.txt").write_text(traceback.format_exc())
