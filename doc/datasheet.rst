@@ -701,53 +701,88 @@ The lane bench gives each part of the lane its own supply and averages every
 supply current over the checked symbols, with the calibration replicas open.
 The binding figure counts the whole forwarded-clock driver and its
 termination. A 16-lane module would share one clock wire, and that share is
-printed beside it as ``energy_share16_pj_per_bit``. The table below gives each
-supply at the typical corner, from the CI run of commit d139ae6 (lane bench,
-schematic).
+printed beside it as ``energy_share16_pj_per_bit``. The table below gives the
+power of each supply in mW at the three corners, from the clean-clone CI run
+of commit 0957d7a (lane bench, schematic).
 
-.. list-table:: Supply power at tt, CI run of commit d139ae6
+.. list-table:: Supply power (mW), CI run of commit 0957d7a
    :header-rows: 1
 
    * - Part
      - Supply
-     - mW
+     - tt
+     - ss_hot
+     - ff_cold
    * - TX data serialisers
      - vdd_ser
-     - 0.0129
+     - 0.013
+     - 0.012
+     - 0.015
    * - TX data SST driver and pre-drivers
      - vdd_sst
-     - 2.05
+     - 2.06
+     - 1.57
+     - 2.74
    * - RX data termination, replicas open
      - vdd_term
-     - 2.42
+     - 2.41
+     - 2.24
+     - 2.62
    * - forwarded-clock serialiser and driver
      - vdd_csst
      - 1.87
+     - 1.52
+     - 2.33
    * - forwarded-clock termination
      - vdd_cterm
      - 2.43
+     - 2.25
+     - 2.65
    * - clock receiver, delay, phase split, dividers
      - vdd_clk
-     - 0.347
+     - 0.315
+     - 0.261
+     - 0.374
    * - CTLE
      - vdd_ctle
-     - 0.925
+     - 0.364
+     - 0.280
+     - 0.502
    * - six slicers
      - vdd_slc
-     - 0.0714
+     - 0.077
+     - 0.074
+     - 0.086
    * - ladder, six selectors, six muxes
      - vdd_dac
      - 0.123
+     - 0.093
+     - 0.169
    * - six demuxes
      - vdd_dmx
-     - 0.0898
+     - 0.088
+     - 0.085
+     - 0.094
    * - total
      - all ten
-     - 10.3
+     - 9.74
+     - 8.38
+     - 11.57
+   * - energy (pJ/bit)
+     - 
+     - 0.304
+     - 0.262
+     - 0.362
+   * - 16-lane share (pJ/bit)
+     - 
+     - 0.179
+     - 0.151
+     - 0.216
 
-The total is 0.323 pJ/bit at 32 Gb/s against the specification's 0.6 pJ/bit,
-which the architecture budgets as 19.2 mW. The same run gives 8.87 mW at
-ss_hot and 12.3 mW at ff_cold.
+The total at tt is 9.74 mW, or 0.304 pJ/bit at 32 Gb/s, against the
+specification's 0.6 pJ/bit, which the architecture budgets as 19.2 mW. The
+two terminations and the two SST drivers draw 90% of it, because each
+holds a DC path of 100 ohm between the supplies.
 
 7. Training results
 ===================
