@@ -25,6 +25,30 @@ is drawn, so every circuit figure in this datasheet is from schematic
 simulation, and each figure states whether it comes from the schematic, the
 model or the RTL.
 
+The signal path of the lane is shown below. The bench drives the three
+serialisers, and the RTL block at the bottom is synthesised logic.
+
+::
+
+     bench PWL (8 Gb/s x4)            bench PWL (8 GHz)
+            |                               |
+       tx_ser2 (MSB)  tx_ser2 (LSB)     tx_ser2 (1010)
+              \         /                   |
+               tx_sst                     tx_sst
+                  |                         |
+              chan_long                 chan_long
+                  |                         |
+       rx_term  rx_zqcal (open)          rx_term
+                  |                         |
+               rx_ctle                    clk_rx
+                  |                         |
+       rx_slice x6 = rx_calmux             clk_delay (7 bit)
+                     rx_slicer  <------  clk_phase (0/180, /2 /4 /8)
+                     rx_thsel <- rx_ladder  |
+                     rx_demux   <-----------+
+                        |
+       RTL lane_logic: final 1:2, decode, PRBS15 check, training, registers (1 GHz)
+
 1.1 Operating conditions
 ------------------------
 
@@ -788,12 +812,13 @@ holds a DC path of 100 ohm between the supplies.
 ===================
 
 The codes that the sequencer RTL held at the end of training on the lane's
-model at each corner are listed below, from the CI run of commit d139ae6 (lane
-bench, RTL on a model built from schematic pre-runs). No step was flagged at
-any corner. The phase error is the distance of each phase's trained sampling
-instant from the centre of its own eye in the transistor lane.
+model at each corner are listed below, from the clean-clone CI run of commit
+0957d7a (lane bench, RTL on a model built from schematic pre-runs). No step
+was flagged at any corner. The phase error is the distance of each phase's
+trained sampling instant from the centre of its own eye in the transistor
+lane.
 
-.. list-table:: Trained codes, CI run of commit d139ae6
+.. list-table:: Trained codes, CI run of commit 0957d7a
    :header-rows: 1
 
    * - Corner
@@ -803,26 +828,34 @@ instant from the centre of its own eye in the transistor lane.
      - Phase error clk0, clk180 (ps)
    * - tt
      - 14/14
-     - 65
-     - 90, 107, 156, 132, 111, 134
-     - 0.23, 2.97
+     - 40
+     - 95, 107, 160, 132, 113, 139
+     - 0.29, 0.58
    * - ss_hot
      - 26/26
-     - 107
-     - 92, 107, 154, 134, 110, 133
-     - 2.44, 2.61
+     - 24
+     - 98, 105, 158, 137, 112, 137
+     - 0.30, 0.77
    * - ff_cold
      - 4/4
-     - 45
-     - 91, 110, 154, 131, 113, 134
-     - 0.19, 1.87
+     - 28
+     - 96, 110, 158, 132, 114, 139
+     - 2.23, 1.49
 
-The blocks bench finds its own trim codes with the Python reference search
-from code 0 on the replica voltage tables. In the same run it ended at 15/15,
-26/26 and 5/6, one code above the RTL at tt, the same as the RTL at ss_hot,
-and one and two codes above it at ff_cold. The termination row of section 5 is
-measured at those codes, and the termination at the codes that the RTL held
-was not measured.
+The training trace below shows the delay code and the six threshold codes
+against logic cycles while the sequencer RTL trains on the model case
+``ss_hot_long`` under ``tests/cases/model`` (written by ``make model-cases``
+from the lane's pre-runs at ss_hot), made by ``make training-plot``. The
+offset walks come first, then the termination steps (not shown), the middle
+sweep, the coarse scan, the outer sweeps, the fine scan and the final sweeps.
+The lane bench writes the same plot of its own training as ``training.png``.
+
+.. image:: ../plots/training_ss_hot.png
+
+The blocks bench finds its own trim codes with the Python reference search on
+the replica voltage tables, and the termination row of section 5 is measured
+at those codes (15/15 at tt in the same run). The termination at the codes
+that the RTL held was not measured.
 
 The offsets, trim codes and G of each slicer are listed below, from the same
 run. They belong to the lane's one mismatch seed and are referred to each
@@ -830,13 +863,13 @@ slicer's data input. The offset before trim is the data input at which the
 slicer trips with its threshold at code 128, measured through the mission
 path. The offset after trim is read off the slicer's trip table at the code
 where the sequencer's one-code walk from code 128 stops on that table, and was
-not measured again on transistors. G is the slope of the trip table against
-the DAC voltage over the span of its three trip points. The threshold error
-takes the trained threshold from the same table against the centre of the
-slicer's own eye in the transistor lane, so it cannot show an error of the
-table itself.
+not measured again on transistors in this bench (the mismatch bench measures
+it for 48 slicers). G is the slope of the trip table against the DAC voltage
+over the span of its three trip points. The threshold error takes the trained
+threshold from the same table against the centre of the slicer's own eye in
+the transistor lane.
 
-.. list-table:: Slicer offsets and G, CI run of commit d139ae6 (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
+.. list-table:: Slicer offsets and G, CI run of commit 0957d7a (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
    :header-rows: 1
 
    * - Corner
@@ -848,141 +881,135 @@ table itself.
      - Threshold error (mV)
    * - tt
      - 0
-     - 118
-     - 24.2
-     - -1.04
-     - 2.74
-     - 3.58
+     - 119
+     - 27.8
+     - -0.40
+     - 3.68
+     - 2.07
    * - tt
      - 1
      - 109
-     - 65.7
-     - -1.11
-     - 4.29
-     - 1.93
+     - 66.9
+     - -2.41
+     - 4.37
+     - 3.20
    * - tt
      - 2
      - 141
-     - -28.7
-     - 0.71
-     - 3.42
-     - 0.11
+     - -37.1
+     - 0.47
+     - 3.89
+     - 4.45
    * - tt
      - 3
-     - 158
-     - -67.0
-     - 0.46
-     - 2.75
-     - 3.17
+     - 156
+     - -84.6
+     - 2.29
+     - 3.90
+     - 0.68
    * - tt
      - 4
-     - 113
-     - 54.1
-     - -1.09
-     - 4.32
-     - 4.26
+     - 114
+     - 46.4
+     - -1.08
+     - 4.06
+     - 0.40
    * - tt
      - 5
-     - 121
-     - 21.9
-     - -0.29
-     - 4.52
-     - 1.93
+     - 122
+     - 20.3
+     - -1.04
+     - 4.19
+     - 2.31
    * - ss_hot
      - 0
-     - 116
-     - 28.6
-     - -0.14
-     - 2.76
-     - 1.88
+     - 118
+     - 28.1
+     - -2.41
+     - 3.77
+     - 2.29
    * - ss_hot
      - 1
      - 108
-     - 67.6
-     - -0.95
-     - 4.36
-     - 1.86
+     - 68.7
+     - -2.45
+     - 4.47
+     - 5.18
    * - ss_hot
      - 2
-     - 140
-     - -26.5
-     - 0.94
-     - 3.61
-     - 0.11
+     - 142
+     - -38.3
+     - 0.87
+     - 3.99
+     - 0.99
    * - ss_hot
      - 3
      - 157
-     - -63.3
-     - 0.13
-     - 2.78
-     - 1.60
+     - -86.0
+     - 1.06
+     - 3.96
+     - 2.02
    * - ss_hot
      - 4
-     - 111
-     - 52.3
-     - -3.37
-     - 4.04
-     - 0.51
+     - 113
+     - 47.1
+     - -2.14
+     - 4.14
+     - 0.27
    * - ss_hot
      - 5
-     - 119
-     - 23.3
-     - -2.63
-     - 4.16
-     - 1.11
+     - 122
+     - 20.4
+     - -0.54
+     - 4.24
+     - 0.80
    * - ff_cold
      - 0
-     - 118
-     - 27.2
-     - -0.74
-     - 2.98
-     - 2.25
+     - 119
+     - 27.7
+     - -1.77
+     - 3.69
+     - 0.89
    * - ff_cold
      - 1
      - 110
-     - 77.8
-     - -3.76
-     - 5.17
-     - 1.47
+     - 65.6
+     - -2.90
+     - 4.29
+     - 0.95
    * - ff_cold
      - 2
-     - 140
-     - -30.6
-     - 2.03
-     - 3.85
-     - 3.68
+     - 141
+     - -37.2
+     - 2.60
+     - 3.84
+     - 3.41
    * - ff_cold
      - 3
-     - 155
-     - -72.0
-     - 1.45
-     - 3.16
-     - 3.15
+     - 154
+     - -85.2
+     - 1.10
+     - 3.97
+     - 1.18
    * - ff_cold
      - 4
      - 114
-     - 56.2
-     - -1.18
-     - 4.51
-     - 1.93
+     - 45.8
+     - -2.85
+     - 3.98
+     - 0.53
    * - ff_cold
      - 5
      - 122
-     - 21.1
-     - -0.14
-     - 4.79
-     - 2.01
+     - 20.3
+     - -1.75
+     - 4.12
+     - 5.14
 
-The worst offset after trim is 1.11, 3.37 and 3.76 mV at tt, ss_hot and
-ff_cold, and the worst before trim 67.0, 67.6 and 77.8 mV. G ranges from 2.74
-to 5.17. Slicers 0 and 3 lie below the architecture's 3.5 at every corner, and
-slicer 2 at tt. At tt 21 of the 23 symbol errors are a level 2 that the clk180
-upper slicer (slicer 5) decided as 3, and the other two are the same error on
-the clk0 upper slicer (slicer 2), although the table thresholds of those
-slicers lie 1.9 and 0.1 mV from their eye centres. The three-point tables
-were brought in because a trip run at the codes of an earlier run, recorded
-in the lane design note, found the clk0 upper slicer still deciding 0 with
-74 mV at its data input, where its two-point table gave 55 mV (schematic).
+The worst offset after trim is 2.41, 2.45 and 2.90 mV at tt, ss_hot and
+ff_cold, and the worst before trim 84.6, 86.0 and 85.2 mV. G of this seed ranges
+from 3.68 to 4.47. The lane carried PRBS15 with no symbol error at any corner
+with these codes.
 
 8. Model
 ========
