@@ -194,8 +194,7 @@ trip points measured on transistors through the real path (pad source, CTLE,
 rx_calmux, rx_thsel on rx_ladder): one at code 128, one at a second code
 aimed 50 mV from the first toward zero at the data input, and one at a third
 code where the slicer works (45 mV out for the outer slicers, zero for the
-middle ones). The CI run of commit d139ae6 in sections 5 to 8 takes all three
-points.
+middle ones).
 
 3. Blocks and ports
 ===================
@@ -514,8 +513,7 @@ the CI run of commit 9a0e4bc with the same fit. Every figure is from
 schematic simulation except the margins (model) and the logic rows (RTL in
 Icarus). Each corner of the lane compares 512 PAM4 symbols (1,024 bits),
 and ngspice's devices carry no noise in transient, so a short run proves no
-low error rate. Sections 6 to 8 still give the CI run of commit d139ae6,
-before this revision's slicer, CTLE, clock receiver and delay line.
+low error rate. Sections 6 to 8 give the same CI run.
 
 .. list-table:: Figures by corner, this revision (runs named above)
    :header-rows: 1
@@ -1016,10 +1014,10 @@ with these codes.
 
 The statistical-eye model and the link model take pulse responses and tables
 from transistor runs at the corner and run no simulation themselves. Their
-assumptions are listed below with the figures behind them in the CI run of
-commit d139ae6.
+assumptions are listed below with the figures behind them in the
+clean-clone CI run of commit 0957d7a.
 
-.. list-table:: Model assumptions, CI run of commit d139ae6
+.. list-table:: Model assumptions, CI run of commit 0957d7a
    :header-rows: 1
    :widths: 16 48 36
 
@@ -1029,7 +1027,7 @@ commit d139ae6.
    * - Input noise
      - Gaussian at the slicer input, from a ``.noise`` run of the
        termination, CTLE and muxes from 10 MHz to 40 GHz (schematic)
-     - 1.41, 1.84 and 1.08 mV rms at tt, ss_hot and ff_cold
+     - 1.54, 1.94 and 1.25 mV rms at tt, ss_hot and ff_cold
    * - Random jitter
      - Gaussian on each clock edge, shared by the three slicers of a phase
      - 0.3 ps rms, 2.11 ps at 7.03 sigma
@@ -1042,11 +1040,11 @@ commit d139ae6.
      - time from the TX clock edge that clocks a sample to the launch of the
        symbol it samples, from the anchors in the lane and from the line's
        delay at mid-code plus 40 ps in the blocks bench
-     - 194, 259 and 149 ps (lane), 212, 271 and 174 ps (blocks)
+     - 207, 276 and 156 ps (lane), 238, 299 and 195 ps (blocks)
    * - Pulse response
      - 14 cursors from two UI before the peak, fitted to the slicer input of
        the lane's front run or the blocks bench's pulse run
-     - long-trace residue 2.60, 2.91 and 2.74 mV rms (lane)
+     - long-trace residue 3.38, 3.31 and 2.55 mV rms (lane), fitted from symbol 48 of the front run
    * - Compression
      - the fitted curve of the CTLE output, applied to the noise-free sum
        before the noise
@@ -1069,7 +1067,7 @@ eye before its BER is read. The distance is that from the trained phase to the
 nearer 1e-12 contour of the worst slicer, and it is zero where the BER at the
 trained phase is already above 1e-12.
 
-.. list-table:: Margin budget, CI run of commit d139ae6 (blocks bench, model)
+.. list-table:: Margin budget, CI run of commit 0957d7a (blocks bench, model)
    :header-rows: 1
    :widths: 28 12 10 10 10 10 10 10
 
@@ -1083,43 +1081,43 @@ trained phase is already above 1e-12.
      - short ff_cold
    * - Distance to the 1e-12 contour
      - ps
-     - 0
-     - 0
-     - 13.23
-     - 8.07
-     - 0
-     - 19.34
+     - 0.00
+     - 0.00
+     - 10.52
+     - 0.00
+     - 0.00
+     - 15.42
    * - Half a delay step
      - ps
-     - 2.07
-     - 3.15
-     - 1.22
-     - 2.07
-     - 3.15
-     - 1.22
+     - 0.73
+     - 0.96
+     - 0.71
+     - 0.73
+     - 0.96
+     - 0.71
    * - Duty-cycle error
      - ps
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
    * - Centring error of the scan
      - ps
-     - 4.14
-     - 6.30
-     - 2.43
-     - 4.14
-     - 6.30
-     - 2.43
+     - 1.46
+     - 1.92
+     - 1.43
+     - 1.46
+     - 1.92
+     - 1.43
    * - clk0 to clk180 spacing error
      - ps
-     - 0.59
-     - 2.03
-     - 0.16
-     - 1.22
-     - 1.77
+     - 0.75
+     - 0.38
+     - 0.31
+     - 0.60
+     - 0.81
      - 0.31
    * - Random jitter, 7.03 sigma
      - ps
@@ -1131,28 +1129,28 @@ trained phase is already above 1e-12.
      - 2.11
    * - Timing terms in all
      - ps
-     - 9.92
-     - 14.58
-     - 6.92
-     - 10.55
-     - 14.32
-     - 7.07
+     - 6.05
+     - 6.38
+     - 5.56
+     - 5.90
+     - 6.81
+     - 5.56
    * - Input noise, 7.03 sigma
      - mV
-     - 9.91
-     - 12.97
-     - 7.62
-     - 9.91
-     - 12.97
-     - 7.62
+     - 10.86
+     - 13.61
+     - 8.78
+     - 10.86
+     - 13.61
+     - 8.78
    * - Half a referred LSB
      - mV
-     - 2.02
-     - 2.03
-     - 2.04
-     - 2.02
-     - 2.03
-     - 2.04
+     - 2.39
+     - 2.46
+     - 2.38
+     - 2.39
+     - 2.46
+     - 2.38
    * - Trim residue
      - mV
      - 1.59
@@ -1163,27 +1161,30 @@ trained phase is already above 1e-12.
      - 1.59
    * - Decision memory
      - mV
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
    * - Margin
      - UI
-     - -0.317
-     - -0.467
-     - 0.202
-     - -0.079
-     - -0.458
-     - 0.392
+     - -0.194
+     - -0.204
+     - 0.159
+     - -0.189
+     - -0.218
+     - 0.315
 
-The vertical terms take 27 mV at tt, 33 mV at ss_hot and 23 mV at ff_cold from
-each eye, both sides together, where the lane's transistor eyes are 37.3, 25.6
-and 37.8 mV high. The margin is twice the distance minus the timing terms,
-over one UI, so where the BER is above 1e-12 at the trained phase it is minus
-twice the timing terms over one UI. The RTL flagged no
-training step on either model at any corner.
+The vertical terms take 30 mV at tt, 35 mV at ss_hot and 26 mV at ff_cold
+from each eye, both sides together, where the lane's transistor eyes are
+43.7, 28.7 and 41.3 mV high. The margin is twice the distance minus the
+timing terms, over one UI, so where the BER is above 1e-12 at the trained
+phase it is minus twice the timing terms over one UI. The RTL flagged no
+training step on either model at any corner. In this run the blocks bench
+fitted its pulses from symbol 48. With the fit from symbol 24 (commit
+330880c), the short trace's margin at tt is 0.332 UI against
+-0.189 here, and the long trace's moves by under 0.001 UI.
 
 9. Open items
 =============
