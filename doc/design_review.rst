@@ -47,7 +47,7 @@ Where that run is not built yet, the entry says so, and the item stands in
      - ``tests/test_training.py`` (stuck-at-0 and stuck-at-1 streams),
        ``tests/test_rtl.py`` (the RTL checker on a dead stream) and the
        ``logic`` bench cases ``dead_stream`` and ``stuck_slicer``, both
-       passed in the CI run of commit 937e222.
+       passed in the CI run of commit 0957d7a.
    * - R3
      - Spreading every R and C moved the bench reference to 120 ohm and the
        channel impedance, so the termination trimmed to the wrong value
@@ -57,9 +57,9 @@ Where that run is not built yet, the entry says so, and the item stands in
        ``rspread`` and ``cspread``. The reference resistor, the channel
        ladders and bench source impedances are fixed.
      - ``blocks`` bench, ``termination`` row at every corner, with the trim
-       codes printed per corner: 49.6, 49.5 and 49.2 ohm at codes 15/15,
-       26/26 and 5/6 at tt, ss_hot and ff_cold in the CI run of commit
-       937e222 (schematic).
+       codes printed per corner: 50.1, 49.9 and 49.2 ohm at codes 14/15,
+       25/26 and 5/6 at tt, ss_hot and ff_cold in the CI run of commit
+       0957d7a (schematic).
    * - R4
      - With the reference and both replica legs on one node the searches
        stopped at 65 and 135 ohm and both flags fired, and the replicas drew
@@ -71,8 +71,8 @@ Where that run is not built yet, the entry says so, and the item stands in
        ``term_dn_flag``); ``logic`` bench cases ``rref_low`` and
        ``rref_high`` (reference beyond the trim range on each side); the lane
        runs with ``cal_en`` low and prints the termination supply. In the CI
-       run of commit 937e222 both flags were 0 at every corner, both
-       reference cases passed, and the data termination drew 2.42 mW at tt
+       run of commit 0957d7a both flags were 0 at every corner, both
+       reference cases passed, and the data termination drew 2.41 mW at tt
        (schematic).
    * - R5
      - The model knew the delay step but not where each code samples, nor
@@ -86,9 +86,9 @@ Where that run is not built yet, the entry says so, and the item stands in
      - ``lane`` bench, rows ``lane_phase_error`` and
        ``lane_threshold_error``, and ``instant_error_phase0_ps`` and
        ``instant_error_phase1_ps`` (table against the lane's own edges). In
-       the CI run of commit 937e222 the phase error was 2.95, 2.55 and
-       1.84 ps and the threshold error 3.24, 2.98 and 3.65 mV at tt, ss_hot
-       and ff_cold, and the table instants lay within 0.73 ps of the lane's
+       the CI run of commit 0957d7a the phase error was 0.58, 0.77 and
+       2.23 ps and the threshold error 4.45, 5.18 and 5.14 mV at tt, ss_hot
+       and ff_cold, and the table instants lay within 1.04 ps of the lane's
        edges (schematic).
    * - R6
      - The lane ran without mismatch, so the offset-cancelled comparison was
@@ -97,10 +97,11 @@ Where that run is not built yet, the entry says so, and the item stands in
      - Every input device of the lane carries one fixed seed (15 mV sigma).
        The lane bench trims the six slicers on the DAC and prints each
        offset before and after trim.
-     - ``lane`` bench at every corner. In the CI run of commit 937e222 the
-       worst offset was 67.0, 67.6 and 77.8 mV before trim and 2.69, 2.74
-       and 3.80 mV after trim at tt, ss_hot and ff_cold, the latter read off
-       each slicer's trip table (schematic).
+     - ``lane`` bench at every corner. In the CI run of commit 0957d7a the
+       worst offset was 84.6, 86.0 and 85.2 mV before trim and 2.41, 2.45
+       and 2.90 mV after trim at tt, ss_hot and ff_cold, the latter read off
+       each slicer's trip table (schematic). The ``mismatch`` bench measures
+       48 slicers on transistors (L1).
    * - R7
      - A 6-bit delay could not hold 2.5 ps steps at ss_hot and 70 ps at
        ff_cold, and a 70 ps scan centred straddling eyes badly.
@@ -108,8 +109,8 @@ Where that run is not built yet, the entry says so, and the item stands in
      - 7-bit switched-load delay, designed for at least 110 ps at ff_cold
        and at most 2.0 ps a step at ss_hot.
      - ``blocks`` bench, ``delay_step`` and ``delay_range`` rows at every
-       corner. In the CI run of commit 937e222 the largest step was 4.14,
-       6.30 and 2.43 ps and the range 108.0, 143.2 and 84.6 ps at tt, ss_hot
+       corner. In the CI run of commit 0957d7a the largest step was 1.46,
+       1.92 and 1.43 ps and the range 98.6, 97.0 and 100.1 ps at tt, ss_hot
        and ff_cold (schematic).
    * - R8
      - Without a margin budget an eye that just meets 0.30 UI and 20 mV
@@ -119,19 +120,23 @@ Where that run is not built yet, the entry says so, and the item stands in
        most 1 ps, noise from a ``.noise`` run.
      - ``blocks`` bench, rows ``margin_long`` and ``margin_short``, with
        each budget term printed, the noise from ``benches/lane/noise.sp``.
-       In the CI run of commit 937e222 the margins were -0.317, -0.467 and
-       -0.222 UI (long) and -0.079, -0.458 and -0.226 UI (short) at tt,
-       ss_hot and ff_cold (model estimate), with 1.41, 1.84 and 1.08 mV rms
-       of noise (schematic).
+       In the CI run of commit 0957d7a the margins were -0.194, -0.204 and
+       0.159 UI (long) and -0.189, -0.218 and 0.315 UI (short) at tt,
+       ss_hot and ff_cold (model estimate), with 1.54, 1.94 and 1.25 mV rms
+       of noise (schematic). Both rows stand in ``signoff/pending``.
    * - R9
      - The DAC range left out the CTLE offset, the common-mode error and the
        wider swing at ff_cold, and closed at no corner with G = 2.
      - medium
      - G between 3 and 4, with the range inequality written with every term.
      - ``lane`` bench prints G, the offset codes and the trained codes of
-       each slicer. In the CI run of commit 937e222 G ranged from 2.75 to
-       5.17 over the six slicers and three corners (schematic). The mismatch
-       bench with its ``codes_left`` figure is not built yet.
+       each slicer, and the ``mismatch`` bench the smallest G and the codes
+       left at each end of the DAC over 48 slicers. In the CI run of commit
+       0957d7a G of the lane's seed ranged from 3.68 to 4.47 (schematic).
+       Over 48 slicers at least 57, 55 and 59 codes were left below and 60,
+       57 and 63 above at tt, ss_hot and ff_cold (mismatch bench, ss_hot on
+       commit 330880c), and the smallest G was 3.39, 3.56 and 3.37 (row
+       ``slicer_gain``, pending).
    * - R10
      - The lane re-ran the whole blocks bench and ran near the 30-minute
        limit.
@@ -140,10 +145,11 @@ Where that run is not built yet, the entry says so, and the item stands in
        CPU seconds against the budget of the architecture, and no fault is
        aimed at a lane row.
      - CI wall time, printed by ``.ci/run``, and the stretch rows
-       ``lane_cpu``, ``blocks_cpu`` and ``logic_cpu``. The CI run of commit
-       937e222 took 2,057 s, with the lane at 3,936 to 4,358 CPU seconds a
-       corner against 3,780, the blocks bench at 637 to 682 against 600 and
-       the logic bench at 132 against 180.
+       ``lane_cpu``, ``blocks_cpu``, ``mismatch_cpu``, ``short_cpu`` and
+       ``logic_cpu``. The four faults are aimed at the logic bench, the flow
+       bench and the short ``pulse`` bench. The CI run of commit 0957d7a took
+       92 minutes, with the lane at 5,230 to 6,010 CPU seconds a corner
+       against 3,780 (``cpu_budget`` in ``signoff/pending``).
 
 2. Cases from the second reading
 ================================
@@ -166,43 +172,47 @@ what the design does about it now.
        whole 32,767-bit period. The RTL checker does the same
        (``tests/test_rtl.py``), and the ``logic`` case ``clean_period`` runs a
        whole period after training with no error, as it did in the CI run of
-       commit 937e222.
+       commit 0957d7a.
    * - S2
      - Jumping the delay code from the end of a scan to its centre shortens
        the period of the clock that runs the logic.
      - The sequencer moves the delay code one step per logic cycle toward
        any new value (``rtl/delay_slew.sv``), checked by the ``logic`` case
-       ``delay_move``, which passed in the CI run of commit 937e222. A code
+       ``delay_move``, which passed in the CI run of commit 0957d7a. A code
        change on a running clock has not been simulated on transistors.
    * - S3
      - Demux outputs change on the clock edges on which the logic captures
        them.
-     - The demux loads its word on clk2 retimed by its own clock. In a lane
-       run at tt the words of a clk0 and a clk180 demux changed 92 to 158 ps
-       before the nearest clk1 edge. The lane bench
-       captures the words on both clk1 edges as the logic will. The input
-       delays of the logic's timing are not built yet.
+     - The demux loads its word on clk2 retimed by its own clock, and the
+       lane bench captures the words on both clk1 edges as the logic will
+       and prints when they change (``word_change_early_ps`` and
+       ``word_change_late_ps``). On the segment waveforms of the CI run of
+       commit 0957d7a the words changed 330.8 to 429.2 ps after the clk1
+       edge that they follow, so 71 ps before the next edge at ss_hot,
+       short of the 100 ps that the architecture asks for
+       (``demux_word_window`` in ``signoff/pending``). Those delays are the
+       logic's input delays in the ``flow`` bench's constraints.
    * - S4
      - With a delay range just above one UI a wide eye touches one end of
        the scan at every skew, and the scan flagged a healthy link.
      - The reference scan and the RTL scan take the widest run even when it
        touches an end, and report that they did. The ``logic`` cases with the
        initial skew swept over one UI cover it, and all four passed in the CI
-       run of commit 937e222.
+       run of commit 0957d7a.
    * - S5
      - The energy row counted one sixteenth of the clock wire and hid a miss.
      - ``energy_pj_per_bit`` counts the whole forwarded-clock driver and its
        termination. The 16-lane share is printed beside it as
-       ``energy_share16_pj_per_bit``. In the CI run of commit 937e222 they
-       were 0.323 and 0.197 pJ/bit at tt (schematic).
+       ``energy_share16_pj_per_bit``. In the CI run of commit 0957d7a they
+       were 0.304 and 0.179 pJ/bit at tt (schematic).
    * - S6
      - The spacing error between the two sampling phases was left out of the
        timing margin.
      - The lane bench measures the sampling instants of both phases for every
        delay code and prints the phase error of each. The model subtracts the
        clk0 to clk180 spacing error at the trained code from its timing
-       margin (``blocks`` bench, ``margin_*_spacing_ps``), 0.16 to 2.03 ps
-       over both traces and the three corners in the CI run of commit 937e222
+       margin (``blocks`` bench, ``margin_*_spacing_ps``), 0.31 to 0.81 ps
+       over both traces and the three corners in the CI run of commit 0957d7a
        (model).
 
 3. Findings on the first lane
@@ -303,17 +313,17 @@ are entered below with what the lane does about each now.
        (``spice/rx_slice.sp``) are hand-written, and the sampling instants
        are placed by anchors measured in the whole lane deck.
      - ``lane`` bench, ``instant_error_phase*_ps`` and
-       ``lane_phase_error``. In the CI run of commit 937e222 the instants lay
-       within 0.73 ps of the lane's own edges and the trained phase within
-       2.95 ps of the eye centre (schematic).
+       ``lane_phase_error``. In the CI run of commit 0957d7a the instants lay
+       within 1.04 ps of the lane's own edges and the trained phase within
+       2.23 ps of the eye centre (schematic).
    * - L6
      - One clk0 eye judged the thresholds of all six slicers.
      - medium
      - The lane measures the eye of each phase at its own slicer input over
        all segments, and judges each slicer against its own phase's eye.
      - ``lane`` bench, ``eye_phase*`` and ``threshold_error_mv_*``. The
-       worst threshold error was 3.24, 2.98 and 3.65 mV at tt, ss_hot and
-       ff_cold in the CI run of commit 937e222 (schematic).
+       worst threshold error was 4.45, 5.18 and 5.14 mV at tt, ss_hot and
+       ff_cold in the CI run of commit 0957d7a (schematic).
    * - L7
      - Without the sign-off files the benches wrote their own, a short
        waveform was read past its end, and the flags were judged by no row.
@@ -323,7 +333,7 @@ are entered below with what the lane does about each now.
        and the flags have rows.
      - ``tests/test_deck.py``; rows ``lane_flags``, ``term_up_flag`` and
        ``term_dn_flag``, all 0 at every corner in the CI run of commit
-       937e222.
+       0957d7a.
    * - L8
      - CTLE gain 0.56 to 0.64, peaking at 14 to 20 GHz, dividers drawing
        most of its current.
@@ -353,8 +363,10 @@ are entered below with what the lane does about each now.
        every run now has an hour and the benches' time-outs are 90 to 115
        minutes.
      - ``cpu_seconds`` of each bench and the stretch rows ``lane_cpu``,
-       ``blocks_cpu`` and ``logic_cpu``. In the CI run of commit 937e222 the
-       lane took 3,936 to 4,358 CPU seconds a corner (66 to 73 minutes).
+       ``blocks_cpu`` and ``logic_cpu``. In the CI run of commit 0957d7a the
+       lane took 5,230 to 6,010 CPU seconds a corner (87 to 100 minutes), of
+       which the 4 ns warm-up is about a third of each segment
+       (``cpu_budget`` in ``signoff/pending``).
    * - L10
      - The bias resistor of clk_rx costs 0.7 ps of duty cycle.
      - low
