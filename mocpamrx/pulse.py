@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# pulse.py: model eyes from the pulse runs at one corner
+# ---------------------------------------------------------------------------
+import math
+import sys
+
+import numpy as np
+
+from . import blocks, deck, extract, lane, measure, model
+from .link import UI
+from .spice import SpiceError
+
+# The lane's model agreement judges the same stretch of the same PRBS15.
+EYE_SYMBOLS = lane.WARM + lane.CHECKED
+EYE_FIRST   = lane.WARM
+
+
+# ---------------------------------------------------------------------------
+# Noise-free eye of one fit
+# ---------------------------------------------------------------------------
+
+def fit_case(fit):
+    """The pulse, mid level and compression curve of one link fit, as the
+    model's waveform functions read them."""
+    (pulse, mid, _), compression = fit
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
+        raise ValueError("the pulse fit is not a finite table")
+    if pulse.max() <= 0:
+        raise ValueError("the pulse fit has no positive peak")
+    if not math.isfinite(float(mid)):
+        raise ValueError("the mid level is not finite")
+    inputs, outputs = lane.compression_table(*compression)
+    return {
+        "ui_s": UI,
+        "pulse_dt_s": UI / extract.PER_UI,
+        "pulse_v": pulse,
+        "mid_v": float(mid),
+        "compression_in_v": np.asarray(inputs),
+        "compression_out_v": np.asarray(outputs),
+    }
+
+
+def fit_eye(fit, levels, first=EYE_FIRST):
+    """Pam4Eye of the model's noise-free waveform for these levels, from
+    symbol first on, at the phase of the largest worst-eye height."""
+    case = fit_case(fit)
+    levels = np.asarray(levels)
+    t, x = model.slicer_waveform(case, levels)
+    guess = first * UI + model.peak_time(case)
+    keep = t >= guess - UI
+    centre = measure.align_eye(t[keep], x[keep], levels[first:], UI, guess, 1)
+    return measure.eye_pam4(t[keep], x[keep], levels[first:], UI, centre)
+
+
+def eye_figures(fits, levels):
+    out = {}
+    for trace in ("long", "short"):
+        if trace not in fits:
+            raise SpiceError(f"pulse: no fit of the {trace} trace")
+        eye = fit_eye(fits[trace], levels)
+        out[f"eye_{trace}_height_mv"] = eye.worst_height * 1e3
+        out[f"eye_{trace}_width_ui"] = eye.worst_width
+    return out
+
+
+def main():
+    ctx = lane.Context("pulse")
+    cpu_start = deck.cpu_seconds()
+    deck.signoff_files()
+
+    # trim codes from the calibration slicer, then both traces
+    term, _ = blocks.term_figures(ctx)
+    codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
+    fits = blocks.pulse_run(ctx, codes)
+
+    out = {"term_up_code": codes[0], "term_dn_code": codes[1],
+           "term_up_timeout": term["term_up_timeout"],
+           "term_dn_timeout": term["term_dn_timeout"]}
+    out.update(eye_figures(fits, lane.symbols(EYE_SYMBOLS)))
+    out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
+    for key, value in out.items():
+        print(f"{key} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
