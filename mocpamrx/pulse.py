@@ -10,9 +10,13 @@ from . import blocks, deck, extract, lane, measure, model
 from .link import UI
 from .spice import SpiceError
 
-# The lane's model agreement judges the same stretch of the same PRBS15.
-EYE_SYMBOLS = lane.WARM + lane.CHECKED
+# The eye is taken over one whole period of the lane's PRBS15, after WARM
+# symbols that only add their ISI. The 512 symbols of the lane's own eye
+# leave out patterns that close the long trace's eye by a further 3 mV at
+# ss_hot, and by 12 mV there on a long trace without the CTLE's boost.
+PRBS_PERIOD = 2**15 - 1
 EYE_FIRST   = lane.WARM
+EYE_SYMBOLS = EYE_FIRST + PRBS_PERIOD
 
 
 # ---------------------------------------------------------------------------
