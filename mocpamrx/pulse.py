@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, deck, extract, lane, measure, model
+from . import blocks, calibration, deck, extract, lane, measure, model
 from .link import UI
 from .spice import SpiceError
 
@@ -74,13 +74,12 @@ def main():
     deck.signoff_files()
 
     # trim codes from the calibration slicer, then both traces
-    term, _ = blocks.term_figures(ctx)
-    codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
-    fits = blocks.pulse_run(ctx, codes)
+    _, up, down, _ = calibration.calibrate(ctx.folder / "cal", blocks.nominal_mismatch(),
+                                           ctx.vdd)
+    fits = blocks.pulse_run(ctx, (up.code, down.code))
 
-    out = {"term_up_code": codes[0], "term_dn_code": codes[1],
-           "term_up_timeout": term["term_up_timeout"],
-           "term_dn_timeout": term["term_dn_timeout"]}
+    out = {"term_up_code": up.code, "term_dn_code": down.code,
+           "term_up_timeout": int(up.timed_out), "term_dn_timeout": int(down.timed_out)}
     out.update(eye_figures(fits, lane.symbols(EYE_SYMBOLS)))
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
