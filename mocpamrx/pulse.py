@@ -13,7 +13,7 @@ from .spice import SpiceError
 # The eye is taken over one whole period of the lane's PRBS15, after WARM
 # symbols that only add their ISI. The 512 symbols of the lane's own eye
 # leave out patterns that close the long trace's eye by a further 3 mV at
-# ss_hot, and by 12 mV there on a long trace without the CTLE's boost.
+# ss_hot, and by several times that on a trace that is poorly equalised.
 PRBS_PERIOD = 2**15 - 1
 EYE_FIRST   = lane.WARM
 EYE_SYMBOLS = EYE_FIRST + PRBS_PERIOD
