@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# pulse.py: model eyes from the pulse runs at one corner
+# ---------------------------------------------------------------------------
+import math
+import sys
+
+import numpy as np
+
+from . import blocks, calibration, deck, extract, lane, measure, model
+from .link import UI
+from .spice import SpiceError
+
+# The eye is taken over one whole period of the lane's PRBS15, after WARM
+# symbols that only add their ISI. The 512 symbols of the lane's own eye
+# leave out patterns that close the long trace's eye by a further 3 mV at
+# ss_hot, and by several times that on a trace that is poorly equalised.
+PRBS_PERIOD = 2**15 - 1
+EYE_FIRST   = lane.WARM
+EYE_SYMBOLS = EYE_FIRST + PRBS_PERIOD
+
+
+# ---------------------------------------------------------------------------
+# Noise-free eye of one fit
+# ---------------------------------------------------------------------------
+
+def fit_case(fit):
+    """The pulse, mid level and compression curve of one link fit, as the
+    model's waveform functions read them."""
+    (pulse, mid, _), compression = fit
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
+        raise ValueError("the pulse fit is not a finite table")
+    if pulse.max() <= 0:
+        raise ValueError("the pulse fit has no positive peak")
+    if not math.isfinite(float(mid)):
+        raise ValueError("the mid level is not finite")
+    inputs, outputs = lane.compression_table(*compression)
+    return {
+        "ui_s": UI,
+        "pulse_dt_s": UI / extract.PER_UI,
+        "pulse_v": pulse,
+        "mid_v": float(mid),
+        "compression_in_v": np.asarray(inputs),
+        "compression_out_v": np.asarray(outputs),
+    }
+
+
+def fit_eye(fit, levels, first=EYE_FIRST):
+    """Pam4Eye of the model's noise-free waveform for these levels, from
+    symbol first on, at the phase of the largest worst-eye height."""
+    case = fit_case(fit)
+    levels = np.asarray(levels)
+    t, x = model.slicer_waveform(case, levels)
+    guess = first * UI + model.peak_time(case)
+    keep = t >= guess - UI
+    centre = measure.align_eye(t[keep], x[keep], levels[first:], UI, guess, 1)
+    return measure.eye_pam4(t[keep], x[keep], levels[first:], UI, centre)
+
+
+def eye_figures(fits, levels):
+    out = {}
+    for trace in ("long", "short"):
+        if trace not in fits:
+            raise SpiceError(f"pulse: no fit of the {trace} trace")
+        eye = fit_eye(fits[trace], levels)
+        out[f"eye_{trace}_height_mv"] = eye.worst_height * 1e3
+        out[f"eye_{trace}_width_ui"] = eye.worst_width
+    return out
+
+
+def main():
+    ctx = lane.Context("pulse")
+    cpu_start = deck.cpu_seconds()
+    deck.signoff_files()
+
+    # trim codes from the calibration slicer, then both traces
+    _, up, down, _ = calibration.calibrate(ctx.folder / "cal", blocks.nominal_mismatch(),
+                                           ctx.vdd)
+    fits = blocks.pulse_run(ctx, (up.code, down.code))
+
+    out = {"term_up_code": up.code, "term_dn_code": down.code,
+           "term_up_timeout": int(up.timed_out), "term_dn_timeout": int(down.timed_out)}
+    out.update(eye_figures(fits, lane.symbols(EYE_SYMBOLS)))
+    out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
+    for key, value in out.items():
+        print(f"{key} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
