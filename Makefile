@@ -9,7 +9,7 @@ CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 PATTERN ?= PRBS15
 
-.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk doubled training-plot clean
+.PHONY: all venv test lane blocks logic pulse logic-cases model-cases channel plots signoff crossed walk doubled training-plot clean
 
 all: test
 
@@ -33,6 +33,9 @@ blocks: venv
 
 logic: venv
 	$(RUN) signoff sim $(CONFIG) logic
+
+pulse: venv
+	$(RUN) signoff sim $(CONFIG) pulse --corner $(CORNER)
 
 signoff: venv
 	$(RUN) signoff run $(CONFIG)
