@@ -9,7 +9,7 @@ CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 PATTERN ?= PRBS15
 
-.PHONY: all venv test lane blocks logic logic-cases model-cases channel plots signoff crossed walk doubled clean
+.PHONY: all venv test lane blocks logic flow layout-plot logic-cases model-cases channel plots signoff crossed walk doubled clean
 
 all: test
 
@@ -33,6 +33,11 @@ blocks: venv
 
 logic: venv
 	$(RUN) signoff sim $(CONFIG) logic
+
+# stock OpenROAD flow of lane_logic on ASAP7, outside the repository
+FLOW := build/signoff/flow
+flow: venv
+	$(RUN) signoff sim $(CONFIG) flow --out $(FLOW)
 
 signoff: venv
 	$(RUN) signoff run $(CONFIG)
@@ -77,6 +82,10 @@ SIM     := build/signoff/pam4_lane.sim
 plots:
 	cp $(SIM).lane/spec/lane/tt/eye.png plots/eye_tt.png
 	cp $(SIM).blocks/spec/blocks/tt/bathtub.png plots/bathtub_tt.png
+
+# routed layout of the last make flow run, rendered by the flow bench
+layout-plot:
+	cp $(FLOW)/spec/flow/tt/layout.png plots/layout.png
 
 clean:
 	rm -rf build
