@@ -33,7 +33,7 @@ for name, (layer, colour) in LAYERS.items():
     node.name = name
     node.fill_color = colour
     node.frame_color = colour
-    node.dither_pattern = 1
+    node.dither_pattern = 0
     view.insert_layer(view.end_layers(), node)
 
 view.zoom_fit()
