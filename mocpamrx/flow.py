@@ -213,13 +213,22 @@ def plot(folder, results):
 
     run = f"flow bench, {commit()}, routed layout of {DESIGN}, {PLATFORM}"
     image = plt.imread(raw)
-    figure, axes = plt.subplots(figsize=(6, 6.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 5.3), dpi=100)
     axes.imshow(image)
     axes.set_axis_off()
     axes.set_title(run, fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "layout.png", metadata={"Description": run})
     plt.close(figure)
+
+    # A palette of a few colours keeps the picture small enough to commit.
+    from PIL import Image
+    from PIL.PngImagePlugin import PngInfo
+    info = PngInfo()
+    info.add_text("Description", run)
+    with Image.open(folder / "layout.png") as picture:
+        small = picture.convert("RGB").quantize(colors=16)
+    small.save(folder / "layout.png", optimize=True, pnginfo=info)
 
 
 def cpu_seconds():

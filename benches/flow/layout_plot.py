@@ -4,8 +4,8 @@
 # Run as: klayout -b -r layout_plot.py -rd gds=6_final.gds -rd png=layout.png
 import pya
 
-WIDTH  = 900
-HEIGHT = 900
+WIDTH  = 700
+HEIGHT = 700
 
 # routing layers of the ASAP7 GDS, datatype 0, and their colours
 LAYERS = {
