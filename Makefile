@@ -9,7 +9,7 @@ CONFIG  := signoff/pam4_lane.toml
 CORNER  ?= tt
 PATTERN ?= PRBS15
 
-.PHONY: all venv test lane blocks logic pulse logic-cases model-cases channel plots signoff crossed walk doubled training-plot clean
+.PHONY: all venv test lane blocks logic pulse flow flow-fault layout-plot logic-cases model-cases channel plots signoff crossed walk doubled training-plot clean
 
 all: test
 
@@ -36,6 +36,17 @@ logic: venv
 
 pulse: venv
 	$(RUN) signoff sim $(CONFIG) pulse --corner $(CORNER)
+
+# stock OpenROAD flow of lane_logic on ASAP7, outside the repository, judged
+# by its own configuration because it takes about 6,500 CPU seconds; the
+# second target plants the layout fault in a copy and runs the flow again
+FLOW_CONFIG := benches/flow/flow.toml
+FLOW        := build/signoff/flow
+flow: venv
+	$(RUN) signoff sim $(FLOW_CONFIG) flow --out $(FLOW)
+
+flow-fault: venv
+	$(RUN) signoff run $(FLOW_CONFIG) --only faults --out $(FLOW)-fault
 
 signoff: venv
 	$(RUN) signoff run $(CONFIG)
@@ -86,6 +97,10 @@ plots:
 
 training-plot: venv
 	$(RUN) python -m mocpamrx.plots training tests/cases/model/ss_hot_long.json plots/training_ss_hot.png
+
+# routed layout of the last make flow run, rendered by the flow bench
+layout-plot:
+	cp $(FLOW)/spec/flow/tt/layout.png plots/layout.png
 
 clean:
 	rm -rf build
