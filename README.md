@@ -75,23 +75,38 @@ symbols (1,024 bits), too few to show a low error rate.
 | Short-trace symbols compared                    | at least 256            | 256    | 256    | 256     | short    |
 | Logic bench failures / cases                    | 0 / at least 6          | 0 / 14 | n/a    | n/a     | logic    |
 | Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic    |
+| Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 33.7 / 0.680 | 28.5 / 0.617 | 37.8 / 0.653 | pulse |
+| Routing violations of the logic (flow, outside CI)  | 0                       | 0      | n/a    | n/a     | flow     |
+| Setup / hold slack, slow corner (ns, outside CI)     | at least 0 / 0          | -0.836 / 0.060 | n/a | n/a   | flow     |
+| Setup / hold slack, fast corner (ns, outside CI)     | at least 0 / 0          | 0.104 / 0.026 | n/a | n/a    | flow     |
 | CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,529  | 5,230  | 6,010   | lane     |
 | CPU seconds, blocks bench                       | at most 600 (stretch)   | 1,229  | 1,201  | 1,293   | blocks   |
 | CPU seconds, mismatch bench                     | at most 600 (stretch)   | 2,794  | 2,908  | 3,144   | mismatch |
 | CPU seconds, short bench                        | at most 360 (stretch)   | 3,134  | 3,014  | 3,438   | short    |
 | CPU seconds, logic bench                        | at most 180 (stretch)   | 121    | n/a    | n/a     | logic    |
+| CPU seconds, pulse bench                        | at most 300 (stretch)   | 291    | 285    | 237     | pulse    |
+| CPU seconds, flow                               | at most 900 (stretch)   | about 6,470 | n/a | n/a    | flow     |
 
 The margins at ff_cold are from the CI run of commit 9a0e4bc, whose blocks
-bench fitted its pulses from symbol 24 as this revision does. The block
-figures from each block's own deck (delay line, CTLE, clock receiver,
-slicer) are in the design notes under `doc/notes/`. The rows that miss
-stand in `signoff/pending` with their reasons: the two margins, the trimmed
-offset, the smallest G with mismatch and the flow rows, and, under keys of
-their own, the CPU budget, the four faults, the doubled wire loads, three
-misses at crossed corners outside sign-off and three targets of the
-architecture without a row (the delay line's step ratio and duty shift and
-the CTLE's peaking). `doc/datasheet.rst` gives the design, the training and
-the open items.
+bench fitted its pulses from symbol 24 as this revision does. The pulse rows
+are from the pulse bench on commit ed86b52 (model eye from schematic pulse
+runs), and the flow rows from the flow bench on commit 6b3c7d0 (routed
+layout of the logic, extracted parasitics, OpenSTA). The flow takes about
+6,500 CPU seconds, so it runs as `make flow` under its own configuration
+and not in CI. Three planted faults (a CTLE boost pin tied off, a slicer's
+threshold pair crossed, a Gray LSB decoded from the wrong slicer) run in
+every sign-off, and a fourth (a hold margin of the wrong sign) runs with
+`make flow-fault`. With every wire load doubled (`make doubled`) the lane
+and the short trace still carry PRBS15 with no error at every corner, and
+the short trace's margin at tt falls to 0.117 UI (datasheet, section 9).
+
+The rows that miss stand in `signoff/pending` with their reasons: the two
+margins, the trimmed offset, the smallest G with mismatch and the flow
+rows, and, under keys of their own, the CPU budget, the layout fault, the
+doubled wire loads, the demux word window, three misses at crossed corners
+outside sign-off and three targets of the architecture without a row (the
+delay line's step ratio and duty shift and the CTLE's peaking).
+`doc/datasheet.rst` gives the design, the training and the open items.
 
 ## Use
 
@@ -99,7 +114,7 @@ Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
 lines. In the CI run of commit 0957d7a it took 5,529 CPU seconds at tt, with
 up to four ngspice runs side by side, about 35 minutes of wall time alone on
-an idle 8-core machine. The second runs the project's tests, about 940 of them in under
+an idle 8-core machine. The second runs the project's tests, about 1,030 of them in under
 three minutes.
 
 ```
@@ -115,7 +130,17 @@ mismatch bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`,
 2,800 to 3,150 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
 short-trace bench (`... short --corner C`, 3,000 to 3,450 CPU seconds) run the
 same way. `make walk` runs the sequencer's offset walk in one transient on
-the lane's mismatch seed at tt (850 CPU seconds). `make signoff` runs the whole sign-off, as CI does. `make crossed`
+the lane's mismatch seed at tt (850 CPU seconds). `make pulse` runs the
+pulse bench (trim codes, pulse runs and the model's noise-free eyes, under
+300 CPU seconds a corner). `make flow` takes the logic through the stock
+OpenROAD flow and prints its routing violations and slacks (about 6,500 CPU
+seconds, an hour on two cores), `make flow-fault` plants the layout fault in
+a copy and runs the flow again, and `make layout-plot` copies the routed
+layout's picture. `make doubled` runs the lane, short and blocks benches
+with every wire load doubled at the three corners and prints the table of
+section 9 of the datasheet (about 9 CPU hours). `make plots` copies the
+datasheet's eyes, training trace and bathtub from a sign-off run, and
+`make training-plot` draws the training trace of one model case. `make signoff` runs the whole sign-off, as CI does. `make crossed`
 runs every block's own deck at the crossed corners of
 `benches/blocks/crossed.toml`, outside sign-off. `make model-cases` writes
 the logic bench's model cases under `tests/cases/model/` from the lane's
@@ -126,7 +151,9 @@ under `tests/cases/logic/`.
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, GNU
 make, Python 3.11 or newer, Icarus Verilog 13, Yosys with its built-in slang
-front end, and the sign-off command `signoff`, which judges every row of the
+front end, OpenROAD-flow-scripts with its ASAP7 platform under `FLOW_HOME`
+(with OpenROAD, OpenSTA and KLayout) for the flow bench, and the sign-off
+command `signoff`, which judges every row of the
 specification (`signoff run signoff/pam4_lane.toml`). Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which CI prints. The Python packages (NumPy, SciPy,
@@ -144,9 +171,10 @@ installed from PyPI into `build/venv`.
 | benches/short/  | the decks of the short-trace bench                                                    |
 | benches/blocks/ | ngspice decks of the block benches                                                    |
 | benches/logic/  | the cocotb logic bench and the Icarus reset bench                                     |
+| benches/flow/   | flow settings, constraints, layout picture script and the flow's own configuration    |
 | rtl/            | the lane logic in SystemVerilog, one module a file                                    |
 | mocpamrx/       | bench scripts, measurement code, the link and statistical-eye models                  |
 | signoff/        | sign-off configuration, locked limits and the pending list                            |
-| tests/          | pytest tests; tests/cases holds inputs written here                                   |
+| tests/          | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults   |
 | doc/            | datasheet, design review table and design notes                                      |
 | plots/          | small plots for the datasheet                                                         |
