@@ -1422,9 +1422,22 @@ smallest G with mismatch (``slicer_gain``) is 3.39 at tt and 3.37 at
 ff_cold against 3.5, because with each input pair on its own tail a
 threshold-pair device that mismatch makes stronger lowers G.
 
-The OpenROAD flow of the logic is not built, so its routing and slack rows
-are not measured. None of the four faults is built, and the eyes and margin
-with every wire load doubled are not built either.
+The flow rows (``flow_violations``, ``flow_setup_slow``,
+``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``) stand open in
+CI, because the flow runs outside it for its cost (section 10). In its run on
+commit 6b3c7d0 the logic routed with no violation and met hold at both
+corners and setup at the fast corner, and missed setup at the slow corner by
+0.836 ns on the sweep tracker's distance path. The layout fault
+(``fault_layout``) runs with the flow, and its catch on the routed design is
+not confirmed yet.
+
+With every wire load doubled the short trace's model margin at tt falls to
+0.117 UI, and at ff_cold the blocks bench stopped on a time-step failure in
+one calibration run (``wire_loads_doubled``, section 9). The demux words
+change 330.8 to 429.2 ps after the clk1 edge that they follow, so 71 ps
+before the next edge at ss_hot against the 100 ps from both edges that the
+architecture asks for (``demux_word_window``). The logic's input delays take
+this window as measured.
 
 The benches exceed the architecture's CPU budget (CI run of commit
 0957d7a): the lane took 5,230 to 6,010 CPU seconds a corner against 3,780,
