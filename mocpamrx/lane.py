@@ -587,41 +587,39 @@ def segment_figures(ctx, t, columns, levels):
                 powers=powers)
 
 
-def divided_lag(t, clk0, divided, vdd, start, stop):
-    """Delay of each edge of the divided clocks after the clk0 rising edge
-    that it follows (s), over the window: (smallest, largest). A window
-    without a divided edge raises ValueError."""
-    rises = measure.crossings(t, clk0, vdd / 2, "rise")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    lags = []
-    for wave in divided:
+def delays_after(t, references, waves, vdd, start, stop, what):
+    """Delay of each edge of the waves inside the window after the latest of
+    references before it (s): (smallest, largest). A window without such an
+    edge raises ValueError naming what was looked for."""
+    delays = []
+    for wave in waves:
         for edge in ("rise", "fall"):
             for time in measure.crossings(t, wave, vdd / 2, edge):
-                before = rises[rises <= time]
+                before = references[references <= time]
                 if start <= time <= stop and before.size:
-                    lags.append(time - before[-1])
-    if not lags:
-        raise ValueError("no divided clock edge after a clk0 edge in the window")
-    return min(lags), max(lags)
+                    delays.append(time - before[-1])
+    if not delays:
+        raise ValueError(f"no {what} in the window")
+    return min(delays), max(delays)
+
+
+def divided_lag(t, clk0, divided, vdd, start, stop):
+    """Delay of each edge of the divided clocks after the clk0 rising edge
+    that it follows, inside the window."""
+    rises = measure.crossings(t, clk0, vdd / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    return delays_after(t, rises, divided, vdd, start, stop,
+                        "divided clock edge after a clk0 edge")
 
 
 def word_window(t, clk1, words, vdd, start, stop):
     """Delay of each demux word bit's change after the clk1 edge, rising or
-    falling, that it follows (s), over the window: (smallest, largest). The
-    logic captures on both edges, so these become its input delays. A window
-    without a change raises ValueError."""
+    falling, that it follows. The logic captures on both edges, so these
+    become its input delays."""
     edges = np.sort(np.concatenate([measure.crossings(t, clk1, vdd / 2, "rise"),
                                     measure.crossings(t, clk1, vdd / 2, "fall")]))
-    delays = []
-    for wave in words:
-        for edge in ("rise", "fall"):
-            for time in measure.crossings(t, wave, vdd / 2, edge):
-                before = edges[edges <= time]
-                if start <= time <= stop and before.size:
-                    delays.append(time - before[-1])
-    if not delays:
-        raise ValueError("no demux word change after a clk1 edge in the window")
-    return min(delays), max(delays)
+    return delays_after(t, edges, words, vdd, start, stop,
+                        "demux word change after a clk1 edge")
 
 
 def instant_errors(segments, instants, delay, vdd):
