@@ -746,11 +746,15 @@ with mismatch falls below 3.5 at tt and ff_cold, the logic misses setup at
 the flow's slow corner, and the CPU rows miss their stretch limits, which gate
 nothing. Section 12 gives every open item.
 
-The eye at the slicer input at the typical corner is shown below, folded over
-two UI from segment 0 of the lane bench at tt in the clean-clone CI run of
-commit 0957d7a (schematic).
+The eyes at the slicer inputs of the two phases at ss_hot are shown below,
+folded over two UI from segment 0 of the lane bench at ss_hot in the
+clean-clone release run of commit 3a77b32 (schematic), whose lane figures
+equal those of the CI run of commit 0957d7a. The clk0 slicers' input is shown
+first and the clk180 slicers' second.
 
-.. image:: ../plots/eye_tt.png
+.. image:: ../plots/eye_ss_hot_clk0.png
+
+.. image:: ../plots/eye_ss_hot_clk180.png
 
 The bathtub below is from the blocks bench at tt on commit 330880c (model).
 It gives the worst slicer's BER against phase at the codes that the RTL
@@ -887,12 +891,14 @@ lane.
      - 2.23, 1.49
 
 The training trace below shows the delay code and the six threshold codes
-against logic cycles while the sequencer RTL trains on the model case
-``ss_hot_long`` under ``tests/cases/model`` (written by ``make model-cases``
-from the lane's pre-runs at ss_hot), made by ``make training-plot``. The
-offset walks come first, then the termination steps (not shown), the middle
-sweep, the coarse scan, the outer sweeps, the fine scan and the final sweeps.
-The lane bench writes the same plot of its own training as ``training.png``.
+against logic cycles while the sequencer RTL trains on the lane's own model
+at ss_hot, from the lane bench in the clean-clone release run of commit
+3a77b32 (RTL on a model built from schematic pre-runs). The offset walks come
+first, then the termination steps (not shown), the middle sweep, the coarse
+scan, the outer sweeps, the fine scan and the final sweeps. The delay line
+spans nearly two UI, so the fine scan's widest run can lie one UI from the
+coarse centre, as it does here. ``make training-plot`` draws the same trace
+for the committed model case ``ss_hot_long``.
 
 .. image:: ../plots/training_ss_hot.png
 
