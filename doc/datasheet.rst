@@ -1406,6 +1406,17 @@ design note on faults (schematic and model at tt and ss_hot, RTL).
 12. Open items
 ==============
 
+The release check (``signoff run signoff/pam4_lane.toml --release``) was run
+once, on a clean clone of commit 3a77b32 with an empty HOME, after the
+project's tests (1,034 passed). It ended SIGNOFF FAIL, as a release must
+while items stand open. The lock check passed, the three faults in the
+configuration were each caught (453 s), and 28 of the 37 spec items passed. The nine
+that failed are all in ``signoff/pending``: ``offset_trimmed``,
+``margin_long``, ``margin_short``, ``slicer_gain`` and the five flow rows. None of them carries
+three recorded attempts, so none may stand at a release as out of reach. The
+run took 6,097 s of wall time on eight cores, with one flow of the layout
+fault running beside it.
+
 Every binding miss has an entry in ``signoff/pending``, described below.
 The figures of this section come from single bench runs of this revision,
 each named by its commit, and the lane, short-trace, blocks, mismatch and

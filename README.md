@@ -108,6 +108,11 @@ outside sign-off and three targets of the architecture without a row (the
 delay line's step ratio and duty shift and the CTLE's peaking).
 `doc/datasheet.rst` gives the design, the training and the open items.
 
+The release check (`signoff run signoff/pam4_lane.toml --release`), run once on
+a clean clone of commit 3a77b32, ended SIGNOFF FAIL, as it must while these
+items are open. All three faults in the configuration were caught, and the
+nine rows that failed are the pending rows named above.
+
 ## Use
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
