@@ -1396,12 +1396,18 @@ for any of them. They are listed below, with what catches each.
      - 12 of 14 cases fail
    * - ``hold_margin_sign`` (flow config)
      - HOLD_SLACK_MARGIN written as -20 in place of 20
-     - row ``flow_hold_fast`` (flow bench), outside CI (``make flow-fault``)
-     - the flow's own hold slack fell to -17.1 ps after the clock tree against
-       20.0 ps clean; the routed figure is not confirmed
+     - aimed at row ``flow_hold_fast`` (flow bench), outside CI
+       (``make flow-fault``), and not caught
+     - routed hold slack 0.0057 ns at the fast corner against 0.026 ns
+       clean, so the row still passes (a listed miss)
 
-The first three run in every CI run. The scratch runs are those of the
-design note on faults (schematic and model at tt and ss_hot, RTL).
+The first three run in every CI run, and all three were caught in the
+release check of commit 3a77b32. Their scratch runs are those of the design
+note on faults (schematic and model at tt and ss_hot, RTL). The layout
+fault's run is the flow bench on a patched copy of commit 3a77b32 (layout).
+The negative margin left hold misses of up to 17.1 ps after the clock tree,
+which the routed parasitics closed. A layout slip that a flow row catches is
+not built yet (``fault_layout`` in ``signoff/pending``).
 
 12. Open items
 ==============
@@ -1445,8 +1451,8 @@ CI, because the flow runs outside it for its cost (section 10). In its run on
 commit 6b3c7d0 the logic routed with no violation and met hold at both
 corners and setup at the fast corner, and missed setup at the slow corner by
 0.836 ns on the sweep tracker's distance path. The layout fault
-(``fault_layout``) runs with the flow, and its catch on the routed design is
-not confirmed yet.
+(``fault_layout``) runs with the flow and was not caught: the routed design
+kept 0.0057 ns of hold slack at the fast corner with it (section 11).
 
 With every wire load doubled the short trace's model margin at tt falls to
 0.117 UI, and at ff_cold the blocks bench stopped on a time-step failure in
