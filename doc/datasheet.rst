@@ -1404,7 +1404,7 @@ for any of them. They are listed below, with what catches each.
 The first three run in every CI run, and all three were caught in the
 release check of commit 3a77b32. Their scratch runs are those of the design
 note on faults (schematic and model at tt and ss_hot, RTL). The layout
-fault's run is the flow bench on a patched copy of commit 3a77b32 (layout).
+fault's run is the flow bench on a patched copy of commit 2e99343 (layout).
 The negative margin left hold misses of up to 17.1 ps after the clock tree,
 which the routed parasitics closed. A layout slip that a flow row catches is
 not built yet (``fault_layout`` in ``signoff/pending``).

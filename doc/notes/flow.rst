@@ -122,4 +122,4 @@ The failures met on this flow are listed below with their cause and fix.
 6. Layout fault
 ---------------
 
-The fault tests/faults/hold_margin_sign.patch writes HOLD_SLACK_MARGIN as -20 instead of 20, a slip of sign that a designer can make when the margin is read as an allowance. A negative margin lets the hold repair after the clock tree stop once the worst hold slack is above -20 ps, so the routed netlist keeps hold misses. Before repair the flow finds about 790 endpoints that miss hold at the 20 ps margin (mostly registers fed from the register bus ports and reset pins, whose 50 ps minimum input delay counts from the clk port ahead of the clock tree). With the patch, the flow's own worst hold slack was -17.1 ps after the clock tree and -3.6 ps after global routing (estimated parasitics, worst of both corners), against 20.0 and 27.6 ps without it. A first patched run stopped in detailed routing at the bench's former 60-minute time-out. A second one, the flow bench under benches/flow/flow.toml on a patched copy of commit 3a77b32, finished (5,639 CPU s): 0 routing violations, setup -0.833 and 0.106 ns and hold 0.0106 and 0.0057 ns at the slow and fast corners. The routed parasitics closed the hold misses that the negative margin had left, so flow_hold_fast still passes and the fault is not caught. It stays in tests/faults as a listed miss, and a layout slip that a flow row catches is not built yet.
+The fault tests/faults/hold_margin_sign.patch writes HOLD_SLACK_MARGIN as -20 instead of 20, a slip of sign that a designer can make when the margin is read as an allowance. A negative margin lets the hold repair after the clock tree stop once the worst hold slack is above -20 ps, so the routed netlist keeps hold misses. Before repair the flow finds about 790 endpoints that miss hold at the 20 ps margin (mostly registers fed from the register bus ports and reset pins, whose 50 ps minimum input delay counts from the clk port ahead of the clock tree). With the patch, the flow's own worst hold slack was -17.1 ps after the clock tree and -3.6 ps after global routing (estimated parasitics, worst of both corners), against 20.0 and 27.6 ps without it. A first patched run stopped in detailed routing at the bench's former 60-minute time-out. A second one, the flow bench under benches/flow/flow.toml on a patched copy of commit 2e99343, finished (5,639 CPU s): 0 routing violations, setup -0.833 and 0.106 ns and hold 0.0106 and 0.0057 ns at the slow and fast corners. The routed parasitics closed the hold misses that the negative margin had left, so flow_hold_fast still passes and the fault is not caught. It stays in tests/faults as a listed miss, and a layout slip that a flow row catches is not built yet.
