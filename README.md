@@ -96,7 +96,8 @@ layout of the logic, extracted parasitics, OpenSTA). The flow takes about
 and not in CI. Three planted faults (a CTLE boost pin tied off, a slicer's
 threshold pair crossed, a Gray LSB decoded from the wrong slicer) run in
 every sign-off, and a fourth (a hold margin of the wrong sign) runs with
-`make flow-fault`. With every wire load doubled (`make doubled`) the lane
+`make flow-fault` and is not caught, because the routed design still meets
+hold with it. With every wire load doubled (`make doubled`) the lane
 and the short trace still carry PRBS15 with no error at every corner, and
 the short trace's margin at tt falls to 0.117 UI (datasheet, section 9).
 
