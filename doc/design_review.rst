@@ -146,8 +146,10 @@ Where that run is not built yet, the entry says so, and the item stands in
        aimed at a lane row.
      - CI wall time, printed by ``.ci/run``, and the stretch rows
        ``lane_cpu``, ``blocks_cpu``, ``mismatch_cpu``, ``short_cpu`` and
-       ``logic_cpu``. The four faults are aimed at the logic bench, the flow
-       bench and the short ``pulse`` bench. The CI run of commit 0957d7a took
+       ``logic_cpu``. Three faults are aimed at the logic bench, the short
+       ``pulse`` bench and an own test at tt, and ran in 453 s in the
+       release check of commit 3a77b32. The flow and its layout fault run
+       outside CI for the flow's 6,500 CPU seconds. The CI run of commit 0957d7a took
        92 minutes, with the lane at 5,230 to 6,010 CPU seconds a corner
        against 3,780 (``cpu_budget`` in ``signoff/pending``).
 
