@@ -48,8 +48,8 @@ probe as the trip, and the ss_hot mismatch figures are from a run of the
 bench on commit 330880c. The same commit returned the blocks bench's pulse
 fit to symbol 24 after the CI run, which sets the margins at tt (model, on
 that run's pulse responses). The clean-clone release run of commit
-3a77b32 gave every lane, short, blocks and mismatch figure of this table
-again, the mismatch bench at ss_hot included. Each corner of the lane
+3a77b32 gave every lane, short, blocks and mismatch figure of this table but
+the CPU seconds again, the mismatch bench at ss_hot included. Each corner of the lane
 compares 512 PAM4 symbols (1,024 bits), too few to show a low error rate.
 
 | Figure                                          | Limit                   | tt     | ss_hot | ff_cold | Bench    |
