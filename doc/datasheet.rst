@@ -748,7 +748,7 @@ nothing. Section 12 gives every open item.
 
 The eyes at the slicer inputs of the two phases at ss_hot are shown below,
 folded over two UI from segment 0 of the lane bench at ss_hot in the
-clean-clone release run of commit 3a77b32 (schematic), whose lane figures
+clean-clone release run of commit 3a77b32 (schematic), whose lane eyes and errors
 equal those of the CI run of commit 0957d7a. The clk0 slicers' input is shown
 first and the clk180 slicers' second.
 
