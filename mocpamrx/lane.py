@@ -801,10 +801,22 @@ def front_noise(ctx, codes):
     return found["noise_v_rms"]
 
 
-def model_case(ctx, trace, fit, compression, instants, tables, legs, noise,
-               skew):
+def waveform_fields(fit, compression):
+    """The model case's waveform keys from a pulse fit and its compression fit."""
     pulse, mid, _ = fit
     inputs, outputs = compression_table(*compression)
+    return {
+        "ui_s": UI,
+        "pulse_dt_s": UI / extract.PER_UI,
+        "pulse_v": [float(x) for x in pulse],
+        "mid_v": float(mid),
+        "compression_in_v": [float(x) for x in inputs],
+        "compression_out_v": [float(x) for x in outputs],
+    }
+
+
+def model_case(ctx, trace, fit, compression, instants, tables, legs, noise,
+               skew):
     return {
         "name": f"{ctx.corner}_{trace}",
         "corner": ctx.corner,
@@ -812,12 +824,7 @@ def model_case(ctx, trace, fit, compression, instants, tables, legs, noise,
         "source": f"lane bench pre-runs at {ctx.corner}, schematic "
                   f"(front run, trip runs, termination tables)",
         "vdd_v": ctx.vdd,
-        "ui_s": UI,
-        "pulse_dt_s": UI / extract.PER_UI,
-        "pulse_v": [float(x) for x in pulse],
-        "mid_v": float(mid),
-        "compression_in_v": [float(x) for x in inputs],
-        "compression_out_v": [float(x) for x in outputs],
+        **waveform_fields(fit, compression),
         "instants_s": np.asarray(instants).tolist(),
         "thresholds_v": np.asarray(tables).tolist(),
         "leg_up_ohm": [float(x) for x in legs[0]],
@@ -976,8 +983,7 @@ def main():
         plots.eye_plot(first["t"], first["inputs"][p], UI, t_first, start, stop,
                        f"{clock} slicer input, long trace, {ctx.corner}, lane bench "
                        f"(schematic)", ctx.folder / f"eye_phase{p}.png")
-    result = json.loads((ctx.folder / "logic" / "train" / "result.json").read_text())
-    plots.training_plot(result["trace"], result["cycles"],
+    plots.training_plot(trained["trace"], trained["cycles"],
                         f"sequencer RTL on the lane's model, {ctx.corner}",
                         ctx.folder / "training.png")
     out["divided_lag_min_ps"] = min(s["lag"][0] for s in segments) * 1e12

@@ -731,7 +731,8 @@ def train_on_model(case, workdir, rref_ohm=100.0, seed=1, registers=None):
         raise LogicError(f"bench error: {result['error']}")
     if not result.get("done"):
         raise LogicError(f"training not done within {logic_cases.CYCLE_LIMIT} cycles")
-    return dict(result["codes"], flags=result["flags"])
+    return dict(result["codes"], flags=result["flags"], trace=result["trace"],
+                cycles=result["cycles"])
 
 
 def main():

@@ -617,7 +617,13 @@ def noise_free_eye(case, levels, first=0, points_per_ui=64, phases=64, t_first=N
     Earlier symbols only add their ISI. The eye is centred with
     measure.align_eye unless t_first (centre of symbol first) is given.
     """
-    case = check_case(case)
+    return waveform_eye(check_case(case), levels, first, points_per_ui, phases, t_first)
+
+
+def waveform_eye(case, levels, first=0, points_per_ui=64, phases=64, t_first=None):
+    """Pam4Eye of noise_free_eye on a case that holds only the waveform keys
+    (ui_s, pulse_dt_s, pulse_v, mid_v and the compression tables), already
+    checked by the caller."""
     levels = level_array(levels)
     if not 0 <= first < levels.size:
         raise ValueError(f"first must index the levels, got {first!r}")

@@ -90,8 +90,7 @@ def main(argv):
         raise SystemExit("usage: python3 -m mocpamrx.plots training MODEL_CASE PNG")
     case = json.loads(Path(argv[1]).read_text())
     folder = logic.ROOT / "build" / "plots" / Path(argv[1]).stem
-    logic.train_on_model(case, folder)
-    result = json.loads((folder / "train" / "result.json").read_text())
+    result = logic.train_on_model(case, folder)
     training_plot(result["trace"], result["cycles"],
                   f"training on model case {Path(argv[1]).stem} (RTL on the model)", argv[2])
     print(f"cycles = {result['cycles']}", file=sys.stdout)

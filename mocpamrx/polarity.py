@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------
 # polarity.py: threshold sense of the calibration slicer
 # ---------------------------------------------------------------------------
-import os
 import sys
 
-from . import blocks, calibration, spice
+from . import blocks, calibration, crossed, spice
 
 # 64 codes either side of mid-code put the threshold about 50 mV from v50
 # at the threshold pair, several times any offset the trim must cancel.
@@ -31,10 +30,7 @@ def main(argv):
     """python3 -m mocpamrx.polarity [CORNER]: exits 1 unless the sense is ok."""
     corner = argv[0] if argv else "tt"
     folder = spice.ROOT / "build" / "polarity" / corner
-    header, netlist = spice.write_corner_files(folder / "files", corner)
-    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = \
-        str(header), str(netlist)
-    vdd = float(spice.corner_table(corner)["vdd"])
+    vdd = float(crossed.corner_files(folder, corner))
 
     slicer = calibration.Slicer(folder, blocks.nominal_mismatch(), vdd)
     found = sense(lambda code: slicer.decide(code, calibration.V50))

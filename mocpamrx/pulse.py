@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, calibration, deck, extract, lane, measure, model
-from .link import UI
+from . import blocks, calibration, deck, lane, model
 from .spice import SpiceError
 
 # The eye is taken over one whole period of the lane's PRBS15, after WARM
@@ -34,27 +33,16 @@ def fit_case(fit):
         raise ValueError("the pulse fit has no positive peak")
     if not math.isfinite(float(mid)):
         raise ValueError("the mid level is not finite")
-    inputs, outputs = lane.compression_table(*compression)
-    return {
-        "ui_s": UI,
-        "pulse_dt_s": UI / extract.PER_UI,
-        "pulse_v": pulse,
-        "mid_v": float(mid),
-        "compression_in_v": np.asarray(inputs),
-        "compression_out_v": np.asarray(outputs),
-    }
+    case = lane.waveform_fields(fit[0], compression)
+    for key in ("pulse_v", "compression_in_v", "compression_out_v"):
+        case[key] = np.asarray(case[key])
+    return case
 
 
 def fit_eye(fit, levels, first=EYE_FIRST):
     """Pam4Eye of the model's noise-free waveform for these levels, from
     symbol first on, at the phase of the largest worst-eye height."""
-    case = fit_case(fit)
-    levels = np.asarray(levels)
-    t, x = model.slicer_waveform(case, levels)
-    guess = first * UI + model.peak_time(case)
-    keep = t >= guess - UI
-    centre = measure.align_eye(t[keep], x[keep], levels[first:], UI, guess, 1)
-    return measure.eye_pam4(t[keep], x[keep], levels[first:], UI, centre)
+    return model.waveform_eye(fit_case(fit), levels, first)
 
 
 def eye_figures(fits, levels):
