@@ -14,7 +14,7 @@ export SDC_FILE           = $(BENCH_DIR)/lane_logic.sdc
 
 # ---------------------------------------------------------------- corners
 # Synthesis maps on the slow libraries, and the flow repairs and reports both
-# corners in one session.
+# corners in one OpenROAD run.
 export CORNER             = WC
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)

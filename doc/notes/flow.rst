@@ -22,7 +22,7 @@ The settings of benches/flow/config.mk are listed below.
      - synthesis maps on the slow libraries
    * - CORNERS
      - slow (WC_NLDM_LIB_FILES), fast (BC_NLDM_LIB_FILES)
-     - the flow repairs setup and hold at both corners in one session
+     - the flow repairs setup and hold at both corners in one OpenROAD run
    * - HOLD_SLACK_MARGIN
      - 20 ps
      - covers the change from estimated to extracted parasitics
