@@ -789,16 +789,15 @@ NOISE_DECK     = "lane/noise.sp"
 
 
 def front_noise(ctx, codes):
-    """Noise at the slicer input from the termination, CTLE and muxes (V rms)."""
-    lines = []
-    for prefix, value in (("up", codes.term[0]), ("dn", codes.term[1])):
-        lines += [f"V{prefix}{k} {prefix}{k} 0 {ctx.vdd if (value >> k) & 1 else 0:.4f}"
-                  for k in range(5)]
-    found = deck.run(NOISE_DECK, ctx.folder / "noise", {"noise.inc": "\n".join(lines)},
-                     timeout=ctx.timeout)
-    if "noise_v_rms" not in found:
-        raise SpiceError("the noise run printed no noise_v_rms")
-    return found["noise_v_rms"]
+    """Noise at the slicer input from the termination, CTLE and muxes over the
+    slicer's aperture (V rms)."""
+    # the module's name is this function's, so it is imported here
+    from .front_noise import include, measure
+    found = measure(NOISE_DECK, ctx.folder / "noise", include(codes.term, ctx.vdd),
+                    ctx.timeout)
+    for line in found.figures():
+        log(line)
+    return found.front_noise_v_rms
 
 
 def waveform_fields(fit, compression):

@@ -57,13 +57,18 @@ Cinp5    inp5  0  {0.15f*wire_scale*cspread}
 Cinn5    inn5  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- analysis
-* The slicer's aperture of about 12 ps sets a noise bandwidth near 40 GHz.
-.noise v(inp0,inn0) Vpad dec 20 10meg 40g
+* The sweep runs to 12 nulls of the slicer's 12 ps window, which Python
+* applies. One point a summary keeps each device's own density in noise1,
+* and Python groups the devices by instance path.
+.noise v(inp0,inn0) Vpad dec 20 10meg 1t 1
+
+* ---------------------------------------------------------------- control
 .control
 run
-setplot noise2
-let total = onoise_total
-echo "noise_v_rms = $&total"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata spectrum.dat all
 echo run_done
 .endc
 .end
