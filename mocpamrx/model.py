@@ -30,22 +30,25 @@ NOISE_REACH    = 9.0                           # sigma, Gaussian kernels
 TONE_PHASES    = 64
 TAP_DIVISION   = 4                             # jitter lattice per phase step
 
-# A BER below 1e-24 is read as 1e-24. A noise-free eye then steps from the
-# floor to about 1/4, and the target is crossed halfway between grid points.
-LOG_FLOOR      = -24.0
+# A BER below 1e-40 is read as 1e-40. A noise-free eye then steps from the
+# floor to about 1/4, and the target is crossed 0.7 of the way between grid
+# points. The noise kernels end at 9 sigma, so a BER below about 1e-19 is
+# a lower bound.
+LOG_FLOOR      = -40.0
 
 # ---------------------------------------------------------------------------
 # Budget terms that no case key carries
 # ---------------------------------------------------------------------------
-# The duty-cycle allowance is the clock receiver's own limit. The trim
-# residue is the offset that moves between the offset search at v50 and the
-# mission common mode: 1% of G per mV over the CTLE's +/-3 mV window, on the
-# worst data-pair offset of 53 mV.
-DUTY_CYCLE_ERROR   = 1e-12          # s
-GAIN_SHIFT_PER_V   = 10.0           # 1/V
-COMMON_MODE_WINDOW = 3e-3           # V
-DATA_PAIR_OFFSET   = 53e-3          # V
-TRIM_RESIDUE       = GAIN_SHIFT_PER_V * COMMON_MODE_WINDOW * DATA_PAIR_OFFSET
+# The clk0 to clk180 spacing that clk_rx's mismatch leaves after duty
+# training is the architecture's 1 ps, until a mismatch run measures it.
+SPACING_MISMATCH = 1e-12            # s
+
+# A trained phase whose own BER sits near the target has no more margin
+# than its Q slack, one unit of Q counting as UI/10 of time. This keeps the
+# margin continuous where a hump of the bathtub at the trained phase crosses
+# the target, and the floor's slack of 6.2 (39 ps) never binds on an eye
+# narrower than 1.2 UI.
+Q_TIME_SHARE = 0.1                  # UI per unit of Q
 
 
 # ---------------------------------------------------------------------------
@@ -402,28 +405,6 @@ def contour(ber_map, target=TARGET_BER):
 
 
 # ---------------------------------------------------------------------------
-# Vertical terms
-# ---------------------------------------------------------------------------
-
-def vertical_terms(case, codes, trim_residue_v=TRIM_RESIDUE):
-    """Terms taken from each side of every eye (V); delta is their sum for each slicer.
-
-    Noise is listed for the budget but enters through the convolution, whose
-    1e-12 contour lies Q_TARGET sigma inside a noise-free level.
-    """
-    table = case["thresholds_v"]
-    half_lsb = np.empty(SLICERS)
-    for slicer, code in enumerate(codes.thresholds):
-        near = [abs(table[slicer, c + 1] - table[slicer, c])
-                for c in (code - 1, code) if 0 <= c < table.shape[1] - 1]
-        half_lsb[slicer] = max(near) / 2
-    memory = case["decision_memory_v"]
-    return dict(noise=Q_TARGET * case["noise_v_rms"], half_lsb=half_lsb,
-                trim_residue=trim_residue_v, decision_memory=memory,
-                delta=half_lsb + trim_residue_v + memory)
-
-
-# ---------------------------------------------------------------------------
 # Bathtub
 # ---------------------------------------------------------------------------
 
@@ -442,15 +423,18 @@ def trained_thresholds(case, codes):
     return case["thresholds_v"][np.arange(SLICERS), np.asarray(codes.thresholds)]
 
 
-def bathtub(case, codes, random_jitter=True, trim_residue_v=TRIM_RESIDUE,
-            steps_per_ui=STEPS_PER_UI, volt_step=VOLT_STEP):
+def bathtub(case, codes, random_jitter=True, steps_per_ui=STEPS_PER_UI,
+            volt_step=VOLT_STEP):
     """BER of each slicer at its trained threshold over one UI either side of the trained phase.
 
-    Both clock phases are read at the clk0 instant of the trained delay code,
-    and the clk180 spacing error is left to the margin's budget. The instant
-    is taken against the symbol whose peak lies nearest it: the link model
-    may give clk0's sample to an even symbol a whole UI from its peak, where
-    the odd symbol after it is the one really decided.
+    The trained codes carry the thresholds' quantisation and the phase's, so
+    neither is taken off again. Noise, random jitter and the untracked tone
+    are convolved; decision memory moves each threshold toward the level
+    being read. Both clock phases are read at the clk0 instant of the trained
+    delay code, and the clk180 spacing error is left to the margin's budget.
+    The instant is taken against the symbol whose peak lies nearest it: the
+    link model may give clk0's sample to an even symbol a whole UI from its
+    peak, where the odd symbol after it is the one really decided.
     """
     case = check_case(case)
     check_codes(codes)
@@ -465,7 +449,7 @@ def bathtub(case, codes, random_jitter=True, trim_residue_v=TRIM_RESIDUE,
 
     grid = voltage_grid(case, volt_step)
     thresholds = trained_thresholds(case, codes)
-    deltas = vertical_terms(case, codes, trim_residue_v)["delta"]
+    deltas = np.full(SLICERS, case["decision_memory_v"])
     logs = np.empty((offsets.size, SLICERS, 4))
     for index, offset in enumerate(offsets):
         above, below = level_tails(case, offset, grid)
@@ -477,21 +461,56 @@ def bathtub(case, codes, random_jitter=True, trim_residue_v=TRIM_RESIDUE,
     return Bathtub(offsets, steps_per_ui, ber.T)
 
 
-def eye_reach(offsets, ber, centre, target=TARGET_BER):
-    """(left, right) distances from offsets[centre] to the target, both zero if above it there."""
+def q_slack(ber, target=TARGET_BER):
+    """Q of each BER less the target's Q; positive where the BER is below the target."""
+    ber = np.clip(np.asarray(ber, dtype=float), 10.0 ** LOG_FLOOR, 1.0)
+    return -ndtri(ber) - float(-ndtri(target))
+
+
+def signed_reach(offsets, ber, centre, ui, target=TARGET_BER):
+    """Signed distance from offsets[centre] to the target contour of one bathtub (s).
+
+        d = + min over phases of ( |t - t0| + lambda max(q, 0) )   q(t0) >= 0
+        d = - min over phases of ( |t - t0| + lambda max(-q, 0) )  q(t0) < 0
+
+    q is the Q slack of the BER at each phase, lambda = Q_TIME_SHARE ui, and
+    the phases are the grid points and the target crossings between them,
+    placed by linear interpolation of log10 BER. An open eye gives the
+    smaller distance to its contour, a trained phase above the target minus
+    the distance to the nearest phase that reaches it, and a bathtub that
+    never reaches the target a figure that still follows its lowest BER.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    ber = np.asarray(ber, dtype=float)
+    if offsets.shape != ber.shape or offsets.ndim != 1 or not 0 <= centre < offsets.size:
+        raise ValueError("a bathtub needs one BER for each offset and its centre inside")
+    if not (np.all(np.isfinite(ber)) and np.all(ber >= 0)):
+        raise ValueError("the bathtub holds a BER that is negative or not finite")
+    slack = q_slack(ber, target)
+    if slack[0] >= 0 or slack[-1] >= 0:
+        raise ValueError("the bathtub stays below the target to an end of its window")
+    passing = slack[centre] >= 0
     limit = math.log10(target)
     logs = _log10(ber)
-    if logs[centre] > limit:
-        return 0.0, 0.0
-    right = np.flatnonzero(logs[centre:] > limit)
-    left = np.flatnonzero(logs[:centre] > limit)
-    if right.size == 0 or left.size == 0:
-        raise ValueError("the bathtub stays below the target to an end of its window")
-    i = centre + right[0]
-    stop = _crossing(offsets[i - 1], logs[i - 1], offsets[i], logs[i], limit)
-    i = left[-1]
-    start = _crossing(offsets[i], logs[i], offsets[i + 1], logs[i + 1], limit)
-    return offsets[centre] - start, stop - offsets[centre]
+
+    away = np.abs(offsets - offsets[centre])
+    cost = away + Q_TIME_SHARE * ui * np.maximum(slack if passing else -slack, 0.0)
+    crossings = np.flatnonzero((logs[:-1] > limit) != (logs[1:] > limit))
+    for i in crossings:
+        point = _crossing(offsets[i], logs[i], offsets[i + 1], logs[i + 1], limit)
+        cost = np.append(cost, abs(point - offsets[centre]))
+    reach = float(cost.min())
+    return reach if passing else -reach
+
+
+def vertical_margin(ber, sigma, target=TARGET_BER):
+    """Noise sigma times the Q slack of each BER (V); negative above the target.
+
+    Where the tail at a threshold is the noise's own Gaussian this is the
+    distance that the threshold can still move before the BER reaches the
+    target.
+    """
+    return sigma * q_slack(ber, target)
 
 
 # ---------------------------------------------------------------------------
@@ -511,53 +530,51 @@ def spacing_error(case, delay):
     return float(np.mod(second - first, 2 * ui) - ui)
 
 
-def timing_margin(case, codes, duty_cycle_error_s=DUTY_CYCLE_ERROR,
-                  trim_residue_v=TRIM_RESIDUE, steps_per_ui=STEPS_PER_UI,
-                  volt_step=VOLT_STEP):
+def timing_margin(case, codes, repeatability_s=0.0, spacing_mismatch_s=SPACING_MISMATCH,
+                  steps_per_ui=STEPS_PER_UI, volt_step=VOLT_STEP):
     """(margin in UI, budget by name) at 1e-12 for the trained codes.
 
-        margin = 2 (d - s/2 - e_duty - s - |e_spacing| - Q_TARGET sigma_random) / ui
+        margin = 2 (d - |e_spacing| - e_mismatch - e_repeat) / ui
 
-    d is the smaller distance from the trained phase to the 1e-12 contour of
-    the bathtub, worst of the six slicers, and s the largest delay step. The
-    bathtub here leaves out the random jitter, which the budget takes on
-    each edge instead.
+    d is the signed reach of the bathtub at the trained codes (signed_reach),
+    worst of the six slicers; noise, random jitter and the untracked tone are
+    inside it, and decision memory moves its thresholds. Outside it stand
+    the clk0 to clk180 spacing error at the trained delay code, the spacing
+    that mismatch adds after duty training, and the training's
+    repeatability over seeds (the caller's, from trainings with other seeds).
     """
     case = check_case(case)
     check_codes(codes)
-    for name, value in (("duty_cycle_error_s", duty_cycle_error_s),
-                        ("trim_residue_v", trim_residue_v)):
+    for name, value in (("repeatability_s", repeatability_s),
+                        ("spacing_mismatch_s", spacing_mismatch_s)):
         if not (math.isfinite(value) and value >= 0):
             raise ValueError(f"{name} must be finite and not negative, got {value!r}")
     ui = case["ui_s"]
-    tub = bathtub(case, codes, random_jitter=False, trim_residue_v=trim_residue_v,
-                  steps_per_ui=steps_per_ui, volt_step=volt_step)
-    smaller = np.array([min(eye_reach(tub.offsets, tub.ber[s], tub.centre))
-                        for s in range(SLICERS)])
-    worst = int(np.argmin(smaller))
+    tub = bathtub(case, codes, steps_per_ui=steps_per_ui, volt_step=volt_step)
+    reach = np.array([signed_reach(tub.offsets, tub.ber[s], tub.centre, ui)
+                      for s in range(SLICERS)])
+    worst = int(np.argmin(reach))
+    at_phase = tub.ber[:, tub.centre]
+    vertical = vertical_margin(at_phase, case["noise_v_rms"])
 
-    # terms outside the bathtub, each side of the trained phase (s)
-    step = float(np.abs(delay_steps(case)).max())
     outside = {
-        "half_delay_step": step / 2,
-        "duty_cycle":      duty_cycle_error_s,
-        "centring":        step,
-        "spacing":         abs(spacing_error(case, codes.delay)),
-        "random_jitter":   Q_TARGET * case["jitter_random_s_rms"],
+        "spacing":          abs(spacing_error(case, codes.delay)),
+        "spacing_mismatch": spacing_mismatch_s,
+        "repeatability":    repeatability_s,
     }
     total = sum(outside.values())
-    margin = 2 * (smaller[worst] - total) / ui
+    margin = 2 * (reach[worst] - total) / ui
 
-    vertical = vertical_terms(case, codes, trim_residue_v)
-    budget = {"distance_ps": float(smaller[worst]) * 1e12, "worst_slicer": worst}
+    budget = {"distance_ps": float(reach[worst]) * 1e12, "worst_slicer": worst}
     budget.update({f"{name}_ps": value * 1e12 for name, value in outside.items()})
     budget.update({
         "outside_ps":              total * 1e12,
+        "log10_ber":               float(_log10(at_phase.max())),
+        "vertical_margin_mv":      float(vertical.min()) * 1e3,
+        "random_jitter_rms_ps":    case["jitter_random_s_rms"] * 1e12,
         "untracked_jitter_rms_ps": untracked_jitter_rms(case) * 1e12,
-        "noise_mv":                vertical["noise"] * 1e3,
-        "half_lsb_mv":             float(vertical["half_lsb"].max()) * 1e3,
-        "trim_residue_mv":         vertical["trim_residue"] * 1e3,
-        "decision_memory_mv":      vertical["decision_memory"] * 1e3,
+        "noise_mv":                case["noise_v_rms"] * 1e3,
+        "decision_memory_mv":      case["decision_memory_v"] * 1e3,
     })
     return float(margin), budget
 

@@ -6,6 +6,8 @@ import math
 import numpy as np
 import pytest
 
+from scipy.special import ndtr, ndtri
+
 from mocpamrx import model
 from mocpamrx.link import Codes, check_case, sampling_offsets
 from mocpamrx.measure import EyeOpening, Pam4Eye
@@ -60,10 +62,22 @@ def trained(thresholds=TRAINED, delay=CENTRE_CODE):
     return Codes(thresholds=list(thresholds), delay=delay)
 
 
+def contour_distances(tub, limit=-12.0):
+    """(left, right) distances from the trained phase to the first phase past
+    the target on each side, by linear interpolation of log10 BER."""
+    out = []
+    for row in np.log10(np.maximum(tub.ber, 1e-40)):
+        right = tub.centre + np.flatnonzero(row[tub.centre:] > limit)[0]
+        left = np.flatnonzero(row[:tub.centre] > limit)[-1]
+        stop = np.interp(limit, row[right - 1:right + 1], tub.offsets[right - 1:right + 1])
+        start = np.interp(limit, row[left:left + 2][::-1], tub.offsets[left:left + 2][::-1])
+        centre = tub.offsets[tub.centre]
+        out.append((centre - start, stop - centre))
+    return np.array(out)
+
+
 def distances(case, codes, **options):
-    tub = model.bathtub(case, codes, **options)
-    return np.array([model.eye_reach(tub.offsets, tub.ber[s], tub.centre)
-                     for s in range(6)])
+    return contour_distances(model.bathtub(case, codes, **options))
 
 
 # ---------------------------------------------------------------------------
@@ -145,19 +159,11 @@ def test_jitter_taps_hold_their_spread():
     assert np.abs(shifts).max() * 1e12 <= math.sqrt(2) + 0.05
 
 
-def test_vertical_terms_of_an_uneven_table():
-    case = make_case(decision_memory_v=0.4e-3)
-    case["thresholds_v"][2, 201:] += np.arange(1, 56) * 1e-3
-    terms = model.vertical_terms(case, trained([28, 128, 200, 28, 128, 228]), 1e-3)
-    assert terms["half_lsb"] == pytest.approx([0.5e-3, 0.5e-3, 1e-3, 0.5e-3, 0.5e-3, 0.5e-3])
-    assert terms["delta"] == pytest.approx(terms["half_lsb"] + 1.4e-3)
-
-
 def test_tone_narrows_the_bathtub_by_its_amplitude():
-    plain = distances(make_case(), trained(), steps_per_ui=256, trim_residue_v=0.0)
+    plain = distances(make_case(), trained(), steps_per_ui=256)
     case = make_case(jitter_correlated_s_rms=2e-12, clock_data_skew_s=20e-12)
     amplitude = math.sqrt(2) * model.untracked_jitter_rms(case)
-    toned = distances(case, trained(), steps_per_ui=256, trim_residue_v=0.0)
+    toned = distances(case, trained(), steps_per_ui=256)
     assert (plain - toned) * 1e12 == pytest.approx(np.full((6, 2), amplitude * 1e12), abs=0.15)
 
 
@@ -166,8 +172,8 @@ def test_random_jitter_narrows_the_bathtub_by_about_q_sigma():
     # moves in by about Q^-1(4e-12) = 6.84 sigma. The phase grid is made
     # finer than sigma, because a noise-free edge is only placed to half a step.
     sigma = 0.3e-12
-    case = make_case(jitter_random_s_rms=sigma)
-    options = dict(trim_residue_v=0.0, steps_per_ui=512)
+    case = make_case(jitter_random_s_rms=sigma, decision_memory_v=0.5e-3)
+    options = dict(steps_per_ui=512)
     without = distances(case, trained(), random_jitter=False, **options)
     with_rj = distances(case, trained(), random_jitter=True, **options)
     narrowed = without - with_rj
@@ -186,63 +192,231 @@ def triangle_reach(delta):
 
 
 def test_margin_of_a_triangle_with_no_outside_terms():
-    margin, budget = model.timing_margin(make_case(), trained(), duty_cycle_error_s=0.0,
-                                         trim_residue_v=0.0, steps_per_ui=256)
-    reach = triangle_reach(LSB / 2)
+    margin, budget = model.timing_margin(make_case(), trained(), spacing_mismatch_s=0.0,
+                                         steps_per_ui=256)
+    reach = triangle_reach(0.0)
     assert budget["distance_ps"] == pytest.approx(reach * 1e12, abs=0.25)
-    assert budget["half_delay_step_ps"] == pytest.approx(0.5)
-    assert budget["centring_ps"] == pytest.approx(1.0)
     assert budget["spacing_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert budget["half_lsb_mv"] == pytest.approx(0.5)
+    assert budget["outside_ps"] == pytest.approx(0.0, abs=1e-9)
     assert budget["worst_slicer"] in (0, 2)
-    assert margin == pytest.approx(2 * (reach - 1.5e-12) / UI, abs=0.01)
+    assert budget["log10_ber"] == pytest.approx(model.LOG_FLOOR)
+    assert margin == pytest.approx(2 * reach / UI, abs=0.01)
 
 
 def test_margin_subtracts_every_outside_term():
-    case = make_case(spacing_error=-0.4e-12, jitter_random_s_rms=0.2e-12,
-                     decision_memory_v=0.3e-3, noise_v_rms=0.0)
-    margin, budget = model.timing_margin(case, trained(), steps_per_ui=256)
-    delta = LSB / 2 + model.TRIM_RESIDUE + 0.3e-3
-    outside = 0.5e-12 + 1e-12 + 1e-12 + 0.4e-12 + model.Q_TARGET * 0.2e-12
-    assert model.TRIM_RESIDUE == pytest.approx(1.59e-3)
+    case = make_case(spacing_error=-0.4e-12, decision_memory_v=0.3e-3)
+    margin, budget = model.timing_margin(case, trained(), repeatability_s=0.7e-12,
+                                         steps_per_ui=256)
+    outside = 0.4e-12 + model.SPACING_MISMATCH + 0.7e-12
+    assert model.SPACING_MISMATCH == pytest.approx(1e-12)
     assert budget["spacing_ps"] == pytest.approx(0.4, abs=1e-6)
-    assert budget["random_jitter_ps"] == pytest.approx(1.4069, abs=1e-3)
+    assert budget["spacing_mismatch_ps"] == pytest.approx(1.0)
+    assert budget["repeatability_ps"] == pytest.approx(0.7)
     assert budget["outside_ps"] == pytest.approx(outside * 1e12, abs=1e-6)
-    assert budget["trim_residue_mv"] == pytest.approx(1.59)
     assert budget["decision_memory_mv"] == pytest.approx(0.3)
-    assert margin == pytest.approx(2 * (triangle_reach(delta) - outside) / UI, abs=0.01)
+    assert margin == pytest.approx(2 * (triangle_reach(0.3e-3) - outside) / UI, abs=0.01)
 
 
-# A middle threshold raised by v holds for u < (SPACING/2 - v - delta) / (2 SPACING),
-# and an outer one moved out by v for u < (SPACING/2 - v - delta) / (3 SPACING).
+# A middle threshold raised by v holds for u < (SPACING/2 - v) / (2 SPACING),
+# and an outer one moved out by v for u < (SPACING/2 - v) / (3 SPACING).
 @pytest.mark.parametrize("moves, worst, reach", [
-    ({1: 20, 4: 25}, 4, (0.05 - 0.0255) / 0.2),
-    ({1: 25, 4: 20}, 1, (0.05 - 0.0255) / 0.2),
-    ({0: -10, 5: 15}, 5, (0.05 - 0.0155) / 0.3),
-    ({0: -15, 5: 10}, 0, (0.05 - 0.0155) / 0.3),
+    ({1: 20, 4: 25}, 4, (0.05 - 0.025) / 0.2),
+    ({1: 25, 4: 20}, 1, (0.05 - 0.025) / 0.2),
+    ({0: -10, 5: 15}, 5, (0.05 - 0.015) / 0.3),
+    ({0: -15, 5: 10}, 0, (0.05 - 0.015) / 0.3),
 ])
 def test_margin_picks_the_worst_slicer(moves, worst, reach):
     codes = list(TRAINED)
     for slicer, move in moves.items():
         codes[slicer] += move
-    _, budget = model.timing_margin(make_case(), trained(codes), duty_cycle_error_s=0.0,
-                                    trim_residue_v=0.0, steps_per_ui=256)
+    _, budget = model.timing_margin(make_case(), trained(codes), steps_per_ui=256)
     assert budget["worst_slicer"] == worst
     assert budget["distance_ps"] == pytest.approx(reach * UI * 1e12, abs=0.25)
 
 
 @pytest.mark.parametrize("delay", [CENTRE_CODE - 3, CENTRE_CODE + 3])
 def test_margin_takes_the_nearer_side(delay):
-    _, budget = model.timing_margin(make_case(), trained(delay=delay), duty_cycle_error_s=0.0,
-                                    trim_residue_v=0.0, steps_per_ui=256)
-    assert budget["distance_ps"] == pytest.approx(triangle_reach(LSB / 2) * 1e12 - 3, abs=0.25)
+    _, budget = model.timing_margin(make_case(), trained(delay=delay), steps_per_ui=256)
+    assert budget["distance_ps"] == pytest.approx(triangle_reach(0.0) * 1e12 - 3, abs=0.25)
 
 
-def test_margin_of_a_shut_eye_is_negative():
-    case = make_case({0: SPACING, 1: 0.04})
-    margin, budget = model.timing_margin(case, trained(), steps_per_ui=64)
-    assert budget["distance_ps"] == 0
-    assert margin < 0
+def test_margin_of_a_shut_eye_is_negative_and_follows_the_eye():
+    # a post-cursor of 0.04 leaves the outer eyes 0.02 V at the peak, so
+    # 4 mV of noise keeps them above 1e-12 at every phase
+    worse = []
+    for post in (0.04, 0.045):
+        case = make_case({0: SPACING, 1: post}, noise_v_rms=4e-3)
+        margin, budget = model.timing_margin(case, trained(), steps_per_ui=64)
+        assert budget["distance_ps"] < 0
+        assert budget["log10_ber"] > -12
+        assert budget["vertical_margin_mv"] < 0
+        worse.append((margin, budget["log10_ber"], budget["vertical_margin_mv"]))
+    assert worse[1][0] < worse[0][0]
+    assert worse[1][1] > worse[0][1]
+    assert worse[1][2] < worse[0][2]
+
+
+def test_vertical_margin_is_sigma_times_q_slack():
+    ber = np.array([1e-12, 0.5 * math.erfc(8 / math.sqrt(2)), 0.5 * math.erfc(6 / math.sqrt(2))])
+    found = model.vertical_margin(ber, 2e-3)
+    assert found[0] == pytest.approx(0.0, abs=1e-9)
+    assert found[1] == pytest.approx(2e-3 * (8 - model.Q_TARGET), rel=1e-6)
+    assert found[2] == pytest.approx(-2e-3 * (model.Q_TARGET - 6), rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Noise with random jitter against a closed form
+# ---------------------------------------------------------------------------
+
+def closed_form_reach(sigma_n, sigma_j):
+    """Phase past the peak of a lone triangle where level 3 errs at 1e-12.
+
+    With the next symbol at level a, level 3 falls toward the outer
+    threshold at k_a = (3 - a) SPACING / UI, so jitter of sigma_j adds
+    k_a sigma_j of Gaussian spread to the noise:
+        1e-12 = 1/4 sum_a Q((0.5 SPACING - k_a u) / sqrt(sigma_n^2 + k_a^2 sigma_j^2))
+    """
+    slopes = (3 - np.arange(4)) * SPACING / UI
+    spread = np.hypot(sigma_n, slopes * sigma_j)
+    low, high = 0.0, UI / 6
+    for _ in range(60):
+        u = (low + high) / 2
+        ber = np.mean(ndtr(-(0.5 * SPACING - slopes * u) / spread))
+        low, high = (u, high) if ber < 1e-12 else (low, u)
+    return (low + high) / 2
+
+
+def test_noise_and_random_jitter_together_against_a_closed_form():
+    # A linear budget, Q sigma_n on the eye and Q sigma_j on the edge of the
+    # worst pattern, sits 1.8 ps inside the closed form.
+    sigma_n, sigma_j = 2e-3, 0.5e-12
+    exact = closed_form_reach(sigma_n, sigma_j)
+    slope, q = 3 * SPACING / UI, float(-ndtri(4e-12))
+    linear = (0.5 * SPACING - q * sigma_n) / slope - q * sigma_j
+    case = make_case(noise_v_rms=sigma_n, jitter_random_s_rms=sigma_j)
+    _, budget = model.timing_margin(case, trained(), spacing_mismatch_s=0.0, steps_per_ui=256)
+    assert budget["distance_ps"] == pytest.approx(exact * 1e12, abs=0.25)
+    assert abs(budget["distance_ps"] - linear * 1e12) > 1.0
+
+
+# ---------------------------------------------------------------------------
+# Twelve cursors against exact enumeration
+# ---------------------------------------------------------------------------
+
+TWELVE = {-2: 0.0014, -1: -0.0031, 0: SPACING, 1: 0.0045, 2: -0.0025, 3: 0.0018,
+          4: -0.0014, 5: 0.0011, 6: 0.0009, 7: -0.0007, 8: 0.0005, 9: -0.0004}
+
+
+def enumerated_contour(sigma, eye, side):
+    """Threshold of one eye edge where its nearer level errs at 1e-12, over
+    every one of the 4^11 ISI patterns."""
+    isi = np.zeros(1)
+    for k, height in TWELVE.items():
+        if k:
+            isi = (isi[:, None] + np.array([-1.5, -0.5, 0.5, 1.5])[None, :] * height).ravel()
+    level = eye + 1 if side == "high" else eye
+    mean = (level - 1.5) * SPACING + isi
+    low, high = -0.2, 0.2
+    for _ in range(50):
+        middle = (low + high) / 2
+        if side == "high":
+            ber = np.mean(ndtr((middle - mean) / sigma))
+            low, high = (middle, high) if ber < 1e-12 else (low, middle)
+        else:
+            ber = np.mean(ndtr((mean - middle) / sigma))
+            low, high = (low, middle) if ber < 1e-12 else (middle, high)
+    return (low + high) / 2
+
+
+def test_twelve_cursor_contour_matches_exact_enumeration():
+    sigma = 1e-3
+    case = make_case(TWELVE, noise_v_rms=sigma)
+    volts = np.arange(-0.2, 0.2, 0.05e-3)
+    found = model.ber_map(case, offsets=[PEAK], thresholds=volts, random_jitter=False,
+                          volt_step=0.02e-3)
+    low, high = model.contour(found)
+    for eye in range(3):
+        assert low[eye, 0] == pytest.approx(enumerated_contour(sigma, eye, "low"), abs=0.1e-3)
+        assert high[eye, 0] == pytest.approx(enumerated_contour(sigma, eye, "high"), abs=0.1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Continuity of the margin
+# ---------------------------------------------------------------------------
+
+def hump_bathtub(scale, hump_q=7.1):
+    """BER against phase with walls 15 ps out and a central hump whose Q is
+    hump_q, every Q divided by scale as a noise of scale times as much does."""
+    step = UI / 256
+    offsets = step * np.arange(-256, 257)
+    walls = 9.0 * (1 - (offsets / 15e-12) ** 2)
+    dip = (9.0 - hump_q) * np.exp(-(offsets / 3e-12) ** 2)
+    q = (walls - dip) / scale
+    return offsets, ndtr(-q), 256
+
+
+@pytest.mark.parametrize("hump_q", [7.06, 7.10, 7.2])
+def test_a_hump_near_the_target_moves_the_figures_a_little(hump_q):
+    # 1% more noise takes a hump of Q 7.06 or 7.10 through the target of
+    # 7.03, and the reach may move by no more than the Q it loses
+    figures = []
+    for scale in (1.0, 1.01):
+        offsets, ber, centre = hump_bathtub(scale, hump_q)
+        reach = model.signed_reach(offsets, ber, centre, UI)
+        figures.append((reach, math.log10(ber[centre]),
+                        float(model.vertical_margin(ber[centre], 2e-3))))
+    lost_q = hump_q * (1 - 1 / 1.01)
+    bound = model.Q_TIME_SHARE * UI * lost_q + UI / 256
+    assert abs(figures[1][0] - figures[0][0]) <= bound
+    assert abs(2 * (figures[1][0] - figures[0][0]) / UI) < 0.03
+    assert abs(figures[1][1] - figures[0][1]) < 4 * lost_q
+    assert abs(figures[1][2] - figures[0][2]) < 2e-3 * lost_q * 1.01
+
+
+def test_margin_moves_a_little_with_each_step_of_noise():
+    # the outer eyes shut as the noise grows through the eye's own 1e-12
+    # point, and no 1% step of it moves the margin by a step
+    case = make_case({0: SPACING, 1: 0.02})
+    margins = []
+    for sigma in 2.75e-3 * 1.01 ** np.arange(12):
+        margin, budget = model.timing_margin(dict(case, noise_v_rms=sigma), trained(),
+                                             spacing_mismatch_s=0.0, steps_per_ui=128)
+        margins.append(margin)
+    steps = np.diff(margins)
+    assert margins[0] > 0 > margins[-1]
+    assert np.all(steps < 0)
+    assert np.all(np.abs(steps) < 0.02)
+
+
+def test_signed_reach_of_a_bathtub_that_never_reaches_the_target():
+    offsets = np.linspace(-UI, UI, 257)
+    deeper = model.signed_reach(offsets, np.full(257, 1e-9), 128, UI)
+    shallower = model.signed_reach(offsets, np.full(257, 1e-6), 128, UI)
+    q = model.q_slack(np.array([1e-9, 1e-6]))
+    assert deeper == pytest.approx(model.Q_TIME_SHARE * UI * q[0], rel=1e-9)
+    assert shallower < deeper < 0
+
+
+def test_signed_reach_refuses_a_window_open_at_an_end():
+    offsets = np.linspace(-UI, UI, 9)
+    ber = np.full(9, 1e-20)
+    ber[0] = 0.1
+    with pytest.raises(ValueError, match="end of its window"):
+        model.signed_reach(offsets, ber, 4, UI)
+    with pytest.raises(ValueError, match="negative or not finite"):
+        model.signed_reach(offsets, np.where(ber < 1, np.nan, ber), 4, UI)
+
+
+@pytest.mark.parametrize("left, right", [(3, 6), (6, 3)])
+def test_signed_reach_takes_the_nearer_contour(left, right):
+    offsets = np.arange(-12, 13) * 1e-12
+    ber = np.full(25, 1e-20)
+    ber[:12 - left] = 1e-3
+    ber[13 + right:] = 1e-3
+    reach = model.signed_reach(offsets, ber, 12, UI)
+    nearer = min(left, right)
+    # the crossing lies between the last passing and first failing point
+    assert nearer * 1e-12 < reach < (nearer + 1) * 1e-12
 
 
 def test_default_map_and_contour_run():
