@@ -1,0 +1,208 @@
+Slicer noise: rx_slicer on its own clock
+========================================
+
+1. Method
+---------
+
+At a DC operating point a StrongARM slicer is either in precharge or
+latched, so a ``.noise`` run does not see its noise. The noise is therefore
+measured in transient, on transistors, by benches/blocks/slicer_noise.sp.
+The deck holds one rx_slicer driven as in the lane. The clock is an 8 GHz
+pulse behind 50 ohm into a two-stage driver of the clk_phase output size,
+loaded with 4 fF for the two other slices on the phase. The data pair comes
+from PWL sources behind 330 ohm, the CTLE's output resistance. The
+threshold pair is held at mid-supply. thn is v50 from a source behind
+1 kohm and 1 pF (the ladder's tap), and thp is v50 through 20 kohm onto
+200 fF (the selector's mean source resistance and hold). q drives the
+demux's input inverter. ngspice's devices are silent in transient, so the
+only noise in a run is the set of currents that mocpamrx/slicer_noise.py
+writes for it.
+
+Channel noise is injected as a current between the drain and the source of
+14 devices, which form the three groups below. The output buffers, the
+set-reset latch and its keepers switch only after the latch has decided,
+so they carry no source.
+
+============ ==================================================
+Group        Devices
+============ ==================================================
+data         Ninp, Ninn, Ntaild
+threshold    Nthp, Nthn, Ntailt
+latch        Nlatn1, Nlatn2, Nlatp1, Nlatp2, Npre1 to Npre4
+============ ==================================================
+
+The density of each source follows its device over the clock period.
+benches/blocks/slicer_noise_table.sp runs the kit's own ``.noise`` at
+10 GHz on one fin of each flavour (nmos and pmos, lvt and slvt) over a grid
+of gate and drain bias at the corner, and prints the drain noise density
+and gm at each point. A noise-free profile run of the bench deck, with the
+data alternating +-2 mV, gives the voltages at every device's terminals
+over four clock periods, two for each decision. Each density is the
+table's value at that bias times the device's fins, averaged over the four
+periods. This is 4kT gamma gm with both gamma and gm taken from the kit at
+the device's bias at each instant. Where a device is in triode (a tail at
+the start of evaluation, a precharge device in reset) gm falls towards
+zero while the channel still carries 4kT g_ds, and the table gives the
+latter, so the precharge's reset noise is counted in the latch group.
+
+The currents are seeded white samples held for 1 ps each, which is the
+deck's largest time step, so they are white to 500 GHz. A sample for a
+one-sided density S has a standard deviation of sqrt(S / (2 x 1 ps)), with
+S taken at the middle of the sample. Python writes one file a run, with
+one column a device, and an XSPICE filesource element reads it and drives
+each column between the flattened names of the device's nodes (xslicer.x1
+and xslicer.taild for Ninp).
+
+Each run holds the data at six offsets, +-0.6, +-1.2 and +-2.0 times an
+expected sigma of its group, in blocks of four cycles shuffled with a fixed
+seed. q is read 100 ps after each rising clock edge. The decisions are
+fitted by maximum likelihood to P(q = 1) = Phi((x - mu) / sigma), where x
+is the data offset, so sigma is the slicer's noise referred to its data
+input and mu its trip point. The standard error of sigma comes from the
+inverse of the expected information at the fit. Four runs are made at each
+corner, side by side. The total has every source on, and each group has a
+run with only its own sources on. Each run is set by its count of
+decisions, as listed below.
+
+========== =========== ================= =====
+Run        Decisions   Expected (mV)     Seed
+========== =========== ================= =====
+total      384         11.0              101
+data       192         4.0               202
+threshold  192         8.5               303
+latch      192         7.5               404
+========== =========== ================= =====
+
+The groups are independent, so their powers must add up to the total's.
+The difference is printed in standard errors and the bench fails beyond 4.
+It also fails on a missing or garbled file, a log with an error or a
+fallback operating point, a decision not settled at its read instant,
+decisions that never reach the trip point or that separate at one offset,
+and decisions that fall as the input rises.
+
+``slicer_noise.measure(corner, folder)`` returns the figures below, and
+``python -m mocpamrx.slicer_noise CORNER`` prints them.
+
+=============================== ============================================
+Figure                          Definition
+=============================== ============================================
+slicer_noise_mv                 sigma of the total run at the data input
+slicer_noise_error_mv           its standard error
+slicer_noise_data_mv            sigma with the data group's sources only
+slicer_noise_threshold_mv       sigma with the threshold group's sources only
+slicer_noise_latch_mv           sigma with the latch group's sources only
+slicer_noise_*_error_mv         standard error of each group's sigma
+slicer_noise_decisions          decisions counted in the total
+slicer_noise_parts_mv           root of the summed powers of the groups
+slicer_noise_parts_z            summed powers less the total's power, in
+                                standard errors
+slicer_noise_offset_mv          mu of the total run
+slicer_noise_gm_data_us         gm of one data device at its peak in the
+                                evaluate phase
+slicer_noise_gamma_data         the kit's gamma at that instant
+slicer_noise_cpu_seconds        CPU of every ngspice run of the figure
+=============================== ============================================
+
+2. Results
+----------
+
+The figures below come from a run of the slicer noise deck at tt and at
+ss_hot (``slicer_noise.measure`` with two runs at a time, on a shared
+machine). ff_cold was not run.
+
+=============================== ============== ==============
+Figure                          tt             ss_hot
+=============================== ============== ==============
+slicer_noise_mv                 12.9 +- 1.0    15.8 +- 1.4
+slicer_noise_data_mv            4.0 +- 0.4     5.6 +- 0.7
+slicer_noise_threshold_mv       7.2 +- 0.8     9.8 +- 1.1
+slicer_noise_latch_mv           6.1 +- 0.7     9.7 +- 1.1
+slicer_noise_parts_mv           10.2           14.9
+slicer_noise_parts_z            -2.0           -0.5
+slicer_noise_decisions          384            384
+slicer_noise_offset_mv          0.7            1.5
+slicer_noise_gm_data_us         138            89
+slicer_noise_gamma_data         0.79           0.74
+slicer_noise_cpu_seconds        170            154
+=============================== ============== ==============
+
+An earlier run at tt with 480 decisions in the total and 320 in each group
+(and expected values of 10, 4, 8 and 5 mV) gave 10.6 +- 0.75 mV in total,
+3.6 +- 0.3 mV for the data group, 7.9 +- 0.7 mV for the threshold group and
+7.2 +- 0.7 mV for the latch group, 11.3 mV for the parts together. The two
+totals at tt differ by 1.8 of their combined standard errors.
+
+The slicer is far above its noise target of 1.5 mV at ss_hot. The
+threshold pair and the latch with its precharge are the largest parts, and
+the data pair is the smallest, in line with the threshold pair carrying
+7/9 of the input current without signal. The latch group's share shows
+that the precharge's reset noise and the latch's own noise matter as much
+as the threshold pair.
+
+3. Checks
+---------
+
+tests/test_slicer_noise.py runs three benches at tt, side by side, in
+about 100 CPU seconds. A self-similar copy of the slicer, with every fin and
+capacitor scaled by 4 and every resistor by 1/4 (generated from the text
+of spice/rx_slicer.sp) and the bench's drivers, loads and source
+impedances scaled alike, gave 5.52 +- 0.68 mV against 12.06 +- 1.22 mV for
+the slicer itself, with 240 decisions each. The ratio is 0.457 +- 0.073
+against 0.5. A resistor of 20 kohm with 2 fF inside a subcircuit, driven
+through its flattened node name by the same writer with 4kT/R, read
+1.412 +- 0.026 mV against sqrt(kT/C) = 1.435 mV. A second cell on a steady
+1 uA reads exactly R x I, which shows that a source on a name such as
+xcell.hold reaches the node inside the subcircuit. A run whose current file
+is missing fails. The rest of the tests check the writer's density, the
+probit fit on synthetic decisions of known sigma and offset of both signs,
+and the failures on garbled input.
+
+The sample of 1 ps was checked at tt with 320 decisions of the total. A
+run with 0.5 ps samples and a 0.5 ps largest step, whose pairs of samples
+average to the samples of a 1 ps run, gave exactly the decisions of that
+1 ps run, so the noise between 500 GHz and 1 THz moved none of them. A run
+with 2 ps samples and a 2 ps largest step changed 14 of the 320 decisions
+and moved the trip point by 1.2 mV, so the deck keeps 1 ps.
+
+4. Limits
+---------
+
+The sources are the channel noise of the kit's model at 10 GHz. Flicker
+noise and the noise induced at the gates are left out. The resistors of the
+bench and of the slicer's reference feed are silent, so the kT/C of the
+200 fF threshold holds (about 0.8 mV at the data input, Sampler: rx_slicer
+and rx_demux, section 5) is not in these figures. rx_calmux is not in the deck, and its
+mission gates belong to the front end's ``.noise`` run. The densities
+follow a profile taken at +-2 mV, while the latch resolves a few ps sooner
+at the larger offsets of a run. With 384 decisions the total carries a
+standard error of about 8%, and the parts about 11%.
+
+5. Design failures
+------------------
+
+PWL current sources
+    Independent PWL sources with a corner every 1 ps needed 23,000 time
+    points for a 5 ns run, four times the noise-free run, and 56,000 with
+    held samples, because ngspice puts a time point on every corner and
+    cuts its next step to a tenth of the gap to the following corner. A
+    behavioural source with a pwl function of time set no breakpoints but
+    spent 71 s expanding a 400-cycle deck before the transient began. The
+    samples are now read by a filesource element, which sets no
+    breakpoints, and a run takes the noise-free run's time points.
+
+filesource parameters
+    The first filesource model stopped the deck because amploffset has no
+    default. The model now gives amploffset and amplscale with one entry
+    for each column.
+
+Unequal latch densities
+    The first profile used three periods, two of one decision and one of
+    the other, and the densities of Nlatn1 and Nlatn2 came out unequal
+    (peaks of 4.0e-24 and 6.9e-24 A^2/Hz at tt). The profile now averages
+    four periods, two of each decision.
+
+CPU over budget
+    The first full run at tt, with 480 decisions in the total and 320 in
+    each group, took 257 CPU seconds on the shared machine against 200.
+    The counts are now 384 and 192, which took 170 s at tt and 154 s at
+    ss_hot.
