@@ -18,7 +18,7 @@ A slicer of phase p at delay code c samples at instants_s[c][p] plus whole clock
 
 At a sampling offset o the cursors are c_k = p(o + k ui), with k = 0 the decided symbol. The ISI of all other cursors is found by convolving their discrete distributions, four equiprobable values (a - 1.5) c_k each, on a voltage grid of 0.1 mV. A value between two grid points is split between them in proportion, which keeps the mean exact. The main cursor is then added for each sent level, and the sum goes through the compression table before it is placed on the output grid. Gaussian input noise is convolved last, directly rather than by FFT, because an FFT's rounding floor lies within a decade of the 1e-12 target.
 
-The BER of an eye at a threshold is the error probability of its slicer for the worst of the four sent levels. Levels at or below the eye fail above the threshold, and the others below it. With Gaussian noise, the 1e-12 contour then lies Q^-1(1e-12) = 7.03 sigma inside a level that carries no ISI. Clock jitter acts on the phase axis. The BER is averaged over the jitter distribution, with log10 BER interpolated linearly between phase points 1/128 UI apart. BER values below 1e-24 are read as 1e-24, so a noise-free edge is placed halfway between phase points. The 1e-12 contour of each eye gives, for each phase, the lowest and highest thresholds at which the BER stays at or below 1e-12.
+The BER of an eye at a threshold is the error probability of its slicer for the worst of the four sent levels. Levels at or below the eye fail above the threshold, and the others below it. With Gaussian noise, the 1e-12 contour then lies Q^-1(1e-12) = 7.03 sigma inside a level that carries no ISI. Clock jitter acts on the phase axis. The BER is averaged over the jitter distribution, with log10 BER interpolated linearly between phase points 1/128 UI apart. BER values below 1e-40 are read as 1e-40, so a noise-free edge is placed 0.7 of the way between phase points. The 1e-12 contour of each eye gives, for each phase, the lowest and highest thresholds at which the BER stays at or below 1e-12.
 
 2. Model cases
 --------------
@@ -63,7 +63,7 @@ A model case is a JSON object with exactly the keys below, one case a corner and
      - reference resistor, 100 ohm
    * - noise_v_rms
      - number
-     - input-referred noise at the slicer input from a .noise run
+     - input-referred noise at the slicer input: the root sum of the powers of the slicer's own noise (transient deck) and the front end's (.noise over the slicer's window) in the blocks bench, the front end's alone in the lane and short benches
    * - jitter_random_s_rms, jitter_correlated_s_rms, clock_data_skew_s
      - number
      - clock jitter that the model assumes and the skew between clock and data paths
@@ -109,20 +109,27 @@ The correlated jitter is taken as one tone that reaches the data by the skew ear
 
    sigma_untracked = sigma_correlated x 2 sin(pi f_j |skew|),   f_j = 1 / (4 ui) = 4 GHz
 
-f_j is half the 8 GHz clock rate, the highest jitter frequency that the edges of one clock phase carry, and no tone below it leaves a larger share. Where f_j times the skew reaches 1/2 the share stays at 2. The untracked tone, of amplitude sqrt(2) sigma_untracked and uniform phase, is convolved into every BER map and bathtub. The random jitter is convolved into the BER map and, by default, into the bathtub, and is left out of the margin's bathtub (section 4).
+f_j is half the 8 GHz clock rate, the highest jitter frequency that the edges of one clock phase carry, and no tone below it leaves a larger share. Where f_j times the skew reaches 1/2 the share stays at 2. The untracked tone, of amplitude sqrt(2) sigma_untracked and uniform phase, is convolved into every BER map and bathtub. The random jitter is convolved into the BER map and the bathtub.
 
 4. Timing margin
 ----------------
 
-The margin at 1e-12 is formed from the bathtub at the trained thresholds, over one UI either side of the trained phase. For each of the six slicers the distance from the trained phase to the 1e-12 contour is taken on both sides and the smaller is kept. The worst slicer gives d, and
+The margin at 1e-12 is formed from the bathtub at the trained codes, over one UI either side of the trained phase. The trained codes already carry the quantisation of the thresholds and of the delay, so neither is taken off again. Input noise, random jitter and the untracked tone are convolved into the bathtub, and decision memory moves each threshold toward the level being read. Both phases are read at the clk0 instant.
+
+For each slicer the Q slack q(t) = Q(BER(t)) - 7.03 is formed at every phase, and the signed reach is
 
 .. code-block:: text
 
-   margin = 2 (d - s/2 - e_duty - s - |e_spacing| - 7.03 sigma_random) / ui
+   d = + min over t of ( |t - t0| + lambda max(q(t), 0) )     where q(t0) >= 0
+   d = - min over t of ( |t - t0| + lambda max(-q(t), 0) )    where q(t0) < 0
 
-where s is the largest step of the instants table over both phases. Random jitter is left out of this bathtub because the budget takes it on each edge, which counts it once. A trained phase at which the BER already exceeds 1e-12 gives d = 0 and a negative margin.
+with lambda = ui / 10 a unit of Q, over the phase points and the 1e-12 crossings between them. An open eye gives the smaller distance to its contour. A trained phase above 1e-12 gives minus the distance to the nearest phase that reaches it, and a bathtub that never reaches 1e-12 gives a figure that still follows its lowest BER. The lambda term keeps d continuous where a hump of the bathtub at the trained phase crosses the target, and it cannot bind on an eye narrower than 1.2 UI, because the BER floor of 1e-40 leaves a slack of 6.2. The worst slicer gives d, and
 
-The terms outside the bathtub are listed below. Each is taken from each side of the trained phase and printed in ps under its key.
+.. code-block:: text
+
+   margin = 2 (d - |e_spacing| - e_mismatch - e_repeat) / ui
+
+The terms outside the bathtub are listed below, each taken from each side of the trained phase and printed in ps under its key.
 
 .. list-table::
    :header-rows: 1
@@ -130,46 +137,19 @@ The terms outside the bathtub are listed below. Each is taken from each side of 
    * - Term
      - Key
      - Source
-   * - Half a delay step
-     - half_delay_step_ps
-     - half the largest step of the instants table
-   * - Duty-cycle error
-     - duty_cycle_ps
-     - 1 ps, the clock receiver's limit, since no case key carries it
-   * - Centring error of the delay scan
-     - centring_ps
-     - one largest step of the instants table
    * - clk0 to clk180 spacing error
      - spacing_ps
      - clk180 instant less clk0 instant less one UI at the trained code
-   * - Random jitter
-     - random_jitter_ps
-     - 7.03 jitter_random_s_rms
+   * - Spacing from mismatch
+     - spacing_mismatch_ps
+     - 1 ps, the clock path's limit after duty training, until a mismatch run measures it
+   * - Training repeatability
+     - repeatability_ps
+     - the largest move of either phase's trained instant over the seeds, from the caller
 
-The vertical terms are listed below. Noise enters through the convolution. The other three are added into one threshold shift that is taken from each side of every eye, toward each level, before its error is read.
+Beside the margin, timing_margin returns log10_ber, the worst slicer's log10 BER at the trained codes and phase, and vertical_margin_mv, the noise sigma times the smallest Q slack of the six slicers there. Where the tail at a threshold is the noise's own Gaussian, this is the distance that the threshold can still move before the BER reaches 1e-12, and it is negative when the eye is short. It also returns distance_ps (d), worst_slicer, outside_ps, the jitter and noise figures and decision_memory_mv. bathtub_plot draws the worst slicer's BER of one or more bathtubs against phase in a PNG under 60 kB.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Term
-     - Key
-     - Source
-   * - Input noise
-     - noise_mv
-     - 7.03 noise_v_rms, printed for the budget
-   * - Half a referred LSB
-     - half_lsb_mv
-     - half the larger table step beside each slicer's trained code, worst slicer printed
-   * - Trim residue
-     - trim_residue_mv
-     - 1.59 mV, the architecture's bound of 1% of G per mV over the CTLE's 3 mV common-mode window on a 53 mV data-pair offset
-   * - Decision memory
-     - decision_memory_mv
-     - decision_memory_v
-
-timing_margin also returns distance_ps, worst_slicer, outside_ps (the sum of the timing terms) and untracked_jitter_rms_ps. bathtub_plot draws the worst slicer's BER of one or more bathtubs against phase in a PNG under 60 kB.
-
-The phase grid is 1/128 UI (0.49 ps) by default. Random jitter well below one phase step is placed only to about half a step in the BER map, which the margin avoids by taking the random jitter in its budget.
+The phase grid is 1/128 UI (0.49 ps) by default. The noise kernels end at 9 sigma, so a BER below about 1e-19 is a lower bound.
 
 5. Link model
 -------------
@@ -223,7 +203,7 @@ S21_reference is the case's trace alone from channel/fit_channel.py, because the
 8. Verification
 ---------------
 
-tests/test_model.py (36 cases, under 20 s) and tests/test_link.py (61 cases, about 1.5 s) check the model on triangular pulses of one UI half-width, whose eyes are known in closed form. The known answers are listed below.
+tests/test_model.py (48 cases, under two minutes) and tests/test_link.py (61 cases, about 1.5 s) check the model on triangular pulses of one UI half-width, whose eyes are known in closed form. The known answers are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +222,16 @@ tests/test_model.py (36 cases, under 20 s) and tests/test_link.py (61 cases, abo
      - bathtub narrows by sqrt(2) sigma_untracked on both sides
    * - Random jitter of 0.3 ps on a noise-free edge
      - bathtub narrows by 6.5 to 7.1 sigma
+   * - Noise of 2 mV with random jitter of 0.5 ps on the triangle
+     - reach within 0.25 ps of the closed form over the four patterns, which a linear budget of 7.03 sigma on each misses by 1.8 ps
+   * - Twelve cursors at the peak with 1 mV of noise
+     - every contour within 0.1 mV of an exact enumeration of the 4^11 ISI patterns
+   * - Central hump of Q 7.06 to 7.2 with 1% more noise
+     - the reach moves by at most lambda times the Q lost, log10 BER by under four times it, the vertical margin by under sigma times it
+   * - Noise raised in 1% steps through the eye's 1e-12 point
+     - the margin falls through zero with every step under 0.02 UI
    * - Margin of the triangle
-     - d = ui (1/6 - delta / 0.3 V), each budget term, worst middle and outer slicer in both orders, nearer side either way
+     - d = ui (1/6 - delta / 0.3 V), each budget term, worst middle and outer slicer in both orders, nearer side either way, negative and following the eye where shut
    * - Noise-free eye via eye_pam4
      - height 0.1 V and width 0.5 UI, with a post-cursor the closed-form width
    * - Offset search on select 1
