@@ -2,24 +2,32 @@
 # blocks.py: block figures, model cases and timing margins at one corner
 # ---------------------------------------------------------------------------
 import json
+import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import (calibration, ctle, dac, deck, delay, lane, logic, model, slicer,
-               termination)
+from . import (calibration, ctle, dac, deck, delay, front_noise, lane, logic, model,
+               slicer, slicer_noise, termination)
+from . import extract, pam4
 from .link import Codes
+from .pwl import pwl
 from .spice import SpiceError
 
-PULSE_DECK = "blocks/pulse.sp"
-PULSE_SYMBOLS = 112
+# Each trace has its own pulse deck, and the two run side by side. A run
+# starts from its operating point, so its first symbol is sent one clock
+# period in and every symbol with a whole history can be fitted.
+PULSE_DECKS   = {"long": "blocks/pulse_long.sp", "short": "blocks/pulse_short.sp"}
+PULSE_VECTOR  = "v(inp0,inn0)"
+PULSE_T0      = lane.PERIOD
 
-# The lane's later fit start left 62 symbols of this run for 24 cursors, and
-# the short trace's margin at tt fell from +0.33 to -0.19 UI on the same
-# pulse run, so the pulse run keeps its fit from symbol 24.
-FIT_START = 24
-TRACES = {"long": "v(inp0_long,inn0_long)", "short": "v(inp0_short,inn0_short)"}
+# The halves of 512 fitted symbols gave short-trace margins up to 0.3 UI
+# apart at tt, and those of 1,024 agreed within 0.01 UI.
+PULSE_FITTED  = 1024
+PULSE_LEAD    = 40          # symbols before the last fit start
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 # Figures the sign-off rows read, and the trim codes beside them
 PRINTED = {
@@ -79,21 +87,64 @@ def term_figures(ctx):
 # Pulse responses of both traces
 # ---------------------------------------------------------------------------
 
-def pulse_run(ctx, term_codes):
-    levels = lane.symbols(PULSE_SYMBOLS)
-    stimulus, t_stop = lane.stimulus_include(levels, ctx.vdd)
-    codes = []
-    for prefix, value in (("up", term_codes[0]), ("dn", term_codes[1])):
-        codes += [lane.static(f"{prefix}{k}", (value >> k) & 1, ctx.vdd)
-                  for k in range(5)]
-    folder = ctx.folder / "pulse"
-    deck.run(PULSE_DECK, folder, {"stimulus.inc": stimulus,
-                                  "codes.inc": "\n".join(codes)},
-             timeout=ctx.timeout)
-    t, columns = deck.read_waveform(folder / "pulse.dat", list(TRACES.values()),
-                                    t_stop)
-    return {trace: lane.link_fit(t, columns[name], levels, t_stop - lane.UI, FIT_START)
-            for trace, name in TRACES.items()}
+def pulse_stimulus(levels, vdd):
+    """TX clock and data of the pulse decks and their stop time. tclkb
+    starts high, the complement of tclk, so that the serialisers' latches
+    have an operating point."""
+    t_stop = PULSE_T0 + len(levels) * lane.UI
+    ramp = lane.EDGE / 0.8
+    lines = [f".param tstop={t_stop:.6e}"]
+    for name, low, high in (("tclk", 0.0, vdd), ("tclkb", vdd, 0.0)):
+        lines.append(lane.source(name, name,
+                                 f"PULSE({low:.4f} {high:.4f} {lane.PERIOD - ramp / 2:.5e} "
+                                 f"{ramp:.5e} {ramp:.5e} {lane.UI - ramp:.5e} "
+                                 f"{lane.PERIOD:.5e})"))
+    msb, lsb = pam4.driver_bits(levels)
+    for name, bits in (("dm", msb), ("dl", lsb)):
+        for phase in (0, 1):
+            lines.append(lane.source(f"{name}{phase}", f"{name}{phase}",
+                                     pwl(bits[phase::2], lane.PERIOD, lane.EDGE,
+                                         PULSE_T0 - lane.UI / 2, lambda bit: bit * vdd)))
+    return "\n".join(lines), t_stop
+
+
+def pulse_seconds(log, name):
+    """CPU seconds of one pulse run from its log. An operating point that
+    ngspice found only after a failed stepping voids the run."""
+    if "stepping failed" in log.lower():
+        raise SpiceError(f"{name}: the operating point needed a fallback")
+    found = ANALYSIS_TIME.search(log)
+    if found is None:
+        raise SpiceError(f"{name}: the log gives no analysis time")
+    return float(found.group(1))
+
+
+def pulse_run(ctx, term_codes, fitted=PULSE_FITTED):
+    """PulseFit of each trace from its own settled PRBS run of at least
+    fitted symbols, with the run's CPU seconds among its figures."""
+    levels = lane.symbols(fitted + PULSE_LEAD)
+    stimulus, t_stop = pulse_stimulus(levels, ctx.vdd)
+    codes = [lane.static(f"{prefix}{k}", (value >> k) & 1, ctx.vdd, settled=True)
+             for prefix, value in (("up", term_codes[0]), ("dn", term_codes[1]))
+             for k in range(5)]
+    includes = {"stimulus.inc": stimulus, "codes.inc": "\n".join(codes)}
+
+    def run(trace):
+        folder = ctx.folder / f"pulse_{trace}"
+        deck.run(PULSE_DECKS[trace], folder, includes, timeout=ctx.timeout)
+        seconds = pulse_seconds((folder / "ngspice.log").read_text(), folder.name)
+        t, columns = deck.read_waveform(folder / "pulse.dat", [PULSE_VECTOR], t_stop)
+        try:
+            fit = extract.fit_stream(t, columns[PULSE_VECTOR], levels, PULSE_T0, lane.UI,
+                                     lane.PULSE_CURSORS, t_stop - lane.UI, fitted,
+                                     span=lane.SPAN_CURSORS)
+        except ValueError as exc:
+            raise SpiceError(f"pulse_{trace}: {exc}") from exc
+        fit.figures["cpu_seconds"] = seconds
+        return fit
+
+    with ThreadPoolExecutor(len(PULSE_DECKS)) as pool:
+        return dict(zip(PULSE_DECKS, pool.map(run, PULSE_DECKS)))
 
 
 # ---------------------------------------------------------------------------
@@ -109,27 +160,67 @@ def design_thresholds(dac_table, vdd):
     return np.tile(G_DESIGN * (np.asarray(dac_table) - vdd / 2), (6, 1))
 
 
-def margins(ctx, fits, instants, thresholds, legs, noise, skew):
-    """Timing margin of each trace at the codes the RTL trains on its model."""
-    out, tubs = {}, {}
-    for trace, (fit, compression) in fits.items():
-        case = lane.model_case(ctx, trace, fit, compression, instants,
-                               thresholds, legs, noise, skew)
+# The RTL trains on each trace's model once a seed of its noise draws; the
+# first seed's codes set the margin, and the spread of the trained instants
+# over the seeds is the training's repeatability.
+SEEDS = (1, 2, 3)
+
+
+def train(case, folder, trace, seed):
+    trained = logic.train_on_model(case, folder / f"logic_{trace}_seed{seed}", seed=seed)
+    codes = Codes(thresholds=[int(c) for c in trained["thresholds"]],
+                  delay=int(trained["delay"]),
+                  term_up=int(trained["term_up"]),
+                  term_dn=int(trained["term_dn"]),
+                  boost=1 if trace == "long" else 0)
+    return codes, sum(bool(v) for v in trained["flags"].values())
+
+
+def repeatability(case, delays):
+    """Largest move of either phase's trained instant from the first seed's (s)."""
+    instants = np.unwrap(np.asarray(case["instants_s"]), period=2 * case["ui_s"], axis=0)
+    chosen = instants[list(delays)]
+    return float(np.abs(chosen - chosen[0]).max())
+
+
+def margins(ctx, pulses, instants, thresholds, legs, noise, skew):
+    """Timing margin of each trace at the codes the RTL trains on its model,
+    and of each half of its pulse run at the same codes."""
+    out, tubs, cases = {}, {}, {}
+    for trace, pulse in pulses.items():
+        case = lane.model_case(ctx, trace, *pulse.fit, instants, thresholds, legs,
+                               noise, skew)
         case["source"] = (f"blocks bench at {ctx.corner}, schematic (pulse run, "
-                          f"delay table, DAC table, termination tables)")
+                          f"delay table, DAC table, termination tables, slicer "
+                          f"and front-end noise)")
         (ctx.folder / f"case_{trace}.json").write_text(json.dumps(case))
-        trained = logic.train_on_model(case, ctx.folder / f"logic_{trace}")
-        codes = Codes(thresholds=[int(c) for c in trained["thresholds"]],
-                      delay=int(trained["delay"]),
-                      term_up=int(trained["term_up"]),
-                      term_dn=int(trained["term_dn"]),
-                      boost=1 if trace == "long" else 0)
-        margin, budget = model.timing_margin(case, codes)
+        cases[trace] = case
+
+    with ThreadPoolExecutor(len(SEEDS) * len(cases)) as pool:
+        jobs = {(trace, seed): pool.submit(train, case, ctx.folder, trace, seed)
+                for trace, case in cases.items() for seed in SEEDS}
+        trained = {key: job.result() for key, job in jobs.items()}
+
+    spread = []
+    for trace, case in cases.items():
+        codes, flags = trained[trace, SEEDS[0]]
+        repeat = repeatability(case, [trained[trace, seed][0].delay for seed in SEEDS])
+        margin, budget = model.timing_margin(case, codes, repeatability_s=repeat)
         out[f"margin_{trace}_ui"] = margin
         for name, value in budget.items():
             out[f"margin_{trace}_{name}"] = value
-        out[f"training_flags_{trace}"] = sum(bool(v) for v in trained["flags"].values())
+        out[f"training_flags_{trace}"] = flags
+        out[f"training_delays_{trace}"] = float(len({trained[trace, seed][0].delay
+                                                     for seed in SEEDS}))
+        halves = []
+        for index, fit in enumerate(pulses[trace].halves, start=1):
+            half = lane.model_case(ctx, trace, *fit, instants, thresholds, legs,
+                                   noise, skew)
+            halves.append(model.timing_margin(half, codes, repeatability_s=repeat)[0])
+            out[f"margin_{trace}_half{index}_ui"] = halves[-1]
+        spread.append(abs(halves[0] - halves[1]))
         tubs[trace] = model.bathtub(case, codes)
+    out["margin_halves_ui"] = max(spread)
     model.bathtub_plot(tubs, ctx.folder / "bathtub.png",
                        f"bathtub at the trained codes, {ctx.corner} (model)")
     return out
@@ -141,12 +232,14 @@ def main():
     deck.signoff_files()
 
     # independent block runs, side by side
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(5) as pool:
         jobs = {
             "term": pool.submit(term_figures, ctx),
             "dac": pool.submit(dac.measure, ctx.corner, ctx.folder / "dac"),
             "delay": pool.submit(delay_figures, ctx),
             "slicer": pool.submit(slicer.measure, ctx.corner, ctx.folder / "slicer"),
+            "slicer_noise": pool.submit(slicer_noise.measure, ctx.corner,
+                                        ctx.folder / "slicer_noise", ctx.timeout),
         }
         results = {name: job.result() for name, job in jobs.items()}
     figures_dac, dac_table = results["dac"]
@@ -159,12 +252,13 @@ def main():
     # CTLE and clock receiver on their own decks, side by side
     with ThreadPoolExecutor(4) as pool:
         pulse_job = pool.submit(pulse_run, ctx, term_codes)
-        noise_job = pool.submit(lane.front_noise, ctx, lane.Codes(term=term_codes))
+        noise_job = pool.submit(front_noise.measure, lane.NOISE_DECK, ctx.folder / "noise",
+                                front_noise.include(term_codes, ctx.vdd), ctx.timeout)
         ctle_job = pool.submit(ctle.ctle_run, ctx.folder / "ctle", ctx.vdd,
                                term_codes, ctx.timeout)
         clk_rx_job = pool.submit(ctle.clk_rx_run, ctx.folder / "clk_rx", ctx.vdd,
                                  ctx.timeout)
-        fits, noise = pulse_job.result(), noise_job.result()
+        pulses, front = pulse_job.result(), noise_job.result()
         results["ctle"] = ctle_job.result()
         results["ctle"].update(clk_rx_job.result())
 
@@ -174,7 +268,9 @@ def main():
     # Without the lane's anchors the skew is estimated from the line's own
     # delay at mid-code, with the receiver and phase splitter less the CTLE.
     skew = line[lane.Codes().delay, 0] + lane.CLOCK_OVERHEAD
-    out = margins(ctx, fits, instants, design_thresholds(dac_table, ctx.vdd),
+    slicer_v = results["slicer_noise"]["slicer_noise_mv"] * 1e-3
+    noise = math.hypot(front.front_noise_v_rms, slicer_v)
+    out = margins(ctx, pulses, instants, design_thresholds(dac_table, ctx.vdd),
                   (tables.up_ohm, tables.dn_ohm), noise, skew)
     out["clock_data_skew_ps"] = skew * 1e12
 
@@ -183,7 +279,14 @@ def main():
             if key not in results[name]:
                 raise SpiceError(f"blocks: the {name} run gave no {key}")
             print(f"{key} = {float(results[name][key]):.6g}")
+    for key, value in results["slicer_noise"].items():
+        print(f"{key} = {float(value):.6g}")
+    for line_out in front.figures():
+        print(line_out)
     print(f"noise_mv = {noise * 1e3:.6g}")
+    for trace, pulse in pulses.items():
+        for key, value in pulse.figures.items():
+            print(f"pulse_{trace}_{key} = {float(value):.6g}")
     for key, value in out.items():
         print(f"{key} = {float(value):.6g}")
     print(f"cpu_seconds = {deck.cpu_seconds() - cpu_start:.6g}")

@@ -35,8 +35,7 @@ def corner_cases(corner):
     how = "make model-cases (mocpamrx/cases.py) from the lane bench's pre-runs"
     write_case(pre.case, CASES / f"{corner}_long.json", how)
     if corner == SHORT:
-        fits = blocks.pulse_run(ctx, pre.term_codes)
-        fit, compression = fits["short"]
+        fit, compression = blocks.pulse_run(ctx, pre.term_codes)["short"].fit
         case = lane.model_case(ctx, "short", fit, compression,
                                pre.case["instants_s"], pre.tables,
                                (pre.case["leg_up_ohm"], pre.case["leg_dn_ohm"]),

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # extract.py: pulse response at the slicer input from a PRBS waveform
 # ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
 import numpy as np
 
 from .pam4 import level_array
@@ -109,6 +111,17 @@ def peak_time(pulse, ui, per_ui=PER_UI):
     return float(np.argmax(pulse)) * ui / per_ui
 
 
+def _forward(values, inputs, outputs):
+    """The compression curve applied, carried on with its end slopes."""
+    low = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
+    high = (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
+    out = np.interp(values, inputs, outputs)
+    below, above = values < inputs[0], values > inputs[-1]
+    out[below] = outputs[0] + (values[below] - inputs[0]) * low
+    out[above] = outputs[-1] + (values[above] - inputs[-1]) * high
+    return out
+
+
 def _inverse(values, inputs, outputs):
     """The compression curve undone, carried on with its end slopes."""
     low = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
@@ -161,3 +174,161 @@ def trace_lead(pulse, ui, before=2, per_ui=PER_UI):
     """Whole UI of pulse response before its peak, less `before`, which the
     trace's delay leaves at zero."""
     return max(int(np.argmax(pulse)) // per_ui - before, 0)
+
+
+# ---------------------------------------------------------------------------
+# Pulse fit of a settled stream, flagged and split in halves
+# ---------------------------------------------------------------------------
+
+# Candidate fit starts are START_STEP symbols apart, each leaving at least
+# the fitted rows asked for, and the earliest is kept whose output-domain
+# residue no later candidate lowers by more than START_SHARE.
+START_STEP   = 8
+START_SHARE  = 0.02
+CURVE_POINTS = 17
+FALL_ERRORS  = 3
+
+
+@dataclass(frozen=True)
+class PulseFit:
+    """Link fit of a whole run and of its two halves, each as
+    ((pulse, mid, residue), (inputs, outputs)), and the fit's figures."""
+    fit: tuple
+    halves: tuple
+    figures: dict
+
+
+def _curve(predicted, measured):
+    """Compression table through the mean sample of each of CURVE_POINTS
+    bins of equal count along the prediction.
+
+    Where the CTLE clips, neighbouring bins can fall by a fraction of a mV.
+    A fall within FALL_ERRORS standard errors is taken as a flat stretch and
+    the two bins are pooled, and a larger fall is a curve bent backwards,
+    which raises NonMonotonic.
+    """
+    order = np.argsort(predicted, axis=None)
+    bins = [(predicted.flat[b], measured.flat[b])
+            for b in np.array_split(order, CURVE_POINTS)]
+    index = 0
+    while index < len(bins) - 1:
+        (_, low), (_, high) = bins[index], bins[index + 1]
+        if high.mean() > low.mean():
+            index += 1
+            continue
+        spread = np.hypot(low.std() / np.sqrt(low.size), high.std() / np.sqrt(high.size))
+        if low.mean() - high.mean() > FALL_ERRORS * spread:
+            raise NonMonotonic("the compression curve bends backwards")
+        pooled = tuple(np.concatenate(part) for part in zip(*bins[index:index + 2]))
+        bins[index:index + 2] = [pooled]
+        index = max(index - 1, 0)
+    inputs = np.array([x.mean() for x, _ in bins])
+    outputs = np.array([y.mean() for _, y in bins])
+    if inputs.size < 2 or np.any(np.diff(inputs) <= 0):
+        raise NonMonotonic("the compression curve bends backwards")
+    return inputs, outputs
+
+
+def _line(predicted, measured):
+    """Straight compression table of the least-squares line."""
+    line = np.polynomial.Polynomial.fit(predicted.ravel(), measured.ravel(), 1)
+    inputs = np.linspace(predicted.min(), predicted.max(), CURVE_POINTS)
+    return inputs, line(inputs)
+
+
+def _link(t, v, levels, t0, ui, lead, cursors, first, last, per_ui):
+    """Pulse, mid, compression and figures of the rows first..last.
+
+    The pulse and mid come from the linear least-squares fit of each offset,
+    with the pulse zero for the first lead UI, and the compression is the
+    table from that fit's prediction to the waveform. A table bent
+    backwards is a rejected pass: it is counted, and the link is kept
+    linear with a straight table.
+    """
+    rows = last - first + 1
+    times = t0 + (first + np.arange(rows))[:, None] * ui + np.arange(per_ui) * ui / per_ui
+    measured = np.interp(times, t, v)
+    design = _design(levels, first, rows, cursors, lead)
+    solution, *_ = np.linalg.lstsq(design, measured, rcond=None)
+    predicted = design @ solution
+    variance = np.sum((measured - predicted) ** 2, axis=0) / (rows - cursors - 1)
+    unscaled = np.diag(np.linalg.inv(design.T @ design))[:-1]
+    stderr = float(np.sqrt(unscaled.max() * variance.max()))
+
+    rejected = 0
+    try:
+        curve = _curve(predicted, measured)
+    except NonMonotonic:
+        curve, rejected = _line(predicted, measured), 1
+    errors = measured - _forward(predicted.ravel(), *curve).reshape(measured.shape)
+    residue = float(np.sqrt(np.mean(errors ** 2)))
+    pulse = np.concatenate([np.zeros(lead * per_ui), solution[:-1].ravel()])
+    mid = float(solution[-1].mean())
+    return ((pulse, mid, residue), curve), {
+        "residue_mv": residue * 1e3,
+        "cursor_stderr_mv": stderr * 1e3,
+        "rejected_passes": rejected,
+    }
+
+
+def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=24):
+    """Pulse response, mid level and compression of a settled PRBS stream,
+    on the whole run and on each half, as a PulseFit.
+
+    A first linear fit of span cursors finds the trace's delay, and the
+    pulse then takes cursors from two UI before its peak. The fit start is
+    chosen among candidates that each leave at least `fitted` whole-history
+    rows up to stop, by residue alone, and a residue still falling at the
+    last candidate raises. The halves are the rows before and after the
+    middle of the fitted rows, each fitted on its own.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    levels = level_array(levels).astype(float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise ValueError("t and v must be one waveform")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the waveform holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the waveform's time does not rise")
+    if cursors < 2 or per_ui < 1 or span < cursors:
+        raise ValueError("at least two cursors, one offset a UI and a span no "
+                         "shorter than the pulse")
+    if not t[0] <= t0 < stop <= t[-1]:
+        raise ValueError("the fit window must lie inside the waveform")
+    last = min(int(np.floor((stop - t0) / ui)) - 1, levels.size - 1)
+
+    # the trace's delay
+    first, _, _ = fit_pulse(t, v, levels, t0, ui, span, t0, stop, per_ui)
+    lead = trace_lead(first, ui, per_ui=per_ui)
+    earliest = lead + cursors - 1
+    latest = last - fitted + 1
+    if latest < earliest or fitted < 4 * (lead + cursors + 1):
+        raise ValueError(f"{last - earliest + 1} whole-history rows in the run "
+                         f"for {fitted} fitted symbols")
+
+    def fit(first_row, last_row):
+        return _link(t, v, levels, t0, ui, lead, cursors, first_row, last_row, per_ui)
+
+    # fit start by residue alone
+    starts = np.arange(earliest, latest + 1, START_STEP)
+    residues = np.array([fit(start, last)[1]["residue_mv"] for start in starts])
+    later = np.minimum.accumulate(residues[::-1])[::-1]
+    settled = int(np.flatnonzero(residues <= (1 + START_SHARE) * later)[0])
+    if settled == starts.size - 1 and starts.size > 1:
+        raise ValueError("the residue still falls at the last fit start")
+    start = int(starts[settled])
+
+    whole, figures = fit(start, last)
+    split = (start + last + 1) // 2
+    halves = []
+    for index, rows in enumerate(((start, split - 1), (split, last)), start=1):
+        half, half_figures = fit(*rows)
+        halves.append(half)
+        for key in ("residue_mv", "rejected_passes"):
+            figures[f"half{index}_{key}"] = half_figures[key]
+    for key in ("residue_mv", "cursor_stderr_mv"):
+        if not np.isfinite(figures[key]):
+            raise ValueError(f"the fit gave no finite {key}")
+    figures.update(fit_start_symbol=start, fitted_symbols=last - start + 1, lead_ui=lead)
+    return PulseFit(whole, tuple(halves), figures)

@@ -17,6 +17,11 @@ PRBS_PERIOD = 2**15 - 1
 EYE_FIRST   = lane.WARM
 EYE_SYMBOLS = EYE_FIRST + PRBS_PERIOD
 
+# The planted faults run this bench again at every corner, so its pulse runs
+# fit 128 symbols of a settled stream (about 100 CPU s a trace) where the
+# blocks bench fits 1,024 for its margins.
+FITTED = 128
+
 
 # ---------------------------------------------------------------------------
 # Noise-free eye of one fit
@@ -64,11 +69,14 @@ def main():
     # trim codes from the calibration slicer, then both traces
     _, up, down, _ = calibration.calibrate(ctx.folder / "cal", blocks.nominal_mismatch(),
                                            ctx.vdd)
-    fits = blocks.pulse_run(ctx, (up.code, down.code))
+    pulses = blocks.pulse_run(ctx, (up.code, down.code), FITTED)
 
     out = {"term_up_code": up.code, "term_dn_code": down.code,
            "term_up_timeout": int(up.timed_out), "term_dn_timeout": int(down.timed_out)}
-    out.update(eye_figures(fits, lane.symbols(EYE_SYMBOLS)))
+    out.update(eye_figures({trace: pulse.fit for trace, pulse in pulses.items()},
+                           lane.symbols(EYE_SYMBOLS)))
+    for trace, pulse in pulses.items():
+        out.update({f"pulse_{trace}_{key}": value for key, value in pulse.figures.items()})
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {float(value):.6g}")

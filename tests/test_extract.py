@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from mocpamrx import extract
+from mocpamrx import extract, lane
 from mocpamrx.pam4 import lane_symbols
 
 UI      = 62.5e-12
@@ -282,3 +282,199 @@ def test_joint_fit_of_a_wave_past_any_cubic_stays_linear(levels):
     assert np.allclose(pulse, linear[0])
     slopes = np.diff(outputs) / np.diff(inputs)
     assert np.all(slopes > 0) and np.ptp(slopes) < 1e-9 * slopes.mean()
+
+
+# ---------------------------------------------------------------------------
+# Settled stream fit
+# ---------------------------------------------------------------------------
+
+STREAM = 1200
+FITTED = 1100
+LEAD   = 3
+NOISE  = 1e-3
+
+
+@pytest.fixture(scope="module")
+def stream_levels():
+    return lane_symbols(STREAM, 0x2F0B, 0x61C3)
+
+
+def stream_wave(levels, squash=None, noise=0.0, kick=0.0, kick_ui=10.0, seed=5):
+    """The PRBS wave LEAD UI late, with seeded white noise and a start-up
+    kick that decays from T0 on."""
+    t, v = prbs_wave(levels, delay_samples=LEAD * PER_UI, squash=squash)
+    noise = noise * np.random.default_rng(seed).standard_normal(v.size)
+    decay = np.exp(-np.clip(t - T0, 0, None) / (kick_ui * UI))
+    return t, v + noise + kick * decay
+
+
+def stream_fit(t, v, levels, **changes):
+    args = dict(t0=T0, ui=UI, cursors=CURSORS, stop=T0 + (levels.size - 1) * UI,
+                fitted=FITTED, per_ui=PER_UI, span=8)
+    args.update(changes)
+    return extract.fit_stream(t, v, levels, **args)
+
+
+def true_pulse(size):
+    return pulse_at(DT * np.arange(size) - LEAD * UI)
+
+
+def model_wave(fit, levels):
+    """The fit's pulse and table applied to the symbols, on the wave's grid,
+    with the table carried on at its end slopes as the model carries it."""
+    (pulse, mid, _), (inputs, outputs) = fit
+    table = lane.compression_table(inputs, outputs)
+    impulses = np.zeros(levels.size * PER_UI)
+    impulses[::PER_UI] = levels - 1.5
+    return np.interp(mid + np.convolve(impulses, pulse)[:impulses.size], *table)
+
+
+def test_stream_fit_gives_back_a_noisy_pulse(stream_levels):
+    t, v = stream_wave(stream_levels, noise=NOISE)
+    result = stream_fit(t, v, stream_levels)
+    (pulse, mid, residue), _ = result.fit
+    figures = result.figures
+
+    assert figures["lead_ui"] == LEAD
+    assert figures["fit_start_symbol"] == LEAD + CURSORS - 1
+    assert figures["fitted_symbols"] == STREAM - 1 - (LEAD + CURSORS - 1)
+    assert np.all(pulse[:LEAD * PER_UI] == 0)
+    assert mid == pytest.approx(MID, abs=1e-4)
+
+    # the residue is the noise, and each cursor's error its stated share
+    assert figures["residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.02)
+    assert residue == pytest.approx(figures["residue_mv"] * 1e-3)
+    expected = NOISE / np.sqrt(1.25 * figures["fitted_symbols"]) * 1e3
+    assert figures["cursor_stderr_mv"] == pytest.approx(expected, rel=0.1)
+    error = pulse - true_pulse(pulse.size)
+    assert np.abs(error).max() * 1e3 < 4 * figures["cursor_stderr_mv"]
+    assert figures["rejected_passes"] == 0
+
+
+def test_stream_fit_follows_a_compressed_wave(stream_levels):
+    t, v = stream_wave(stream_levels, squash=cubic, noise=NOISE)
+    result = stream_fit(t, v, stream_levels)
+    assert result.figures["rejected_passes"] == 0
+    assert result.figures["residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.06)
+
+    # the model of the fit against the noise-free bent wave
+    _, clean = prbs_wave(stream_levels, delay_samples=LEAD * PER_UI, squash=cubic)
+    inside = slice(20 * PER_UI, (STREAM - 20) * PER_UI)
+    error = model_wave(result.fit, stream_levels)[inside] - clean[12:][inside]
+    assert np.sqrt(np.mean(error ** 2)) < NOISE / 2
+    inputs, outputs = result.fit[1]
+    assert np.all(np.diff(inputs) > 0) and np.all(np.diff(outputs) > 0)
+
+
+def test_stream_fit_pools_a_flat_clip(stream_levels):
+    # a hard clip leaves falls of noise between its bins
+    clip = lambda x: MID + np.clip(x - MID, -0.06, 0.06)
+    t, v = stream_wave(stream_levels, squash=clip, noise=0.2e-3)
+    result = stream_fit(t, v, stream_levels)
+    inputs, outputs = result.fit[1]
+    assert result.figures["rejected_passes"] == 0
+    assert np.all(np.diff(outputs) > 0)
+    assert outputs[-1] == pytest.approx(MID + 0.06, abs=0.5e-3)
+    assert outputs[0] == pytest.approx(MID - 0.06, abs=0.5e-3)
+
+
+def test_stream_fit_flags_a_bent_curve(stream_levels):
+    fold = lambda x: MID + 0.05 * np.sin((x - MID) / 0.04)
+    t, v = stream_wave(stream_levels, squash=fold)
+    result = stream_fit(t, v, stream_levels)
+    figures = result.figures
+    assert figures["rejected_passes"] == 1
+    assert figures["half1_rejected_passes"] == 1
+    assert figures["half2_rejected_passes"] == 1
+    inputs, outputs = result.fit[1]
+    slopes = np.diff(outputs) / np.diff(inputs)
+    assert np.ptp(slopes) < 1e-9 * slopes.mean()
+
+
+def test_fit_start_waits_for_a_kick(stream_levels):
+    t, v = stream_wave(stream_levels, noise=NOISE)
+    quiet = stream_fit(t, v, stream_levels).figures["fit_start_symbol"]
+    t, v = stream_wave(stream_levels, noise=NOISE, kick=0.02)
+    kicked = stream_fit(t, v, stream_levels)
+    start = kicked.figures["fit_start_symbol"]
+    assert quiet == LEAD + CURSORS - 1
+    # the kick's share of the residue falls below START_SHARE near symbol 19
+    assert 14 <= start <= 30
+    assert kicked.figures["residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.03)
+    error = kicked.fit[0][0] - true_pulse(kicked.fit[0][0].size)
+    assert np.abs(error).max() * 1e3 < 4 * kicked.figures["cursor_stderr_mv"]
+
+
+def test_fit_start_raises_on_a_kick_that_lasts(stream_levels):
+    t, v = stream_wave(stream_levels, noise=NOISE, kick=0.05, kick_ui=300)
+    with pytest.raises(ValueError, match="still falls"):
+        stream_fit(t, v, stream_levels)
+
+
+@pytest.mark.parametrize("offsets", [(1, 6), (6, 1)])
+def test_cursor_stderr_is_the_largest_offset(stream_levels, offsets):
+    # noise on one offset of the UI only, four times larger on the first
+    t, v = stream_wave(stream_levels)
+    rng = np.random.default_rng(9)
+    index = np.arange(v.size) - 12
+    for offset, sigma in zip(offsets, (4 * NOISE, NOISE)):
+        chosen = index % PER_UI == offset
+        v[chosen] += sigma * rng.standard_normal(chosen.sum())
+    figures = stream_fit(t, v, stream_levels).figures
+    expected = 4 * NOISE / np.sqrt(1.25 * figures["fitted_symbols"]) * 1e3
+    assert figures["cursor_stderr_mv"] == pytest.approx(expected, rel=0.1)
+
+
+def test_halves_of_a_clean_run_agree(stream_levels):
+    t, v = stream_wave(stream_levels, squash=cubic)
+    result = stream_fit(t, v, stream_levels)
+    first, second = result.halves
+    inside = slice(20 * PER_UI, (STREAM - 20) * PER_UI)
+    waves = [model_wave(half, stream_levels)[inside] for half in result.halves]
+    assert np.sqrt(np.mean((waves[0] - waves[1]) ** 2)) < 0.3e-3
+    assert np.abs(first[0][0] - second[0][0]).max() < 0.3e-3
+    assert first[0][1] == pytest.approx(second[0][1], abs=0.1e-3)
+
+    t, v = stream_wave(stream_levels)
+    first, second = stream_fit(t, v, stream_levels).halves
+    assert np.abs(first[0][0] - second[0][0]).max() < 1e-9
+    assert np.abs(first[0][0] - true_pulse(first[0][0].size)).max() < 1e-9
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "level", "time", "window",
+                                    "fitted", "span"])
+def test_stream_fit_garbled_raise(stream_levels, garble):
+    t, v = stream_wave(stream_levels, noise=NOISE)
+    levels = stream_levels.copy()
+    changes = {}
+    if garble == "nan":
+        v[5000] = np.nan
+    elif garble == "length":
+        v = v[:-1]
+    elif garble == "level":
+        levels[100] = 4
+    elif garble == "time":
+        t = t.copy()
+        t[5000] = t[4990]
+    elif garble == "window":
+        changes["stop"] = t[-1] + UI
+    elif garble == "fitted":
+        changes["fitted"] = STREAM
+    elif garble == "span":
+        changes["span"] = CURSORS - 1
+    with pytest.raises(ValueError):
+        stream_fit(t, v, levels, **changes)
+
+
+@pytest.mark.parametrize("noisy", [1, 2])
+def test_halves_are_the_first_and_the_second_half(stream_levels, noisy):
+    # noise before or after the middle of the fitted rows only
+    t, v = stream_wave(stream_levels)
+    middle = T0 + (LEAD + CURSORS - 1 + STREAM - 1) / 2 * UI
+    inside = (t >= middle) if noisy == 2 else (t < middle)
+    v[inside] += NOISE * np.random.default_rng(3).standard_normal(inside.sum())
+    figures = stream_fit(t, v, stream_levels).figures
+    quiet = 3 - noisy
+    assert figures[f"half{noisy}_residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.05)
+    assert figures[f"half{quiet}_residue_mv"] < 0.05 * NOISE * 1e3
+    assert figures["residue_mv"] == pytest.approx(NOISE * 1e3 / np.sqrt(2), rel=0.05)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from mocpamrx import extract, lane, pulse
+from mocpamrx import blocks, extract, lane, pulse
 from mocpamrx.spice import SpiceError
 
 PER_UI    = extract.PER_UI
@@ -102,3 +102,32 @@ def test_bent_compression_fails():
 def test_short_pattern_fails():
     with pytest.raises(ValueError):
         pulse.fit_eye(fit(triangle()), LEVELS[:pulse.EYE_FIRST + 8])
+
+
+# ---------------------------------------------------------------- pulse runs
+def test_stimulus_starts_the_clocks_apart():
+    text, t_stop = blocks.pulse_stimulus(np.array([0, 3, 3, 0]), 0.7)
+    assert t_stop == pytest.approx(blocks.PULSE_T0 + 4 * lane.UI)
+    assert f".param tstop={t_stop:.6e}" in text
+    assert "Vtclk tclk_s 0 PULSE(0.0000 0.7000 " in text
+    assert "Vtclkb tclkb_s 0 PULSE(0.7000 0.0000 " in text
+    # symbol 2 enters the even msb stream half a UI ahead of its slot, with
+    # a ramp of 18.75 ps about that instant
+    even_msb = text.split("Vdm0 ")[1].split("Rdm0")[0]
+    assert even_msb == "dm0_s 0 PWL(\n+ 0 0 209.375p 0 228.125p 0.7 343.75p 0.7)\n"
+
+
+def test_pulse_seconds_read_from_the_log():
+    log = "Doing analysis\nTotal analysis time (seconds) = 812.25\nrun_done\n"
+    assert blocks.pulse_seconds(log, "pulse_long") == pytest.approx(812.25)
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Total analysis time (seconds) = 812.25\nrun_done\n",
+    "Total analysis time (seconds) = \nrun_done\n",
+    "run_done\n",
+])
+def test_pulse_seconds_of_a_void_run_fail(log):
+    with pytest.raises(SpiceError):
+        blocks.pulse_seconds(log, "pulse_long")
