@@ -18,9 +18,10 @@ EYE_FIRST   = lane.WARM
 EYE_SYMBOLS = EYE_FIRST + PRBS_PERIOD
 
 # The planted faults run this bench again at every corner, so its pulse runs
-# fit 128 symbols of a settled stream (about 100 CPU s a trace) where the
-# blocks bench fits 1,024 for its margins.
-FITTED = 128
+# fit 256 symbols of a settled stream (about 200 CPU s a trace) where the
+# blocks bench fits 1,024 for its margins. With 128 the CTLE boost fault
+# stopped the fit-start search at ss_hot instead of closing the eye.
+FITTED = 256
 
 
 # ---------------------------------------------------------------------------
