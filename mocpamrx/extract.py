@@ -15,6 +15,19 @@ class NonMonotonic(ValueError):
     pass
 
 
+def _waveform(t, v, levels):
+    """Time, voltage and levels as float arrays, checked to be one finite
+    waveform."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    levels = level_array(levels).astype(float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise ValueError("t and v must be one waveform")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the waveform holds NaN or infinite values")
+    return t, v, levels
+
+
 def _design(levels, first, rows, cursors, lead=0):
     """Rows k of (a[k - j] - 1.5) for j = lead..lead+cursors-1, and a column
     of ones."""
@@ -32,13 +45,7 @@ def fit_pulse(t, v, levels, t0, ui, cursors, start, stop, per_ui=PER_UI, lead=0)
     mid; p is zero for the first lead UI, the trace's delay. Returns (p on a
     grid of ui / per_ui from 0, mid, rms residual).
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    levels = level_array(levels).astype(float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
-        raise ValueError("t and v must be one waveform")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("the waveform holds NaN or infinite values")
+    t, v, levels = _waveform(t, v, levels)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError("the fit window must lie inside the waveform")
     if cursors < 2 or per_ui < 1 or lead < 0:
@@ -282,13 +289,7 @@ def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=
     last candidate raises. The halves are the rows before and after the
     middle of the fitted rows, each fitted on its own.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    levels = level_array(levels).astype(float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
-        raise ValueError("t and v must be one waveform")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("the waveform holds NaN or infinite values")
+    t, v, levels = _waveform(t, v, levels)
     if np.any(np.diff(t) <= 0):
         raise ValueError("the waveform's time does not rise")
     if cursors < 2 or per_ui < 1 or span < cursors:

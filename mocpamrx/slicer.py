@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # slicer.py: slicer memory, kickback, gain and regeneration
 # ---------------------------------------------------------------------------
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck
-from .spice import ROOT, SpiceError, corner_name, corner_table, write_corner_files
+from .spice import ROOT, SpiceError, corner_name, corner_table, hand_corner
 
 DECK = "blocks/slicer.sp"
 VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
@@ -311,12 +310,7 @@ def main(argv):
     named on the command line gets files of the same form written under
     build/dev/slicer/CORNER for a run outside sign-off.
     """
-    corner = argv[0] if argv else corner_name()
-    folder = ROOT / "build" / "dev" / "slicer" / corner
-    if argv:
-        header, netlist = write_corner_files(folder / "corner", corner)
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = \
-            str(header), str(netlist)
+    corner, folder = hand_corner(argv, "slicer")
     for name, value in measure(corner, folder).items():
         print(f"{name} = {value:.6g}")
 

@@ -2,7 +2,6 @@
 # slicer_noise.py: clocked slicer noise from seeded device currents
 # ---------------------------------------------------------------------------
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ from scipy.special import ndtr
 
 from . import deck
 from .spice import (ROOT, SpiceError, corner_name, corner_table,
-                    write_corner_files)
+                    hand_corner)
 
 DECK          = "blocks/slicer_noise.sp"
 TABLE_DECK    = "blocks/slicer_noise_table.sp"
@@ -662,12 +661,7 @@ def main(argv):
     named on the command line gets files of the same form written under
     build/dev/slicer_noise/CORNER for a run outside sign-off.
     """
-    corner = argv[0] if argv else corner_name()
-    folder = ROOT / "build" / "dev" / "slicer_noise" / corner
-    if argv:
-        header, netlist = write_corner_files(folder / "corner", corner)
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = \
-            str(header), str(netlist)
+    corner, folder = hand_corner(argv, "slicer_noise")
     for name, value in measure(corner, folder).items():
         print(f"{name} = {value:.6g}")
 

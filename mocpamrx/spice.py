@@ -218,3 +218,16 @@ def main(argv):
 
 if __name__ == "__main__":
     main(sys.argv[1:])
+
+
+def hand_corner(argv, bench):
+    """(corner, run folder) of a block bench run outside sign-off. A corner
+    named on the command line gets a header and netlist of the sign-off's
+    form under build/dev/BENCH/CORNER; otherwise the sign-off's own are used."""
+    corner = argv[0] if argv else corner_name()
+    folder = ROOT / "build" / "dev" / bench / corner
+    if argv:
+        header, netlist = write_corner_files(folder / "corner", corner)
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = \
+            str(header), str(netlist)
+    return corner, folder
