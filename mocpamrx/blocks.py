@@ -231,8 +231,10 @@ def main():
     cpu_start = deck.cpu_seconds()
     deck.signoff_files()
 
-    # independent block runs, side by side
-    with ThreadPoolExecutor(5) as pool:
+    # independent block runs, side by side; the pulse runs take longest, so
+    # they start as soon as the calibration slicer has found the trim codes,
+    # beside the front end's noise and the CTLE at those codes
+    with ThreadPoolExecutor(9) as pool:
         jobs = {
             "term": pool.submit(term_figures, ctx),
             "dac": pool.submit(dac.measure, ctx.corner, ctx.folder / "dac"),
@@ -240,27 +242,23 @@ def main():
             "slicer": pool.submit(slicer.measure, ctx.corner, ctx.folder / "slicer"),
             "slicer_noise": pool.submit(slicer_noise.measure, ctx.corner,
                                         ctx.folder / "slicer_noise", ctx.timeout),
+            "clk_rx": pool.submit(ctle.clk_rx_run, ctx.folder / "clk_rx", ctx.vdd,
+                                  ctx.timeout),
         }
-        results = {name: job.result() for name, job in jobs.items()}
-    figures_dac, dac_table = results["dac"]
-    figures_delay, line = results["delay"]
-    term, tables = results["term"]
-    results["dac"], results["delay"], results["term"] = figures_dac, figures_delay, term
-    term_codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
-
-    # pulse responses of both traces, the noise at the slicer input, and the
-    # CTLE and clock receiver on their own decks, side by side
-    with ThreadPoolExecutor(4) as pool:
+        term, tables = jobs.pop("term").result()
+        term_codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
         pulse_job = pool.submit(pulse_run, ctx, term_codes)
         noise_job = pool.submit(front_noise.measure, lane.NOISE_DECK, ctx.folder / "noise",
                                 front_noise.include(term_codes, ctx.vdd), ctx.timeout)
         ctle_job = pool.submit(ctle.ctle_run, ctx.folder / "ctle", ctx.vdd,
                                term_codes, ctx.timeout)
-        clk_rx_job = pool.submit(ctle.clk_rx_run, ctx.folder / "clk_rx", ctx.vdd,
-                                 ctx.timeout)
-        pulses, front = pulse_job.result(), noise_job.result()
+        results = {name: job.result() for name, job in jobs.items()}
         results["ctle"] = ctle_job.result()
-        results["ctle"].update(clk_rx_job.result())
+        results["ctle"].update(results.pop("clk_rx"))
+        pulses, front = pulse_job.result(), noise_job.result()
+    figures_dac, dac_table = results["dac"]
+    figures_delay, line = results["delay"]
+    results["dac"], results["delay"], results["term"] = figures_dac, figures_delay, term
 
     # model cases and margins; clk180 rises on the line's falling edge, which
     # enters half a period after the rising one
