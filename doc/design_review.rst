@@ -392,4 +392,114 @@ are entered below with what the lane does about each now.
        ``benches/``; Python writes only their stimulus, code and mismatch
        include files. The termination check deck and the DAC deck's
        one-selector cut are still assembled in Python.
-     - ``benches/lane/*.sp``, ``benches/blocks/pulse.sp``.
+     - ``benches/lane/*.sp``, ``benches/blocks/pulse_long.sp`` and ``pulse_short.sp``.
+
+4. Findings on the corners: noise and margin
+============================================
+
+The landed lane was read again at every corner, with a clean-clone CI run
+of its commit, and the findings on noise and on the margin are entered
+below with what the design does about each now. The front end rebuilt for
+signal-to-noise ratio (C1 to C3, C5 and M2 beyond their measurement) is
+not built yet, and the findings on the logic, the flow and the clock path
+are not entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - C1
+     - The model's noise came from a ``.noise`` run with every slicer held
+       in precharge, so the StrongARM's own noise was left out.
+     - high
+     - Measured. ``benches/blocks/slicer_noise.sp`` runs one rx_slicer on
+       its real clock with seeded currents of 4kT gamma gm, taken from the
+       kit's own ``.noise`` at each device's bias over the cycle, across
+       its input, tail and latch devices, and reads the spread of its
+       decisions near the trip. The blocks bench carries the result in
+       its model. The slicer sized for noise is not built.
+     - ``blocks`` bench, ``slicer_noise_mv`` and its parts, stretch row
+       ``slicer_noise``; ``tests/test_slicer_noise.py`` (a copy scaled 4
+       times gives 0.46 +- 0.07 of the sigma, a resistor gives its kT/C
+       within its error). CI_C1
+   * - C2
+     - The mission gates of rx_calmux and the CTLE's reference branch
+       carry most of the noise that the model did carry.
+     - medium
+     - Measured by part. The ``.noise`` decks of the lane and short benches
+       give each device's density, which Python groups into termination
+       and source, CTLE data branch, CTLE reference branch, mux gates and
+       the rest, weighted by the slicer's 12 ps window. The gates are not
+       resized yet.
+     - ``front_noise_mv`` and its parts in the ``blocks`` bench;
+       ``tests/test_front_noise.py``. CI_C2
+   * - C3
+     - G rises off balance, and the model used a fixed G of 3.5.
+     - medium
+     - Not built. The blocks bench still places its thresholds through the
+       design G; the lane and short benches use their trip tables.
+     - ``slicer_gain`` stays in ``signoff/pending``.
+   * - C4
+     - clk_rx's duty error is a spacing error between clk0 and clk180.
+     - high
+     - Not built beyond a 1 ps allowance in the margin, the clock path's
+       limit after duty training.
+     - ``spacing_mismatch_ps`` of the margin budget; ``second_revision`` in
+       ``signoff/pending``.
+   * - C5
+     - The CTLE's data branch is in triode at both outer levels at ss_hot.
+     - medium
+     - Not built. The pulse runs fit the compression as a table of bin
+       means, which follows the CTLE's clip.
+     - ``second_revision`` in ``signoff/pending``.
+   * - M1
+     - The margin was clamped to minus the timing terms wherever the BER at
+       the trained phase exceeded 1e-12.
+     - high
+     - The reach is signed and continuous (model notes, section 4), and the
+       worst slicer's log10 BER and the vertical margin at the trained
+       codes are printed beside each margin.
+     - ``tests/test_model.py``: a central hump near 1e-12 under 1% noise
+       steps, noise raised in 1% steps through the eye's 1e-12 point, a
+       bathtub that never reaches the target. CI_M1
+   * - M2
+     - The first post-cursor is about -10% of the main cursor at the
+       trained phase, and training centres on a short count window.
+     - high
+     - Not built.
+     - ``second_revision`` in ``signoff/pending``.
+   * - M3
+     - The fit silently dropped its compression passes, a fit start was
+       kept for the margin it gave, and a 112-symbol fit biased the margin
+       low.
+     - high
+     - The blocks bench's pulse runs start from their operating point and
+       fit 1,024 symbols a trace with one procedure that flags a rejected
+       pass, the fit start chosen by residue alone. The margins of the two
+       halves are printed. The lane's and short bench's own fits are not
+       changed yet.
+     - ``margin_halves`` row; ``pulse_<trace>_*`` figures;
+       ``tests/test_extract.py``. CI_M3
+   * - M4
+     - Half an LSB and the trim residue were taken off an eye already read
+       at the trained codes, random jitter was added linearly, and half a
+       delay step and a centring step were taken off a distance measured
+       from the trained code.
+     - medium
+     - The bathtub at the trained codes holds noise, random jitter and the
+       untracked tone. Outside it stand the spacing error, the spacing
+       from mismatch and the training's repeatability over three seeds.
+     - ``tests/test_model.py``, noise with random jitter against a closed
+       form that a linear 7.03 sigma misses by 1.8 ps.
+   * - M5
+     - The known answers covered only one- or two-cursor triangles.
+     - medium
+     - Known answers added.
+     - ``tests/test_model.py``: twelve cursors against exact enumeration,
+       noise with random jitter, a central hump; ``tests/test_extract.py``:
+       a fit with residue.

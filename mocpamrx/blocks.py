@@ -109,8 +109,9 @@ def pulse_stimulus(levels, vdd):
 
 
 def pulse_seconds(log, name):
-    """CPU seconds of one pulse run from its log. An operating point that
-    ngspice found only after a failed stepping voids the run."""
+    """ngspice's analysis time of one pulse run from its log, in elapsed
+    seconds, which exceed its CPU seconds on a loaded machine. An operating
+    point that ngspice found only after a failed stepping voids the run."""
     if "stepping failed" in log.lower():
         raise SpiceError(f"{name}: the operating point needed a fallback")
     found = ANALYSIS_TIME.search(log)
@@ -121,7 +122,7 @@ def pulse_seconds(log, name):
 
 def pulse_run(ctx, term_codes, fitted=PULSE_FITTED):
     """PulseFit of each trace from its own settled PRBS run of at least
-    fitted symbols, with the run's CPU seconds among its figures."""
+    fitted symbols, with the run's analysis time among its figures."""
     levels = lane.symbols(fitted + PULSE_LEAD)
     stimulus, t_stop = pulse_stimulus(levels, ctx.vdd)
     codes = [lane.static(f"{prefix}{k}", (value >> k) & 1, ctx.vdd, settled=True)
@@ -140,7 +141,7 @@ def pulse_run(ctx, term_codes, fitted=PULSE_FITTED):
                                      span=lane.SPAN_CURSORS)
         except ValueError as exc:
             raise SpiceError(f"pulse_{trace}: {exc}") from exc
-        fit.figures["cpu_seconds"] = seconds
+        fit.figures["analysis_seconds"] = seconds
         return fit
 
     with ThreadPoolExecutor(len(PULSE_DECKS)) as pool:

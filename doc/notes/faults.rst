@@ -31,45 +31,15 @@ The faults run after every other check of CI, with two cores each, so each is ai
 2. Pulse bench
 --------------
 
-The blocks bench is too costly to be re-run by a fault at three corners, so the pulse bench (``mocpamrx/pulse.py``) runs only what the model needs to judge the equalised data path. It finds the trim codes on the calibration slicer with the blocks bench's own calibration runs, and then runs ``benches/blocks/pulse.sp`` at those codes, where a PRBS of 112 symbols passes through TX, trace, termination, CTLE and the slicer input muxes of each trace. The pulse response, mid level and compression curve are fitted from symbol 24 on, and the model's noise-free waveform gives the eye of each trace.
+The blocks bench is too costly to be re-run by a fault at three corners, so the pulse bench (``mocpamrx/pulse.py``) runs only what the model needs to judge the equalised data path. It finds the trim codes on the calibration slicer with the blocks bench's own calibration runs, and then runs ``benches/blocks/pulse_long.sp`` and ``benches/blocks/pulse_short.sp`` at those codes side by side. Each starts from its operating point and sends 296 symbols of the lane's PRBS15 through TX, trace, termination, CTLE and the slicer input muxes. The pulse response, mid level and compression table are fitted over 256 symbols from a start chosen by residue (``doc/notes/pulse.rst``), and the model's noise-free waveform gives the eye of each trace.
 
 The eye is taken over one whole period of the lane's PRBS15 (32,767 symbols after 64 that only add their ISI), at the phase of the largest worst-eye height, and the worst of the three eyes is printed. The lane bench compares the model with transistors on 512 symbols, but those leave out patterns that close the long trace's eye by a further 3.2 mV at ss_hot. The own rows pulse_eye_height and pulse_eye_width hold the long trace's eye to the specification's slicer-input eye (20 mV and 0.30 UI) at every corner. The transistor lane meets that eye at ss_hot with 28.7 mV and 0.626 UI, so a noise-free model eye that misses it points at a block of the data path.
 
-The figures of the clean design are listed below (pulse bench on commit ed86b52, model from schematic pulse runs).
+The figures of the clean design are listed below (PULSE_RUN, model from schematic pulse runs).
 
-.. list-table::
-   :header-rows: 1
+PULSE_TABLE
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - trim codes, up and down
-     - 14, 15
-     - 25, 26
-     - 5, 6
-   * - long trace eye height (mV)
-     - 33.7
-     - 28.5
-     - 37.8
-   * - long trace eye width (UI)
-     - 0.680
-     - 0.617
-     - 0.653
-   * - short trace eye height (mV)
-     - 40.9
-     - 31.0
-     - 51.6
-   * - short trace eye width (UI)
-     - 0.793
-     - 0.748
-     - 0.805
-   * - CPU seconds
-     - 291
-     - 285
-     - 237
-
-The CPU count depends on the load of the machine. The same tt run took 226 seconds on a quieter machine, and every run stayed within the bench's 300 seconds a corner. The pulse run is about two thirds of it and the calibration decisions the rest.
+The CPU count depends on the load of the machine. The pulse runs are about five sixths of it and the calibration decisions the rest, and the bench stands above its 300 seconds a corner (``cpu_budget`` in ``signoff/pending``).
 
 3. Logic fault
 --------------
@@ -79,7 +49,7 @@ The thermometer decode of rx_capture forms the Gray LSB as low XOR high of each 
 4. CTLE boost fault
 -------------------
 
-The data branch of rx_ctle takes boost from the register, and the patch wires that pin to vss, as if copied from a branch without boost. The boost capacitors of the data path never switch in, so the long trace is equalised by the fixed degeneration capacitors alone, and the reference branch, which carries no data, still follows the register. The short trace runs with boost off and does not move. The figures with the patch are listed below (pulse bench on a patched copy of commit 548a91f, whose figures ed86b52 does not change, model).
+The data branch of rx_ctle takes boost from the register, and the patch wires that pin to vss, as if copied from a branch without boost. The boost capacitors of the data path never switch in, so the long trace is equalised by the fixed degeneration capacitors alone, and the reference branch, which carries no data, still follows the register. The short trace runs with boost off and does not move. The figures with the patch are listed below (pulse bench on a patched copy of commit c377c19 with the 256-symbol fit, beside the clean runs of the same revision, model).
 
 .. list-table::
    :header-rows: 1
@@ -90,17 +60,17 @@ The data branch of rx_ctle takes boost from the register, and the patch wires th
      - ss_hot, clean
      - ss_hot, patched
    * - long trace eye height (mV)
-     - 33.7
-     - 16.9
-     - 28.5
-     - 7.8
+     - 44.2 (1,024 symbols)
+     - 21.3
+     - 29.2
+     - 17.6
    * - long trace eye width (UI)
-     - 0.680
-     - 0.424
-     - 0.617
-     - 0.306
+     - 0.716 (1,024 symbols)
+     - 0.493
+     - 0.637
+     - 0.483
 
-Over the 512 symbols of the lane's eye the patched ss_hot eye came out at 20.3 mV (pulse bench on commit 8442741), just above the limit, so that eye could not catch the slip. The patterns of the whole PRBS15 period close it to 7.8 mV, which is why the bench takes the whole period.
+The settled fit no longer carries the start-up kick of the former 112-symbol run under uic, which had closed the patched eyes further (16.9 mV at tt and 7.8 mV at ss_hot). The patched eye now misses the limit at ss_hot only, by 2.4 mV. A fit of 128 symbols stopped at ss_hot with the patch planted, because the residue still fell at its last fit start, which would also have failed the row but not by a measured eye.
 
 5. Slicer threshold fault
 -------------------------

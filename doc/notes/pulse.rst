@@ -58,7 +58,7 @@ half1_residue_mv       residue of the first half on its own (mV)
 half2_residue_mv       residue of the second half on its own (mV)
 half1_rejected_passes  rejected passes of the first half
 half2_rejected_passes  rejected passes of the second half
-cpu_seconds            CPU seconds of the trace's run, from its log
+analysis_seconds       ngspice's analysis time of the run (elapsed s)
 =====================  ====================================================
 
 A log that holds "stepping failed" voids the run, as does a log without the
@@ -133,16 +133,26 @@ and by 1.0 mV.
 4. CPU
 ======
 
-A deck of one trace costs 0.83 to 0.95 CPU seconds a symbol, and its operating
-point about 4 s. The two runs at tt took 1,012 and 996 CPU seconds (1,986 s
-together) and 1,012 s of wall time side by side, and the two at ss_hot 880 and
-892 CPU seconds. The calibration runs of the pulse bench add 80 to 100 s, and
-the whole pulse bench took 1,851 CPU seconds at ss_hot. Both benches
-therefore stand well above their budgets of 300 CPU seconds a corner
-for the pulse part, and the floor of a fit of 1,024 symbols on these decks is
-about 1,000 CPU seconds a trace. A deck holding both traces costs 1.57 CPU
-seconds a symbol, 16% less than the two decks together, but takes twice the
-wall time.
+A deck of one trace costs 0.6 to 0.95 CPU seconds a symbol, and its
+operating point about 4 s. The two runs at tt took 1,012 and 996 CPU seconds
+(1,986 s together) and 1,012 s of wall time side by side on a loaded
+machine, and the two at ss_hot 880 and 892 CPU seconds. In the blocks bench
+at tt on commit c377c19 they took 632 and 628 CPU seconds. The floor of a
+fit of 1,024 symbols on these decks is therefore 600 to 1,000 CPU seconds a
+trace, against the blocks bench's budget of 1,200 s a corner in all. A deck
+holding both traces costs 1.57 CPU seconds a symbol, 16% less than the two
+decks together, but takes twice the wall time.
+
+The planted faults run the pulse bench again at every corner, so its runs
+fit 256 symbols of the same settled stream (296 symbols sent). The whole
+pulse bench then took 582 to 606 CPU seconds a corner with two other pulse
+benches beside it (tt and ss_hot, commit c377c19 with this count), against
+its budget of 300 s. Its noise-free long-trace eye at ss_hot was 29.2 mV and
+0.637 UI, against 30.2 mV and 0.653 UI from the 1,024-symbol fit. With the
+CTLE boost fault planted, the long eye fell to 21.3 mV at tt and 17.6 mV at
+ss_hot, so the fault fails pulse_eye_height at ss_hot only. A fit of 128
+symbols stopped at ss_hot with the fault planted, because the residue still
+fell at its last fit start.
 
 5. Design failures
 ==================

@@ -122,8 +122,8 @@ Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
 lines. In the CI run of commit 0957d7a it took 5,529 CPU seconds at tt, with
 up to four ngspice runs side by side, about 35 minutes of wall time alone on
-an idle 8-core machine. The second runs the project's tests, about 1,030 of them in under
-three minutes.
+an idle 8-core machine. The second runs the project's tests, about 1,150 of them in about four
+minutes, some of which run small ngspice decks.
 
 ```
 make lane
@@ -132,15 +132,18 @@ make test
 
 `make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
 `PRBS31` changes the checked pattern from PRBS15), `make blocks` runs the
-block bench (block figures, the model and its margins, about 1,250 CPU
-seconds), and `make logic` the logic bench (about 120 CPU seconds). The
+block bench (block figures, the noise, the model and its margins, about
+2,300 CPU seconds, of which the two settled pulse runs of 1,064 symbols
+take 1,260), and `make logic` the logic bench (about 120 CPU seconds). The
 mismatch bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`,
 2,800 to 3,150 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
 short-trace bench (`... short --corner C`, 3,000 to 3,450 CPU seconds) run the
 same way. `make walk` runs the sequencer's offset walk in one transient on
 the lane's mismatch seed at tt (850 CPU seconds). `make pulse` runs the
-pulse bench (trim codes, pulse runs and the model's noise-free eyes, under
-300 CPU seconds a corner). `make flow` takes the logic through the stock
+pulse bench (trim codes, pulse runs and the model's noise-free eyes, about
+600 CPU seconds a corner). `python3 -m mocpamrx.slicer_noise CORNER` runs
+the slicer noise deck alone (about 200 CPU seconds) and
+`python3 -m mocpamrx.front_noise CORNER` the front end's noise deck. `make flow` takes the logic through the stock
 OpenROAD flow and prints its routing violations and slacks (about 6,500 CPU
 seconds, an hour on two cores), `make flow-fault` plants the layout fault in
 a copy and runs the flow again, and `make layout-plot` copies the routed
