@@ -133,15 +133,16 @@ and by 1.0 mV.
 4. CPU
 ======
 
-A deck of one trace costs 0.6 to 0.95 CPU seconds a symbol, and its
-operating point about 4 s. The two runs at tt took 1,012 and 996 CPU seconds
-(1,986 s together) and 1,012 s of wall time side by side on a loaded
-machine, and the two at ss_hot 880 and 892 CPU seconds. In the blocks bench
-at tt on commit c377c19 they took 632 and 628 CPU seconds. The floor of a
-fit of 1,024 symbols on these decks is therefore 600 to 1,000 CPU seconds a
-trace, against the blocks bench's budget of 1,200 s a corner in all. A deck
-holding both traces costs 1.57 CPU seconds a symbol, 16% less than the two
-decks together, but takes twice the wall time.
+ngspice's analysis time of one trace's deck, which is elapsed time, was
+0.6 s a symbol with few other runs on the machine and up to 2.2 s a symbol
+with the whole sign-off beside it, and its operating point takes about 4 s.
+In the blocks bench at tt on commit c377c19, with few other runs, the two
+runs took 632 and 628 s, and the whole blocks bench 2,296 CPU seconds against
+1,229 before, of which the slicer noise deck is about 280. The floor of a fit
+of 1,024 symbols on these decks is therefore about 600 CPU seconds a trace,
+against the blocks bench's budget of 1,200 s a corner in all. A deck holding
+both traces costs 1.57 s a symbol, 16% less than the two decks together, but
+takes twice the wall time.
 
 The planted faults run the pulse bench again at every corner, so its runs
 fit 256 symbols of the same settled stream (296 symbols sent). The whole
