@@ -1064,64 +1064,145 @@ with these codes.
 8. Model
 ========
 
-The statistical-eye model and the link model take pulse responses and tables
-from transistor runs at the corner and run no simulation themselves. Their
-assumptions are listed below with the figures behind them in the
-clean-clone CI run of commit 0957d7a.
+The statistical-eye model and the link model take pulse responses, tables
+and noise from transistor runs at the corner and run no simulation
+themselves. Every figure of this section is from the clean-clone CI run of
+commit 8594977 (blocks bench, schematic runs, model estimates).
 
-.. list-table:: Model assumptions, CI run of commit 0957d7a
+8.1 Noise
+---------
+
+The noise at the slicer's data input is measured in two parts, both on
+transistors. The slicer's own noise comes from ``benches/blocks/slicer_noise.sp``,
+in which one rx_slicer on its real clock carries seeded currents of
+4kT gamma gm across its input, tail, latch and precharge devices, with gamma
+and gm taken from the kit's own ``.noise`` at each device's bias over the
+clock cycle. Its input-referred sigma is the probit fit of 384 decisions at
+six offsets about the trip (192 for each part), with the standard error
+given. The front end's noise is a ``.noise`` run of the termination, CTLE
+and mission muxes, each device's density weighted by the slicer's 12 ps
+window. The model carries the root sum of the two powers. The table below
+gives every part.
+
+.. list-table:: Noise at the slicer data input (mV rms), CI run of commit 8594977
    :header-rows: 1
-   :widths: 16 48 36
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Slicer, all sources (transient)
+     - 12.9 +- 1.0
+     - 15.8 +- 1.4
+     - 10.0 +- 0.8
+   * - Slicer, data pair and its tail
+     - 4.0
+     - 5.6
+     - 3.5
+   * - Slicer, threshold pair and its tail
+     - 7.2
+     - 9.8
+     - 6.5
+   * - Slicer, latch and precharge
+     - 6.1
+     - 9.7
+     - 4.9
+   * - Front end, all parts (.noise)
+     - 1.52
+     - 1.91
+     - 1.22
+   * - Termination and source
+     - 0.13
+     - 0.13
+     - 0.11
+   * - CTLE data branch
+     - 0.73
+     - 0.82
+     - 0.64
+   * - CTLE reference branch and common-mode loop
+     - 0.73
+     - 0.82
+     - 0.63
+   * - rx_calmux mission gates
+     - 1.10
+     - 1.51
+     - 0.82
+   * - Ladder and the rest
+     - 0.05
+     - 0.06
+     - 0.05
+   * - Total in the model
+     - 12.9
+     - 15.9
+     - 10.1
+
+The slicer's noise is about ten times the 1.5 mV that the front end rebuilt
+for signal-to-noise ratio must reach, and its threshold pair and its latch
+with the precharge are each larger than the data pair. Of the front end's
+noise, the mission gates of rx_calmux carry the largest share, and the
+CTLE's reference branch, which carries no data, adds as much as its data
+branch. The kT/C of the 200 fF threshold holds (about 0.8 mV) and flicker
+noise are not in these figures.
+
+8.2 Assumptions
+---------------
+
+The model's assumptions are listed below.
+
+.. list-table:: Model assumptions
+   :header-rows: 1
+   :widths: 18 82
 
    * - Effect
      - Assumption
-     - Figure in the run
    * - Input noise
-     - Gaussian at the slicer input, from a ``.noise`` run of the
-       termination, CTLE and muxes from 10 MHz to 40 GHz (schematic)
-     - 1.54, 1.94 and 1.25 mV rms at tt, ss_hot and ff_cold
+     - Gaussian at the slicer input, the root sum of the slicer's and the
+       front end's powers of section 8.1 in the blocks bench. The lane and
+       short benches train on the front end's noise alone
+       (``lane_training_noise`` in ``signoff/pending``).
    * - Random jitter
-     - Gaussian on each clock edge, shared by the three slicers of a phase
-     - 0.3 ps rms, 2.11 ps at 7.03 sigma
+     - Gaussian on each clock edge, 0.3 ps rms, convolved into the bathtub
    * - Correlated jitter
      - one 4 GHz tone of 1 ps rms that the forwarded clock tracks except for
-       the share ``2 sin(pi f_j |skew|)`` set by the clock-data skew, which
-       stays at 2 once ``f_j |skew|`` reaches 1/2
-     - untracked 2 ps rms at every corner, where ``f_j |skew|`` is above 1/2
-   * - Clock-data skew
-     - time from the TX clock edge that clocks a sample to the launch of the
-       symbol it samples, from the anchors in the lane and from the line's
-       delay at mid-code plus 40 ps in the blocks bench
-     - 207, 276 and 156 ps (lane), 238, 299 and 195 ps (blocks)
+       the share ``2 sin(pi f_j |skew|)`` set by the clock-data skew,
+       convolved into the bathtub
    * - Pulse response
-     - 14 cursors from two UI before the peak, fitted to the slicer input of
-       the lane's front run or the blocks bench's pulse run
-     - long-trace residue 3.38, 3.31 and 2.55 mV rms (lane), fitted from symbol 48 of the front run
+     - 14 cursors from two UI before the peak, fitted to 1,024 symbols or
+       more of a pulse run that starts from its operating point, one deck a
+       trace (section 8.4)
    * - Compression
-     - the fitted curve of the CTLE output, applied to the noise-free sum
-       before the noise
-     - fitted beside each pulse
+     - a table through the mean waveform of 17 bins of equal count along the
+       linear prediction, applied to the noise-free sum before the noise
    * - Slicer tables
-     - each slicer's trip table in the lane, and the DAC table through the
-       design G of 3.5 with no mismatch in the blocks bench
-     - three trip points a slicer in this run
+     - the DAC table through the design G of 3.5 with no mismatch in the
+       blocks bench, each slicer's trip table in the lane
    * - Decision memory
      - none
-     - 0 mV
+   * - Spacing from mismatch
+     - 1 ps, the clock path's limit after duty training
    * - Levels
-     - equiprobable and independent in the statistical eye
-     - PRBS15 in the link model
+     - equiprobable and independent in the statistical eye, PRBS15 in the
+       link model
 
-The terms of the timing margin at each corner, from the blocks bench of the
-same run (model estimate), are listed below. The timing terms are taken from
-each side of the trained phase, and the vertical terms from each side of every
-eye before its BER is read. The distance is that from the trained phase to the
-nearer 1e-12 contour of the worst slicer, and it is zero where the BER at the
-trained phase is already above 1e-12.
+8.3 Margin
+----------
 
-.. list-table:: Margin budget, CI run of commit 0957d7a (blocks bench, model)
+The margin is read from the bathtub at the codes that the RTL trained on the
+model of each trace, with noise, random jitter and the untracked tone
+convolved and the quantisation of the trained codes already in it. The
+signed reach d of the worst slicer is the smaller distance to the 1e-12
+contour where the trained phase is below 1e-12, and minus the distance to
+the nearest phase that reaches it, or a figure that follows the lowest BER
+where none does, so it is continuous and never clamped. The margin is
+2 (d - outside) / UI, where outside is the sum of the spacing error at the
+trained delay code, the spacing from mismatch and the training's
+repeatability, the largest move of the trained instant over three seeds of
+the model's noise. The worst slicer's BER and the vertical margin, the noise
+sigma times the Q slack at the trained phase, are printed beside it. The
+budget of each trace and corner is listed below.
+
+.. list-table:: Margin budget, CI run of commit 8594977 (blocks bench, model)
    :header-rows: 1
-   :widths: 28 12 10 10 10 10 10 10
 
    * - Term
      - Unit
@@ -1131,112 +1212,171 @@ trained phase is already above 1e-12.
      - short tt
      - short ss_hot
      - short ff_cold
-   * - Distance to the 1e-12 contour
+   * - Signed reach d
      - ps
-     - 0.00
-     - 0.00
-     - 10.52
-     - 0.00
-     - 0.00
-     - 15.42
-   * - Half a delay step
-     - ps
-     - 0.73
-     - 0.96
-     - 0.71
-     - 0.73
-     - 0.96
-     - 0.71
-   * - Duty-cycle error
-     - ps
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-   * - Centring error of the scan
-     - ps
-     - 1.46
-     - 1.92
-     - 1.43
-     - 1.46
-     - 1.92
-     - 1.43
+     - -32.3
+     - -36.4
+     - -28.8
+     - -33.2
+     - -37.6
+     - -28.3
    * - clk0 to clk180 spacing error
      - ps
-     - 0.75
+     - 0.31
+     - 3.88
      - 0.38
-     - 0.31
-     - 0.60
-     - 0.81
-     - 0.31
-   * - Random jitter, 7.03 sigma
+     - 0.32
+     - 0.06
+     - 0.46
+   * - Spacing from mismatch
      - ps
-     - 2.11
-     - 2.11
-     - 2.11
-     - 2.11
-     - 2.11
-     - 2.11
-   * - Timing terms in all
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - Training repeatability, 3 seeds
      - ps
-     - 6.05
-     - 6.38
-     - 5.56
-     - 5.90
-     - 6.81
-     - 5.56
-   * - Input noise, 7.03 sigma
+     - 61.5
+     - 72.9
+     - 20.5
+     - 39.4
+     - 59.3
+     - 68.2
+   * - Terms outside the bathtub
+     - ps
+     - 62.8
+     - 77.7
+     - 21.9
+     - 40.7
+     - 60.4
+     - 69.7
+   * - BER at the trained codes
+     - log10
+     - -1.52
+     - -0.94
+     - -2.11
+     - -1.37
+     - -0.81
+     - -2.21
+   * - Vertical margin at the trained phase
      - mV
-     - 10.86
-     - 13.61
-     - 8.78
-     - 10.86
-     - 13.61
-     - 8.78
-   * - Half a referred LSB
-     - mV
-     - 2.39
-     - 2.46
-     - 2.38
-     - 2.39
-     - 2.46
-     - 2.38
-   * - Trim residue
-     - mV
-     - 1.59
-     - 1.59
-     - 1.59
-     - 1.59
-     - 1.59
-     - 1.59
-   * - Decision memory
-     - mV
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
+     - -66.8
+     - -92.9
+     - -46.5
+     - -68.8
+     - -96.0
+     - -45.7
+   * - Untracked jitter
+     - ps rms
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+   * - Training flags
+     - count
+     - 0
+     - 2
+     - 0
+     - 1
+     - 2
+     - 0
+   * - Delay codes over 3 seeds
+     - count
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
    * - Margin
      - UI
-     - -0.194
-     - -0.204
-     - 0.159
-     - -0.189
-     - -0.218
-     - 0.315
+     - -3.04
+     - -3.65
+     - -1.62
+     - -2.36
+     - -3.14
+     - -3.14
+   * - Margins of the two halves
+     - UI
+     - -3.04, -3.04
+     - -3.65, -3.65
+     - -1.62, -1.62
+     - -2.36, -2.36
+     - -3.13, -3.13
+     - -3.14, -3.12
 
-The vertical terms take 30 mV at tt, 35 mV at ss_hot and 26 mV at ff_cold
-from each eye, both sides together, where the lane's transistor eyes are
-43.7, 28.7 and 41.3 mV high. The margin is twice the distance minus the
-timing terms, over one UI, so where the BER is above 1e-12 at the trained
-phase it is minus twice the timing terms over one UI. The RTL flagged no
-training step on either model at any corner. In this run the blocks bench
-fitted its pulses from symbol 48. With the fit from symbol 24 (commit
-330880c), the short trace's margin at tt is 0.332 UI against
--0.189 here, and the long trace's moves by under 0.001 UI.
+With 10 to 16 mV rms of noise against noise-free eyes of 29 to 45 mV, no
+phase of either trace reaches 1e-12, and the worst slicer's BER at the
+trained codes lies between 1e-2.2 and 1e-0.8. The RTL then trains on a
+different delay code with each seed, so the repeatability term takes 20 to
+73 ps. The margins of the two halves of each pulse run agree within
+0.020 UI, the largest difference being that of ff_cold.
+
+8.4 Pulse fits
+--------------
+
+Each trace's pulse run starts from its operating point, sends 1,064 symbols
+of the lane's PRBS15 and is fitted by one procedure that flags a compression
+table bent backwards and picks its start by residue alone
+(``doc/notes/pulse.rst``). The fits are listed below.
+
+.. list-table:: Pulse fits of the blocks bench, CI run of commit 8594977
+   :header-rows: 1
+
+   * - Figure
+     - long tt
+     - long ss_hot
+     - long ff_cold
+     - short tt
+     - short ss_hot
+     - short ff_cold
+   * - Fit start (symbol)
+     - 18
+     - 18
+     - 18
+     - 13
+     - 14
+     - 14
+   * - Symbols fitted
+     - 1045
+     - 1045
+     - 1045
+     - 1050
+     - 1049
+     - 1049
+   * - Residue (mV rms)
+     - 3.11
+     - 3.20
+     - 2.34
+     - 3.12
+     - 3.20
+     - 3.17
+   * - Largest cursor standard error (mV)
+     - 0.17
+     - 0.17
+     - 0.17
+     - 0.25
+     - 0.23
+     - 0.29
+   * - Rejected passes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ngspice analysis time of the run (s, elapsed)
+     - 2,290
+     - 2,222
+     - 2,390
+     - 2,214
+     - 2,153
+     - 2,362
+
 
 9. Doubled wire loads
 =====================

@@ -426,7 +426,9 @@ are not entered here.
      - ``blocks`` bench, ``slicer_noise_mv`` and its parts, stretch row
        ``slicer_noise``; ``tests/test_slicer_noise.py`` (a copy scaled 4
        times gives 0.46 +- 0.07 of the sigma, a resistor gives its kT/C
-       within its error). CI_C1
+       within its error). In the CI run of commit 8594977 the slicer
+       added 12.9, 15.8 and 10.0 mV rms at tt, ss_hot and ff_cold
+       (schematic), against the 1.5 mV target.
    * - C2
      - The mission gates of rx_calmux and the CTLE's reference branch
        carry most of the noise that the model did carry.
@@ -437,7 +439,10 @@ are not entered here.
        the rest, weighted by the slicer's 12 ps window. The gates are not
        resized yet.
      - ``front_noise_mv`` and its parts in the ``blocks`` bench;
-       ``tests/test_front_noise.py``. CI_C2
+       ``tests/test_front_noise.py``. In the CI run of commit 8594977 the
+       front end gave 1.52, 1.91 and 1.22 mV, of which the mux gates
+       1.10, 1.51 and 0.82 mV and the two CTLE branches 0.73, 0.82 and
+       0.64 mV each.
    * - C3
      - G rises off balance, and the model used a fixed G of 3.5.
      - medium
@@ -466,7 +471,11 @@ are not entered here.
        codes are printed beside each margin.
      - ``tests/test_model.py``: a central hump near 1e-12 under 1% noise
        steps, noise raised in 1% steps through the eye's 1e-12 point, a
-       bathtub that never reaches the target. CI_M1
+       bathtub that never reaches the target. In the CI run of commit
+       8594977 the long trace's margin was -3.04, -3.65 and -1.62 UI and
+       the short trace's -2.36, -3.14 and -3.14 UI at tt, ss_hot and
+       ff_cold (model), with the worst slicer's BER at the trained codes
+       between 1e-2.2 and 1e-0.8.
    * - M2
      - The first post-cursor is about -10% of the main cursor at the
        trained phase, and training centres on a short count window.
@@ -484,7 +493,9 @@ are not entered here.
        halves are printed. The lane's and short bench's own fits are not
        changed yet.
      - ``margin_halves`` row; ``pulse_<trace>_*`` figures;
-       ``tests/test_extract.py``. CI_M3
+       ``tests/test_extract.py``. In the CI run of commit 8594977 the
+       halves agreed within 0.0073, 0.0007 and 0.0195 UI at tt, ss_hot
+       and ff_cold.
    * - M4
      - Half an LSB and the trim residue were taken off an eye already read
        at the trained codes, random jitter was added linearly, and half a
