@@ -1568,14 +1568,19 @@ The figures of this section come from single bench runs of this revision,
 each named by its commit, and the lane, short-trace, blocks, mismatch and
 logic benches of commit 0957d7a also ran together in a clean-clone CI run.
 
-The long trace's timing margin (``margin_long``) misses at every corner
-with -0.194, -0.204 and 0.112 UI at tt, ss_hot and ff_cold, and the short
-trace's (``margin_short``) at ss_hot with -0.218 UI (blocks bench, model,
-runs named in section 5). At the trained codes the worst slicer's BER stays
-above 1e-12 at every phase at tt and ss_hot, because 7.03 sigma of the
-input noise (10.9 to 13.6 mV), half a referred LSB (2.4 mV) and the trim
-residue take most of the long trace's eye. Neither the CTLE of gain 0.75
-nor a pulse fit that starts after v50 has settled widened that eye.
+The timing margins (``margin_long`` and ``margin_short``) miss at every
+corner, with -3.04, -3.65 and -1.62 UI on the long trace and -2.36, -3.14
+and -3.14 UI on the short trace at tt, ss_hot and ff_cold (blocks bench in
+the CI run of commit 8594977, model). The slicer's own noise, 10.0 to
+15.8 mV rms at its input, leaves the worst slicer's BER at the trained codes
+between 1e-2.2 and 1e-0.8, and no phase of either bathtub reaches 1e-12
+(section 8). The front end rebuilt for signal-to-noise ratio is not built.
+The lane and short benches train the RTL on the front end's noise alone
+(``lane_training_noise``), because with the slicer's noise counted the
+RTL's delay scans find no error-free run at ss_hot and the lane's codes
+would no longer carry PRBS15. Their own pulse fits still start under uic
+(``lane_pulse_fit``), and the pulse bench fits 256 symbols where the blocks
+bench fits 1,024 (``pulse_fit_length``).
 
 The worst trimmed slicer offset (``offset_trimmed``) is 5.38 mV at ss_hot
 and 5.29 mV at ff_cold against 5 mV, and 4.38 mV at tt (mismatch bench, 8
@@ -1602,12 +1607,13 @@ before the next edge at ss_hot against the 100 ps from both edges that the
 architecture asks for (``demux_word_window``). The logic's input delays take
 this window as measured.
 
-The benches exceed the architecture's CPU budget (CI run of commit
-0957d7a): the lane took 5,230 to 6,010 CPU seconds a corner against 3,780,
-the blocks bench 1,201 to 1,293 s against 600, the mismatch bench 2,794 to
-3,144 s against 600, and the short bench 3,014 to 3,438 s against 360. The
-whole CI run took 92 minutes against the 45 aimed for. A third of each lane
-segment is the 4 ns warm-up that the start of a transient needs.
+The benches exceed the CPU budget of the architecture's second revision.
+In the CI run of commit 0957d7a the lane took 5,230 to 6,010 CPU seconds a
+corner against 3,300, the mismatch bench 2,794 to 3,144 s against 1,200 and
+the short bench 3,014 to 3,438 s against 1,800, and in the CI run of commit
+8594977 the blocks bench took 2,670 to 2,893 s against 1,200, of which the
+settled pulse runs of 1,024 symbols a trace are about 1,300 s. A third of
+each lane segment is the 4 ns warm-up that the start of a transient needs.
 
 Three blocks miss at crossed corners outside sign-off (the crossed-corner
 design note): the largest delay step is 2.64 ps at ss_hot with low
