@@ -756,13 +756,11 @@ first and the clk180 slicers' second.
 
 .. image:: ../plots/eye_ss_hot_clk180.png
 
-The bathtub below is from the blocks bench at tt on commit 330880c (model).
-It gives the worst slicer's BER against phase at the codes that the RTL
-trained on the blocks bench's model of each trace. The long trace's BER
-stays above 1e-12 over the trained phase and dips below it only near
--0.18 and +0.16 UI, and the short trace's falls below 1e-12 from -0.26 to
-+0.30 UI. Both curves rise at the trained phase itself, and the cause is
-not found yet.
+The bathtub below is from the blocks bench at tt in the CI run of commit
+8594977 (model). It gives the worst slicer's BER against phase at the codes
+that the RTL trained on the blocks bench's model of each trace, with the
+slicer's own noise and the front end's counted (12.9 mV rms in all). Neither
+trace reaches 1e-12 at any phase, and the margins are negative (section 8).
 
 .. image:: ../plots/bathtub_tt.png
 
