@@ -24,8 +24,11 @@ PULSE_VECTOR  = "v(inp0,inn0)"
 PULSE_T0      = lane.PERIOD
 
 # The halves of 512 fitted symbols gave short-trace margins up to 0.3 UI
-# apart at tt, and those of 1,024 agreed within 0.01 UI.
+# apart at tt, and those of 1,024 agreed within 0.01 UI. The 1,024 symbols
+# are sent as two runs a trace side by side, which halves the bench's wall
+# time and gives the two halves.
 PULSE_FITTED  = 1024
+PULSE_RUNS    = 2
 PULSE_LEAD    = 40          # symbols before the last fit start
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
@@ -120,32 +123,42 @@ def pulse_seconds(log, name):
     return float(found.group(1))
 
 
-def pulse_run(ctx, term_codes, fitted=PULSE_FITTED):
-    """PulseFit of each trace from its own settled PRBS run of at least
-    fitted symbols, with the run's analysis time among its figures."""
-    levels = lane.symbols(fitted + PULSE_LEAD)
-    stimulus, t_stop = pulse_stimulus(levels, ctx.vdd)
+def pulse_run(ctx, term_codes, fitted=PULSE_FITTED, runs=PULSE_RUNS):
+    """PulseFit of each trace from its own settled PRBS runs, which fit at
+    least `fitted` symbols together and are its halves when there are two,
+    with the runs' analysis time among its figures."""
+    each = -(-fitted // runs) + PULSE_LEAD
+    sequence = lane.symbols(runs * each)
     codes = [lane.static(f"{prefix}{k}", (value >> k) & 1, ctx.vdd, settled=True)
              for prefix, value in (("up", term_codes[0]), ("dn", term_codes[1]))
              for k in range(5)]
-    includes = {"stimulus.inc": stimulus, "codes.inc": "\n".join(codes)}
+    jobs = [(trace, index) for trace in PULSE_DECKS for index in range(runs)]
 
-    def run(trace):
-        folder = ctx.folder / f"pulse_{trace}"
-        deck.run(PULSE_DECKS[trace], folder, includes, timeout=ctx.timeout)
+    def run(job):
+        trace, index = job
+        levels = sequence[index * each:(index + 1) * each]
+        stimulus, t_stop = pulse_stimulus(levels, ctx.vdd)
+        folder = ctx.folder / (f"pulse_{trace}" if runs == 1 else f"pulse_{trace}{index + 1}")
+        deck.run(PULSE_DECKS[trace], folder,
+                 {"stimulus.inc": stimulus, "codes.inc": "\n".join(codes)},
+                 timeout=ctx.timeout)
         seconds = pulse_seconds((folder / "ngspice.log").read_text(), folder.name)
         t, columns = deck.read_waveform(folder / "pulse.dat", [PULSE_VECTOR], t_stop)
+        return (t, columns[PULSE_VECTOR], levels, t_stop - lane.UI), seconds
+
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        done = dict(zip(jobs, pool.map(run, jobs)))
+    out = {}
+    for trace in PULSE_DECKS:
+        streams = [done[trace, index][0] for index in range(runs)]
         try:
-            fit = extract.fit_stream(t, columns[PULSE_VECTOR], levels, PULSE_T0, lane.UI,
-                                     lane.PULSE_CURSORS, t_stop - lane.UI, fitted,
-                                     span=lane.SPAN_CURSORS)
+            fit = extract.fit_runs(streams, PULSE_T0, lane.UI, lane.PULSE_CURSORS, fitted,
+                                   span=lane.SPAN_CURSORS)
         except ValueError as exc:
             raise SpiceError(f"pulse_{trace}: {exc}") from exc
-        fit.figures["analysis_seconds"] = seconds
-        return fit
-
-    with ThreadPoolExecutor(len(PULSE_DECKS)) as pool:
-        return dict(zip(PULSE_DECKS, pool.map(run, PULSE_DECKS)))
+        fit.figures["analysis_seconds"] = sum(done[trace, index][1] for index in range(runs))
+        out[trace] = fit
+    return out
 
 
 # ---------------------------------------------------------------------------

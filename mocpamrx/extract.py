@@ -244,7 +244,13 @@ def _line(predicted, measured):
 
 
 def _link(t, v, levels, t0, ui, lead, cursors, first, last, per_ui):
-    """Pulse, mid, compression and figures of the rows first..last.
+    """Pulse, mid, compression and figures of the rows first..last."""
+    return _link_runs([(t, v, levels, first, last)], t0, ui, lead, cursors, per_ui)
+
+
+def _link_runs(segments, t0, ui, lead, cursors, per_ui):
+    """Pulse, mid, compression and figures of the rows first..last of each
+    run (t, v, levels, first, last), fitted together.
 
     The pulse and mid come from the linear least-squares fit of each offset,
     with the pulse zero for the first lead UI, and the compression is the
@@ -252,10 +258,14 @@ def _link(t, v, levels, t0, ui, lead, cursors, first, last, per_ui):
     backwards is a rejected pass: it is counted, and the link is kept
     linear with a straight table.
     """
-    rows = last - first + 1
-    times = t0 + (first + np.arange(rows))[:, None] * ui + np.arange(per_ui) * ui / per_ui
-    measured = np.interp(times, t, v)
-    design = _design(levels, first, rows, cursors, lead)
+    measured, design = [], []
+    for t, v, levels, first, last in segments:
+        count = last - first + 1
+        times = t0 + (first + np.arange(count))[:, None] * ui + np.arange(per_ui) * ui / per_ui
+        measured.append(np.interp(times, t, v))
+        design.append(_design(levels, first, count, cursors, lead))
+    measured, design = np.vstack(measured), np.vstack(design)
+    rows = measured.shape[0]
     solution, *_ = np.linalg.lstsq(design, measured, rcond=None)
     predicted = design @ solution
     variance = np.sum((measured - predicted) ** 2, axis=0) / (rows - cursors - 1)
@@ -289,47 +299,75 @@ def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=
     last candidate raises. The halves are the rows before and after the
     middle of the fitted rows, each fitted on its own.
     """
-    t, v, levels = _waveform(t, v, levels)
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("the waveform's time does not rise")
+    return fit_runs([(t, v, levels, stop)], t0, ui, cursors, fitted, per_ui, span)
+
+
+def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24):
+    """PulseFit of one or two settled PRBS runs (t, v, levels, stop), each
+    started from its operating point with its first symbol at t0, fitted
+    together.
+
+    The fit start, chosen as in fit_stream, is the same symbol of every
+    run, and together the runs leave at least `fitted` rows. The halves are
+    the two runs, or the two halves of a single run's rows, each fitted on
+    its own.
+    """
+    if len(runs) not in (1, 2):
+        raise ValueError("the fit takes one run or two")
+    checked = []
+    for t, v, levels, stop in runs:
+        t, v, levels = _waveform(t, v, levels)
+        if np.any(np.diff(t) <= 0):
+            raise ValueError("the waveform's time does not rise")
+        if not t[0] <= t0 < stop <= t[-1]:
+            raise ValueError("the fit window must lie inside the waveform")
+        last = min(int(np.floor((stop - t0) / ui)) - 1, levels.size - 1)
+        checked.append((t, v, levels, stop, last))
     if cursors < 2 or per_ui < 1 or span < cursors:
         raise ValueError("at least two cursors, one offset a UI and a span no "
                          "shorter than the pulse")
-    if not t[0] <= t0 < stop <= t[-1]:
-        raise ValueError("the fit window must lie inside the waveform")
-    last = min(int(np.floor((stop - t0) / ui)) - 1, levels.size - 1)
 
-    # the trace's delay
+    # the trace's delay, from the first run
+    t, v, levels, stop, _ = checked[0]
     first, _, _ = fit_pulse(t, v, levels, t0, ui, span, t0, stop, per_ui)
     lead = trace_lead(first, ui, per_ui=per_ui)
     earliest = lead + cursors - 1
-    latest = last - fitted + 1
+    shortest = min(last for *_, last in checked)
+    latest = shortest - -(-fitted // len(checked)) + 1
     if latest < earliest or fitted < 4 * (lead + cursors + 1):
-        raise ValueError(f"{last - earliest + 1} whole-history rows in the run "
+        raise ValueError(f"{shortest - earliest + 1} whole-history rows a run "
                          f"for {fitted} fitted symbols")
 
-    def fit(first_row, last_row):
-        return _link(t, v, levels, t0, ui, lead, cursors, first_row, last_row, per_ui)
+    def fit(parts):
+        return _link_runs(parts, t0, ui, lead, cursors, per_ui)
+
+    def from_start(start):
+        return [(t, v, levels, start, last) for t, v, levels, _, last in checked]
 
     # fit start by residue alone
     starts = np.arange(earliest, latest + 1, START_STEP)
-    residues = np.array([fit(start, last)[1]["residue_mv"] for start in starts])
+    residues = np.array([fit(from_start(start))[1]["residue_mv"] for start in starts])
     later = np.minimum.accumulate(residues[::-1])[::-1]
     settled = int(np.flatnonzero(residues <= (1 + START_SHARE) * later)[0])
     if settled == starts.size - 1 and starts.size > 1:
         raise ValueError("the residue still falls at the last fit start")
     start = int(starts[settled])
 
-    whole, figures = fit(start, last)
-    split = (start + last + 1) // 2
+    parts = from_start(start)
+    whole, figures = fit(parts)
+    if len(parts) == 1:
+        t, v, levels, _, last = parts[0]
+        split = (start + last + 1) // 2
+        parts = [(t, v, levels, start, split - 1), (t, v, levels, split, last)]
     halves = []
-    for index, rows in enumerate(((start, split - 1), (split, last)), start=1):
-        half, half_figures = fit(*rows)
+    for index, part in enumerate(parts, start=1):
+        half, half_figures = fit([part])
         halves.append(half)
         for key in ("residue_mv", "rejected_passes"):
             figures[f"half{index}_{key}"] = half_figures[key]
     for key in ("residue_mv", "cursor_stderr_mv"):
         if not np.isfinite(figures[key]):
             raise ValueError(f"the fit gave no finite {key}")
-    figures.update(fit_start_symbol=start, fitted_symbols=last - start + 1, lead_ui=lead)
+    fitted_rows = sum(last - start + 1 for *_, last in checked)
+    figures.update(fit_start_symbol=start, fitted_symbols=fitted_rows, lead_ui=lead)
     return PulseFit(whole, tuple(halves), figures)

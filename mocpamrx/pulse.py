@@ -70,7 +70,7 @@ def main():
     # trim codes from the calibration slicer, then both traces
     _, up, down, _ = calibration.calibrate(ctx.folder / "cal", blocks.nominal_mismatch(),
                                            ctx.vdd)
-    pulses = blocks.pulse_run(ctx, (up.code, down.code), FITTED)
+    pulses = blocks.pulse_run(ctx, (up.code, down.code), FITTED, runs=1)
 
     out = {"term_up_code": up.code, "term_dn_code": down.code,
            "term_up_timeout": int(up.timed_out), "term_dn_timeout": int(down.timed_out)}

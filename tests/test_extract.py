@@ -478,3 +478,46 @@ def test_halves_are_the_first_and_the_second_half(stream_levels, noisy):
     assert figures[f"half{noisy}_residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.05)
     assert figures[f"half{quiet}_residue_mv"] < 0.05 * NOISE * 1e3
     assert figures["residue_mv"] == pytest.approx(NOISE * 1e3 / np.sqrt(2), rel=0.05)
+
+
+# ---------------------------------------------------------------------------
+# Two settled runs fitted together
+# ---------------------------------------------------------------------------
+
+def two_runs(levels, noise=NOISE):
+    """Two runs of half the stream each, with their own noise draws."""
+    half = levels.size // 2
+    runs = []
+    for index, part in enumerate((levels[:half], levels[half:])):
+        t, v = stream_wave(part, noise=noise, seed=11 + index)
+        runs.append((t, v, part, T0 + (part.size - 1) * UI))
+    return runs
+
+
+def test_two_runs_give_back_the_pulse_and_are_the_halves(stream_levels):
+    runs = two_runs(stream_levels)
+    result = extract.fit_runs(runs, T0, UI, CURSORS, 1000, per_ui=PER_UI, span=8)
+    (pulse, mid, _), _ = result.fit
+    start = result.figures["fit_start_symbol"]
+    assert start == LEAD + CURSORS - 1
+    assert result.figures["fitted_symbols"] == sum(r[2].size - 1 - start for r in runs)
+    assert result.figures["residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.03)
+    truth = true_pulse(pulse.size)
+    assert np.max(np.abs(pulse - truth)) < 5 * result.figures["cursor_stderr_mv"] * 1e-3
+
+    # each half is one run alone
+    for index, (t, v, part, stop) in enumerate(runs):
+        alone = extract.fit_runs([(t, v, part, stop)], T0, UI, CURSORS, 500,
+                                 per_ui=PER_UI, span=8)
+        rows = [(t, v, part, start, part.size - 2)]
+        expected, _ = extract._link_runs(rows, T0, UI, LEAD, CURSORS, PER_UI)
+        assert np.allclose(result.halves[index][0][0], expected[0][0])
+        assert alone.figures["fit_start_symbol"] == start
+
+
+def test_two_runs_need_enough_rows_between_them(stream_levels):
+    runs = two_runs(stream_levels)
+    with pytest.raises(ValueError, match="rows a run"):
+        extract.fit_runs(runs, T0, UI, CURSORS, 1190, per_ui=PER_UI, span=8)
+    with pytest.raises(ValueError, match="one run or two"):
+        extract.fit_runs(runs + runs[:1], T0, UI, CURSORS, 600, per_ui=PER_UI, span=8)
