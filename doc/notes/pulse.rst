@@ -214,3 +214,19 @@ Larger time steps
 A largest step of 3 ps or 4 ps saved at most 10% of the CPU and moved the
 short trace's waveform by up to 7.8 mV and 14.9 mV against the 2 ps run, so
 the decks keep 2 ps.
+
+Two runs a trace
+----------------
+
+In the clean-clone CI run of commit 8594977 the blocks bench held three of
+sign-off's eight slots for about an hour, most of it in one 1,064-symbol run
+a trace, which took 2,150 to 2,390 s of analysis time under the load of the
+whole sign-off, and the short-trace benches started only once it ended. The
+blocks bench now sends its 1,024 fitted symbols as two runs a trace of 552
+symbols, each from its own operating point with its own stretch of the
+PRBS15, side by side. ``extract.fit_runs`` fits them together from one fit
+start, and the two runs are the halves. At tt, under the same load, the two
+runs of a trace took about 835 s each, and the fit gave noise-free eyes of
+44.2 and 45.4 mV (long and short, halves 42.8 and 44.7, 45.7 and 43.9 mV)
+against 44.2 and 45.5 mV from one run (run of ``blocks.pulse_run`` at tt on
+commit c5a1159, schematic). The pulse bench keeps one run a trace.

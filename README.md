@@ -39,82 +39,106 @@ transistor lane then carries PRBS15 with the codes that the RTL found.
 
 ## Results
 
-The figures below come from a clean-clone CI run of commit 0957d7a (`.ci/run`
-on an idle 8-core machine, 92 minutes of wall time), from schematic
+The figures below come from a clean-clone CI run of commit 8594977 (`.ci/run`
+on an idle 8-core machine), from schematic
 simulation except the margins (model estimates) and the logic rows (RTL in
-Icarus at no corner). That run's mismatch bench stopped at ss_hot on a
-slicer that had not resolved by its read. The pad search now takes such a
-probe as the trip, and the ss_hot mismatch figures are from a run of the
-bench on commit 330880c. The same commit returned the blocks bench's pulse
-fit to symbol 24 after the CI run, which sets the margins at tt (model, on
-that run's pulse responses). The clean-clone release run of commit
-3a77b32 gave every lane, short, blocks and mismatch figure of this table but
-the CPU seconds again, the mismatch bench at ss_hot included. Each corner of the lane
-compares 512 PAM4 symbols (1,024 bits), too few to show a low error rate.
+Icarus at no corner). Each corner of the lane compares 512 PAM4 symbols
+(1,024 bits), too few to show a low error rate, and ngspice's devices carry
+no noise in transient, so the PRBS rows say nothing about noise.
 
-| Figure                                          | Limit                   | tt     | ss_hot | ff_cold | Bench    |
-|-------------------------------------------------|-------------------------|--------|--------|---------|----------|
-| PRBS15 symbol errors, long trace                | 0 at every corner       | 0      | 0      | 0       | lane     |
-| PAM4 symbols compared                           | at least 512            | 512    | 512    | 512     | lane     |
-| Worst eye height at the slicer input (mV)       | at least 20 at ss_hot   | 43.7   | 28.7   | 41.3    | lane     |
-| Worst eye width at the slicer input (UI)        | at least 0.30 at ss_hot | 0.683  | 0.626  | 0.650   | lane     |
-| Energy, whole clock wire counted (pJ/bit)       | at most 0.6 at tt       | 0.304  | 0.262  | 0.362   | lane     |
-| Model against schematic, eye height (%)         | at most 20              | 5.2    | 12.7   | 13.6    | lane     |
-| Model against schematic, eye width (%)          | at most 20              | 4.0    | 4.2    | 6.5     | lane     |
-| Trained phase against the eye centre (ps)       | at most 3               | 0.58   | 0.77   | 2.23    | lane     |
-| Trained thresholds against the eye centres (mV) | at most 6.6             | 4.45   | 5.18   | 5.14    | lane     |
-| Termination after calibration (ohm)             | 45 to 55                | 50.1   | 49.9   | 49.2    | blocks   |
-| Threshold at code 0 / 255 (% of vdd)            | at most 36 / at least 64 | 35.0 / 64.8 | 35.0 / 64.8 | 35.0 / 64.8 | blocks |
-| Smallest / mean DAC step (LSB / % of vdd)       | at least 0.1 / at most 0.12 | 0.916 / 0.1168 | 0.906 / 0.1167 | 0.926 / 0.1168 | blocks |
-| Largest delay step (ps)                         | at most 2.5             | 1.46   | 1.92   | 1.43    | blocks   |
-| Delay range (ps)                                | at least 70             | 98.6   | 97.0   | 100.1   | blocks   |
-| Timing margin at 1e-12, long trace (UI, model)  | at least 0.15           | -0.194 | -0.204 | 0.112 (CI 9a0e4bc) | blocks   |
-| Timing margin at 1e-12, short trace (UI, model) | at least 0.15           | 0.332  | -0.218 | 0.432 (CI 9a0e4bc) | blocks   |
-| Slicer offset after trim, worst of 48 (mV)      | at most 5               | 4.38   | 5.38   | 5.29    | mismatch |
-| Smallest G with mismatch, 48 slicers            | at least 3.5            | 3.39   | 3.56   | 3.37    | mismatch |
-| Mismatch seeds, six slicers each                | at least 8              | 8      | 8      | 8       | mismatch |
-| PRBS15 symbol errors, short trace               | 0 at every corner       | 0      | 0      | 0       | short    |
-| Short-trace symbols compared                    | at least 256            | 256    | 256    | 256     | short    |
-| Logic bench failures / cases                    | 0 / at least 6          | 0 / 14 | n/a    | n/a     | logic    |
-| Outputs unknown after reset                     | 0                       | 0      | n/a    | n/a     | logic    |
-| Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 33.7 / 0.680 | 28.5 / 0.617 | 37.8 / 0.653 | pulse |
-| Routing violations of the logic (flow, outside CI)  | 0                       | 0      | n/a    | n/a     | flow     |
-| Setup / hold slack, slow corner (ns, outside CI)     | at least 0 / 0          | -0.836 / 0.060 | n/a | n/a   | flow     |
-| Setup / hold slack, fast corner (ns, outside CI)     | at least 0 / 0          | 0.104 / 0.026 | n/a | n/a    | flow     |
-| CPU seconds, lane bench                         | at most 3,780 (stretch) | 5,529  | 5,230  | 6,010   | lane     |
-| CPU seconds, blocks bench                       | at most 600 (stretch)   | 1,229  | 1,201  | 1,293   | blocks   |
-| CPU seconds, mismatch bench                     | at most 600 (stretch)   | 2,794  | 2,908  | 3,144   | mismatch |
-| CPU seconds, short bench                        | at most 360 (stretch)   | 3,134  | 3,014  | 3,438   | short    |
-| CPU seconds, logic bench                        | at most 180 (stretch)   | 121    | n/a    | n/a     | logic    |
-| CPU seconds, pulse bench                        | at most 300 (stretch)   | 291    | 285    | 237     | pulse    |
-| CPU seconds, flow                               | at most 900 (stretch)   | about 6,470 | n/a | n/a    | flow     |
+The noise that the margins count is measured on transistors in two parts.
+The slicer's own noise comes from a transient deck in which seeded currents
+of 4kT gamma gm, taken from the kit's `.noise` at each device's bias over
+the clock cycle, flow across its input, tail and latch devices, read as the
+spread of 384 decisions near its trip. The front end's comes from a `.noise`
+run weighted by the slicer's 12 ps window, split into termination, CTLE
+branches and mux gates. The blocks bench's model carries the root sum of
+their powers. At 10 to 16 mV rms against eyes of 29 to 44 mV, no phase
+of either trace reaches 1e-12 at the trained codes, and both margins are
+negative and continuous, with the worst slicer's BER and the vertical margin
+at the trained codes printed beside them.
 
-The margins at ff_cold are from the CI run of commit 9a0e4bc, whose blocks
-bench fitted its pulses from symbol 24 as this revision does. The pulse rows
-are from the pulse bench on commit ed86b52 (model eye from schematic pulse
-runs), and the flow rows from the flow bench on commit 6b3c7d0 (routed
-layout of the logic, extracted parasitics, OpenSTA). The flow takes about
-6,500 CPU seconds, so it runs as `make flow` under its own configuration
-and not in CI. Three planted faults (a CTLE boost pin tied off, a slicer's
-threshold pair crossed, a Gray LSB decoded from the wrong slicer) run in
-every sign-off, and a fourth (a hold margin of the wrong sign) runs with
-`make flow-fault` and is not caught, because the routed design still meets
-hold with it. With every wire load doubled (`make doubled`) the lane
-and the short trace still carry PRBS15 with no error at every corner, and
-the short trace's margin at tt falls to 0.117 UI (datasheet, section 9).
+| Figure | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| PRBS15 symbol errors, long trace | 0 at every corner | 0 | 0 | 0 | lane |
+| PAM4 symbols compared | at least 512 | 512 | 512 | 512 | lane |
+| Worst eye height at the slicer input (mV) | at least 20 at ss_hot | 43.6 | 28.7 | 41.3 | lane |
+| Worst eye width at the slicer input (UI) | at least 0.30 at ss_hot | 0.683 | 0.626 | 0.650 | lane |
+| Energy, whole clock wire counted (pJ/bit) | at most 0.6 at tt | 0.304 | 0.262 | 0.362 | lane |
+| Model against schematic, eye height (%) | at most 20 | 5.2 | 12.7 | 13.6 | lane |
+| Model against schematic, eye width (%) | at most 20 | 4.0 | 4.2 | 6.5 | lane |
+| Trained phase against the eye centre (ps) | at most 3 | 0.58 | 0.77 | 2.23 | lane |
+| Trained thresholds against the eye centres (mV) | at most 6.6 | 4.42 | 5.18 | 5.14 | lane |
+| Termination after calibration (ohm) | 45 to 55 | 50.1 | 49.9 | 49.2 | blocks |
+| Threshold at code 0 / 255 (% of vdd) | at most 36 / at least 64 | 35.0 / 64.8 | 35.0 / 64.8 | 35.0 / 64.8 | blocks |
+| Smallest / mean DAC step (LSB / % of vdd) | at least 0.1 / at most 0.12 | 0.916 / 0.1168 | 0.906 / 0.1167 | 0.926 / 0.1168 | blocks |
+| Largest delay step (ps) | at most 2.5 | 1.46 | 1.92 | 1.43 | blocks |
+| Delay range (ps) | at least 70 | 98.6 | 97.0 | 100.1 | blocks |
+| Slicer noise at its data input (mV rms) | at most 1.5 (stretch) | 12.9 +- 1.0 | 15.8 +- 1.4 | 10.0 +- 0.8 | blocks |
+| Front-end noise at the slicer input (mV rms) | none | 1.52 | 1.91 | 1.22 | blocks |
+| Total noise at the slicer input (mV rms) | at most 2.0 (stretch) | 12.9 | 15.9 | 10.1 | blocks |
+| Timing margin at 1e-12, long trace (UI, model) | at least 0.15 | -3.04 | -3.65 | -1.62 | blocks |
+| log10 BER / vertical margin (mV) at the trained codes, long | none | -1.52 / -66.8 | -0.94 / -92.9 | -2.11 / -46.5 | blocks |
+| Timing margin at 1e-12, short trace (UI, model) | at least 0.15 | -2.36 | -3.14 | -3.14 | blocks |
+| log10 BER / vertical margin (mV) at the trained codes, short | none | -1.37 / -68.8 | -0.81 / -96.0 | -2.21 / -45.7 | blocks |
+| Margins of the pulse run's two halves apart (UI, model) | at most 0.02 | 0.007 | 0.001 | 0.019 | blocks |
+| Slicer offset after trim, worst of 48 (mV) | at most 5 | 4.38 | 5.38 | 5.29 | mismatch |
+| Smallest G with mismatch, 48 slicers | at least 3.5 | 3.39 | 3.56 | 3.37 | mismatch |
+| Mismatch seeds, six slicers each | at least 8 | 8 | 8 | 8 | mismatch |
+| PRBS15 symbol errors, short trace (CI 0957d7a) | 0 at every corner | 0 | 0 | 0 | short |
+| Short-trace symbols compared (CI 0957d7a) | at least 256 | 256 | 256 | 256 | short |
+| Logic bench failures / cases | 0 / at least 6 | 0 / 14 | n/a | n/a | logic |
+| Outputs unknown after reset | 0 | 0 | n/a | n/a | logic |
+| Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 43.2 / 0.713 | 29.2 / 0.637 (c377c19) | not run | pulse |
+| CPU seconds, lane bench | at most 3,300 (stretch) | 5,750 | 5,477 | 6,154 | lane |
+| CPU seconds, blocks bench | at most 1,200 (stretch) | 2,739 | 2,670 | 2,893 | blocks |
+| CPU seconds, mismatch bench | at most 1,200 (stretch) | 2,592 | 2,668 | 3,507 | mismatch |
+| CPU seconds, short bench (CI 0957d7a) | at most 1,800 (stretch) | 3,134 | 3,014 | 3,438 | short |
+| CPU seconds, pulse bench | at most 300 (stretch) | 544 | 588 (c377c19) | not run | pulse |
+| CPU seconds, logic bench | at most 180 (stretch) | 128 | n/a | n/a | logic |
+
+The short bench and the pulse bench at ss_hot and ff_cold had not finished
+in that run when these figures were taken, so the short-trace rows are
+from the CI run of commit 0957d7a, whose short bench this revision does not
+change but for the front end's noise figure, and the pulse bench at ss_hot
+from its run on commit c377c19 with the same fit. The blocks bench's pulse
+runs were split into two runs a trace side by side after that run (commit
+SPLIT), which changes its figures by the fit of two settled runs in place
+of one, and that revision's blocks bench was not run at every corner.
+
+The flow rows come from the flow bench on commit 6b3c7d0 (routed layout of
+the logic, extracted parasitics, OpenSTA), outside CI:
+
+| Figure | Limit | Value | Bench |
+|---|---|---|---|
+| Routing violations of the logic | 0 | 0 | flow |
+| Setup / hold slack, slow corner (ns) | at least 0 / 0 | -0.836 / 0.060 | flow |
+| Setup / hold slack, fast corner (ns) | at least 0 / 0 | 0.104 / 0.026 | flow |
+| CPU seconds, flow | at most 1,500 (stretch) | about 6,470 | flow |
+
+The flow takes about 6,500 CPU seconds, so it runs as `make flow` under its
+own configuration and not in CI. Three planted faults (a CTLE boost pin
+tied off, a slicer's threshold pair crossed, a Gray LSB decoded from the
+wrong slicer) run in every sign-off, and a fourth (a hold margin of the
+wrong sign) runs with `make flow-fault` and is not caught, because the
+routed design still meets hold with it. With every wire load doubled
+(`make doubled` on commit 10daa1e, before the noise was counted) the lane
+and the short trace still carried PRBS15 with no error at every corner
+(datasheet, section 9).
 
 The rows that miss stand in `signoff/pending` with their reasons: the two
 margins, the trimmed offset, the smallest G with mismatch and the flow
 rows, and, under keys of their own, the CPU budget, the layout fault, the
-doubled wire loads, the demux word window, three misses at crossed corners
-outside sign-off and three targets of the architecture without a row (the
-delay line's step ratio and duty shift and the CTLE's peaking).
-`doc/datasheet.rst` gives the design, the training and the open items.
+doubled wire loads, the demux word window, the lane's training noise and
+pulse fit, the pulse bench's fit length, the blocks of the architecture's
+second revision, three misses at crossed corners outside sign-off and
+three targets without a row (the delay line's step ratio and duty shift and
+the CTLE's peaking). `doc/datasheet.rst` gives the design, the training and
+the open items.
 
-The release check (`signoff run signoff/pam4_lane.toml --release`), run once on
-a clean clone of commit 3a77b32, ended SIGNOFF FAIL, as it must while these
-items are open. All three faults in the configuration were caught, and the
-nine rows that failed are the pending rows named above.
+The release check (`signoff run signoff/pam4_lane.toml --release`) was last
+run on a clean clone of commit 3a77b32, before the noise was counted, and
+ended SIGNOFF FAIL, as it must while these items are open.
 
 ## Use
 
