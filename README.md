@@ -103,7 +103,7 @@ from the CI run of commit 0957d7a, whose short bench this revision does not
 change but for the front end's noise figure, and the pulse bench at ss_hot
 from its run on commit c377c19 with the same fit. The blocks bench's pulse
 runs were split into two runs a trace side by side after that run (commit
-SPLIT), which changes its figures by the fit of two settled runs in place
+c5a1159), which changes its figures by the fit of two settled runs in place
 of one, and that revision's blocks bench was not run at every corner.
 
 The flow rows come from the flow bench on commit 6b3c7d0 (routed layout of
