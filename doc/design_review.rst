@@ -488,9 +488,10 @@ are not entered here.
        low.
      - high
      - The blocks bench's pulse runs start from their operating point and
-       fit 1,024 symbols a trace with one procedure that flags a rejected
-       pass, the fit start chosen by residue alone. The margins of the two
-       halves are printed. The lane's and short bench's own fits are not
+       fit 1,024 symbols a trace, sent as two runs side by side since
+       commit c5a1159, with one procedure that flags a rejected pass, the
+       fit start chosen by residue alone. The margins of the two halves are
+       printed. The lane's and short bench's own fits are not
        changed yet.
      - ``margin_halves`` row; ``pulse_<trace>_*`` figures;
        ``tests/test_extract.py``. In the CI run of commit 8594977 the
