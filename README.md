@@ -85,22 +85,19 @@ at the trained codes printed beside them.
 | Slicer offset after trim, worst of 48 (mV) | at most 5 | 4.38 | 5.38 | 5.29 | mismatch |
 | Smallest G with mismatch, 48 slicers | at least 3.5 | 3.39 | 3.56 | 3.37 | mismatch |
 | Mismatch seeds, six slicers each | at least 8 | 8 | 8 | 8 | mismatch |
-| PRBS15 symbol errors, short trace (CI 0957d7a) | 0 at every corner | 0 | 0 | 0 | short |
-| Short-trace symbols compared (CI 0957d7a) | at least 256 | 256 | 256 | 256 | short |
+| PRBS15 symbol errors, short trace | 0 at every corner | 0 | 0 | 0 | short |
+| Short-trace symbols compared | at least 256 | 256 | 256 | 256 | short |
 | Logic bench failures / cases | 0 / at least 6 | 0 / 14 | n/a | n/a | logic |
 | Outputs unknown after reset | 0 | 0 | n/a | n/a | logic |
 | Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 43.2 / 0.713 | 29.2 / 0.637 | 41.3 / 0.681 | pulse |
 | CPU seconds, lane bench | at most 3,300 (stretch) | 5,750 | 5,477 | 6,154 | lane |
 | CPU seconds, blocks bench | at most 1,200 (stretch) | 2,739 | 2,670 | 2,893 | blocks |
 | CPU seconds, mismatch bench | at most 1,200 (stretch) | 2,592 | 2,668 | 3,507 | mismatch |
-| CPU seconds, short bench (CI 0957d7a) | at most 1,800 (stretch) | 3,134 | 3,014 | 3,438 | short |
+| CPU seconds, short bench | at most 1,800 (stretch) | 3,030 | 2,797 | 3,068 | short |
 | CPU seconds, pulse bench | at most 300 (stretch) | 544 | 515 | 545 | pulse |
 | CPU seconds, logic bench | at most 180 (stretch) | 128 | n/a | n/a | logic |
 
-The short bench had not finished in that run when these figures were
-taken, so the short-trace rows are from the CI run of commit 0957d7a, whose
-short bench this revision does not change but for the front end's noise
-figure. The blocks bench's pulse
+The blocks bench's pulse
 runs were split into two runs a trace side by side after that run (commit
 c5a1159), which changes its figures by the fit of two settled runs in place
 of one, and that revision's blocks bench was not run at every corner.
