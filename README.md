@@ -40,7 +40,8 @@ transistor lane then carries PRBS15 with the codes that the RTL found.
 ## Results
 
 The figures below come from a clean-clone CI run of commit 8594977 (`.ci/run`
-on an idle 8-core machine), from schematic
+on an idle 8-core machine, 120 minutes of wall time, SIGNOFF OPEN with every
+failure in `signoff/pending` and the three faults caught), from schematic
 simulation except the margins (model estimates) and the logic rows (RTL in
 Icarus at no corner). Each corner of the lane compares 512 PAM4 symbols
 (1,024 bits), too few to show a low error rate, and ngspice's devices carry
