@@ -302,6 +302,7 @@ def main():
     for key, value in out.items():
         print(f"{key} = {float(value):.6g}")
     print(f"cpu_seconds = {deck.cpu_seconds() - cpu_start:.6g}")
+    deck.print_cpu_parts()
 
 
 if __name__ == "__main__":

@@ -2,13 +2,12 @@
 # deck.py: plain bench decks run in their own folders
 # ---------------------------------------------------------------------------
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from .spice import (ROOT, SpiceError, check_log, header_text, parse_measures,
-                    pdk_root, signoff_files)
+from .spice import (ROOT, SpiceError, check_log, cpu_parts, header_text, ngspice,
+                    parse_measures, pdk_root, signoff_files)
 
 BENCHES = ROOT / "benches"
 
@@ -17,6 +16,12 @@ def cpu_seconds():
     """CPU time of every finished child process of this bench so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def print_cpu_parts():
+    """CPU seconds of each part of the bench so far, one figure a part."""
+    for part, seconds in sorted(cpu_parts().items()):
+        print(f"cpu_{part}_seconds = {seconds:.6g}")
 
 
 def prepare(folder, includes):
@@ -36,12 +41,13 @@ def prepare(folder, includes):
     return folder
 
 
-def run(deck, folder, includes, timeout=60 * 60):
+def run(deck, folder, includes, timeout=60 * 60, part=None):
     """Runs one bench deck in folder and returns its measures.
 
     deck is a path under benches/; includes maps file names in the run
     folder to their text. The log must show the end of the analysis, no
-    error line and no failed measure, or the run raises SpiceError.
+    error line and no failed measure, or the run raises SpiceError. Its
+    CPU seconds count to part, the deck's name unless given.
     """
     deck = Path(deck)
     if not deck.is_absolute():
@@ -49,14 +55,9 @@ def run(deck, folder, includes, timeout=60 * 60):
     if not deck.is_file():
         raise SpiceError(f"no bench deck {deck}")
     folder = prepare(folder, includes)
-    try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{folder.name}: ngspice ran past {timeout} s") from exc
-    text = proc.stdout + proc.stderr
+    returncode, text = ngspice(deck, folder, timeout, part or deck.stem)
     (folder / "ngspice.log").write_text(text)
-    check_log(text, folder.name, proc.returncode)
+    check_log(text, folder.name, returncode)
     return parse_measures(text)
 
 

@@ -33,9 +33,10 @@ LANE_DECK   = "lane/lane.sp"
 # .ic can't set, start at zero; the kick that this gives the CTLE's outputs
 # pulls v50 down by about 30 mV, and v50 and the thresholds take 2 ns at tt
 # and about 4 ns at ss_hot to recover (doc/notes/lane.rst), so WARM covers
-# 4 ns.
+# 4 ns. Two segments of 256 checked symbols pay that warm-up twice rather
+# than four times, since CI's cores, not its wall time, bound the lane.
 CHECKED     = 512
-SEGMENTS    = 4
+SEGMENTS    = 2
 PER_SEGMENT = CHECKED // SEGMENTS
 WARM        = 64
 TAIL        = 24
@@ -266,7 +267,8 @@ def run_lane(ctx, name, levels, codes, dac_table, delay_steps=None, state=None,
         "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table, state),
     }
     folder = ctx.folder / name
-    deck.run(LANE_DECK, folder, includes, timeout=ctx.timeout)
+    deck.run(LANE_DECK, folder, includes, timeout=ctx.timeout,
+             part="front" if save_state else "segments")
     t, columns = deck.read_waveform(folder / "lane.dat", VECTORS, t_stop)
     if save_state:
         return t, columns, deck.take_state(folder, t_stop)
@@ -1001,6 +1003,7 @@ def main():
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
+    deck.print_cpu_parts()
 
 
 if __name__ == "__main__":

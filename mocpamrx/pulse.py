@@ -81,6 +81,7 @@ def main():
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {float(value):.6g}")
+    deck.print_cpu_parts()
 
 
 if __name__ == "__main__":

@@ -144,7 +144,8 @@ def run_short(ctx, name, levels, codes, dac_table, delay_steps=None, state=None,
         "initial.inc": initial_include(ctx.vdd, codes.thresholds, dac_table, state),
     }
     folder = ctx.folder / name
-    deck.run(SHORT_DECK, folder, includes, timeout=ctx.timeout)
+    deck.run(SHORT_DECK, folder, includes, timeout=ctx.timeout,
+             part="front" if save_state else "segments")
     t, columns = deck.read_waveform(folder / "short.dat", VECTORS, t_stop)
     if save_state:
         return t, columns, deck.take_state(folder, t_stop)
@@ -335,6 +336,7 @@ def main():
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
+    deck.print_cpu_parts()
 
 
 if __name__ == "__main__":

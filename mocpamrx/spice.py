@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
+import threading
 import tomllib
 from pathlib import Path
 
@@ -20,6 +22,46 @@ MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?=\s|$)")
 
 class SpiceError(RuntimeError):
     pass
+
+
+# ---------------------------------------------------------------- CPU by part
+# Benches run their decks from several threads, so each run's own CPU time
+# is read from its wait status rather than from the process totals.
+CPU_PARTS = {}
+CPU_LOCK = threading.Lock()
+
+
+def ngspice(path, workdir, timeout, part):
+    """Runs ngspice in batch mode on path in workdir and returns its exit
+    code and log text; the run's CPU seconds are added to CPU_PARTS[part]."""
+    expired = threading.Event()
+    with tempfile.TemporaryFile("w+") as out:
+        proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir,
+                                stdout=out, stderr=subprocess.STDOUT, text=True)
+
+        def expire():
+            expired.set()
+            proc.kill()
+
+        timer = threading.Timer(timeout, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        with CPU_LOCK:
+            CPU_PARTS[part] = CPU_PARTS.get(part, 0.0) + usage.ru_utime + usage.ru_stime
+        if expired.is_set():
+            raise SpiceError(f"{part}: ngspice ran past {timeout} s")
+        out.seek(0)
+        return proc.returncode, out.read()
+
+
+def cpu_parts():
+    """CPU seconds of every part run so far, by part name."""
+    with CPU_LOCK:
+        return dict(CPU_PARTS)
 
 
 def pdk_root():
@@ -131,7 +173,7 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def run(deck, workdir, corner=None, name="run", timeout=3600):
+def run(deck, workdir, corner=None, name="run", timeout=3600, part=None):
     """Runs one deck body (no title, no includes) and returns its measures.
 
     The deck is written with a title line, the header and the netlist in front.
@@ -152,14 +194,9 @@ def run(deck, workdir, corner=None, name="run", timeout=3600):
     path.write_text(f"{name}\n{header_text(header)}.include \"{netlist}\"\n"
                     + deck + "\n.end\n")
     log = workdir / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
-    text = proc.stdout + proc.stderr
+    returncode, text = ngspice(path.name, workdir, timeout, part or name)
     log.write_text(text)
-    check_log(text, name, proc.returncode)
+    check_log(text, name, returncode)
     return parse_measures(text)
 
 

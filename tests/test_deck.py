@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_deck.py: run folders, ngspice logs and waveform files
 # ---------------------------------------------------------------------------
-import subprocess
+import os
+import stat
 
 import numpy as np
 import pytest
@@ -118,13 +119,13 @@ def test_prepare_without_signoff_files_raises(signoff, tmp_path, monkeypatch):
 def fake_ngspice(monkeypatch, log, returncode=0, hangs=False):
     calls = []
 
-    def run(command, cwd=None, timeout=None, **options):
-        calls.append((command, cwd, timeout))
+    def run(path, workdir, timeout, part):
+        calls.append((["ngspice", "-b", str(path)], workdir, timeout, part))
         if hangs:
-            raise subprocess.TimeoutExpired(command, timeout)
-        return subprocess.CompletedProcess(command, returncode, stdout=log, stderr="")
+            raise SpiceError(f"{part}: ngspice ran past {timeout} s")
+        return returncode, log
 
-    monkeypatch.setattr(deck.subprocess, "run", run)
+    monkeypatch.setattr(deck, "ngspice", run)
     return calls
 
 
@@ -140,10 +141,11 @@ def test_run_returns_measures_and_keeps_the_log(signoff, monkeypatch, tmp_path, 
     found = deck.run(bench, tmp_path / "step00", {"trip.inc": "* pads"}, timeout=60)
 
     assert found == {"q0": pytest.approx(0.65), "inp0": pytest.approx(0.3421711)}
-    command, cwd, timeout = calls[0]
+    command, cwd, timeout, part = calls[0]
     assert command == ["ngspice", "-b", str(bench)]
     assert cwd == tmp_path / "step00"
     assert timeout == 60
+    assert part == "trip"
     assert (tmp_path / "step00" / "ngspice.log").read_text() == GOOD_LOG
     assert (tmp_path / "step00" / "trip.inc").read_text() == "* pads\n"
 
@@ -331,3 +333,58 @@ def test_read_state_fails_on_missing_or_garbled_files(tmp_path):
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(SpiceError):
         deck.read_state(path, 1e-9)
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs: exit code, log and CPU seconds by part
+# ---------------------------------------------------------------------------
+
+def stand_in(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs body as a shell script."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_ngspice_returns_code_and_log_and_counts_cpu(tmp_path, monkeypatch):
+    from mocpamrx import spice
+    stand_in(tmp_path, monkeypatch,
+             'i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done\n'
+             'echo "q0 = 0.65"; echo "to stderr" >&2; exit 3')
+    monkeypatch.setattr(spice, "CPU_PARTS", {"other": 1.0})
+    code, text = spice.ngspice("deck.sp", tmp_path, 60, "busy")
+    assert code == 3
+    assert "q0 = 0.65" in text and "to stderr" in text
+    parts = spice.cpu_parts()
+    assert parts["other"] == 1.0
+    assert 0.02 < parts["busy"] < 30
+
+
+def test_ngspice_adds_the_cpu_of_every_run_of_a_part(tmp_path, monkeypatch):
+    from mocpamrx import spice
+    stand_in(tmp_path, monkeypatch, 'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done')
+    monkeypatch.setattr(spice, "CPU_PARTS", {})
+    spice.ngspice("deck.sp", tmp_path, 60, "twice")
+    once = spice.cpu_parts()["twice"]
+    spice.ngspice("deck.sp", tmp_path, 60, "twice")
+    assert spice.cpu_parts()["twice"] > 1.5 * once
+
+
+def test_ngspice_past_its_timeout_raises(tmp_path, monkeypatch):
+    from mocpamrx import spice
+    stand_in(tmp_path, monkeypatch, "exec sleep 30")
+    monkeypatch.setattr(spice, "CPU_PARTS", {})
+    with pytest.raises(SpiceError, match="ran past 1 s"):
+        spice.ngspice("deck.sp", tmp_path, 1, "slow")
+    assert "slow" in spice.cpu_parts()
+
+
+def test_print_cpu_parts_prints_one_figure_a_part(monkeypatch, capsys):
+    from mocpamrx import spice
+    monkeypatch.setattr(spice, "CPU_PARTS", {"lane": 12.5, "delay": 3.0})
+    deck.print_cpu_parts()
+    assert capsys.readouterr().out.splitlines() == ["cpu_delay_seconds = 3",
+                                                     "cpu_lane_seconds = 12.5"]

@@ -49,7 +49,7 @@ def levels():
 
 
 def fake_run(write):
-    def run(name, folder, includes, timeout):
+    def run(name, folder, includes, timeout, part=None):
         folder.mkdir(parents=True, exist_ok=True)
         write(folder)
         return {}

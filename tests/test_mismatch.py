@@ -372,10 +372,10 @@ def measures(decisions):
     return found
 
 
-def test_runner_repeats_a_failed_run_with_klu(monkeypatch, tmp_path):
+def test_runner_repeats_a_failed_run_with_a_shorter_step(monkeypatch, tmp_path):
     calls = []
 
-    def run(deck_name, folder, includes, timeout):
+    def run(deck_name, folder, includes, timeout, part=None):
         calls.append((folder.name, includes["offset.inc"]))
         if len(calls) == 1:
             raise SpiceError("code00_0: Transient solution failed -")
@@ -385,15 +385,13 @@ def test_runner_repeats_a_failed_run_with_klu(monkeypatch, tmp_path):
     runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(11)], VDD)
     probes = runner.run("code00", [0.0] * 6, [128] * 6, 1)
     assert [p.decision for p in probes] == [1, 0, 1, 0, 1, 0]
-    assert [c[0] for c in calls] == ["code00_0", "code00_0_klu"]
-    assert calls[1][1].endswith(".option klu")
+    assert [c[0] for c in calls] == ["code00_0", "code00_0_retry"]
     assert ".csparam maxstep=1e-12" in calls[1][1]
-    assert ".option klu" not in calls[0][1]
     assert ".csparam maxstep=2e-12" in calls[0][1]
 
 
 def test_runner_failing_twice_raises(monkeypatch, tmp_path):
-    def run(deck_name, folder, includes, timeout):
+    def run(deck_name, folder, includes, timeout, part=None):
         raise SpiceError("Transient solution failed -")
 
     monkeypatch.setattr(mismatch.deck, "run", run)
@@ -405,7 +403,7 @@ def test_runner_failing_twice_raises(monkeypatch, tmp_path):
 def test_runner_splits_seeds_one_deck_each(monkeypatch, tmp_path):
     folders = []
 
-    def run(deck_name, folder, includes, timeout):
+    def run(deck_name, folder, includes, timeout, part=None):
         folders.append(folder.name)
         return measures([0] * 6)
 

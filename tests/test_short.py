@@ -310,7 +310,7 @@ def context(tmp_path):
 
 
 def fake_run(write):
-    def run(name, folder, includes, timeout):
+    def run(name, folder, includes, timeout, part=None):
         folder.mkdir(parents=True, exist_ok=True)
         write(folder)
         return {}

@@ -127,7 +127,7 @@ def test_trip_include_of_five_pads_raises():
 
 
 def fake_deck(measures, seen):
-    def run(name, folder, includes, timeout):
+    def run(name, folder, includes, timeout, part=None):
         seen.update(name=name, folder=folder, includes=includes, timeout=timeout)
         return dict(measures)
     return run

@@ -48,7 +48,9 @@ Xlane  dm0 dm1 dl0 dl1 tclk tclkb rref
 Rref   rref  0  100   $ bench reference resistor, fixed at every corner
 
 * ---------------------------------------------------------------- analysis
-* stimulus.inc sets tstop, the end of the symbols it holds
+* stimulus.inc sets tstop, the end of the symbols it holds. KLU takes
+* about a tenth less CPU than the default solver on these runs.
+.option klu
 .csparam tstop={tstop}
 .csparam save_state={save_state}
 .control

@@ -171,8 +171,9 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 * goes straight to gmin stepping. Several receivers in one deck made the
 * operating point slower than the same receivers run apart. The transient
 * is run from the control block alone, because a .tran line beside it
-* would run a second time after the block in batch mode.
-.option noopiter
+* would run a second time after the block in batch mode. KLU finds the
+* operating point at code sets where the default solver does not.
+.option noopiter klu
 .control
 tran 2p 285p 0 $&maxstep
 echo run_done

@@ -120,7 +120,9 @@ Cclk2        clk2         0  {0.15f*wire_scale*cspread}
 Cclk1        clk1         0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- analysis
-* stimulus.inc sets tstop, the end of the symbols it holds
+* stimulus.inc sets tstop, the end of the symbols it holds. KLU takes
+* about a tenth less CPU than the default solver on these runs.
+.option klu
 .csparam tstop={tstop}
 .csparam save_state={save_state}
 .control
