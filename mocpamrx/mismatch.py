@@ -21,6 +21,12 @@ PER_DECK    = 1
 JOBS        = int(os.environ.get("MISMATCH_JOBS", "4"))
 MAX_STEP    = 2e-12
 RETRY_STEP  = 1e-12
+# Each solver finds the operating point at some code sets where the other
+# fails, and KLU takes about a third less CPU on this deck. A 5 ps largest
+# step stopped every run at tt on the first clock edge (time step too small
+# at 35 ps), so the runs take 2 ps, and a run that fails is repeated with
+# the other solver and then with both at 1 ps.
+ATTEMPTS    = (("klu", MAX_STEP), ("sparse", RETRY_STEP), ("klu", RETRY_STEP))
 
 # ---------------------------------------------------------------- seeds
 SEEDS   = (11, 23, 37, 41, 53, 67, 79, 97)
@@ -112,7 +118,7 @@ def offset_include(pads, codes, vdd, sel):
     if len(pads) != PER_DECK * SLICERS or len(codes) != PER_DECK * SLICERS:
         raise ValueError(f"{len(pads)} pads and {len(codes)} codes for "
                          f"{PER_DECK * SLICERS} slicers")
-    lines = [f".param sel1=0 sel0={vdd * sel:.4f}", f".csparam maxstep={MAX_STEP}"]
+    lines = [f".param sel1=0 sel0={vdd * sel:.4f}"]
     for g in range(PER_DECK):
         for s in range(SLICERS):
             slot = g * SLICERS + s
@@ -157,6 +163,28 @@ def read_probes(found, vdd, count):
     return probes
 
 
+def attempt_lines(solver, step):
+    """Solver and largest step of one attempt at an offset deck."""
+    return f".options klu={int(solver == 'klu')}\n.csparam maxstep={step}"
+
+
+def run_offset(folder, includes):
+    """Measures of one offset deck, repeated under ATTEMPTS until one run
+    finishes; the last failure is raised."""
+    text = includes["offset.inc"]
+    for number, (solver, step) in enumerate(ATTEMPTS):
+        name = folder.name if number == 0 else f"{folder.name}_retry{number}"
+        includes["offset.inc"] = f"{text}\n{attempt_lines(solver, step)}"
+        try:
+            return deck.run(OFFSET_DECK, folder.with_name(name), includes,
+                            timeout=60 * 60)
+        except SpiceError as exc:
+            if number == len(ATTEMPTS) - 1:
+                raise
+            log(f"{name}: {exc}; repeated with {ATTEMPTS[number + 1][0]} and a "
+                f"{ATTEMPTS[number + 1][1] * 1e12:.0f} ps step")
+
+
 class Runner:
     """Runs the offset deck over any number of seeds, PER_DECK a deck and
     JOBS decks side by side; run() takes one pad and code per slot."""
@@ -189,20 +217,7 @@ class Runner:
                         "offset.inc": offset_include(chunk_pads, chunk_codes,
                                                      self.vdd, sel)}
             folder = self.folder / f"{name}_{start // width}"
-            # The default solver's gmin and source stepping fail at a few code
-            # sets where KLU finds the operating point, and KLU takes a third
-            # less CPU here, so the deck runs with KLU. A 5 ps largest step
-            # stopped every run at tt on the first clock edge (time step too
-            # small at 35 ps), so the runs take 2 ps, and a run that fails is
-            # repeated once with a 1 ps largest step.
-            try:
-                found = deck.run(OFFSET_DECK, folder, includes, timeout=60 * 60)
-            except SpiceError as exc:
-                log(f"{folder.name}: {exc}; repeated with a 1 ps step")
-                includes["offset.inc"] = includes["offset.inc"].replace(
-                    f".csparam maxstep={MAX_STEP}", f".csparam maxstep={RETRY_STEP}")
-                found = deck.run(OFFSET_DECK, folder.with_name(folder.name + "_retry"),
-                                 includes, timeout=60 * 60)
+            found = run_offset(folder, includes)
             return read_probes(found, self.vdd, stop - start)
 
         with ThreadPoolExecutor(JOBS) as pool:

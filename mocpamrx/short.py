@@ -22,16 +22,17 @@ NOISE_DECK  = "short/noise.sp"
 BOOST_SHORT = 0
 
 # ---------------------------------------------------------------- pattern
-# The checked symbols run in SEGMENTS transients side by side, each from
-# the state that the front run ended in. Under uic the transistors' internal
-# nodes, which .ic can't set, start at zero, and the kick that this gives
-# the CTLE's outputs pulls v50 down by about 30 mV through the reference
-# branch; v50 and the thresholds take 2 ns at tt and about 4 ns at ss_hot to
-# recover (doc/notes/short.rst), so WARM covers 4 ns. Two segments of 128
-# checked symbols pay that warm-up twice rather than four times. TAIL lets
-# the demux and the 1:2 capture deliver the last word.
+# The checked symbols run in SEGMENTS transients, each from the state that
+# the front run ended in. Under uic the transistors' internal nodes, which
+# .ic can't set, start at zero, and the kick that this gives the CTLE's
+# outputs pulls v50 down by about 30 mV through the reference branch; v50
+# and the thresholds take 2 ns at tt and about 4 ns at ss_hot to recover
+# (doc/notes/short.rst), so WARM covers 4 ns. One segment of 256 checked
+# symbols pays that warm-up once, since CI's cores, not its wall time,
+# bound the bench. TAIL lets the demux and the 1:2 capture deliver the
+# last word.
 CHECKED     = 256
-SEGMENTS    = 2
+SEGMENTS    = 1
 PER_SEGMENT = CHECKED // SEGMENTS
 WARM        = 64
 TAIL        = 24

@@ -306,8 +306,8 @@ def test_offset_include_values():
                                    VDD, 1)
     lines = text.splitlines()
     assert lines[0] == f".param sel1=0 sel0={VDD:.4f}"
-    assert lines[1] == ".csparam maxstep=2e-12"
-    assert lines[7] == ".param pad0_5=0.0050000 code0_5=255"
+    assert lines[6] == ".param pad0_5=0.0050000 code0_5=255"
+    assert "maxstep" not in text and "klu" not in text
     assert mismatch.offset_include([0.0] * 6, [128] * 6, VDD, 0).splitlines()[0] == \
         ".param sel1=0 sel0=0.0000"
 
@@ -372,7 +372,7 @@ def measures(decisions):
     return found
 
 
-def test_runner_repeats_a_failed_run_with_a_shorter_step(monkeypatch, tmp_path):
+def test_runner_repeats_a_failed_run_with_the_other_solver(monkeypatch, tmp_path):
     calls = []
 
     def run(deck_name, folder, includes, timeout, part=None):
@@ -385,19 +385,41 @@ def test_runner_repeats_a_failed_run_with_a_shorter_step(monkeypatch, tmp_path):
     runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(11)], VDD)
     probes = runner.run("code00", [0.0] * 6, [128] * 6, 1)
     assert [p.decision for p in probes] == [1, 0, 1, 0, 1, 0]
-    assert [c[0] for c in calls] == ["code00_0", "code00_0_retry"]
-    assert ".csparam maxstep=1e-12" in calls[1][1]
-    assert ".csparam maxstep=2e-12" in calls[0][1]
+    assert [c[0] for c in calls] == ["code00_0", "code00_0_retry1"]
+    assert calls[0][1].endswith(".options klu=1\n.csparam maxstep=2e-12")
+    assert calls[1][1].endswith(".options klu=0\n.csparam maxstep=1e-12")
+    assert calls[1][1].count("maxstep") == 1
 
 
-def test_runner_failing_twice_raises(monkeypatch, tmp_path):
+def test_runner_takes_the_third_attempt(monkeypatch, tmp_path):
+    calls = []
+
     def run(deck_name, folder, includes, timeout, part=None):
+        calls.append((folder.name, includes["offset.inc"]))
+        if len(calls) < 3:
+            raise SpiceError("Transient op failed, timestep too small")
+        return measures([0, 1, 0, 1, 0, 1])
+
+    monkeypatch.setattr(mismatch.deck, "run", run)
+    runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(11)], VDD)
+    assert [p.decision for p in runner.run("code00", [0.0] * 6, [128] * 6, 1)] == \
+        [0, 1, 0, 1, 0, 1]
+    assert [c[0] for c in calls] == ["code00_0", "code00_0_retry1", "code00_0_retry2"]
+    assert calls[2][1].endswith(".options klu=1\n.csparam maxstep=1e-12")
+
+
+def test_runner_failing_every_attempt_raises(monkeypatch, tmp_path):
+    folders = []
+
+    def run(deck_name, folder, includes, timeout, part=None):
+        folders.append(folder.name)
         raise SpiceError("Transient solution failed -")
 
     monkeypatch.setattr(mismatch.deck, "run", run)
     runner = mismatch.Runner(tmp_path, [mismatch.slicer_mismatch(11)], VDD)
     with pytest.raises(SpiceError):
         runner.run("code00", [0.0] * 6, [128] * 6, 1)
+    assert len(folders) == len(mismatch.ATTEMPTS)
 
 
 def test_runner_splits_seeds_one_deck_each(monkeypatch, tmp_path):

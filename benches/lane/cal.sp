@@ -63,9 +63,8 @@ Cw_dn    vcal_dn  0  {0.15f*wire_scale*cspread}
 
 * ---------------------------------------------------------------- analysis
 * Direct Newton on the unbiased switch trees of the DAC fails, so the
-* operating point goes straight to gmin stepping. KLU takes about a
-* fifth less CPU here than the default solver.
-.option noopiter klu
+* operating point goes straight to gmin stepping.
+.option noopiter
 .control
 tran 2p 310p 0 2p
 echo run_done

@@ -5,7 +5,8 @@ offset: slicer decisions of one mismatch seed at static codes and pads
 
 * ---------------------------------------------------------------- includes
 * mismatch.inc holds the delvtrand values of the seed, offset.inc the mux
-* select, the pad level and code of every slicer and the largest step
+* select, the pad level and code of every slicer, the solver and the
+* largest step
 .include header.spice
 .include cells.spice
 .include mismatch.inc
@@ -171,9 +172,8 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 * goes straight to gmin stepping. Several receivers in one deck made the
 * operating point slower than the same receivers run apart. The transient
 * is run from the control block alone, because a .tran line beside it
-* would run a second time after the block in batch mode. KLU finds the
-* operating point at code sets where the default solver does not.
-.option noopiter klu
+* would run a second time after the block in batch mode.
+.option noopiter
 .control
 tran 2p 285p 0 $&maxstep
 echo run_done
