@@ -1,7 +1,11 @@
 # ---------------------------------------------------------------------------
 # deck.py: plain bench decks run in their own folders
 # ---------------------------------------------------------------------------
+import fcntl
+import hashlib
+import re
 import resource
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -10,12 +14,20 @@ from .spice import (ROOT, SpiceError, check_log, cpu_parts, header_text, ngspice
                     parse_measures, pdk_root, signoff_files)
 
 BENCHES = ROOT / "benches"
+SHARED  = ROOT / "build" / "shared_runs"
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?", re.I | re.M)
 
 
 def cpu_seconds():
     """CPU time of every finished child process of this bench so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def part_seconds(*parts):
+    """CPU seconds of the runs of the named parts so far."""
+    found = cpu_parts()
+    return sum(found.get(part, 0.0) for part in parts)
 
 
 def print_cpu_parts():
@@ -41,13 +53,15 @@ def prepare(folder, includes):
     return folder
 
 
-def run(deck, folder, includes, timeout=60 * 60, part=None):
+def run(deck, folder, includes, timeout=60 * 60, part=None, shared=False):
     """Runs one bench deck in folder and returns its measures.
 
     deck is a path under benches/; includes maps file names in the run
     folder to their text. The log must show the end of the analysis, no
     error line and no failed measure, or the run raises SpiceError. Its
-    CPU seconds count to part, the deck's name unless given.
+    CPU seconds count to part, the deck's name unless given. A shared run
+    is made once for every bench of the project that asks for the same
+    deck, includes, corner and cells, and its files are copied from there.
     """
     deck = Path(deck)
     if not deck.is_absolute():
@@ -55,9 +69,66 @@ def run(deck, folder, includes, timeout=60 * 60, part=None):
     if not deck.is_file():
         raise SpiceError(f"no bench deck {deck}")
     folder = prepare(folder, includes)
-    returncode, text = ngspice(deck, folder, timeout, part or deck.stem)
+    if shared:
+        return shared_run(deck, folder, timeout, part or deck.stem)
+    return checked_run(deck, folder, timeout, part or deck.stem)
+
+
+def checked_run(deck, folder, timeout, part):
+    returncode, text = ngspice(deck, folder, timeout, part)
     (folder / "ngspice.log").write_text(text)
     check_log(text, folder.name, returncode)
+    return parse_measures(text)
+
+
+def run_key(deck, folder):
+    """Digest of everything a run reads, comment lines aside: the deck,
+    .spiceinit and every file that they include, found as ngspice finds it."""
+    digest = hashlib.sha256()
+    pending, seen = [deck, folder / ".spiceinit"], set()
+    while pending:
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        text = "\n".join(line for line in path.read_text(errors="replace").splitlines()
+                         if not line.lstrip().startswith("*"))
+        digest.update(str(len(text)).encode() + b"\0" + text.encode())
+        for name in INCLUDE.findall(text):
+            found = [base / name for base in (path.parent, folder)
+                     if (base / name).is_file()]
+            if not found:
+                raise SpiceError(f"{folder.name}: {path.name} includes {name}, "
+                                 "which is not there")
+            pending.append(found[0].resolve())
+    return digest.hexdigest()[:24]
+
+
+def shared_run(deck, folder, timeout, part):
+    """A run made once under build/shared_runs and copied to folder; a
+    bench that asks while another makes it waits for it."""
+    key = run_key(deck, folder)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    store = SHARED / key
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (store / "done").is_file():
+            found = checked_run(deck, folder, timeout, part)
+            if store.exists():
+                shutil.rmtree(store)
+            store.mkdir()
+            for path in folder.iterdir():
+                if path.is_file() and not path.is_symlink():
+                    shutil.copy2(path, store / path.name)
+            (store / "done").write_text(f"{folder}\n")
+            return found
+    for path in store.iterdir():
+        if path.name != "done":
+            shutil.copy2(path, folder / path.name)
+    made = (store / "done").read_text().strip()
+    (folder / "shared.txt").write_text(f"copied from {store}, run in {made}\n")
+    text = (folder / "ngspice.log").read_text()
+    check_log(text, folder.name)
     return parse_measures(text)
 
 

@@ -19,6 +19,8 @@ from .spice import (ROOT, SpiceError, corner_name, corner_table,
 DECK          = "blocks/slicer_noise.sp"
 TABLE_DECK    = "blocks/slicer_noise_table.sp"
 RESISTOR_DECK = "blocks/slicer_noise_resistor.sp"
+# a bench runs other decks beside these, so the figure's CPU is read by part
+CPU_PARTS     = ("slicer_noise", "slicer_noise_table")
 INCLUDE       = "slicer_noise.inc"
 CURRENTS      = "slicer_noise_currents.txt"
 WAVES         = "slicer_noise.dat"
@@ -576,7 +578,7 @@ def measure(corner=None, folder=None, timeout=3600, workers=WORKERS):
     group; needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
     corner = corner or corner_name()
     folder = Path(folder or ROOT / "build" / "dev" / "slicer_noise" / corner)
-    cpu_start = deck.cpu_seconds()
+    cpu_start = deck.part_seconds(*CPU_PARTS)
     setup = prepare(corner, folder, timeout, workers=min(workers, 2))
 
     runs = ("total",) + PARTS
@@ -607,7 +609,7 @@ def measure(corner=None, folder=None, timeout=3600, workers=WORKERS):
         "slicer_noise_offset_mv": fits["total"]["mu"] * 1e3,
         "slicer_noise_gm_data_us": setup.gm_data * 1e6,
         "slicer_noise_gamma_data": setup.gamma_data,
-        "slicer_noise_cpu_seconds": deck.cpu_seconds() - cpu_start,
+        "slicer_noise_cpu_seconds": deck.part_seconds(*CPU_PARTS) - cpu_start,
     }
 
 

@@ -388,3 +388,88 @@ def test_print_cpu_parts_prints_one_figure_a_part(monkeypatch, capsys):
     deck.print_cpu_parts()
     assert capsys.readouterr().out.splitlines() == ["cpu_delay_seconds = 3",
                                                      "cpu_lane_seconds = 12.5"]
+
+
+# ---------------------------------------------------------------------------
+# Shared runs: one run for every bench that asks for the same inputs
+# ---------------------------------------------------------------------------
+
+SHARED_DECK = """shared: a run made once
+.include header.spice
+.include cells.spice
+.include codes.inc
+.end
+"""
+
+
+@pytest.fixture
+def counted(signoff, tmp_path, monkeypatch):
+    """An ngspice that counts its runs, writes line.dat and prints a measure."""
+    count = tmp_path / "count"
+    stand_in(tmp_path, monkeypatch,
+             f'echo x >> "{count}"\necho "time v(line)" > line.dat\n'
+             'echo "q0 = 0.65"\necho run_done')
+    monkeypatch.setattr(deck, "SHARED", tmp_path / "shared_runs")
+    path = tmp_path / "shared.sp"
+    path.write_text(SHARED_DECK)
+    return path, count
+
+
+def runs_made(count):
+    return len(count.read_text().splitlines()) if count.exists() else 0
+
+
+def test_shared_run_is_made_once_and_copied(counted, tmp_path):
+    path, count = counted
+    first = deck.run(path, tmp_path / "lane" / "delay", {"codes.inc": "* 7"}, shared=True)
+    second = deck.run(path, tmp_path / "short" / "delay", {"codes.inc": "* 7"}, shared=True)
+    assert first == second == {"q0": pytest.approx(0.65)}
+    assert runs_made(count) == 1
+    assert (tmp_path / "short" / "delay" / "line.dat").read_text() == "time v(line)\n"
+    assert "lane/delay" in (tmp_path / "short" / "delay" / "shared.txt").read_text()
+    assert not (tmp_path / "lane" / "delay" / "shared.txt").exists()
+
+
+def test_shared_runs_of_other_inputs_are_made_apart(counted, tmp_path, signoff):
+    path, count = counted
+    deck.run(path, tmp_path / "a", {"codes.inc": ".param code=7"}, shared=True)
+    deck.run(path, tmp_path / "b", {"codes.inc": ".param code=8"}, shared=True)
+    assert runs_made(count) == 2
+    _, netlist, _ = signoff
+    netlist.write_text("* the cells of another bench\n")
+    deck.run(path, tmp_path / "c", {"codes.inc": ".param code=7"}, shared=True)
+    assert runs_made(count) == 2
+    netlist.write_text("* cells\nR1 a 0 1k\n")
+    deck.run(path, tmp_path / "d", {"codes.inc": ".param code=7"}, shared=True)
+    assert runs_made(count) == 3
+    deck.run(path, tmp_path / "e", {"codes.inc": ".param code=7"})
+    assert runs_made(count) == 4
+
+
+def test_failed_shared_run_is_not_kept(signoff, tmp_path, monkeypatch):
+    count = tmp_path / "count"
+    stand_in(tmp_path, monkeypatch, f'echo x >> "{count}"\necho "Error: no convergence"')
+    monkeypatch.setattr(deck, "SHARED", tmp_path / "shared_runs")
+    path = tmp_path / "shared.sp"
+    path.write_text(SHARED_DECK)
+    for name in ("a", "b"):
+        with pytest.raises(SpiceError):
+            deck.run(path, tmp_path / name, {"codes.inc": "* 7"}, shared=True)
+    assert runs_made(count) == 2
+    assert not any((tmp_path / "shared_runs").glob("*/done"))
+
+
+def test_shared_run_with_a_missing_include_fails(counted, tmp_path):
+    path, count = counted
+    path.write_text(SHARED_DECK.replace("codes.inc", "absent.inc"))
+    with pytest.raises(SpiceError, match="absent.inc"):
+        deck.run(path, tmp_path / "a", {"codes.inc": "* 7"}, shared=True)
+    assert runs_made(count) == 0
+
+
+def test_part_seconds_adds_the_named_parts_only(monkeypatch):
+    from mocpamrx import spice
+    monkeypatch.setattr(spice, "CPU_PARTS", {"a": 2.0, "b": 5.0, "c": 11.0})
+    assert deck.part_seconds("a", "c") == 13.0
+    assert deck.part_seconds("c", "a") == 13.0
+    assert deck.part_seconds("missing") == 0.0

@@ -168,7 +168,7 @@ def streams_of(group):
             for phase, eye in lane.SLICERS}
 
 
-def received(levels, offset, first, count=150):
+def received(levels, offset, first, count=lane.PER_SEGMENT // 2 + 22):
     stream = levels[offset:offset + 2 * count]
     return {first: stream[0::2].copy(), 1 - first: stream[1::2].copy()}
 
@@ -200,7 +200,8 @@ def test_compare_counts_planted_errors(sequence, first):
 
 
 def test_compare_counts_a_dead_stream(sequence):
-    dead = {0: np.zeros(150, dtype=np.int8), 1: np.zeros(150, dtype=np.int8)}
+    length = lane.PER_SEGMENT // 2 + 22
+    dead = {0: np.zeros(length, dtype=np.int8), 1: np.zeros(length, dtype=np.int8)}
     sent = sent_of(sequence)
     errors, compared, _, _ = lane.compare(sent, streams_of(dead))
     assert compared == lane.PER_SEGMENT
@@ -951,7 +952,8 @@ def test_figures_of_no_segments_fail():
 # Symbols
 # ---------------------------------------------------------------------------
 
-def test_segments_overlap_by_their_warm_up():
+def test_segments_overlap_by_their_warm_up(monkeypatch):
+    monkeypatch.setattr(lane, "PER_SEGMENT", lane.CHECKED // 2)
     levels = lane.symbols(lane.CHECKED + lane.WARM + lane.TAIL)
     first = lane.segment_symbols(levels, 0)
     second = lane.segment_symbols(levels, 1)
