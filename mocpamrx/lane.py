@@ -33,10 +33,12 @@ LANE_DECK   = "lane/lane.sp"
 # .ic can't set, start at zero; the kick that this gives the CTLE's outputs
 # pulls v50 down by about 30 mV, and v50 and the thresholds take 2 ns at tt
 # and about 4 ns at ss_hot to recover (doc/notes/lane.rst), so WARM covers
-# 4 ns. One segment of 512 checked symbols pays that warm-up once, since
-# CI's cores, not its wall time, bound the lane.
+# 4 ns. Two segments of 256 checked symbols pay that warm-up twice rather
+# than four times, since CI's cores, not its wall time, bound the lane, and
+# each still ends well within the hour that a run may take on a loaded
+# machine.
 CHECKED     = 512
-SEGMENTS    = 1
+SEGMENTS    = 2
 PER_SEGMENT = CHECKED // SEGMENTS
 WARM        = 64
 TAIL        = 24
