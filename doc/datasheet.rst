@@ -184,7 +184,7 @@ codes measured in the whole lane, the pulse response and compression curve at
 the slicer input from a front run of the whole lane, and the input noise from
 a ``.noise`` run. The RTL then trains in Icarus under cocotb, with the link
 model answering every code that it applies, and the transistor lane carries
-512 PRBS15 symbols, in four segments of 128 side by side, with the codes that
+512 PRBS15 symbols, in two segments of 256 side by side, with the codes that
 the RTL holds at the end of training. Each segment starts from the state that
 the front run ended in and checks its symbols after 64 warm-up symbols (4 ns),
 which the start of a transient run needs to settle v50.

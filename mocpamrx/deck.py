@@ -93,7 +93,9 @@ def run_key(deck, folder):
         seen.add(path)
         text = "\n".join(line for line in path.read_text(errors="replace").splitlines()
                          if not line.lstrip().startswith("*"))
-        digest.update(str(len(text)).encode() + b"\0" + text.encode())
+        # an included file counts by its text, wherever it lies
+        bare = INCLUDE.sub(".include", text)
+        digest.update(str(len(bare)).encode() + b"\0" + bare.encode())
         for name in INCLUDE.findall(text):
             found = [base / name for base in (path.parent, folder)
                      if (base / name).is_file()]

@@ -473,3 +473,19 @@ def test_part_seconds_adds_the_named_parts_only(monkeypatch):
     assert deck.part_seconds("a", "c") == 13.0
     assert deck.part_seconds("c", "a") == 13.0
     assert deck.part_seconds("missing") == 0.0
+
+
+def test_shared_run_key_follows_included_text_not_its_path(signoff, tmp_path):
+    path = tmp_path / "shared.sp"
+    path.write_text(SHARED_DECK)
+    keys = []
+    for bench in ("lane", "blocks"):
+        corner = tmp_path / bench / "corner.spice"
+        corner.parent.mkdir()
+        corner.write_text("* corner of one bench\n.temp 25\n")
+        folder = deck.prepare(tmp_path / bench / "delay", {"codes.inc": ".param code=7"})
+        (folder / "header.spice").write_text(f'.include "{corner}"\n')
+        keys.append(deck.run_key(path, folder))
+    assert keys[0] == keys[1]
+    (tmp_path / "blocks" / "corner.spice").write_text(".temp 125\n")
+    assert deck.run_key(path, tmp_path / "blocks" / "delay") != keys[0]

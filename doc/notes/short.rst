@@ -61,7 +61,7 @@ The front run is also the pulse run. It steps the delay code through eight ancho
 3. Segments
 -----------
 
-The 256 checked symbols run as two segments of 128 side by side, each with 64 warm-up symbols (4 ns) taken from the sequence before it and 24 symbols after it for the demux and the 1:2 capture. Each segment starts from the state that the front run ended in. The warm-up covers the kick that the transistors' internal nodes give the CTLE at the start of a run, which pulls v50 down by about 30 mV (section 5). The demux words are sampled on both edges of clk1 as the logic captures them, and the errors are counted and split as the lane does.
+The 256 checked symbols run as one segment with 64 warm-up symbols (4 ns) taken from the sequence before it and 24 symbols after it for the demux and the 1:2 capture, so the warm-up is paid once (the CPU design note). Until commit 632fd64 they ran as two segments of 128 side by side. The segment starts from the state that the front run ended in. The warm-up covers the kick that the transistors' internal nodes give the CTLE at the start of a run, which pulls v50 down by about 30 mV (section 5). The demux words are sampled on both edges of clk1 as the logic captures them, and the errors are counted and split as the lane does.
 
 The printed figures are listed below.
 
@@ -71,7 +71,7 @@ The printed figures are listed below.
    * - Figure
      - Content
    * - symbols, symbol_errors
-     - checked symbols and wrong ones over the four segments
+     - checked symbols and wrong ones over the segments
    * - errors_phase0, errors_phase1
      - symbol errors by the clock phase that decided them
    * - errors_slicer{s}_level{l}
