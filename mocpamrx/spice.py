@@ -33,11 +33,13 @@ CPU_LOCK = threading.Lock()
 
 def ngspice(path, workdir, timeout, part):
     """Runs ngspice in batch mode on path in workdir and returns its exit
-    code and log text; the run's CPU seconds are added to CPU_PARTS[part]."""
+    code and log text; the run's CPU seconds are added to CPU_PARTS[part].
+    Standard error follows standard output in the text, as two streams
+    written into one file interleave warnings with measure lines."""
     expired = threading.Event()
-    with tempfile.TemporaryFile("w+") as out:
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir,
-                                stdout=out, stderr=subprocess.STDOUT, text=True)
+                                stdout=out, stderr=err, text=True)
 
         def expire():
             expired.set()
@@ -55,7 +57,8 @@ def ngspice(path, workdir, timeout, part):
         if expired.is_set():
             raise SpiceError(f"{part}: ngspice ran past {timeout} s")
         out.seek(0)
-        return proc.returncode, out.read()
+        err.seek(0)
+        return proc.returncode, out.read() + err.read()
 
 
 def cpu_parts():

@@ -357,10 +357,21 @@ def test_ngspice_returns_code_and_log_and_counts_cpu(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CPU_PARTS", {"other": 1.0})
     code, text = spice.ngspice("deck.sp", tmp_path, 60, "busy")
     assert code == 3
-    assert "q0 = 0.65" in text and "to stderr" in text
+    assert text.splitlines() == ["q0 = 0.65", "to stderr"]
     parts = spice.cpu_parts()
     assert parts["other"] == 1.0
     assert 0.02 < parts["busy"] < 30
+
+
+def test_ngspice_keeps_warnings_out_of_measure_lines(tmp_path, monkeypatch):
+    from mocpamrx import spice
+    stand_in(tmp_path, monkeypatch,
+             'printf "copy_ma_1_18 = 2.3200"; echo "Warning: singular matrix" >&2; '
+             'printf "00e-03\\nrun_done\\n"')
+    monkeypatch.setattr(spice, "CPU_PARTS", {})
+    _, text = spice.ngspice("deck.sp", tmp_path, 60, "term")
+    assert spice.parse_measures(text)["copy_ma_1_18"] == pytest.approx(2.32e-3)
+    assert text.splitlines()[-1] == "Warning: singular matrix"
 
 
 def test_ngspice_adds_the_cpu_of_every_run_of_a_part(tmp_path, monkeypatch):
