@@ -757,7 +757,7 @@ first and the clk180 slicers' second.
 .. image:: ../plots/eye_ss_hot_clk180.png
 
 The bathtub below is from the blocks bench at tt in the CI run of commit
-8594977 (model). It gives the worst slicer's BER against phase at the codes
+901eb1b (model). It gives the worst slicer's BER against phase at the codes
 that the RTL trained on the blocks bench's model of each trace, with the
 slicer's own noise and the front end's counted (12.9 mV rms in all). Neither
 trace reaches 1e-12 at any phase, and the margins are negative (section 8).
@@ -1065,7 +1065,7 @@ with these codes.
 The statistical-eye model and the link model take pulse responses, tables
 and noise from transistor runs at the corner and run no simulation
 themselves. Every figure of this section is from the clean-clone CI run of
-commit 8594977 (blocks bench, schematic runs, model estimates).
+commit 901eb1b (blocks bench, schematic runs, model estimates).
 
 8.1 Noise
 ---------
@@ -1082,7 +1082,7 @@ and mission muxes, each device's density weighted by the slicer's 12 ps
 window. The model carries the root sum of the two powers. The table below
 gives every part.
 
-.. list-table:: Noise at the slicer data input (mV rms), CI run of commit 8594977
+.. list-table:: Noise at the slicer data input (mV rms), CI run of commit 901eb1b
    :header-rows: 1
 
    * - Source
@@ -1199,7 +1199,7 @@ the model's noise. The worst slicer's BER and the vertical margin, the noise
 sigma times the Q slack at the trained phase, are printed beside it. The
 budget of each trace and corner is listed below.
 
-.. list-table:: Margin budget, CI run of commit 8594977 (blocks bench, model)
+.. list-table:: Margin budget, CI run of commit 901eb1b (blocks bench, model)
    :header-rows: 1
 
    * - Term
@@ -1214,9 +1214,9 @@ budget of each trace and corner is listed below.
      - ps
      - -32.3
      - -36.4
-     - -28.8
-     - -33.2
-     - -37.6
+     - -28.9
+     - -33.3
+     - -37.7
      - -28.3
    * - clk0 to clk180 spacing error
      - ps
@@ -1236,34 +1236,34 @@ budget of each trace and corner is listed below.
      - 1.00
    * - Training repeatability, 3 seeds
      - ps
-     - 61.5
+     - 10.0
      - 72.9
      - 20.5
      - 39.4
-     - 59.3
+     - 47.3
      - 68.2
    * - Terms outside the bathtub
      - ps
-     - 62.8
+     - 11.3
      - 77.7
      - 21.9
      - 40.7
-     - 60.4
+     - 48.4
      - 69.7
    * - BER at the trained codes
      - log10
      - -1.52
      - -0.94
-     - -2.11
-     - -1.37
-     - -0.81
+     - -2.10
+     - -1.36
+     - -0.80
      - -2.21
    * - Vertical margin at the trained phase
      - mV
      - -66.8
      - -92.9
-     - -46.5
-     - -68.8
+     - -46.6
+     - -68.9
      - -96.0
      - -45.7
    * - Untracked jitter
@@ -1277,7 +1277,7 @@ budget of each trace and corner is listed below.
    * - Training flags
      - count
      - 0
-     - 2
+     - 1
      - 0
      - 1
      - 2
@@ -1286,25 +1286,25 @@ budget of each trace and corner is listed below.
      - count
      - 3
      - 3
-     - 3
+     - 2
      - 3
      - 3
      - 3
    * - Margin
      - UI
-     - -3.04
+     - -1.39
      - -3.65
-     - -1.62
-     - -2.36
-     - -3.14
+     - -1.63
+     - -2.37
+     - -2.75
      - -3.14
    * - Margins of the two halves
      - UI
-     - -3.04, -3.04
+     - -1.40, -1.39
      - -3.65, -3.65
      - -1.62, -1.62
      - -2.36, -2.36
-     - -3.13, -3.13
+     - -2.75, -2.75
      - -3.14, -3.12
 
 With 10 to 16 mV rms of noise against noise-free eyes of 29 to 45 mV, no
@@ -1322,7 +1322,7 @@ of the lane's PRBS15 and is fitted by one procedure that flags a compression
 table bent backwards and picks its start by residue alone
 (``doc/notes/pulse.rst``). The fits are listed below.
 
-.. list-table:: Pulse fits of the blocks bench, CI run of commit 8594977
+.. list-table:: Pulse fits of the blocks bench, CI run of commit 901eb1b
    :header-rows: 1
 
    * - Figure
@@ -1340,25 +1340,25 @@ table bent backwards and picks its start by residue alone
      - 14
      - 14
    * - Symbols fitted
-     - 1045
-     - 1045
-     - 1045
-     - 1050
-     - 1049
-     - 1049
+     - 1066
+     - 1066
+     - 1066
+     - 1076
+     - 1074
+     - 1074
    * - Residue (mV rms)
      - 3.11
      - 3.20
-     - 2.34
-     - 3.12
-     - 3.20
+     - 2.36
+     - 3.11
+     - 3.19
      - 3.17
    * - Largest cursor standard error (mV)
      - 0.17
      - 0.17
      - 0.17
-     - 0.25
-     - 0.23
+     - 0.24
+     - 0.22
      - 0.29
    * - Rejected passes
      - 0
@@ -1368,12 +1368,12 @@ table bent backwards and picks its start by residue alone
      - 0
      - 0
    * - ngspice analysis time of the run (s, elapsed)
-     - 2,290
-     - 2,222
-     - 2,390
-     - 2,214
-     - 2,153
-     - 2,362
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
 
 
 9. Doubled wire loads
@@ -1567,9 +1567,9 @@ each named by its commit, and the lane, short-trace, blocks, mismatch and
 logic benches of commit 0957d7a also ran together in a clean-clone CI run.
 
 The timing margins (``margin_long`` and ``margin_short``) miss at every
-corner, with -3.04, -3.65 and -1.62 UI on the long trace and -2.36, -3.14
+corner, with -1.39, -3.65 and -1.63 UI on the long trace and -2.37, -2.75
 and -3.14 UI on the short trace at tt, ss_hot and ff_cold (blocks bench in
-the CI run of commit 8594977, model). The slicer's own noise, 10.0 to
+the CI run of commit 901eb1b, model). The slicer's own noise, 10.0 to
 15.8 mV rms at its input, leaves the worst slicer's BER at the trained codes
 between 1e-2.2 and 1e-0.8, and no phase of either bathtub reaches 1e-12
 (section 8). The front end rebuilt for signal-to-noise ratio is not built.
@@ -1606,12 +1606,15 @@ architecture asks for (``demux_word_window``). The logic's input delays take
 this window as measured.
 
 The benches exceed the CPU budget of the architecture's second revision.
-In the CI run of commit 0957d7a the lane took 5,230 to 6,010 CPU seconds a
-corner against 3,300, the mismatch bench 2,794 to 3,144 s against 1,200 and
-the short bench 3,014 to 3,438 s against 1,800, and in the CI run of commit
-8594977 the blocks bench took 2,670 to 2,893 s against 1,200, of which the
-settled pulse runs of 1,024 symbols a trace are about 1,300 s. A third of
-each lane segment is the 4 ns warm-up that the start of a transient needs.
+In the CI run of commit 901eb1b the lane took 3,434 to 3,792 CPU seconds a
+corner against 3,300, the blocks bench 2,575 to 2,754 s against 1,200, the
+mismatch bench 1,923 to 2,275 s against 1,200, the short bench 1,944 and
+2,136 s at tt and ff_cold against 1,800 and the pulse bench 415 to 463 s
+against 300. The blocks bench's settled pulse runs of 1,104 symbols a trace
+take 1,410 to 1,510 s of it, so it cannot reach its budget while it fits
+1,024 symbols, and 64 of the 344 symbols of each lane and short segment are
+the 4 ns warm-up that a start under uic needs. The cuts that brought the
+benches here, and those tried and dropped, are in the CPU design note.
 
 Three blocks miss at crossed corners outside sign-off (the crossed-corner
 design note): the largest delay step is 2.64 ps at ss_hot with low

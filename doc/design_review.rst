@@ -364,11 +364,12 @@ are entered below with what the lane does about each now.
        runs passed their 20-minute wall-time limit under that load, so
        every run now has an hour and the benches' time-outs are 90 to 115
        minutes.
-     - ``cpu_seconds`` of each bench and the stretch rows ``lane_cpu``,
-       ``blocks_cpu`` and ``logic_cpu``. In the CI run of commit 0957d7a the
-       lane took 5,230 to 6,010 CPU seconds a corner (87 to 100 minutes), of
-       which the 4 ns warm-up is about a third of each segment
-       (``cpu_budget`` in ``signoff/pending``).
+     - ``cpu_seconds`` and ``cpu_<part>_seconds`` of each bench and the
+       stretch rows ``lane_cpu``, ``blocks_cpu`` and ``logic_cpu``. Since
+       commit 901eb1b the lane runs two segments of 256 with KLU and copies
+       the delay table that the blocks bench makes at the same corner (CPU
+       design note). In its CI run the lane took 3,434 to 3,792 CPU seconds
+       a corner against 3,300 (``cpu_budget`` in ``signoff/pending``).
    * - L10
      - The bias resistor of clk_rx costs 0.7 ps of duty cycle.
      - low
@@ -426,7 +427,7 @@ are not entered here.
      - ``blocks`` bench, ``slicer_noise_mv`` and its parts, stretch row
        ``slicer_noise``; ``tests/test_slicer_noise.py`` (a copy scaled 4
        times gives 0.46 +- 0.07 of the sigma, a resistor gives its kT/C
-       within its error). In the CI run of commit 8594977 the slicer
+       within its error). In the CI run of commit 901eb1b the slicer
        added 12.9, 15.8 and 10.0 mV rms at tt, ss_hot and ff_cold
        (schematic), against the 1.5 mV target.
    * - C2
@@ -439,7 +440,7 @@ are not entered here.
        the rest, weighted by the slicer's 12 ps window. The gates are not
        resized yet.
      - ``front_noise_mv`` and its parts in the ``blocks`` bench;
-       ``tests/test_front_noise.py``. In the CI run of commit 8594977 the
+       ``tests/test_front_noise.py``. In the CI run of commit 901eb1b the
        front end gave 1.52, 1.91 and 1.22 mV, of which the mux gates
        1.10, 1.51 and 0.82 mV and the two CTLE branches 0.73, 0.82 and
        0.64 mV each.
@@ -472,8 +473,8 @@ are not entered here.
      - ``tests/test_model.py``: a central hump near 1e-12 under 1% noise
        steps, noise raised in 1% steps through the eye's 1e-12 point, a
        bathtub that never reaches the target. In the CI run of commit
-       8594977 the long trace's margin was -3.04, -3.65 and -1.62 UI and
-       the short trace's -2.36, -3.14 and -3.14 UI at tt, ss_hot and
+       901eb1b the long trace's margin was -1.39, -3.65 and -1.63 UI and
+       the short trace's -2.37, -2.75 and -3.14 UI at tt, ss_hot and
        ff_cold (model), with the worst slicer's BER at the trained codes
        between 1e-2.2 and 1e-0.8.
    * - M2
@@ -494,8 +495,8 @@ are not entered here.
        printed. The lane's and short bench's own fits are not
        changed yet.
      - ``margin_halves`` row; ``pulse_<trace>_*`` figures;
-       ``tests/test_extract.py``. In the CI run of commit 8594977 the
-       halves agreed within 0.0073, 0.0007 and 0.0195 UI at tt, ss_hot
+       ``tests/test_extract.py``. In the CI run of commit 901eb1b the
+       halves agreed within 0.0081, 0.0010 and 0.0198 UI at tt, ss_hot
        and ff_cold.
    * - M4
      - Half an LSB and the trim residue were taken off an eye already read

@@ -39,11 +39,15 @@ transistor lane then carries PRBS15 with the codes that the RTL found.
 
 ## Results
 
-The figures below come from a clean-clone CI run of commit 8594977 (`.ci/run`
-on an idle 8-core machine, 120 minutes of wall time, SIGNOFF OPEN with every
-failure in `signoff/pending` and the three faults caught), from schematic
+The figures below come from a clean-clone CI run of commit 901eb1b (`.ci/run`
+on an 8-core machine, 71 minutes for the sign-off's benches), from schematic
 simulation except the margins (model estimates) and the logic rows (RTL in
-Icarus at no corner). Each corner of the lane compares 512 PAM4 symbols
+Icarus at no corner). That run ended SIGNOFF ERROR and was stopped before
+its faults, because the short bench at ss_hot could not read one measure of
+its termination table: ngspice's warnings on standard error had split a
+measure line on standard output. Commit 87fab9c keeps the two streams apart
+and changes no simulated figure, and the short bench's figures at ss_hot come from
+its CI run. Each corner of the lane compares 512 PAM4 symbols
 (1,024 bits), too few to show a low error rate, and ngspice's devices carry
 no noise in transient, so the PRBS rows say nothing about noise.
 
@@ -63,13 +67,13 @@ at the trained codes printed beside them.
 |---|---|---|---|---|---|
 | PRBS15 symbol errors, long trace | 0 at every corner | 0 | 0 | 0 | lane |
 | PAM4 symbols compared | at least 512 | 512 | 512 | 512 | lane |
-| Worst eye height at the slicer input (mV) | at least 20 at ss_hot | 43.6 | 28.7 | 41.3 | lane |
-| Worst eye width at the slicer input (UI) | at least 0.30 at ss_hot | 0.683 | 0.626 | 0.650 | lane |
+| Worst eye height at the slicer input (mV) | at least 20 at ss_hot | 43.3 | 28.4 | 41.4 | lane |
+| Worst eye width at the slicer input (UI) | at least 0.30 at ss_hot | 0.681 | 0.625 | 0.649 | lane |
 | Energy, whole clock wire counted (pJ/bit) | at most 0.6 at tt | 0.304 | 0.262 | 0.362 | lane |
-| Model against schematic, eye height (%) | at most 20 | 5.2 | 12.7 | 13.6 | lane |
-| Model against schematic, eye width (%) | at most 20 | 4.0 | 4.2 | 6.5 | lane |
-| Trained phase against the eye centre (ps) | at most 3 | 0.58 | 0.77 | 2.23 | lane |
-| Trained thresholds against the eye centres (mV) | at most 6.6 | 4.42 | 5.18 | 5.14 | lane |
+| Model against schematic, eye height (%) | at most 20 | 3.6 | 11.7 | 15.6 | lane |
+| Model against schematic, eye width (%) | at most 20 | 4.4 | 3.8 | 6.9 | lane |
+| Trained phase against the eye centre (ps) | at most 3 | 0.59 | 0.84 | 2.21 | lane |
+| Trained thresholds against the eye centres (mV) | at most 6.6 | 4.42 | 4.83 | 4.63 | lane |
 | Termination after calibration (ohm) | 45 to 55 | 50.1 | 49.9 | 49.2 | blocks |
 | Threshold at code 0 / 255 (% of vdd) | at most 36 / at least 64 | 35.0 / 64.8 | 35.0 / 64.8 | 35.0 / 64.8 | blocks |
 | Smallest / mean DAC step (LSB / % of vdd) | at least 0.1 / at most 0.12 | 0.916 / 0.1168 | 0.906 / 0.1167 | 0.926 / 0.1168 | blocks |
@@ -78,30 +82,25 @@ at the trained codes printed beside them.
 | Slicer noise at its data input (mV rms) | at most 1.5 (stretch) | 12.9 +- 1.0 | 15.8 +- 1.4 | 10.0 +- 0.8 | blocks |
 | Front-end noise at the slicer input (mV rms) | none | 1.52 | 1.91 | 1.22 | blocks |
 | Total noise at the slicer input (mV rms) | at most 2.0 (stretch) | 12.9 | 15.9 | 10.1 | blocks |
-| Timing margin at 1e-12, long trace (UI, model) | at least 0.15 | -3.04 | -3.65 | -1.62 | blocks |
-| log10 BER / vertical margin (mV) at the trained codes, long | none | -1.52 / -66.8 | -0.94 / -92.9 | -2.11 / -46.5 | blocks |
-| Timing margin at 1e-12, short trace (UI, model) | at least 0.15 | -2.36 | -3.14 | -3.14 | blocks |
-| log10 BER / vertical margin (mV) at the trained codes, short | none | -1.37 / -68.8 | -0.81 / -96.0 | -2.21 / -45.7 | blocks |
-| Margins of the pulse run's two halves apart (UI, model) | at most 0.02 | 0.007 | 0.001 | 0.019 | blocks |
-| Slicer offset after trim, worst of 48 (mV) | at most 5 | 4.38 | 5.38 | 5.29 | mismatch |
+| Timing margin at 1e-12, long trace (UI, model) | at least 0.15 | -1.39 | -3.65 | -1.63 | blocks |
+| log10 BER / vertical margin (mV) at the trained codes, long | none | -1.52 / -66.8 | -0.94 / -92.9 | -2.10 / -46.6 | blocks |
+| Timing margin at 1e-12, short trace (UI, model) | at least 0.15 | -2.37 | -2.75 | -3.14 | blocks |
+| log10 BER / vertical margin (mV) at the trained codes, short | none | -1.36 / -68.9 | -0.80 / -96.0 | -2.21 / -45.7 | blocks |
+| Margins of the pulse run's two halves apart (UI, model) | at most 0.02 | 0.008 | 0.001 | 0.020 | blocks |
+| Slicer offset after trim, worst of 48 (mV) | at most 5 | 4.38 | 5.38 | 5.25 | mismatch |
 | Smallest G with mismatch, 48 slicers | at least 3.5 | 3.39 | 3.56 | 3.37 | mismatch |
 | Mismatch seeds, six slicers each | at least 8 | 8 | 8 | 8 | mismatch |
-| PRBS15 symbol errors, short trace | 0 at every corner | 0 | 0 | 0 | short |
-| Short-trace symbols compared | at least 256 | 256 | 256 | 256 | short |
+| PRBS15 symbol errors, short trace | 0 at every corner | 0 | none | 0 | short |
+| Short-trace symbols compared | at least 256 | 256 | none | 256 | short |
 | Logic bench failures / cases | 0 / at least 6 | 0 / 14 | n/a | n/a | logic |
 | Outputs unknown after reset | 0 | 0 | n/a | n/a | logic |
 | Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 43.2 / 0.713 | 29.2 / 0.637 | 41.3 / 0.681 | pulse |
-| CPU seconds, lane bench | at most 3,300 (stretch) | 5,750 | 5,477 | 6,154 | lane |
-| CPU seconds, blocks bench | at most 1,200 (stretch) | 2,739 | 2,670 | 2,893 | blocks |
-| CPU seconds, mismatch bench | at most 1,200 (stretch) | 2,592 | 2,668 | 3,507 | mismatch |
-| CPU seconds, short bench | at most 1,800 (stretch) | 3,030 | 2,797 | 3,068 | short |
-| CPU seconds, pulse bench | at most 300 (stretch) | 544 | 515 | 545 | pulse |
-| CPU seconds, logic bench | at most 180 (stretch) | 128 | n/a | n/a | logic |
-
-The blocks bench's pulse
-runs were split into two runs a trace side by side after that run (commit
-c5a1159), which changes its figures by the fit of two settled runs in place
-of one, and that revision's blocks bench was not run at every corner.
+| CPU seconds, lane bench | at most 3,300 (stretch) | 3,558 | 3,434 | 3,792 | lane |
+| CPU seconds, blocks bench | at most 1,200 (stretch) | 2,635 | 2,575 | 2,754 | blocks |
+| CPU seconds, mismatch bench | at most 1,200 (stretch) | 1,923 | 1,954 | 2,275 | mismatch |
+| CPU seconds, short bench | at most 1,800 (stretch) | 1,944 | none | 2,136 | short |
+| CPU seconds, pulse bench | at most 300 (stretch) | 433 | 415 | 463 | pulse |
+| CPU seconds, logic bench | at most 180 (stretch) | 101 | n/a | n/a | logic |
 
 The flow rows come from the flow bench on commit 6b3c7d0 (routed layout of
 the logic, extracted parasitics, OpenSTA), outside CI:
@@ -141,9 +140,10 @@ ended SIGNOFF FAIL, as it must while these items are open.
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
-lines. In the CI run of commit 0957d7a it took 5,529 CPU seconds at tt, with
-up to four ngspice runs side by side, about 35 minutes of wall time alone on
-an idle 8-core machine. The second runs the project's tests, about 1,150 of them in about four
+lines. In the CI run of commit 901eb1b it took 3,558 CPU seconds at tt, with
+up to three ngspice runs side by side. On commit 632fd64 at tt, beside the
+mismatch and blocks benches on an 8-core machine, it took about 32 minutes
+of wall time. The second runs the project's tests, about 1,150 of them in about four
 minutes, some of which run small ngspice decks.
 
 ```
@@ -153,16 +153,19 @@ make test
 
 `make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
 `PRBS31` changes the checked pattern from PRBS15), `make blocks` runs the
-block bench (block figures, the noise, the model and its margins, about
-2,300 CPU seconds, of which the two settled pulse runs of 1,064 symbols
-take 1,260), and `make logic` the logic bench (about 120 CPU seconds). The
+block bench (block figures, the noise, the model and its margins, 2,575
+to 2,754 CPU seconds, of which the settled pulse runs of 1,104 symbols a
+trace take 1,410 to 1,510), and `make logic` the logic bench (about 120 CPU seconds). The
 mismatch bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`,
-2,800 to 3,150 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
-short-trace bench (`... short --corner C`, 3,000 to 3,450 CPU seconds) run the
-same way. `make walk` runs the sequencer's offset walk in one transient on
+1,920 to 2,280 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
+short-trace bench (`... short --corner C`, 1,940 to 2,140 CPU seconds) run the
+same way. Each bench prints the CPU seconds of each part (`cpu_delay_seconds`,
+`cpu_segments_seconds` and so on). The delay table and the calibration
+slicer's decks are made once a corner for every bench that asks for them
+(`build/shared_runs`), and a bench that copies one counts none of its CPU. `make walk` runs the sequencer's offset walk in one transient on
 the lane's mismatch seed at tt (850 CPU seconds). `make pulse` runs the
 pulse bench (trim codes, pulse runs and the model's noise-free eyes, about
-600 CPU seconds a corner). `python3 -m mocpamrx.slicer_noise CORNER` runs
+450 CPU seconds a corner). `python3 -m mocpamrx.slicer_noise CORNER` runs
 the slicer noise deck alone (about 200 CPU seconds) and
 `python3 -m mocpamrx.front_noise CORNER` the front end's noise deck. `make flow` takes the logic through the stock
 OpenROAD flow and prints its routing violations and slacks (about 6,500 CPU
