@@ -90,15 +90,15 @@ at the trained codes printed beside them.
 | Slicer offset after trim, worst of 48 (mV) | at most 5 | 4.38 | 5.38 | 5.25 | mismatch |
 | Smallest G with mismatch, 48 slicers | at least 3.5 | 3.39 | 3.56 | 3.37 | mismatch |
 | Mismatch seeds, six slicers each | at least 8 | 8 | 8 | 8 | mismatch |
-| PRBS15 symbol errors, short trace | 0 at every corner | 0 | none | 0 | short |
-| Short-trace symbols compared | at least 256 | 256 | none | 256 | short |
+| PRBS15 symbol errors, short trace | 0 at every corner | 0 | 0 | 0 | short |
+| Short-trace symbols compared | at least 256 | 256 | 256 | 256 | short |
 | Logic bench failures / cases | 0 / at least 6 | 0 / 14 | n/a | n/a | logic |
 | Outputs unknown after reset | 0 | 0 | n/a | n/a | logic |
 | Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 43.2 / 0.713 | 29.2 / 0.637 | 41.3 / 0.681 | pulse |
 | CPU seconds, lane bench | at most 3,300 (stretch) | 3,558 | 3,434 | 3,792 | lane |
 | CPU seconds, blocks bench | at most 1,200 (stretch) | 2,635 | 2,575 | 2,754 | blocks |
 | CPU seconds, mismatch bench | at most 1,200 (stretch) | 1,923 | 1,954 | 2,275 | mismatch |
-| CPU seconds, short bench | at most 1,800 (stretch) | 1,944 | none | 2,136 | short |
+| CPU seconds, short bench | at most 1,800 (stretch) | 1,944 | 1,939 | 2,136 | short |
 | CPU seconds, pulse bench | at most 300 (stretch) | 433 | 415 | 463 | pulse |
 | CPU seconds, logic bench | at most 180 (stretch) | 101 | n/a | n/a | logic |
 
