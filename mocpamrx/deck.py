@@ -70,13 +70,18 @@ def run(deck, folder, includes, timeout=60 * 60, part=None, shared=False):
         raise SpiceError(f"no bench deck {deck}")
     folder = prepare(folder, includes)
     if shared:
-        return shared_run(deck, folder, timeout, part or deck.stem)
+        inputs = set(includes) | {"header.spice", "cells.spice", ".spiceinit"}
+        return shared_run(deck, folder, timeout, part or deck.stem, inputs)
     return checked_run(deck, folder, timeout, part or deck.stem)
 
 
 def checked_run(deck, folder, timeout, part):
     returncode, text = ngspice(deck, folder, timeout, part)
     (folder / "ngspice.log").write_text(text)
+    return checked_measures(text, folder, returncode)
+
+
+def checked_measures(text, folder, returncode=0):
     check_log(text, folder.name, returncode)
     return parse_measures(text)
 
@@ -106,9 +111,10 @@ def run_key(deck, folder):
     return digest.hexdigest()[:24]
 
 
-def shared_run(deck, folder, timeout, part):
+def shared_run(deck, folder, timeout, part, inputs):
     """A run made once under build/shared_runs and copied to folder; a
-    bench that asks while another makes it waits for it."""
+    bench that asks while another makes it waits for it. Only what the run
+    wrote is kept, so each folder keeps its own inputs."""
     key = run_key(deck, folder)
     SHARED.mkdir(parents=True, exist_ok=True)
     store = SHARED / key
@@ -120,7 +126,7 @@ def shared_run(deck, folder, timeout, part):
                 shutil.rmtree(store)
             store.mkdir()
             for path in folder.iterdir():
-                if path.is_file() and not path.is_symlink():
+                if path.is_file() and path.name not in inputs:
                     shutil.copy2(path, store / path.name)
             (store / "done").write_text(f"{folder}\n")
             return found
@@ -129,9 +135,7 @@ def shared_run(deck, folder, timeout, part):
             shutil.copy2(path, folder / path.name)
     made = (store / "done").read_text().strip()
     (folder / "shared.txt").write_text(f"copied from {store}, run in {made}\n")
-    text = (folder / "ngspice.log").read_text()
-    check_log(text, folder.name)
-    return parse_measures(text)
+    return checked_measures((folder / "ngspice.log").read_text(), folder)
 
 
 def read_waveform(path, names, t_stop):

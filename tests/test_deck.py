@@ -439,6 +439,8 @@ def test_shared_run_is_made_once_and_copied(counted, tmp_path):
     assert (tmp_path / "short" / "delay" / "line.dat").read_text() == "time v(line)\n"
     assert "lane/delay" in (tmp_path / "short" / "delay" / "shared.txt").read_text()
     assert not (tmp_path / "lane" / "delay" / "shared.txt").exists()
+    store = next(path for path in (tmp_path / "shared_runs").iterdir() if path.is_dir())
+    assert sorted(path.name for path in store.iterdir()) == ["done", "line.dat", "ngspice.log"]
 
 
 def test_shared_runs_of_other_inputs_are_made_apart(counted, tmp_path, signoff):
