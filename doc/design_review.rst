@@ -423,7 +423,9 @@ are not entered here.
        kit's own ``.noise`` at each device's bias over the cycle, across
        its input, tail and latch devices, and reads the spread of its
        decisions near the trip. The blocks bench carries the result in
-       its model. The slicer sized for noise is not built.
+       its model. A double-tail StrongARM gave 3.7 mV at ss_hot and is
+       not merged, because its lane missed the threshold-error row at tt
+       (slicer noise notes, section 3).
      - ``blocks`` bench, ``slicer_noise_mv`` and its parts, stretch row
        ``slicer_noise``; ``tests/test_slicer_noise.py`` (a copy scaled 4
        times gives 0.46 +- 0.07 of the sigma, a resistor gives its kT/C

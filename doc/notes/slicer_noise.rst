@@ -139,7 +139,79 @@ the data pair is the smallest, in line with the threshold pair carrying
 that the precharge's reset noise and the latch's own noise matter as much
 as the threshold pair.
 
-3. Checks
+3. Design comparison
+--------------------
+
+The first slicer was a StrongARM with its threshold pair beside the data
+pair. The table below compares it with the changes tried on it and with
+the double-tail latch that followed. Each figure is the total of the
+slicer noise deck at ss_hot (``python -m mocpamrx.slicer_noise ss_hot`` on
+a copy of spice/rx_slicer.sp with the change, 192 or 256 decisions in the
+total only, and the whole measure with 384 in the last row), except the
+first row, which comes from the CI run of commit 87fab9c. The power is the
+slicer supply of the slicer bench at ss_hot, and the input load is the
+data pair's fins, which the CTLE drives through the mux.
+
+=================================================== ============ ========= =========
+Slicer                                              Noise (mV)   Power     Data pair
+                                                                 (uW)      (fins)
+=================================================== ============ ========= =========
+StrongARM, data pair 2 fins, threshold pair 7       15.8 +- 1.4  17        2
+StrongARM, every fin x 6                            8.6 +- 0.9   not run   12
+StrongARM, every fin x 8                            7.6 +- 0.8   not run   16
+StrongARM, every fin x 8, lvt latch pmos            7.4 +- 0.7   not run   16
+StrongARM, input stage x 4, 10 fF on x1 and x2      8.5 +- 1.7   not run   8
+Double-tail, 12 and 42 fins, 8-fin latch inputs     7.6 +- 1.1   not run   12
+Double-tail, as above with 32-fin latch inputs      3.0 +- 0.4   not run   12
+Double-tail with clock buffer, 18 and 72 fins       3.57 +- 0.29 213       18
+=================================================== ============ ========= =========
+
+Scaling the StrongARM lowers its noise only as the square root of its
+size, because the threshold pair carries four fifths of the current and
+none of the signal and the latch takes over about 5 ps into the
+evaluation. Reaching 1.5 mV that way would take some 100 times the first
+slicer's fins and clock load. The double-tail latch integrates on 10 fF
+for about 20 ps before its latch starts, so the pairs' noise falls to
+about 2 mV at the same G, and wide latch inputs divide the latch's noise
+by the integrator's gain. It is the StrongARM's two-stage form: the input
+pairs and precharge make an integrator, and the cross-coupled latch gets a
+tail of its own on the complementary clock. A continuous-time summer for
+each slicer was not built. With the threshold pair's current in its load
+it leaves no headroom for a gain above about 1.5 at 0.665 V, and it would
+draw static current in six slicers.
+
+The double-tail candidate is kept on the branch slicer2 (commit 5792d80)
+and is not in the lane. The runs below were made on that branch, one bench
+at one corner each (``signoff sim``, schematic).
+
+- Blocks bench at ss_hot, 18-fin mission gates: slicer noise 3.72 +- 0.30 mV (data pair 0.96,
+  threshold pair 1.89, latch 2.96), G of 4.35 without mismatch, decision
+  memory 0.32 mV, regeneration from 1 mV 58.3 ps to q, 213 uW a slicer,
+  front-end noise 1.26 mV and margin_halves 0.0053 UI. The margins were
+  -2.74 UI (long trace) and -0.75 UI (short trace), the worst slicer's BER
+  at the trained codes 1e-4.2 and 1e-5.2, against -3.65 and -2.75 UI and
+  1e-0.9 and 1e-0.8 with the StrongARM in the CI run of commit 87fab9c.
+  The long trace's margin is held down by the training's repeatability
+  over seeds (61 ps), not by its reach (-20 ps).
+- The slicer decides 17.7 ps after its clock edge at tt, 26.0 ps at
+  ss_hot and 12.2 ps at ff_cold, one clock buffer and half its integration
+  later. With the model sampling at the clock edge, the first lane run at
+  tt missed 27 of 512 symbols, each read one level nearer the middle on a
+  symbol that differed from both neighbours. On the branch a step sweep
+  on the slicer bench measures that delay, and the lane and short benches
+  add it to their delay tables. The lane at tt then carried PRBS15 with no error.
+- The 18-fin data pair kicks both slicer inputs at every edge. Through the
+  2-fin calibration gates the inputs recovered at another common mode than
+  through the mission path, and the mismatch bench at tt left trimmed
+  offsets up to 12.4 mV. With 12-fin calibration gates the worst of the
+  48 slicers was 3.7, 4.0 and 4.4 mV with mission gates of 6, 12 and 18
+  fins, and the smallest G 3.77, 3.69 and 3.69.
+- The lane at tt (12-fin mission gates) met every row but its CPU and
+  its threshold error: 8.6 mV against the 6.6 mV row, every low and middle slicer's
+  trained threshold 6 to 9 mV above its transistor eye centre. The cause
+  is not found, so the candidate is not merged.
+
+4. Checks
 ---------
 
 tests/test_slicer_noise.py runs three benches at tt, side by side, in
@@ -164,7 +236,7 @@ average to the samples of a 1 ps run, gave exactly the decisions of that
 with 2 ps samples and a 2 ps largest step changed 14 of the 320 decisions
 and moved the trip point by 1.2 mV, so the deck keeps 1 ps.
 
-4. Limits
+5. Limits
 ---------
 
 The sources are the channel noise of the kit's model at 10 GHz. Flicker
@@ -177,7 +249,7 @@ follow a profile taken at +-2 mV, while the latch resolves a few ps sooner
 at the larger offsets of a run. With 384 decisions the total carries a
 standard error of about 8%, and the parts about 11%.
 
-5. Design failures
+6. Design failures
 ------------------
 
 PWL current sources
