@@ -207,10 +207,11 @@ at one corner each (``signoff sim``, schematic).
   48 slicers was 3.7, 4.0 and 4.4 mV with mission gates of 6, 12 and 18
   fins, and the smallest G 3.77, 3.69 and 3.69.
 - The lane at tt (12-fin mission gates) met every row but its CPU and its
-  threshold error: 8.6 mV against the 6.6 mV row, every low and middle
-  slicer's trained threshold 6 to 9 mV above its transistor eye centre. In
-  that run the transistor eye centres of the clk0 slicers sat 6.4, 7.6 and
-  4.7 mV (lower, middle and upper eye) below the model's, read from the
+  threshold error: 8.6 mV against the 6.6 mV row. The lower slicer of clk0
+  and the middle slicer of clk180 trained 8.6 and 8.0 mV above their
+  transistor eye centres, the other four within 4.3 mV of theirs. In that
+  run the transistor eye centres of the clk0 slicers sat 6.4, 7.6 and 4.7
+  mV (lower, middle and upper eye) below the model's, read from the
   segments' waveforms and the model case of the same run, so the waveform
   that the model fits from the front run and the one that the segments
   carry differ by about 6 mV at the slicer input. Where that offset comes
