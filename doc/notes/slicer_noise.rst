@@ -169,37 +169,39 @@ Double-tail with clock buffer, 18 and 72 fins       3.57 +- 0.29 213       18
 Scaling the StrongARM lowers its noise only as the square root of its
 size, because the threshold pair carries four fifths of the current and
 none of the signal and the latch takes over about 5 ps into the
-evaluation. Reaching 1.5 mV that way would take some 100 times the first
+evaluation. By that law, 1.5 mV would take some 100 times the first
 slicer's fins and clock load. The double-tail latch integrates on 10 fF
 for about 20 ps before its latch starts, so the pairs' noise falls to
 about 2 mV at the same G, and wide latch inputs divide the latch's noise
 by the integrator's gain. It is the StrongARM's two-stage form: the input
 pairs and precharge make an integrator, and the cross-coupled latch gets a
 tail of its own on the complementary clock. A continuous-time summer for
-each slicer was not built. With the threshold pair's current in its load
-it leaves no headroom for a gain above about 1.5 at 0.665 V, and it would
-draw static current in six slicers.
+each slicer was not built. By a hand estimate, with the threshold pair's
+current in its load it leaves no headroom for a gain above about 1.5 at
+0.665 V, and it would draw static current in six slicers.
 
 The double-tail candidate is kept on the branch slicer2 (commit 5792d80)
 and is not in the lane. The runs below were made on that branch, one bench
 at one corner each (``signoff sim``, schematic).
 
-- Blocks bench at ss_hot, 18-fin mission gates: slicer noise 3.72 +- 0.30 mV (data pair 0.96,
-  threshold pair 1.89, latch 2.96), G of 4.35 without mismatch, decision
-  memory 0.32 mV, regeneration from 1 mV 58.3 ps to q, 213 uW a slicer,
-  front-end noise 1.26 mV and margin_halves 0.0053 UI. The margins were
-  -2.74 UI (long trace) and -0.75 UI (short trace), the worst slicer's BER
-  at the trained codes 1e-4.2 and 1e-5.2, against -3.65 and -2.75 UI and
-  1e-0.9 and 1e-0.8 with the StrongARM in the CI run of commit 87fab9c.
-  The long trace's margin is held down by the training's repeatability
-  over seeds (61 ps), not by its reach (-20 ps).
-- The slicer decides 17.7 ps after its clock edge at tt, 26.0 ps at
-  ss_hot and 12.2 ps at ff_cold, one clock buffer and half its integration
-  later. With the model sampling at the clock edge, the first lane run at
-  tt missed 27 of 512 symbols, each read one level nearer the middle on a
-  symbol that differed from both neighbours. On the branch a step sweep
-  on the slicer bench measures that delay, and the lane and short benches
-  add it to their delay tables. The lane at tt then carried PRBS15 with no error.
+- Blocks bench at ss_hot, 18-fin mission gates: slicer noise 3.72 +- 0.30
+  mV (data pair 0.96, threshold pair 1.89, latch 2.96), G of 4.35 without
+  mismatch, decision memory 0.32 mV, regeneration from 1 mV 58.3 ps to q,
+  213 uW a slicer, front-end noise 1.26 mV and margin_halves 0.0053 UI.
+  The margins were -2.74 UI (long trace) and -0.75 UI (short trace), the
+  worst slicer's BER at the trained codes 1e-4.2 and 1e-5.2, against -3.65
+  and -2.75 UI and 1e-0.9 and 1e-0.8 with the StrongARM in the CI run of
+  commit 87fab9c. Most of the long trace's margin is the training's
+  repeatability over seeds (61 ps), which stands outside the bathtub. Its
+  reach alone is -20 ps.
+- The slicer decides 17.7 ps after its clock edge at tt, 26.0 ps at ss_hot
+  and 12.2 ps at ff_cold, one clock buffer and half its integration later.
+  With the model sampling at the clock edge, the first lane run at tt
+  missed 27 of 512 symbols, each read one level nearer the middle on a
+  symbol that differed from both neighbours. On the branch a step sweep on
+  the slicer bench measures that delay, and the lane and short benches add
+  it to their delay tables. The lane at tt then carried PRBS15 with no
+  error.
 - The 18-fin data pair kicks both slicer inputs at every edge. Through the
   2-fin calibration gates the inputs recovered at another common mode than
   through the mission path, and the mismatch bench at tt left trimmed
