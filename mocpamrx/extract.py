@@ -252,12 +252,17 @@ def _link_runs(segments, t0, ui, lead, cursors, per_ui):
     """Pulse, mid, compression and figures of the rows first..last of each
     run (t, v, levels, first, last), fitted together.
 
-    The pulse and mid come from the linear least-squares fit of each offset,
-    with the pulse zero for the first lead UI, and the compression is the
-    table from that fit's prediction to the waveform. A table bent
-    backwards is a rejected pass: it is counted, and the link is kept
-    linear with a straight table.
+    Each offset is fitted on the linear cursor columns other than 1..3 and
+    a table of the 64 triples of symbols at columns 1..3, the pre-cursor,
+    main cursor and first post-cursor; every triple must be present. The
+    table is projected onto cursors 1..3 and mid with each triple weighted
+    alike, and the pulse is zero for the first lead UI. The compression is
+    the table from the linear prediction of those cursors to the waveform.
+    A table bent backwards is a rejected pass: it is counted, and the link
+    is kept linear with a straight table. At least four cursors.
     """
+    if cursors < 4:
+        raise ValueError(f"the triple fit needs at least four cursors, not {cursors}")
     measured, design = [], []
     for t, v, levels, first, last in segments:
         count = last - first + 1
@@ -266,12 +271,38 @@ def _link_runs(segments, t0, ui, lead, cursors, per_ui):
         design.append(_design(levels, first, count, cursors, lead))
     measured, design = np.vstack(measured), np.vstack(design)
     rows = measured.shape[0]
-    solution, *_ = np.linalg.lstsq(design, measured, rcond=None)
-    predicted = design @ solution
-    variance = np.sum((measured - predicted) ** 2, axis=0) / (rows - cursors - 1)
-    unscaled = np.diag(np.linalg.inv(design.T @ design))[:-1]
-    stderr = float(np.sqrt(unscaled.max() * variance.max()))
 
+    # The CTLE's response depends on the transition, and each stretch of the
+    # stream projects that onto the linear cursors with its own mix of
+    # triples. Fit the triples as a table, then project it over a full
+    # factorial, so that both halves of a run give the same cursors.
+    codes = np.rint(design[:, 1:4] + MID_LEVEL).astype(int) @ np.array([16, 4, 1])
+    missing = np.setdiff1d(np.arange(64), codes)
+    if missing.size:
+        raise ValueError(f"the fitted rows lack {missing.size} of the 64 symbol "
+                         f"triples around the pulse peak")
+    linear = [0] + list(range(4, cursors))
+    joint = np.hstack([design[:, linear], np.eye(64)[codes]])
+    beta, _, rank, _ = np.linalg.lstsq(joint, measured, rcond=None)
+    if rank < joint.shape[1]:
+        raise ValueError("the fitted rows do not fix the triple fit")
+
+    # triple table to cursors and mid
+    triples = np.indices((4, 4, 4)).reshape(3, -1).T
+    factorial = np.hstack([triples - MID_LEVEL, np.ones((64, 1))])
+    transform = np.zeros((cursors + 1, joint.shape[1]))
+    transform[linear, np.arange(len(linear))] = 1
+    transform[[1, 2, 3, cursors], len(linear):] = np.linalg.pinv(factorial)
+    solution = transform @ beta
+
+    # The stated error is the joint fit's, carried through the projection.
+    errors = measured - joint @ beta
+    variance = np.sum(errors ** 2, axis=0) / (rows - joint.shape[1])
+    covariance = transform @ np.linalg.inv(joint.T @ joint) @ transform.T
+    stderr = float(np.sqrt(np.diag(covariance)[:-1].max() * variance.max()))
+
+    # compression from the linear prediction
+    predicted = design @ solution
     rejected = 0
     try:
         curve = _curve(predicted, measured)

@@ -16,10 +16,10 @@ VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
 # Codes four LSB either side of the middle, on fine taps where the
 # selector's source resistance equals that of the slicer's reference feed.
 # Each ramp is centred on G_CENTRE times the nominal threshold, so any G
-# from about 3.3 to 4.7 crosses it.
+# from about 3.2 to 5.8 crosses it.
 MID_CODE = 128
 CODES = (124, 132)
-G_CENTRE = 4.0
+G_CENTRE = 4.5
 LSB_SPAN = 0.30 / 256   # DAC LSB as a share of the supply
 
 MISMATCH = ("dvt_inp", "dvt_inn", "dvt_thp", "dvt_thn")
@@ -31,7 +31,11 @@ READ_AFTER = 110e-12    # q is read this long after its clock edge
 SKIP_EDGES = 2
 
 # Half span about the expected trip, cycles a leg and legs
-RAMP = (2.5e-3, 12, 2)
+RAMP = (5.0e-3, 24, 2)
+# At ff_cold one ramp stopped on a too small time step at the bench's clock
+# input with a 2 ps largest step, and ran at 1 ps.
+STEPS = (2e-12, 1e-12)
+
 REGEN_CYCLES = 9
 REGEN_OVERDRIVE = 1.0e-3
 
@@ -201,11 +205,21 @@ def expected_threshold(code, vdd):
 
 
 def run_wave(folder, code, vdd, points, timeout, mismatch=None):
+    """Waveforms of one slicer deck, run again at the retry step if the
+    first run stops."""
     t_stop = float(f"{points[-1][0] + 0.1e-9:.4e}")   # as the deck reads it
-    deck.run(DECK, folder,
-             {"slicer.inc": include(code, vdd, points, t_stop, mismatch)},
-             timeout=timeout)
-    return deck.read_waveform(Path(folder) / "slicer.dat", VECTORS, t_stop)
+    text = include(code, vdd, points, t_stop, mismatch)
+    folder = Path(folder)
+    for number, step in enumerate(STEPS):
+        name = folder.name if number == 0 else f"{folder.name}_retry{number}"
+        try:
+            deck.run(DECK, folder.with_name(name),
+                     {"slicer.inc": f"{text}\n.csparam maxstep={step}"}, timeout=timeout)
+            break
+        except SpiceError:
+            if number == len(STEPS) - 1:
+                raise
+    return deck.read_waveform(folder.with_name(name) / "slicer.dat", VECTORS, t_stop)
 
 
 def measure(corner=None, folder=None, timeout=3600):
