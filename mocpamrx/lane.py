@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import (calibration, dac, deck, extract, logic, measure, model, pam4,
-               plots, termination, training, trips)
+               plots, slicer, termination, training, trips)
 from .netlist import mismatch_params
 from .pwl import pwl
 from .spice import ROOT, SpiceError, corner_name, corner_table
@@ -626,9 +626,10 @@ def word_window(t, clk1, words, vdd, start, stop):
                         "demux word change after a clk1 edge")
 
 
-def instant_errors(segments, instants, delay, vdd):
-    """Sampling instant of each phase in the lane runs against the model's
-    table at the trained code (s), worst segment."""
+def instant_errors(segments, instants, delay, vdd, sampling):
+    """Sampling instant of each phase in the lane runs, its clock edge plus
+    the slicer's sampling delay, against the model's table at the trained
+    code (s), worst segment."""
     worst = {}
     for p in (0, 1):
         errors = []
@@ -638,7 +639,7 @@ def instant_errors(segments, instants, delay, vdd):
             edges = edges[(edges > start) & (edges < stop)]
             if edges.size == 0:
                 raise SpiceError("no clock edge inside the checked window")
-            found = circular_mean(edges - T0, PERIOD)
+            found = circular_mean(edges - T0 + sampling, PERIOD)
             errors.append(np.mod(found - instants[delay][p] + PERIOD / 2, PERIOD)
                           - PERIOD / 2)
         worst[p] = max(errors, key=abs)
@@ -894,10 +895,12 @@ def prerun(ctx):
 
     # trip tables and the delay line's own table beside the front run
     front_levels = symbols(FRONT)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(4) as pool:
         trip_job = pool.submit(trips.measure, ctx.folder / "trips",
                                mismatch_include(ctx.values), pre.dac_table, ctx.vdd)
         delay_job = pool.submit(delay_table, ctx)
+        sampling_job = pool.submit(slicer.sampling_delay, ctx.vdd,
+                                   ctx.folder / "sampling", ctx.timeout)
         front_job = pool.submit(run_lane, ctx, "front", front_levels, codes,
                                 pre.dac_table, front_delay_steps(),
                                 save_state=True)
@@ -931,6 +934,10 @@ def prerun(ctx):
     skew = clock_data_skew(instants[codes.delay, 0], pre.latency,
                            line[codes.delay, 0])
     noise = front_noise(ctx, codes)
+
+    # the model samples each slicer input its sampling delay after the edge
+    pre.sampling, _ = sampling_job.result()
+    instants = np.mod(instants + pre.sampling, PERIOD)
     pre.case = model_case(ctx, "long", fits[0][0], fits[0][1], instants,
                           pre.tables, legs, noise, skew)
     (ctx.folder / "case_long.json").write_text(json.dumps(pre.case))
@@ -978,7 +985,7 @@ def main():
     out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd)
     out.update(model_agreement(pre.case, levels, segments, t_first))
     for p, error in instant_errors(segments, pre.case["instants_s"], codes.delay,
-                                   ctx.vdd).items():
+                                   ctx.vdd, pre.sampling).items():
         out[f"instant_error_phase{p}_ps"] = error * 1e12
     start, stop = checked_window()
     first = segments[0]
@@ -1001,6 +1008,7 @@ def main():
     out["noise_mv"] = pre.case["noise_v_rms"] * 1e3
     out["clock_data_skew_ps"] = pre.case["clock_data_skew_s"] * 1e12
     out["anchor_fit_ps"] = pre.anchor_fit * 1e12
+    out["slicer_sampling_delay_ps"] = pre.sampling * 1e12
     out["pulse_fit_mv"] = pre.pulse_fit * 1e3
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():

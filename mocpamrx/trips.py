@@ -24,7 +24,7 @@ MID_CODE      = 128
 SECOND_STEP   = 0.050
 SECOND_WINDOW = 0.060
 SECOND_STEPS  = 8
-G_DESIGN      = 3.5
+G_DESIGN      = 4.5
 LINEAR_RANGE  = 0.080
 
 # G grows as the threshold pair moves off balance, so a line through two

@@ -984,7 +984,17 @@ def test_instant_errors_known_offsets():
     instants[40] = [30e-12, 92.5e-12]
     # clk0 runs 1.5 ps late and clk180 2 ps early against the table
     segments = [clock_segment(31.5e-12, 90.5e-12)]
-    worst = lane.instant_errors(segments, instants, 40, VDD)
+    worst = lane.instant_errors(segments, instants, 40, VDD, 0.0)
+    assert worst[0] * 1e12 == pytest.approx(1.5, abs=0.05)
+    assert worst[1] * 1e12 == pytest.approx(-2.0, abs=0.05)
+
+
+def test_instant_errors_add_the_sampling_delay():
+    instants = np.zeros((128, 2))
+    instants[40] = [50e-12, 112.5e-12]
+    # the edges run 20 ps before the table, which the slicer's delay makes up
+    segments = [clock_segment(31.5e-12, 90.5e-12)]
+    worst = lane.instant_errors(segments, instants, 40, VDD, 20e-12)
     assert worst[0] * 1e12 == pytest.approx(1.5, abs=0.05)
     assert worst[1] * 1e12 == pytest.approx(-2.0, abs=0.05)
 
@@ -994,7 +1004,7 @@ def test_instant_errors_across_the_wrap_and_worst_segment():
     instants[7] = [124e-12, 1e-12]
     for order in ((0.5e-12, 3e-12), (3e-12, 0.5e-12)):
         segments = [clock_segment((124e-12 + d) % PERIOD, 1e-12 + d) for d in order]
-        worst = lane.instant_errors(segments, instants, 7, VDD)
+        worst = lane.instant_errors(segments, instants, 7, VDD, 0.0)
         assert worst[0] * 1e12 == pytest.approx(3.0, abs=0.05)
         assert worst[1] * 1e12 == pytest.approx(3.0, abs=0.05)
 
@@ -1003,7 +1013,7 @@ def test_instant_errors_without_edges_fail():
     segment = clock_segment(30e-12, 92.5e-12)
     segment["clocks"][1] = np.zeros_like(segment["t"])
     with pytest.raises(lane.SpiceError):
-        lane.instant_errors([segment], np.zeros((128, 2)), 0, VDD)
+        lane.instant_errors([segment], np.zeros((128, 2)), 0, VDD, 0.0)
 
 
 @pytest.mark.parametrize("name, order", [(None, 15), ("PRBS7", 7), ("prbs31", 31)])
