@@ -214,21 +214,11 @@ def expected_threshold(code, vdd):
 
 
 def run_wave(folder, code, vdd, points, timeout, mismatch=None):
-    """Waveforms of one slicer deck, run again at the retry step if the
-    first run stops."""
     t_stop = float(f"{points[-1][0] + 0.1e-9:.4e}")   # as the deck reads it
-    text = include(code, vdd, points, t_stop, mismatch)
-    folder = Path(folder)
-    for number, step in enumerate(STEPS):
-        name = folder.name if number == 0 else f"{folder.name}_retry{number}"
-        try:
-            deck.run(DECK, folder.with_name(name),
-                     {"slicer.inc": f"{text}\n.csparam maxstep={step}"}, timeout=timeout)
-            break
-        except SpiceError:
-            if number == len(STEPS) - 1:
-                raise
-    return deck.read_waveform(folder.with_name(name) / "slicer.dat", VECTORS, t_stop)
+    _, folder = deck.run_stepped(DECK, folder,
+                                 {"slicer.inc": include(code, vdd, points, t_stop, mismatch)},
+                                 "slicer.inc", STEPS, timeout=timeout)
+    return deck.read_waveform(folder / "slicer.dat", VECTORS, t_stop)
 
 
 def measure(corner=None, folder=None, timeout=3600):

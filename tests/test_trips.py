@@ -150,7 +150,8 @@ def test_trip_run_reads_decisions_and_inputs(monkeypatch, tmp_path):
     assert inputs == pytest.approx([0.010 + 0.002 * s for s in range(6)], abs=1e-12)
     assert seen["name"] == trips.TRIP_DECK
     assert seen["includes"]["mismatch.inc"] == "* mismatch"
-    assert seen["includes"]["trip.inc"] == trips.trip_include(pads, codes, VDD)
+    assert seen["includes"]["trip.inc"] == (trips.trip_include(pads, codes, VDD)
+                                            + "\n.csparam maxstep=2e-12")
 
 
 @pytest.mark.parametrize("missing", ["q3", "inp0", "inn5"])
