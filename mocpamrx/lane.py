@@ -549,15 +549,16 @@ def common_centre(eye):
     return (low + high) / 2
 
 
-def phase_error(t, clock, t_first, centre, vdd, window=None):
-    """Mean distance of a clock phase's rising edges from its eye centre (s),
-    over the checked window (start, stop) given, the lane's by default."""
+def phase_error(t, clock, t_first, centre, vdd, window=None, sampling=0.0):
+    """Mean distance of a clock phase's sampling instants, its rising edges
+    plus the slicer's sampling delay, from its eye centre (s), over the
+    checked window (start, stop) given, the lane's by default."""
     start, stop = window or checked_window()
     edges = measure.crossings(t, clock, vdd / 2, "rise")
     edges = edges[(edges > start) & (edges < stop)]
     if edges.size == 0:
         raise SpiceError("no clock edge inside the checked window")
-    offset = (edges - t_first - centre) / UI
+    offset = (edges + sampling - t_first - centre) / UI
     offset = (offset - np.round(offset)) * UI
     return float(np.mean(offset))
 
@@ -661,7 +662,8 @@ def eye_figures(eyes):
     return out
 
 
-def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None):
+def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None,
+                    sampling=0.0):
     """Trained phase and thresholds against each phase's own eye: the
     phase error of each phase (ps, worst segment) and the threshold error
     of each slicer (mV), the applied threshold read from its trip table at
@@ -669,8 +671,8 @@ def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None):
     out = {}
     for p in (0, 1):
         centre = common_centre(eyes[p])
-        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd, window)
-                  for s in segments]
+        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd, window,
+                              sampling) for s in segments]
         out[f"phase{p}_error_ps"] = max(abs(e) for e in errors) * 1e12
     out["phase_error_ps"] = max(out["phase0_error_ps"], out["phase1_error_ps"])
     worst = 0.0
@@ -684,7 +686,7 @@ def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None):
     return out
 
 
-def figures(segments, codes, tables, trim, flags, t_first, vdd):
+def figures(segments, codes, tables, trim, flags, t_first, vdd, sampling):
     out = {}
 
     # symbols over every segment
@@ -698,7 +700,8 @@ def figures(segments, codes, tables, trim, flags, t_first, vdd):
     eyes = {p: joined_eye(segments, p, t_first) for p in (0, 1)}
     out.update(eye_figures(eyes))
 
-    out.update(training_errors(segments, eyes, codes, tables, t_first, vdd))
+    out.update(training_errors(segments, eyes, codes, tables, t_first, vdd,
+                               sampling=sampling))
 
     # energy, the whole clock wire counted
     powers = {n: float(np.mean([s["powers"][n] for s in segments]))
@@ -982,7 +985,8 @@ def main():
     with ThreadPoolExecutor(SEGMENTS) as pool:
         segments = list(pool.map(segment, range(SEGMENTS)))
     t_first = T0 + pre.latency
-    out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd)
+    out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd,
+                  pre.sampling)
     out.update(model_agreement(pre.case, levels, segments, t_first))
     for p, error in instant_errors(segments, pre.case["instants_s"], codes.delay,
                                    ctx.vdd, pre.sampling).items():
