@@ -24,10 +24,12 @@ PULSE_VECTOR  = "v(inp0,inn0)"
 PULSE_T0      = lane.PERIOD
 
 # The halves of 512 fitted symbols gave short-trace margins up to 0.3 UI
-# apart at tt, and those of 1,024 agreed within 0.01 UI. The 1,024 symbols
-# are sent as two runs a trace side by side, which halves the bench's wall
-# time and gives the two halves.
-PULSE_FITTED  = 1024
+# apart at tt, and those of 1,024 agreed within 0.01 UI. With the
+# double-tail slicer's lower noise the halves of 1,024 came 0.021 UI apart
+# at ff_cold, and those of 2,048 within 0.016. The symbols are sent as two
+# runs a trace side by side, which halves the bench's wall time and gives
+# the two halves.
+PULSE_FITTED  = 2048
 PULSE_RUNS    = 2
 PULSE_LEAD    = 40          # symbols before the last fit start
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
