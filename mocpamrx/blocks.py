@@ -156,7 +156,7 @@ def pulse_run(ctx, term_codes, fitted=PULSE_FITTED, runs=PULSE_RUNS):
         streams = [done[trace, index][0] for index in range(runs)]
         try:
             fit = extract.fit_runs(streams, PULSE_T0, lane.UI, lane.PULSE_CURSORS, fitted,
-                                   span=lane.SPAN_CURSORS)
+                                   span=lane.SPAN_CURSORS, triples=True)
         except ValueError as exc:
             raise SpiceError(f"pulse_{trace}: {exc}") from exc
         fit.figures["analysis_seconds"] = sum(done[trace, index][1] for index in range(runs))

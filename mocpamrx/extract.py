@@ -248,34 +248,28 @@ def _link(t, v, levels, t0, ui, lead, cursors, first, last, per_ui):
     return _link_runs([(t, v, levels, first, last)], t0, ui, lead, cursors, per_ui)
 
 
-def _link_runs(segments, t0, ui, lead, cursors, per_ui):
-    """Pulse, mid, compression and figures of the rows first..last of each
-    run (t, v, levels, first, last), fitted together.
+def _linear(design, measured):
+    """Least-squares cursors and mid of each offset, and the largest
+    standard error of a cursor."""
+    rows, columns = design.shape
+    solution, *_ = np.linalg.lstsq(design, measured, rcond=None)
+    variance = np.sum((measured - design @ solution) ** 2, axis=0) / (rows - columns)
+    unscaled = np.diag(np.linalg.inv(design.T @ design))[:-1]
+    return solution, float(np.sqrt(unscaled.max() * variance.max()))
 
-    Each offset is fitted on the linear cursor columns other than 1..3 and
-    a table of the 64 triples of symbols at columns 1..3, the pre-cursor,
-    main cursor and first post-cursor; every triple must be present. The
-    table is projected onto cursors 1..3 and mid with each triple weighted
-    alike, and the pulse is zero for the first lead UI. The compression is
-    the table from the linear prediction of those cursors to the waveform.
-    A table bent backwards is a rejected pass: it is counted, and the link
-    is kept linear with a straight table. At least four cursors.
+
+def _triples(design, measured, cursors):
+    """Cursors and mid of each offset with the pre-cursor, main cursor and
+    first post-cursor fitted as a table of their 64 symbol triples, and the
+    largest standard error of a cursor.
+
+    The CTLE's response depends on the transition, and each stretch of the
+    stream projects that part onto linear cursors with its own mix of
+    triples. The table is projected over a full factorial instead, so that
+    two stretches of one link give the same cursors.
     """
     if cursors < 4:
         raise ValueError(f"the triple fit needs at least four cursors, not {cursors}")
-    measured, design = [], []
-    for t, v, levels, first, last in segments:
-        count = last - first + 1
-        times = t0 + (first + np.arange(count))[:, None] * ui + np.arange(per_ui) * ui / per_ui
-        measured.append(np.interp(times, t, v))
-        design.append(_design(levels, first, count, cursors, lead))
-    measured, design = np.vstack(measured), np.vstack(design)
-    rows = measured.shape[0]
-
-    # The CTLE's response depends on the transition, and each stretch of the
-    # stream projects that onto the linear cursors with its own mix of
-    # triples. Fit the triples as a table, then project it over a full
-    # factorial, so that both halves of a run give the same cursors.
     codes = np.rint(design[:, 1:4] + MID_LEVEL).astype(int) @ np.array([16, 4, 1])
     missing = np.setdiff1d(np.arange(64), codes)
     if missing.size:
@@ -293,15 +287,37 @@ def _link_runs(segments, t0, ui, lead, cursors, per_ui):
     transform = np.zeros((cursors + 1, joint.shape[1]))
     transform[linear, np.arange(len(linear))] = 1
     transform[[1, 2, 3, cursors], len(linear):] = np.linalg.pinv(factorial)
-    solution = transform @ beta
 
     # The stated error is the joint fit's, carried through the projection.
     errors = measured - joint @ beta
-    variance = np.sum(errors ** 2, axis=0) / (rows - joint.shape[1])
+    variance = np.sum(errors ** 2, axis=0) / (joint.shape[0] - joint.shape[1])
     covariance = transform @ np.linalg.inv(joint.T @ joint) @ transform.T
-    stderr = float(np.sqrt(np.diag(covariance)[:-1].max() * variance.max()))
+    return transform @ beta, float(np.sqrt(np.diag(covariance)[:-1].max() * variance.max()))
 
-    # compression from the linear prediction
+
+def _link_runs(segments, t0, ui, lead, cursors, per_ui, triples=False):
+    """Pulse, mid, compression and figures of the rows first..last of each
+    run (t, v, levels, first, last), fitted together.
+
+    The pulse and mid come from the linear least-squares fit of each offset,
+    or with triples from the triple fit, which needs every triple in the
+    rows; the pulse is zero for the first lead UI. The compression is the
+    table from the linear prediction of those cursors to the waveform. A
+    table bent backwards is a rejected pass: it is counted, and the link is
+    kept linear with a straight table.
+    """
+    measured, design = [], []
+    for t, v, levels, first, last in segments:
+        count = last - first + 1
+        times = t0 + (first + np.arange(count))[:, None] * ui + np.arange(per_ui) * ui / per_ui
+        measured.append(np.interp(times, t, v))
+        design.append(_design(levels, first, count, cursors, lead))
+    measured, design = np.vstack(measured), np.vstack(design)
+    if triples:
+        solution, stderr = _triples(design, measured, cursors)
+    else:
+        solution, stderr = _linear(design, measured)
+
     predicted = design @ solution
     rejected = 0
     try:
@@ -319,7 +335,8 @@ def _link_runs(segments, t0, ui, lead, cursors, per_ui):
     }
 
 
-def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=24):
+def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=24,
+               triples=False):
     """Pulse response, mid level and compression of a settled PRBS stream,
     on the whole run and on each half, as a PulseFit.
 
@@ -330,10 +347,10 @@ def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=
     last candidate raises. The halves are the rows before and after the
     middle of the fitted rows, each fitted on its own.
     """
-    return fit_runs([(t, v, levels, stop)], t0, ui, cursors, fitted, per_ui, span)
+    return fit_runs([(t, v, levels, stop)], t0, ui, cursors, fitted, per_ui, span, triples)
 
 
-def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24):
+def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24, triples=False):
     """PulseFit of one or two settled PRBS runs (t, v, levels, stop), each
     started from its operating point with its first symbol at t0, fitted
     together.
@@ -370,7 +387,7 @@ def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24):
                          f"for {fitted} fitted symbols")
 
     def fit(parts):
-        return _link_runs(parts, t0, ui, lead, cursors, per_ui)
+        return _link_runs(parts, t0, ui, lead, cursors, per_ui, triples)
 
     def from_start(start):
         return [(t, v, levels, start, last) for t, v, levels, _, last in checked]

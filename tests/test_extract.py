@@ -494,16 +494,9 @@ def two_runs(levels, noise=NOISE):
     return runs
 
 
-@pytest.fixture(scope="module")
-def long_levels():
-    return lane_symbols(2 * STREAM, 0x2F0B, 0x61C3)
-
-
-def test_two_runs_give_back_the_pulse_and_are_the_halves(long_levels):
-    # Each run alone is split in halves again, and each half needs all 64
-    # symbol triples, so the runs are a whole stream long.
-    runs = two_runs(long_levels)
-    result = extract.fit_runs(runs, T0, UI, CURSORS, 2 * FITTED, per_ui=PER_UI, span=8)
+def test_two_runs_give_back_the_pulse_and_are_the_halves(stream_levels):
+    runs = two_runs(stream_levels)
+    result = extract.fit_runs(runs, T0, UI, CURSORS, 1000, per_ui=PER_UI, span=8)
     (pulse, mid, _), _ = result.fit
     start = result.figures["fit_start_symbol"]
     assert start == LEAD + CURSORS - 1
@@ -514,7 +507,7 @@ def test_two_runs_give_back_the_pulse_and_are_the_halves(long_levels):
 
     # each half is one run alone
     for index, (t, v, part, stop) in enumerate(runs):
-        alone = extract.fit_runs([(t, v, part, stop)], T0, UI, CURSORS, FITTED,
+        alone = extract.fit_runs([(t, v, part, stop)], T0, UI, CURSORS, 500,
                                  per_ui=PER_UI, span=8)
         rows = [(t, v, part, start, part.size - 2)]
         expected, _ = extract._link_runs(rows, T0, UI, LEAD, CURSORS, PER_UI)
@@ -550,7 +543,7 @@ def triple_wave(levels):
 
 def test_triple_fit_gives_back_the_pulse_on_both_halves(stream_levels):
     t, v = triple_wave(stream_levels)
-    result = stream_fit(t, v, stream_levels)
+    result = stream_fit(t, v, stream_levels, triples=True)
     truth = true_pulse((LEAD + CURSORS) * PER_UI)
     for pulse, mid, _ in (result.fit[0], result.halves[0][0], result.halves[1][0]):
         assert np.abs(pulse - truth).max() < 1e-9
@@ -574,11 +567,20 @@ def test_triple_fit_of_a_missing_triple_raises(stream_levels):
             levels[k] = 1
     t, v = stream_wave(levels)
     with pytest.raises(ValueError, match="64 symbol triples"):
-        stream_fit(t, v, levels)
+        stream_fit(t, v, levels, triples=True)
+    assert stream_fit(t, v, levels).figures["fitted_symbols"] >= FITTED
 
 
 def test_triple_fit_needs_four_cursors(stream_levels):
     t, v = stream_wave(stream_levels)
     rows = [(t, v, stream_levels, 10, STREAM - 2)]
     with pytest.raises(ValueError, match="four cursors"):
-        extract._link_runs(rows, T0, UI, LEAD, 3, PER_UI)
+        extract._link_runs(rows, T0, UI, LEAD, 3, PER_UI, triples=True)
+
+
+def test_linear_fit_takes_up_the_product(stream_levels):
+    # the default fit stays linear, so its halves differ on the same wave
+    t, v = triple_wave(stream_levels)
+    result = stream_fit(t, v, stream_levels)
+    first, second = (half[0][0] for half in result.halves)
+    assert np.abs(first - second).max() > 0.1e-3
