@@ -8,7 +8,7 @@ mocpamrx 32 Gb/s PAM4 lane datasheet
 mocpamrx is one single-ended PAM4 die-to-die lane and its matching
 transmitter for chiplet links over organic-package traces. It carries
 32 Gb/s on one wire at 16 GBd, with an 8 GHz clock forwarded on a second wire
-and half-rate sampling. Three double-tail slicers on each clock phase compare the
+and half-rate sampling. Three StrongARM slicers on each clock phase compare the
 equalised signal with thresholds from a resistor-ladder DAC, and each slicer's
 offset is cancelled on that same DAC with both its inputs on the 50% tap. A
 training sequencer in SystemVerilog finds the offset, termination, threshold
@@ -248,14 +248,11 @@ its bench and the failures met on the way.
    * - rx_calmux
      - ctlep ctlen v50 vcal_up vcal_dn sel1 sel0 inp inn vdd vss
      - transmission gates: 00 mission, 01 both on v50, 10 vcal_up against
-       v50, 11 vcal_dn against v50, 12-fin mission and calibration gates,
-       24-fin gates where two sit in series, 28 devices
+       v50, 11 vcal_dn against v50, 28 devices
    * - rx_slicer
      - inp inn thp thn clk q qb vdd vss
-     - double-tail latch: an 18-fin data pair and a 76-fin threshold pair on
-       their own tails integrate on 10 fF, a latch with 32-fin inputs and its
-       own tail on the inverted clock, local two-inverter clock buffer, SR
-       latch, G of 4.4 without mismatch, 35 devices
+     - StrongARM with a 2-fin data pair and a 7-fin threshold pair on one
+       tail (G of 3.5 by design), direct-drive SR latch, 25 devices
    * - clk_rx
      - pad out vdd vss
      - 40 fF coupling, self-biased inverter with 40 kohm feedback, three

@@ -177,27 +177,6 @@ First decisions read
     trip moves with its last decision by 2.4 to 4.2 mV, so every read now
     follows a decision of the slicer's own and the window is 30 mV.
 
-Calibration gates of 2 fins
-    The 18-fin data pair of the double-tail slicer kicks both slicer inputs
-    at every clock edge. Through the 2-fin calibration gates of rx_calmux
-    the inputs recovered at another common mode than through the mission
-    path, and a mismatch bench run at tt left trimmed offsets up to
-    12.4 mV. With 12-fin calibration gates the worst of the 48 slicers was
-    3.7 to 4.4 mV with mission gates of 6 to 18 fins.
-
-Kickback on the termination steps
-    The lane at tt then missed lane_threshold_error, 8.0 mV against 6.6.
-    The segments' slicer inputs sat 5.0 to 5.3 mV below the model at every
-    clock edge, because the front run used the calibration slicer's
-    termination codes (19/16) and the segments those that the sequencer
-    trained (13/13), and the model's mid level does not move with the
-    termination codes. The codes differed because the termination steps
-    reach inp through two 2-fin gates in series (vcal, then pick), which
-    recovered from the kickback far more slowly than the 12-fin path from
-    v50. The Nup, Ndn and Npick gates are now 24 fins, so the two in series
-    recover like one 12-fin gate, and the calibration pre-run of the lane's
-    seed at tt gave 14/15, as the first slicer did.
-
 4. Open items
 =============
 

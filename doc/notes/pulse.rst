@@ -26,19 +26,14 @@ trace's delay, and the pulse then takes 14 cursors from two UI before its
 peak, zero before them. The pulse and mid level are the linear least-squares
 fit of each of the 32 offsets in a UI, and the compression is a table
 through the mean waveform sample of each of 17 bins of equal count along that
-fit's prediction. Each offset is fitted on the cursors other than the
-pre-cursor, main cursor and first post-cursor and on a table of the 64
-triples of symbols at those three cursors, and every triple must be present.
-The table is then projected onto the three cursors and the mid level with
-each triple weighted alike, which is the linear part that uniform random
-symbols see. Where the CTLE clips, neighbouring bins can fall by a
+fit's prediction. Where the CTLE clips, neighbouring bins can fall by a
 fraction of a mV, and a fall within three standard errors pools the two bins.
 A larger fall is a compression pass bent backwards. It is counted as a
 rejected pass, and the link is then kept linear with a straight table.
 
 The fit start is chosen by residue alone. Candidates are 8 symbols apart from
-the first symbol with a whole history, each leaving at least the fitted
-count of symbols (2,048 in the blocks bench), and the earliest is kept whose output-domain residue is within 2% of
+the first symbol with a whole history, each leaving at least 1,024 fitted
+symbols, and the earliest is kept whose output-domain residue is within 2% of
 every later candidate's. A residue that still falls at the last candidate
 raises, since the run has then not settled. The fitted rows are then split at
 their middle and each half is fitted on its own, so that the margins of the
@@ -235,23 +230,3 @@ runs of a trace took about 835 s each, and the fit gave noise-free eyes of
 44.2 and 45.4 mV (long and short, halves 42.8 and 44.7, 45.7 and 43.9 mV)
 against 44.2 and 45.5 mV from one run (run of ``blocks.pulse_run`` at tt on
 commit c5a1159, schematic). The pulse bench keeps one run a trace.
-
-Halves apart with the quieter slicer
-------------------------------------
-
-With the double-tail slicer's noise of about 3 mV instead of 13 mV, the
-margins of the halves must agree within about 0.3 mV of vertical eye, and
-the blocks bench at tt gave 0.035 UI against 0.02. The halves' cursors
-differed by up to 1.3 mV against a standard error of 0.13 to 0.19 mV. A
-table of the three symbols around the peak explained 69 to 88% of the fit's
-residue: the CTLE's response depends on the transition, and each stretch of
-the stream projects that part onto the linear cursors with its own mix of
-triples. The fit now takes the triples as a table and projects it over a
-full factorial, and the halves at tt came 0.015 UI apart. At ff_cold they
-still came 0.021 UI apart, from the pre-cursor's last quarter UI, and tables
-of pairs beyond the triple, a triple centred on the largest cursor of each
-offset, a cubic interpolation of the waveform, a 1 ps step and a later fit
-start each left that difference within 0.05 mV. With 2,048 fitted symbols
-(two runs of 1,064) the halves at ff_cold came 0.015 UI apart (blocks bench
-at ff_cold on commit 475749f with the larger count, schematic), and the
-bench now fits 2,048.

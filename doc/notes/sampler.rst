@@ -4,43 +4,26 @@ Sampler: rx_slicer and rx_demux
 1. Design
 ---------
 
-rx_slicer is a double-tail latch, the StrongARM's two-stage form. The
-first stage integrates. The data pair (18 fins) and the threshold pair
-(76 fins) each have their own clocked tail (18 and 76 fins), so both run at
-the same current density and the threshold gain G follows the fin ratio,
-4.38 to 4.46 over the corners. Their drains x1 and x2 are precharged to vdd
-by 24-fin pmos devices and carry 10 fF each, so the pairs integrate for
-about 20 ps before the second stage takes over. The second stage is a
-cross-coupled latch with its own pmos tail on the inverted clock. Its
-inputs (32 fins, gates on x1 and x2) hold the latch nodes o1 and o2 at
-ground until their integrator node has fallen, so the latch starts from the
-integrated difference and its own noise is divided by the integrator's
-gain. Both pairs are slvt because their gates sit at vdd/2 (0.33 V at
-ss_hot). Mismatch parameters dvt_inp, dvt_inn, dvt_thp and dvt_thn are set
-as delvtrand on the four input devices. A positive value strengthens its
-device.
-
-A local buffer of two inverters makes the inverted clock clkb, which turns
-on the latch tail, and the integrator clock clkd one gate later. The
-slicer's clock pin sees 20 fins, the 94 fins of tail and 48 of precharge
-being driven by the second inverter.
+rx_slicer is an nmos StrongARM latch. The data pair (2 fins) and the
+threshold pair (7 fins) each have their own clocked tail (2 and 7 fins), so
+both run at the same current density and the threshold gain G is set by the
+fin ratio. It comes out at 3.8 to 4.1 over the corners. Both pairs are slvt
+because their gates sit at vdd/2 (0.33 V at ss_hot), where lvt devices carry
+half the current per fin. Mismatch parameters dvt_inp, dvt_inn, dvt_thp and
+dvt_thn are set as delvtrand on the four input devices. A positive value
+strengthens its device.
 
 With one shared tail, a shift of the mean threshold voltage of one pair
 moved current from the other pair, and G changed by about 0.75% for each mV
 of difference between the two pairs' mean shifts. With a tail for each pair
 the shift moves that pair's own tail node instead, which degenerates it.
 
-Each latch node drives one inverter that switches near mid-supply (a1, a2)
+Each latch node (a1, a2) drives one inverter with a low switching threshold
 and nothing else, so its load at the start of an evaluation is the same
-whatever the last decision was. A second inverter follows each of them
-(b1, b2). q rises through its set pmos one inverter after o1 rises and
-falls through b2 two inverters after o2 rises, and a weak rvt keeper holds
-q and qb through the precharge phase.
-
-The slicer samples its input some time after its clock edge: one clock
-buffer and about half the integration later. The model places each
-decision at the clock edge plus this sampling delay, which the slicer
-bench measures at each corner (section 2).
+whatever the last decision was. A second inverter follows each of them. The
+set-reset latch is driven from these buffers only. q rises two inverters
+after a1 falls and falls one inverter after a2 falls, and a weak rvt keeper
+holds q and qb through the precharge phase.
 
 The threshold pair compares vth from rx_thsel with v50. vth is held on
 200 fF behind the selector trees and the fine string of 6 kohm units. The
@@ -103,24 +86,15 @@ demux flops have no DC path, so the deck sets a 3 Gohm shunt on every node.
 It moves thp - thn by about 0.3 mV, which the bench reads from the
 waveforms like any other threshold.
 
-Four runs are made at each corner. Two ramps of the data, up and back over
-+-5 mV in 24 clock periods each way, sit at codes 124 and 132, where the
-selector's source resistance equals that of the reference feed. Each ramp
-is centred on 4.5 times the nominal threshold, so G from about 3.2 to 5.8
-crosses it. The trip point after a previous 0 lies between the highest data
-decided 0 and the lowest decided 1 among the cycles that follow a 0, and
-likewise after a 1. The data is referred to the run's mean thp - thn
-through G, so a slow drift of the threshold does not read as memory. The
-third run alternates the data +-1 mV about the trip at code 132 and gives
-the regeneration, the kickback and the power. In the fourth, at code 128,
-the data changes sign once a cycle by 20 mV, each change 1 ps later after
-its clock edge than the last, from -2 to 49 ps. A decision that follows its
-change had the change before the sampling instant, and the instant lies
-between the latest change followed and the earliest not followed. Rising
-and falling changes are taken apart, because the slicer's offset moves
-them apart, and their mean is the sampling delay. A run that stops on too
-small a time step with the deck's 2 ps largest step is run again at 1 ps.
-The figures are defined in the table below.
+Three runs are made at each corner. Two ramps of the data, up and back over
++-2.5 mV in 12 clock periods each way, sit at codes 124 and 132, where the
+selector's source resistance equals that of the reference feed. The trip
+point after a previous 0 lies between the highest data decided 0 and the
+lowest decided 1 among the cycles that follow a 0, and likewise after a 1.
+The data is referred to the run's mean thp - thn through G, so a slow drift
+of the threshold does not read as memory. The third run alternates the data
++-1 mV about the trip at code 132 and gives the regeneration, the kickback
+and the power. The figures are defined in the table below.
 
 ========================== ==================================================
 Figure                     Definition
@@ -137,59 +111,44 @@ slicer_kickback_mv         G times the peak of thp - thn about its value at
                            the clock edge, within the evaluation phase
 slicer_kickback_residue_mv G times the change of thp - thn from one edge to
                            the next, less the run's mean drift
-slicer_sampling_delay_ps   mean of the rising and falling changes' sampling
-                           instants after the clock edge, 2 ps resolution
-slicer_power_uw            slicer supply, with its set-reset latch and
-                           clock buffer
+slicer_power_uw            slicer supply, with its set-reset latch
 dac_power_uw               ladder, one selector and one calmux decoder
-cpu_seconds                CPU of the four ngspice runs
+cpu_seconds                CPU of the three ngspice runs
 ========================== ==================================================
 
 3. Results
 ----------
 
-The slicer figures below come from ``python -m mocpamrx.slicer CORNER`` on
-commit 05b5d89 with no mismatch (schematic). The memory limit is 1 mV.
-Each trip is known to within half a ramp step, so the memory lies within
-one step of its figure, under 0.9 mV at every corner.
+The slicer figures below come from ``python -m mocpamrx.slicer CORNER`` with
+no mismatch. The memory limit is 1 mV and the regeneration limit 45 ps at
+ss_hot. Each trip is known to within half a ramp step, so the memory lies
+within one step of its figure, under 0.85 mV at every corner.
 
-============================= ======= ======= =======
-Figure                        tt      ss_hot  ff_cold
-============================= ======= ======= =======
-slicer_memory_mv              0.34    0.31    0.22
-slicer_memory_step_mv         0.49    0.47    0.54
-slicer_offset_mv              -0.04   0.16    0.17
-slicer_g                      4.41    4.38    4.46
-slicer_regen_ps               42.7    62.8    31.4
-slicer_sampling_delay_ps      20.3    27.2    13.9
-slicer_kickback_mv            0.20    0.13    0.29
-slicer_kickback_residue_mv    0.015   0.018   0.044
-slicer_power_uw               186     206     229
-dac_power_uw                  123     92      169
-cpu_seconds                   41      45      71
-============================= ======= ======= =======
+========================== ======= ======= =======
+Figure                     tt      ss_hot  ff_cold
+========================== ======= ======= =======
+slicer_memory_mv           0.41    0.05    0.03
+slicer_memory_step_mv      0.42    0.42    0.43
+slicer_offset_mv           0.08    0.05    0.12
+slicer_g                   3.98    4.06    3.80
+slicer_regen_ps            29.4    43.4    20.9
+slicer_kickback_mv         0.18    0.12    0.27
+slicer_kickback_residue_mv 0.002   0.001   0.004
+slicer_power_uw            15.7    17.4    17.2
+dac_power_uw               123     92      169
+cpu_seconds                70      77      68
+========================== ======= ======= =======
 
-Six slicers draw 1.11 mW at tt and 1.38 mW at ff_cold against the 1.5 mW
-budget. The ladder with one selector draws 0.12 mW, and each further
-selector adds only its fine string's current (under 0.1 uA), against
-0.3 mW for the ladder and selectors. At ff_cold every run took the 1 ps
-retry.
+Six slicers draw 0.09 mW at tt against the 1.5 mW budget. The ladder with
+one selector draws 0.12 mW, and each further selector adds only its fine
+string's current (under 0.1 uA), against 0.3 mW for the ladder and
+selectors.
 
-The regeneration figure runs to q at vdd/2. In a ss_hot run of the bench's
-regeneration deck with the internal nodes written out, the latch nodes
-parted past vdd/2 49 ps after the clock edge, clkd having risen at 18 ps
-and the integrator nodes reached 0.2 V at 39 ps, and q followed at 60 to
-63 ps through the output inverters. The evaluate phase less 8 ps of
-untrimmed duty error is 54.5 ps.
-
-The noise of this slicer is in the slicer noise notes, section 3.
-
-G with mismatch of the first lane's StrongARM slicer (2 and 7 fins) was
-read by ``slicer.mismatch_gain`` at tt on the six slicer seeds of the
-lane's mismatch values, with the trips found to about 0.7 mV, so each G to
-about 5%. The table below gives G for its shared tail (with 10 kohm string
-units and a 30 kohm reference feed) and for a tail for each pair, the form
-that the double-tail slicer keeps.
+G with mismatch was read by ``slicer.mismatch_gain`` at tt on the six
+slicer seeds of the lane's mismatch values, with the trips found to about
+0.7 mV, so each G to about 5%. The table below gives G for the shared tail
+of the first design (with 10 kohm string units and a 30 kohm reference feed)
+and for the design above, with a tail for each pair.
 
 ========== ============= ============= =============
 Seed       offset (mV)   shared tail   own tails
@@ -237,7 +196,7 @@ deck was run again on this revision with the same figures), -6.4 to
 the real load is therefore 23.9, 23.1 and 18.0 ps at tt, ss_hot and
 ff_cold, against the 10 ps that the demux needs.
 
-The slicer has 35 transistors and the demux 102.
+The slicer has 30 transistors and the demux 102.
 
 4. Design failures
 ------------------
@@ -296,40 +255,6 @@ G under mismatch
     whatever its size. Each pair now has its own tail, which gives 3.83 to
     5.58 on the same seeds (section 3).
 
-Integrator nodes left short of vdd
-    With 8-fin precharge devices the integrator nodes of the double-tail
-    slicer rose only to 0.635 and 0.630 V of 0.7 V at tt by the next clock
-    edge, the node of the last decision's side the lower, and the trip
-    point moved by 3.7 mV against the last decision. 24-fin devices bring
-    both within 1 mV of vdd, and the memory fell to 0.34 mV.
-
-Slow output inverter
-    The first inverters on o1 and o2 had a 1-fin lvt pull-down, chosen to
-    switch late. At ss_hot a1 then fell 14 ps after o1 crossed mid-supply,
-    and q came 82 ps after the clock edge. They are now 3-fin slvt
-    inverters, which switch near mid-supply, well above the latch nodes'
-    common-mode rise, and the set pmos takes a1 directly. q now comes at
-    63 ps.
-
-Decisions read at the clock edge
-    The double-tail slicer decides 17 to 27 ps after its clock edge. With
-    the model sampling at the clock edge, a first lane run at tt missed 27
-    of 512 symbols, each read one level nearer the middle on a symbol that
-    differed from both neighbours. The slicer bench now measures the
-    sampling delay, and the blocks, lane and short benches add it to the
-    model's sampling instants.
-
-Ramp beyond the trip point
-    The ramps of +-2.5 mV about 4 times the nominal threshold missed the
-    double-tail slicer's trip at code 124 (G about 4.4 with the threshold
-    pair's own offset). They now span +-5 mV about 4.5 times the threshold
-    in twice the cycles, so the step is unchanged.
-
-Time step at ff_cold
-    At ff_cold every run of the slicer deck stopped on too small a time
-    step at the bench's clock input 118 ps into the run, with a 2 ps
-    largest step. The same decks ran at 1 ps, which is now the retry.
-
 Instance names
     ngspice reads an instance name starting with P as a coupled line, so
     every transistor name starts with N.
@@ -348,22 +273,20 @@ clk2 retiming aperture
 5. Open items
 -------------
 
-q follows the clock edge by 62.8 ps at ss_hot without mismatch, against
-the 54.5 ps of the evaluate phase less the untrimmed duty error. The latch
-nodes part within 49 ps, and the bench does not measure whether a decision
-survives an evaluate phase shortened by 8 ps.
+The regeneration from 1 mV is 43.4 ps at ss_hot against 45 ps, measured
+without mismatch. q rises through three gates (buffer, inverter and set
+pmos), one more than before the memory was removed, and the rising edge is
+the slower one.
 
-G without mismatch is 4.38 to 4.46, and with mismatch the seeded slicers
-reach higher values where the threshold pair cancels a large offset. A
-larger G widens the DAC range at the data input but also the referred LSB,
-which the threshold-error row counts at half an LSB for G up to 4.
-
-The slicer's noise is 3.2 mV rms at tt and 3.6 mV at ss_hot against the
-1.5 mV target (slicer noise notes, section 3).
+G without mismatch is 4.06 at ss_hot, just above the 3 to 4 of the plan,
+and the seeded slicers reach 5.58 where the threshold pair cancels a large
+offset. A larger G widens the DAC range at the data input but also the
+referred LSB (4.6 mV at G = 5.58), which the threshold-error row counts at
+half an LSB for G up to 4. G with mismatch was read at tt only.
 
 Each 200 fF hold carries kT/C noise of 0.14 mV rms at room temperature,
-0.2 mV differential across the two threshold gates, or about 0.9 mV rms at
-the data input for G = 4.4. It lies below about 40 MHz, and the input noise
+0.2 mV differential across the two threshold gates, or about 0.8 mV rms at
+the data input for G = 4. It lies below about 40 MHz, and the input noise
 of the model does not include it.
 
 Under uic the device charges of the selector trees start from zero, and in

@@ -19,18 +19,16 @@ only noise in a run is the set of currents that mocpamrx/slicer_noise.py
 writes for it.
 
 Channel noise is injected as a current between the drain and the source of
-15 devices, which form the three groups below. The output buffers, the
+14 devices, which form the three groups below. The output buffers, the
 set-reset latch and its keepers switch only after the latch has decided,
-so they carry no source. The clock buffer's noise moves the sampling
-instant and belongs to the clock's jitter.
+so they carry no source.
 
 ============ ==================================================
 Group        Devices
 ============ ==================================================
 data         Ninp, Ninn, Ntaild
 threshold    Nthp, Nthn, Ntailt
-latch        Nlati1, Nlati2, Ntaill, Nlatn1, Nlatn2, Nlatp1, Nlatp2,
-             Npre1, Npre2
+latch        Nlatn1, Nlatn2, Nlatp1, Nlatp2, Npre1 to Npre4
 ============ ==================================================
 
 The density of each source follows its device over the clock period.
@@ -69,10 +67,10 @@ decisions, as listed below.
 ========== =========== ================= =====
 Run        Decisions   Expected (mV)     Seed
 ========== =========== ================= =====
-total      384         3.5               101
-data       192         1.0               202
-threshold  192         2.0               303
-latch      192         3.0               404
+total      384         11.0              101
+data       192         4.0               202
+threshold  192         8.5               303
+latch      192         7.5               404
 ========== =========== ================= =====
 
 The groups are independent, so their powers must add up to the total's.
@@ -108,31 +106,38 @@ slicer_noise_cpu_seconds        CPU of every ngspice run of the figure
 2. Results
 ----------
 
-The figures below come from the blocks bench at tt (``signoff sim``, on
-commit 05b5d89) and from ``python -m mocpamrx.slicer_noise ss_hot`` on the
-same slicer, schematic. ff_cold was not run.
+The figures below come from a run of the slicer noise deck at tt and at
+ss_hot (``slicer_noise.measure`` with two runs at a time, on a shared
+machine). ff_cold was not run.
 
 =============================== ============== ==============
 Figure                          tt             ss_hot
 =============================== ============== ==============
-slicer_noise_mv                 3.15 +- 0.25   3.59 +- 0.28
-slicer_noise_data_mv            0.94 +- 0.11   0.99 +- 0.11
-slicer_noise_threshold_mv       2.19 +- 0.25   1.76 +- 0.20
-slicer_noise_latch_mv           2.42 +- 0.27   2.91 +- 0.33
-slicer_noise_parts_mv           3.40           3.54
-slicer_noise_parts_z            0.69           -0.13
+slicer_noise_mv                 12.9 +- 1.0    15.8 +- 1.4
+slicer_noise_data_mv            4.0 +- 0.4     5.6 +- 0.7
+slicer_noise_threshold_mv       7.2 +- 0.8     9.8 +- 1.1
+slicer_noise_latch_mv           6.1 +- 0.7     9.7 +- 1.1
+slicer_noise_parts_mv           10.2           14.9
+slicer_noise_parts_z            -2.0           -0.5
 slicer_noise_decisions          384            384
-slicer_noise_offset_mv          -0.06          0.33
-slicer_noise_gm_data_us         1341           894
-slicer_noise_gamma_data         0.77           0.73
-slicer_noise_cpu_seconds        48             44
+slicer_noise_offset_mv          0.7            1.5
+slicer_noise_gm_data_us         138            89
+slicer_noise_gamma_data         0.79           0.74
+slicer_noise_cpu_seconds        170            154
 =============================== ============== ==============
 
-The slicer is still above its noise target of 1.5 mV at ss_hot. The latch
-group, with the precharge of the integrator nodes, is now the largest
-part, then the threshold pair. The first slicer, a StrongARM of 2 and
-7 fins, gave 12.9 +- 1.0 mV at tt and 15.8 +- 1.4 mV at ss_hot in the same
-deck (CI run of commit 87fab9c).
+An earlier run at tt with 480 decisions in the total and 320 in each group
+(and expected values of 10, 4, 8 and 5 mV) gave 10.6 +- 0.75 mV in total,
+3.6 +- 0.3 mV for the data group, 7.9 +- 0.7 mV for the threshold group and
+7.2 +- 0.7 mV for the latch group, 11.3 mV for the parts together. The two
+totals at tt differ by 1.8 of their combined standard errors.
+
+The slicer is far above its noise target of 1.5 mV at ss_hot. The
+threshold pair and the latch with its precharge are the largest parts, and
+the data pair is the smallest, in line with the threshold pair carrying
+7/9 of the input current without signal. The latch group's share shows
+that the precharge's reset noise and the latch's own noise matter as much
+as the threshold pair.
 
 3. Design comparison
 --------------------
@@ -175,14 +180,44 @@ each slicer was not built. By a hand estimate, with the threshold pair's
 current in its load it leaves no headroom for a gain above about 1.5 at
 0.665 V, and it would draw static current in six slicers.
 
-The double-tail slicer is now rx_slicer (Sampler: rx_slicer and rx_demux,
-section 1). Its last row in the table above was measured with 72 fins in
-the threshold pair and 8-fin precharge devices. In the product the
-threshold pair has 76 fins and the precharge 24, which removed 3.7 mV of
-decision memory, and its noise is in section 2. The 18-fin data pair kicks
-both slicer inputs at every edge, so rx_calmux has 12-fin mission and
-calibration gates and 24-fin gates where two sit in series (Mismatch bench
-notes). The margins that it gives are in the datasheet.
+The double-tail candidate is kept on the branch slicer2 (commit 5792d80)
+and is not in the lane. The runs below were made on that branch, one bench
+at one corner each (``signoff sim``, schematic).
+
+- Blocks bench at ss_hot, 18-fin mission gates: slicer noise 3.72 +- 0.30
+  mV (data pair 0.96, threshold pair 1.89, latch 2.96), G of 4.35 without
+  mismatch, decision memory 0.32 mV, regeneration from 1 mV 58.3 ps to q,
+  213 uW a slicer, front-end noise 1.26 mV and margin_halves 0.0053 UI.
+  The margins were -2.74 UI (long trace) and -0.75 UI (short trace), the
+  worst slicer's BER at the trained codes 1e-4.2 and 1e-5.2, against -3.65
+  and -2.75 UI and 1e-0.9 and 1e-0.8 with the StrongARM in the CI run of
+  commit 87fab9c. Most of the long trace's margin is the training's
+  repeatability over seeds (61 ps), which stands outside the bathtub. Its
+  reach alone is -20 ps.
+- The slicer decides 17.7 ps after its clock edge at tt, 26.0 ps at ss_hot
+  and 12.2 ps at ff_cold, one clock buffer and half its integration later.
+  With the model sampling at the clock edge, the first lane run at tt
+  missed 27 of 512 symbols, each read one level nearer the middle on a
+  symbol that differed from both neighbours. On the branch a step sweep on
+  the slicer bench measures that delay, and the lane and short benches add
+  it to their delay tables. The lane at tt then carried PRBS15 with no
+  error.
+- The 18-fin data pair kicks both slicer inputs at every edge. Through the
+  2-fin calibration gates the inputs recovered at another common mode than
+  through the mission path, and the mismatch bench at tt left trimmed
+  offsets up to 12.4 mV. With 12-fin calibration gates the worst of the
+  48 slicers was 3.7, 4.0 and 4.4 mV with mission gates of 6, 12 and 18
+  fins, and the smallest G 3.77, 3.69 and 3.69.
+- The lane at tt (12-fin mission gates) met every row but its CPU and its
+  threshold error: 8.6 mV against the 6.6 mV row. The lower slicer of clk0
+  and the middle slicer of clk180 trained 8.6 and 8.0 mV above their
+  transistor eye centres, the other four within 4.3 mV of theirs. In that
+  run the transistor eye centres of the clk0 slicers sat 6.4, 7.6 and 4.7
+  mV (lower, middle and upper eye) below the model's, read from the
+  segments' waveforms and the model case of the same run, so the waveform
+  that the model fits from the front run and the one that the segments
+  carry differ by about 6 mV at the slicer input. Where that offset comes
+  from is not found, so the candidate is not merged.
 
 4. Checks
 ---------

@@ -2,7 +2,7 @@
 
 mocpamrx is a 32 Gb/s single-ended PAM4 die-to-die lane at transistor level on
 ASAP7: 16 GBd on one package trace, an 8 GHz clock forwarded on a second trace,
-half-rate sampling. Three double-tail slicers on each clock phase compare the
+half-rate sampling. Three StrongARM slicers on each clock phase compare the
 equalised signal with thresholds from a resistor-ladder DAC, and each slicer's
 offset is cancelled on that same DAC. A training sequencer in SystemVerilog
 finds every code, and a statistical-eye model in Python closes its loops in
