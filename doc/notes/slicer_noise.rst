@@ -180,44 +180,72 @@ each slicer was not built. By a hand estimate, with the threshold pair's
 current in its load it leaves no headroom for a gain above about 1.5 at
 0.665 V, and it would draw static current in six slicers.
 
-The double-tail candidate is kept on the branch slicer2 (commit 5792d80)
-and is not in the lane. The runs below were made on that branch, one bench
-at one corner each (``signoff sim``, schematic).
+The first double-tail candidate is not in the repository. A second one
+was built in the lane in commits b9610a1 to c6f8030 and taken out again in
+commit a7256b2, so the lane runs on the StrongARM above. Its slicer had an
+18-fin data pair and a 76-fin threshold pair on their own tails, 10 fF on
+each integrator node, 24-fin precharge devices, a latch with 32-fin inputs
+and a 16-fin tail on the inverted clock, and a local buffer of two
+inverters. rx_calmux had 12-fin mission and calibration gates and 24-fin
+gates where two sit in series. The lane, short and blocks benches placed
+each decision at the clock edge plus the slicer's sampling delay, which the
+slicer bench measured by a sweep of data steps across the clock edge. The
+table below gives its clean-clone CI run of commit 475749f (schematic,
+model for the margins and the BER at the trained codes).
 
-- Blocks bench at ss_hot, 18-fin mission gates: slicer noise 3.72 +- 0.30
-  mV (data pair 0.96, threshold pair 1.89, latch 2.96), G of 4.35 without
-  mismatch, decision memory 0.32 mV, regeneration from 1 mV 58.3 ps to q,
-  213 uW a slicer, front-end noise 1.26 mV and margin_halves 0.0053 UI.
-  The margins were -2.74 UI (long trace) and -0.75 UI (short trace), the
-  worst slicer's BER at the trained codes 1e-4.2 and 1e-5.2, against -3.65
-  and -2.75 UI and 1e-0.9 and 1e-0.8 with the StrongARM in the CI run of
-  commit 87fab9c. Most of the long trace's margin is the training's
-  repeatability over seeds (61 ps), which stands outside the bathtub. Its
-  reach alone is -20 ps.
-- The slicer decides 17.7 ps after its clock edge at tt, 26.0 ps at ss_hot
-  and 12.2 ps at ff_cold, one clock buffer and half its integration later.
-  With the model sampling at the clock edge, the first lane run at tt
-  missed 27 of 512 symbols, each read one level nearer the middle on a
-  symbol that differed from both neighbours. On the branch a step sweep on
-  the slicer bench measures that delay, and the lane and short benches add
-  it to their delay tables. The lane at tt then carried PRBS15 with no
-  error.
-- The 18-fin data pair kicks both slicer inputs at every edge. Through the
-  2-fin calibration gates the inputs recovered at another common mode than
-  through the mission path, and the mismatch bench at tt left trimmed
-  offsets up to 12.4 mV. With 12-fin calibration gates the worst of the
-  48 slicers was 3.7, 4.0 and 4.4 mV with mission gates of 6, 12 and 18
-  fins, and the smallest G 3.77, 3.69 and 3.69.
-- The lane at tt (12-fin mission gates) met every row but its CPU and its
-  threshold error: 8.6 mV against the 6.6 mV row. The lower slicer of clk0
-  and the middle slicer of clk180 trained 8.6 and 8.0 mV above their
-  transistor eye centres, the other four within 4.3 mV of theirs. In that
-  run the transistor eye centres of the clk0 slicers sat 6.4, 7.6 and 4.7
-  mV (lower, middle and upper eye) below the model's, read from the
-  segments' waveforms and the model case of the same run, so the waveform
-  that the model fits from the front run and the one that the segments
-  carry differ by about 6 mV at the slicer input. Where that offset comes
-  from is not found, so the candidate is not merged.
+================================= ============ ============ ============
+Figure                            tt           ss_hot       ff_cold
+================================= ============ ============ ============
+Slicer noise (mV rms)             3.15         3.59         2.95
+Front-end noise (mV rms)          1.15         1.43         0.94
+G without mismatch                4.41         4.38         4.46
+Sampling delay (ps)               20.3         27.2         13.9
+Slicer power (uW)                 186          206          229
+Long-trace margin (UI)            -0.116       -0.648       -0.555
+Long-trace BER at trained codes   1e-11.3      1e-5.8       1e-5.9
+Short-trace margin (UI)           -0.240       -0.739       -0.234
+Short-trace BER at trained codes  1e-10.1      1e-4.1       1e-9.6
+Lane symbol errors (512)          0            0            1
+Lane threshold error (mV)         5.87         7.62         6.64
+Lane eye height (mV)              40.6         23.7         29.0
+Energy (pJ/bit)                   0.342        0.298        0.404
+Trimmed offset, worst of 48 (mV)  4.03         4.00         5.22
+Smallest G with mismatch          3.69         3.64         3.70
+================================= ============ ============ ============
+
+The short trace carried its 256 symbols with no error at every corner.
+The candidate is out of the lane because it lost two rows that the
+StrongARM lane meets: lane_threshold_error at ss_hot and ff_cold, and
+prbs_corners at ff_cold, where one level-2 symbol was decided 3 by the
+upper slicer of clk180. The training's outer thresholds sat 3 to 5 mV
+inside the model's noise-free eye centres at tt and ff_cold. Step 6 of the
+training centres each outer slicer on the plateau of its count of ones,
+whose edges are quantiles of the level distributions, and the CTLE's
+compression makes level 3 narrower than level 2, so the plateau's centre
+lies below the eye's. At ss_hot the transistor middle eye's centre lay
+5.5 mV below the model's, and the referred LSB is 3.6 mV at G = 4.4
+against 3.2 mV at the StrongARM's G. Training on the low-BER eye, which
+would centre the thresholds on the eyes, is not built.
+
+The candidate's own design failures were these:
+
+- With 8-fin precharge devices the integrator nodes rose only to 0.635 and
+  0.630 V of 0.7 V by the next clock edge at tt, and the trip point moved
+  3.7 mV with the last decision. 24 fins brought the memory to 0.34 mV.
+- With a 1-fin lvt pull-down in the first output inverters, q came 82 ps
+  after the clock edge at ss_hot, and 63 ps with 3-fin slvt inverters. The
+  latch nodes parted 49 ps after the edge.
+- The slicer bench's ramps of +-2.5 mV about 4 times the nominal threshold
+  missed the trip at code 124, and were widened to +-5 mV about 4.5 times.
+- At ff_cold the slicer, calibration and mismatch decks stopped on too
+  small a time step at the bench clock input with a 2 ps largest step. They
+  ran at 1 ps, and the mismatch decks also with Gear's integration at 2 ps.
+- A triple fit in the pulse extraction (the three symbols around the peak
+  fitted as a table and projected over a full factorial) brought the
+  blocks bench's halves at tt from 0.035 to 0.015 UI, but the pulse bench's
+  halves of 128 symbols do not hold all 64 triples. With 1,024 fitted
+  symbols the halves at ff_cold came 0.021 UI apart, and with 2,048 0.015.
+- The threshold fault patch had to follow the new device lines.
 
 4. Checks
 ---------
