@@ -521,3 +521,66 @@ def test_two_runs_need_enough_rows_between_them(stream_levels):
         extract.fit_runs(runs, T0, UI, CURSORS, 1190, per_ui=PER_UI, span=8)
     with pytest.raises(ValueError, match="one run or two"):
         extract.fit_runs(runs + runs[:1], T0, UI, CURSORS, 600, per_ui=PER_UI, span=8)
+
+
+# ---------------------------------------------------------------------------
+# Transition-dependent response
+# ---------------------------------------------------------------------------
+
+TRIPLE = 5e-3
+
+
+def triple_wave(levels):
+    """The stream wave plus a product of the three symbols around the pulse
+    peak, which has no linear part over a full factorial of symbols."""
+    t, v = stream_wave(levels)
+    k = np.arange(LEAD + 3, levels.size)
+    product = np.prod([levels[k - LEAD - j] - 1.5 for j in (1, 2, 3)], axis=0)
+    shape = TRIPLE * np.sin(np.pi * (np.arange(PER_UI) + 0.5) / PER_UI)
+    v[12 + (k[:, None] * PER_UI + np.arange(PER_UI))] += product[:, None] * shape
+    return t, v
+
+
+def test_triple_fit_gives_back_the_pulse_on_both_halves(stream_levels):
+    t, v = triple_wave(stream_levels)
+    result = stream_fit(t, v, stream_levels, triples=True)
+    truth = true_pulse((LEAD + CURSORS) * PER_UI)
+    for pulse, mid, _ in (result.fit[0], result.halves[0][0], result.halves[1][0]):
+        assert np.abs(pulse - truth).max() < 1e-9
+        assert mid == pytest.approx(MID, abs=1e-9)
+
+    # the linear fit of the same halves takes up the product unevenly
+    start = result.figures["fit_start_symbol"]
+    split = (start + STREAM - 1) // 2
+    windows = [(start, split), (split, STREAM - 1)]
+    linear = [extract.fit_pulse(t, v, stream_levels, T0, UI, CURSORS,
+                                T0 + first * UI, T0 + last * UI, per_ui=PER_UI,
+                                lead=LEAD)[0] for first, last in windows]
+    assert np.abs(linear[0] - linear[1]).max() > 0.1e-3
+
+
+def test_triple_fit_of_a_missing_triple_raises(stream_levels):
+    # no three zero symbols in a row
+    levels = stream_levels.copy()
+    for k in range(2, levels.size):
+        if not levels[k - 2:k + 1].any():
+            levels[k] = 1
+    t, v = stream_wave(levels)
+    with pytest.raises(ValueError, match="64 symbol triples"):
+        stream_fit(t, v, levels, triples=True)
+    assert stream_fit(t, v, levels).figures["fitted_symbols"] >= FITTED
+
+
+def test_triple_fit_needs_four_cursors(stream_levels):
+    t, v = stream_wave(stream_levels)
+    rows = [(t, v, stream_levels, 10, STREAM - 2)]
+    with pytest.raises(ValueError, match="four cursors"):
+        extract._link_runs(rows, T0, UI, LEAD, 3, PER_UI, triples=True)
+
+
+def test_linear_fit_takes_up_the_product(stream_levels):
+    # the default fit stays linear, so its halves differ on the same wave
+    t, v = triple_wave(stream_levels)
+    result = stream_fit(t, v, stream_levels)
+    first, second = (half[0][0] for half in result.halves)
+    assert np.abs(first - second).max() > 0.1e-3

@@ -4,7 +4,8 @@ cal: calibration slicer on the termination replicas
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- includes
-* cal.inc holds the DAC code, the mux select and the trim codes of the run
+* cal.inc holds the DAC code, the mux select, the trim codes and the largest
+* time step of the run
 .include header.spice
 .include cells.spice
 .include mismatch.inc
@@ -66,7 +67,7 @@ Cw_dn    vcal_dn  0  {0.15f*wire_scale*cspread}
 * operating point goes straight to gmin stepping.
 .option noopiter
 .control
-tran 2p 310p 0 2p
+tran 2p 310p 0 $&maxstep
 echo run_done
 .endc
 .end
