@@ -24,12 +24,10 @@ PULSE_VECTOR  = "v(inp0,inn0)"
 PULSE_T0      = lane.PERIOD
 
 # The halves of 512 fitted symbols gave short-trace margins up to 0.3 UI
-# apart at tt, and those of 1,024 agreed within 0.01 UI. With the
-# double-tail slicer's lower noise the halves of 1,024 came 0.021 UI apart
-# at ff_cold, and those of 2,048 within 0.016. The symbols are sent as two
-# runs a trace side by side, which halves the bench's wall time and gives
-# the two halves.
-PULSE_FITTED  = 2048
+# apart at tt, and those of 1,024 agreed within 0.01 UI. The 1,024 symbols
+# are sent as two runs a trace side by side, which halves the bench's wall
+# time and gives the two halves.
+PULSE_FITTED  = 1024
 PULSE_RUNS    = 2
 PULSE_LEAD    = 40          # symbols before the last fit start
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
@@ -42,8 +40,7 @@ PRINTED = {
              "cal_offset_timeout", "cal_runs"),
     "dac": ("dac_low_pct", "dac_high_pct", "dac_min_step_lsb", "dac_lsb_pct"),
     "slicer": ("slicer_memory_mv", "slicer_kickback_mv", "slicer_kickback_residue_mv",
-               "slicer_g", "slicer_regen_ps", "slicer_power_uw",
-               "slicer_sampling_delay_ps"),
+               "slicer_g", "slicer_regen_ps", "slicer_power_uw"),
     "ctle": ("ctle_gain", "ctle_peak_ghz", "ctle_cm_error_mv", "ctle_power_mw",
              "ctle_dac_slack_mv", "clk_rx_duty_error_ps"),
     "delay": ("delay_step_ps", "delay_step_rise_ps", "delay_step_fall_ps",
@@ -156,7 +153,7 @@ def pulse_run(ctx, term_codes, fitted=PULSE_FITTED, runs=PULSE_RUNS):
         streams = [done[trace, index][0] for index in range(runs)]
         try:
             fit = extract.fit_runs(streams, PULSE_T0, lane.UI, lane.PULSE_CURSORS, fitted,
-                                   span=lane.SPAN_CURSORS, triples=True)
+                                   span=lane.SPAN_CURSORS)
         except ValueError as exc:
             raise SpiceError(f"pulse_{trace}: {exc}") from exc
         fit.figures["analysis_seconds"] = sum(done[trace, index][1] for index in range(runs))
@@ -169,9 +166,12 @@ def pulse_run(ctx, term_codes, fitted=PULSE_FITTED, runs=PULSE_RUNS):
 # ---------------------------------------------------------------------------
 
 # The blocks bench has no mismatch and no trip runs, so each slicer's table
-# is the DAC voltage against v50 through the G that its slicer run measured.
-def design_thresholds(dac_table, vdd, gain):
-    return np.tile(gain * (np.asarray(dac_table) - vdd / 2), (6, 1))
+# is the DAC voltage against v50 through the design ratio G of its pairs.
+G_DESIGN = 3.5
+
+
+def design_thresholds(dac_table, vdd):
+    return np.tile(G_DESIGN * (np.asarray(dac_table) - vdd / 2), (6, 1))
 
 
 # The RTL trains on each trace's model once a seed of its noise draws; the
@@ -275,18 +275,15 @@ def main():
     results["dac"], results["delay"], results["term"] = figures_dac, figures_delay, term
 
     # model cases and margins; clk180 rises on the line's falling edge, which
-    # enters half a period after the rising one, and each slicer samples its
-    # input its own sampling delay after its clock edge
-    sampling = results["slicer"]["slicer_sampling_delay_ps"] * 1e-12
-    instants = np.mod(line + np.array([0.0, lane.UI]) + sampling, lane.PERIOD)
+    # enters half a period after the rising one
+    instants = np.mod(line + np.array([0.0, lane.UI]), lane.PERIOD)
     # Without the lane's anchors the skew is estimated from the line's own
     # delay at mid-code, with the receiver and phase splitter less the CTLE.
     skew = line[lane.Codes().delay, 0] + lane.CLOCK_OVERHEAD
     slicer_v = results["slicer_noise"]["slicer_noise_mv"] * 1e-3
     noise = math.hypot(front.front_noise_v_rms, slicer_v)
-    thresholds = design_thresholds(dac_table, ctx.vdd, results["slicer"]["slicer_g"])
-    out = margins(ctx, pulses, instants, thresholds, (tables.up_ohm, tables.dn_ohm),
-                  noise, skew)
+    out = margins(ctx, pulses, instants, design_thresholds(dac_table, ctx.vdd),
+                  (tables.up_ohm, tables.dn_ohm), noise, skew)
     out["clock_data_skew_ps"] = skew * 1e12
 
     for name, keys in PRINTED.items():

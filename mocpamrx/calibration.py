@@ -11,10 +11,6 @@ MID_CODE   = 128
 DAC_CODES  = 256
 TRIM_CODES = 32
 
-# At ff_cold a calibration deck stopped on too small a time step at the
-# bench's clock input with a 2 ps largest step, and ran at 1 ps.
-STEPS      = (2e-12, 1e-12)
-
 # rx_calmux selects
 MISSION, V50, VCAL_UP, VCAL_DN = 0, 1, 2, 3
 
@@ -116,11 +112,10 @@ class Slicer:
 
     def run(self, code, select, up, down):
         name = f"sel{select}_code{code:03d}_up{up:02d}_dn{down:02d}"
-        found, _ = deck.run_stepped(CAL_DECK, self.folder / name,
-                                    {"mismatch.inc": self.mismatch_text,
-                                     "cal.inc": cal_include(code, select, up, down,
-                                                            self.vdd)},
-                                    "cal.inc", STEPS, timeout=60 * 60, shared=True)
+        found = deck.run(CAL_DECK, self.folder / name,
+                         {"mismatch.inc": self.mismatch_text,
+                          "cal.inc": cal_include(code, select, up, down, self.vdd)},
+                         timeout=60 * 60, shared=True)
         self.runs += 1
         for key in ("q", "inp", "inn"):
             if key not in found:

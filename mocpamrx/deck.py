@@ -75,23 +75,6 @@ def run(deck, folder, includes, timeout=60 * 60, part=None, shared=False):
     return checked_run(deck, folder, timeout, part or deck.stem)
 
 
-def run_stepped(deck, folder, includes, name, steps, **options):
-    """run() with each largest step of steps in turn, appended to the
-    include name as the parameter maxstep that the deck's tran line reads;
-    a run that stops is repeated in folder_retryN at the next step, and the
-    last failure is raised. Returns (measures, folder of the run)."""
-    folder, text = Path(folder), includes[name]
-    for number, step in enumerate(steps):
-        attempt = folder if number == 0 else folder.with_name(f"{folder.name}_retry{number}")
-        try:
-            found = run(deck, attempt, {**includes, name: f"{text}\n.csparam maxstep={step}"},
-                        **options)
-            return found, attempt
-        except SpiceError:
-            if number == len(steps) - 1:
-                raise
-
-
 def checked_run(deck, folder, timeout, part):
     returncode, text = ngspice(deck, folder, timeout, part)
     (folder / "ngspice.log").write_text(text)

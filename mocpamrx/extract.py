@@ -248,63 +248,15 @@ def _link(t, v, levels, t0, ui, lead, cursors, first, last, per_ui):
     return _link_runs([(t, v, levels, first, last)], t0, ui, lead, cursors, per_ui)
 
 
-def _linear(design, measured):
-    """Least-squares cursors and mid of each offset, and the largest
-    standard error of a cursor."""
-    rows, columns = design.shape
-    solution, *_ = np.linalg.lstsq(design, measured, rcond=None)
-    variance = np.sum((measured - design @ solution) ** 2, axis=0) / (rows - columns)
-    unscaled = np.diag(np.linalg.inv(design.T @ design))[:-1]
-    return solution, float(np.sqrt(unscaled.max() * variance.max()))
-
-
-def _triples(design, measured, cursors):
-    """Cursors and mid of each offset with the pre-cursor, main cursor and
-    first post-cursor fitted as a table of their 64 symbol triples, and the
-    largest standard error of a cursor.
-
-    The CTLE's response depends on the transition, and each stretch of the
-    stream projects that part onto linear cursors with its own mix of
-    triples. The table is projected over a full factorial instead, so that
-    two stretches of one link give the same cursors.
-    """
-    if cursors < 4:
-        raise ValueError(f"the triple fit needs at least four cursors, not {cursors}")
-    codes = np.rint(design[:, 1:4] + MID_LEVEL).astype(int) @ np.array([16, 4, 1])
-    missing = np.setdiff1d(np.arange(64), codes)
-    if missing.size:
-        raise ValueError(f"the fitted rows lack {missing.size} of the 64 symbol "
-                         f"triples around the pulse peak")
-    linear = [0] + list(range(4, cursors))
-    joint = np.hstack([design[:, linear], np.eye(64)[codes]])
-    beta, _, rank, _ = np.linalg.lstsq(joint, measured, rcond=None)
-    if rank < joint.shape[1]:
-        raise ValueError("the fitted rows do not fix the triple fit")
-
-    # triple table to cursors and mid
-    triples = np.indices((4, 4, 4)).reshape(3, -1).T
-    factorial = np.hstack([triples - MID_LEVEL, np.ones((64, 1))])
-    transform = np.zeros((cursors + 1, joint.shape[1]))
-    transform[linear, np.arange(len(linear))] = 1
-    transform[[1, 2, 3, cursors], len(linear):] = np.linalg.pinv(factorial)
-
-    # The stated error is the joint fit's, carried through the projection.
-    errors = measured - joint @ beta
-    variance = np.sum(errors ** 2, axis=0) / (joint.shape[0] - joint.shape[1])
-    covariance = transform @ np.linalg.inv(joint.T @ joint) @ transform.T
-    return transform @ beta, float(np.sqrt(np.diag(covariance)[:-1].max() * variance.max()))
-
-
-def _link_runs(segments, t0, ui, lead, cursors, per_ui, triples=False):
+def _link_runs(segments, t0, ui, lead, cursors, per_ui):
     """Pulse, mid, compression and figures of the rows first..last of each
     run (t, v, levels, first, last), fitted together.
 
     The pulse and mid come from the linear least-squares fit of each offset,
-    or with triples from the triple fit, which needs every triple in the
-    rows; the pulse is zero for the first lead UI. The compression is the
-    table from the linear prediction of those cursors to the waveform. A
-    table bent backwards is a rejected pass: it is counted, and the link is
-    kept linear with a straight table.
+    with the pulse zero for the first lead UI, and the compression is the
+    table from that fit's prediction to the waveform. A table bent
+    backwards is a rejected pass: it is counted, and the link is kept
+    linear with a straight table.
     """
     measured, design = [], []
     for t, v, levels, first, last in segments:
@@ -313,12 +265,13 @@ def _link_runs(segments, t0, ui, lead, cursors, per_ui, triples=False):
         measured.append(np.interp(times, t, v))
         design.append(_design(levels, first, count, cursors, lead))
     measured, design = np.vstack(measured), np.vstack(design)
-    if triples:
-        solution, stderr = _triples(design, measured, cursors)
-    else:
-        solution, stderr = _linear(design, measured)
-
+    rows = measured.shape[0]
+    solution, *_ = np.linalg.lstsq(design, measured, rcond=None)
     predicted = design @ solution
+    variance = np.sum((measured - predicted) ** 2, axis=0) / (rows - cursors - 1)
+    unscaled = np.diag(np.linalg.inv(design.T @ design))[:-1]
+    stderr = float(np.sqrt(unscaled.max() * variance.max()))
+
     rejected = 0
     try:
         curve = _curve(predicted, measured)
@@ -335,8 +288,7 @@ def _link_runs(segments, t0, ui, lead, cursors, per_ui, triples=False):
     }
 
 
-def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=24,
-               triples=False):
+def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=24):
     """Pulse response, mid level and compression of a settled PRBS stream,
     on the whole run and on each half, as a PulseFit.
 
@@ -347,10 +299,10 @@ def fit_stream(t, v, levels, t0, ui, cursors, stop, fitted, per_ui=PER_UI, span=
     last candidate raises. The halves are the rows before and after the
     middle of the fitted rows, each fitted on its own.
     """
-    return fit_runs([(t, v, levels, stop)], t0, ui, cursors, fitted, per_ui, span, triples)
+    return fit_runs([(t, v, levels, stop)], t0, ui, cursors, fitted, per_ui, span)
 
 
-def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24, triples=False):
+def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24):
     """PulseFit of one or two settled PRBS runs (t, v, levels, stop), each
     started from its operating point with its first symbol at t0, fitted
     together.
@@ -387,7 +339,7 @@ def fit_runs(runs, t0, ui, cursors, fitted, per_ui=PER_UI, span=24, triples=Fals
                          f"for {fitted} fitted symbols")
 
     def fit(parts):
-        return _link_runs(parts, t0, ui, lead, cursors, per_ui, triples)
+        return _link_runs(parts, t0, ui, lead, cursors, per_ui)
 
     def from_start(start):
         return [(t, v, levels, start, last) for t, v, levels, _, last in checked]

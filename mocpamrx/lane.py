@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import (calibration, dac, deck, extract, logic, measure, model, pam4,
-               plots, slicer, termination, training, trips)
+               plots, termination, training, trips)
 from .netlist import mismatch_params
 from .pwl import pwl
 from .spice import ROOT, SpiceError, corner_name, corner_table
@@ -549,16 +549,15 @@ def common_centre(eye):
     return (low + high) / 2
 
 
-def phase_error(t, clock, t_first, centre, vdd, window=None, sampling=0.0):
-    """Mean distance of a clock phase's sampling instants, its rising edges
-    plus the slicer's sampling delay, from its eye centre (s), over the
-    checked window (start, stop) given, the lane's by default."""
+def phase_error(t, clock, t_first, centre, vdd, window=None):
+    """Mean distance of a clock phase's rising edges from its eye centre (s),
+    over the checked window (start, stop) given, the lane's by default."""
     start, stop = window or checked_window()
     edges = measure.crossings(t, clock, vdd / 2, "rise")
     edges = edges[(edges > start) & (edges < stop)]
     if edges.size == 0:
         raise SpiceError("no clock edge inside the checked window")
-    offset = (edges + sampling - t_first - centre) / UI
+    offset = (edges - t_first - centre) / UI
     offset = (offset - np.round(offset)) * UI
     return float(np.mean(offset))
 
@@ -627,10 +626,9 @@ def word_window(t, clk1, words, vdd, start, stop):
                         "demux word change after a clk1 edge")
 
 
-def instant_errors(segments, instants, delay, vdd, sampling):
-    """Sampling instant of each phase in the lane runs, its clock edge plus
-    the slicer's sampling delay, against the model's table at the trained
-    code (s), worst segment."""
+def instant_errors(segments, instants, delay, vdd):
+    """Sampling instant of each phase in the lane runs against the model's
+    table at the trained code (s), worst segment."""
     worst = {}
     for p in (0, 1):
         errors = []
@@ -640,7 +638,7 @@ def instant_errors(segments, instants, delay, vdd, sampling):
             edges = edges[(edges > start) & (edges < stop)]
             if edges.size == 0:
                 raise SpiceError("no clock edge inside the checked window")
-            found = circular_mean(edges - T0 + sampling, PERIOD)
+            found = circular_mean(edges - T0, PERIOD)
             errors.append(np.mod(found - instants[delay][p] + PERIOD / 2, PERIOD)
                           - PERIOD / 2)
         worst[p] = max(errors, key=abs)
@@ -662,8 +660,7 @@ def eye_figures(eyes):
     return out
 
 
-def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None,
-                    sampling=0.0):
+def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None):
     """Trained phase and thresholds against each phase's own eye: the
     phase error of each phase (ps, worst segment) and the threshold error
     of each slicer (mV), the applied threshold read from its trip table at
@@ -671,8 +668,8 @@ def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None,
     out = {}
     for p in (0, 1):
         centre = common_centre(eyes[p])
-        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd, window,
-                              sampling) for s in segments]
+        errors = [phase_error(s["t"], s["clocks"][p], t_first, centre, vdd, window)
+                  for s in segments]
         out[f"phase{p}_error_ps"] = max(abs(e) for e in errors) * 1e12
     out["phase_error_ps"] = max(out["phase0_error_ps"], out["phase1_error_ps"])
     worst = 0.0
@@ -686,7 +683,7 @@ def training_errors(segments, eyes, codes, tables, t_first, vdd, window=None,
     return out
 
 
-def figures(segments, codes, tables, trim, flags, t_first, vdd, sampling):
+def figures(segments, codes, tables, trim, flags, t_first, vdd):
     out = {}
 
     # symbols over every segment
@@ -700,8 +697,7 @@ def figures(segments, codes, tables, trim, flags, t_first, vdd, sampling):
     eyes = {p: joined_eye(segments, p, t_first) for p in (0, 1)}
     out.update(eye_figures(eyes))
 
-    out.update(training_errors(segments, eyes, codes, tables, t_first, vdd,
-                               sampling=sampling))
+    out.update(training_errors(segments, eyes, codes, tables, t_first, vdd))
 
     # energy, the whole clock wire counted
     powers = {n: float(np.mean([s["powers"][n] for s in segments]))
@@ -898,12 +894,10 @@ def prerun(ctx):
 
     # trip tables and the delay line's own table beside the front run
     front_levels = symbols(FRONT)
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         trip_job = pool.submit(trips.measure, ctx.folder / "trips",
                                mismatch_include(ctx.values), pre.dac_table, ctx.vdd)
         delay_job = pool.submit(delay_table, ctx)
-        sampling_job = pool.submit(slicer.sampling_delay, ctx.vdd,
-                                   ctx.folder / "sampling", ctx.timeout)
         front_job = pool.submit(run_lane, ctx, "front", front_levels, codes,
                                 pre.dac_table, front_delay_steps(),
                                 save_state=True)
@@ -912,22 +906,14 @@ def prerun(ctx):
         t_front, front, pre.state = front_job.result()
     pre.trim = offset_trim(pre.tables, trips_mid)
     pre.trim["gain"] = gains
-    pre.line, pre.legs = line, legs
-    pre.sampling, _ = sampling_job.result()
-    front_case(ctx, pre, codes, t_front, front, front_levels)
-    return pre
 
-
-def front_case(ctx, pre, codes, t_front, front, front_levels):
-    """Sampling instants, pulse fit and model case of one front run at the
-    termination codes of codes, written to case_long.json."""
     # sampling instants of every delay code, placed by the front run's anchors
     instants = np.zeros((128, 2))
     pre.anchor_fit = 0.0
     for p in (0, 1):
         found = anchor_instants(t_front, front[PHASE_CLOCK[p]], ctx.vdd,
                                 front_delay_steps())
-        instants[:, p], spread = anchored_instants(pre.line[:, p], ANCHORS, found)
+        instants[:, p], spread = anchored_instants(line[:, p], ANCHORS, found)
         pre.anchor_fit = max(pre.anchor_fit, spread)
         log(f"phase {p}: anchors within {spread * 1e12:.2f} ps of the line table")
 
@@ -943,26 +929,12 @@ def front_case(ctx, pre, codes, t_front, front, front_levels):
     # The skew is taken at mid-code, between the clock edge that the forwarded
     # clock carries to clk0 and the data symbol whose eye it samples.
     skew = clock_data_skew(instants[codes.delay, 0], pre.latency,
-                           pre.line[codes.delay, 0])
+                           line[codes.delay, 0])
     noise = front_noise(ctx, codes)
-
-    # the model samples each slicer input its sampling delay after the edge
-    instants = np.mod(instants + pre.sampling, PERIOD)
-    pre.term_codes = codes.term
     pre.case = model_case(ctx, "long", fits[0][0], fits[0][1], instants,
-                          pre.tables, pre.legs, noise, skew)
+                          pre.tables, legs, noise, skew)
     (ctx.folder / "case_long.json").write_text(json.dumps(pre.case))
-
-
-def front_again(ctx, pre, term):
-    """The front run and model case made again at the termination codes
-    term, the segments then starting from this run's end."""
-    front_levels = symbols(FRONT)
-    codes = Codes(term=term)
-    t_front, front, pre.state = run_lane(ctx, "front_trained", front_levels, codes,
-                                         pre.dac_table, front_delay_steps(),
-                                         save_state=True)
-    front_case(ctx, pre, codes, t_front, front, front_levels)
+    return pre
 
 
 def model_agreement(case, levels, segments, t_first):
@@ -984,19 +956,6 @@ def main():
 
     # training by the sequencer RTL on the model
     trained = logic.train_on_model(pre.case, ctx.folder / "logic")
-
-    # The model's mid level follows the termination only through the front
-    # run, so a sequencer that holds other termination codes than the
-    # calibration slicer gets a front run and a model at its own codes, and
-    # trains again on that model.
-    term = (int(trained["term_up"]), int(trained["term_dn"]))
-    pre.front_runs = 1
-    if term != tuple(pre.term_codes):
-        log(f"termination {term} trained against {pre.term_codes} of the "
-            f"calibration slicer: front run again")
-        front_again(ctx, pre, term)
-        trained = logic.train_on_model(pre.case, ctx.folder / "logic_again")
-        pre.front_runs = 2
     codes = Codes(term=(int(trained["term_up"]), int(trained["term_dn"])),
                   delay=int(trained["delay"]),
                   thresholds=[int(c) for c in trained["thresholds"]])
@@ -1016,11 +975,10 @@ def main():
     with ThreadPoolExecutor(SEGMENTS) as pool:
         segments = list(pool.map(segment, range(SEGMENTS)))
     t_first = T0 + pre.latency
-    out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd,
-                  pre.sampling)
+    out = figures(segments, codes, pre.tables, pre.trim, flags, t_first, ctx.vdd)
     out.update(model_agreement(pre.case, levels, segments, t_first))
     for p, error in instant_errors(segments, pre.case["instants_s"], codes.delay,
-                                   ctx.vdd, pre.sampling).items():
+                                   ctx.vdd).items():
         out[f"instant_error_phase{p}_ps"] = error * 1e12
     start, stop = checked_window()
     first = segments[0]
@@ -1043,8 +1001,6 @@ def main():
     out["noise_mv"] = pre.case["noise_v_rms"] * 1e3
     out["clock_data_skew_ps"] = pre.case["clock_data_skew_s"] * 1e12
     out["anchor_fit_ps"] = pre.anchor_fit * 1e12
-    out["slicer_sampling_delay_ps"] = pre.sampling * 1e12
-    out["front_runs"] = pre.front_runs
     out["pulse_fit_mv"] = pre.pulse_fit * 1e3
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():

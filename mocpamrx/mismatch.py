@@ -25,11 +25,8 @@ RETRY_STEP  = 1e-12
 # fails, and KLU takes about a third less CPU on this deck. A 5 ps largest
 # step stopped every run at tt on the first clock edge (time step too small
 # at 35 ps), so the runs take 2 ps, and a run that fails is repeated with
-# the other solver and then with both at 1 ps. With the double-tail slicer
-# every run at ff_cold stopped at 50 ps with trapezoidal integration and ran
-# with Gear's at the same step, which is now tried first.
-ATTEMPTS    = (("klu", MAX_STEP, "trap"), ("klu", MAX_STEP, "gear"),
-               ("sparse", RETRY_STEP, "trap"), ("klu", RETRY_STEP, "trap"))
+# the other solver and then with both at 1 ps.
+ATTEMPTS    = (("klu", MAX_STEP), ("sparse", RETRY_STEP), ("klu", RETRY_STEP))
 
 # ---------------------------------------------------------------- seeds
 SEEDS   = (11, 23, 37, 41, 53, 67, 79, 97)
@@ -166,31 +163,26 @@ def read_probes(found, vdd, count):
     return probes
 
 
-def attempt_lines(solver, step, method):
-    """Solver, largest step and integration method of one attempt at an
-    offset deck."""
-    return (f".options klu={int(solver == 'klu')} method={method}\n"
-            f".csparam maxstep={step}")
-
-
-RETRIES = []
+def attempt_lines(solver, step):
+    """Solver and largest step of one attempt at an offset deck."""
+    return f".options klu={int(solver == 'klu')}\n.csparam maxstep={step}"
 
 
 def run_offset(folder, includes):
     """Measures of one offset deck, repeated under ATTEMPTS until one run
-    finishes; the last failure is raised. Each repeat is listed in RETRIES,
-    and each stopped run keeps its log in its own folder."""
+    finishes; the last failure is raised."""
     text = includes["offset.inc"]
-    for number, attempt in enumerate(ATTEMPTS):
+    for number, (solver, step) in enumerate(ATTEMPTS):
         name = folder.name if number == 0 else f"{folder.name}_retry{number}"
-        includes["offset.inc"] = f"{text}\n{attempt_lines(*attempt)}"
+        includes["offset.inc"] = f"{text}\n{attempt_lines(solver, step)}"
         try:
             return deck.run(OFFSET_DECK, folder.with_name(name), includes,
                             timeout=60 * 60)
-        except SpiceError:
+        except SpiceError as exc:
             if number == len(ATTEMPTS) - 1:
                 raise
-            RETRIES.append(name)
+            log(f"{name}: {exc}; repeated with {ATTEMPTS[number + 1][0]} and a "
+                f"{ATTEMPTS[number + 1][1] * 1e12:.0f} ps step")
 
 
 class Runner:
@@ -464,7 +456,6 @@ def main():
                 f"{t.untrimmed * 1e3:.2f} mV, trimmed {t.trimmed * 1e3:.2f} mV, "
                 f"G {t.gain:.3f}")
     out = figures(seed_list, trims, runs)
-    out["deck_retries"] = len(RETRIES)
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {value:.6g}")

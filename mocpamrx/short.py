@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import dac, deck, extract, lane, logic, slicer, termination, trips
+from . import dac, deck, extract, lane, logic, termination, trips
 from .pwl import pwl
 from .spice import SpiceError
 
@@ -200,8 +200,6 @@ def prerun(ctx):
                                 pre.dac_table, front_steps(), save_state=True)
         delay_job = pool.submit(lane.delay_table, ctx)
         noise_job = pool.submit(front_noise, ctx, codes)
-        sampling_job = pool.submit(slicer.sampling_delay, ctx.vdd,
-                                   ctx.folder / "sampling", ctx.timeout)
         pre.tables, gains, trips_mid = trip_job.result()
         t_front, front, pre.state = front_job.result()
         line = delay_job.result()
@@ -231,8 +229,6 @@ def prerun(ctx):
 
     skew = lane.clock_data_skew(instants[codes.delay, 0], pre.latency,
                                 line[codes.delay, 0])
-    pre.sampling, _ = sampling_job.result()
-    instants = np.mod(instants + pre.sampling, lane.PERIOD)
     pre.case = lane.model_case(ctx, "short", fits[0][0], fits[0][1], instants,
                                pre.tables, legs, noise, skew)
     pre.case["source"] = (f"short bench pre-runs at {ctx.corner}, schematic "
@@ -335,7 +331,6 @@ def main():
         out[f"offset_trimmed_mv_{index}"] = pre.trim["trimmed"][index] * 1e3
     out["noise_mv"] = pre.case["noise_v_rms"] * 1e3
     out["anchor_fit_ps"] = pre.anchor_fit * 1e12
-    out["slicer_sampling_delay_ps"] = pre.sampling * 1e12
     out["pulse_fit_mv"] = pre.pulse_fit * 1e3
     out["cpu_prerun_seconds"] = cpu_prerun
     out["cpu_symbol_seconds"] = cpu_symbols

@@ -16,10 +16,10 @@ VECTORS = ["v(clk)", "vd", "vt", "v(xslice.decision)", "isl", "idac"]
 # Codes four LSB either side of the middle, on fine taps where the
 # selector's source resistance equals that of the slicer's reference feed.
 # Each ramp is centred on G_CENTRE times the nominal threshold, so any G
-# from about 3.2 to 5.8 crosses it.
+# from about 3.3 to 4.7 crosses it.
 MID_CODE = 128
 CODES = (124, 132)
-G_CENTRE = 4.5
+G_CENTRE = 4.0
 LSB_SPAN = 0.30 / 256   # DAC LSB as a share of the supply
 
 MISMATCH = ("dvt_inp", "dvt_inn", "dvt_thp", "dvt_thn")
@@ -31,20 +31,7 @@ READ_AFTER = 110e-12    # q is read this long after its clock edge
 SKIP_EDGES = 2
 
 # Half span about the expected trip, cycles a leg and legs
-RAMP = (5.0e-3, 24, 2)
-# At ff_cold one ramp stopped on a too small time step at the bench's clock
-# input with a 2 ps largest step, and ran at 1 ps.
-STEPS = (2e-12, 1e-12)
-
-# Sampling delay sweep: the data changes sign once a cycle by twice
-# SWEEP_SWING, each change 1 ps later after its clock edge than the last
-SWEEP_FIRST_EDGE  = 110e-12
-SWEEP_FIRST_CYCLE = 3
-SWEEP_OFFSETS     = np.arange(-2e-12, 50e-12, 1e-12)
-SWEEP_SWING       = 10e-3
-SWEEP_EDGE        = 2e-12
-SWEEP_BEFORE      = 20e-12
-
+RAMP = (2.5e-3, 12, 2)
 REGEN_CYCLES = 9
 REGEN_OVERDRIVE = 1.0e-3
 
@@ -215,10 +202,10 @@ def expected_threshold(code, vdd):
 
 def run_wave(folder, code, vdd, points, timeout, mismatch=None):
     t_stop = float(f"{points[-1][0] + 0.1e-9:.4e}")   # as the deck reads it
-    _, folder = deck.run_stepped(DECK, folder,
-                                 {"slicer.inc": include(code, vdd, points, t_stop, mismatch)},
-                                 "slicer.inc", STEPS, timeout=timeout)
-    return deck.read_waveform(folder / "slicer.dat", VECTORS, t_stop)
+    deck.run(DECK, folder,
+             {"slicer.inc": include(code, vdd, points, t_stop, mismatch)},
+             timeout=timeout)
+    return deck.read_waveform(Path(folder) / "slicer.dat", VECTORS, t_stop)
 
 
 def measure(corner=None, folder=None, timeout=3600):
@@ -270,12 +257,8 @@ def measure(corner=None, folder=None, timeout=3600):
     slow, fast = regeneration(t, w, vdd, edges, dec)
     peak, residue = kickback(t, w["vt"], edges)
 
-    delay, resolution = sampling_delay(vdd, folder / "sampling", timeout)
-
     late = t > edges[0]
     return {
-        "slicer_sampling_delay_ps": delay * 1e12,
-        "slicer_sampling_resolution_ps": resolution * 1e12,
         "slicer_memory_mv": abs(memory) * 1e3,
         "slicer_memory_signed_mv": memory * 1e3,
         "slicer_memory_step_mv": step * 1e3,
@@ -291,75 +274,6 @@ def measure(corner=None, folder=None, timeout=3600):
         "dac_power_uw": -float(np.mean(w["idac"][late])) * vdd * 1e6,
         "cpu_seconds": deck.cpu_seconds() - cpu_start,
     }
-
-
-# ---------------------------------------------------------------------------
-# Sampling delay
-# ---------------------------------------------------------------------------
-
-def sweep_points(vdd, first_edge=SWEEP_FIRST_EDGE):
-    """Data that changes sign once a cycle, at SWEEP_OFFSETS after the
-    clock edges expected from first_edge."""
-    edges = first_edge + (SWEEP_FIRST_CYCLE + np.arange(SWEEP_OFFSETS.size)) * PERIOD
-    level = -SWEEP_SWING
-    points = [(0.0, level)]
-    for edge, offset in zip(edges, SWEEP_OFFSETS):
-        switch = edge + offset
-        points += [(switch - SWEEP_EDGE / 2, level), (switch + SWEEP_EDGE / 2, -level)]
-        level = -level
-    points.append((edges[-1] + PERIOD, level))
-    return points
-
-
-def sampling_instant(t, waves, vdd):
-    """Delay from the slicer's clock edge to the instant at which a change
-    of the data input decides the cycle, and its resolution.
-
-    Each cycle's change is found as the zero crossing of the data input
-    next after its clock edge less SWEEP_BEFORE. A cycle whose decision
-    follows its change had the change before the sampling instant. For
-    rising and for falling changes apart, the instant lies between the
-    latest change that was followed and the earliest that was not, and the
-    two must not overlap. The slicer's offset moves the two instants apart
-    by about the same amount, so their mean is taken.
-    """
-    edges = clock_edges(t, waves["v(clk)"], vdd)
-    edges = edges[edges + READ_AFTER <= t[-1]]
-    vd = waves["vd"]
-    zero = np.where(np.sign(vd[:-1]) != np.sign(vd[1:]))[0]
-    crossings = t[zero] + vd[zero] / (vd[zero] - vd[zero + 1]) * (t[zero + 1] - t[zero])
-    found = {True: ([], []), False: ([], [])}
-    for edge in edges:
-        later = crossings[crossings > edge - SWEEP_BEFORE]
-        if later.size == 0 or later[0] > edge + PERIOD - SWEEP_BEFORE:
-            continue
-        offset = later[0] - edge
-        rising = np.interp(later[0] + SWEEP_EDGE, t, vd) > 0
-        q = np.interp(edge + READ_AFTER, t, waves["v(xslice.decision)"])
-        if abs(q - vdd / 2) < 0.25 * vdd:
-            continue   # met within the latch's resolution of the instant
-        followed, missed = found[rising]
-        (followed if (q > vdd / 2) == rising else missed).append(offset)
-    instants, resolution = [], 0.0
-    for rising, (followed, missed) in found.items():
-        edge_name = "rising" if rising else "falling"
-        if not followed or not missed:
-            raise SpiceError(f"the sweep's {edge_name} changes did not cross the "
-                             "slicer's sampling instant")
-        latest, earliest = max(followed), min(missed)
-        if latest > earliest:
-            raise SpiceError(f"a {edge_name} change {latest * 1e12:.1f} ps after the "
-                             f"clock edge was followed and one at "
-                             f"{earliest * 1e12:.1f} ps was not")
-        instants.append((latest + earliest) / 2)
-        resolution = max(resolution, earliest - latest)
-    return float(np.mean(instants)), resolution
-
-
-def sampling_delay(vdd, folder, timeout=3600):
-    """Sampling delay (s) of a slicer at mid-code and its resolution."""
-    points = sweep_points(vdd)
-    return sampling_instant(*run_wave(Path(folder), MID_CODE, vdd, points, timeout), vdd)
 
 
 def mismatch_gain(corner, folder, mismatch, timeout=3600):

@@ -48,13 +48,12 @@ PROFILE_CYCLES    = 6
 PROFILE_OVERDRIVE = 2e-3
 
 # Channel noise of each group. The output buffers and the set-reset latch
-# act only after the decision, so they carry no source. The clock buffer's
-# noise moves the sampling instant and is counted with the clock's jitter.
+# act only after the decision, so they carry no source.
 GROUPS = {
     "data": ("Ninp", "Ninn", "Ntaild"),
     "threshold": ("Nthp", "Nthn", "Ntailt"),
-    "latch": ("Nlati1", "Nlati2", "Ntaill", "Nlatn1", "Nlatn2", "Nlatp1",
-              "Nlatp2", "Npre1", "Npre2"),
+    "latch": ("Nlatn1", "Nlatn2", "Nlatp1", "Nlatp2",
+              "Npre1", "Npre2", "Npre3", "Npre4"),
 }
 PARTS = tuple(GROUPS)
 
@@ -62,7 +61,7 @@ PARTS = tuple(GROUPS)
 # fit's information on sigma at 0.3 to 0.42 of a decision's worth from half
 # to 1.4 times the expected value, so one set serves every corner.
 LEVELS      = (0.6, 1.2, 2.0)
-EXPECTED_MV = {"total": 3.5,  "data": 1.0, "threshold": 2.0, "latch": 3.0}
+EXPECTED_MV = {"total": 11.0, "data": 4.0, "threshold": 8.5, "latch": 7.5}
 DECISIONS   = {"total": 384,  "data": 192, "threshold": 192, "latch": 192}
 SEEDS       = {"total": 101,  "data": 202, "threshold": 303, "latch": 404}
 WORKERS     = 4
@@ -70,9 +69,8 @@ PARTS_LIMIT = 4.0          # standard errors between the parts and the total
 
 PROFILE_VECTORS = ["v(clk)", "v(q)", "v(inp)", "v(inn)", "v(thp)",
                    "v(xslicer.ref)", "v(xslicer.taild)", "v(xslicer.tailt)",
-                   "v(xslicer.x1)", "v(xslicer.x2)", "v(xslicer.clkb)",
-                   "v(xslicer.clkd)", "v(xslicer.taill)", "v(xslicer.o1)",
-                   "v(xslicer.o2)"]
+                   "v(xslicer.x1)", "v(xslicer.x2)", "v(xslicer.a1)",
+                   "v(xslicer.a2)"]
 NOISE_VECTORS = ["v(clk)", "v(q)"]
 FLAVOURS = ("nmos_lvt", "nmos_slvt", "pmos_lvt", "pmos_slvt")
 

@@ -9,9 +9,6 @@ from .spice import SpiceError
 SLICERS      = 6
 TRIP_DECK    = "lane/trip.sp"
 
-# a deck that stops on too small a time step is run again at 1 ps
-STEPS        = (2e-12, 1e-12)
-
 # Pad excursion around v50 that each bisection starts from (V), and its steps.
 # The CTLE gain from the pad is 0.55 to 0.9, so 0.2 V covers an offset of
 # 110 mV at the data input; 10 steps leave 0.4 mV at the pad.
@@ -27,7 +24,7 @@ MID_CODE      = 128
 SECOND_STEP   = 0.050
 SECOND_WINDOW = 0.060
 SECOND_STEPS  = 8
-G_DESIGN      = 4.5
+G_DESIGN      = 3.5
 LINEAR_RANGE  = 0.080
 
 # G grows as the threshold pair moves off balance, so a line through two
@@ -96,10 +93,9 @@ def trip_include(pads, codes, vdd, sel=0):
 
 def trip_run(folder, mismatch_text, pads, codes, vdd, trip_deck=TRIP_DECK):
     """Decisions and differential data inputs of the six slicers (V)."""
-    found, _ = deck.run_stepped(trip_deck, folder,
-                                {"mismatch.inc": mismatch_text,
-                                 "trip.inc": trip_include(pads, codes, vdd)},
-                                "trip.inc", STEPS, timeout=60 * 60)
+    found = deck.run(trip_deck, folder, {"mismatch.inc": mismatch_text,
+                                         "trip.inc": trip_include(pads, codes, vdd)},
+                     timeout=60 * 60)
     decisions, inputs = [], []
     for s in range(SLICERS):
         for key in (f"q{s}", f"inp{s}", f"inn{s}"):

@@ -17,31 +17,31 @@ Nmisn     missionb  mission   vss      vss  nmos_lvt   l=20n nfin=1   $ DC contr
 Nmisp     missionb  mission   vdd      vdd  pmos_lvt   l=20n nfin=1   $ matches Nmisn
 
 * mission path
-Nmpn      ctlep     mission   inp      vss  nmos_slvt  l=20n nfin=12  $ 0.65 kohm at ss_hot, 4 ps with the 18-fin slicer gate
-Nmpp      ctlep     missionb  inp      vdd  pmos_slvt  l=20n nfin=12  $ pairs with Nmpn near mid-supply
-Nmnn      ctlen     mission   inn      vss  nmos_slvt  l=20n nfin=12  $ same as Nmpn, matched paths
-Nmnp      ctlen     missionb  inn      vdd  pmos_slvt  l=20n nfin=12  $ same as Nmpp
+Nmpn      ctlep     mission   inp      vss  nmos_slvt  l=20n nfin=6   $ 1.3 kohm at ss_hot, 4 ps with the slicer gate
+Nmpp      ctlep     missionb  inp      vdd  pmos_slvt  l=20n nfin=6   $ pairs with Nmpn near mid-supply
+Nmnn      ctlen     mission   inn      vss  nmos_slvt  l=20n nfin=6   $ same as Nmpn, matched paths
+Nmnp      ctlen     missionb  inn      vdd  pmos_slvt  l=20n nfin=6   $ same as Nmpp
 
 * calibration tree on inp
-Nupn      vcal_up   sel0b     pick     vss  nmos_lvt   l=20n nfin=24  $ two in series recover like one 12-fin gate
-Nupp      vcal_up   sel0      pick     vdd  pmos_lvt   l=20n nfin=24  $ matches Nupn
-Ndnn      vcal_dn   sel0      pick     vss  nmos_lvt   l=20n nfin=24  $ matches Nupn
-Ndnp      vcal_dn   sel0b     pick     vdd  pmos_lvt   l=20n nfin=24  $ matches Nupn
-Nmidn     v50       sel1b     calp     vss  nmos_lvt   l=20n nfin=12  $ same path resistance as Nupn and Npickn in series
-Nmidp     v50       sel1      calp     vdd  pmos_lvt   l=20n nfin=12  $ matches Nmidn
-Npickn    pick      sel1      calp     vss  nmos_lvt   l=20n nfin=24  $ matches Nupn
-Npickp    pick      sel1b     calp     vdd  pmos_lvt   l=20n nfin=24  $ matches Nupn
-Ncalpn    calp      missionb  inp      vss  nmos_lvt   l=20n nfin=12  $ kickback of the 18-fin pair recovers as on the mission path
-Ncalpp    calp      mission   inp      vdd  pmos_lvt   l=20n nfin=12  $ matches Ncalpn
+Nupn      vcal_up   sel0b     pick     vss  nmos_lvt   l=20n nfin=2   $ DC path, drives gates only
+Nupp      vcal_up   sel0      pick     vdd  pmos_lvt   l=20n nfin=2   $ matches Nupn
+Ndnn      vcal_dn   sel0      pick     vss  nmos_lvt   l=20n nfin=2   $ matches Nupn
+Ndnp      vcal_dn   sel0b     pick     vdd  pmos_lvt   l=20n nfin=2   $ matches Nupn
+Nmidn     v50       sel1b     calp     vss  nmos_lvt   l=20n nfin=2   $ matches Nupn
+Nmidp     v50       sel1      calp     vdd  pmos_lvt   l=20n nfin=2   $ matches Nupn
+Npickn    pick      sel1      calp     vss  nmos_lvt   l=20n nfin=2   $ matches Nupn
+Npickp    pick      sel1b     calp     vdd  pmos_lvt   l=20n nfin=2   $ matches Nupn
+Ncalpn    calp      missionb  inp      vss  nmos_lvt   l=20n nfin=2   $ small, it loads the mission node when off
+Ncalpp    calp      mission   inp      vdd  pmos_lvt   l=20n nfin=2   $ matches Ncalpn
 
 * calibration path on inn
 * The gate tied on repeats the sel1 gate of the inp tree, so with both
 * inputs on v50 the kickback of each slicer input recovers through equal
 * resistance and the trimmed offset holds.
-Nrepn     v50       vdd       caln     vss  nmos_lvt   l=20n nfin=12  $ same as Nmidn, always on
-Nrepp     v50       vss       caln     vdd  pmos_lvt   l=20n nfin=12  $ same as Nmidp, always on
-Ncalnn    caln      missionb  inn      vss  nmos_lvt   l=20n nfin=12  $ same as Ncalpn
-Ncalnp    caln      mission   inn      vdd  pmos_lvt   l=20n nfin=12  $ same as Ncalpp
+Nrepn     v50       vdd       caln     vss  nmos_lvt   l=20n nfin=2   $ same as Nmidn, always on
+Nrepp     v50       vss       caln     vdd  pmos_lvt   l=20n nfin=2   $ same as Nmidp, always on
+Ncalnn    caln      missionb  inn      vss  nmos_lvt   l=20n nfin=2   $ same as Ncalpn
+Ncalnp    caln      mission   inn      vdd  pmos_lvt   l=20n nfin=2   $ same as Ncalpp
 
 * wire loads
 Cw1       sel0b     vss  {0.15f*wire_scale*cspread}

@@ -502,39 +502,3 @@ def test_shared_run_key_follows_included_text_not_its_path(signoff, tmp_path):
     assert keys[0] == keys[1]
     (tmp_path / "blocks" / "corner.spice").write_text(".temp 125\n")
     assert deck.run_key(path, tmp_path / "blocks" / "delay") != keys[0]
-
-
-# ---------------------------------------------------------------------------
-# Runs repeated at a smaller step
-# ---------------------------------------------------------------------------
-
-class StoppingRuns:
-    """deck.run that stops on the first `stops` calls."""
-
-    def __init__(self, stops):
-        self.stops, self.calls = stops, []
-
-    def __call__(self, deck_name, folder, includes, **options):
-        self.calls.append((folder, includes["run.inc"]))
-        if len(self.calls) <= self.stops:
-            raise SpiceError("Timestep too small")
-        return {"q": 1.0}
-
-
-@pytest.mark.parametrize("stops, folder", [(0, "probe"), (1, "probe_retry1")])
-def test_run_stepped_repeats_at_the_next_step(monkeypatch, tmp_path, stops, folder):
-    runs = StoppingRuns(stops)
-    monkeypatch.setattr(deck, "run", runs)
-    found, used = deck.run_stepped("x.sp", tmp_path / "probe", {"run.inc": "* codes"},
-                                   "run.inc", (2e-12, 1e-12))
-    assert found == {"q": 1.0} and used == tmp_path / folder
-    assert len(runs.calls) == stops + 1
-    assert runs.calls[-1][1].endswith(f".csparam maxstep={(2e-12, 1e-12)[stops]}")
-    assert runs.calls[-1][1].startswith("* codes")
-
-
-def test_run_stepped_raises_the_last_failure(monkeypatch, tmp_path):
-    monkeypatch.setattr(deck, "run", StoppingRuns(2))
-    with pytest.raises(SpiceError):
-        deck.run_stepped("x.sp", tmp_path / "probe", {"run.inc": ""}, "run.inc",
-                         (2e-12, 1e-12))

@@ -328,15 +328,6 @@ def test_phase_error_known_offset(shift_ps, phase):
     assert error * 1e12 == pytest.approx(shift_ps, abs=0.01)
 
 
-def test_phase_error_adds_the_sampling_delay():
-    t = segment_time()
-    t_first, centre = 540e-12, 10e-12
-    # edges 17 ps early, sampled 20 ps after them
-    edges = clock(t, t_first + centre - 17e-12)
-    error = lane.phase_error(t, edges, t_first, centre, VDD, sampling=20e-12)
-    assert error * 1e12 == pytest.approx(3.0, abs=0.01)
-
-
 def test_phase_error_counts_rising_edges_only():
     t = segment_time()
     t_first, centre = 540e-12, 0.0
@@ -888,7 +879,7 @@ def test_figures_threshold_error_is_the_worst_slicer(lane_levels, worst, other):
     codes[other] += 3
     segments = [segment(k, lane_levels, {0: 0.0, 1: 0.0}) for k in (0, 1)]
     out = lane.figures(segments, lane.Codes(thresholds=codes), TABLES,
-                       trim_of([0.0] * 6), {}, T_FIRST, VDD, 0.0)
+                       trim_of([0.0] * 6), {}, T_FIRST, VDD)
 
     assert out["threshold_error_mv"] == pytest.approx(7.0, abs=0.01)
     assert out[f"threshold_error_mv_{worst}"] == pytest.approx(7.0, abs=0.01)
@@ -910,7 +901,7 @@ def test_figures_phase_error_is_the_worst_phase_and_segment(lane_levels, errors,
     segments = [segment(k, lane_levels, {p: errors[p][k] for p in (0, 1)})
                 for k in (0, 1)]
     out = lane.figures(segments, lane.Codes(thresholds=ideal_codes()), TABLES,
-                       trim_of([0.0] * 6), {}, T_FIRST, VDD, 0.0)
+                       trim_of([0.0] * 6), {}, T_FIRST, VDD)
     assert out["phase0_error_ps"] == pytest.approx(phase0, abs=0.1)
     assert out["phase1_error_ps"] == pytest.approx(phase1, abs=0.1)
     assert out["phase_error_ps"] == pytest.approx(max(phase0, phase1), abs=0.1)
@@ -922,7 +913,7 @@ def test_figures_sums_segments_and_counts_energy(lane_levels):
     out = lane.figures(segments, codes, TABLES,
                        trim_of([0.0005, -0.0012, 0.0, 0.0007, -0.0003, 0.0001]),
                        {"offset": True, "fine_delay": False, "outer": True},
-                       T_FIRST, VDD, 0.0)
+                       T_FIRST, VDD)
 
     assert out["symbols"] == 2 * lane.PER_SEGMENT
     assert out["symbol_errors"] == 1
@@ -949,12 +940,12 @@ def test_figures_absorbing_supply_fails(lane_levels):
     segments[1]["powers"]["dac"] = -3e-3
     with pytest.raises(lane.SpiceError):
         lane.figures(segments, lane.Codes(thresholds=ideal_codes()), TABLES,
-                     trim_of([0.0] * 6), {}, T_FIRST, VDD, 0.0)
+                     trim_of([0.0] * 6), {}, T_FIRST, VDD)
 
 
 def test_figures_of_no_segments_fail():
     with pytest.raises((IndexError, ValueError)):
-        lane.figures([], lane.Codes(), TABLES, trim_of([0.0] * 6), {}, T_FIRST, VDD, 0.0)
+        lane.figures([], lane.Codes(), TABLES, trim_of([0.0] * 6), {}, T_FIRST, VDD)
 
 
 # ---------------------------------------------------------------------------
@@ -993,17 +984,7 @@ def test_instant_errors_known_offsets():
     instants[40] = [30e-12, 92.5e-12]
     # clk0 runs 1.5 ps late and clk180 2 ps early against the table
     segments = [clock_segment(31.5e-12, 90.5e-12)]
-    worst = lane.instant_errors(segments, instants, 40, VDD, 0.0)
-    assert worst[0] * 1e12 == pytest.approx(1.5, abs=0.05)
-    assert worst[1] * 1e12 == pytest.approx(-2.0, abs=0.05)
-
-
-def test_instant_errors_add_the_sampling_delay():
-    instants = np.zeros((128, 2))
-    instants[40] = [50e-12, 112.5e-12]
-    # the edges run 20 ps before the table, which the slicer's delay makes up
-    segments = [clock_segment(31.5e-12, 90.5e-12)]
-    worst = lane.instant_errors(segments, instants, 40, VDD, 20e-12)
+    worst = lane.instant_errors(segments, instants, 40, VDD)
     assert worst[0] * 1e12 == pytest.approx(1.5, abs=0.05)
     assert worst[1] * 1e12 == pytest.approx(-2.0, abs=0.05)
 
@@ -1013,7 +994,7 @@ def test_instant_errors_across_the_wrap_and_worst_segment():
     instants[7] = [124e-12, 1e-12]
     for order in ((0.5e-12, 3e-12), (3e-12, 0.5e-12)):
         segments = [clock_segment((124e-12 + d) % PERIOD, 1e-12 + d) for d in order]
-        worst = lane.instant_errors(segments, instants, 7, VDD, 0.0)
+        worst = lane.instant_errors(segments, instants, 7, VDD)
         assert worst[0] * 1e12 == pytest.approx(3.0, abs=0.05)
         assert worst[1] * 1e12 == pytest.approx(3.0, abs=0.05)
 
@@ -1022,7 +1003,7 @@ def test_instant_errors_without_edges_fail():
     segment = clock_segment(30e-12, 92.5e-12)
     segment["clocks"][1] = np.zeros_like(segment["t"])
     with pytest.raises(lane.SpiceError):
-        lane.instant_errors([segment], np.zeros((128, 2)), 0, VDD, 0.0)
+        lane.instant_errors([segment], np.zeros((128, 2)), 0, VDD)
 
 
 @pytest.mark.parametrize("name, order", [(None, 15), ("PRBS7", 7), ("prbs31", 31)])

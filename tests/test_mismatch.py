@@ -372,7 +372,7 @@ def measures(decisions):
     return found
 
 
-def test_runner_repeats_a_failed_run_with_gear(monkeypatch, tmp_path):
+def test_runner_repeats_a_failed_run_with_the_other_solver(monkeypatch, tmp_path):
     calls = []
 
     def run(deck_name, folder, includes, timeout, part=None):
@@ -386,8 +386,8 @@ def test_runner_repeats_a_failed_run_with_gear(monkeypatch, tmp_path):
     probes = runner.run("code00", [0.0] * 6, [128] * 6, 1)
     assert [p.decision for p in probes] == [1, 0, 1, 0, 1, 0]
     assert [c[0] for c in calls] == ["code00_0", "code00_0_retry1"]
-    assert calls[0][1].endswith(".options klu=1 method=trap\n.csparam maxstep=2e-12")
-    assert calls[1][1].endswith(".options klu=1 method=gear\n.csparam maxstep=2e-12")
+    assert calls[0][1].endswith(".options klu=1\n.csparam maxstep=2e-12")
+    assert calls[1][1].endswith(".options klu=0\n.csparam maxstep=1e-12")
     assert calls[1][1].count("maxstep") == 1
 
 
@@ -405,10 +405,7 @@ def test_runner_takes_the_third_attempt(monkeypatch, tmp_path):
     assert [p.decision for p in runner.run("code00", [0.0] * 6, [128] * 6, 1)] == \
         [0, 1, 0, 1, 0, 1]
     assert [c[0] for c in calls] == ["code00_0", "code00_0_retry1", "code00_0_retry2"]
-    assert calls[0][1].endswith(".options klu=1 method=trap\n.csparam maxstep=2e-12")
-    assert calls[1][1].endswith(".options klu=1 method=gear\n.csparam maxstep=2e-12")
-    assert calls[2][1].endswith(".options klu=0 method=trap\n.csparam maxstep=1e-12")
-    assert mismatch.RETRIES[-2:] == ["code00_0", "code00_0_retry1"]
+    assert calls[2][1].endswith(".options klu=1\n.csparam maxstep=1e-12")
 
 
 def test_runner_failing_every_attempt_raises(monkeypatch, tmp_path):

@@ -279,8 +279,8 @@ def test_bias_of_each_type_and_direction():
 
 def test_slicer_devices_from_the_netlist():
     devices = sn.devices((SPICE / "rx_slicer.sp").read_text())
-    assert devices["Ninp"] == sn.Device("Ninp", "x1", "inp", "taild", "nmos_slvt", 18)
-    assert devices["Nthn"].gate == "ref" and devices["Nthp"].nfin == 68
+    assert devices["Ninp"] == sn.Device("Ninp", "x1", "inp", "taild", "nmos_slvt", 2)
+    assert devices["Nthn"].gate == "ref" and devices["Nthp"].nfin == 7
     assert devices["Npre1"].model == "pmos_lvt"
     for group in sn.GROUPS.values():
         assert set(group) <= set(devices)
@@ -392,7 +392,7 @@ def bench_runs(tmp_path_factory):
     root = tmp_path_factory.mktemp("slicer_noise")
     header, netlist = write_corner_files(root / "corner", "tt")
     text, count = scaled_slicer((SPICE / "rx_slicer.sp").read_text(), SCALE)
-    assert count == 51
+    assert count == 43
     (root / "scaled").mkdir()
     (root / "scaled" / "rx_slicer.sp").write_text(text)
     scaled_netlist = root / "scaled" / "cells.spice"

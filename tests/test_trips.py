@@ -150,8 +150,7 @@ def test_trip_run_reads_decisions_and_inputs(monkeypatch, tmp_path):
     assert inputs == pytest.approx([0.010 + 0.002 * s for s in range(6)], abs=1e-12)
     assert seen["name"] == trips.TRIP_DECK
     assert seen["includes"]["mismatch.inc"] == "* mismatch"
-    assert seen["includes"]["trip.inc"] == (trips.trip_include(pads, codes, VDD)
-                                            + "\n.csparam maxstep=2e-12")
+    assert seen["includes"]["trip.inc"] == trips.trip_include(pads, codes, VDD)
 
 
 @pytest.mark.parametrize("missing", ["q3", "inp0", "inn5"])
@@ -346,10 +345,10 @@ def test_measure_gives_each_slicer_its_table(monkeypatch, tmp_path):
         # segments, drift further out
         assert np.max(np.abs(tables[s][88:169] - wanted[88:169])) * 1e3 < 4.0
 
-    # the second code sits 14 codes towards zero, 50 mV at a G of 4.5
+    # the second code sits 17 codes towards zero, 50 mV at a G of 3.5
     second = [call for call in slicers.calls if call[0].parent.name == "second"]
     assert len(second) == trips.SECOND_STEPS
-    assert second[0][3] == [114, 142, 114, 142, 114, 142]
+    assert second[0][3] == [111, 145, 111, 145, 111, 145]
     first = [call for call in slicers.calls if call[0].parent.name == "mid"]
     assert len(first) == trips.OFFSET_STEPS
     assert first[0][3] == [128] * 6
@@ -362,12 +361,11 @@ def test_measure_gives_each_slicer_its_table(monkeypatch, tmp_path):
 
 
 class BentSlicers(Slicers):
-    """G grows by three quarters for every 20 mV that the threshold pair sits
-    off v50."""
+    """G grows by half for every 20 mV that the threshold pair sits off v50."""
 
     def threshold(self, s, code):
         dv = self.dac[code] - self.dac[128]
-        return self.offsets[s] + self.slopes[s] * dv * (1 + 0.75 * abs(dv) / 0.020)
+        return self.offsets[s] + self.slopes[s] * dv * (1 + 0.5 * abs(dv) / 0.020)
 
 
 def test_measure_follows_a_bent_gain_where_the_slicer_works(monkeypatch, tmp_path):

@@ -4,8 +4,8 @@ slicer: one receiver slice on its ladder, data from a CTLE-like source
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- includes
-* slicer.inc holds the run's stop time and largest step, the slicer's
-* mismatch, the code bits and the data waveform of each side
+* slicer.inc holds the run's stop time, the slicer's mismatch, the code
+* bits and the data waveform of each side
 .include header.spice
 .include cells.spice
 .include ../../spice/rx_slice.sp
@@ -65,7 +65,7 @@ Cw0      w0  0  {0.5f*cspread}
 * an operating point.
 .option noopiter rshunt=3e9
 .control
-tran 1p $&tstop 0 $&maxstep
+tran 1p $&tstop 0 2p
 let vd    = v(xslice.inp) - v(xslice.inn)
 let vt    = v(xslice.vth) - v(xslice.xslicer.ref)
 let isl   = i(vdd_slc)

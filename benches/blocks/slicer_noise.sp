@@ -67,7 +67,7 @@ Cqload   qload    0  {0.15f*wire_scale*cspread*scale}
 tran 0.5p $&tstop 0 1p
 set wr_vecnames
 if $&profile > 0
-  wrdata slicer_noise.dat v(clk) v(q) v(inp) v(inn) v(thp) v(xslicer.ref) v(xslicer.taild) v(xslicer.tailt) v(xslicer.x1) v(xslicer.x2) v(xslicer.clkb) v(xslicer.clkd) v(xslicer.taill) v(xslicer.o1) v(xslicer.o2)
+  wrdata slicer_noise.dat v(clk) v(q) v(inp) v(inn) v(thp) v(xslicer.ref) v(xslicer.taild) v(xslicer.tailt) v(xslicer.x1) v(xslicer.x2) v(xslicer.a1) v(xslicer.a2)
 else
   wrdata slicer_noise.dat v(clk) v(q)
 end

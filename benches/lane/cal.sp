@@ -4,8 +4,7 @@ cal: calibration slicer on the termination replicas
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- includes
-* cal.inc holds the DAC code, the mux select, the trim codes and the largest
-* time step of the run
+* cal.inc holds the DAC code, the mux select and the trim codes of the run
 .include header.spice
 .include cells.spice
 .include mismatch.inc
@@ -67,7 +66,7 @@ Cw_dn    vcal_dn  0  {0.15f*wire_scale*cspread}
 * operating point goes straight to gmin stepping.
 .option noopiter
 .control
-tran 2p 310p 0 $&maxstep
+tran 2p 310p 0 2p
 echo run_done
 .endc
 .end

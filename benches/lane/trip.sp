@@ -5,7 +5,7 @@ trip: slicer trip points through the CTLE, input mux and threshold DAC
 
 * ---------------------------------------------------------------- includes
 * trip.inc holds the pad level of each slicer, the DAC codes and the mux
-* select and the largest time step of the run
+* select of the run
 .include header.spice
 .include cells.spice
 .include mismatch.inc
@@ -166,7 +166,7 @@ Cw_qb5     qb5     0  {0.15f*wire_scale*cspread}
 * operating point goes straight to gmin stepping.
 .option noopiter
 .control
-tran 2p 310p 0 $&maxstep
+tran 2p 310p 0 2p
 echo run_done
 .endc
 .end
