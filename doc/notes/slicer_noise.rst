@@ -227,6 +227,21 @@ lies below the eye's. At ss_hot the transistor middle eye's centre lay
 against 3.2 mV at the StrongARM's G. Training on the low-BER eye, which
 would centre the thresholds on the eyes, is not built.
 
+A third variant (commit 71afeb4) took the threshold pair to 68 fins, which
+gave G of 3.96 at tt and a referred LSB of 3.2 mV, and made the lane's front
+run again at the sequencer's termination codes wherever they differed from
+the calibration slicer's (25/26 against 26/26 at ss_hot, 5/6 against 4/4 at
+ff_cold). Its lane at ss_hot and ff_cold (``signoff sim`` on that commit,
+schematic) made no error, with threshold errors of 5.65 and 6.01 mV, but
+at ff_cold the model's middle eye was 46.2 mV high against 35.7 mV on
+transistors, so model_height missed with 29.3% (25.7% before the second
+front run). Why the transistor middle eye closes at ff_cold is not found.
+A sweep of the training's plateau rule on the model of the first variant's
+lane at tt showed the outer and middle thresholds moving by whole codes
+between tolerances of 1/16 and 1/128, so with 11 codes across a 40 mV eye
+the plateau's centre, rounded down to a code, carries up to one referred
+LSB of error.
+
 The candidate's own design failures were these:
 
 - With 8-fin precharge devices the integrator nodes rose only to 0.635 and
