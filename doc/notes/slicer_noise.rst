@@ -218,14 +218,11 @@ The candidate is out of the lane because it lost two rows that the
 StrongARM lane meets: lane_threshold_error at ss_hot and ff_cold, and
 prbs_corners at ff_cold, where one level-2 symbol was decided 3 by the
 upper slicer of clk180. The training's outer thresholds sat 3 to 5 mV
-inside the model's noise-free eye centres at tt and ff_cold. Step 6 of the
-training centres each outer slicer on the plateau of its count of ones,
-whose edges are quantiles of the level distributions, and the CTLE's
-compression makes level 3 narrower than level 2, so the plateau's centre
-lies below the eye's. At ss_hot the transistor middle eye's centre lay
-5.5 mV below the model's, and the referred LSB is 3.6 mV at G = 4.4
-against 3.2 mV at the StrongARM's G. Training on the low-BER eye, which
-would centre the thresholds on the eyes, is not built.
+inside the model's noise-free eye centres at tt and ff_cold, about one
+referred LSB, which is 3.6 mV at G = 4.4 against 3.2 mV at the StrongARM's
+G. At ss_hot the transistor middle eye's centre lay 5.5 mV below the
+model's. Training on the low-BER eye, which would centre the thresholds on
+the eyes, is not built.
 
 A third variant (commit 71afeb4) took the threshold pair to 68 fins, which
 gave G of 3.96 at tt and a referred LSB of 3.2 mV, and made the lane's front
