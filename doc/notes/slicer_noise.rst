@@ -232,7 +232,14 @@ ff_cold). Its lane at ss_hot and ff_cold (``signoff sim`` on that commit,
 schematic) made no error, with threshold errors of 5.65 and 6.01 mV, but
 at ff_cold the model's middle eye was 46.2 mV high against 35.7 mV on
 transistors, so model_height missed with 29.3% (25.7% before the second
-front run). Why the transistor middle eye closes at ff_cold is not found.
+front run). At the pulse peak the transistor waveform of that run fell up
+to 12 mV below the model on level-0 symbols that followed a level 2, and
+its lowest level-2 sample lay 9 mV below the model's. That is a
+transition-dependent response, which the lane's model, a linear pulse from
+64 front-run symbols with a compression table, does not carry, and the
+CTLE of this variant drives 12-fin mission gates and 18-fin data pairs in
+place of 6-fin gates and 2-fin pairs. Whether the load causes it was not
+checked.
 A sweep of the training's plateau rule on the model of the first variant's
 lane at tt showed the outer and middle thresholds moving by whole codes
 between tolerances of 1/16 and 1/128, so with 11 codes across a 40 mV eye
