@@ -238,8 +238,24 @@ its lowest level-2 sample lay 9 mV below the model's. That is a
 transition-dependent response, which the lane's model, a linear pulse from
 64 front-run symbols with a compression table, does not carry, and the
 CTLE of this variant drives 12-fin mission gates and 18-fin data pairs in
-place of 6-fin gates and 2-fin pairs. Whether the load causes it was not
-checked.
+place of 6-fin gates and 2-fin pairs.
+
+Two more runs were made on uncommitted copies of commit 71afeb4, with the
+lane bench alone (``signoff sim``, schematic). With 6-fin mission gates the
+lane at ff_cold made no error and its worst eye grew from 29.1 to 35.2 mV,
+but the transistor middle eye (43.8 mV) stayed far below the model's
+(58.2 mV), and model_height missed with 33.0%; at ss_hot the threshold
+error was 6.17 mV and model_height 14.4%. The StrongARM lane at ff_cold
+gives 52.8, 52.1 and 41.4 mV for the three eyes against 51.3, 60.2 and
+43.9 mV from its model (CI run of commit a9ea465), so the double-tail
+slicers close the transistor eyes by 8 to 17 mV in a way that the model
+does not follow. The pulse runs, whose slicers sit in precharge, show the
+same transition-dependent response of about 5 mV with either slicer, which
+points at the slicers' own kick on the shared CTLE output. Dummy devices
+of half the data pair's fins from each input to the other integrator node,
+added to cancel that kick, made ss_hot worse: worst eye 19.2 mV, model
+height 24.0% and phase error 3.75 ps. These copies are not kept.
+
 A sweep of the training's plateau rule on the model of the first variant's
 lane at tt showed the outer and middle thresholds moving by whole codes
 between tolerances of 1/16 and 1/128, so with 11 codes across a 40 mV eye
