@@ -425,8 +425,9 @@ are not entered here.
        decisions near the trip. The blocks bench carries the result in
        its model. A double-tail slicer gave 3.6 mV at ss_hot and was
        taken out of the lane again, because its lane missed the
-       threshold-error row at ss_hot and ff_cold (slicer noise notes,
-       section 3).
+       threshold-error row at ss_hot and ff_cold, and with a 68-fin
+       threshold pair the model-agreement row at ff_cold (slicer noise
+       notes, section 3).
      - ``blocks`` bench, ``slicer_noise_mv`` and its parts, stretch row
        ``slicer_noise``; ``tests/test_slicer_noise.py`` (a copy scaled 4
        times gives 0.46 +- 0.07 of the sigma, a resistor gives its kT/C
