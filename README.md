@@ -102,6 +102,12 @@ at the trained codes printed beside them.
 | CPU seconds, pulse bench | at most 300 (stretch) | 433 | 415 | 463 | pulse |
 | CPU seconds, logic bench | at most 180 (stretch) | 101 | n/a | n/a | logic |
 
+A clean-clone CI run of commit 76a9f33 on the present machine took 27
+minutes. Its lane, blocks and mismatch figures are the same as those above,
+and its benches took 1,135 to 1,276 CPU seconds a corner (lane), 801 to 878
+(blocks), 715 to 727 (mismatch), 566 to 625 (short), 103 to 111 (pulse) and
+19 (logic), each within its budget.
+
 The flow rows come from the flow bench on commit 6b3c7d0 (routed layout of
 the logic, extracted parasitics, OpenSTA), outside CI:
 
