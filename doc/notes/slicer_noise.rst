@@ -227,8 +227,8 @@ the eyes, is not built.
 A third variant (commit 71afeb4) took the threshold pair to 68 fins, which
 gave G of 3.96 at tt and a referred LSB of 3.2 mV, and made the lane's front
 run again at the sequencer's termination codes wherever they differed from
-the calibration slicer's (25/26 against 26/26 at ss_hot, 5/6 against 4/4 at
-ff_cold). Its lane at ss_hot and ff_cold (``signoff sim`` on that commit,
+the calibration slicer's (26/26 trained against 25/26 at ss_hot, 4/4
+against 5/6 at ff_cold). Its lane at ss_hot and ff_cold (``signoff sim`` on that commit,
 schematic) made no error, with threshold errors of 5.65 and 6.01 mV, but
 at ff_cold the model's middle eye was 46.2 mV high against 35.7 mV on
 transistors, so model_height missed with 29.3% (25.7% before the second
@@ -250,14 +250,16 @@ gives 52.8, 52.1 and 41.4 mV for the three eyes against 51.3, 60.2 and
 43.9 mV from its model (CI run of commit a9ea465), so the double-tail
 slicers close the transistor eyes by 8 to 17 mV in a way that the model
 does not follow. The pulse runs, whose slicers sit in precharge, show the
-same transition-dependent response of about 5 mV with either slicer, which
-points at the slicers' own kick on the shared CTLE output. Dummy devices
+CTLE's own transition-dependent response of about 5 mV alike with either
+slicer, so the extra closure is not the CTLE's, and the slicers' kick on
+the shared CTLE output is the likelier cause. It was not measured apart. Dummy devices
 of half the data pair's fins from each input to the other integrator node,
 added to cancel that kick, made ss_hot worse: worst eye 19.2 mV, model
 height 24.0% and phase error 3.75 ps. These copies are not kept.
 
-A sweep of the training's plateau rule on the model of the first variant's
-lane at tt showed the outer and middle thresholds moving by whole codes
+A sweep of the training's plateau rule, by a script not kept that took the
+ones fraction of each code from the model's noise-free slicer inputs and
+its noise, on the model of the first variant's lane at tt showed the outer and middle thresholds moving by whole codes
 between tolerances of 1/16 and 1/128, so with 11 codes across a 40 mV eye
 the plateau's centre, rounded down to a code, carries up to one referred
 LSB of error.
@@ -274,7 +276,8 @@ The candidate's own design failures were these:
   missed the trip at code 124, and were widened to +-5 mV about 4.5 times.
 - At ff_cold the slicer, calibration and mismatch decks stopped on too
   small a time step at the bench clock input with a 2 ps largest step. They
-  ran at 1 ps, and the mismatch decks also with Gear's integration at 2 ps.
+  ran at 1 ps, and one mismatch deck, run by hand, also with Gear's
+  integration at 2 ps.
 - A triple fit in the pulse extraction (the three symbols around the peak
   fitted as a table and projected over a full factorial) brought the
   blocks bench's halves at tt from 0.035 to 0.015 UI, but the pulse bench's
