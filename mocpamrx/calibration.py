@@ -115,7 +115,7 @@ class Slicer:
         found = deck.run(CAL_DECK, self.folder / name,
                          {"mismatch.inc": self.mismatch_text,
                           "cal.inc": cal_include(code, select, up, down, self.vdd)},
-                         timeout=60 * 60, shared=True)
+                         timeout=60 * 60)
         self.runs += 1
         for key in ("q", "inp", "inn"):
             if key not in found:

@@ -1,11 +1,7 @@
 # ---------------------------------------------------------------------------
 # deck.py: plain bench decks run in their own folders
 # ---------------------------------------------------------------------------
-import fcntl
-import hashlib
-import re
 import resource
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +10,6 @@ from .spice import (ROOT, SpiceError, check_log, cpu_parts, header_text, ngspice
                     parse_measures, pdk_root, signoff_files)
 
 BENCHES = ROOT / "benches"
-SHARED  = ROOT / "build" / "shared_runs"
-INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?", re.I | re.M)
 
 
 def cpu_seconds():
@@ -53,15 +47,13 @@ def prepare(folder, includes):
     return folder
 
 
-def run(deck, folder, includes, timeout=60 * 60, part=None, shared=False):
+def run(deck, folder, includes, timeout=60 * 60, part=None):
     """Runs one bench deck in folder and returns its measures.
 
     deck is a path under benches/; includes maps file names in the run
     folder to their text. The log must show the end of the analysis, no
     error line and no failed measure, or the run raises SpiceError. Its
-    CPU seconds count to part, the deck's name unless given. A shared run
-    is made once for every bench of the project that asks for the same
-    deck, includes, corner and cells, and its files are copied from there.
+    CPU seconds count to part, the deck's name unless given.
     """
     deck = Path(deck)
     if not deck.is_absolute():
@@ -69,9 +61,6 @@ def run(deck, folder, includes, timeout=60 * 60, part=None, shared=False):
     if not deck.is_file():
         raise SpiceError(f"no bench deck {deck}")
     folder = prepare(folder, includes)
-    if shared:
-        inputs = set(includes) | {"header.spice", "cells.spice", ".spiceinit"}
-        return shared_run(deck, folder, timeout, part or deck.stem, inputs)
     return checked_run(deck, folder, timeout, part or deck.stem)
 
 
@@ -84,58 +73,6 @@ def checked_run(deck, folder, timeout, part):
 def checked_measures(text, folder, returncode=0):
     check_log(text, folder.name, returncode)
     return parse_measures(text)
-
-
-def run_key(deck, folder):
-    """Digest of everything a run reads, comment lines aside: the deck,
-    .spiceinit and every file that they include, found as ngspice finds it."""
-    digest = hashlib.sha256()
-    pending, seen = [deck, folder / ".spiceinit"], set()
-    while pending:
-        path = pending.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        text = "\n".join(line for line in path.read_text(errors="replace").splitlines()
-                         if not line.lstrip().startswith("*"))
-        # an included file counts by its text, wherever it lies
-        bare = INCLUDE.sub(".include", text)
-        digest.update(str(len(bare)).encode() + b"\0" + bare.encode())
-        for name in INCLUDE.findall(text):
-            found = [base / name for base in (path.parent, folder)
-                     if (base / name).is_file()]
-            if not found:
-                raise SpiceError(f"{folder.name}: {path.name} includes {name}, "
-                                 "which is not there")
-            pending.append(found[0].resolve())
-    return digest.hexdigest()[:24]
-
-
-def shared_run(deck, folder, timeout, part, inputs):
-    """A run made once under build/shared_runs and copied to folder; a
-    bench that asks while another makes it waits for it. Only what the run
-    wrote is kept, so each folder keeps its own inputs."""
-    key = run_key(deck, folder)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    store = SHARED / key
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (store / "done").is_file():
-            found = checked_run(deck, folder, timeout, part)
-            if store.exists():
-                shutil.rmtree(store)
-            store.mkdir()
-            for path in folder.iterdir():
-                if path.is_file() and path.name not in inputs:
-                    shutil.copy2(path, store / path.name)
-            (store / "done").write_text(f"{folder}\n")
-            return found
-    for path in store.iterdir():
-        if path.name != "done":
-            shutil.copy2(path, folder / path.name)
-    made = (store / "done").read_text().strip()
-    (folder / "shared.txt").write_text(f"copied from {store}, run in {made}\n")
-    return checked_measures((folder / "ngspice.log").read_text(), folder)
 
 
 def read_waveform(path, names, t_stop):

@@ -395,7 +395,7 @@ def delay_table(ctx):
                      pwl(stream, window, EDGE, steps[0][1], lambda b: b * ctx.vdd))
     folder = ctx.folder / "delay"
     deck.run(DELAY_DECK, folder, {"delay.inc": "\n".join(lines)},
-             timeout=ctx.timeout, shared=True)
+             timeout=ctx.timeout)
     t, columns = deck.read_waveform(folder / "delay.dat", ["v(clock)", "v(line)"],
                                     t_stop)
     return np.stack([edge_delays(t, columns["v(clock)"], columns["v(line)"],

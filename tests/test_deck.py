@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import stat
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -401,85 +402,6 @@ def test_print_cpu_parts_prints_one_figure_a_part(monkeypatch, capsys):
                                                      "cpu_lane_seconds = 12.5"]
 
 
-# ---------------------------------------------------------------------------
-# Shared runs: one run for every bench that asks for the same inputs
-# ---------------------------------------------------------------------------
-
-SHARED_DECK = """shared: a run made once
-.include header.spice
-.include cells.spice
-.include codes.inc
-.end
-"""
-
-
-@pytest.fixture
-def counted(signoff, tmp_path, monkeypatch):
-    """An ngspice that counts its runs, writes line.dat and prints a measure."""
-    count = tmp_path / "count"
-    stand_in(tmp_path, monkeypatch,
-             f'echo x >> "{count}"\necho "time v(line)" > line.dat\n'
-             'echo "q0 = 0.65"\necho run_done')
-    monkeypatch.setattr(deck, "SHARED", tmp_path / "shared_runs")
-    path = tmp_path / "shared.sp"
-    path.write_text(SHARED_DECK)
-    return path, count
-
-
-def runs_made(count):
-    return len(count.read_text().splitlines()) if count.exists() else 0
-
-
-def test_shared_run_is_made_once_and_copied(counted, tmp_path):
-    path, count = counted
-    first = deck.run(path, tmp_path / "lane" / "delay", {"codes.inc": "* 7"}, shared=True)
-    second = deck.run(path, tmp_path / "short" / "delay", {"codes.inc": "* 7"}, shared=True)
-    assert first == second == {"q0": pytest.approx(0.65)}
-    assert runs_made(count) == 1
-    assert (tmp_path / "short" / "delay" / "line.dat").read_text() == "time v(line)\n"
-    assert "lane/delay" in (tmp_path / "short" / "delay" / "shared.txt").read_text()
-    assert not (tmp_path / "lane" / "delay" / "shared.txt").exists()
-    store = next(path for path in (tmp_path / "shared_runs").iterdir() if path.is_dir())
-    assert sorted(path.name for path in store.iterdir()) == ["done", "line.dat", "ngspice.log"]
-
-
-def test_shared_runs_of_other_inputs_are_made_apart(counted, tmp_path, signoff):
-    path, count = counted
-    deck.run(path, tmp_path / "a", {"codes.inc": ".param code=7"}, shared=True)
-    deck.run(path, tmp_path / "b", {"codes.inc": ".param code=8"}, shared=True)
-    assert runs_made(count) == 2
-    _, netlist, _ = signoff
-    netlist.write_text("* the cells of another bench\n")
-    deck.run(path, tmp_path / "c", {"codes.inc": ".param code=7"}, shared=True)
-    assert runs_made(count) == 2
-    netlist.write_text("* cells\nR1 a 0 1k\n")
-    deck.run(path, tmp_path / "d", {"codes.inc": ".param code=7"}, shared=True)
-    assert runs_made(count) == 3
-    deck.run(path, tmp_path / "e", {"codes.inc": ".param code=7"})
-    assert runs_made(count) == 4
-
-
-def test_failed_shared_run_is_not_kept(signoff, tmp_path, monkeypatch):
-    count = tmp_path / "count"
-    stand_in(tmp_path, monkeypatch, f'echo x >> "{count}"\necho "Error: no convergence"')
-    monkeypatch.setattr(deck, "SHARED", tmp_path / "shared_runs")
-    path = tmp_path / "shared.sp"
-    path.write_text(SHARED_DECK)
-    for name in ("a", "b"):
-        with pytest.raises(SpiceError):
-            deck.run(path, tmp_path / name, {"codes.inc": "* 7"}, shared=True)
-    assert runs_made(count) == 2
-    assert not any((tmp_path / "shared_runs").glob("*/done"))
-
-
-def test_shared_run_with_a_missing_include_fails(counted, tmp_path):
-    path, count = counted
-    path.write_text(SHARED_DECK.replace("codes.inc", "absent.inc"))
-    with pytest.raises(SpiceError, match="absent.inc"):
-        deck.run(path, tmp_path / "a", {"codes.inc": "* 7"}, shared=True)
-    assert runs_made(count) == 0
-
-
 def test_part_seconds_adds_the_named_parts_only(monkeypatch):
     from mocpamrx import spice
     monkeypatch.setattr(spice, "CPU_PARTS", {"a": 2.0, "b": 5.0, "c": 11.0})
@@ -488,17 +410,45 @@ def test_part_seconds_adds_the_named_parts_only(monkeypatch):
     assert deck.part_seconds("missing") == 0.0
 
 
-def test_shared_run_key_follows_included_text_not_its_path(signoff, tmp_path):
-    path = tmp_path / "shared.sp"
-    path.write_text(SHARED_DECK)
-    keys = []
-    for bench in ("lane", "blocks"):
-        corner = tmp_path / bench / "corner.spice"
-        corner.parent.mkdir()
-        corner.write_text("* corner of one bench\n.temp 25\n")
-        folder = deck.prepare(tmp_path / bench / "delay", {"codes.inc": ".param code=7"})
-        (folder / "header.spice").write_text(f'.include "{corner}"\n')
-        keys.append(deck.run_key(path, folder))
-    assert keys[0] == keys[1]
-    (tmp_path / "blocks" / "corner.spice").write_text(".temp 125\n")
-    assert deck.run_key(path, tmp_path / "blocks" / "delay") != keys[0]
+# ---------------------------------------------------------------------------
+# Fallback operating points, from real ngspice logs
+# ---------------------------------------------------------------------------
+
+LOG_DECKS = Path(__file__).parent / "cases" / "ngspice_logs"
+
+
+def real_log(tmp_path, name):
+    from mocpamrx import spice
+    source = LOG_DECKS / f"{name}.sp"
+    (tmp_path / source.name).write_text(source.read_text())
+    returncode, text = spice.ngspice(source.name, tmp_path, 60, "log_cases")
+    return returncode, text
+
+
+def test_plain_log_passes(tmp_path):
+    from mocpamrx import spice
+    returncode, text = real_log(tmp_path, "plain")
+    spice.check_log(text, "plain", returncode)
+
+
+def test_source_stepping_after_failed_gmin_stepping_passes(tmp_path):
+    from mocpamrx import spice
+    returncode, text = real_log(tmp_path, "source_stepping")
+    assert "gmin stepping failed" in text and "Source stepping completed" in text
+    spice.check_log(text, "source_stepping", returncode)
+
+
+def test_transient_operating_point_voids_the_run(tmp_path):
+    from mocpamrx import spice
+    returncode, text = real_log(tmp_path, "transient_op")
+    assert returncode == 0 and "run_done" in text
+    with pytest.raises(SpiceError, match="fallback operating point"):
+        spice.check_log(text, "transient_op", returncode)
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed",
+                                  "Note: Transient op started"])
+def test_each_fallback_line_alone_voids_the_run(line):
+    from mocpamrx import spice
+    with pytest.raises(SpiceError, match="fallback operating point"):
+        spice.check_log(f"{line}\nrun_done\n", "alone")
