@@ -113,10 +113,7 @@ def pulse_stimulus(levels, vdd):
 
 def pulse_seconds(log, name):
     """ngspice's analysis time of one pulse run from its log, in elapsed
-    seconds, which exceed its CPU seconds on a loaded machine. An operating
-    point that ngspice found only after a failed stepping voids the run."""
-    if "stepping failed" in log.lower():
-        raise SpiceError(f"{name}: the operating point needed a fallback")
+    seconds, which exceed its CPU seconds on a loaded machine."""
     found = ANALYSIS_TIME.search(log)
     if found is None:
         raise SpiceError(f"{name}: the log gives no analysis time")

@@ -208,6 +208,12 @@ def check_log(text, name, returncode=0):
         raise SpiceError(f"{name}: ngspice exit {returncode}")
     for line in text.splitlines():
         low = line.strip().lower()
+
+        # Source stepping runs only after gmin stepping has failed, so its
+        # failure means both did; ngspice then falls back to the transient
+        # operating point and can go on from absurd node voltages.
+        if "source stepping failed" in low or low.startswith("note: transient op"):
+            raise SpiceError(f"{name}: fallback operating point: {line.strip()}")
         if low.startswith("error") or "timestep too small" in low \
                 or "simulation(s) aborted" in low \
                 or "transient solution failed" in low:

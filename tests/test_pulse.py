@@ -123,8 +123,6 @@ def test_pulse_seconds_read_from_the_log():
 
 
 @pytest.mark.parametrize("log", [
-    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    "Total analysis time (seconds) = 812.25\nrun_done\n",
     "Total analysis time (seconds) = \nrun_done\n",
     "run_done\n",
 ])
