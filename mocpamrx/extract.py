@@ -204,6 +204,15 @@ class PulseFit:
     halves: tuple
     figures: dict
 
+    @property
+    def rejected_passes(self):
+        """Rejected compression passes of the whole fit and both halves."""
+        keys = ("rejected_passes", "half1_rejected_passes", "half2_rejected_passes")
+        missing = [key for key in keys if key not in self.figures]
+        if missing:
+            raise ValueError(f"the fit's figures lack {', '.join(missing)}")
+        return int(sum(self.figures[key] for key in keys))
+
 
 def _curve(predicted, measured):
     """Compression table through the mean sample of each of CURVE_POINTS

@@ -78,6 +78,7 @@ def main():
                            lane.symbols(EYE_SYMBOLS)))
     for trace, pulse in pulses.items():
         out.update({f"pulse_{trace}_{key}": value for key, value in pulse.figures.items()})
+    out["rejected_passes"] = sum(pulse.rejected_passes for pulse in pulses.values())
     out["cpu_seconds"] = deck.cpu_seconds() - cpu_start
     for key, value in out.items():
         print(f"{key} = {float(value):.6g}")

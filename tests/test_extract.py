@@ -355,6 +355,7 @@ def test_stream_fit_follows_a_compressed_wave(stream_levels):
     t, v = stream_wave(stream_levels, squash=cubic, noise=NOISE)
     result = stream_fit(t, v, stream_levels)
     assert result.figures["rejected_passes"] == 0
+    assert result.rejected_passes == 0
     assert result.figures["residue_mv"] == pytest.approx(NOISE * 1e3, rel=0.06)
 
     # the model of the fit against the noise-free bent wave
@@ -386,6 +387,7 @@ def test_stream_fit_flags_a_bent_curve(stream_levels):
     assert figures["rejected_passes"] == 1
     assert figures["half1_rejected_passes"] == 1
     assert figures["half2_rejected_passes"] == 1
+    assert result.rejected_passes == 3
     inputs, outputs = result.fit[1]
     slopes = np.diff(outputs) / np.diff(inputs)
     assert np.ptp(slopes) < 1e-9 * slopes.mean()
@@ -521,3 +523,9 @@ def test_two_runs_need_enough_rows_between_them(stream_levels):
         extract.fit_runs(runs, T0, UI, CURSORS, 1190, per_ui=PER_UI, span=8)
     with pytest.raises(ValueError, match="one run or two"):
         extract.fit_runs(runs + runs[:1], T0, UI, CURSORS, 600, per_ui=PER_UI, span=8)
+
+
+def test_rejected_passes_of_a_fit_without_its_figures_fail():
+    fit = extract.PulseFit(None, (), {"rejected_passes": 0, "half1_rejected_passes": 0})
+    with pytest.raises(ValueError, match="half2_rejected_passes"):
+        fit.rejected_passes
