@@ -90,8 +90,26 @@ def _table(case, key, shape):
     return array
 
 
+def _noise(case):
+    """Input noise of each slicer (V rms), from one number or a list of six."""
+    value = case["noise_v_rms"]
+    listed = isinstance(value, (list, tuple)) or getattr(value, "ndim", 0) > 0
+    if not listed:
+        return np.full(SLICERS, _number(case, "noise_v_rms", minimum=0.0))
+    if len(value) != SLICERS:
+        raise ValueError(f"noise_v_rms must be one number or a list of {SLICERS}, "
+                         f"got {value!r}")
+    names = [f"noise_v_rms[{slicer}]" for slicer in range(SLICERS)]
+    entries = dict(zip(names, value))
+    return np.array([_number(entries, name, minimum=0.0) for name in names])
+
+
 def check_case(case):
-    """A checked copy of a model case, tables as float arrays; ValueError names the key."""
+    """A checked copy of a model case, tables as float arrays; ValueError names the key.
+
+    noise_v_rms may be one number for every slicer or a list of six in
+    slicer order, and the checked copy holds six.
+    """
     if not isinstance(case, dict):
         raise ValueError("a model case must be a JSON object")
     missing = [key for key in CASE_KEYS if key not in case]
@@ -109,9 +127,9 @@ def check_case(case):
     # scalars
     for key in ("vdd_v", "ui_s", "pulse_dt_s", "rref_ohm"):
         out[key] = _number(case, key, positive=True)
-    for key in ("noise_v_rms", "jitter_random_s_rms", "jitter_correlated_s_rms",
-                "decision_memory_v"):
+    for key in ("jitter_random_s_rms", "jitter_correlated_s_rms", "decision_memory_v"):
         out[key] = _number(case, key, minimum=0.0)
+    out["noise_v_rms"] = _noise(case)
     out["mid_v"] = _number(case, "mid_v")
     out["clock_data_skew_s"] = _number(case, "clock_data_skew_s")
     if abs(out["ui_s"] / UI - 1) > 1e-6:
@@ -319,8 +337,8 @@ class LinkModel:
         self.windows = {}
 
         self.identity = np.array_equal(case["compression_in_v"], case["compression_out_v"])
-        self.scale = np.array([case["jitter_random_s_rms"]] * 2
-                              + [case["noise_v_rms"]] * SLICERS)[:, None]
+        self.scale = np.concatenate(([case["jitter_random_s_rms"]] * 2,
+                                     case["noise_v_rms"]))[:, None]
         self._key = None
         self._setting = None
 

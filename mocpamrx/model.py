@@ -11,9 +11,9 @@ from scipy.signal import fftconvolve
 from scipy.special import ndtr, ndtri
 
 from mocpamrx import measure
-from mocpamrx.link import (EYE_OF_SLICER, SLICERS, SYMBOL_VALUE, UI, check_case,
-                           check_codes, compress, peak_time, pulse_at,
-                           pulse_times, sampling_offsets)
+from mocpamrx.link import (DELAY_CODES, EYE_OF_SLICER, PHASE_OF_SLICER, SLICERS,
+                           SYMBOL_VALUE, UI, check_case, check_codes, compress,
+                           peak_time, pulse_at, pulse_times, sampling_offsets)
 from mocpamrx.pam4 import level_array
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,19 +36,10 @@ TAP_DIVISION   = 4                             # jitter lattice per phase step
 # a lower bound.
 LOG_FLOOR      = -40.0
 
-# ---------------------------------------------------------------------------
-# Budget terms that no case key carries
-# ---------------------------------------------------------------------------
-# The clk0 to clk180 spacing that clk_rx's mismatch leaves after duty
-# training is the architecture's 1 ps, until a mismatch run measures it.
-SPACING_MISMATCH = 1e-12            # s
-
-# A trained phase whose own BER sits near the target has no more margin
-# than its Q slack, one unit of Q counting as UI/10 of time. This keeps the
-# margin continuous where a hump of the bathtub at the trained phase crosses
-# the target, and the floor's slack of 6.2 (39 ps) never binds on an eye
-# narrower than 1.2 UI.
-Q_TIME_SHARE = 0.1                  # UI per unit of Q
+# Where no phase of a bathtub reaches the target, one unit of Q shortfall
+# counts as UI/10 of time, so that the figure stays negative, continuous and
+# still follows the lowest BER.
+Q_TIME_SHARE   = 0.1                           # UI per unit of Q
 
 
 # ---------------------------------------------------------------------------
@@ -111,7 +102,7 @@ def voltage_grid(case, step=VOLT_STEP):
 
     # each cursor's split between two bins can widen the support by one bin
     cursor_count = pulse_times(case)[-1] / case["ui_s"] + 2
-    pad = NOISE_REACH * case["noise_v_rms"] + (cursor_count + 4) * step
+    pad = NOISE_REACH * np.max(case["noise_v_rms"]) + (cursor_count + 4) * step
     below = math.ceil((mid - low + pad) / step)
     above = math.ceil((high - mid + pad) / step)
     return VoltageGrid(mid - below * step, step, below + above + 1)
@@ -219,12 +210,6 @@ def tails(pdfs):
     return above, below
 
 
-def level_tails(case, offset, grid):
-    """(above, below) tails of each level with noise, at one offset."""
-    pdfs = with_noise(level_distributions(case, offset, grid), case["noise_v_rms"], grid.step)
-    return tails(pdfs)
-
-
 def _log10(values):
     with np.errstate(divide="ignore"):
         return np.maximum(np.log10(values), LOG_FLOOR)
@@ -254,6 +239,22 @@ def _errors(above, below, grid, eyes, thresholds, deltas):
     start = _log10(np.where(side, above[level, low], below[level, low]))
     stop = _log10(np.where(side, above[level, low + 1], below[level, low + 1]))
     return start * (1 - part) + stop * part
+
+
+def errors_at(case, offset, grid, eyes, thresholds, deltas, sigmas):
+    """log10 P(error | level) of each row at one offset as _errors gives it,
+    each row with its own noise sigma."""
+    pdfs = level_distributions(case, offset, grid)
+    eyes = np.asarray(eyes)
+    thresholds = np.asarray(thresholds, dtype=float)
+    deltas = np.asarray(deltas, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    out = np.empty((eyes.size, 4) + thresholds.shape[1:])
+    for sigma in np.unique(sigmas):
+        rows = np.flatnonzero(sigmas == sigma)
+        above, below = tails(with_noise(pdfs, sigma, grid.step))
+        out[rows] = _errors(above, below, grid, eyes[rows], thresholds[rows], deltas[rows])
+    return out
 
 
 # ---------------------------------------------------------------------------
@@ -348,8 +349,9 @@ def ber_map(case, offsets=None, thresholds=None, delta=0.0, random_jitter=True,
     """BER of each eye at every phase and threshold, noise and jitter included.
 
     The BER of an eye is the error probability of its slicer for the worst
-    of the four sent levels. delta (V, one value or one an eye) moves the
-    threshold toward each level before the error is read.
+    of the four sent levels, with the larger noise of the eye's two slicers.
+    delta (V, one value or one an eye) moves the threshold toward each level
+    before the error is read.
     """
     case = check_case(case)
     ui = case["ui_s"]
@@ -364,11 +366,12 @@ def ber_map(case, offsets=None, thresholds=None, delta=0.0, random_jitter=True,
     deltas = np.broadcast_to(np.asarray(delta, dtype=float), (3,))
 
     grid = voltage_grid(case, volt_step)
+    eyes = np.arange(3)
+    sigmas = [case["noise_v_rms"][EYE_OF_SLICER == eye].max() for eye in eyes]
     rows = np.broadcast_to(thresholds, (3, thresholds.size))
     logs = np.empty((offsets.size, 3, 4, thresholds.size))
     for index, offset in enumerate(offsets):
-        above, below = level_tails(case, offset, grid)
-        logs[index] = _errors(above, below, grid, range(3), rows, deltas)
+        logs[index] = errors_at(case, offset, grid, eyes, rows, deltas, sigmas)
 
     random = case["jitter_random_s_rms"] if random_jitter else 0.0
     lattice = (step or ui / STEPS_PER_UI) / TAP_DIVISION
@@ -410,9 +413,15 @@ def contour(ber_map, target=TARGET_BER):
 
 @dataclass(frozen=True)
 class Bathtub:
-    offsets: np.ndarray         # s after the start of the decided symbol
-    centre:  int                # index of the trained phase
-    ber:     np.ndarray         # slicer, offset
+    shifts:   np.ndarray        # s from each phase's trained instant
+    instants: np.ndarray        # s after the start of the decided symbol, a phase
+    centre:   int               # index of the zero shift
+    ber:      np.ndarray        # slicer, shift
+
+    @property
+    def offsets(self):
+        """Each slicer's sample after the start of its symbol at each shift (slicer, shift)."""
+        return self.instants[PHASE_OF_SLICER][:, None] + self.shifts
 
     @property
     def worst(self):
@@ -425,16 +434,15 @@ def trained_thresholds(case, codes):
 
 def bathtub(case, codes, random_jitter=True, steps_per_ui=STEPS_PER_UI,
             volt_step=VOLT_STEP):
-    """BER of each slicer at its trained threshold over one UI either side of the trained phase.
+    """BER of each slicer at its trained threshold, one UI either side of its trained instant.
 
+    Each slicer is read at its own phase's instant at the trained delay code,
+    after the start of the symbol that the link model gives that phase
+    (sampling_offsets), so the clk0 to clk180 spacing at the code is inside.
     The trained codes carry the thresholds' quantisation and the phase's, so
-    neither is taken off again. Noise, random jitter and the untracked tone
-    are convolved; decision memory moves each threshold toward the level
-    being read. Both clock phases are read at the clk0 instant of the trained
-    delay code, and the clk180 spacing error is left to the margin's budget.
-    The instant is taken against the symbol whose peak lies nearest it: the
-    link model may give clk0's sample to an even symbol a whole UI from its
-    peak, where the odd symbol after it is the one really decided.
+    neither is taken off again. Each slicer's noise, random jitter and the
+    untracked tone are convolved; decision memory moves each threshold
+    toward the level being read.
     """
     case = check_case(case)
     check_codes(codes)
@@ -442,23 +450,26 @@ def bathtub(case, codes, random_jitter=True, steps_per_ui=STEPS_PER_UI,
         raise ValueError(f"steps_per_ui must be a whole number of at least 4, got {steps_per_ui!r}")
     ui = case["ui_s"]
     step = ui / steps_per_ui
-    peak = peak_time(case)
-    trained = sampling_offsets(case)[codes.delay, 0]
-    trained = peak + np.mod(trained - peak + ui / 2, ui) - ui / 2
-    offsets = trained + step * np.arange(-steps_per_ui, steps_per_ui + 1)
+    shifts = step * np.arange(-steps_per_ui, steps_per_ui + 1)
+    instants = sampling_offsets(case)[codes.delay]
 
     grid = voltage_grid(case, volt_step)
     thresholds = trained_thresholds(case, codes)
     deltas = np.full(SLICERS, case["decision_memory_v"])
-    logs = np.empty((offsets.size, SLICERS, 4))
-    for index, offset in enumerate(offsets):
-        above, below = level_tails(case, offset, grid)
-        logs[index] = _errors(above, below, grid, EYE_OF_SLICER, thresholds, deltas)
+    sigmas = case["noise_v_rms"]
+    logs = np.empty((shifts.size, SLICERS, 4))
+
+    # phases whose instants coincide share their distributions
+    for instant in np.unique(instants):
+        rows = np.flatnonzero(instants[PHASE_OF_SLICER] == instant)
+        for index, shift in enumerate(shifts):
+            logs[index, rows] = errors_at(case, instant + shift, grid, EYE_OF_SLICER[rows],
+                                          thresholds[rows], deltas[rows], sigmas[rows])
 
     random = case["jitter_random_s_rms"] if random_jitter else 0.0
     taps = jitter_taps(random, untracked_jitter_rms(case), step / TAP_DIVISION)
     ber = jitter_average(logs, step, taps).max(axis=2)
-    return Bathtub(offsets, steps_per_ui, ber.T)
+    return Bathtub(shifts, instants, steps_per_ui, ber.T)
 
 
 def q_slack(ber, target=TARGET_BER):
@@ -470,15 +481,14 @@ def q_slack(ber, target=TARGET_BER):
 def signed_reach(offsets, ber, centre, ui, target=TARGET_BER):
     """Signed distance from offsets[centre] to the target contour of one bathtub (s).
 
-        d = + min over phases of ( |t - t0| + lambda max(q, 0) )   q(t0) >= 0
-        d = - min over phases of ( |t - t0| + lambda max(-q, 0) )  q(t0) < 0
+        d = + min over crossings of |t_c - t0|                    BER(t0) <= target
+        d = - min over crossings of |t_c - t0|                    BER(t) <= target elsewhere
+        d = - min over phases of ( |t - t0| - lambda q(t) )       BER above target everywhere
 
-    q is the Q slack of the BER at each phase, lambda = Q_TIME_SHARE ui, and
-    the phases are the grid points and the target crossings between them,
-    placed by linear interpolation of log10 BER. An open eye gives the
-    smaller distance to its contour, a trained phase above the target minus
-    the distance to the nearest phase that reaches it, and a bathtub that
-    never reaches the target a figure that still follows its lowest BER.
+    The crossings t_c are where log10 BER meets the target, placed by linear
+    interpolation between grid points. q is the Q slack of the BER at each
+    grid phase and lambda = Q_TIME_SHARE ui, so a bathtub that never reaches
+    the target gives a negative figure that still follows its lowest BER.
     """
     offsets = np.asarray(offsets, dtype=float)
     ber = np.asarray(ber, dtype=float)
@@ -486,21 +496,26 @@ def signed_reach(offsets, ber, centre, ui, target=TARGET_BER):
         raise ValueError("a bathtub needs one BER for each offset and its centre inside")
     if not (np.all(np.isfinite(ber)) and np.all(ber >= 0)):
         raise ValueError("the bathtub holds a BER that is negative or not finite")
-    slack = q_slack(ber, target)
-    if slack[0] >= 0 or slack[-1] >= 0:
-        raise ValueError("the bathtub stays below the target to an end of its window")
-    passing = slack[centre] >= 0
     limit = math.log10(target)
     logs = _log10(ber)
+    reached = logs <= limit
+    t0 = offsets[centre]
 
-    away = np.abs(offsets - offsets[centre])
-    cost = away + Q_TIME_SHARE * ui * np.maximum(slack if passing else -slack, 0.0)
-    crossings = np.flatnonzero((logs[:-1] > limit) != (logs[1:] > limit))
-    for i in crossings:
-        point = _crossing(offsets[i], logs[i], offsets[i + 1], logs[i + 1], limit)
-        cost = np.append(cost, abs(point - offsets[centre]))
-    reach = float(cost.min())
-    return reach if passing else -reach
+    # no phase reaches the target
+    if not reached.any():
+        cost = np.abs(offsets - t0) - Q_TIME_SHARE * ui * q_slack(ber, target)
+        return -float(cost.min())
+
+    # nearest crossing of the contour
+    if reached[centre] and (reached[0] or reached[-1]):
+        raise ValueError("the bathtub stays below the target to an end of its window")
+    crossings = np.flatnonzero(reached[:-1] != reached[1:])
+    points = np.array([_crossing(offsets[i], logs[i], offsets[i + 1], logs[i + 1], limit)
+                       for i in crossings])
+    reach = float(np.abs(points - t0).min())
+    if reach > min(t0 - offsets[0], offsets[-1] - t0):
+        raise ValueError("a crossing nearer than the one found may lie outside the window")
+    return reach if reached[centre] else -reach
 
 
 def vertical_margin(ber, sigma, target=TARGET_BER):
@@ -517,51 +532,69 @@ def vertical_margin(ber, sigma, target=TARGET_BER):
 # Timing margin
 # ---------------------------------------------------------------------------
 
-def delay_steps(case):
-    """Step of each delay code to the next, both clock phases (s)."""
-    unwrapped = np.unwrap(case["instants_s"], period=2 * case["ui_s"], axis=0)
-    return np.diff(unwrapped, axis=0)
+def repeatability(case, delays):
+    """Largest move of either phase's sampling offset from the first seed's (s).
 
+        e_repeat = max over seeds and phases of | (x - x_first + ui/2) mod ui - ui/2 |
 
-def spacing_error(case, delay):
-    """clk180 instant less the clk0 instant less one UI at a delay code (s)."""
+    x is the sampling offset (sampling_offsets) at the delay code trained
+    with each seed. The wrap counts two codes one UI apart, which sample the
+    same phase of the eye, as one.
+    """
+    case = check_case(case)
+    try:
+        delays = list(delays)
+    except TypeError:
+        raise ValueError(f"delays must list one delay code a seed, got {delays!r}") from None
+    if not delays:
+        raise ValueError("repeatability needs the delay code of at least one seed")
+    for index, delay in enumerate(delays):
+        if isinstance(delay, bool) or not isinstance(delay, (int, np.integer)) \
+                or not 0 <= delay < DELAY_CODES:
+            raise ValueError(f"delays[{index}] must be a delay code 0..{DELAY_CODES - 1}, "
+                             f"got {delay!r}")
     ui = case["ui_s"]
-    first, second = case["instants_s"][delay]
-    return float(np.mod(second - first, 2 * ui) - ui)
+    offsets = sampling_offsets(case)[delays]
+    moves = np.mod(offsets - offsets[0] + ui / 2, ui) - ui / 2
+    return float(np.abs(moves).max())
 
 
-def timing_margin(case, codes, repeatability_s=0.0, spacing_mismatch_s=SPACING_MISMATCH,
+def _outside_term(name, value):
+    number = isinstance(value, (int, float, np.integer, np.floating)) \
+        and not isinstance(value, bool)
+    if not (number and math.isfinite(value) and value >= 0):
+        raise ValueError(f"{name} must be finite and not negative, got {value!r}")
+    return float(value)
+
+
+def timing_margin(case, codes, *, repeatability_s, spacing_spread_s,
                   steps_per_ui=STEPS_PER_UI, volt_step=VOLT_STEP):
     """(margin in UI, budget by name) at 1e-12 for the trained codes.
 
-        margin = 2 (d - |e_spacing| - e_mismatch - e_repeat) / ui
+        margin = 2 (d - e_spread - e_repeat) / ui
 
     d is the signed reach of the bathtub at the trained codes (signed_reach),
-    worst of the six slicers; noise, random jitter and the untracked tone are
-    inside it, and decision memory moves its thresholds. Outside it stand
-    the clk0 to clk180 spacing error at the trained delay code, the spacing
-    that mismatch adds after duty training, and the training's
-    repeatability over seeds (the caller's, from trainings with other seeds).
+    worst of the six slicers. Each slicer is read at its own phase's instant,
+    so the clk0 to clk180 spacing at the trained delay code is inside it,
+    with each slicer's noise, random jitter and the untracked tone; decision
+    memory moves its thresholds. Outside it stand e_spread, 3 sigma of the
+    clk0 to clk180 spacing over mismatch seeds from the clock path's bench,
+    and e_repeat, the training's repeatability over seeds (repeatability).
     """
     case = check_case(case)
     check_codes(codes)
-    for name, value in (("repeatability_s", repeatability_s),
-                        ("spacing_mismatch_s", spacing_mismatch_s)):
-        if not (math.isfinite(value) and value >= 0):
-            raise ValueError(f"{name} must be finite and not negative, got {value!r}")
+    outside = {
+        "spacing_spread": _outside_term("spacing_spread_s", spacing_spread_s),
+        "repeatability":  _outside_term("repeatability_s", repeatability_s),
+    }
     ui = case["ui_s"]
     tub = bathtub(case, codes, steps_per_ui=steps_per_ui, volt_step=volt_step)
-    reach = np.array([signed_reach(tub.offsets, tub.ber[s], tub.centre, ui)
+    reach = np.array([signed_reach(tub.shifts, tub.ber[s], tub.centre, ui)
                       for s in range(SLICERS)])
     worst = int(np.argmin(reach))
     at_phase = tub.ber[:, tub.centre]
     vertical = vertical_margin(at_phase, case["noise_v_rms"])
 
-    outside = {
-        "spacing":          abs(spacing_error(case, codes.delay)),
-        "spacing_mismatch": spacing_mismatch_s,
-        "repeatability":    repeatability_s,
-    }
     total = sum(outside.values())
     margin = 2 * (reach[worst] - total) / ui
 
@@ -573,7 +606,7 @@ def timing_margin(case, codes, repeatability_s=0.0, spacing_mismatch_s=SPACING_M
         "vertical_margin_mv":      float(vertical.min()) * 1e3,
         "random_jitter_rms_ps":    case["jitter_random_s_rms"] * 1e12,
         "untracked_jitter_rms_ps": untracked_jitter_rms(case) * 1e12,
-        "noise_mv":                case["noise_v_rms"] * 1e3,
+        "noise_mv":                float(case["noise_v_rms"].max()) * 1e3,
         "decision_memory_mv":      case["decision_memory_v"] * 1e3,
     })
     return float(margin), budget
@@ -587,7 +620,8 @@ PLOT_LABEL = "generated by mocpamrx/model.py from model cases"
 
 
 def bathtub_plot(bathtubs, path, title, ui=UI):
-    """PNG of the worst slicer's BER against phase, one line a bathtub (dict label -> Bathtub)."""
+    """PNG of the worst slicer's BER against the shift from each phase's trained
+    instant, one line a bathtub (dict label -> Bathtub)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -596,12 +630,11 @@ def bathtub_plot(bathtubs, path, title, ui=UI):
         raise ValueError("no bathtub to plot")
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     for label, tub in bathtubs.items():
-        phase = (tub.offsets - tub.offsets[tub.centre]) / ui
-        ax.semilogy(phase, np.maximum(tub.worst, 1e-30), lw=1.2, label=label)
+        ax.semilogy(tub.shifts / ui, np.maximum(tub.worst, 1e-30), lw=1.2, label=label)
     ax.axhline(TARGET_BER, color="grey", lw=0.8, ls="--")
     ax.set_ylim(1e-30, 1)
     ax.set_xlim(-0.75, 0.75)
-    ax.set_xlabel("phase from the trained phase (UI)")
+    ax.set_xlabel("shift from the trained instant (UI)")
     ax.set_ylabel("BER, worst of six slicers")
     ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3)

@@ -104,6 +104,13 @@ def set_entry(key, index, value):
     (set_value("pulse_v", "flat"), "pulse_v"),
     (set_value("ui_s", 62.5), "ui_s"),
     (set_value("noise_v_rms", -1e-3), "noise_v_rms"),
+    (set_value("noise_v_rms", [1e-3] * 5), "noise_v_rms"),
+    (set_value("noise_v_rms", [1e-3] * 7), "noise_v_rms"),
+    (set_value("noise_v_rms", [1e-3] * 5 + [-1e-3]), "noise_v_rms"),
+    (set_value("noise_v_rms", [1e-3] * 5 + [None]), "noise_v_rms"),
+    (set_value("noise_v_rms", [1e-3] * 5 + ["1e-3"]), "noise_v_rms"),
+    (set_value("noise_v_rms", [[1e-3]] * 6), "noise_v_rms"),
+    (set_value("noise_v_rms", "1e-3"), "noise_v_rms"),
     (set_value("trace", "medium"), "trace"),
     (set_value("cal_slicer", 6), "cal_slicer"),
     (set_value("comment", "extra"), "comment"),
@@ -115,6 +122,23 @@ def test_load_case_names_the_key_at_fault(tmp_path, change, key):
     path.write_text(json.dumps(case))
     with pytest.raises(ValueError, match=key):
         load_case(path)
+
+
+@pytest.mark.parametrize("noise, expected", [
+    (2e-3, [2e-3] * 6),
+    ([1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 0.0], [1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 0.0]),
+])
+def test_noise_is_one_number_or_one_a_slicer(noise, expected):
+    case = check_case(make_case(noise_v_rms=noise))
+    assert case["noise_v_rms"].dtype == float
+    assert case["noise_v_rms"].tolist() == expected
+    assert check_case(case)["noise_v_rms"].tolist() == expected
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -1e-3])
+def test_noise_list_refuses_an_entry_that_is_not_finite_or_negative(bad):
+    with pytest.raises(ValueError, match=r"noise_v_rms\[2\]"):
+        check_case(make_case(noise_v_rms=[1e-3, 1e-3, bad, 1e-3, 1e-3, 1e-3]))
 
 
 @pytest.mark.parametrize("text", ["{\"name\": ", "[1, 2, 3]", ""])
@@ -328,6 +352,27 @@ def test_noise_gives_the_gaussian_fraction(levels):
     codes = Codes(thresholds=[130] * 6, delay=CENTRE_CODE, mux_sel=[1] * 6)
     ones = np.mean([link.decide(levels, codes).mean() for _ in range(300)])
     assert ones == pytest.approx(ndtr(-1.0), abs=0.01)
+
+
+@pytest.mark.parametrize("noisy", [1, 4])
+def test_each_slicer_draws_its_own_noise(levels, noisy):
+    # one slicer 2 mV below its threshold on 2 mV of noise, the others quiet
+    sigmas = [0.0] * 6
+    sigmas[noisy] = 2e-3
+    link = LinkModel(make_case(noise_v_rms=sigmas), seed=5)
+    codes = Codes(thresholds=[130] * 6, delay=CENTRE_CODE, mux_sel=[1] * 6)
+    ones = np.mean([link.decide(levels, codes).mean(axis=1) for _ in range(300)], axis=0)
+    assert ones[noisy] == pytest.approx(ndtr(-1.0), abs=0.01)
+    assert np.all(np.delete(ones, noisy) == 0)
+
+
+def test_one_noise_and_six_equal_give_the_same_decisions(levels):
+    case = make_case({0: SPACING, 1: 0.02}, noise_v_rms=5e-3, jitter_random_s_rms=1e-12)
+    codes = Codes(thresholds=list(MID_CODES), delay=CENTRE_CODE + 10)
+    one = LinkModel(case, seed=4)
+    six = LinkModel(dict(case, noise_v_rms=[5e-3] * 6), seed=4)
+    for _ in range(4):
+        assert np.array_equal(one.decide(levels, codes), six.decide(levels, codes))
 
 
 def test_random_jitter_moves_the_sample_along_the_slope():

@@ -63,21 +63,25 @@ def trained(thresholds=TRAINED, delay=CENTRE_CODE):
 
 
 def contour_distances(tub, limit=-12.0):
-    """(left, right) distances from the trained phase to the first phase past
+    """(left, right) distances from the trained instant to the first phase past
     the target on each side, by linear interpolation of log10 BER."""
     out = []
     for row in np.log10(np.maximum(tub.ber, 1e-40)):
         right = tub.centre + np.flatnonzero(row[tub.centre:] > limit)[0]
         left = np.flatnonzero(row[:tub.centre] > limit)[-1]
-        stop = np.interp(limit, row[right - 1:right + 1], tub.offsets[right - 1:right + 1])
-        start = np.interp(limit, row[left:left + 2][::-1], tub.offsets[left:left + 2][::-1])
-        centre = tub.offsets[tub.centre]
-        out.append((centre - start, stop - centre))
+        stop = np.interp(limit, row[right - 1:right + 1], tub.shifts[right - 1:right + 1])
+        start = np.interp(limit, row[left:left + 2][::-1], tub.shifts[left:left + 2][::-1])
+        out.append((-start, stop))
     return np.array(out)
 
 
 def distances(case, codes, **options):
     return contour_distances(model.bathtub(case, codes, **options))
+
+
+def margin_of(case, codes, repeatability_s=0.0, spacing_spread_s=0.0, **options):
+    return model.timing_margin(case, codes, repeatability_s=repeatability_s,
+                               spacing_spread_s=spacing_spread_s, **options)
 
 
 # ---------------------------------------------------------------------------
@@ -192,29 +196,40 @@ def triangle_reach(delta):
 
 
 def test_margin_of_a_triangle_with_no_outside_terms():
-    margin, budget = model.timing_margin(make_case(), trained(), spacing_mismatch_s=0.0,
-                                         steps_per_ui=256)
+    margin, budget = margin_of(make_case(), trained(), steps_per_ui=256)
     reach = triangle_reach(0.0)
     assert budget["distance_ps"] == pytest.approx(reach * 1e12, abs=0.25)
-    assert budget["spacing_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert budget["outside_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert budget["spacing_spread_ps"] == 0.0 and budget["repeatability_ps"] == 0.0
+    assert budget["outside_ps"] == 0.0
     assert budget["worst_slicer"] in (0, 2)
     assert budget["log10_ber"] == pytest.approx(model.LOG_FLOOR)
     assert margin == pytest.approx(2 * reach / UI, abs=0.01)
 
 
-def test_margin_subtracts_every_outside_term():
-    case = make_case(spacing_error=-0.4e-12, decision_memory_v=0.3e-3)
-    margin, budget = model.timing_margin(case, trained(), repeatability_s=0.7e-12,
-                                         steps_per_ui=256)
-    outside = 0.4e-12 + model.SPACING_MISMATCH + 0.7e-12
-    assert model.SPACING_MISMATCH == pytest.approx(1e-12)
-    assert budget["spacing_ps"] == pytest.approx(0.4, abs=1e-6)
-    assert budget["spacing_mismatch_ps"] == pytest.approx(1.0)
+@pytest.mark.parametrize("spacing_error", [-1e-12, 1e-12])
+def test_margin_reads_the_spacing_inside_and_subtracts_the_outside_terms(spacing_error):
+    # clk180 off by 1 ps costs its slicers 1 ps of reach on one side
+    case = make_case(spacing_error=spacing_error, decision_memory_v=0.3e-3)
+    margin, budget = margin_of(case, trained(), repeatability_s=0.7e-12,
+                               spacing_spread_s=1.1e-12, steps_per_ui=256)
+    reach = triangle_reach(0.3e-3) - 1e-12
+    assert budget["worst_slicer"] in (3, 5)
+    assert budget["distance_ps"] == pytest.approx(reach * 1e12, abs=0.25)
+    assert budget["spacing_spread_ps"] == pytest.approx(1.1)
     assert budget["repeatability_ps"] == pytest.approx(0.7)
-    assert budget["outside_ps"] == pytest.approx(outside * 1e12, abs=1e-6)
+    assert budget["outside_ps"] == pytest.approx(1.8)
+    assert not {"spacing_ps", "spacing_mismatch_ps"} & set(budget)
     assert budget["decision_memory_mv"] == pytest.approx(0.3)
-    assert margin == pytest.approx(2 * (triangle_reach(0.3e-3) - outside) / UI, abs=0.01)
+    assert margin == pytest.approx(2 * (reach - 1.8e-12) / UI, abs=0.01)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("spacing_spread_s", -1e-12), ("spacing_spread_s", math.nan), ("spacing_spread_s", None),
+    ("repeatability_s", math.inf), ("repeatability_s", "1e-12"), ("repeatability_s", True),
+])
+def test_margin_refuses_a_garbled_outside_term(name, value):
+    with pytest.raises(ValueError, match=name):
+        margin_of(make_case(), trained(), **{name: value})
 
 
 # A middle threshold raised by v holds for u < (SPACING/2 - v) / (2 SPACING),
@@ -229,14 +244,14 @@ def test_margin_picks_the_worst_slicer(moves, worst, reach):
     codes = list(TRAINED)
     for slicer, move in moves.items():
         codes[slicer] += move
-    _, budget = model.timing_margin(make_case(), trained(codes), steps_per_ui=256)
+    _, budget = margin_of(make_case(), trained(codes), steps_per_ui=256)
     assert budget["worst_slicer"] == worst
     assert budget["distance_ps"] == pytest.approx(reach * UI * 1e12, abs=0.25)
 
 
 @pytest.mark.parametrize("delay", [CENTRE_CODE - 3, CENTRE_CODE + 3])
 def test_margin_takes_the_nearer_side(delay):
-    _, budget = model.timing_margin(make_case(), trained(delay=delay), steps_per_ui=256)
+    _, budget = margin_of(make_case(), trained(delay=delay), steps_per_ui=256)
     assert budget["distance_ps"] == pytest.approx(triangle_reach(0.0) * 1e12 - 3, abs=0.25)
 
 
@@ -246,7 +261,7 @@ def test_margin_of_a_shut_eye_is_negative_and_follows_the_eye():
     worse = []
     for post in (0.04, 0.045):
         case = make_case({0: SPACING, 1: post}, noise_v_rms=4e-3)
-        margin, budget = model.timing_margin(case, trained(), steps_per_ui=64)
+        margin, budget = margin_of(case, trained(), steps_per_ui=64)
         assert budget["distance_ps"] < 0
         assert budget["log10_ber"] > -12
         assert budget["vertical_margin_mv"] < 0
@@ -294,7 +309,7 @@ def test_noise_and_random_jitter_together_against_a_closed_form():
     slope, q = 3 * SPACING / UI, float(-ndtri(4e-12))
     linear = (0.5 * SPACING - q * sigma_n) / slope - q * sigma_j
     case = make_case(noise_v_rms=sigma_n, jitter_random_s_rms=sigma_j)
-    _, budget = model.timing_margin(case, trained(), spacing_mismatch_s=0.0, steps_per_ui=256)
+    _, budget = margin_of(case, trained(), steps_per_ui=256)
     assert budget["distance_ps"] == pytest.approx(exact * 1e12, abs=0.25)
     assert abs(budget["distance_ps"] - linear * 1e12) > 1.0
 
@@ -341,36 +356,105 @@ def test_twelve_cursor_contour_matches_exact_enumeration():
 
 
 # ---------------------------------------------------------------------------
-# Continuity of the margin
+# Reach to the contour
 # ---------------------------------------------------------------------------
 
-def hump_bathtub(scale, hump_q=7.1):
-    """BER against phase with walls 15 ps out and a central hump whose Q is
-    hump_q, every Q divided by scale as a noise of scale times as much does."""
-    step = UI / 256
-    offsets = step * np.arange(-256, 257)
-    walls = 9.0 * (1 - (offsets / 15e-12) ** 2)
-    dip = (9.0 - hump_q) * np.exp(-(offsets / 3e-12) ** 2)
-    q = (walls - dip) / scale
-    return offsets, ndtr(-q), 256
+SHIFTS = UI / 256 * np.arange(-256, 257)
 
 
-@pytest.mark.parametrize("hump_q", [7.06, 7.10, 7.2])
-def test_a_hump_near_the_target_moves_the_figures_a_little(hump_q):
-    # 1% more noise takes a hump of Q 7.06 or 7.10 through the target of
-    # 7.03, and the reach may move by no more than the Q it loses
-    figures = []
-    for scale in (1.0, 1.01):
-        offsets, ber, centre = hump_bathtub(scale, hump_q)
-        reach = model.signed_reach(offsets, ber, centre, UI)
-        figures.append((reach, math.log10(ber[centre]),
-                        float(model.vertical_margin(ber[centre], 2e-3))))
-    lost_q = hump_q * (1 - 1 / 1.01)
-    bound = model.Q_TIME_SHARE * UI * lost_q + UI / 256
-    assert abs(figures[1][0] - figures[0][0]) <= bound
-    assert abs(2 * (figures[1][0] - figures[0][0]) / UI) < 0.03
-    assert abs(figures[1][1] - figures[0][1]) < 4 * lost_q
-    assert abs(figures[1][2] - figures[0][2]) < 2e-3 * lost_q * 1.01
+def walled_bathtub(low, high, floor=-14.0):
+    """BER over one UI either side of the trained phase: walls rising 20
+    decades a UI meet the target at low and high (UI) exactly, and a floor
+    of 10^floor lies between them."""
+    t = SHIFTS / UI
+    logs = np.maximum.reduce([np.full(t.size, floor), -12 + 20 * (t - high),
+                              -12 + 20 * (low - t)])
+    return 10.0 ** np.minimum(logs, 0.0)
+
+
+@pytest.mark.parametrize("floor", [-14.0, -30.0])
+def test_passing_reach_of_a_flat_floor_is_the_crossing_distance(floor):
+    # the floor's Q slack of 0.6 would cap a Q term at 0.06 UI
+    reach = model.signed_reach(SHIFTS, walled_bathtub(-0.304, 0.304, floor), 256, UI)
+    assert 2 * reach / UI == pytest.approx(0.608, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(-0.2, 0.35), (-0.35, 0.2)])
+def test_passing_reach_takes_the_nearer_crossing(low, high):
+    reach = model.signed_reach(SHIFTS, walled_bathtub(low, high), 256, UI)
+    assert 2 * reach / UI == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_failing_phase_reaches_minus_the_distance_to_the_contour(side):
+    # open from 0.1 to 0.3 UI on one side, and 1e-10 at the trained phase
+    low, high = sorted((side * 0.1, side * 0.3))
+    ber = walled_bathtub(low, high)
+    assert math.log10(ber[256]) == pytest.approx(-10.0)
+    reach = model.signed_reach(SHIFTS, ber, 256, UI)
+    assert 2 * reach / UI == pytest.approx(-0.2, abs=1e-9)
+
+
+def hump_bathtub(hump_q):
+    """BER against phase with walls 15 ps out and a central hump whose Q is hump_q."""
+    walls = 9.0 * (1 - (SHIFTS / 15e-12) ** 2)
+    dip = (9.0 - hump_q) * np.exp(-(SHIFTS / 3e-12) ** 2)
+    return ndtr(-(walls - dip))
+
+
+@pytest.mark.parametrize("hump_q", [7.06, 7.2])
+def test_a_passing_hump_reaches_the_walls_whatever_its_slack(hump_q):
+    # the dip adds under 0.01 of Q at the walls
+    wall = 15e-12 * math.sqrt(1 - model.Q_TARGET / 9.0)
+    reach = model.signed_reach(SHIFTS, hump_bathtub(hump_q), 256, UI)
+    assert reach * 1e12 == pytest.approx(wall * 1e12, abs=0.05)
+
+
+def test_a_failing_hump_gives_minus_the_distance_to_its_own_crossing():
+    def q(t):
+        return 9.0 * (1 - (t / 15e-12) ** 2) - 2.0 * math.exp(-(t / 3e-12) ** 2)
+
+    low, high = 0.0, 5e-12
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (low, middle) if q(middle) > model.Q_TARGET else (middle, high)
+    reach = model.signed_reach(SHIFTS, hump_bathtub(7.0), 256, UI)
+    assert 0.3 < low * 1e12 < 3
+    assert reach * 1e12 == pytest.approx(-low * 1e12, abs=0.05)
+
+
+@pytest.fixture
+def fixed_bathtub(monkeypatch):
+    """timing_margin on a given BER a slicer, through the bathtub it reads."""
+    def set_rows(rows):
+        tub = model.Bathtub(SHIFTS, np.array([PEAK, PEAK]), 256, np.array(rows))
+        monkeypatch.setattr(model, "bathtub", lambda *args, **options: tub)
+    return set_rows
+
+
+def test_timing_margin_of_a_flat_floor(fixed_bathtub):
+    fixed_bathtub([walled_bathtub(-0.304, 0.304)] * 6)
+    margin, budget = margin_of(make_case(noise_v_rms=1e-3), trained())
+    assert margin == pytest.approx(0.608, abs=1e-9)
+    assert budget["outside_ps"] == 0.0
+    assert budget["log10_ber"] == pytest.approx(-14.0)
+    assert budget["vertical_margin_mv"] == pytest.approx(
+        1e3 * 1e-3 * (-ndtri(1e-14) - model.Q_TARGET), rel=1e-9)
+    margin, budget = margin_of(make_case(noise_v_rms=1e-3), trained(),
+                               repeatability_s=0.5e-12, spacing_spread_s=1e-12)
+    assert budget["outside_ps"] == pytest.approx(1.5)
+    assert margin == pytest.approx(0.608 - 2 * 1.5e-12 / UI, abs=1e-9)
+
+
+@pytest.mark.parametrize("narrow, open_slicer", [(4, 1), (1, 4)])
+def test_timing_margin_takes_the_narrowest_slicer(fixed_bathtub, narrow, open_slicer):
+    rows = [walled_bathtub(-0.304, 0.304)] * 6
+    rows[narrow] = walled_bathtub(-0.2, 0.35)
+    rows[open_slicer] = walled_bathtub(-0.3, 0.25)
+    fixed_bathtub(rows)
+    margin, budget = margin_of(make_case(), trained())
+    assert budget["worst_slicer"] == narrow
+    assert margin == pytest.approx(0.4, abs=1e-9)
 
 
 def test_margin_moves_a_little_with_each_step_of_noise():
@@ -379,8 +463,8 @@ def test_margin_moves_a_little_with_each_step_of_noise():
     case = make_case({0: SPACING, 1: 0.02})
     margins = []
     for sigma in 2.75e-3 * 1.01 ** np.arange(12):
-        margin, budget = model.timing_margin(dict(case, noise_v_rms=sigma), trained(),
-                                             spacing_mismatch_s=0.0, steps_per_ui=128)
+        margin, budget = margin_of(dict(case, noise_v_rms=sigma), trained(),
+                                   steps_per_ui=128)
         margins.append(margin)
     steps = np.diff(margins)
     assert margins[0] > 0 > margins[-1]
@@ -405,6 +489,16 @@ def test_signed_reach_refuses_a_window_open_at_an_end():
         model.signed_reach(offsets, ber, 4, UI)
     with pytest.raises(ValueError, match="negative or not finite"):
         model.signed_reach(offsets, np.where(ber < 1, np.nan, ber), 4, UI)
+
+
+def test_signed_reach_refuses_a_crossing_past_the_near_end():
+    # the trained phase lies 2 ps from the left end and the contour 7 ps to
+    # the right, so a nearer crossing could lie left of the window
+    offsets = np.arange(-2, 11) * 1e-12
+    ber = np.full(13, 1e-3)
+    ber[10:] = 1e-20
+    with pytest.raises(ValueError, match="outside the window"):
+        model.signed_reach(offsets, ber, 2, UI)
 
 
 @pytest.mark.parametrize("left, right", [(3, 6), (6, 3)])
@@ -560,7 +654,7 @@ def test_model_refuses_a_garbled_case():
     case["pulse_v"] = case["pulse_v"].copy()
     case["pulse_v"][10] = np.nan
     with pytest.raises(ValueError, match="pulse_v"):
-        model.timing_margin(case, trained())
+        margin_of(case, trained())
     del case["noise_v_rms"]
     with pytest.raises(ValueError, match="noise_v_rms"):
         model.ber_map(case)
@@ -568,23 +662,160 @@ def test_model_refuses_a_garbled_case():
 
 def test_model_refuses_codes_out_of_range():
     with pytest.raises(ValueError, match="delay"):
-        model.timing_margin(make_case(), trained(delay=128))
+        margin_of(make_case(), trained(delay=128))
 
 
 # ---------------------------------------------------------------------------
-# Trained instant a whole UI from the symbol the link model gives it
+# Each phase at its own instant
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("shift", [1, -1])
-def test_bathtub_reads_the_instant_against_the_nearest_peak(shift):
-    # clk0 moved one UI sits at the peak of an odd symbol; the link model
-    # gives its sample to the even symbol a UI away, and the bathtub must
-    # still see the same eye as at the even symbol's own peak
+def test_bathtub_reads_the_instant_where_the_link_model_places_it(shift):
+    # clk0 moved one UI sits at the peak of an odd symbol, and the link
+    # model gives its sample to the even symbol a UI after it
     case = make_case()
     moved = make_case(instants_s=np.mod(np.asarray(case["instants_s"]) + shift * UI, 2 * UI))
-    assert abs(sampling_offsets(moved)[CENTRE_CODE, 0] - PEAK) > 0.9 * UI
-    here = model.bathtub(case, trained())
-    there = model.bathtub(moved, trained())
-    assert there.offsets[there.centre] * 1e12 == pytest.approx(PEAK * 1e12, abs=1e-6)
-    assert np.array_equal(np.log10(np.maximum(here.ber, 1e-30)).round(6),
-                          np.log10(np.maximum(there.ber, 1e-30)).round(6))
+    tub = model.bathtub(moved, trained(), steps_per_ui=32)
+    assert tub.instants * 1e12 == pytest.approx(
+        sampling_offsets(moved)[CENTRE_CODE] * 1e12, abs=1e-9)
+    assert tub.instants * 1e12 == pytest.approx([(PEAK - UI) * 1e12] * 2, abs=1e-6)
+    assert tub.offsets[:, tub.centre] * 1e12 == pytest.approx([(PEAK - UI) * 1e12] * 6,
+                                                               abs=1e-6)
+    assert np.all(tub.ber[:, tub.centre] > 0.1)
+
+
+def late_eye_case():
+    """A lone triangle centred 0.55 UI after a narrow spike that holds the
+    pulse's peak; the spike is 0.1 UI wide and clear of the eye."""
+    t = DT * np.arange(int(1.25e-9 / DT))
+    pulse = SPACING * triangle(t, PEAK + 0.55 * UI) + 0.2 * triangle(t * 10, PEAK * 10)
+    return make_case(pulse_v=pulse)
+
+
+def test_an_eye_centred_past_half_a_ui_is_read_on_its_own_symbol():
+    case = late_eye_case()
+    assert model.peak_time(case) == pytest.approx(PEAK, abs=1e-18)
+    codes = trained(delay=CENTRE_CODE + 34)             # 0.544 UI after the peak
+    tub = model.bathtub(case, codes, steps_per_ui=256)
+    assert tub.instants * 1e12 == pytest.approx([(PEAK + 34e-12) * 1e12] * 2, abs=1e-6)
+    assert np.all(tub.ber[:, tub.centre] < 1e-30)
+
+    # 0.375 ps before the eye's centre
+    margin, budget = margin_of(case, codes, steps_per_ui=256)
+    reach = triangle_reach(0.0) - 0.375e-12
+    assert budget["distance_ps"] == pytest.approx(reach * 1e12, abs=0.25)
+    assert margin == pytest.approx(2 * reach / UI, abs=0.01)
+
+    # wrapped to within half a UI of the peak, the sample reads the symbol before
+    wrapped = PEAK + 34e-12 - UI
+    found = model.ber_map(case, offsets=[wrapped], thresholds=[-SPACING, 0.0, SPACING])
+    assert np.all(found.ber.diagonal(axis1=0, axis2=2) > 0.1)
+
+
+def test_moving_clk180_moves_only_its_slicers():
+    # 3 ps later is six steps of the 125-point grid
+    base = model.bathtub(make_case(noise_v_rms=1e-3), trained(), steps_per_ui=125)
+    late = model.bathtub(make_case(spacing_error=3e-12, noise_v_rms=1e-3), trained(),
+                         steps_per_ui=125)
+    assert late.instants[0] == base.instants[0]
+    assert (late.instants[1] - base.instants[1]) * 1e12 == pytest.approx(3.0, abs=1e-6)
+    assert np.array_equal(late.ber[:3], base.ber[:3])
+    assert not np.array_equal(late.ber[3:], base.ber[3:])
+
+    def logs(ber):
+        return np.log10(np.maximum(ber, 1e-40))
+    assert logs(late.ber[3:, :-6]) == pytest.approx(logs(base.ber[3:, 6:]), abs=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Repeatability over seeds
+# ---------------------------------------------------------------------------
+
+def test_repeatability_counts_one_ui_apart_as_the_same_phase():
+    # 62 codes of 1 ps sit 0.5 ps short of one UI
+    case = make_case()
+    assert model.repeatability(case, [CENTRE_CODE, CENTRE_CODE + 62]) * 1e12 == \
+        pytest.approx(0.5, abs=1e-6)
+    assert model.repeatability(case, [CENTRE_CODE - 62, CENTRE_CODE]) * 1e12 == \
+        pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([CENTRE_CODE, CENTRE_CODE + 3], 3.0),
+    ([CENTRE_CODE + 3, CENTRE_CODE], 3.0),
+    ([CENTRE_CODE, CENTRE_CODE - 2, CENTRE_CODE + 3], 3.0),
+    ([CENTRE_CODE, CENTRE_CODE + 3, CENTRE_CODE - 2], 3.0),
+    ([CENTRE_CODE], 0.0),
+    ([31, 33], 2.0),                # clk0 wraps from 124.25 ps to 0.25 ps after code 32
+    ([126, 127], 1.0),              # the sample passes to the next even symbol
+])
+def test_repeatability_is_the_largest_move_from_the_first_seed(delays, expected):
+    assert model.repeatability(make_case(), delays) * 1e12 == pytest.approx(expected, abs=1e-6)
+
+
+def test_repeatability_reads_the_clk180_phase_too():
+    # clk180 runs 1 ps a code further than clk0 past CENTRE_CODE
+    case = make_case()
+    instants = np.asarray(case["instants_s"]).copy()
+    late = np.arange(128) > CENTRE_CODE
+    instants[late, 1] = np.mod(instants[late, 1] + (np.arange(128)[late] - CENTRE_CODE)
+                               * 1e-12, 2 * UI)
+    moved = make_case(instants_s=instants)
+    for delays in ([CENTRE_CODE, CENTRE_CODE + 2], [CENTRE_CODE + 2, CENTRE_CODE]):
+        assert model.repeatability(moved, delays) * 1e12 == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("delays", [[CENTRE_CODE, 128], [-1, CENTRE_CODE], [CENTRE_CODE, 3.0],
+                                    [True, CENTRE_CODE], [], None])
+def test_repeatability_refuses_a_code_out_of_range(delays):
+    with pytest.raises(ValueError, match="delay"):
+        model.repeatability(make_case(), delays)
+
+
+# ---------------------------------------------------------------------------
+# Each slicer's own noise
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("noisy", [0, 3])
+def test_each_eye_of_the_map_takes_the_larger_noise_of_its_slicers(noisy):
+    sigmas = [1e-3] * 6
+    sigmas[noisy] = 2.5e-3
+    low, high = openings_at_peak(make_case(noise_v_rms=sigmas))
+    shifts = model.Q_TARGET * np.array([2.5e-3, 1e-3, 1e-3])
+    centres = np.array([-SPACING, 0.0, SPACING])
+    assert np.allclose(low, centres - SPACING / 2 + shifts, atol=2 * FINE_VOLTS)
+    assert np.allclose(high, centres + SPACING / 2 - shifts, atol=2 * FINE_VOLTS)
+
+
+def test_a_noisier_outer_slicer_moves_only_its_own_bathtub():
+    # 2 mV more noise on the slope of 3 SPACING a UI closes each side by
+    # about 6.84 x 2 mV / 4.8 mV/ps = 2.85 ps
+    quiet = make_case(noise_v_rms=1e-3)
+    noisy = make_case(noise_v_rms=[1e-3] * 5 + [3e-3])
+    base = model.bathtub(quiet, trained(), steps_per_ui=128)
+    tub = model.bathtub(noisy, trained(), steps_per_ui=128)
+
+    # the voltage grid grows with the larger noise, which moves the rounding only
+    def logs(ber):
+        return np.log10(np.maximum(ber, 1e-40))
+    assert logs(tub.ber[:5]) == pytest.approx(logs(base.ber[:5]), abs=1e-9)
+    narrowed = contour_distances(base)[5] - contour_distances(tub)[5]
+    assert narrowed * 1e12 == pytest.approx([2.85, 2.85], abs=0.3)
+
+    margin, budget = margin_of(noisy, trained(), steps_per_ui=128)
+    assert budget["worst_slicer"] == 5
+    assert budget["noise_mv"] == pytest.approx(3.0)
+    assert margin < margin_of(quiet, trained(), steps_per_ui=128)[0]
+
+
+def test_one_noise_and_six_equal_give_the_same_margin():
+    one = margin_of(make_case(noise_v_rms=2e-3), trained(), steps_per_ui=64)
+    six = margin_of(make_case(noise_v_rms=[2e-3] * 6), trained(), steps_per_ui=64)
+    assert one == six
+
+
+@pytest.mark.parametrize("sigmas", [[1e-3] * 5, [1e-3] * 5 + [-1e-3], [1e-3] * 5 + [math.nan],
+                                    [1e-3] * 5 + ["1e-3"], [[1e-3]] * 6, "1e-3"])
+def test_model_refuses_a_garbled_noise_list(sigmas):
+    with pytest.raises(ValueError, match="noise_v_rms"):
+        margin_of(dict(make_case(), noise_v_rms=sigmas), trained())
