@@ -13,7 +13,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.special import ndtr
 
 from . import deck
-from .spice import (ROOT, SpiceError, corner_name, corner_table,
+from .spice import (ROOT, SpiceError, check_log, corner_name, corner_table,
                     hand_corner)
 
 DECK          = "blocks/slicer_noise.sp"
@@ -44,6 +44,7 @@ WARM_CYCLES  = 2
 BLOCK        = 4           # cycles a data level is held
 
 FIRST_EDGE        = 110e-12   # the bench clock's first rising edge, near enough
+EDGE_SLACK        = 30e-12
 PROFILE_CYCLES    = 6
 PROFILE_OVERDRIVE = 2e-3
 
@@ -231,9 +232,9 @@ def parse_table(text):
     return Table(gate, drain, density, gm)
 
 
-def run_table(folder, timeout):
+def run_table(folder, timeout=3600, part="slicer_noise_table"):
     folder = Path(folder)
-    deck.run(TABLE_DECK, folder, {}, timeout=timeout)
+    deck.run(TABLE_DECK, folder, {}, timeout=timeout, part=part)
     return parse_table(checked_log(folder))
 
 
@@ -392,14 +393,12 @@ def probit_fit(offsets, decisions):
 # ---------------------------------------------------------------------------
 
 def checked_log(folder):
-    """The run's log, which must not hold a fallback operating point."""
+    """The run's log, passed by the project's log check."""
     path = Path(folder) / "ngspice.log"
     if not path.is_file():
         raise SpiceError(f"no log in {folder}")
     text = path.read_text()
-    if "stepping failed" in text.lower():
-        raise SpiceError(f"{Path(folder).name}: the operating point came "
-                         "from a fallback after stepping failed")
+    check_log(text, Path(folder).name)
     return text
 
 
@@ -420,14 +419,30 @@ def data_points(levels, first_edge, cm):
     return sides
 
 
-def include(levels, first_edge, t_stop, vdd, scale, profile, sources=""):
+def include(levels, first_edge, t_stop, vdd, scale, profile, sources="",
+            threshold=0.0):
+    if not math.isfinite(threshold):
+        raise ValueError("the threshold offset is not finite")
     sides = data_points(levels, first_edge, vdd / 2)
     lines = [f".param tstop={t_stop:.6e}", f".csparam tstop={t_stop:.6e}",
-             f".csparam profile={1 if profile else 0}", f".param scale={scale:g}"]
+             f".csparam profile={1 if profile else 0}", f".param scale={scale:g}",
+             f".param vth_offset={threshold:.6e}"]
     lines += [f"Vctle{side} ctle{side}_s 0 pwl({text})" for side, text in sides.items()]
     if sources:
         lines.append(sources)
     return "\n".join(lines)
+
+
+def check_profile(levels, decided, centre):
+    """The profile's decisions after its warm cycles must follow its data
+    about the centre."""
+    expected = np.asarray(levels) > centre
+    decided = np.asarray(decided)
+    if decided.shape != expected.shape or \
+            np.any(decided[WARM_CYCLES:] != expected[WARM_CYCLES:]):
+        raise SpiceError(f"the profile's decisions {decided.tolist()} do not "
+                         f"follow its data of +-{PROFILE_OVERDRIVE * 1e3:g} mV "
+                         f"about {centre * 1e3:.2f} mV")
 
 
 @dataclass
@@ -444,11 +459,16 @@ class Setup:
     density: dict
     gm_data: float
     gamma_data: float
+    centre: float = 0.0
+    threshold: float = 0.0
+    part: str = None
 
 
-def prepare(corner, folder, timeout=3600, scale=1, workers=2):
-    """Kit table and a noise-free profile run, side by side; each noisy
-    device's density over one clock period from the profile."""
+def prepare(corner, folder, timeout=3600, scale=1, workers=2, table=None,
+            centre=0.0, threshold=0.0, part=None):
+    """Kit table and a noise-free profile run about the data offset centre,
+    side by side; each noisy device's density over one clock period from
+    the profile. A table given is used in place of a run."""
     folder = Path(folder)
     table_c = corner_table(corner)
     vdd = float(table_c["vdd"])
@@ -463,21 +483,32 @@ def prepare(corner, folder, timeout=3600, scale=1, workers=2):
     if missing:
         raise SpiceError(f"{SUBCIRCUIT} has no {', '.join(missing)}")
 
-    levels = [PROFILE_OVERDRIVE * (1 if k % 2 else -1) for k in range(PROFILE_CYCLES)]
+    levels = [centre + PROFILE_OVERDRIVE * (1 if k % 2 else -1)
+              for k in range(PROFILE_CYCLES)]
     t_stop = float(f"{FIRST_EDGE + (PROFILE_CYCLES + 0.5) * PERIOD:.4e}")
-    stimulus = include(levels, FIRST_EDGE, t_stop, vdd, scale, profile=True)
+    stimulus = include(levels, FIRST_EDGE, t_stop, vdd, scale, profile=True,
+                       threshold=threshold)
     with ThreadPoolExecutor(workers) as pool:
-        table_job = pool.submit(run_table, folder / "table", timeout)
+        table_job = None
+        if table is None:
+            table_job = pool.submit(run_table, folder / "table", timeout,
+                                    part or "slicer_noise_table")
         profile_job = pool.submit(deck.run, DECK, folder / "profile",
-                                  {INCLUDE: stimulus}, timeout)
-        table = table_job.result()
+                                  {INCLUDE: stimulus}, timeout, part)
+        if table_job is not None:
+            table = table_job.result()
         profile_job.result()
     checked_log(folder / "profile")
     t, waves = deck.read_waveform(folder / "profile" / WAVES, PROFILE_VECTORS, t_stop)
     edges = rising_edges(t, waves["v(clk)"], vdd)
-    if edges.size < PROFILE_CYCLES or abs(edges[0] - FIRST_EDGE) > 30e-12:
+    if edges.size < PROFILE_CYCLES or abs(edges[0] - FIRST_EDGE) > EDGE_SLACK:
         raise SpiceError(f"the profile run has {edges.size} clock edges, the "
                          f"first at {edges[0] * 1e12 if edges.size else 0:.1f} ps")
+
+    # the densities hold two periods of each decision only if the offsets
+    # about the centre are decided both ways
+    _, decided = read_decisions(t, waves["v(clk)"], waves["v(q)"], vdd, PROFILE_CYCLES)
+    check_profile(levels, decided, centre)
 
     # node voltages over each period after the warm cycles
     phase = np.arange(0.0, PERIOD, PHASE_STEP)
@@ -510,7 +541,8 @@ def prepare(corner, folder, timeout=3600, scale=1, workers=2):
     peak = int(np.argmax(np.where(evaluate, gm, 0.0)))
     gamma = density["Ninp"][peak] / (4 * BOLTZMANN * kelvin * gm[peak])
     return Setup(corner, vdd, kelvin, scale, float(edges[0]), slicer_devices,
-                 nodes, phase, density, float(gm[peak]), float(gamma))
+                 nodes, phase, density, float(gm[peak]), float(gamma),
+                 centre, threshold, part)
 
 
 def design(expected, decisions, rng):
@@ -526,12 +558,13 @@ def design(expected, decisions, rng):
 
 
 def noise_run(setup, folder, group, decisions, seed, expected, timeout=3600):
-    """One run with the sources of a group (or all of them for total);
-    the input-referred sigma from the probit fit of its decisions."""
+    """One run with the sources of a group (or all of them for total),
+    its data offsets about the setup's centre; the input-referred sigma
+    from the probit fit of its decisions."""
     folder = Path(folder)
     names = [n for g in (PARTS if group == "total" else (group,)) for n in GROUPS[g]]
     rng = np.random.default_rng(seed)
-    levels = design(expected, decisions, rng)
+    levels = setup.centre + design(expected, decisions, rng)
     cycles = levels.size
     t_stop = float(f"{setup.first_edge + (cycles - 1) * PERIOD + READ_AFTER + 5e-12:.4e}")
 
@@ -549,8 +582,9 @@ def noise_run(setup, folder, group, decisions, seed, expected, timeout=3600):
     write_currents(folder / CURRENTS, times, columns)
 
     text = include(list(levels), setup.first_edge, t_stop, setup.vdd,
-                   setup.scale, profile=False, sources=source_lines(pairs))
-    deck.run(DECK, folder, {INCLUDE: text}, timeout=timeout)
+                   setup.scale, profile=False, sources=source_lines(pairs),
+                   threshold=setup.threshold)
+    deck.run(DECK, folder, {INCLUDE: text}, timeout=timeout, part=setup.part)
     decided = read_run(folder, t_stop, setup.vdd, cycles)
     fit = probit_fit(levels[WARM_CYCLES:], decided[WARM_CYCLES:])
     fit["decisions"] = decisions
@@ -573,13 +607,14 @@ def parts_check(total, parts):
     return parts_power, (parts_power - power) / math.hypot(power_error, parts_error)
 
 
-def measure(corner=None, folder=None, timeout=3600, workers=WORKERS):
-    """Input-referred noise of the slicer at one corner, total and by
-    group; needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+def measure(corner=None, folder=None, timeout=3600, workers=WORKERS, table=None):
+    """Input-referred noise of the slicer at balance at one corner, total
+    and by group; needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A kit table
+    given is used in place of a run, and its CPU is not counted here."""
     corner = corner or corner_name()
     folder = Path(folder or ROOT / "build" / "dev" / "slicer_noise" / corner)
     cpu_start = deck.part_seconds(*CPU_PARTS)
-    setup = prepare(corner, folder, timeout, workers=min(workers, 2))
+    setup = prepare(corner, folder, timeout, workers=min(workers, 2), table=table)
 
     runs = ("total",) + PARTS
     with ThreadPoolExecutor(workers) as pool:
@@ -610,6 +645,142 @@ def measure(corner=None, folder=None, timeout=3600, workers=WORKERS):
         "slicer_noise_gm_data_us": setup.gm_data * 1e6,
         "slicer_noise_gamma_data": setup.gamma_data,
         "slicer_noise_cpu_seconds": deck.part_seconds(*CPU_PARTS) - cpu_start,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Outer threshold
+# ---------------------------------------------------------------------------
+
+# The trip at an outer threshold is first found without noise, by a coarse
+# staircase of data offsets over this range of G times the threshold offset
+# and then a fine one about its trip. Each level is held for HOLD cycles and
+# only the last is read, so that its decision follows one at the same level.
+TRIP_GAINS         = (2.5, 9.0)
+COARSE_LEVELS      = 28
+FINE_LEVELS        = 16
+FINE_SPAN          = 1.5       # coarse steps across the fine staircase
+HOLD               = 2
+MISPLACED          = 2         # staircase decisions allowed on the wrong side
+SMALLEST_THRESHOLD = 2e-3
+BALANCE_GAIN       = 4.0
+OUTER_SEEDS        = {1: 505, -1: 606}
+
+
+def trip_of(levels, decisions):
+    """Trip point and step of a rising staircase from its noise-free
+    decisions. The trip lies as many steps up as there are 0s, so a stray
+    decision beside it moves it by one step at most."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 3:
+        raise SpiceError("the staircase's levels and decisions differ in shape")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isin(decisions, (0, 1))):
+        raise SpiceError("staircase levels must be finite and decisions 0 or 1")
+    steps = np.diff(levels)
+    step = float(steps.mean())
+    if step <= 0 or np.any(np.abs(steps - step) > 1e-6 * step):
+        raise SpiceError("the staircase does not rise in equal steps")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise SpiceError(f"the trip lies outside the staircase from "
+                         f"{levels[0] * 1e3:.2f} to {levels[-1] * 1e3:.2f} mV")
+    trip = levels[0] + (np.count_nonzero(decisions == 0) - 0.5) * step
+    misplaced = np.count_nonzero(decisions != (levels > trip))
+    if misplaced > MISPLACED:
+        raise SpiceError(f"{misplaced} staircase decisions fall on the wrong "
+                         "side of the trip")
+    return float(trip), step
+
+
+def find_trip(decide, threshold):
+    """Trip at the data input and its resolution for a threshold offset;
+    decide(stage, levels) gives the noise-free decisions of a staircase."""
+    if not math.isfinite(threshold) or abs(threshold) < SMALLEST_THRESHOLD:
+        raise ValueError(f"an outer threshold of {threshold * 1e3:g} mV is too "
+                         "close to balance for the staircase")
+    low, high = sorted(gain * threshold for gain in TRIP_GAINS)
+    coarse = np.linspace(low, high, COARSE_LEVELS)
+    trip, step = trip_of(coarse, decide("coarse", coarse))
+    span = FINE_SPAN * step / 2
+    fine = np.linspace(trip - span, trip + span, FINE_LEVELS)
+    return trip_of(fine, decide("fine", fine))
+
+
+def staircase_cycles(levels):
+    """Data offsets of each cycle of a staircase run, warm cycles first."""
+    levels = np.asarray(levels, dtype=float)
+    warm = [levels[-1] if k % 2 else levels[0] for k in range(WARM_CYCLES)]
+    return np.concatenate([warm, np.repeat(levels, HOLD)])
+
+
+def staircase_stop(count):
+    return float(f"{FIRST_EDGE + (count - 1) * PERIOD + READ_AFTER + EDGE_SLACK:.4e}")
+
+
+def read_staircase(folder, levels, vdd):
+    """Decisions of a staircase run, the last of each level's cycles."""
+    count = staircase_cycles(levels).size
+    decided = read_run(folder, staircase_stop(count), vdd, count)
+    return decided[WARM_CYCLES + HOLD - 1::HOLD]
+
+
+def staircase_decisions(folder, levels, vdd, threshold, timeout, part, scale=1):
+    """Noise-free decisions of one staircase run, one for each level."""
+    cycles = staircase_cycles(levels)
+    text = include(list(cycles), FIRST_EDGE, staircase_stop(cycles.size), vdd,
+                   scale, profile=False, threshold=threshold)
+    deck.run(DECK, folder, {INCLUDE: text}, timeout=timeout, part=part)
+    return read_staircase(folder, levels, vdd)
+
+
+def side(threshold):
+    return "upper" if threshold > 0 else "lower"
+
+
+def measure_outer(corner, folder, threshold_v, timeout=3600, table=None):
+    """Input-referred noise of the slicer with thp threshold_v from v50, at
+    its trip there. A kit table given (the balance run's) is used in place
+    of a run. The CPU counts to the part slicer_noise_upper or
+    slicer_noise_lower, so two runs of one side must not run side by side."""
+    corner = corner or corner_name()
+    folder = Path(folder)
+    vdd = float(corner_table(corner)["vdd"])
+    part = f"slicer_noise_{side(threshold_v)}"
+    cpu_start = deck.part_seconds(part)
+
+    def decide(stage, levels):
+        return staircase_decisions(folder / stage, levels, vdd, threshold_v,
+                                   timeout, part)
+
+    # trip without noise, beside the kit table
+    with ThreadPoolExecutor(2) as pool:
+        table_job = None
+        if table is None:
+            table_job = pool.submit(run_table, folder / "table", timeout, part)
+        trip, resolution = find_trip(decide, threshold_v)
+        if table_job is not None:
+            table = table_job.result()
+
+    # profile and total noise at the trip
+    setup = prepare(corner, folder, timeout, workers=1, table=table,
+                    centre=trip, threshold=threshold_v, part=part)
+    gain = trip / threshold_v
+
+    # expected sigma in proportion to G
+    expected = EXPECTED_MV["total"] * 1e-3 * gain / BALANCE_GAIN
+    fit = noise_run(setup, folder / "total", "total", DECISIONS["total"],
+                    OUTER_SEEDS[1 if threshold_v > 0 else -1], expected, timeout)
+    return {
+        "slicer_noise_outer_mv": fit["sigma"] * 1e3,
+        "slicer_noise_outer_error_mv": fit["sigma_error"] * 1e3,
+        "slicer_noise_outer_trip_mv": trip * 1e3,
+        "slicer_noise_outer_threshold_mv": threshold_v * 1e3,
+        "slicer_noise_outer_gain": gain,
+        "slicer_noise_outer_resolution_mv": resolution * 1e3,
+        "slicer_noise_outer_offset_mv": (fit["mu"] - trip) * 1e3,
+        "slicer_noise_outer_decisions": float(fit["decisions"]),
+        "slicer_noise_outer_gm_data_us": setup.gm_data * 1e6,
+        "slicer_noise_outer_cpu_seconds": deck.part_seconds(part) - cpu_start,
     }
 
 
@@ -657,14 +828,28 @@ def resistor_check(folder, resistance, capacitance, samples, seed=7,
 
 
 def main(argv):
-    """python -m mocpamrx.slicer_noise [CORNER]: slicer noise at one corner.
+    """python -m mocpamrx.slicer_noise [CORNER [THRESHOLD_MV]]: slicer
+    noise at one corner, at balance and with thp THRESHOLD_MV from v50.
 
     Under signoff the corner comes from its header and netlist. A corner
     named on the command line gets files of the same form written under
     build/dev/slicer_noise/CORNER for a run outside sign-off.
     """
-    corner, folder = hand_corner(argv, "slicer_noise")
-    for name, value in measure(corner, folder).items():
+    if len(argv) > 2:
+        raise SystemExit("usage: python -m mocpamrx.slicer_noise [CORNER [THRESHOLD_MV]]")
+    corner, folder = hand_corner(argv[:1], "slicer_noise")
+    if len(argv) < 2:
+        figures = measure(corner, folder)
+    else:
+        threshold = float(argv[1]) * 1e-3
+        table_start = deck.part_seconds("slicer_noise_table")
+        table = run_table(folder / "table", part="slicer_noise_table")
+        figures = {"slicer_noise_table_cpu_seconds":
+                   deck.part_seconds("slicer_noise_table") - table_start}
+        figures.update(measure(corner, folder, table=table))
+        figures.update(measure_outer(corner, folder / side(threshold), threshold,
+                                     table=table))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

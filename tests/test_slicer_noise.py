@@ -189,7 +189,7 @@ def test_run_files_give_decisions(tmp_path):
 
 
 @pytest.mark.parametrize("fault", ["no file", "no log", "garbled", "short",
-                                   "fallback", "header"])
+                                   "error line", "header"])
 def test_missing_or_garbled_run_files_fail(tmp_path, fault):
     bits = [1, 0, 0, 1, 1]
     t, clk, q = waveforms(bits)
@@ -206,13 +206,175 @@ def test_missing_or_garbled_run_files_fail(tmp_path, fault):
     elif fault == "short":
         lines = path.read_text().splitlines()
         path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    elif fault == "fallback":
-        (tmp_path / "ngspice.log").write_text("Warning: source stepping failed\nrun_done\n")
+    elif fault == "error line":
+        (tmp_path / "ngspice.log").write_text("Error: no such vector v(q)\nrun_done\n")
     elif fault == "header":
         text = path.read_text().replace("v(q)", "v(qb)")
         path.write_text(text)
     with pytest.raises(SpiceError):
         sn.read_run(tmp_path, t[-1], VDD, len(bits))
+
+
+# ---------------------------------------------------------------------------
+# Outer threshold
+# ---------------------------------------------------------------------------
+
+def synthetic_slicer(trip, calls=None):
+    def decide(stage, levels):
+        if calls is not None:
+            calls.append((stage, np.array(levels)))
+        return (np.asarray(levels) > trip).astype(int)
+    return decide
+
+
+@pytest.mark.parametrize("threshold, trip", [(0.020, 0.0913), (-0.020, -0.0827),
+                                             (0.025, 0.1931), (-0.0233, -0.0601)])
+def test_trip_finder_known_trip(threshold, trip):
+    calls = []
+    found, resolution = sn.find_trip(synthetic_slicer(trip, calls), threshold)
+    assert [stage for stage, _ in calls] == ["coarse", "fine"]
+    assert resolution < 0.03 * abs(threshold)
+    assert abs(found - trip) <= resolution / 2 + 1e-12
+    assert found / threshold == pytest.approx(trip / threshold, abs=0.05)
+
+
+@pytest.mark.parametrize("threshold, trip", [(0.020, 0.19), (0.020, 0.045),
+                                             (-0.020, -0.19), (-0.020, -0.045),
+                                             (0.020, -0.09), (-0.020, 0.09)])
+def test_trip_outside_the_staircase_fails(threshold, trip):
+    with pytest.raises(SpiceError, match="outside"):
+        sn.find_trip(synthetic_slicer(trip), threshold)
+
+
+def test_falling_staircase_decisions_fail():
+    def decide(stage, levels):
+        return (np.asarray(levels) < 0.09).astype(int)
+    with pytest.raises(SpiceError):
+        sn.find_trip(decide, 0.020)
+
+
+def test_threshold_at_balance_is_refused():
+    with pytest.raises(ValueError):
+        sn.find_trip(synthetic_slicer(0.0), 0.0)
+
+
+def test_trip_of_a_staircase_with_a_stray_decision():
+    levels = np.arange(10) * 1e-3
+    trip, step = sn.trip_of(levels, [0, 0, 0, 0, 1, 0, 1, 1, 1, 1])
+    assert step == pytest.approx(1e-3)
+    assert trip == pytest.approx(4.5e-3)
+
+
+@pytest.mark.parametrize("case", ["scattered", "value", "length", "unequal", "falling"])
+def test_garbled_staircase_fails(case):
+    levels = np.arange(10) * 1e-3
+    decisions = np.array([0, 0, 0, 0, 0, 1, 1, 1, 1, 1])
+    if case == "scattered":
+        decisions = np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1])
+    elif case == "value":
+        decisions[6] = 2
+    elif case == "length":
+        decisions = decisions[:-1]
+    elif case == "unequal":
+        levels = levels ** 1.5
+    elif case == "falling":
+        levels = levels[::-1]
+    with pytest.raises(SpiceError):
+        sn.trip_of(levels, decisions)
+
+
+def staircase_bits(read):
+    """Run bits of a staircase: warm cycles, then each level's cycles, the
+    ones not read set opposite to the one read."""
+    bits = [0, 1][:sn.WARM_CYCLES]
+    for bit in read:
+        bits += [1 - bit] * (sn.HOLD - 1) + [bit]
+    return bits
+
+
+def test_staircase_reads_the_last_cycle_of_each_level(tmp_path):
+    read = [0, 0, 0, 1, 0, 1, 1]
+    levels = np.linspace(0.08, 0.10, len(read))
+    assert list(sn.staircase_cycles(levels)[sn.WARM_CYCLES:]) == \
+        pytest.approx(list(np.repeat(levels, sn.HOLD)))
+    t, clk, q = waveforms(staircase_bits(read))
+    write_run(tmp_path, t, clk, q)
+    assert list(sn.read_staircase(tmp_path, levels, VDD)) == read
+
+
+@pytest.mark.parametrize("fault", ["no file", "garbled", "short", "mid-supply"])
+def test_missing_or_garbled_staircase_fails(tmp_path, fault):
+    read = [0, 0, 1, 1, 1]
+    levels = np.linspace(0.08, 0.10, len(read))
+    t, clk, q = waveforms(staircase_bits(read),
+                          q_level=VDD / 2 if fault == "mid-supply" else None)
+    write_run(tmp_path, t, clk, q)
+    path = tmp_path / sn.WAVES
+    if fault == "no file":
+        path.unlink()
+    elif fault == "garbled":
+        lines = path.read_text().splitlines()
+        lines[60] = "0.1e-9 x 0.2e-9"
+        path.write_text("\n".join(lines) + "\n")
+    elif fault == "short":
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[: 2 * len(lines) // 3]) + "\n")
+    with pytest.raises(SpiceError):
+        sn.read_staircase(tmp_path, levels, VDD)
+
+
+@pytest.mark.parametrize("threshold", [0.0215, -0.0215])
+def test_include_carries_the_threshold_with_its_sign(threshold):
+    text = sn.include([0.09, 0.1], 110e-12, 1e-9, VDD, 1, profile=False,
+                      threshold=threshold)
+    values = re.findall(r"^\.param vth_offset=(\S+)$", text, re.MULTILINE)
+    assert len(values) == 1 and float(values[0]) == pytest.approx(threshold)
+    assert "vth_offset=0" not in sn.include([0.0, 0.0], 110e-12, 1e-9, VDD, 1,
+                                           profile=True, threshold=threshold)
+    with pytest.raises(ValueError):
+        sn.include([0.0], 110e-12, 1e-9, VDD, 1, profile=False, threshold=np.nan)
+
+
+def test_bench_offsets_thp_through_the_selector_resistance():
+    lines = sn.logical_lines((deck.BENCHES / sn.DECK).read_text())
+    sources = [line.split() for line in lines if "vth_offset" in line]
+    assert len(sources) == 1
+    name, plus, minus, value = sources[0]
+    assert name.upper().startswith("V") and minus == "0"
+    assert value.replace(" ", "") == "{vdd/2+vth_offset}"
+    touching = [line.split() for line in lines if "thp" in line.split()[1:3]]
+    assert {tokens[0][0].upper() for tokens in touching} == {"R", "C"}
+
+
+def test_profile_must_follow_its_data_after_the_warm_cycles():
+    levels = [0.09 + 0.002 * (1 if k % 2 else -1) for k in range(6)]
+    sn.check_profile(levels, np.array([0, 1, 0, 1, 0, 1]), 0.09)
+    sn.check_profile(levels, np.array([1, 1, 0, 1, 0, 1]), 0.09)
+    for decided in ([0, 1, 1, 1, 1, 1], [1, 0, 1, 0, 1, 0], [0, 1, 0, 1, 0, 0],
+                    [0, 1, 0, 1]):
+        with pytest.raises(SpiceError):
+            sn.check_profile(levels, np.array(decided), 0.09)
+
+
+def test_command_line_runs_the_outer_threshold_when_given(tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(sn, "hand_corner", lambda argv, bench: (argv[0], tmp_path))
+    monkeypatch.setattr(sn, "run_table", lambda folder, part: "table")
+    monkeypatch.setattr(sn, "measure", lambda corner, folder, table=None:
+                        calls.append(("balance", corner, table)) or {"slicer_noise_mv": 15.8})
+    monkeypatch.setattr(sn, "measure_outer", lambda corner, folder, threshold, table=None:
+                        calls.append((folder.name, threshold, table))
+                        or {"slicer_noise_outer_mv": 17.5})
+    sn.main(["ss_hot", "-21.5"])
+    assert calls == [("balance", "ss_hot", "table"), ("lower", pytest.approx(-0.0215), "table")]
+    printed = capsys.readouterr().out
+    assert "slicer_noise_mv = 15.8" in printed and "slicer_noise_outer_mv = 17.5" in printed
+    calls.clear()
+    monkeypatch.setattr(sn, "measure", lambda corner, folder:
+                        calls.append(("balance", corner)) or {"slicer_noise_mv": 15.8})
+    sn.main(["ss_hot"])
+    assert calls == [("balance", "ss_hot")]
+    assert "outer" not in capsys.readouterr().out
 
 
 # ---------------------------------------------------------------------------

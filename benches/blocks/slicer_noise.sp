@@ -5,9 +5,10 @@ slicer_noise: one rx_slicer with seeded noise currents across its devices
 
 * ---------------------------------------------------------------- includes
 * slicer_noise.inc holds the stop time, the scale of the bench's own
-* drivers and loads, the data waveform of each side and, in a noise run,
-* a filesource element that drives each column of the current file
-* between the drain and source of one slicer device
+* drivers and loads, the threshold's offset from v50 (vth_offset), the
+* data waveform of each side and, in a noise run, a filesource element that
+* drives each column of the current file between the drain and source of
+* one slicer device
 .include header.spice
 .include cells.spice
 .include slicer_noise.inc
@@ -28,13 +29,16 @@ Nclkp2   clk      clockb  vdd_clk  vdd_clk  pmos_lvt  l=20n nfin={14*scale}
 Cclk     clk      0  {4f*cspread*scale}   $ two more slices on the same phase
 
 * ---------------------------------------------------------------- threshold
-* Held at mid-supply: v50 as the ladder's tap, thp through the selector's
-* mean source resistance onto its hold capacitor, so both gates see the
-* source of the real threshold path.
+* v50 is the ladder's mid tap, and thp the selected tap, vth_offset from it,
+* through the selector's mean source resistance onto its hold capacitor, so
+* both gates see the source of the real threshold path. Each tap sits
+* behind the ladder's own resistance.
 Vmid     v50_s    0  {vdd/2}
 Rv50     v50_s    v50  {1k/scale}
 Cv50     v50      0  {1p*cspread*scale}
-Rvth     v50      thp  {20k*rspread/scale}
+Vtap     tap_s    0  {vdd/2+vth_offset}
+Rtap     tap_s    tap  {1k/scale}
+Rvth     tap      thp  {20k*rspread/scale}
 Cvth     thp      0  {200f*cspread*scale}
 
 * ---------------------------------------------------------------- data

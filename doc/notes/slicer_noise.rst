@@ -11,10 +11,11 @@ The deck holds one rx_slicer driven as in the lane. The clock is an 8 GHz
 pulse behind 50 ohm into a two-stage driver of the clk_phase output size,
 loaded with 4 fF for the two other slices on the phase. The data pair comes
 from PWL sources behind 330 ohm, the CTLE's output resistance. The
-threshold pair is held at mid-supply. thn is v50 from a source behind
-1 kohm and 1 pF (the ladder's tap), and thp is v50 through 20 kohm onto
-200 fF (the selector's mean source resistance and hold). q drives the
-demux's input inverter. ngspice's devices are silent in transient, so the
+threshold pair is held by two taps. thn is v50 from a source behind
+1 kohm and 1 pF (the ladder's mid tap), and thp is a second tap behind
+1 kohm, vth_offset from v50, through 20 kohm onto 200 fF (the selector's
+mean source resistance and hold). At balance vth_offset is 0, and section 7
+sets it to an outer threshold. q drives the demux's input inverter. ngspice's devices are silent in transient, so the
 only noise in a run is the set of currents that mocpamrx/slicer_noise.py
 writes for it.
 
@@ -352,3 +353,104 @@ CPU over budget
     each group, took 257 CPU seconds on the shared machine against 200.
     The counts are now 384 and 192, which took 170 s at tt and 154 s at
     ss_hot.
+
+7. Outer threshold
+------------------
+
+The outer slicers set every margin, and their G rises off balance, so
+``slicer_noise.measure_outer(corner, folder, threshold_v, timeout, table)``
+measures the slicer at an outer threshold. threshold_v is thp less v50 at
+the DAC, which the blocks bench takes from the DAC table at the trained
+outer code of each side. The kit's table of the balance run is passed in
+where one bench makes both, and the function runs its own otherwise.
+
+The trip at the data input is first found without noise. A coarse
+staircase of 28 data offsets spans 2.5 to 9 times the threshold, and a fine
+one of 16 offsets spans 1.5 coarse steps about the coarse trip, which gives
+a resolution of 0.48 mV at 20 mV. Each offset is held for two cycles and
+only the second is read, so that its decision follows one at the same
+offset. The profile run then takes the device densities at the trip, with
+the data at +-2 mV about it, and one total run of 384 decisions is centred
+on the trip. Its offsets are those of section 1 about an expected sigma of
+11 mV times G/4. The measurement fails when the trip lies outside either
+staircase, when more than two staircase decisions fall on the wrong side of
+the trip, or when the profile's decisions after its warm cycles do not
+follow its data. The last check applies to the balance profile too.
+``python -m mocpamrx.slicer_noise CORNER THRESHOLD_MV`` prints the balance
+and the outer figures of one corner, with one kit table for both.
+
+The function returns the figures below.
+
+=================================== ==========================================
+Figure                              Definition
+=================================== ==========================================
+slicer_noise_outer_mv               sigma of the total run at the data input
+slicer_noise_outer_error_mv         its standard error
+slicer_noise_outer_trip_mv          noise-free trip at the data input
+slicer_noise_outer_threshold_mv     thp less v50 as set
+slicer_noise_outer_gain             trip over threshold, the G there
+slicer_noise_outer_resolution_mv    step of the fine staircase
+slicer_noise_outer_offset_mv        mu of the total run less the trip
+slicer_noise_outer_decisions        decisions counted in the total run
+slicer_noise_outer_gm_data_us       gm of Ninp at its peak in the evaluate
+                                    phase
+slicer_noise_outer_cpu_seconds      CPU of its ngspice runs, a shared kit
+                                    table left out
+=================================== ==========================================
+
+The figures below come from schematic runs of this deck on this machine
+(8 cores, AMD EPYC, ngspice 45) outside sign-off, at thresholds of +20 and
+-20 mV, with 384 decisions in each total run. A kit table takes under
+0.6 CPU s, so whether a side shared the balance run's table moves its CPU
+by less than 1%. The balance run is ``slicer_noise.measure`` with two runs
+at a time on this deck, and at tt and ss_hot it gave the figures of
+section 2 again.
+
+=============================== ============ ============ ============
+Figure                          tt           ss_hot       ff_cold
+=============================== ============ ============ ============
+Balance noise (mV)              12.9 +- 1.0  15.8 +- 1.4  10.0 +- 0.8
+Balance CPU (s)                 106          104          105
+G at +-5 mV                     3.90         4.02         3.82
+Upper trip at +20 mV (mV)       86.6         89.5         84.7
+Upper G                         4.33         4.47         4.23
+Upper noise (mV)                19.0 +- 1.7  17.5 +- 1.5  12.3 +- 1.0
+Upper CPU (s)                   49           56           49
+Lower trip at -20 mV (mV)       -80.8        -83.2        -79.4
+Lower G                         4.04         4.16         3.97
+Lower noise (mV)                11.5 +- 0.9  15.4 +- 1.3  10.2 +- 0.8
+Lower CPU (s)                   60           54           58
+=============================== ============ ============ ============
+
+Each outer measurement took 49 to 60 CPU s. The two staircases take about
+10 s of it, the profile about 1 s and the total run the rest. G at +-5 mV
+is the difference of the two noise-free trips over 10 mV.
+
+Two more seeds were run on each side at each corner, with the trips above,
+and the table below gives the probit fit of all 1,152 decisions of a side.
+
+=============================== ============ ============ ============
+Three seeds pooled (mV)         tt           ss_hot       ff_cold
+=============================== ============ ============ ============
+Upper, +20 mV                   15.8 +- 0.8  17.9 +- 0.9  13.2 +- 0.6
+Lower, -20 mV                   13.4 +- 0.6  15.6 +- 0.8  10.6 +- 0.5
+Upper less lower                2.4 +- 1.0   2.3 +- 1.2   2.6 +- 0.8
+=============================== ============ ============ ============
+
+The upper slicer is the noisier at every corner, by 15 to 25%, and the
+lower one lies within a standard error of balance. G rises off balance on
+both sides, and more on the upper, where thp also raises the threshold
+pair's common mode by 10 mV. The upper side's pooled noise is 1.13 to 1.32
+times the balance figure. Both sides should therefore be measured, each
+for its own outer slicers, at about 55 CPU s a side. The upper side alone,
+given to all four outer slicers, would overstate the lower ones by about
+2.4 mV.
+
+At tt the upper side's three runs gave 19.0, 16.4 and 12.2 mV, a wider
+spread than their standard errors. Over all eighteen outer runs the scatter
+about each side's pooled figure is 1.5 times the stated errors, most of it
+from that side, so the error of a single run is better read as up to 1.5
+times the printed one. Even so, the upper side exceeds the lower at all
+three corners. The trip moved with the last decision by 1.5 mV on the
+upper side and 1.0 mV on the lower at tt, and not at balance, which is too
+small against these sigmas to explain the spread.
