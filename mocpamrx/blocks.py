@@ -9,10 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import (calibration, ctle, dac, deck, delay, front_noise, lane, logic, model,
-               slicer, slicer_noise, termination)
+from . import (calibration, clock_spacing, ctle, dac, deck, delay, front_noise, kick,
+               lane, logic, model, slicer, slicer_noise, termination)
 from . import extract, pam4
-from .link import Codes
+from .link import EYE_OF_SLICER, Codes
 from .pwl import pwl
 from .spice import SpiceError
 
@@ -172,9 +172,13 @@ def design_thresholds(dac_table, vdd):
 
 
 # The RTL trains on each trace's model once a seed of its noise draws; the
-# first seed's codes set the margin, and the spread of the trained instants
-# over the seeds is the training's repeatability.
+# first seed's codes set the margin, and the spread of the sampling offsets
+# trained with the seeds, wrapped to a UI, is the training's repeatability.
 SEEDS = (1, 2, 3)
+
+# The halves of each pulse run are also compared at the front end's design
+# noise, where the noise no longer pins every margin.
+DESIGN_NOISE = 2.0e-3       # V rms
 
 
 def train(case, folder, trace, seed):
@@ -187,51 +191,106 @@ def train(case, folder, trace, seed):
     return codes, sum(bool(v) for v in trained["flags"].values())
 
 
-def repeatability(case, delays):
-    """Largest move of either phase's trained instant from the first seed's (s)."""
-    instants = np.unwrap(np.asarray(case["instants_s"]), period=2 * case["ui_s"], axis=0)
-    chosen = instants[list(delays)]
-    return float(np.abs(chosen - chosen[0]).max())
+def train_cases(cases, folder, seeds=SEEDS):
+    """(codes, flag count) of every trace and seed, trainings side by side."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(len(seeds) * len(cases)) as pool:
+        jobs = {(trace, seed): pool.submit(train, case, folder, trace, seed)
+                for trace, case in cases.items() for seed in seeds}
+        return {key: job.result() for key, job in jobs.items()}
 
 
-def margins(ctx, pulses, instants, thresholds, legs, noise, skew):
-    """Timing margin of each trace at the codes the RTL trains on its model,
-    and of each half of its pulse run at the same codes."""
-    out, tubs, cases = {}, {}, {}
-    for trace, pulse in pulses.items():
-        case = lane.model_case(ctx, trace, *pulse.fit, instants, thresholds, legs,
-                               noise, skew)
-        case["source"] = (f"blocks bench at {ctx.corner}, schematic (pulse run, "
+class Tables:
+    """The corner's tables that every model case of the bench shares."""
+
+    def __init__(self, ctx, instants, thresholds, legs, skew):
+        self.ctx, self.instants, self.thresholds = ctx, instants, thresholds
+        self.legs, self.skew = legs, skew
+
+    def case(self, trace, fit, noise):
+        case = lane.model_case(self.ctx, trace, *fit, self.instants, self.thresholds,
+                               self.legs, noise, self.skew)
+        case["source"] = (f"blocks bench at {self.ctx.corner}, schematic (pulse run, "
                           f"delay table, DAC table, termination tables, slicer "
                           f"and front-end noise)")
+        return case
+
+
+# ---------------------------------------------------------------------------
+# Noise of each slicer
+# ---------------------------------------------------------------------------
+
+def outer_codes(codes):
+    """(low, high) outer threshold codes of a training, each the mean of
+    its eye's two slicers rounded down."""
+    eyes = np.asarray(EYE_OF_SLICER)
+    chosen = np.asarray(codes.thresholds)
+    low, high = (int(chosen[eyes == eye].sum()) // 2 for eye in (0, 2))
+    if not low < lane.MID_CODE < high:
+        raise SpiceError(f"blocks: outer codes {low} and {high} do not lie either "
+                         f"side of mid-code")
+    return low, high
+
+
+def slicer_noise_of(front_v, balance_v, low_v, high_v):
+    """Total noise of each slicer (V rms): the front end's and the slicer's
+    own at its operating point, in power. The lower eye's slicers sit at
+    the lower outer threshold, the middle ones near balance."""
+    own = {0: low_v, 1: balance_v, 2: high_v}
+    values = [math.hypot(front_v, own[int(eye)]) for eye in EYE_OF_SLICER]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise SpiceError(f"blocks: slicer noise {values} is not positive and finite")
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Margins
+# ---------------------------------------------------------------------------
+
+def margins(ctx, pulses, tables, noise, spread):
+    """Timing margin of each trace at the codes the RTL trains on its model
+    with each slicer's own noise, the clock spacing that mismatch leaves
+    (3 sigma, s) outside the bathtub; and each half of its pulse run at the
+    same codes, at that noise and at the design noise."""
+    out, tubs = {}, {}
+    cases = {trace: tables.case(trace, pulse.fit, noise) for trace, pulse in pulses.items()}
+    design = {trace: tables.case(trace, pulse.fit, DESIGN_NOISE)
+              for trace, pulse in pulses.items()}
+    for trace, case in cases.items():
         (ctx.folder / f"case_{trace}.json").write_text(json.dumps(case))
-        cases[trace] = case
+    trained = train_cases(cases, ctx.folder / "train")
+    trained_design = train_cases(design, ctx.folder / "train_design", SEEDS[:1])
 
-    with ThreadPoolExecutor(len(SEEDS) * len(cases)) as pool:
-        jobs = {(trace, seed): pool.submit(train, case, ctx.folder, trace, seed)
-                for trace, case in cases.items() for seed in SEEDS}
-        trained = {key: job.result() for key, job in jobs.items()}
-
-    spread = []
+    spreads = {"noise": [], "design": []}
     for trace, case in cases.items():
         codes, flags = trained[trace, SEEDS[0]]
-        repeat = repeatability(case, [trained[trace, seed][0].delay for seed in SEEDS])
-        margin, budget = model.timing_margin(case, codes, repeatability_s=repeat)
+        repeat = model.repeatability(case, [trained[trace, seed][0].delay for seed in SEEDS])
+        margin, budget = model.timing_margin(case, codes, repeatability_s=repeat,
+                                             spacing_spread_s=spread)
         out[f"margin_{trace}_ui"] = margin
         for name, value in budget.items():
             out[f"margin_{trace}_{name}"] = value
         out[f"training_flags_{trace}"] = flags
         out[f"training_delays_{trace}"] = float(len({trained[trace, seed][0].delay
                                                      for seed in SEEDS}))
-        halves = []
-        for index, fit in enumerate(pulses[trace].halves, start=1):
-            half = lane.model_case(ctx, trace, *fit, instants, thresholds, legs,
-                                   noise, skew)
-            halves.append(model.timing_margin(half, codes, repeatability_s=repeat)[0])
-            out[f"margin_{trace}_half{index}_ui"] = halves[-1]
-        spread.append(abs(halves[0] - halves[1]))
         tubs[trace] = model.bathtub(case, codes)
-    out["margin_halves_ui"] = max(spread)
+
+        # halves at the bench's noise and at the design noise
+        design_codes, _ = trained_design[trace, SEEDS[0]]
+        out[f"margin_{trace}_design_ui"] = model.timing_margin(
+            design[trace], design_codes, repeatability_s=0.0, spacing_spread_s=spread)[0]
+        for label, level, chosen, repeat_s in (("noise", noise, codes, repeat),
+                                               ("design", DESIGN_NOISE, design_codes, 0.0)):
+            halves = []
+            for index, fit in enumerate(pulses[trace].halves, start=1):
+                half = tables.case(trace, fit, level)
+                halves.append(model.timing_margin(half, chosen, repeatability_s=repeat_s,
+                                                  spacing_spread_s=spread)[0])
+                suffix = "" if label == "noise" else "_design"
+                out[f"margin_{trace}_half{index}{suffix}_ui"] = halves[-1]
+            spreads[label].append(abs(halves[0] - halves[1]))
+    out["margin_halves_ui"] = max(spreads["noise"])
+    out["margin_halves_design_ui"] = max(spreads["design"])
     model.bathtub_plot(tubs, ctx.folder / "bathtub.png",
                        f"bathtub at the trained codes, {ctx.corner} (model)")
     return out
@@ -244,18 +303,22 @@ def main():
 
     # independent block runs, side by side; the pulse runs take longest, so
     # they start as soon as the calibration slicer has found the trim codes,
-    # beside the front end's noise and the CTLE at those codes
-    with ThreadPoolExecutor(9) as pool:
+    # beside the front end's noise, the CTLE and the kick bench at those codes
+    with ThreadPoolExecutor(10) as pool:
+        table_job = pool.submit(slicer_noise.run_table, ctx.folder / "slicer_noise_table",
+                                ctx.timeout)
         jobs = {
             "term": pool.submit(term_figures, ctx),
             "dac": pool.submit(dac.measure, ctx.corner, ctx.folder / "dac"),
             "delay": pool.submit(delay_figures, ctx),
             "slicer": pool.submit(slicer.measure, ctx.corner, ctx.folder / "slicer"),
-            "slicer_noise": pool.submit(slicer_noise.measure, ctx.corner,
-                                        ctx.folder / "slicer_noise", ctx.timeout),
             "clk_rx": pool.submit(ctle.clk_rx_run, ctx.folder / "clk_rx", ctx.vdd,
                                   ctx.timeout),
         }
+        noise_table = table_job.result()
+        jobs["slicer_noise"] = pool.submit(slicer_noise.measure, ctx.corner,
+                                           ctx.folder / "slicer_noise", ctx.timeout,
+                                           table=noise_table)
         term, tables = jobs.pop("term").result()
         term_codes = (int(term["term_up_code"]), int(term["term_dn_code"]))
         pulse_job = pool.submit(pulse_run, ctx, term_codes)
@@ -263,36 +326,73 @@ def main():
                                 front_noise.include(term_codes, ctx.vdd), ctx.timeout)
         ctle_job = pool.submit(ctle.ctle_run, ctx.folder / "ctle", ctx.vdd,
                                term_codes, ctx.timeout)
+        kick_job = pool.submit(kick.measure, ctx.folder / "kick", ctx.vdd, term_codes,
+                               timeout=ctx.timeout)
         results = {name: job.result() for name, job in jobs.items()}
         results["ctle"] = ctle_job.result()
         results["ctle"].update(results.pop("clk_rx"))
         pulses, front = pulse_job.result(), noise_job.result()
+        results["kick"] = kick_job.result()
     figures_dac, dac_table = results["dac"]
     figures_delay, line = results["delay"]
     results["dac"], results["delay"], results["term"] = figures_dac, figures_delay, term
 
-    # model cases and margins; clk180 rises on the line's falling edge, which
-    # enters half a period after the rising one
+    # model tables; clk180 rises on the line's falling edge, which enters
+    # half a period after the rising one. Without the lane's anchors the
+    # skew is estimated from the line's own delay at mid-code, with the
+    # receiver and phase splitter less the CTLE.
     instants = np.mod(line + np.array([0.0, lane.UI]), lane.PERIOD)
-    # Without the lane's anchors the skew is estimated from the line's own
-    # delay at mid-code, with the receiver and phase splitter less the CTLE.
     skew = line[lane.Codes().delay, 0] + lane.CLOCK_OVERHEAD
-    slicer_v = results["slicer_noise"]["slicer_noise_mv"] * 1e-3
-    noise = math.hypot(front.front_noise_v_rms, slicer_v)
-    out = margins(ctx, pulses, instants, design_thresholds(dac_table, ctx.vdd),
-                  (tables.up_ohm, tables.dn_ohm), noise, skew)
+    model_tables = Tables(ctx, instants, design_thresholds(dac_table, ctx.vdd),
+                          (tables.up_ohm, tables.dn_ohm), skew)
+
+    # The outer slicers' noise is taken at the outer codes that the RTL
+    # trains on the long trace's model with the balance noise, and the clock
+    # spacing at its delay code; each serves both traces.
+    balance_v = results["slicer_noise"]["slicer_noise_mv"] * 1e-3
+    first = {"long": model_tables.case("long", pulses["long"].fit,
+                                       math.hypot(front.front_noise_v_rms, balance_v))}
+    first_codes, _ = train_cases(first, ctx.folder / "train_balance", SEEDS[:1])["long", SEEDS[0]]
+    low_code, high_code = outer_codes(first_codes)
+    with ThreadPoolExecutor(3) as pool:
+        outer_jobs = {
+            name: pool.submit(slicer_noise.measure_outer, ctx.corner,
+                              ctx.folder / f"slicer_noise_{name}",
+                              float(dac_table[code]) - ctx.vdd / 2, ctx.timeout,
+                              noise_table)
+            for name, code in (("lower", low_code), ("upper", high_code))}
+        spacing_job = pool.submit(clock_spacing.measure, ctx.folder / "clock_spacing",
+                                  ctx.vdd, first_codes.delay, term_codes,
+                                  timeout=ctx.timeout)
+        outer = {name: job.result() for name, job in outer_jobs.items()}
+        results["clock_spacing"] = spacing_job.result()
+    noise = slicer_noise_of(front.front_noise_v_rms, balance_v,
+                            outer["lower"]["slicer_noise_outer_mv"] * 1e-3,
+                            outer["upper"]["slicer_noise_outer_mv"] * 1e-3)
+    spread = results["clock_spacing"]["spacing_spread_ps"] * 1e-12
+    out = margins(ctx, pulses, model_tables, noise, spread)
     out["clock_data_skew_ps"] = skew * 1e12
+    out["outer_code_low"], out["outer_code_high"] = low_code, high_code
+    out["rejected_passes"] = sum(pulse.rejected_passes for pulse in pulses.values())
 
     for name, keys in PRINTED.items():
         for key in keys:
             if key not in results[name]:
                 raise SpiceError(f"blocks: the {name} run gave no {key}")
             print(f"{key} = {float(results[name][key]):.6g}")
-    for key, value in results["slicer_noise"].items():
-        print(f"{key} = {float(value):.6g}")
+    for name in ("slicer_noise", "kick", "clock_spacing"):
+        for key, value in results[name].items():
+            print(f"{key} = {float(value):.6g}")
+    for name, figures in outer.items():
+        for key, value in figures.items():
+            print(f"{key.replace('outer', name)} = {float(value):.6g}")
+    print(f"slicer_noise_outer_mv = "
+          f"{max(f['slicer_noise_outer_mv'] for f in outer.values()):.6g}")
     for line_out in front.figures():
         print(line_out)
-    print(f"noise_mv = {noise * 1e3:.6g}")
+    for index, value in enumerate(noise):
+        print(f"noise_slicer{index}_mv = {value * 1e3:.6g}")
+    print(f"noise_mv = {max(noise) * 1e3:.6g}")
     for trace, pulse in pulses.items():
         for key, value in pulse.figures.items():
             print(f"pulse_{trace}_{key} = {float(value):.6g}")
