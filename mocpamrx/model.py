@@ -411,10 +411,41 @@ def contour(ber_map, target=TARGET_BER):
 # Bathtub
 # ---------------------------------------------------------------------------
 
+def eye_centre(case, points_per_ui=64):
+    """Offset after a symbol's start where its noise-free eye opens widest (s).
+
+        h(t) = c_0(t) / 3 - sum over k != 0 of |c_k(t)|
+
+    h is the worst-case half height of each PAM4 eye for levels of +-1 and
+    +-1/3, taken over [peak - ui, peak + ui) as the link model places its
+    samples.
+    """
+    ui = case["ui_s"]
+    peak = peak_time(case)
+    offsets = peak - ui + ui * np.arange(2 * points_per_ui) / points_per_ui
+    heights = []
+    for offset in offsets:
+        values, main = cursors(case, offset)
+        heights.append(values[main] / 3 - (np.abs(values).sum() - abs(values[main])))
+    return float(offsets[int(np.argmax(heights))])
+
+
+def resolved_offsets(case, instants):
+    """Each instant moved by whole UI to within ui/2 of the eye centre (s).
+
+    A sample that the link model gives one symbol can lie nearer the eye of
+    the next or the previous one, which its decision then follows; training
+    may centre there, and the data is then taken one symbol later or earlier.
+    """
+    ui = case["ui_s"]
+    instants = np.asarray(instants, dtype=float)
+    return instants - ui * np.round((instants - eye_centre(case)) / ui)
+
+
 @dataclass(frozen=True)
 class Bathtub:
     shifts:   np.ndarray        # s from each phase's trained instant
-    instants: np.ndarray        # s after the start of the decided symbol, a phase
+    instants: np.ndarray        # s after the start of the resolved symbol, a phase
     centre:   int               # index of the zero shift
     ber:      np.ndarray        # slicer, shift
 
@@ -436,9 +467,9 @@ def bathtub(case, codes, random_jitter=True, steps_per_ui=STEPS_PER_UI,
             volt_step=VOLT_STEP):
     """BER of each slicer at its trained threshold, one UI either side of its trained instant.
 
-    Each slicer is read at its own phase's instant at the trained delay code,
-    after the start of the symbol that the link model gives that phase
-    (sampling_offsets), so the clk0 to clk180 spacing at the code is inside.
+    Each slicer is read at its own phase's instant at the trained delay code
+    (sampling_offsets), so the clk0 to clk180 spacing at the code is inside,
+    against the symbol whose eye that instant lies in (resolved_offsets).
     The trained codes carry the thresholds' quantisation and the phase's, so
     neither is taken off again. Each slicer's noise, random jitter and the
     untracked tone are convolved; decision memory moves each threshold
@@ -451,7 +482,7 @@ def bathtub(case, codes, random_jitter=True, steps_per_ui=STEPS_PER_UI,
     ui = case["ui_s"]
     step = ui / steps_per_ui
     shifts = step * np.arange(-steps_per_ui, steps_per_ui + 1)
-    instants = sampling_offsets(case)[codes.delay]
+    instants = resolved_offsets(case, sampling_offsets(case)[codes.delay])
 
     grid = voltage_grid(case, volt_step)
     thresholds = trained_thresholds(case, codes)

@@ -670,18 +670,34 @@ def test_model_refuses_codes_out_of_range():
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("shift", [1, -1])
-def test_bathtub_reads_the_instant_where_the_link_model_places_it(shift):
-    # clk0 moved one UI sits at the peak of an odd symbol, and the link
-    # model gives its sample to the even symbol a UI after it
+def test_bathtub_reads_each_phase_on_the_symbol_it_resolves(shift):
+    # clk0 moved one UI sits on the peak of the symbol before or after the
+    # one that the link model gives its sample to, and its decisions follow
+    # that symbol, so the bathtub reads it there
     case = make_case()
     moved = make_case(instants_s=np.mod(np.asarray(case["instants_s"]) + shift * UI, 2 * UI))
+    assert sampling_offsets(moved)[CENTRE_CODE] * 1e12 == pytest.approx(
+        [(PEAK - UI) * 1e12] * 2, abs=1e-6)
     tub = model.bathtub(moved, trained(), steps_per_ui=32)
-    assert tub.instants * 1e12 == pytest.approx(
-        sampling_offsets(moved)[CENTRE_CODE] * 1e12, abs=1e-9)
-    assert tub.instants * 1e12 == pytest.approx([(PEAK - UI) * 1e12] * 2, abs=1e-6)
-    assert tub.offsets[:, tub.centre] * 1e12 == pytest.approx([(PEAK - UI) * 1e12] * 6,
-                                                               abs=1e-6)
-    assert np.all(tub.ber[:, tub.centre] > 0.1)
+    assert tub.instants * 1e12 == pytest.approx([PEAK * 1e12] * 2, abs=1e-6)
+    assert tub.offsets[:, tub.centre] * 1e12 == pytest.approx([PEAK * 1e12] * 6, abs=1e-6)
+    assert np.all(tub.ber[:, tub.centre] < 1e-12)
+    assert margin_of(moved, trained())[0] == pytest.approx(margin_of(case, trained())[0],
+                                                           abs=0.005)
+
+
+@pytest.mark.parametrize("late", [0.49, 0.51])
+def test_a_sample_past_the_eye_is_read_on_the_next_symbol(late):
+    case = make_case()
+    ui_late = make_case(instants_s=np.mod(np.asarray(case["instants_s"]) + late * UI, 2 * UI))
+    instants = sampling_offsets(ui_late)[CENTRE_CODE]
+    read = model.resolved_offsets(ui_late, instants)
+    expected = PEAK + late * UI - (UI if late > 0.5 else 0.0)
+    assert read * 1e12 == pytest.approx([expected * 1e12] * 2, abs=1e-6)
+
+
+def test_eye_centre_of_a_triangle_is_its_peak():
+    assert model.eye_centre(make_case()) * 1e12 == pytest.approx(PEAK * 1e12, abs=1e-6)
 
 
 def late_eye_case():
@@ -695,6 +711,8 @@ def late_eye_case():
 def test_an_eye_centred_past_half_a_ui_is_read_on_its_own_symbol():
     case = late_eye_case()
     assert model.peak_time(case) == pytest.approx(PEAK, abs=1e-18)
+    assert model.eye_centre(case) * 1e12 == pytest.approx((PEAK + 0.55 * UI) * 1e12,
+                                                          abs=UI / 64 * 1e12)
     codes = trained(delay=CENTRE_CODE + 34)             # 0.544 UI after the peak
     tub = model.bathtub(case, codes, steps_per_ui=256)
     assert tub.instants * 1e12 == pytest.approx([(PEAK + 34e-12) * 1e12] * 2, abs=1e-6)

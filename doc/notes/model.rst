@@ -101,7 +101,7 @@ The model's assumptions are listed below.
    * - Start of the stream
      - Every symbol before the first one given to the link model is at level 0.
    * - Clock phases
-     - The bathtub reads both phases at the clk0 instant of the trained delay code. The clk180 spacing error is taken in the timing budget instead.
+     - Each phase is read at its own instant at the trained delay code, after the start of the symbol that the link model gives it, so the clk0 to clk180 spacing at that code is inside the bathtub. The spacing that mismatch leaves stands outside it.
 
 The correlated jitter is taken as one tone that reaches the data by the skew earlier or later than the clock, so the clock follows all but
 
@@ -114,22 +114,29 @@ f_j is half the 8 GHz clock rate, the highest jitter frequency that the edges of
 4. Timing margin
 ----------------
 
-The margin at 1e-12 is formed from the bathtub at the trained codes, over one UI either side of the trained phase. The trained codes already carry the quantisation of the thresholds and of the delay, so neither is taken off again. Input noise, random jitter and the untracked tone are convolved into the bathtub, and decision memory moves each threshold toward the level being read. Both phases are read at the clk0 instant.
-
-For each slicer the Q slack q(t) = Q(BER(t)) - 7.03 is formed at every phase, and the signed reach is
+The margin at 1e-12 is formed from the bathtub at the trained codes, over one UI either side of each phase's trained instant. The trained codes already carry the quantisation of the thresholds and of the delay, so neither is taken off again. Each slicer's own noise, random jitter and the untracked tone are convolved into the bathtub, and decision memory moves each threshold toward the level being read. Each phase is read at the instant that the link model places it, with no wrap about the pulse peak, against the symbol whose eye that instant lies in. The link model gives phase 0's sample to the even symbol whose peak lies within one UI of it, and a sample that lies nearer the eye of the next symbol decides that one. Training can centre there, and the data is then taken one symbol later. The bathtub therefore moves each instant by whole UI to within half a UI of the noise-free eye's centre c, the offset that maximises
 
 .. code-block:: text
 
-   d = + min over t of ( |t - t0| + lambda max(q(t), 0) )     where q(t0) >= 0
-   d = - min over t of ( |t - t0| + lambda max(-q(t), 0) )    where q(t0) < 0
+   h(t) = c_0(t) / 3 - sum over k != 0 of |c_k(t)|
 
-with lambda = ui / 10 a unit of Q, over the phase points and the 1e-12 crossings between them. An open eye gives the smaller distance to its contour. A trained phase above 1e-12 gives minus the distance to the nearest phase that reaches it, and a bathtub that never reaches 1e-12 gives a figure that still follows its lowest BER. The lambda term keeps d continuous where a hump of the bathtub at the trained phase crosses the target, and it cannot bind on an eye narrower than 1.2 UI, because the BER floor of 1e-40 leaves a slack of 6.2. The worst slicer gives d, and
+over [peak - ui, peak + ui). An eye centred 0.55 UI after the pulse peak is read on its own symbol. On the short trace at ss_hot with 2.0 mV of noise, training centred delay code 69 at 0.99 UI after the peak, 52 ps past the centre of its own symbol's eye. Read against its own symbol the margin there was -2.35 UI with a BER near 0.5, and read against the symbol that it resolves -0.27 UI.
+
+The signed reach d of a slicer's bathtub is the distance from the trained phase t0 to the 1e-12 contour. The crossings t_c are placed by linear interpolation of log10 BER between grid points.
 
 .. code-block:: text
 
-   margin = 2 (d - |e_spacing| - e_mismatch - e_repeat) / ui
+   d = + min |t_c - t0|                                 BER(t0) <= 1e-12
+   d = - min |t_c - t0|                                 BER(t0) > 1e-12, reached elsewhere
+   d = - min over t of ( |t - t0| - lambda q(t) )       1e-12 reached nowhere
 
-The terms outside the bathtub are listed below, each taken from each side of the trained phase and printed in ps under its key.
+q(t) = Q(BER(t)) - 7.03 is the Q slack and lambda = ui / 10 a unit of Q. The Q term stands only where no phase reaches the target, so that such a bathtub still gives a figure that follows its lowest BER. A flat floor at 1e-14 whose crossings lie at +-0.304 UI gives 0.608 UI. The worst slicer gives d, and
+
+.. code-block:: text
+
+   margin = 2 (d - e_spread - e_repeat) / ui
+
+The terms outside the bathtub are listed below, printed in ps under their keys.
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +144,12 @@ The terms outside the bathtub are listed below, each taken from each side of the
    * - Term
      - Key
      - Source
-   * - clk0 to clk180 spacing error
-     - spacing_ps
-     - clk180 instant less clk0 instant less one UI at the trained code
    * - Spacing from mismatch
-     - spacing_mismatch_ps
-     - 1 ps, the clock path's limit after duty training, until a mismatch run measures it
+     - spacing_spread_ps
+     - 3 sigma of the clk0 to clk180 spacing over the mismatch seeds, from the clock spacing deck (clock notes, section 6), until duty training is built
    * - Training repeatability
      - repeatability_ps
-     - the largest move of either phase's trained instant over the seeds, from the caller
+     - the largest move of either phase's sampling offset over the seeds, each difference wrapped to +-ui/2, so two codes one UI apart on the same eye phase count as one
 
 Beside the margin, timing_margin returns log10_ber, the worst slicer's log10 BER at the trained codes and phase, and vertical_margin_mv, the noise sigma times the smallest Q slack of the six slicers there. Where the tail at a threshold is the noise's own Gaussian, this is the distance that the threshold can still move before the BER reaches 1e-12, and it is negative when the eye is short. It also returns distance_ps (d), worst_slicer, outside_ps, the jitter and noise figures and decision_memory_mv. bathtub_plot draws the worst slicer's BER of one or more bathtubs against phase in a PNG under 60 kB.
 
@@ -226,8 +230,14 @@ tests/test_model.py (48 cases, under two minutes) and tests/test_link.py (61 cas
      - reach within 0.25 ps of the closed form over the four patterns, which a linear budget of 7.03 sigma on each misses by 1.8 ps
    * - Twelve cursors at the peak with 1 mV of noise
      - every contour within 0.1 mV of an exact enumeration of the 4^11 ISI patterns
-   * - Central hump of Q 7.06 to 7.2 with 1% more noise
-     - the reach moves by at most lambda times the Q lost, log10 BER by under four times it, the vertical margin by under sigma times it
+   * - Flat floor at 1e-14 with crossings at +-0.304 UI
+     - margin 0.608 UI, and 0.608 UI less twice the outside terms with them
+   * - Central hump of Q 7.06 and 7.2 between walls
+     - the reach is the distance to the walls' crossing whatever the hump's slack, and minus the distance to the hump's own crossing where its Q is 7.0
+   * - Eye centred 0.55 UI after the pulse peak
+     - read on its own symbol and open
+   * - Two seeds trained one UI apart on the same eye phase
+     - repeatability under one delay step
    * - Noise raised in 1% steps through the eye's 1e-12 point
      - the margin falls through zero with every step under 0.02 UI
    * - Margin of the triangle
