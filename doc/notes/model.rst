@@ -120,7 +120,7 @@ The margin at 1e-12 is formed from the bathtub at the trained codes, over one UI
 
    h(t) = c_0(t) / 3 - sum over k != 0 of |c_k(t)|
 
-over [peak - ui, peak + ui). An eye centred 0.55 UI after the pulse peak is read on its own symbol. On the short trace at ss_hot with 2.0 mV of noise, training centred delay code 69 at 0.99 UI after the peak, 52 ps past the centre of its own symbol's eye. Read against its own symbol the margin there was -2.35 UI with a BER near 0.5, and read against the symbol that it resolves -0.27 UI.
+over [peak - ui, peak + ui). An eye centred 0.55 UI after the pulse peak is read on its own symbol. In the model case of the short trace from the blocks bench at ss_hot (commit d9817f8, schematic) with 2.0 mV of noise, training centred delay code 69 at 0.99 UI after the peak, 52 ps past the centre of its own symbol's eye. Without the terms outside the bathtub, the margin read against its own symbol was -1.54 UI with a BER near 0.5 at the trained phase, and read against the symbol that it resolves -0.27 UI.
 
 The signed reach d of a slicer's bathtub is the distance from the trained phase t0 to the 1e-12 contour. The crossings t_c are placed by linear interpolation of log10 BER between grid points.
 
