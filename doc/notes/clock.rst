@@ -247,3 +247,66 @@ The figures below come from ``benches/blocks/clk_rx.sp``, with clk_delay at code
      - 61
 
 Mismatch on N1 and N2 (``dvt_n``, ``dvt_p``) moves the first stage's trip point against the second's. With ``dvt_n`` at 15 mV (one sigma) the duty-cycle error at tt is +1.20 ps, 1.38 ps from the matched figure, so the receiver meets 1 ps only without mismatch. The bias point and the slicing point must come from the same devices to remove this term, which the present stage arrangement does not do.
+6. clk0 to clk180 spacing under mismatch
+----------------------------------------
+
+6.1 Method
+~~~~~~~~~~
+
+Until duty training is built, the spacing between clk0 and clk180 that
+clk_rx's mismatch leaves stands outside the bathtub in the margin, at 3
+sigma. ``benches/blocks/clk_spacing.sp`` carries the forwarded clock from a
+tx_ser2 and tx_sst through chan_long and rx_term into clk_rx, clk_delay at
+the trained delay code and clk_phase. Each clk_phase output drives the
+clock gates of its three slices (slicer tails and precharge devices, the
+demux flops and their clock inverter), lumped by flavour, in place of the
+slices themselves, which cost twice the transient CPU and ten times the
+operating point and change no gate on the clock nets. The run starts from an
+operating point with y2 held low and both pads at mid-supply, released at
+time zero.
+
+clk_rx's two input devices (N1 and N2) carry delvtrand values drawn from
+15 mV sigma, for each of the mismatch bench's eight seeds, from a stream of
+the seed of their own, and one run has none. Each run gives the mean spacing
+(clk180 rise after clk0 rise, less one UI) over eight clk0 periods from
+3.7 ns, and fails when that mean moves by more than 0.25 ps from the eight
+periods before. The bench prints the nominal spacing, the mean and sample
+sigma over the seeds, and spacing_spread_ps, three times that sigma, which
+the margin takes as its spacing term.
+
+6.2 Results
+~~~~~~~~~~~
+
+The figures below come from the blocks bench at ss_hot (``make blocks
+CORNER=ss_hot``) of commit d9817f8, schematic, at the trained delay code, on
+an 8-core AMD EPYC machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+   * - nominal spacing (ps)
+     - +0.10
+   * - spacing over the eight seeds (ps)
+     - -10.8 to +16.0
+   * - sigma over the seeds (ps)
+     - 8.45
+   * - spacing_spread_ps, 3 sigma
+     - 25.4
+   * - CPU of the nine runs (s)
+     - 201
+
+The spacings follow the draws linearly. A least-squares fit over the seeds
+gives +0.40 ps per mV on N1 and -0.30 ps per mV on N2 with a residue of
+0.5 ps rms, so 15 mV on each device gives 7.4 ps sigma, and the eight seeds
+happen to hold two draws beyond 2 sigma. A threshold shift of the first
+inverter moves its output's bias against the second inverter's trip point,
+and at ss_hot the first stage's output swing at 8 GHz is small, so each mV
+moves both edges. The spread is 0.41 UI, about three times the 2.8 ps a sigma of a
+first estimate, and it alone takes 0.81 UI off each margin. It
+must be trimmed by duty training before the margin can close.
+
+A slower tail of the bias still moves every run by 0.05 to 0.11 ps between
+the two groups of eight periods at ss_hot, the nominal run with the others,
+so it hardly enters the spread.
