@@ -62,7 +62,9 @@ Cw0      w0  0  {0.5f*cspread}
 * thresholds by a few mV. The demux flops have no DC path, and a 3 Gohm
 * shunt on every node gives them one. It moves thp - thn by about 0.3 mV,
 * which the bench reads from the waveforms. 10 Gohm left some codes without
-* an operating point.
+* an operating point. At ss_hot both gmin stepping methods fail at the
+* regeneration run and at codes 124 and 132, and source stepping finds the
+* point, so this deck needs it.
 .option noopiter rshunt=3e9
 .control
 tran 1p $&tstop 0 2p
