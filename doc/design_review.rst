@@ -211,11 +211,10 @@ what the design does about it now.
      - The spacing error between the two sampling phases was left out of the
        timing margin.
      - The lane bench measures the sampling instants of both phases for every
-       delay code and prints the phase error of each. The model subtracts the
-       clk0 to clk180 spacing error at the trained code from its timing
-       margin (``blocks`` bench, ``margin_*_spacing_ps``), 0.31 to 0.81 ps
-       over both traces and the three corners in the CI run of commit 0957d7a
-       (model).
+       delay code and prints the phase error of each. The model reads each
+       phase at its own instant at the trained code, so the clk0 to clk180
+       spacing error is inside the bathtub, and the spacing that mismatch
+       leaves stands outside it (section 5, M9).
 
 3. Findings on the first lane
 =============================
@@ -457,10 +456,13 @@ are not entered here.
    * - C4
      - clk_rx's duty error is a spacing error between clk0 and clk180.
      - high
-     - Not built beyond a 1 ps allowance in the margin, the clock path's
-       limit after duty training.
-     - ``spacing_mismatch_ps`` of the margin budget; ``second_revision`` in
-       ``signoff/pending``.
+     - Measured, not trimmed. The blocks bench runs the clock path with
+       clk_rx's mismatch over the eight seeds of the mismatch bench (clock
+       notes, section 6), and the margin carries 3 sigma of the clk0 to
+       clk180 spacing in place of the former 1 ps allowance. Duty training
+       is not built.
+     - ``spacing_spread_ps`` of the margin budget (M9, section 5);
+       ``second_revision`` in ``signoff/pending``.
    * - C5
      - The CTLE's data branch is in triode at both outer levels at ss_hot.
      - medium

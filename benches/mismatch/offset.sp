@@ -169,7 +169,10 @@ Xseed0  clock sel1 sel0 vdd_ctle vdd_dac vdd_slc vdd_clk mm_receiver
 
 * ---------------------------------------------------------------- analysis
 * Direct Newton on the unbiased switch trees fails, so the operating point
-* goes straight to gmin stepping. Several receivers in one deck made the
+* goes straight to gmin stepping. At some codes both gmin stepping
+* methods fail (code 2 of one seed at ss_hot, a second search step at tt)
+* and source stepping finds the point, so this deck needs it. Several
+* receivers in one deck made the
 * operating point slower than the same receivers run apart. The transient
 * is run from the control block alone, because a .tran line beside it
 * would run a second time after the block in batch mode.
