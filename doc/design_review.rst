@@ -522,3 +522,170 @@ are not entered here.
      - ``tests/test_model.py``: twelve cursors against exact enumeration,
        noise with random jitter, a central hump; ``tests/test_extract.py``:
        a fit with residue.
+
+5. Findings on the noise work
+=============================
+
+The noise work and the first double-tail slicers were read again, front
+end, model and benches, against a clean-clone CI run. The findings are
+entered below with what the design does about each now. Figures are from
+the clean-clone CI run of commit b8e5b40 on an 8-core AMD EPYC machine
+(3,046 s of wall time, SIGNOFF OPEN, spec 31 of 41 items, faults 3 of 3),
+at tt, ss_hot and ff_cold in that order, from schematic runs except the
+margins, which are model estimates built from them. The front end rebuilt
+for signal-to-noise ratio (F1, F2 and F4, and the isolation of F3) is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - F1
+     - The CTLE sets the eye at ss_hot: compressed outer levels, 5.7 dB of
+       boost against a 7 dB trace, and a peak near 8 GHz only at ss_hot.
+     - high
+     - Not built. The blocks bench prints the CTLE's gain and peak
+       frequency (12.5, 8.5 and 18.9 GHz).
+     - ``second_revision`` and ``ctle_peaking`` in ``signoff/pending``.
+   * - F2
+     - Half of the CTLE's output noise is its reference branch, and the
+       mission gates carry most of the front end's noise.
+     - medium
+     - Not built. The front end's noise is printed by part (1.52, 1.91 and
+       1.22 mV in all).
+     - ``front_noise_mv`` and its parts; ``second_revision``.
+   * - F3
+     - The slicers' kick on the shared CTLE output is not seen by the
+       model, whose pulse runs hold the slicers in precharge.
+     - high
+     - Measured. ``benches/blocks/kick.sp`` runs the long trace's front end
+       with the six slices of the lane clocked and held, and regresses the
+       difference at each slicer's input over its aperture on the signal
+       and the neighbours' decisions (kick notes). The StrongARM gives
+       0.552, 0.544 and 0.489 mV, almost all of it proportional to the
+       signal (-0.56, -0.88 and -0.46%), with 0.10, 0.08 and 0.38 mV for a
+       neighbour's decision. Isolation is not built, and the model does
+       not carry the mean effect yet.
+     - Stretch rows ``kick`` and ``kick_signal``; ``kick_isolation`` in
+       ``signoff/pending``; ``tests/test_kick.py`` (an offset injected in
+       one aperture gives its size, a signal-proportional part and a
+       neighbour's term their signs, a missing or garbled waveform fails).
+   * - F4
+     - G of about 4 buys range that the CTLE does not need.
+     - high
+     - Not built. The two structures have not been compared yet.
+     - ``second_revision``.
+   * - F5
+     - The slicer noise deck held thp on v50, and its one figure went to
+       all six slicers.
+     - medium
+     - Measured. The deck also runs with thp at the outer codes that the
+       RTL trains on the long trace's model (slicer noise notes, section
+       7), and the model gives each slicer the noise of its own operating
+       point. The upper side gave 18.2, 15.3 and 11.7 mV against 12.9,
+       15.8 and 10.0 mV at balance.
+     - Stretch row ``slicer_noise_outer``;
+       ``tests/test_slicer_noise.py``; ``tests/test_blocks.py``.
+   * - M6
+     - A passing margin was capped at 0.1 UI per unit of Q slack at the
+       trained phase.
+     - high
+     - Fixed. A passing trained phase takes the distance to the nearest
+       crossing of the 1e-12 contour, and the Q term stands only where no
+       phase reaches it (model notes, section 4).
+     - ``tests/test_model.py``: a flat floor at 1e-14 with crossings at
+       +-0.304 UI gives 0.608 UI.
+   * - M7
+     - The bathtub wrapped the trained instant about the pulse peak, and
+       read an eye centred past half a UI on the wrong symbol.
+     - high
+     - Fixed. Each phase is read at the instant that the link model
+       places it at the trained code, against the symbol whose eye that
+       instant lies in, found from the noise-free eye's centre. The
+       short trace at ss_hot trains at 0.99 UI after its pulse peak,
+       where the symbol that the link model names has a BER near 0.5.
+     - ``tests/test_model.py``: an asymmetric pulse whose eye is centred
+       0.55 UI after its peak, a clock moved by one UI either way, a
+       sample either side of half a UI past the eye.
+   * - M8
+     - The repeatability counted two codes one UI apart on the same eye
+       phase as 62 to 73 ps apart.
+     - high
+     - Fixed. Differences of sampling offsets are wrapped to +-UI/2 for
+       each phase. The repeatability is now 25.4, 5.5 and 18.1 ps on the
+       long trace, because the noise moves the trained phase, not through
+       aliases.
+     - ``tests/test_model.py``: two seeds one UI apart give 0.5 ps, under
+       one delay step.
+   * - M9
+     - The margin credited an untrimmed clock path with the 1 ps of duty
+       training, and carried no term for clk_rx's mismatch.
+     - high
+     - Measured. The blocks bench runs clk_rx with its mismatch over the
+       mismatch bench's eight seeds, with clk_delay at the trained code
+       and clk_phase with its slices' clock gates (clock notes, section
+       6), and the margin carries 3 sigma of the spacing: 7.1, 25.4 and
+       4.6 ps. Duty training is not built.
+     - ``spacing_spread_ps`` in the margin budget;
+       ``clock_spacing_spread`` in ``signoff/pending``;
+       ``tests/test_clock_spacing.py``.
+   * - M10
+     - The halves agreed only because the noise pinned every margin, and
+       a rejected compression pass was judged by no row.
+     - medium
+     - Rows added. The halves are also compared at a total noise of
+       2.0 mV. They agree within 0.0055 and 0.0079 UI at tt and ff_cold,
+       where those margins are positive, and differ by 0.139 UI at
+       ss_hot, where the short trace reaches 1e-12 at no phase. No fit
+       rejected a pass.
+     - Rows ``margin_halves_design``, ``pulse_fit_passes`` and
+       ``pulse_bench_passes``; ``margin_halves_design`` in
+       ``signoff/pending``.
+   * - B6
+     - Benches shared runs through a store under build/shared_runs, and
+       a copying bench counted none of their CPU.
+     - high
+     - Fixed. The store is removed. Every bench simulates what it needs
+       at its corner and counts it, so the lane and short benches now
+       make their own delay tables (197 to 237 CPU s a corner). A second
+       sign-off in the same checkout was not run.
+     - Each bench's ``cpu_*_seconds``.
+   * - B7
+     - The README's CPU and wall-time figures named no recorded run or
+       machine.
+     - high
+     - Fixed. The README, the datasheet and ``signoff/pending`` take
+       their figures from the CI run named above, and ``.ci/run`` prints
+       its wall time and the machine's cores and processor.
+     - ``cpu_budget`` in ``signoff/pending``.
+   * - B8
+     - A fallback operating point passed: ``check_log`` had no test for
+       failed stepping.
+     - medium
+     - Fixed. A run whose gmin and source stepping both failed, or that
+       used the transient operating point, is void in ``check_log``, and
+       the own checks of the blocks and slicer noise benches are gone. The slicer and offset decks,
+       whose logs in that run show source stepping after both gmin
+       methods failed, say so beside their options.
+     - ``tests/test_deck.py`` on real logs of each case.
+   * - B9
+     - The datasheet mixed figures of four commits.
+     - medium
+     - Fixed for every figure that the CI run prints. Tables that it
+       does not make (the flow, the doubled wire loads, the offset walk,
+       the crossed corners) name their own runs.
+     - ``doc/datasheet.rst``.
+   * - B10
+     - Pending rows rested on runs that were not in the repository.
+     - medium
+     - Fixed. Each attempt in ``signoff/pending`` is a committed design
+       change with its run. The uncommitted copies (a first double-tail
+       slicer, and 6-fin mission gates and neutralising dummies) are
+       named as such and not counted. The mismatch bench ran on the
+       present code in the CI run.
+     - ``signoff/pending``.
