@@ -39,29 +39,32 @@ transistor lane then carries PRBS15 with the codes that the RTL found.
 
 ## Results
 
-The figures below come from a clean-clone CI run of commit 901eb1b (`.ci/run`
-on an 8-core machine, 71 minutes for the sign-off's benches), from schematic
-simulation except the margins (model estimates) and the logic rows (RTL in
-Icarus at no corner). That run ended SIGNOFF ERROR and was stopped before
-its faults, because the short bench at ss_hot could not read one measure of
-its termination table: ngspice's warnings on standard error had split a
-measure line on standard output. Commit 87fab9c keeps the two streams apart
-and changes no simulated figure, and the short bench's figures at ss_hot come from
-its CI run. Each corner of the lane compares 512 PAM4 symbols
-(1,024 bits), too few to show a low error rate, and ngspice's devices carry
-no noise in transient, so the PRBS rows say nothing about noise.
+The figures below come from one clean-clone CI run of commit b8e5b40
+(`.ci/run` on this machine, 8 cores, AMD EPYC), which took 3,046 s of wall
+time and ended SIGNOFF OPEN with 31 of 41 spec items passed and the three
+planted faults caught. They are from schematic simulation, except the
+margins and the model eye (model estimates built from schematic runs) and
+the logic rows (RTL in Icarus at no corner). Each corner of the lane
+compares 512 PAM4 symbols (1,024 bits), too few to show a low error rate,
+and ngspice's devices carry no noise in transient, so the PRBS rows say
+nothing about noise.
 
-The noise that the margins count is measured on transistors in two parts.
-The slicer's own noise comes from a transient deck in which seeded currents
-of 4kT gamma gm, taken from the kit's `.noise` at each device's bias over
-the clock cycle, flow across its input, tail and latch devices, read as the
-spread of 384 decisions near its trip. The front end's comes from a `.noise`
-run weighted by the slicer's 12 ps window, split into termination, CTLE
-branches and mux gates. The blocks bench's model carries the root sum of
-their powers. At 10 to 16 mV rms against eyes of 29 to 44 mV, no phase
-of either trace reaches 1e-12 at the trained codes, and both margins are
-negative and continuous, with the worst slicer's BER and the vertical margin
-at the trained codes printed beside them.
+The noise that the margins count is measured on transistors. The slicer's
+own noise comes from a transient deck in which seeded currents of 4kT gamma
+gm, taken from the kit's `.noise` at each device's bias over the clock
+cycle, flow across its input, tail and latch devices, read as the spread of
+384 decisions near its trip. It runs at balance for the middle slicers and
+at the trained outer thresholds for the outer ones. The front end's noise
+comes from a `.noise` run weighted by the slicer's 12 ps window. The model
+gives each slicer the root sum of the powers of its own figure and the
+front end's. The margin is the distance from the trained phase to the
+1e-12 contour of the bathtub, less 3 sigma of the clk0 to clk180 spacing
+that clk_rx's mismatch leaves over eight seeds and the training's
+repeatability over three. At 10 to 18 mV rms, no phase of either trace
+reaches 1e-12 at the trained codes. At a total noise of 2.0 mV the same
+bench gives +0.18, -0.82 and +0.28 UI on the long trace and +0.35, -1.08
+and +0.48 UI on the short one, so ss_hot needs the clock spacing trimmed
+(25.4 ps at 3 sigma there) as well as the noise cut.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -70,7 +73,7 @@ at the trained codes printed beside them.
 | Worst eye height at the slicer input (mV) | at least 20 at ss_hot | 43.3 | 28.4 | 41.4 | lane |
 | Worst eye width at the slicer input (UI) | at least 0.30 at ss_hot | 0.681 | 0.625 | 0.649 | lane |
 | Energy, whole clock wire counted (pJ/bit) | at most 0.6 at tt | 0.304 | 0.262 | 0.362 | lane |
-| Model against schematic, eye height (%) | at most 20 | 3.6 | 11.7 | 15.6 | lane |
+| Model against schematic, eye height (%) | at most 20 | 3.6 | 11.7 | 15.5 | lane |
 | Model against schematic, eye width (%) | at most 20 | 4.4 | 3.8 | 6.9 | lane |
 | Trained phase against the eye centre (ps) | at most 3 | 0.59 | 0.84 | 2.21 | lane |
 | Trained thresholds against the eye centres (mV) | at most 6.6 | 4.42 | 4.83 | 4.63 | lane |
@@ -79,14 +82,20 @@ at the trained codes printed beside them.
 | Smallest / mean DAC step (LSB / % of vdd) | at least 0.1 / at most 0.12 | 0.916 / 0.1168 | 0.906 / 0.1167 | 0.926 / 0.1168 | blocks |
 | Largest delay step (ps) | at most 2.5 | 1.46 | 1.92 | 1.43 | blocks |
 | Delay range (ps) | at least 70 | 98.6 | 97.0 | 100.1 | blocks |
-| Slicer noise at its data input (mV rms) | at most 1.5 (stretch) | 12.9 +- 1.0 | 15.8 +- 1.4 | 10.0 +- 0.8 | blocks |
+| Slicer noise at balance (mV rms) | at most 1.5 (stretch) | 12.9 +- 1.0 | 15.8 +- 1.4 | 10.0 +- 0.8 | blocks |
+| Slicer noise at the outer thresholds, worse side (mV rms) | at most 1.5 (stretch) | 18.2 | 15.3 | 11.7 | blocks |
 | Front-end noise at the slicer input (mV rms) | none | 1.52 | 1.91 | 1.22 | blocks |
-| Total noise at the slicer input (mV rms) | at most 2.0 (stretch) | 12.9 | 15.9 | 10.1 | blocks |
-| Timing margin at 1e-12, long trace (UI, model) | at least 0.15 | -1.39 | -3.65 | -1.63 | blocks |
-| log10 BER / vertical margin (mV) at the trained codes, long | none | -1.52 / -66.8 | -0.94 / -92.9 | -2.10 / -46.6 | blocks |
-| Timing margin at 1e-12, short trace (UI, model) | at least 0.15 | -2.37 | -2.75 | -3.14 | blocks |
-| log10 BER / vertical margin (mV) at the trained codes, short | none | -1.36 / -68.9 | -0.80 / -96.0 | -2.21 / -45.7 | blocks |
-| Margins of the pulse run's two halves apart (UI, model) | at most 0.02 | 0.008 | 0.001 | 0.020 | blocks |
+| Total noise at the slicer input, worst slicer (mV rms) | at most 2.0 (stretch) | 18.3 | 15.9 | 11.8 | blocks |
+| Kick of clocked slicers at the data input, worst slicer (mV rms) | at most 0.5 (stretch) | 0.552 | 0.544 | 0.489 | blocks |
+| Part of the kick proportional to the signal (%) | at most 2 (stretch) | 0.56 | 0.88 | 0.46 | blocks |
+| clk0 to clk180 spacing from clk_rx mismatch, 3 sigma (ps) | none | 7.1 | 25.4 | 4.6 | blocks |
+| Timing margin at 1e-12, long trace (UI, model) | at least 0.15 | -2.19 | -2.14 | -1.73 | blocks |
+| log10 BER / vertical margin (mV) at the trained codes, long | none | -1.03 / -104.7 | -1.00 / -86.3 | -1.65 / -59.4 | blocks |
+| Timing margin at 1e-12, short trace (UI, model) | at least 0.15 | -1.82 | -2.53 | -1.37 | blocks |
+| log10 BER / vertical margin (mV) at the trained codes, short | none | -1.09 / -103.1 | -0.84 / -89.4 | -1.81 / -57.5 | blocks |
+| Margins of the pulse run's two halves apart (UI, model) | at most 0.02 | 0.001 | 0.001 | 0.015 | blocks |
+| The same at a total noise of 2.0 mV (UI, model) | at most 0.02 | 0.005 | 0.139 | 0.008 | blocks |
+| Rejected compression passes of the pulse fits | 0 | 0 | 0 | 0 | blocks, pulse |
 | Slicer offset after trim, worst of 48 (mV) | at most 5 | 4.38 | 5.38 | 5.25 | mismatch |
 | Smallest G with mismatch, 48 slicers | at least 3.5 | 3.39 | 3.56 | 3.37 | mismatch |
 | Mismatch seeds, six slicers each | at least 8 | 8 | 8 | 8 | mismatch |
@@ -95,18 +104,18 @@ at the trained codes printed beside them.
 | Logic bench failures / cases | 0 / at least 6 | 0 / 14 | n/a | n/a | logic |
 | Outputs unknown after reset | 0 | 0 | n/a | n/a | logic |
 | Noise-free model eye, long trace, height / width (mV / UI) | at least 20 / 0.30 (own rows) | 43.2 / 0.713 | 29.2 / 0.637 | 41.3 / 0.681 | pulse |
-| CPU seconds, lane bench | at most 3,300 (stretch) | 3,558 | 3,434 | 3,792 | lane |
-| CPU seconds, blocks bench | at most 1,200 (stretch) | 2,635 | 2,575 | 2,754 | blocks |
-| CPU seconds, mismatch bench | at most 1,200 (stretch) | 1,923 | 1,954 | 2,275 | mismatch |
-| CPU seconds, short bench | at most 1,800 (stretch) | 1,944 | 1,939 | 2,136 | short |
-| CPU seconds, pulse bench | at most 300 (stretch) | 433 | 415 | 463 | pulse |
-| CPU seconds, logic bench | at most 180 (stretch) | 101 | n/a | n/a | logic |
+| CPU seconds, lane bench | at most 3,300 (stretch) | 2,134 | 2,013 | 2,285 | lane |
+| CPU seconds, blocks bench | at most 1,200 (stretch) | 1,713 | 1,664 | 1,823 | blocks |
+| CPU seconds, mismatch bench | at most 1,200 (stretch) | 984 | 1,011 | 1,103 | mismatch |
+| CPU seconds, short bench | at most 1,800 (stretch) | 1,208 | 1,152 | 1,286 | short |
+| CPU seconds, pulse bench | at most 300 (stretch) | 212 | 208 | 221 | pulse |
+| CPU seconds, logic bench | at most 180 (stretch) | 46 | n/a | n/a | logic |
 
-A clean-clone CI run of commit 76a9f33 on the present machine took 27
-minutes. Its lane, blocks and mismatch figures are the same as those above,
-and its benches took 1,135 to 1,276 CPU seconds a corner (lane), 801 to 878
-(blocks), 715 to 727 (mismatch), 566 to 625 (short), 103 to 111 (pulse) and
-19 (logic), each within its budget.
+Every bench simulates what it needs at its corner and counts that CPU, so
+the lane and short benches make their own delay tables (197 to 237 CPU s a
+corner). The blocks bench misses its budget by 460 to 620 s, having taken on
+the kick deck (about 210 s), the clock spacing runs (229 to 272 s) and the
+outer-threshold noise runs.
 
 The flow rows come from the flow bench on commit 6b3c7d0 (routed layout of
 the logic, extracted parasitics, OpenSTA), outside CI:
@@ -129,8 +138,9 @@ and the short trace still carried PRBS15 with no error at every corner
 (datasheet, section 9).
 
 The rows that miss stand in `signoff/pending` with their reasons: the two
-margins, the trimmed offset, the smallest G with mismatch and the flow
-rows, and, under keys of their own, the CPU budget, the layout fault, the
+margins, the halves at the design noise, the trimmed offset, the smallest G
+with mismatch and the flow rows, and, under keys of their own, the CPU
+budget, the kick, the clock spacing spread, the layout fault, the
 doubled wire loads, the demux word window, the lane's training noise and
 pulse fit, the pulse bench's fit length, the blocks of the architecture's
 second revision, three misses at crossed corners outside sign-off and
@@ -146,11 +156,9 @@ ended SIGNOFF FAIL, as it must while these items are open.
 
 Two commands cover ordinary work. The first runs the lane bench at the typical
 corner and prints every lane figure, with its CPU seconds, as `name = value`
-lines. In the CI run of commit 901eb1b it took 3,558 CPU seconds at tt, with
-up to three ngspice runs side by side. On commit 632fd64 at tt, beside the
-mismatch and blocks benches on an 8-core machine, it took about 32 minutes
-of wall time. The second runs the project's tests, about 1,150 of them in about four
-minutes, some of which run small ngspice decks.
+lines. In the CI run of commit b8e5b40 it took 2,134 CPU seconds at tt, with
+up to three ngspice runs side by side. The second runs the project's tests,
+1,334 of them in 91 s in that run, some of which run small ngspice decks.
 
 ```
 make lane
@@ -159,19 +167,22 @@ make test
 
 `make lane CORNER=ss_hot` runs the lane at another corner (`PATTERN=PRBS7` or
 `PRBS31` changes the checked pattern from PRBS15), `make blocks` runs the
-block bench (block figures, the noise, the model and its margins, 2,575
-to 2,754 CPU seconds, of which the settled pulse runs of 1,104 symbols a
-trace take 1,410 to 1,510), and `make logic` the logic bench (about 120 CPU seconds). The
+block bench (block figures, the noise at balance and at the outer
+thresholds, the kick deck, the clock spacing over the mismatch seeds, the
+model and its margins, 1,664 to 1,823 CPU seconds, of which the settled pulse
+runs take 690 to 746), and `make logic` the logic bench (46 CPU seconds). The
 mismatch bench (`signoff sim signoff/pam4_lane.toml mismatch --corner C`,
-1,920 to 2,280 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
-short-trace bench (`... short --corner C`, 1,940 to 2,140 CPU seconds) run the
-same way. Each bench prints the CPU seconds of each part (`cpu_delay_seconds`,
-`cpu_segments_seconds` and so on). The delay table and the calibration
-slicer's decks are made once a corner for every bench that asks for them
-(`build/shared_runs`), and a bench that copies one counts none of its CPU. `make walk` runs the sequencer's offset walk in one transient on
+984 to 1,103 CPU seconds, other seeds with `MISMATCH_SEEDS=1,2,...`) and the
+short-trace bench (`... short --corner C`, 1,152 to 1,286 CPU seconds) run the
+same way. These figures are from the CI run of commit b8e5b40. Each bench
+prints the CPU seconds of each part (`cpu_delay_seconds`,
+`cpu_segments_seconds` and so on), and every bench simulates the runs it
+uses, the delay table and the calibration slicer's decks included.
+`python3 -m mocpamrx.kick CORNER` runs the kick deck alone and
+`python3 -m mocpamrx.clock_spacing CORNER` the clock spacing runs. `make walk` runs the sequencer's offset walk in one transient on
 the lane's mismatch seed at tt (850 CPU seconds). `make pulse` runs the
-pulse bench (trim codes, pulse runs and the model's noise-free eyes, about
-450 CPU seconds a corner). `python3 -m mocpamrx.slicer_noise CORNER` runs
+pulse bench (trim codes, pulse runs and the model's noise-free eyes, 208 to
+221 CPU seconds a corner). `python3 -m mocpamrx.slicer_noise CORNER` runs
 the slicer noise deck alone (about 200 CPU seconds) and
 `python3 -m mocpamrx.front_noise CORNER` the front end's noise deck. `make flow` takes the logic through the stock
 OpenROAD flow and prints its routing violations and slacks (about 6,500 CPU
