@@ -159,14 +159,18 @@ meas ac gain_8g_boost0 find gain0 at=8e9
 meas ac gain_max max gain1 from=1e6 to=30e9
 let slope = deriv(gain1)
 meas ac peak_hz when slope=0 fall=1
+let slope0 = deriv(gain0)
+meas ac peak_boost0_hz when slope0=0 fall=1
 let peak_db = 20*log10(gain_8g/gain_dc)
 let peak_boost0_db = 20*log10(gain_8g_boost0/gain_dc_boost0)
 let peak_ghz = peak_hz/1e9
+let peak_boost0_ghz = peak_boost0_hz/1e9
 echo "ctle_gain = $&gain_dc"
 echo "ctle_gain_boost0 = $&gain_dc_boost0"
 echo "ctle_boost_8g_db = $&peak_db"
 echo "ctle_boost0_8g_db = $&peak_boost0_db"
 echo "ctle_peak_ghz = $&peak_ghz"
+echo "ctle_peak_boost0_ghz = $&peak_boost0_ghz"
 set gain_pad = $&gain_dc
 
 * ---------------------------------------------------------------- input offset
