@@ -8,7 +8,11 @@
 * The diodes hold both drains near the opposite rail, so the input
 * devices stay saturated at the outer PAM4 levels. The branch does not
 * invert.
-.subckt rx_ctle_branch in out boost trim vdd vss dvt_n=0 dvt_p=0
+*
+* Every capacitor that sets the response is a gate in inversion. Its
+* value falls at ss and rises at ff by about as much as the resistors rise
+* and fall, so the peak stays near 8 GHz at every corner.
+.subckt rx_ctle_branch in out boost boostb trim vdd vss dvt_n=0 dvt_p=0
 
 * ---------------------------------------------------------------- input pair
 Nin    dn   in     sn   vss  nmos_slvt  l=20n nfin=40 delvtrand={dvt_n}    $ 49 uA at ss_hot, gm x Rs near 3.3
@@ -16,17 +20,19 @@ Nip    dp   in     sp   vdd  pmos_slvt  l=20n nfin=48 delvtrand={dvt_p}    $ mat
 
 * ---------------------------------------------------------------- degeneration
 Rsn    sn   vss    {2500*rspread}                                          $ source at 0.15 V, which leaves 0.32 V across Nin
-Csn    sn   vss    {14f*cspread}
+Ncsn   vdd  sn     vdd  vdd  pmos_slvt  l=20n nfin=200                     $ 10 fF at ss_hot, 2.5 dB of boost with the bit low
 Rsp    sp   vdd    {2500*rspread}
-Csp    sp   vdd    {14f*cspread}
+Ncsp   vss  sp     vss  vss  nmos_slvt  l=20n nfin=200                     $ same as Ncsn
 
 * ---------------------------------------------------------------- boost capacitors
-* The pmos-side capacitor returns to vss through an nmos switch so that one
-* polarity of the boost bit drives both switches.
-Cbn    sn   bn     {12f*cspread}
-Cbp    sp   bp     {12f*cspread}
-Nbn    bn   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot keeps its pole above 20 GHz
-Nbp    bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot keeps its pole above 20 GHz
+* A switch off leaves its capacitor on a floating node, and the leak
+* resistor gives that node its DC level.
+Ncbn   bn   sn     bn   vdd  pmos_slvt  l=20n nfin=420                     $ 22 fF at ss_hot, 7 dB at 8 GHz with the bit high
+Nsbn   bn   boostb vdd  vdd  pmos_slvt  l=20n nfin=40                      $ pole with Ncbn above 30 GHz
+Rlbn   bn   vdd    {1meg*rspread}
+Ncbp   bp   sp     bp   vss  nmos_slvt  l=20n nfin=420                     $ same as Ncbn
+Nsbp   bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ pole with Ncbp above 30 GHz
+Rlbp   bp   vss    {1meg*rspread}
 
 * ---------------------------------------------------------------- mirrors
 Npd    dn   dn     vdd  vdd  pmos_slvt  l=20n nfin=32                      $ wide for a low diode voltage, dn near 0.47 V
@@ -40,7 +46,7 @@ Nno    out  dp     vss  vss  nmos_slvt  l=20n nfin=32                      $ uni
 Rup    vdd  out    {4000*rspread}
 Rdn    out  vss    {2400*rspread}
 Ntrim  out  trim   vdd  vdd  pmos_slvt  l=20n nfin=20                      $ loop range at every corner
-Cout   out  vss    {6f*cspread}
+Ncout  vss  out    vss  vss  nmos_slvt  l=20n nfin=60                      $ output pole, peak at 7.1 GHz at ss_hot
 
 * ---------------------------------------------------------------- wire loads
 Cwsn   sn   vss    {0.15f*wire_scale*cspread}
@@ -58,9 +64,13 @@ Cwbp   bp   vss    {0.15f*wire_scale*cspread}
 .subckt rx_ctle in ref boost outp outn vdd vss
 + dvt_in=0 dvt_ref=0 dvt_in_p=0 dvt_ref_p=0
 
+* ---------------------------------------------------------------- boost inverter
+Nbn    boostb boost vss  vss  nmos_slvt  l=20n nfin=2                      $ static bit, drives gates only
+Nbp    boostb boost vdd  vdd  pmos_slvt  l=20n nfin=2
+
 * ---------------------------------------------------------------- branches
-Xdata  in   outp  boost  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_in}  dvt_p={dvt_in_p}
-Xref   ref  outn  boost  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_ref} dvt_p={dvt_ref_p}
+Xdata  in   outp  boost  boostb  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_in}  dvt_p={dvt_in_p}
+Xref   ref  outn  boost  boostb  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_ref} dvt_p={dvt_ref_p}
 
 * ---------------------------------------------------------------- common-mode loop
 * A rising outn raises trim and cuts the trim current. The 50 fF to vdd is the
@@ -74,6 +84,7 @@ Rtail  tail  vss    {6k*rspread}                                           $ abo
 Ccomp  trim  vdd    {50f*cspread}
 
 * ---------------------------------------------------------------- wire loads
+Cwboost boostb vss  {0.15f*wire_scale*cspread}
 Cwtrim  trim   vss  {0.15f*wire_scale*cspread}
 Cwsense sense  vss  {0.15f*wire_scale*cspread}
 Cwtail  tail   vss  {0.15f*wire_scale*cspread}
