@@ -35,15 +35,10 @@ Nsbp   bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ pol
 Rlbp   bp   vss    {1meg*rspread}
 
 * ---------------------------------------------------------------- mirrors
-* Source resistors cut the mirrors' own noise current at the output.
-Npd    dn   dn     mpd  vdd  pmos_slvt  l=20n nfin=64                      $ wide to win back the diode voltage
-Npo    out  dn     mpo  vdd  pmos_slvt  l=20n nfin=64                      $ unity mirror
-Rmpd   mpd  vdd    {1200*rspread}                                          $ 60 mV at ss_hot, gm x R near 1.3
-Rmpo   mpo  vdd    {1200*rspread}
-Nnd    dp   dp     mnd  vss  nmos_slvt  l=20n nfin=64                      $ wide to win back the diode voltage
-Nno    out  dp     mno  vss  nmos_slvt  l=20n nfin=64                      $ unity mirror
-Rmnd   mnd  vss    {1200*rspread}
-Rmno   mno  vss    {1200*rspread}
+Npd    dn   dn     vdd  vdd  pmos_slvt  l=20n nfin=32                      $ wide for a low diode voltage, dn near 0.47 V
+Npo    out  dn     vdd  vdd  pmos_slvt  l=20n nfin=32                      $ unity mirror
+Nnd    dp   dp     vss  vss  nmos_slvt  l=20n nfin=32                      $ wide for a low diode voltage, dp near 0.21 V
+Nno    out  dp     vss  vss  nmos_slvt  l=20n nfin=32                      $ unity mirror
 
 * ---------------------------------------------------------------- load
 * The divider sits below mid-supply so that the trim source always carries
