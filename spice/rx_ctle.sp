@@ -83,6 +83,9 @@ Nmo    trim  sense  vdd  vdd  pmos_slvt  l=20n nfin=4
 Rtail  tail  vss    {6k*rspread}                                           $ about 20 uA in the pair
 Ccomp  trim  vdd    {50f*cspread}
 
+* ---------------------------------------------------------------- reference filter
+Cref   outn  vss   {100f*cspread}                                          $ filters the reference branch's noise
+
 * ---------------------------------------------------------------- wire loads
 Cwboost boostb vss  {0.15f*wire_scale*cspread}
 Cwtrim  trim   vss  {0.15f*wire_scale*cspread}
