@@ -73,18 +73,23 @@ Xdata  in   outp  boost  boostb  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_in} 
 Xref   ref  outn  boost  boostb  trim  vdd  vss  rx_ctle_branch  dvt_n={dvt_ref} dvt_p={dvt_ref_p}
 
 * ---------------------------------------------------------------- common-mode loop
-* A rising outn raises trim and cuts the trim current. The 50 fF to vdd is the
-* dominant pole and lifts trim with the supply at power-up, so the trim
-* sources start off.
+* A rising outn raises trim and cuts the trim current. The capacitance on
+* trim is the dominant pole. It is split two to one between vdd and vss,
+* so that trim starts near its working level at power-up.
 Nsense sense outn   tail vss  nmos_slvt  l=20n nfin=4                      $ diode side, non-inverting to trim
 Nset   trim  ref    tail vss  nmos_slvt  l=20n nfin=4
 Nmd    sense sense  vdd  vdd  pmos_slvt  l=20n nfin=4
 Nmo    trim  sense  vdd  vdd  pmos_slvt  l=20n nfin=4
 Rtail  tail  vss    {6k*rspread}                                           $ about 20 uA in the pair
-Ccomp  trim  vdd    {50f*cspread}
+Ccompu trim  vdd    {200f*cspread}                                         $ dominant pole, below the pole of Cref
+Ccompd trim  vss    {100f*cspread}
 
 * ---------------------------------------------------------------- reference filter
-Cref   outn  vss   {100f*cspread}                                          $ filters the reference branch's noise
+* outn carries no data, so a large capacitor filters the reference
+* branch's noise. Half of it goes to vdd, so that outn starts near
+* mid-supply at power-up.
+Crefu  outn  vdd    {250f*cspread}                                         $ 0.3 mV of reference noise at the slicer input
+Crefd  outn  vss    {250f*cspread}
 
 * ---------------------------------------------------------------- wire loads
 Cwboost boostb vss  {0.15f*wire_scale*cspread}
