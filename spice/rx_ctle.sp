@@ -15,12 +15,12 @@
 .subckt rx_ctle_branch in out boost boostb trim vdd vss dvt_n=0 dvt_p=0
 
 * ---------------------------------------------------------------- input pair
-Nin    dn   in     sn   vss  nmos_slvt  l=20n nfin=40 delvtrand={dvt_n}    $ 49 uA at ss_hot, gm x Rs near 3.3
-Nip    dp   in     sp   vdd  pmos_slvt  l=20n nfin=48 delvtrand={dvt_p}    $ matches the nmos current at ss_hot
+Nin    dn   in     sn   vss  nmos_slvt  l=20n nfin=40 delvtrand={dvt_n}    $ 49 uA at ss_hot with 0.18 V from gate to source
+Nip    dp   in     sp   vdd  pmos_slvt  l=20n nfin=48 delvtrand={dvt_p}    $ 54 uA at ss_hot, close to the nmos
 
 * ---------------------------------------------------------------- degeneration
 Rsn    sn   vss    {2500*rspread}                                          $ source at 0.15 V, which leaves 0.32 V across Nin
-Ncsn   vdd  sn     vdd  vdd  pmos_slvt  l=20n nfin=200                     $ 10 fF at ss_hot, 2.5 dB of boost with the bit low
+Ncsn   vdd  sn     vdd  vdd  pmos_slvt  l=20n nfin=200                     $ 10 fF at ss_hot, 2.8 dB at 8 GHz with the bit low
 Rsp    sp   vdd    {2500*rspread}
 Ncsp   vss  sp     vss  vss  nmos_slvt  l=20n nfin=200                     $ same as Ncsn
 
@@ -28,10 +28,10 @@ Ncsp   vss  sp     vss  vss  nmos_slvt  l=20n nfin=200                     $ sam
 * A switch off leaves its capacitor on a floating node, and the leak
 * resistor gives that node its DC level.
 Ncbn   bn   sn     bn   vdd  pmos_slvt  l=20n nfin=420                     $ 22 fF at ss_hot, 7 dB at 8 GHz with the bit high
-Nsbn   bn   boostb vdd  vdd  pmos_slvt  l=20n nfin=40                      $ pole with Ncbn above 30 GHz
+Nsbn   bn   boostb vdd  vdd  pmos_slvt  l=20n nfin=40                      $ more fins than Nsbp for about its resistance
 Rlbn   bn   vdd    {1meg*rspread}
 Ncbp   bp   sp     bp   vss  nmos_slvt  l=20n nfin=420                     $ same as Ncbn
-Nsbp   bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ pole with Ncbp above 30 GHz
+Nsbp   bp   boost  vss  vss  nmos_slvt  l=20n nfin=32                      $ 210 ohm at ss_hot, pole with Ncbp near 34 GHz
 Rlbp   bp   vss    {1meg*rspread}
 
 * ---------------------------------------------------------------- mirrors
@@ -46,7 +46,7 @@ Nno    out  dp     vss  vss  nmos_slvt  l=20n nfin=32                      $ uni
 Rup    vdd  out    {4000*rspread}
 Rdn    out  vss    {2400*rspread}
 Ntrim  out  trim   vdd  vdd  pmos_slvt  l=20n nfin=20                      $ loop range at every corner
-Ncout  vss  out    vss  vss  nmos_slvt  l=20n nfin=60                      $ output pole, peak at 7.1 GHz at ss_hot
+Ncout  vss  out    vss  vss  nmos_slvt  l=20n nfin=60                      $ output pole, peak near 7 GHz at ss_hot
 
 * ---------------------------------------------------------------- wire loads
 Cwsn   sn   vss    {0.15f*wire_scale*cspread}
