@@ -41,7 +41,9 @@ PRINTED = {
     "dac": ("dac_low_pct", "dac_high_pct", "dac_min_step_lsb", "dac_lsb_pct"),
     "slicer": ("slicer_memory_mv", "slicer_kickback_mv", "slicer_kickback_residue_mv",
                "slicer_g", "slicer_regen_ps", "slicer_power_uw"),
-    "ctle": ("ctle_gain", "ctle_peak_ghz", "ctle_cm_error_mv", "ctle_power_mw",
+    "ctle": ("ctle_gain", "ctle_gain_boost0", "ctle_boost_8g_db", "ctle_boost0_8g_db",
+             "ctle_peak_ghz", "ctle_step_low_mv", "ctle_step_mid_mv", "ctle_step_high_mv",
+             "ctle_outer_ratio", "ctle_cm_error_mv", "ctle_power_mw",
              "ctle_dac_slack_mv", "clk_rx_duty_error_ps"),
     "delay": ("delay_step_ps", "delay_step_rise_ps", "delay_step_fall_ps",
               "delay_step_ratio", "delay_range_ps", "delay_negative_steps",
@@ -275,8 +277,17 @@ def margins(ctx, pulses, tables, noise, spread):
                                                      for seed in SEEDS}))
         tubs[trace] = model.bathtub(case, codes)
 
-        # halves at the bench's noise and at the design noise
+        # front-end figures at one node, the slicer input, which is the
+        # CTLE output through the mission gates while no stage stands between
         design_codes, _ = trained_design[trace, SEEDS[0]]
+        eye = model.target_eye_height(case)
+        out[f"h1_{trace}_pct"] = 100 * model.first_post_cursor(case, codes)
+        out[f"h1_{trace}_design_pct"] = 100 * model.first_post_cursor(design[trace],
+                                                                      design_codes)
+        out[f"eye_{trace}_free_mv"] = eye * 1e3
+        out[f"eye_noise_ratio_{trace}"] = eye / max(noise)
+
+        # halves at the bench's noise and at the design noise
         out[f"margin_{trace}_design_ui"] = model.timing_margin(
             design[trace], design_codes, repeatability_s=0.0, spacing_spread_s=spread)[0]
         for label, level, chosen, repeat_s in (("noise", noise, codes, repeat),

@@ -119,12 +119,23 @@ def codes_include(up, dn):
     return "\n".join(lines)
 
 
+def outer_ratio(low_mv, mid_mv, high_mv):
+    """Smaller outer DC step over the middle one; a compressing CTLE gives
+    under 1 and a step that does not rise fails."""
+    steps = (low_mv, mid_mv, high_mv)
+    if not all(math.isfinite(step) and step > 0 for step in steps):
+        raise SpiceError(f"CTLE DC steps {steps} mV do not all rise")
+    return min(low_mv, high_mv) / mid_mv
+
+
 def ctle_run(folder, vdd, codes, timeout):
     measures = deck.run(CTLE_DECK, folder, {"codes.inc": codes_include(*codes)},
                         timeout=timeout)
     out = required(measures, CTLE_PRINTED, "rx_ctle")
     cm = required(measures, CM_PRINTED, "rx_ctle")
     out["ctle_cm_error_mv"] = worst_signed(cm.values())
+    out["ctle_outer_ratio"] = outer_ratio(out["ctle_step_low_mv"], out["ctle_step_mid_mv"],
+                                          out["ctle_step_high_mv"])
     out["ctle_dac_slack_mv"] = dac_slack_mv(vdd, out["ctle_outer_threshold_mv"],
                                             out["ctle_gain"], out["ctle_cm_error_mv"])
     return out

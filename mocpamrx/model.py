@@ -408,6 +408,37 @@ def contour(ber_map, target=TARGET_BER):
 
 
 # ---------------------------------------------------------------------------
+# Front-end figures
+# ---------------------------------------------------------------------------
+
+def first_post_cursor(case, codes):
+    """First post-cursor over the main cursor at each phase's trained
+    instant, read on the symbol it resolves; the larger magnitude, signed."""
+    case = check_case(case)
+    check_codes(codes)
+    ratios = []
+    for instant in resolved_offsets(case, sampling_offsets(case)[codes.delay]):
+        values, main = cursors(case, instant)
+        if values[main] <= 0 or main + 1 >= values.size:
+            raise ValueError(f"no main and first post-cursor at {instant:.4e} s")
+        ratios.append(values[main + 1] / values[main])
+    return float(max(ratios, key=abs))
+
+
+def target_eye_height(case, points=32):
+    """Height of the worst of the three eyes at 1e-12 with no noise (V), at
+    the phase within half a UI of the eye centre where it is largest; 0
+    where no phase opens every eye. Jitter and compression stay in."""
+    case = check_case(dict(case, noise_v_rms=0.0))
+    ui = case["ui_s"]
+    offsets = eye_centre(case) + ui / (2 * points) * np.arange(-points, points + 1)
+    low, high = contour(ber_map(case, offsets=offsets))
+    heights = np.min(high - low, axis=0)
+    heights = heights[np.isfinite(heights)]
+    return float(heights.max()) if heights.size else 0.0
+
+
+# ---------------------------------------------------------------------------
 # Bathtub
 # ---------------------------------------------------------------------------
 

@@ -119,3 +119,21 @@ def test_duty_error_refuses_a_period_with_two_falls():
     v[(t > 2.0715e-9) & (t < 2.0735e-9)] = 0.0
     with pytest.raises(SpiceError):
         ctle.duty_error_ps(t, v, 0.35)
+
+
+# ---------------------------------------------------------------------------
+# Outer-step ratio
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high, ratio", [(40.9, 47.8, 40.9 / 61.4),
+                                              (47.8, 40.9, 40.9 / 61.4),
+                                              (61.4, 61.4, 1.0)])
+def test_outer_ratio_takes_the_smaller_step_either_side(low, high, ratio):
+    assert ctle.outer_ratio(low, 61.4, high) == pytest.approx(ratio, rel=1e-12)
+
+
+@pytest.mark.parametrize("steps", [(40.0, 0.0, 45.0), (-40.0, 60.0, 45.0),
+                                   (40.0, float("nan"), 45.0)])
+def test_outer_ratio_refuses_steps_that_do_not_rise(steps):
+    with pytest.raises(SpiceError, match="do not all rise"):
+        ctle.outer_ratio(*steps)

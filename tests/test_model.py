@@ -837,3 +837,46 @@ def test_one_noise_and_six_equal_give_the_same_margin():
 def test_model_refuses_a_garbled_noise_list(sigmas):
     with pytest.raises(ValueError, match="noise_v_rms"):
         margin_of(dict(make_case(), noise_v_rms=sigmas), trained())
+
+
+# ---------------------------------------------------------------------------
+# Front-end figures
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("post", [0.02, -0.015])
+def test_first_post_cursor_with_its_sign(post):
+    case = make_case({0: SPACING, 1: post})
+    assert model.first_post_cursor(case, trained()) == pytest.approx(post / SPACING, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [0.2 * UI, -0.2 * UI])
+def test_first_post_cursor_takes_the_worse_phase(error):
+    # clk180 late or early reads a larger share of the second post-cursor
+    # or of the main cursor's own tail than clk0 at the peak
+    case = make_case({0: SPACING, 1: 0.02, 2: 0.05}, spacing_error=error)
+    instant = PEAK + error
+    values, main = model.cursors(case, instant)
+    late = values[main + 1] / values[main]
+    assert abs(late - 0.2) > 0.01
+    assert model.first_post_cursor(case, trained()) == pytest.approx(
+        max([0.2, late], key=abs), abs=1e-9)
+
+
+@pytest.mark.parametrize("post", [0.0, 0.02, -0.015])
+def test_target_eye_height_is_the_peak_distortion_eye(post):
+    # two or three cursors put every pattern far above 1e-12, so the eye
+    # at the target is c0 - 3 sum |c_k| at its best phase; a negative
+    # post-cursor is cancelled by the main triangle's tail before the peak
+    case = make_case({0: SPACING, 1: post}, noise_v_rms=2e-3)
+    heights = []
+    for offset in PEAK + UI * np.linspace(-0.5, 0.5, 1001):
+        values, main = model.cursors(case, offset)
+        heights.append(values[main] - 3 * (np.abs(values).sum() - abs(values[main])))
+    assert model.target_eye_height(case) == pytest.approx(max(heights), abs=2e-3)
+    if post >= 0:
+        assert max(heights) == pytest.approx(SPACING - 3 * post, abs=1e-9)
+
+
+def test_target_eye_of_a_shut_eye_is_zero():
+    case = make_case({0: SPACING, 1: 0.2})
+    assert model.target_eye_height(case) == 0.0
