@@ -502,20 +502,19 @@ together with the boost and override bits that are to stay.
 ==============
 
 The table below gives the figures of this revision at the three corners of
-section 1.1, from a clean-clone CI run of commit 0957d7a (every bench side
-by side, 92 minutes of wall time on an idle 8-core machine). That run's
-mismatch bench stopped at ss_hot on a slicer that had not resolved by its
-read, and the ss_hot mismatch figures are from a run of the bench on commit
-330880c, where the pad search takes such a probe as the trip. Commit 330880c
-also returned the blocks bench's pulse fit to symbol 24, and the tt margins
-are from a run of the blocks bench on that commit, the ff_cold margins from
-the CI run of commit 9a0e4bc with the same fit. Every figure is from
-schematic simulation except the margins (model) and the logic rows (RTL in
-Icarus). Each corner of the lane compares 512 PAM4 symbols (1,024 bits),
-and ngspice's devices carry no noise in transient, so a short run proves no
-low error rate. Sections 6 to 8 give the same CI run.
+section 1.1. Every figure except the flow rows comes from one clean-clone CI
+run of commit b8e5b40 (``.ci/run``, every bench side by side on one machine
+of 8 cores, AMD EPYC, 3,046 s of wall time). Its figures are from schematic
+simulation, except the margins and the noise-free model eyes, which are
+model estimates built from schematic runs, and the logic rows (RTL in
+Icarus at no corner). The flow rows come from the flow bench on commit
+6b3c7d0 (routed layout of the logic, extracted parasitics, OpenSTA), which
+runs outside CI for its cost (section 10). Each corner of the lane compares
+512 PAM4 symbols (1,024 bits), and ngspice's devices carry no noise in
+transient, so a short run proves no low error rate. Sections 5.1 to 8 give
+the same CI run.
 
-.. list-table:: Figures by corner, this revision (runs named above)
+.. list-table:: Figures by corner, CI run of commit b8e5b40 (flow rows on commit 6b3c7d0)
    :header-rows: 1
    :widths: 34 18 9 9 9 10
 
@@ -539,15 +538,15 @@ low error rate. Sections 6 to 8 give the same CI run.
      - lane
    * - Worst eye height at the slicer input (mV)
      - at least 20 at ss_hot
-     - 43.7
-     - 28.7
-     - 41.3
+     - 43.3
+     - 28.4
+     - 41.4
      - lane
    * - Worst eye width at the slicer input (UI)
      - at least 0.30 at ss_hot
-     - 0.683
-     - 0.626
-     - 0.650
+     - 0.681
+     - 0.625
+     - 0.649
      - lane
    * - Energy, whole clock wire counted (pJ/bit)
      - at most 0.6 at tt
@@ -557,27 +556,27 @@ low error rate. Sections 6 to 8 give the same CI run.
      - lane
    * - Model against schematic, eye height (%)
      - at most 20
-     - 5.2
-     - 12.7
-     - 13.6
+     - 3.6
+     - 11.7
+     - 15.6
      - lane
    * - Model against schematic, eye width (%)
      - at most 20
-     - 4.0
-     - 4.2
-     - 6.5
+     - 4.4
+     - 3.8
+     - 6.9
      - lane
    * - Trained phase against the eye centre (ps)
      - at most 3
-     - 0.58
-     - 0.77
-     - 2.23
+     - 0.59
+     - 0.84
+     - 2.21
      - lane
    * - Trained thresholds against the eye centres (mV)
      - at most 6.6
-     - 4.45
-     - 5.18
-     - 5.14
+     - 4.42
+     - 4.83
+     - 4.63
      - lane
    * - Termination after calibration (ohm)
      - 45 to 55
@@ -611,21 +610,21 @@ low error rate. Sections 6 to 8 give the same CI run.
      - blocks
    * - Timing margin at 1e-12, long trace (UI, model)
      - at least 0.15
-     - -0.194
-     - -0.204
-     - 0.112 (CI 9a0e4bc)
+     - -2.186
+     - -2.140
+     - -1.735
      - blocks
    * - Timing margin at 1e-12, short trace (UI, model)
      - at least 0.15
-     - 0.332
-     - -0.218
-     - 0.432 (CI 9a0e4bc)
+     - -1.823
+     - -2.528
+     - -1.372
      - blocks
    * - Slicer offset after trim, worst of 48 (mV)
      - at most 5
      - 4.38
      - 5.38
-     - 5.29
+     - 5.25
      - mismatch
    * - Smallest G with mismatch, 48 slicers
      - at least 3.5
@@ -663,17 +662,17 @@ low error rate. Sections 6 to 8 give the same CI run.
      - n/a
      - n/a
      - logic
-   * - Noise-free model eye, long trace, height (mV)
+   * - Noise-free model eye, long trace, height (mV, model)
      - at least 20 (own row)
-     - 33.7
-     - 28.5
-     - 37.8
+     - 43.2
+     - 29.2
+     - 41.3
      - pulse
-   * - Noise-free model eye, long trace, width (UI)
+   * - Noise-free model eye, long trace, width (UI, model)
      - at least 0.30 (own row)
-     - 0.680
-     - 0.617
-     - 0.653
+     - 0.713
+     - 0.637
+     - 0.681
      - pulse
    * - Routing violations, logic
      - 0
@@ -694,75 +693,303 @@ low error rate. Sections 6 to 8 give the same CI run.
      - n/a
      - flow
    * - CPU seconds, lane bench
-     - at most 3,780 (stretch)
-     - 5,529
-     - 5,230
-     - 6,010
+     - at most 3,300 (stretch)
+     - 2,134
+     - 2,013
+     - 2,285
      - lane
    * - CPU seconds, blocks bench
-     - at most 600 (stretch)
-     - 1,229
-     - 1,201
-     - 1,293
+     - at most 1,200 (stretch)
+     - 1,713
+     - 1,664
+     - 1,823
      - blocks
    * - CPU seconds, mismatch bench
-     - at most 600 (stretch)
-     - 2,794
-     - 2,908
-     - 3,144
+     - at most 1,200 (stretch)
+     - 984
+     - 1,011
+     - 1,103
      - mismatch
    * - CPU seconds, short bench
-     - at most 360 (stretch)
-     - 3,134
-     - 3,014
-     - 3,438
+     - at most 1,800 (stretch)
+     - 1,208
+     - 1,152
+     - 1,286
      - short
    * - CPU seconds, logic bench
      - at most 180 (stretch)
-     - 121
+     - 46
      - n/a
      - n/a
      - logic
    * - CPU seconds, pulse bench
      - at most 300 (stretch)
-     - 291
-     - 285
-     - 237
+     - 212
+     - 208
+     - 221
      - pulse
    * - CPU seconds, flow
-     - at most 900 (stretch)
+     - at most 1,500 (stretch)
      - about 6,470
      - n/a
      - n/a
      - flow
 
-The pulse rows come from the pulse bench on commit ed86b52 (model eye from
-schematic pulse runs) and the flow rows from the flow bench on commit 6b3c7d0
-(routed layout of the logic, extracted parasitics, OpenSTA), which runs
-outside CI for its cost (section 10). The lane carries PRBS15 with no error at
-any corner, and so does the short-trace bench. The long trace's margin misses at every corner and the
-short trace's at ss_hot, the trimmed offset misses at ss_hot and ff_cold, G
-with mismatch falls below 3.5 at tt and ff_cold, the logic misses setup at
-the flow's slow corner, and the CPU rows miss their stretch limits, which gate
-nothing. Section 12 gives every open item.
+The lane carries PRBS15 with no error at any corner, and so does the
+short-trace bench. Both margins miss at every corner, the trimmed offset
+misses at ss_hot and ff_cold, G with mismatch falls below 3.5 at tt and
+ff_cold, and the logic misses setup at the flow's slow corner. Of the CPU
+rows, which are stretch rows and gate nothing, the blocks bench's misses at
+every corner. Section 12 gives every open item.
+
+Every bench simulates the runs that it uses at its own corner, the delay
+table and the calibration slicer's decks included, and counts their CPU in
+its own figure. The CPU of the blocks bench is listed below by part, from the
+same CI run.
+
+.. list-table:: CPU seconds of the blocks bench by part, CI run of commit b8e5b40
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Settled pulse runs, both traces (``cpu_pulse_long_seconds``,
+       ``cpu_pulse_short_seconds``)
+     - 711
+     - 689
+     - 746
+   * - Clock spacing runs (``cpu_clock_spacing_seconds``)
+     - 233
+     - 229
+     - 272
+   * - Delay table (``cpu_delay_seconds``)
+     - 216
+     - 197
+     - 237
+   * - Kick deck, held and clocked runs (``cpu_kick_seconds``)
+     - 209
+     - 213
+     - 213
+   * - Slicer noise at balance and at both outer thresholds
+     - 134
+     - 129
+     - 131
+   * - CTLE, clock receiver and slicer decks
+     - 87
+     - 90
+     - 99
+   * - DAC table
+     - 53
+     - 50
+     - 51
+   * - Calibration slicer
+     - 35
+     - 34
+     - 39
+   * - Termination and front-end noise
+     - 8
+     - 6
+     - 8
+   * - Runs outside the printed parts
+     - 27
+     - 27
+     - 28
+   * - Total (``cpu_seconds``)
+     - 1,713
+     - 1,664
+     - 1,823
 
 The eyes at the slicer inputs of the two phases at ss_hot are shown below,
-folded over two UI from segment 0 of the lane bench at ss_hot in the
-clean-clone release run of commit 3a77b32 (schematic), whose lane eyes and errors
-equal those of the CI run of commit 0957d7a. The clk0 slicers' input is shown
-first and the clk180 slicers' second.
+folded over two UI from segment 0 of the lane bench at ss_hot in the same CI
+run (schematic). The clk0 slicers' input is shown first and the clk180
+slicers' second.
 
 .. image:: ../plots/eye_ss_hot_clk0.png
 
 .. image:: ../plots/eye_ss_hot_clk180.png
 
-The bathtub below is from the blocks bench at tt in the CI run of commit
-901eb1b (model). It gives the worst slicer's BER against phase at the codes
-that the RTL trained on the blocks bench's model of each trace, with the
-slicer's own noise and the front end's counted (12.9 mV rms in all). Neither
-trace reaches 1e-12 at any phase, and the margins are negative (section 8).
+The bathtub below is from the blocks bench at tt in the same CI run (model).
+It gives the worst slicer's BER against phase at the codes that the RTL
+trained on the blocks bench's model of each trace, with each slicer's own
+noise and the front end's counted (10.9 to 18.3 mV rms, section 8.1).
+Neither trace reaches 1e-12 at any phase, and the margins are negative
+(section 8.3).
 
 .. image:: ../plots/bathtub_tt.png
+
+5.1 Slicer kickback
+-------------------
+
+The six slices share the CTLE output through their rx_calmux mission gates.
+Each StrongARM decision draws charge from its data pair's gates, and that
+charge returns through the gates and the CTLE's output resistance to the
+inputs of every slice. The pulse runs hold the slicers in precharge, so the
+model does not see it. The kick deck ``benches/blocks/kick.sp`` measures it
+on transistors in the blocks bench at each corner (slicer kick design note).
+
+The deck drives rx_ctle (boost on) from the long trace's pad with the lane's
+serialisers and tx_sst, and loads its output with the six rx_calmux on
+mission, the six rx_slicer with their rx_thsel selectors on rx_ladder, and
+the input inverters of each rx_demux. The middle slicers sit on code 128 and
+the outer ones one level step (45 mV at the design G) either side. Each
+slicer clock comes from a bench source through a two-stage driver of the
+clk_phase output size. The deck carries the lane's PRBS and compares 96
+symbols, first with both clocks held low and then with them running, with
+the clocked run's edges on the centre of the held run's middle eye. The kick
+at a decision is the difference between the two runs of the mean
+differential data input over the 12 ps aperture after the clock's rise.
+
+Each slicer's kick is fitted by least squares as
+
+.. code-block:: text
+
+   difference = a + b x (held input - its mean) + sum over k of c_k d_k
+
+where d_k is +-1, the decision of each of the other two slicers on the same
+phase at the same edge and of the three on the other phase one UI earlier.
+kick_mv is the rms of the difference for the worst slicer, kick_signal_pct
+the largest magnitude of b (signed in kick_signal_signed_pct) and
+kick_decision_mv the largest magnitude of any c_k. kick_gain_pct and
+kick_neighbour_mv are the mean of b and the mean magnitude of c_k over the
+six slicers, the mean effect for the model. The figures of the CI run of
+commit b8e5b40 (blocks bench, schematic) are listed below.
+
+.. list-table:: Kick at the slicer data inputs, CI run of commit b8e5b40 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kick_mv, worst slicer (mV rms)
+     - at most 0.5 (stretch)
+     - 0.552
+     - 0.544
+     - 0.489
+   * - Worst slicer
+     - 
+     - 2
+     - 0
+     - 2
+   * - Kick of the six slicers (mV rms)
+     - 
+     - 0.477 to 0.552
+     - 0.513 to 0.544
+     - 0.392 to 0.489
+   * - kick_signal_pct (%)
+     - at most 2 (stretch)
+     - 0.56
+     - 0.88
+     - 0.46
+   * - kick_signal_signed_pct (%)
+     - 
+     - -0.56
+     - -0.88
+     - -0.46
+   * - kick_gain_pct (%)
+     - 
+     - -0.55
+     - -0.81
+     - -0.16
+   * - kick_decision_mv (mV)
+     - 
+     - 0.101
+     - 0.082
+     - 0.378
+   * - kick_neighbour_mv (mV)
+     - 
+     - 0.069
+     - 0.051
+     - 0.092
+   * - kick_residue_mv, worst slicer (mV)
+     - 
+     - 0.052
+     - 0.047
+     - 0.091
+   * - Outer slicer codes, low / high
+     - 
+     - 112 / 144
+     - 112 / 144
+     - 113 / 143
+   * - Clock edges from the held eye's centre (ps)
+     - 
+     - -0.49
+     - 2.82
+     - -2.53
+   * - CPU of both runs (s)
+     - 
+     - 209
+     - 213
+     - 213
+
+At tt and ss_hot nearly all of the kick is proportional to the signal. b
+lies between -0.54 and -0.56% on every slicer at tt and between -0.71 and
+-0.88% at ss_hot, while the neighbours' decisions move an input by at most
+0.10 mV. Such a kick scales each slicer's input by under 1%, which training
+takes up in the thresholds that it finds, so it closes the eye far less than
+its rms suggests. At ff_cold b is smaller and of either sign (-0.46 to
++0.16%), and the largest neighbour term is 0.378 mV. The cause of that
+difference has not been analysed. kick_mv misses its stretch limit at tt and
+ss_hot by 0.052 and 0.044 mV and meets it at ff_cold, and kick_signal_pct
+meets 2% at every corner. The mean effect (kick_gain_pct and
+kick_neighbour_mv) is printed for the model but not carried by it.
+
+5.2 clk0 to clk180 spacing under mismatch
+-----------------------------------------
+
+Until duty training is built, the spacing between clk0 and clk180 that
+clk_rx's mismatch leaves stands outside the bathtub in the margin, at 3
+sigma (section 8.3). The clock spacing deck ``benches/blocks/clk_spacing.sp``
+carries the forwarded clock from a tx_ser2 and tx_sst through chan_long and
+rx_term into clk_rx, clk_delay and clk_phase, with each clk_phase output
+loaded by the clock gates of its three slices (clock design note, section
+6). The blocks bench runs it at the delay code that the RTL trains on the
+long trace's model with the slicer's balance noise. clk_rx's two input
+devices carry threshold draws of 15 mV sigma for each of the mismatch
+bench's eight seeds, and one run has none. Each run gives the mean spacing
+(clk180 rise after clk0 rise, less one UI) over eight clk0 periods, and
+spacing_spread_ps, three times the sample sigma over the seeds, is the
+margin's spacing term. The figures of the CI run of commit b8e5b40 (blocks
+bench, schematic) are listed below.
+
+.. list-table:: clk0 to clk180 spacing, CI run of commit b8e5b40 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - spacing_nominal_ps, no mismatch (ps)
+     - -1.04
+     - +0.10
+     - +0.31
+   * - Spacing over the eight seeds (ps)
+     - -4.29 to +3.13
+     - -10.83 to +16.04
+     - -1.83 to +3.07
+   * - spacing_sigma_ps, over the seeds (ps)
+     - 2.38
+     - 8.45
+     - 1.54
+   * - spacing_spread_ps, 3 sigma (ps)
+     - 7.14
+     - 25.36
+     - 4.63
+   * - Share of a margin, 2 spacing_spread_ps / UI (UI)
+     - 0.23
+     - 0.81
+     - 0.15
+   * - CPU of the nine runs (s)
+     - 233
+     - 229
+     - 272
+
+At ss_hot the first stage's output swing at 8 GHz is small, so each mV of
+threshold shift on its input devices moves both edges, and the spread there
+alone takes 0.81 UI off each margin. It must be trimmed by duty training
+(clk_dcc and clk_duty, not built) before the margin can close at ss_hot.
 
 6. Energy
 =========
@@ -773,9 +1000,9 @@ The binding figure counts the whole forwarded-clock driver and its
 termination. A 16-lane module would share one clock wire, and that share is
 printed beside it as ``energy_share16_pj_per_bit``. The table below gives the
 power of each supply in mW at the three corners, from the clean-clone CI run
-of commit 0957d7a (lane bench, schematic).
+of commit b8e5b40 (lane bench, schematic).
 
-.. list-table:: Supply power (mW), CI run of commit 0957d7a
+.. list-table:: Supply power (mW), CI run of commit b8e5b40
    :header-rows: 1
 
    * - Part
@@ -802,7 +1029,7 @@ of commit 0957d7a (lane bench, schematic).
      - vdd_csst
      - 1.87
      - 1.52
-     - 2.33
+     - 2.32
    * - forwarded-clock termination
      - vdd_cterm
      - 2.43
@@ -817,7 +1044,7 @@ of commit 0957d7a (lane bench, schematic).
      - vdd_ctle
      - 0.364
      - 0.280
-     - 0.502
+     - 0.503
    * - six slicers
      - vdd_slc
      - 0.077
@@ -859,12 +1086,12 @@ holds a DC path of 100 ohm between the supplies.
 
 The codes that the sequencer RTL held at the end of training on the lane's
 model at each corner are listed below, from the clean-clone CI run of commit
-0957d7a (lane bench, RTL on a model built from schematic pre-runs). No step
+b8e5b40 (lane bench, RTL on a model built from schematic pre-runs). No step
 was flagged at any corner. The phase error is the distance of each phase's
 trained sampling instant from the centre of its own eye in the transistor
 lane.
 
-.. list-table:: Trained codes, CI run of commit 0957d7a
+.. list-table:: Trained codes, CI run of commit b8e5b40
    :header-rows: 1
 
    * - Corner
@@ -875,23 +1102,23 @@ lane.
    * - tt
      - 14/14
      - 40
-     - 95, 107, 160, 132, 113, 139
-     - 0.29, 0.58
+     - 95, 107, 160, 132, 113, 140
+     - 0.28, 0.59
    * - ss_hot
      - 26/26
      - 24
      - 98, 105, 158, 137, 112, 137
-     - 0.30, 0.77
+     - 0.21, 0.84
    * - ff_cold
      - 4/4
      - 28
      - 96, 110, 158, 132, 114, 139
-     - 2.23, 1.49
+     - 2.21, 1.48
 
 The training trace below shows the delay code and the six threshold codes
 against logic cycles while the sequencer RTL trains on the lane's own model
-at ss_hot, from the lane bench in the clean-clone release run of commit
-3a77b32 (RTL on a model built from schematic pre-runs). The offset walks come
+at ss_hot, from the lane bench in the same CI run (RTL on a model built from
+schematic pre-runs). The offset walks come
 first, then the termination steps (not shown), the middle sweep, the coarse
 scan, the outer sweeps, the fine scan and the final sweeps. The delay line
 spans nearly two UI, so the fine scan's widest run can lie one UI from the
@@ -900,10 +1127,12 @@ for the committed model case ``ss_hot_long``.
 
 .. image:: ../plots/training_ss_hot.png
 
-The blocks bench finds its own trim codes with the Python reference search on
-the replica voltage tables, and the termination row of section 5 is measured
-at those codes (15/15 at tt in the same run). The termination at the codes
-that the RTL held was not measured.
+The blocks bench finds its own trim codes with the calibration slicer on
+transistors, as the lane's calibration does, and the termination row of
+section 5 is measured at those codes (14/15, 25/26 and 5/6 at tt, ss_hot and
+ff_cold in the same run). The sequencer's search on the replica voltage
+tables gives 15/15, 26/26 and 6/6. The termination at the codes that the RTL
+held was not measured.
 
 The offsets, trim codes and G of each slicer are listed below, from the same
 run. They belong to the lane's one mismatch seed and are referred to each
@@ -917,7 +1146,7 @@ over the span of its three trip points. The threshold error takes the trained
 threshold from the same table against the centre of the slicer's own eye in
 the transistor lane.
 
-.. list-table:: Slicer offsets and G, CI run of commit 0957d7a (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
+.. list-table:: Slicer offsets and G, CI run of commit b8e5b40 (slicers 0 to 2 on clk0, 3 to 5 on clk180, low, middle, high)
    :header-rows: 1
 
    * - Corner
@@ -933,126 +1162,126 @@ the transistor lane.
      - 27.8
      - -0.40
      - 3.68
-     - 2.07
+     - 1.65
    * - tt
      - 1
      - 109
      - 66.9
      - -2.41
      - 4.37
-     - 3.20
+     - 2.80
    * - tt
      - 2
      - 141
      - -37.1
      - 0.47
      - 3.89
-     - 4.45
+     - 4.42
    * - tt
      - 3
      - 156
      - -84.6
      - 2.29
      - 3.90
-     - 0.68
+     - 0.27
    * - tt
      - 4
      - 114
      - 46.4
      - -1.08
      - 4.06
-     - 0.40
+     - 0.80
    * - tt
      - 5
      - 122
      - 20.3
      - -1.04
      - 4.19
-     - 2.31
+     - 1.21
    * - ss_hot
      - 0
      - 118
      - 28.1
      - -2.41
      - 3.77
-     - 2.29
+     - 1.98
    * - ss_hot
      - 1
      - 108
      - 68.7
      - -2.45
      - 4.47
-     - 5.18
+     - 4.83
    * - ss_hot
      - 2
      - 142
      - -38.3
      - 0.87
      - 3.99
-     - 0.99
+     - 1.00
    * - ss_hot
      - 3
      - 157
      - -86.0
      - 1.06
      - 3.96
-     - 2.02
+     - 1.68
    * - ss_hot
      - 4
      - 113
      - 47.1
      - -2.14
      - 4.14
-     - 0.27
+     - 0.57
    * - ss_hot
      - 5
      - 122
      - 20.4
      - -0.54
      - 4.24
-     - 0.80
+     - 0.78
    * - ff_cold
      - 0
      - 119
      - 27.7
      - -1.77
      - 3.69
-     - 0.89
+     - 0.88
    * - ff_cold
      - 1
      - 110
      - 65.6
      - -2.90
      - 4.29
-     - 0.95
+     - 0.49
    * - ff_cold
      - 2
      - 141
      - -37.2
      - 2.60
      - 3.84
-     - 3.41
+     - 2.94
    * - ff_cold
      - 3
      - 154
      - -85.2
      - 1.10
      - 3.97
-     - 1.18
+     - 1.48
    * - ff_cold
      - 4
      - 114
      - 45.8
      - -2.85
      - 3.98
-     - 0.53
+     - 0.06
    * - ff_cold
      - 5
      - 122
      - 20.3
      - -1.75
      - 4.12
-     - 5.14
+     - 4.63
 
 The worst offset after trim is 2.41, 2.45 and 2.90 mV at tt, ss_hot and
 ff_cold, and the worst before trim 84.6, 86.0 and 85.2 mV. G of this seed ranges
@@ -1065,7 +1294,8 @@ with these codes.
 The statistical-eye model and the link model take pulse responses, tables
 and noise from transistor runs at the corner and run no simulation
 themselves. Every figure of this section is from the clean-clone CI run of
-commit 901eb1b (blocks bench, schematic runs, model estimates).
+commit b8e5b40 (blocks bench). The noise figures are from schematic runs,
+and the margins are model estimates built from schematic runs.
 
 8.1 Noise
 ---------
@@ -1079,64 +1309,149 @@ clock cycle. Its input-referred sigma is the probit fit of 384 decisions at
 six offsets about the trip (192 for each part), with the standard error
 given. The front end's noise is a ``.noise`` run of the termination, CTLE
 and mission muxes, each device's density weighted by the slicer's 12 ps
-window. The model carries the root sum of the two powers. The table below
-gives every part.
+window.
 
-.. list-table:: Noise at the slicer data input (mV rms), CI run of commit 901eb1b
+The slicer is measured at balance, where the middle slicers work, and at
+each outer threshold, where the low and high slicers work. For the outer
+runs thp is offset from v50 by the DAC voltage of the outer code that the
+RTL trains on the long trace's model with the balance noise (one seed, the
+mean of the two slicers of that eye), and each figure serves both traces.
+The trip at the data input is first found without noise on a staircase of
+offsets, and one total run of 384 decisions is then centred on it (slicer
+noise design note, section 7). The model now gives each slicer the noise
+measured at its own operating point, in place of one figure for all six.
+The middle slicers take the balance figure and the low and high slicers the
+lower and upper figure, each with the front end's noise added as a root sum
+of powers. The table below gives every part.
+
+.. list-table:: Noise at the slicer data input (mV rms), CI run of commit b8e5b40 (schematic)
    :header-rows: 1
 
    * - Source
+     - Limit
      - tt
      - ss_hot
      - ff_cold
-   * - Slicer, all sources (transient)
+   * - Slicer at balance, all sources (``slicer_noise_mv``)
+     - at most 1.5 (stretch)
      - 12.9 +- 1.0
      - 15.8 +- 1.4
      - 10.0 +- 0.8
-   * - Slicer, data pair and its tail
+   * - Slicer at balance, data pair and its tail
+     - 
      - 4.0
      - 5.6
      - 3.5
-   * - Slicer, threshold pair and its tail
+   * - Slicer at balance, threshold pair and its tail
+     - 
      - 7.2
      - 9.8
      - 6.5
-   * - Slicer, latch and precharge
+   * - Slicer at balance, latch and precharge
+     - 
      - 6.1
      - 9.7
      - 4.9
+   * - Slicer at the lower outer threshold (``slicer_noise_lower_mv``)
+     - 
+     - 10.8 +- 0.9
+     - 14.9 +- 1.2
+     - 10.2 +- 0.8
+   * - Slicer at the upper outer threshold (``slicer_noise_upper_mv``)
+     - 
+     - 18.2 +- 1.7
+     - 15.3 +- 1.3
+     - 11.7 +- 0.9
+   * - Slicer at the outer thresholds, worse side (``slicer_noise_outer_mv``)
+     - at most 1.5 (stretch)
+     - 18.2
+     - 15.3
+     - 11.7
    * - Front end, all parts (.noise)
+     - 
      - 1.52
      - 1.91
      - 1.22
    * - Termination and source
+     - 
      - 0.13
      - 0.13
      - 0.11
    * - CTLE data branch
+     - 
      - 0.73
      - 0.82
      - 0.64
    * - CTLE reference branch and common-mode loop
+     - 
      - 0.73
      - 0.82
      - 0.63
    * - rx_calmux mission gates
+     - 
      - 1.10
      - 1.51
      - 0.82
    * - Ladder and the rest
+     - 
      - 0.05
      - 0.06
      - 0.05
-   * - Total in the model
+   * - Total, low slicers 0 and 3 (``noise_slicer0_mv``, ``noise_slicer3_mv``)
+     - 
+     - 10.9
+     - 15.0
+     - 10.3
+   * - Total, middle slicers 1 and 4 (``noise_slicer1_mv``, ``noise_slicer4_mv``)
+     - 
      - 12.9
      - 15.9
      - 10.1
+   * - Total, high slicers 2 and 5 (``noise_slicer2_mv``, ``noise_slicer5_mv``)
+     - 
+     - 18.3
+     - 15.4
+     - 11.8
+   * - Total, worst slicer (``noise_mv``)
+     - at most 2.0 (stretch)
+     - 18.3
+     - 15.9
+     - 11.8
 
-The slicer's noise is about ten times the 1.5 mV that the front end rebuilt
-for signal-to-noise ratio must reach, and its threshold pair and its latch
-with the precharge are each larger than the data pair. Of the front end's
+The operating points of the outer runs are listed below, from the same run.
+The threshold is thp less v50 at the DAC, and G is the trip at the data input
+over that threshold.
+
+.. list-table:: Outer operating points of the slicer noise runs, CI run of commit b8e5b40 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Outer codes, low / high (``outer_code_low``, ``outer_code_high``)
+     - 105 / 150
+     - 108 / 149
+     - 106 / 148
+   * - Threshold, lower / upper (mV)
+     - -18.9 / +18.1
+     - -15.7 / +16.5
+     - -19.0 / +17.4
+   * - Trip at the data input, lower / upper (mV)
+     - -75.9 / +77.1
+     - -64.4 / +71.0
+     - -75.0 / +71.8
+   * - G at the trip, lower / upper
+     - 4.02 / 4.26
+     - 4.09 / 4.31
+     - 3.94 / 4.14
+
+The slicer's noise is about seven to twelve times the 1.5 mV that the front end
+rebuilt for signal-to-noise ratio must reach, and its threshold pair and its
+latch with the precharge are each larger than the data pair. At the outer
+thresholds G rises to 3.9 to 4.3, and the upper side at tt carries
+18.2 mV against 10.8 mV on the lower side, so the high slicers set the
+total at tt and ff_cold and the middle slicers at ss_hot. Of the front end's
 noise, the mission gates of rx_calmux carry the largest share, and the
 CTLE's reference branch, which carries no data, adds as much as its data
 branch. The kT/C of the 200 fF threshold holds (about 0.8 mV) and flicker
@@ -1154,10 +1469,11 @@ The model's assumptions are listed below.
    * - Effect
      - Assumption
    * - Input noise
-     - Gaussian at the slicer input, the root sum of the slicer's and the
-       front end's powers of section 8.1 in the blocks bench. The lane and
-       short benches train on the front end's noise alone
-       (``lane_training_noise`` in ``signoff/pending``).
+     - Gaussian at the slicer input. In the blocks bench each slicer carries
+       the root sum of the front end's power and that of the slicer at its
+       own operating point (section 8.1). The lane and short benches train
+       on the front end's noise alone (``lane_training_noise`` in
+       ``signoff/pending``).
    * - Random jitter
      - Gaussian on each clock edge, 0.3 ps rms, convolved into the bathtub
    * - Correlated jitter
@@ -1166,8 +1482,8 @@ The model's assumptions are listed below.
        convolved into the bathtub
    * - Pulse response
      - 14 cursors from two UI before the peak, fitted to 1,024 symbols or
-       more of a pulse run that starts from its operating point, one deck a
-       trace (section 8.4)
+       more of two pulse runs that start from their operating point, one deck
+       a trace (section 8.4)
    * - Compression
      - a table through the mean waveform of 17 bins of equal count along the
        linear prediction, applied to the noise-free sum before the noise
@@ -1176,8 +1492,16 @@ The model's assumptions are listed below.
        blocks bench, each slicer's trip table in the lane
    * - Decision memory
      - none
+   * - Kickback
+     - none. The kick deck's mean figures (section 5.1) are printed but not
+       carried.
+   * - Clock phases
+     - each phase read at its own instant at the trained delay code, so the
+       clk0 to clk180 spacing at that code lies inside the bathtub
    * - Spacing from mismatch
-     - 1 ps, the clock path's limit after duty training
+     - 3 sigma of the clk0 to clk180 spacing over the mismatch bench's eight
+       seeds from the clock spacing deck (section 5.2), outside the bathtub,
+       until duty training is built
    * - Levels
      - equiprobable and independent in the statistical eye, PRBS15 in the
        link model
@@ -1185,21 +1509,45 @@ The model's assumptions are listed below.
 8.3 Margin
 ----------
 
-The margin is read from the bathtub at the codes that the RTL trained on the
-model of each trace, with noise, random jitter and the untracked tone
-convolved and the quantisation of the trained codes already in it. The
-signed reach d of the worst slicer is the smaller distance to the 1e-12
-contour where the trained phase is below 1e-12, and minus the distance to
-the nearest phase that reaches it, or a figure that follows the lowest BER
-where none does, so it is continuous and never clamped. The margin is
-2 (d - outside) / UI, where outside is the sum of the spacing error at the
-trained delay code, the spacing from mismatch and the training's
-repeatability, the largest move of the trained instant over three seeds of
-the model's noise. The worst slicer's BER and the vertical margin, the noise
-sigma times the Q slack at the trained phase, are printed beside it. The
-budget of each trace and corner is listed below.
+The margin is read from the bathtub of the worst slicer at the codes that the
+RTL trained on the model of each trace, with each slicer's noise, random
+jitter and the untracked tone convolved and the quantisation of the trained
+codes already in it. Each phase is read at its own instant at the trained
+delay code, against the symbol whose eye that instant lies in, so an
+instant that training centres nearer the next symbol's eye is read on that
+symbol.
 
-.. list-table:: Margin budget, CI run of commit 901eb1b (blocks bench, model)
+The signed reach d is the distance from the trained phase t0 to the 1e-12
+contour, with the crossings placed by linear interpolation of log10 BER
+between phase points:
+
+.. code-block:: text
+
+   d = + min |t_c - t0|                                 BER(t0) <= 1e-12
+   d = - min |t_c - t0|                                 BER(t0) > 1e-12, reached elsewhere
+   d = - min over t of ( |t - t0| - lambda q(t) )       1e-12 reached nowhere
+
+   margin = 2 (d - e_spread - e_repeat) / ui
+
+q(t) is the Q slack, Q(BER(t)) - 7.03, and lambda = ui / 10. The Q term
+stands only where no phase reaches 1e-12, so that such a bathtub still gives
+a figure that follows its lowest BER. e_spread (``spacing_spread_ps``) is 3
+sigma of the clk0 to clk180 spacing over the mismatch bench's eight seeds
+from the clock spacing deck (section 5.2), which replaces the former 1 ps
+allowance for the clock path after duty training. e_repeat
+(``repeatability_ps``) is the training's repeatability, the largest move of
+either phase's sampling offset over three seeds of the model's noise, with
+each difference wrapped to +-UI/2, so two codes one UI apart on the same eye
+phase count as one. The worst slicer's log10 BER at the trained codes and
+the vertical margin, the noise sigma times the smallest Q slack of the six
+slicers there, are printed beside the margin.
+
+The design margin (``margin_<trace>_design_ui``) is the same margin with a
+total noise of 2.0 mV on every slicer and codes trained at that noise, with
+the same spacing term but on one seed and so without a repeatability term. The margins of each trace and
+corner are listed below.
+
+.. list-table:: Margins, CI run of commit b8e5b40 (blocks bench, model estimates built from schematic runs)
    :header-rows: 1
 
    * - Term
@@ -1210,62 +1558,70 @@ budget of each trace and corner is listed below.
      - short tt
      - short ss_hot
      - short ff_cold
-   * - Signed reach d
+   * - Signed reach d (``distance_ps``)
      - ps
-     - -32.3
-     - -36.4
-     - -28.9
-     - -33.3
-     - -37.7
-     - -28.3
-   * - clk0 to clk180 spacing error
+     - -35.7
+     - -36.0
+     - -31.5
+     - -35.2
+     - -37.3
+     - -30.5
+   * - Worst slicer
+     - 
+     - 2
+     - 3
+     - 5
+     - 5
+     - 0
+     - 5
+   * - Spacing from mismatch, 3 sigma (``spacing_spread_ps``)
      - ps
-     - 0.31
-     - 3.88
-     - 0.38
-     - 0.32
-     - 0.06
-     - 0.46
-   * - Spacing from mismatch
+     - 7.14
+     - 25.36
+     - 4.63
+     - 7.14
+     - 25.36
+     - 4.63
+   * - Training repeatability, 3 seeds (``repeatability_ps``)
      - ps
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-   * - Training repeatability, 3 seeds
-     - ps
-     - 10.0
-     - 72.9
-     - 20.5
-     - 39.4
-     - 47.3
-     - 68.2
+     - 25.4
+     - 5.5
+     - 18.1
+     - 14.6
+     - 16.3
+     - 7.7
    * - Terms outside the bathtub
      - ps
-     - 11.3
-     - 77.7
-     - 21.9
-     - 40.7
-     - 48.4
-     - 69.7
-   * - BER at the trained codes
+     - 32.6
+     - 30.9
+     - 22.8
+     - 21.8
+     - 41.7
+     - 12.4
+   * - Total noise, noisiest slicer
+     - mV rms
+     - 18.3
+     - 15.9
+     - 11.8
+     - 18.3
+     - 15.9
+     - 11.8
+   * - BER at the trained codes (``log10_ber``)
      - log10
-     - -1.52
-     - -0.94
-     - -2.10
-     - -1.36
-     - -0.80
-     - -2.21
+     - -1.03
+     - -1.00
+     - -1.65
+     - -1.09
+     - -0.84
+     - -1.81
    * - Vertical margin at the trained phase
      - mV
-     - -66.8
-     - -92.9
-     - -46.6
-     - -68.9
-     - -96.0
-     - -45.7
+     - -104.7
+     - -86.3
+     - -59.4
+     - -103.1
+     - -89.4
+     - -57.5
    * - Untracked jitter
      - ps rms
      - 2.00
@@ -1276,7 +1632,7 @@ budget of each trace and corner is listed below.
      - 2.00
    * - Training flags
      - count
-     - 0
+     - 1
      - 1
      - 0
      - 1
@@ -1286,43 +1642,89 @@ budget of each trace and corner is listed below.
      - count
      - 3
      - 3
-     - 2
      - 3
      - 3
      - 3
-   * - Margin
+     - 3
+   * - Margin (``margin_<trace>_ui``)
      - UI
-     - -1.39
-     - -3.65
-     - -1.63
-     - -2.37
-     - -2.75
-     - -3.14
+     - -2.186
+     - -2.140
+     - -1.735
+     - -1.823
+     - -2.528
+     - -1.372
    * - Margins of the two halves
      - UI
-     - -1.40, -1.39
-     - -3.65, -3.65
-     - -1.62, -1.62
-     - -2.36, -2.36
-     - -2.75, -2.75
-     - -3.14, -3.12
+     - -2.185, -2.185
+     - -2.138, -2.137
+     - -1.731, -1.733
+     - -1.820, -1.820
+     - -2.525, -2.525
+     - -1.374, -1.359
+   * - Margin at 2.0 mV of total noise (``margin_<trace>_design_ui``)
+     - UI
+     - 0.182
+     - -0.820
+     - 0.279
+     - 0.354
+     - -1.078
+     - 0.483
+   * - Margins of the two halves at 2.0 mV
+     - UI
+     - 0.179, 0.185
+     - -0.858, -0.895
+     - 0.274, 0.282
+     - 0.351, 0.351
+     - -1.189, -1.050
+     - 0.480, 0.472
 
-With 10 to 16 mV rms of noise against noise-free eyes of 29 to 45 mV, no
-phase of either trace reaches 1e-12, and the worst slicer's BER at the
-trained codes lies between 1e-2.2 and 1e-0.8. The RTL then trains on a
-different delay code with each seed, so the repeatability term takes 20 to
-73 ps. The margins of the two halves of each pulse run agree within
-0.020 UI, the largest difference being that of ff_cold.
+The largest difference between the margins of the two halves, over both
+traces, is listed below by corner, from the same run.
+
+.. list-table:: Margins of the two halves apart, CI run of commit b8e5b40 (blocks bench, model)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - At the measured noise (``margin_halves_ui``, UI)
+     - at most 0.02
+     - 0.001
+     - 0.001
+     - 0.015
+   * - At 2.0 mV of total noise (``margin_halves_design_ui``, UI)
+     - at most 0.02
+     - 0.005
+     - 0.139
+     - 0.008
+
+With 10.1 to 18.3 mV rms of noise on the six slicers against noise-free
+model eyes of 29 to 45 mV (pulse bench of the same run), no phase of either trace reaches 1e-12 at
+any corner, and the worst slicer's BER at the trained codes lies between
+1e-1.8 and 1e-0.8. d is then set by the Q term, at -30.5 to -37.3 ps. The
+RTL trains on a different delay code with each seed, and the repeatability
+term takes 5.5 to 25.4 ps. At 2.0 mV of total noise the margins meet the
+0.15 UI of the specification at tt and ff_cold on both traces, but not at
+ss_hot, where the spacing term alone takes 0.81 UI. The halves agree within
+0.016 UI at the measured noise. At 2.0 mV they agree within 0.008 UI at tt
+and ff_cold, where their margins are positive, and differ by 0.139 UI on the
+short trace at ss_hot, where both are negative.
 
 8.4 Pulse fits
 --------------
 
-Each trace's pulse run starts from its operating point, sends 1,064 symbols
-of the lane's PRBS15 and is fitted by one procedure that flags a compression
+Each trace's pulse comes from two settled runs of 552 symbols of the lane's
+PRBS15, each starting from its operating point. The two runs are fitted
+together from one start symbol, by one procedure that flags a compression
 table bent backwards and picks its start by residue alone
-(``doc/notes/pulse.rst``). The fits are listed below.
+(``doc/notes/pulse.rst``), and each run on its own gives one of the halves of
+section 8.3. The fits are listed below, from the CI run of commit b8e5b40
+(blocks bench, schematic runs).
 
-.. list-table:: Pulse fits of the blocks bench, CI run of commit 901eb1b
+.. list-table:: Pulse fits of the blocks bench, CI run of commit b8e5b40
    :header-rows: 1
 
    * - Figure
@@ -1367,13 +1769,23 @@ table bent backwards and picks its start by residue alone
      - 0
      - 0
      - 0
-   * - ngspice analysis time of the run (s, elapsed)
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
+   * - CPU of the two runs (s)
+     - 354
+     - 345
+     - 371
+     - 357
+     - 344
+     - 375
+   * - ngspice analysis time of the two runs (s, elapsed)
+     - 1,538
+     - 1,497
+     - 1,570
+     - 1,543
+     - 1,480
+     - 1,584
+
+The elapsed analysis time is about four times the CPU time, because every
+bench of the CI run ran side by side on the machine's eight cores.
 
 
 9. Doubled wire loads
@@ -1386,12 +1798,16 @@ blocks and in the benches' nets between them, and is 1 in sign-off.
 (the model and its margins) with it at 2 at the three corners
 (``WIRE_SCALE=2``), and ``python3 -m mocpamrx.doubled`` tabulates the runs.
 The table below sets those runs (commit 10daa1e, schematic except the
-margins, which are model estimates) beside scale 1. At scale 1 the eyes and
-errors come from the clean-clone CI run of commit 0957d7a, and the margins
-from blocks bench runs with the same pulse fit as at scale 2 (tt on commit
-330880c, ss_hot on commit 822e6bf, ff_cold in the CI run of commit 9a0e4bc).
+margins, which are model estimates) beside scale 1. The comparison is kept
+with the runs of its time, which came before the slicer's noise was counted
+and before the margin took the form of section 8.3, so none of its figures
+comes from the CI run of commit b8e5b40. At scale 1 the eyes and errors come
+from the clean-clone CI run of commit 0957d7a, and the margins from blocks
+bench runs with the same pulse fit as at scale 2 (tt on commit 330880c,
+ss_hot on commit 822e6bf, ff_cold in the CI run of commit 9a0e4bc). The
+doubled loads have not been run on this revision.
 
-.. list-table:: Eyes, errors and margins at wire scale 1 and 2
+.. list-table:: Eyes, errors and margins at wire scale 1 and 2 (runs named above)
    :header-rows: 1
 
    * - Corner
@@ -1453,21 +1869,24 @@ from blocks bench runs with the same pulse fit as at scale 2 (tt on commit
      - 40.4
      - 0.630
      - 0
-     - SHORT_FF_EYE
-     - SHORT_FF_ERR
+     - not recorded
+     - not recorded
      - not measured
      - not measured
 
-With every wire load doubled the lane and the short trace still carry PRBS15
-with no symbol error at any corner, and the eyes at the slicer input lose up
-to 0.034 UI of width, mostly at ss_hot, while their heights move by less
-than 1 mV. The short trace's model margin at tt falls from 0.332 to 0.117 UI,
-below the specification's 0.15 UI. Its timing terms shrink (the delay step
-is 1.22 ps against 1.46 ps), but the distance from the trained phase to the
-nearer 1e-12 contour of the worst slicer (the clk0 upper slicer) falls from
-16.3 to 9.0 ps. Whether the pulse response or the trained codes move that
-contour has not been analysed. The margins that miss at scale 1 still miss at scale 2. At
-ff_cold the blocks bench stopped in one of its calibration runs (slicer 1 at
+With every wire load doubled the lane still carries PRBS15 with no symbol
+error at any corner, and so does the short trace at tt and ss_hot. Its eye
+and errors at ff_cold and scale 2 are not recorded in this datasheet. The
+lane's eyes at the slicer input lose up to 0.034 UI of width, mostly at
+ss_hot, while the heights of both traces' eyes move by 1 mV or less. Under
+the margin of that time, without the slicer's noise, the short trace's model
+margin at tt falls from 0.332 to 0.117 UI, below the specification's
+0.15 UI. Its timing terms shrink (the delay step is 1.22 ps against
+1.46 ps), but the distance from the trained phase to the nearer 1e-12
+contour of the worst slicer (the clk0 upper slicer) falls from 16.3 to
+9.0 ps. Whether the pulse response or the trained codes move that contour
+has not been analysed. The margins that miss at scale 1 still miss at
+scale 2. At ff_cold the blocks bench stopped in one of its calibration runs (slicer 1 at
 code 191) with "timestep too small" at the bench clock node at 36.5 ps, the
 failure that the mismatch decks met at a larger step, so the ff_cold margins
 at scale 2 were not measured. The calibration deck has no retry with a
@@ -1483,11 +1902,11 @@ at the slow corner, and the flow repairs and reports its slow and fast
 corners. The constraints are a 1 GHz clock with a 5% derate, and the demux
 words arrive 330.8 to 429.2 ps after either clk1 edge, the window that the
 lane bench measured on its transistor waveforms in the CI run of commit
-0957d7a. The bench reads routing violations from the flow's own report and
-times the routed netlist with its extracted parasitics in OpenSTA, one
-corner at a time. The figures of section 5 come from the flow bench on
-commit 6b3c7d0 (14,529 cells, 3,255 um2 of core). The routed layout is shown
-below.
+0957d7a and again in the CI run of commit b8e5b40. The bench reads routing
+violations from the flow's own report and times the routed netlist with its
+extracted parasitics in OpenSTA, one corner at a time. The flow figures of
+section 5 and the routed layout below come from the flow bench on commit
+6b3c7d0 (14,529 cells, 3,255 um2 of core).
 
 .. image:: ../plots/layout.png
 
@@ -1507,21 +1926,24 @@ Four slips that a designer could make are kept as patches under
 ``tests/faults/``, each opening with text that says it is a deliberate test
 bug. ``signoff run`` plants each in a copy of the project and requires that
 it turns a passing check into a failing one. The product carries no switch
-for any of them. They are listed below, with what catches each.
+for any of them. They are listed below, with what catches each. The results
+of the first three come from the CI run of commit b8e5b40, and that of the
+fourth from the flow bench on a patched copy of commit 2e99343.
 
-.. list-table:: Planted faults
+.. list-table:: Planted faults, CI run of commit b8e5b40 (hold_margin_sign on commit 2e99343)
    :header-rows: 1
 
    * - Fault
      - Slip
      - Caught by
-     - Scratch run
+     - Result
    * - ``ctle_boost_open`` (rx_ctle)
      - the data branch's boost pin wired to vss, so the boost register is
        ignored
      - row ``pulse_eye_height``, a model row (pulse bench, every corner)
-     - long-trace model eye 16.9 mV at tt and 7.85 mV at ss_hot against 33.7
-       and 28.5 mV clean
+     - long-trace model eye 21.3, 17.6 and 17.0 mV at tt, ss_hot and
+       ff_cold against 43.2, 29.2 and 41.3 mV clean (model), so the row
+       fails at ss_hot and ff_cold
    * - ``slicer_threshold_crossed`` (rx_slicer)
      - the drains of the threshold pair crossed, so a higher code lowers
        the trip point
@@ -1531,61 +1953,86 @@ for any of them. They are listed below, with what catches each.
      - the clk180 Gray LSB decoded from the middle slicer's byte in place of
        the upper one's
      - row ``logic_failures`` (logic bench)
-     - 12 of 14 cases fail
+     - 12 of 14 cases fail (RTL)
    * - ``hold_margin_sign`` (flow config)
      - HOLD_SLACK_MARGIN written as -20 in place of 20
      - aimed at row ``flow_hold_fast`` (flow bench), outside CI
        (``make flow-fault``), and not caught
      - routed hold slack 0.0057 ns at the fast corner against 0.026 ns
-       clean, so the row still passes (a listed miss)
+       clean (layout), so the row still passes (a listed miss)
 
-The first three run in every CI run, and all three were caught in the
-release check of commit 3a77b32. Their scratch runs are those of the design
-note on faults (schematic and model at tt and ss_hot, RTL). The layout
-fault's run is the flow bench on a patched copy of commit 2e99343 (layout).
-The negative margin left hold misses of up to 17.1 ps after the clock tree,
-which the routed parasitics closed. A layout slip that a flow row catches is
-not built yet (``fault_layout`` in ``signoff/pending``).
+The first three run in every CI run, and all three were caught in the CI run
+of commit b8e5b40 (248 s of the run), as in the release check of commit
+3a77b32. The clean model eyes of the boost fault are those of the pulse
+bench in section 5. With the layout fault the negative margin left hold
+misses of up to 17.1 ps after the clock tree, which the routed parasitics
+closed. A layout slip that a flow row catches is not built yet
+(``fault_layout`` in ``signoff/pending``).
 
 12. Open items
 ==============
 
-The release check (``signoff run signoff/pam4_lane.toml --release``) was run
-once, on a clean clone of commit 3a77b32 with an empty HOME, after the
-project's tests (1,034 passed). It ended SIGNOFF FAIL, as a release must
-while items stand open. The lock check passed, the three faults in the
-configuration were each caught (453 s), and 28 of the 37 spec items passed. The nine
+The clean-clone CI run of commit b8e5b40 (``.ci/run`` on one machine of 8
+cores, AMD EPYC, 3,046 s of wall time) ended SIGNOFF OPEN. The project's
+tests passed (1,334), 31 of the 41 spec items passed (2,682 s), and the three
+planted faults of the configuration were each caught (248 s). The ten items
 that failed are all in ``signoff/pending``: ``offset_trimmed``,
-``margin_long``, ``margin_short``, ``slicer_gain`` and the five flow rows. None of them carries
-three recorded attempts, so none may stand at a release as out of reach. The
-run took 6,097 s of wall time on eight cores, with one flow of the layout
-fault running beside it.
+``slicer_gain``, ``margin_long``, ``margin_short``,
+``margin_halves_design`` and the five flow rows. Of the stretch rows, which
+gate nothing, ``margin_long_stretch``, ``margin_short_stretch``,
+``slicer_noise``, ``slicer_noise_outer``, ``kick``, ``total_noise`` and
+``blocks_cpu`` missed. The figures of this section come from that run,
+schematic except where a model or another run is named.
+
+The release check (``signoff run signoff/pam4_lane.toml --release``) has
+not been run on this revision. It was run once, on a clean clone of commit
+3a77b32 with an empty HOME, before the slicer's noise was counted. After
+the project's tests (1,034 passed) it ended SIGNOFF FAIL, as a release must
+while items stand open. The lock check passed, the three faults in the
+configuration were each caught (453 s), and 28 of the 37 spec items passed.
+The nine that failed were ``offset_trimmed``, ``margin_long``,
+``margin_short``, ``slicer_gain`` and the five flow rows, none of them with
+three recorded attempts, so none could stand at a release as out of reach.
+That run took 6,097 s of wall time on eight cores, with one flow of the
+layout fault running beside it.
 
 Every binding miss has an entry in ``signoff/pending``, described below.
-The figures of this section come from single bench runs of this revision,
-each named by its commit, and the lane, short-trace, blocks, mismatch and
-logic benches of commit 0957d7a also ran together in a clean-clone CI run.
 
 The timing margins (``margin_long`` and ``margin_short``) miss at every
-corner, with -1.39, -3.65 and -1.63 UI on the long trace and -2.37, -2.75
-and -3.14 UI on the short trace at tt, ss_hot and ff_cold (blocks bench in
-the CI run of commit 901eb1b, model). The slicer's own noise, 10.0 to
-15.8 mV rms at its input, leaves the worst slicer's BER at the trained codes
-between 1e-2.2 and 1e-0.8, and no phase of either bathtub reaches 1e-12
-(section 8). The front end rebuilt for signal-to-noise ratio is not built.
-The lane and short benches train the RTL on the front end's noise alone
-(``lane_training_noise``), because with the slicer's noise counted the
-RTL's delay scans find no error-free run at ss_hot and the lane's codes
-would no longer carry PRBS15. Their own pulse fits still start under uic
-(``lane_pulse_fit``), and the pulse bench fits 256 symbols where the blocks
-bench fits 1,024 (``pulse_fit_length``).
+corner, with -2.186, -2.140 and -1.735 UI on the long trace and -1.823,
+-2.528 and -1.372 UI on the short trace at tt, ss_hot and ff_cold (blocks
+bench, model). The slicer's own noise, 10.0 to 15.8 mV rms at balance and
+10.2 to 18.2 mV at the outer thresholds, leaves the worst slicer's BER at
+the trained codes between 1e-1.8 and 1e-0.8, and no phase of either bathtub
+reaches 1e-12 (section 8.3). Outside the bathtub, the clk0 to clk180 spacing
+that clk_rx's mismatch leaves takes 7.1, 25.4 and 4.6 ps at 3 sigma
+(``clock_spacing_spread``, section 5.2) and the training's repeatability
+5.5 to 25.4 ps. At a total noise of 2.0 mV the long trace's margin is 0.182,
+-0.820 and 0.279 UI and the short trace's 0.354, -1.078 and 0.483 UI, so
+ss_hot needs the clock spacing trimmed as well as the noise cut. The front
+end rebuilt for signal-to-noise ratio and duty training (clk_dcc, clk_duty)
+are not built. The lane and short benches train the RTL on the front end's
+noise alone (``lane_training_noise``), because with the slicer's noise
+counted the RTL's delay scans find no error-free run at ss_hot and the
+lane's codes would no longer carry PRBS15. Their own pulse fits still start
+under uic (``lane_pulse_fit``), and the pulse bench fits 256 symbols where
+the blocks bench fits 1,024 (``pulse_fit_length``).
+
+The margins of the two halves of each pulse run agree within 0.016 UI at
+the measured noise, but at 2.0 mV of total noise they differ by 0.139 UI at
+ss_hot against 0.02 (``margin_halves_design``), on the short trace, whose
+halves give -1.189 and -1.050 UI there. At tt and ff_cold, where the halves'
+margins at 2.0 mV are positive, they differ by 0.005 and 0.008 UI.
 
 The worst trimmed slicer offset (``offset_trimmed``) is 5.38 mV at ss_hot
-and 5.29 mV at ff_cold against 5 mV, and 4.38 mV at tt (mismatch bench, 8
-seeds, schematic, runs named in section 5). With G up to 5.6 one referred
-LSB is 4.6 mV, and the walk holds the first code that toggles. The
-smallest G with mismatch (``slicer_gain``) is 3.39 at tt and 3.37 at
-ff_cold against 3.5, because with each input pair on its own tail a
+and 5.25 mV at ff_cold against 5 mV, and 4.38 mV at tt (mismatch bench, 8
+seeds). The walk holds the first code that toggles, so the residue can
+reach one referred LSB, which the largest G of this run (5.39, 5.43 and
+5.17 at tt, ss_hot and ff_cold) makes 4.2 to 4.4 mV. A residue over one LSB
+comes from the difference between the v50 path of the search and the
+mission path of the residue (mismatch design note, section 4). The smallest
+G with mismatch (``slicer_gain``) is 3.39 at tt and 3.37 at ff_cold against
+3.5, and 3.56 at ss_hot, because with each input pair on its own tail a
 threshold-pair device that mismatch makes stronger lowers G.
 
 The flow rows (``flow_violations``, ``flow_setup_slow``,
@@ -1594,38 +2041,56 @@ CI, because the flow runs outside it for its cost (section 10). In its run on
 commit 6b3c7d0 the logic routed with no violation and met hold at both
 corners and setup at the fast corner, and missed setup at the slow corner by
 0.836 ns on the sweep tracker's distance path. The layout fault
-(``fault_layout``) runs with the flow and was not caught: the routed design
-kept 0.0057 ns of hold slack at the fast corner with it (section 11).
+(``fault_layout``) runs with the flow and was not caught, because the routed
+design kept 0.0057 ns of hold slack at the fast corner with it (section 11).
 
-With every wire load doubled the short trace's model margin at tt falls to
-0.117 UI, and at ff_cold the blocks bench stopped on a time-step failure in
-one calibration run (``wire_loads_doubled``, section 9). The demux words
-change 330.8 to 429.2 ps after the clk1 edge that they follow, so 71 ps
-before the next edge at ss_hot against the 100 ps from both edges that the
-architecture asks for (``demux_word_window``). The logic's input delays take
-this window as measured.
+The stretch rows on noise miss the targets of the architecture's second
+revision (``second_revision``), and the kick row has an entry of its own
+(``kick_isolation``). The slicer's
+noise is 12.9, 15.8 and 10.0 mV at balance (``slicer_noise``) and 18.2,
+15.3 and 11.7 mV at the worse outer threshold (``slicer_noise_outer``)
+against 1.5 mV, and the worst slicer's total is 18.3, 15.9 and 11.8 mV
+(``total_noise``) against 2.0 mV, at tt, ss_hot and ff_cold (section 8.1).
+The kick (``kick``) is 0.552 mV at tt and 0.544 mV at ss_hot against 0.5 mV,
+and 0.489 mV at ff_cold, while its part proportional to the signal
+(``kick_signal``) meets 2% with 0.56, 0.88 and 0.46% (section 5.1). The
+margins miss their stretch rows of 0.25 UI with the figures above.
 
-The benches exceed the CPU budget of the architecture's second revision.
-In the CI run of commit 901eb1b the lane took 3,434 to 3,792 CPU seconds a
-corner against 3,300, the blocks bench 2,575 to 2,754 s against 1,200, the
-mismatch bench 1,923 to 2,275 s against 1,200, the short bench 1,944 and
-2,136 s at tt and ff_cold against 1,800 and the pulse bench 415 to 463 s
-against 300. The blocks bench's settled pulse runs of 1,104 symbols a trace
-take 1,410 to 1,510 s of it, so it cannot reach its budget while it fits
-1,024 symbols, and 64 of the 344 symbols of each lane and short segment are
-the 4 ns warm-up that a start under uic needs. The cuts that brought the
-benches here, and those tried and dropped, are in the CPU design note.
+The blocks bench exceeds its CPU budget (``blocks_cpu``, ``cpu_budget``)
+with 1,713, 1,664 and 1,823 CPU seconds at tt, ss_hot and ff_cold against
+1,200, of which the settled pulse runs take 689 to 746 s, the clock spacing
+runs 229 to 272 s, the delay table 197 to 237 s and the kick deck 209 to
+213 s (section 5). The other benches kept to their budgets in that run: the
+lane 2,013 to 2,285 s a corner against 3,300, the mismatch bench 984 to
+1,103 s against 1,200, the short bench 1,152 to 1,286 s against 1,800, the
+pulse bench 208 to 221 s against 300 and the logic bench 46 s against 180. A
+machine of fewer or slower cores may exceed them. Every bench simulates the
+runs that it uses at its own corner and counts their CPU, and 64 of the 344
+symbols of each lane and short segment are the 4 ns warm-up that a start
+under uic needs. The flow took about 6,470 CPU seconds on commit 6b3c7d0
+(section 10).
+
+With every wire load doubled (commit 10daa1e) the short trace's model margin
+at tt fell to 0.117 UI under the margin of that time, and at ff_cold the blocks bench
+stopped on a time-step failure in one calibration run (``wire_loads_doubled``,
+section 9). The demux words change 330.8 to 429.2 ps after the clk1 edge that
+they follow, so 71 ps before the next edge at ss_hot against the 100 ps from
+both edges that the architecture asks for (``demux_word_window``). The
+logic's input delays take this window as measured.
 
 Three blocks miss at crossed corners outside sign-off (the crossed-corner
 design note): the largest delay step is 2.64 ps at ss_hot with low
 passives, the CTLE's own deck did not finish at ss_cold, and the CTLE's
 gain is 0.62 at ff_cold with high passives.
 
-Targets of the architecture without a row of their own are missed too: the
-delay line's carry steps reach 1.8 to 2.5 times its mean step and its high
-phase shifts by 4.3 ps at ss_hot, the CTLE's boost at 8 GHz is 3.8 to
-5.7 dB with its first peak at 8.5 GHz only at ss_hot, and one sigma of
-mismatch moves the clock receiver's duty cycle by about 1.4 ps. The DAC
-output settles with a time constant near 7 ns at tt, so a walk at the
-sequencer's own dwell passes its trip code unless DWELL is at least 16
-cycles (offset walk design note).
+Targets of the architecture without a row of their own are missed too. The
+delay line's carry steps reach 1.86, 2.52 and 1.81 times its mean step at
+tt, ss_hot and ff_cold, and its high phase shifts by up to 4.29 ps at ss_hot
+(``delay_step_ratio``, ``delay_duty_shift``). The CTLE peaks near 8 GHz only
+at ss_hot (``ctle_peaking``), at 8.5 GHz against 12.5 GHz at tt and
+18.9 GHz at ff_cold, and its boost at 8 GHz is 3.8 to 5.7 dB (CTLE design
+note, section 4.8). One sigma of mismatch on the first stage of the clock
+receiver moves its duty cycle by about 1.4 ps at tt (clock design note,
+section 5). The DAC output settles with a time constant near 7 ns at tt, so a
+walk at the sequencer's own dwell passes its trip code unless DWELL is at
+least 16 cycles (offset walk design note).

@@ -182,8 +182,8 @@ First decisions read
 
 The worst trimmed offset is 5.38 mV at ss_hot and 5.29 mV at ff_cold
 against the specification's 5 mV, and 4.38 mV at tt. The walk holds the first code at which the slicer toggles, so the
-residue can reach one referred LSB, and with G up to 5.6 one LSB is
-4.6 mV at the data input. A residue over one LSB comes from the
+residue can reach one referred LSB, and with G up to 5.43 (CI run of
+commit b8e5b40) one LSB is up to 4.4 mV at the data input. A residue over one LSB comes from the
 difference between the v50 path of the search and the mission path of the
 residue. No run has yet separated the slicer's remaining decision memory,
 the two paths' source impedance and the CTLE's common mode.
@@ -193,7 +193,7 @@ The smallest G with mismatch is 3.39 at tt and 3.37 at ff_cold, below the
 the two pairs' transconductances, and with each pair on its own tail a
 threshold-pair device that mismatch makes stronger lowers it.
 
-The CPU time of one corner is 2,070 to 3,151 s against the 600 s budget.
+The CPU time of one corner was 984 to 1,103 s against the 1,200 s budget in the CI run of commit b8e5b40 on 8 cores, AMD EPYC.
 A deck costs about 13 s, of which the operating point of the selector
 trees under gmin stepping takes about 4 s (KLU cuts it to 3 s but not the
 whole run), and a search takes 21 steps of eight decks.

@@ -73,7 +73,7 @@ and +0.48 UI on the short one, so ss_hot needs the clock spacing trimmed
 | Worst eye height at the slicer input (mV) | at least 20 at ss_hot | 43.3 | 28.4 | 41.4 | lane |
 | Worst eye width at the slicer input (UI) | at least 0.30 at ss_hot | 0.681 | 0.625 | 0.649 | lane |
 | Energy, whole clock wire counted (pJ/bit) | at most 0.6 at tt | 0.304 | 0.262 | 0.362 | lane |
-| Model against schematic, eye height (%) | at most 20 | 3.6 | 11.7 | 15.5 | lane |
+| Model against schematic, eye height (%) | at most 20 | 3.6 | 11.7 | 15.6 | lane |
 | Model against schematic, eye width (%) | at most 20 | 4.4 | 3.8 | 6.9 | lane |
 | Trained phase against the eye centre (ps) | at most 3 | 0.59 | 0.84 | 2.21 | lane |
 | Trained thresholds against the eye centres (mV) | at most 6.6 | 4.42 | 4.83 | 4.63 | lane |
