@@ -549,9 +549,19 @@ built yet.
      - The CTLE sets the eye at ss_hot: compressed outer levels, 5.7 dB of
        boost against a 7 dB trace, and a peak near 8 GHz only at ss_hot.
      - high
-     - Not built. The blocks bench prints the CTLE's gain and peak
-       frequency (12.5, 8.5 and 18.9 GHz).
-     - ``second_revision`` and ``ctle_peaking`` in ``signoff/pending``.
+     - Not built. The blocks bench prints the CTLE's gain, boost, DC steps
+       and outer-step ratio, its peak frequency (12.5, 8.5 and 18.9 GHz),
+       the first post-cursor at the trained phase and the noise-free
+       1e-12 eye of each trace and its ratio to the total noise. At
+       ss_hot on commit 51f2be0 the outer-step ratio was 0.64, the first
+       post-cursor -4.5% and -6.1% and the long trace's eye 24.9 mV, 1.57
+       times the noise.
+     - Stretch rows ``ctle_linearity``, ``ctle_peak``, ``h1_long``,
+       ``h1_short``, ``eye_free_long`` and ``eye_noise_ratio``;
+       ``front_end_targets``, ``second_revision`` and ``ctle_peaking`` in
+       ``signoff/pending``; ``tests/test_model.py`` (a post-cursor's ratio
+       with its sign, the worse phase, the peak-distortion eye) and
+       ``tests/test_ctle.py`` (the outer-step ratio either side).
    * - F2
      - Half of the CTLE's output noise is its reference branch, and the
        mission gates carry most of the front end's noise.
