@@ -63,6 +63,13 @@ echo "gain_power_mw = $&power_mw"
 let diff_base = v(outp) - v(outn)
 set diff_base = $&diff_base
 
+* The sweep limits come from this operating point, since v(v50) in the AC
+* plot is its small-signal value.
+let vlow = v(v50) - 0.17
+let vhigh = v(v50) + 0.17
+set vlow = $&vlow
+set vhigh = $&vhigh
+
 * ---------------------------------------------------------------- offset sensitivities
 * Each input device in turn gets one sigma (15 mV) of threshold shift.
 alter @n.xgain.ninpn[delvtrand]=0.015
@@ -105,10 +112,6 @@ set gain_small = $&gain_dc
 * inn steps from 170 mV above to 170 mV below v50 with inp held, as the CTLE
 * drives it. Each figure is the secant gain over plus and minus the input,
 * divided by the small-signal gain.
-let vlow = v(v50) - 0.17
-let vhigh = v(v50) + 0.17
-set vlow = $&vlow
-set vhigh = $&vhigh
 dc Vinn $vlow $vhigh 2m
 let vd = v(inp) - v(inn)
 let vo = v(outp) - v(outn)
