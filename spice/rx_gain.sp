@@ -19,10 +19,10 @@ Ninnn   outp  inn   vss   vss  nmos_lvt   l=20n nfin=40 delvtrand={dvt_inn}     
 Ninnp   outp  inn   vdd   vdd  pmos_lvt   l=20n nfin=64 delvtrand={dvt_inn_p}   $ matches Ninpp
 
 * ---------------------------------------------------------------- diode loads
-Ndpn    outp  outp  vss   vss  nmos_lvt   l=20n nfin=16                         $ 0.4 x the input inverter, gain near 2 with the output conductance
-Ndpp    outp  outp  vdd   vdd  pmos_lvt   l=20n nfin=26                         $ same ratio as the input inverter
-Ndnn    outn  outn  vss   vss  nmos_lvt   l=20n nfin=16                         $ matches Ndpn
-Ndnp    outn  outn  vdd   vdd  pmos_lvt   l=20n nfin=26                         $ matches Ndpp
+Ndpn    outp  outp  vss   vss  nmos_lvt   l=20n nfin=14                         $ 0.4 x the input inverter, gain near 2 with the output conductance
+Ndpp    outp  outp  vdd   vdd  pmos_lvt   l=20n nfin=22                         $ same ratio as the input inverter
+Ndnn    outn  outn  vss   vss  nmos_lvt   l=20n nfin=14                         $ matches Ndpn
+Ndnp    outn  outn  vdd   vdd  pmos_lvt   l=20n nfin=22                         $ matches Ndpp
 
 * ---------------------------------------------------------------- common-mode clamp
 Ncpn    outp  cm    vss   vss  nmos_lvt   l=20n nfin=48                         $ 1.2 x the input inverter, common-mode load three times the differential
@@ -35,8 +35,8 @@ Ncnp    outn  cm    vdd   vdd  pmos_lvt   l=20n nfin=76                         
 * clamp gates follow the output common mode at the data rate.
 Rmp     outp  cm    {5k*rspread}                                                $ 0.2 mS, a small share of the differential load
 Rmn     outn  cm    {5k*rspread}
-Cmp     outp  cm    {10f*cspread}                                               $ output pole near 18 GHz at tt with the slicer load
-Cmn     outn  cm    {10f*cspread}
+Cmp     outp  cm    {15f*cspread}                                               $ output pole near 18 GHz at tt with the slicer load
+Cmn     outn  cm    {15f*cspread}
 
 * ---------------------------------------------------------------- common-mode loop
 * A rising output common mode pulls trim down and raises the current into cm.
