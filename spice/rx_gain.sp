@@ -33,8 +33,8 @@ Ncnp    outn  cm    vdd   vdd  pmos_lvt   l=20n nfin=88                         
 * ---------------------------------------------------------------- midpoint
 * The capacitors carry the midpoint above the corner of the resistors, so the
 * clamp gates follow the output common mode at the data rate.
-Rmp     outp  cm    {5k*rspread}                                                $ 0.2 mS, a small share of the differential load
-Rmn     outn  cm    {5k*rspread}
+Rmp     outp  cm    {20k*rspread}                                                $ 0.2 mS, a small share of the differential load
+Rmn     outn  cm    {20k*rspread}
 Cmp     outp  cm    {15f*cspread}                                               $ output pole near 18 GHz at tt with the slicer load
 Cmn     outn  cm    {15f*cspread}
 
@@ -47,8 +47,9 @@ Nsense  trim  sense tail  vss  nmos_slvt  l=20n nfin=4
 Nmd     diode diode vdd   vdd  pmos_slvt  l=20n nfin=4
 Nmo     trim  diode vdd   vdd  pmos_slvt  l=20n nfin=4
 Rtail   tail  vss   {6k*rspread}                                                $ about 20 uA in the pair
-Ccomp   trim  vdd   {100f*cspread}                                              $ dominant pole of the loop
-Ntrim   cm    trim  vdd   vdd  pmos_slvt  l=20n nfin=4                          $ up to 30 uA, 2 mV of output a uA
+Ccomp   trim  vdd   {300f*cspread}                                              $ dominant pole of the loop
+Ntrim   cm    trim  vdd   vdd  pmos_slvt  l=20n nfin=4                          $ mirrors Nmd, 10 uA at balance
+Rdown   cm    vss   {35k*rspread}
 
 * ---------------------------------------------------------------- wire loads
 Cwcm    cm     vss  {0.15f*wire_scale*cspread}
