@@ -26,9 +26,9 @@ Ndnp    outn  outn  vdd   vdd  pmos_lvt   l=20n nfin=22                         
 
 * ---------------------------------------------------------------- common-mode clamp
 Ncpn    outp  cm    vss   vss  nmos_lvt   l=20n nfin=48                         $ 1.2 x the input inverter, common-mode load three times the differential
-Ncpp    outp  cm    vdd   vdd  pmos_lvt   l=20n nfin=88                         $ same ratio as the input inverter
+Ncpp    outp  cm    vdd   vdd  pmos_lvt   l=20n nfin=76                         $ same ratio as the input inverter
 Ncnn    outn  cm    vss   vss  nmos_lvt   l=20n nfin=48                         $ matches Ncpn
-Ncnp    outn  cm    vdd   vdd  pmos_lvt   l=20n nfin=88                         $ matches Ncpp
+Ncnp    outn  cm    vdd   vdd  pmos_lvt   l=20n nfin=76                         $ matches Ncpp
 
 * ---------------------------------------------------------------- midpoint
 * The capacitors carry the midpoint above the corner of the resistors, so the
