@@ -46,8 +46,8 @@ Nref    diode ref   tail  vss  nmos_slvt  l=20n nfin=4                          
 Nsense  trim  sense tail  vss  nmos_slvt  l=20n nfin=4
 Nmd     diode diode vdd   vdd  pmos_slvt  l=20n nfin=4
 Nmo     trim  diode vdd   vdd  pmos_slvt  l=20n nfin=4
-Rtail   tail  vss   {6k*rspread}                                                $ about 20 uA in the pair
-Ccomp   trim  vdd   {300f*cspread}                                              $ dominant pole of the loop
+Rtail   tail  vss   {4k*rspread}                                                $ about 30 uA in the pair, so trim slews in 4 ns at ss_hot
+Ccomp   trim  vdd   {150f*cspread}                                              $ dominant pole of the loop
 Ntrim   cm    trim  vdd   vdd  pmos_slvt  l=20n nfin=4                          $ mirrors Nmd, 10 uA at balance
 Rdown   cm    vss   {35k*rspread}
 
