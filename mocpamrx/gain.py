@@ -12,6 +12,7 @@ NETLIST = spice.SPICE / "rx_gain.sp"
 
 PRINTED = ("gain_dc", "gain_bw_ghz", "gain_peak_db", "gain_ratio_50mv",
            "gain_ratio_100mv", "gain_ratio_150mv", "gain_split_100mv",
+           "gain_fast_ratio_100mv", "gain_fast_ratio_150mv", "gain_fast_split_100mv",
            "gain_cm_error_mv", "gain_power_mw", "gain_offset_mv",
            "gain_noise_out_mv", "gain_noise_in_mv")
 

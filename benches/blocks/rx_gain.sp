@@ -41,7 +41,11 @@ Xladder  vdd_dac 0 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 v50
 * since the CTLE's own noise is counted with the CTLE.
 Vinp     srcp  0  dc {vdd/2}
 Rinp     srcp  inp  330 noisy=0
-Vinn     srcn  0  dc {vdd/2} ac 1
+Vinn     srcn  0  dc {vdd/2} ac 1 pwl(0 {vdd/2} 100p {vdd/2}
++        110p {vdd/2-0.15} 200p {vdd/2-0.15} 210p {vdd/2+0.15} 300p {vdd/2+0.15}
++        310p {vdd/2-0.10} 400p {vdd/2-0.10} 410p {vdd/2+0.10} 500p {vdd/2+0.10}
++        510p {vdd/2-0.05} 600p {vdd/2-0.05} 610p {vdd/2+0.05} 700p {vdd/2+0.05}
++        710p {vdd/2})
 Rinn     srcn  inn  330 noisy=0
 
 * ---------------------------------------------------------------- stage under test
@@ -135,6 +139,34 @@ echo "gain_ratio_50mv = $&ratio50"
 echo "gain_ratio_100mv = $&ratio100"
 echo "gain_ratio_150mv = $&ratio150"
 echo "gain_split_100mv = $&split"
+
+* ---------------------------------------------------------------- burst linearity
+* The same inputs as 90 ps symbols in pairs of opposite sign. The loop's
+* band ends near 300 MHz, so it holds its trim through the burst, and these
+* figures show the clamp alone splitting the swing, as at the data rate.
+tran 1p 800p
+let vd = v(inp) - v(inn)
+let vo = v(outp) - v(outn)
+meas tran fast_p150 find vo at=195p
+meas tran fast_m150 find vo at=295p
+meas tran fast_p100 find vo at=395p
+meas tran fast_m100 find vo at=495p
+meas tran vd_p150 find vd at=195p
+meas tran vd_m150 find vd at=295p
+meas tran vd_p100 find vd at=395p
+meas tran vd_m100 find vd at=495p
+meas tran fastp_p100 find v(outp) at=395p
+meas tran fastp_m100 find v(outp) at=495p
+meas tran fastn_p100 find v(outn) at=395p
+meas tran fastn_m100 find v(outn) at=495p
+let fast100 = (fast_p100 - fast_m100)/(vd_p100 - vd_m100)/$gain_small
+let fast150 = (fast_p150 - fast_m150)/(vd_p150 - vd_m150)/$gain_small
+let fswing_p = abs(fastp_p100 - fastp_m100)
+let fswing_n = abs(fastn_p100 - fastn_m100)
+let fsplit = min(fswing_p, fswing_n)/max(fswing_p, fswing_n)
+echo "gain_fast_ratio_100mv = $&fast100"
+echo "gain_fast_ratio_150mv = $&fast150"
+echo "gain_fast_split_100mv = $&fsplit"
 
 * ---------------------------------------------------------------- input offset
 * One sigma of each input device, summed in power and referred to the input.
