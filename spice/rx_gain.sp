@@ -13,19 +13,19 @@
 + dvt_inp=0 dvt_inp_p=0 dvt_inn=0 dvt_inn_p=0
 
 * ---------------------------------------------------------------- input inverters
-Ninpn   outn  inp   vss   vss  nmos_lvt   l=20n nfin=40 delvtrand={dvt_inp}     $ 5.6 mS with Ninpp at tt, sets the noise
-Ninpp   outn  inp   vdd   vdd  pmos_lvt   l=20n nfin=64 delvtrand={dvt_inp_p}   $ 1.6 x the nmos puts the trip point above v50
+Ninpn   outn  inp   vss   vss  nmos_lvt   l=20n nfin=40 delvtrand={dvt_inp}     $ sets gm for 20 GHz at tt with the output capacitance
+Ninpp   outn  inp   vdd   vdd  pmos_lvt   l=20n nfin=64 delvtrand={dvt_inp_p}   $ 1.6 x, trip point above v50, as the loop only pulls down
 Ninnn   outp  inn   vss   vss  nmos_lvt   l=20n nfin=40 delvtrand={dvt_inn}     $ matches Ninpn
 Ninnp   outp  inn   vdd   vdd  pmos_lvt   l=20n nfin=64 delvtrand={dvt_inn_p}   $ matches Ninpp
 
 * ---------------------------------------------------------------- diode loads
-Ndpn    outp  outp  vss   vss  nmos_lvt   l=20n nfin=14                         $ 0.4 x the input inverter, gain near 2 with the output conductance
+Ndpn    outp  outp  vss   vss  nmos_lvt   l=20n nfin=14                         $ 0.35 x the input inverter, gain 2.0 to 2.2 with the output conductance
 Ndpp    outp  outp  vdd   vdd  pmos_lvt   l=20n nfin=22                         $ same ratio as the input inverter
 Ndnn    outn  outn  vss   vss  nmos_lvt   l=20n nfin=14                         $ matches Ndpn
 Ndnp    outn  outn  vdd   vdd  pmos_lvt   l=20n nfin=22                         $ matches Ndpp
 
 * ---------------------------------------------------------------- common-mode clamp
-Ncpn    outp  cm    vss   vss  nmos_lvt   l=20n nfin=48                         $ 1.2 x the input inverter, common-mode load three times the differential
+Ncpn    outp  cm    vss   vss  nmos_lvt   l=20n nfin=48                         $ 1.2 x the input inverter, common-mode load 2.7 x the differential
 Ncpp    outp  cm    vdd   vdd  pmos_lvt   l=20n nfin=76                         $ same ratio as the input inverter
 Ncnn    outn  cm    vss   vss  nmos_lvt   l=20n nfin=48                         $ matches Ncpn
 Ncnp    outn  cm    vdd   vdd  pmos_lvt   l=20n nfin=76                         $ matches Ncpp
@@ -33,23 +33,26 @@ Ncnp    outn  cm    vdd   vdd  pmos_lvt   l=20n nfin=76                         
 * ---------------------------------------------------------------- midpoint
 * The capacitors carry the midpoint above the corner of the resistors, so the
 * clamp gates follow the output common mode at the data rate.
-Rmp     outp  cm    {20k*rspread}                                                $ 0.2 mS, a small share of the differential load
-Rmn     outn  cm    {20k*rspread}
-Cmp     outp  cm    {15f*cspread}                                               $ output pole near 18 GHz at tt with the slicer load
-Cmn     outn  cm    {15f*cspread}
+Rmp     outp  cm    {20k*rspread}                                                $ 0.05 mS, 2% of the differential load
+Rmn     outn  cm    {20k*rspread}                                                $ matches Rmp
+Cmp     outp  cm    {15f*cspread}                                               $ sets the bandwidth and so the noise, 0.40 mV at tt
+Cmn     outn  cm    {15f*cspread}                                               $ matches Cmp
 
 * ---------------------------------------------------------------- common-mode loop
 * A rising output common mode pulls trim down and raises the current into cm.
-Rsp     outp  sense {20k*rspread}
-Rsn     outn  sense {20k*rspread}
-Nref    diode ref   tail  vss  nmos_slvt  l=20n nfin=4                          $ diode side
-Nsense  trim  sense tail  vss  nmos_slvt  l=20n nfin=4
-Nmd     diode diode vdd   vdd  pmos_slvt  l=20n nfin=4
-Nmo     trim  diode vdd   vdd  pmos_slvt  l=20n nfin=4
+* Rdown returns that current to vss. cm settles a few tens of mV above the
+* outputs, where the clamp sinks what the input inverters' high trip point
+* gives.
+Rsp     outp  sense {20k*rspread}                                                $ 2% of the differential load
+Rsn     outn  sense {20k*rspread}                                                $ matches Rsp
+Nref    diode ref   tail  vss  nmos_slvt  l=20n nfin=4                          $ diode side, sizes as in rx_ctle's loop
+Nsense  trim  sense tail  vss  nmos_slvt  l=20n nfin=4                          $ matches Nref
+Nmd     diode diode vdd   vdd  pmos_slvt  l=20n nfin=4                          $ mirror, about 15 uA a side
+Nmo     trim  diode vdd   vdd  pmos_slvt  l=20n nfin=4                          $ matches Nmd
 Rtail   tail  vss   {4k*rspread}                                                $ about 30 uA in the pair, so trim slews in 4 ns at ss_hot
 Ccomp   trim  vdd   {150f*cspread}                                              $ dominant pole of the loop
-Ntrim   cm    trim  vdd   vdd  pmos_slvt  l=20n nfin=4                          $ mirrors Nmd, 10 uA at balance
-Rdown   cm    vss   {35k*rspread}
+Ntrim   cm    trim  vdd   vdd  pmos_slvt  l=20n nfin=4                          $ same as Nmd, so its current at zero error is near what Rdown needs
+Rdown   cm    vss   {35k*rspread}                                                $ cm near v50 with about 10 uA from Ntrim
 
 * ---------------------------------------------------------------- wire loads
 Cwcm    cm     vss  {0.15f*wire_scale*cspread}
