@@ -142,7 +142,7 @@ echo "gain_split_100mv = $&split"
 
 * ---------------------------------------------------------------- burst linearity
 * The same inputs as 90 ps symbols in pairs of opposite sign. The loop's
-* band ends near 300 MHz, so it holds its trim through the burst, and these
+* band ends below 1 GHz, so it holds its trim through the burst, and these
 * figures show the clamp alone splitting the swing, as at the data rate.
 tran 1p 800p
 let vd = v(inp) - v(inn)
