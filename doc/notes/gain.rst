@@ -149,7 +149,7 @@ A scratch deck of the block with its slicer load at commit 3be34fd, schematic, d
 4.1 Stages whose input device sees the output swing
 ---------------------------------------------------
 
-Before the first commit, two scratch decks at ss_hot, schematic, with an ideal v50 and 10 fF in place of the slicer load, compared undegenerated inverters with resistor loads, the same with a cross-coupled inverter clamp, a complementary pair with resistor tails and inverters into shunt-feedback inverters. All compressed to between 0.67 and 0.83 at 150 mV in the DC sweep. An inverter that drives its own output sees its drain move against its gate, and at a 0.665 V supply the device that carries the signal reaches triode near the outer levels. A pair with a tail also moves its sources with half of the single-ended swing. The kept design uses inverters with their sources on the rails and puts the gain in a diode load of like devices, which gives 0.80 at ss_hot.
+Before the first commit, two scratch decks at ss_hot, schematic, with an ideal v50 and 10 fF in place of the slicer load, compared undegenerated inverters with resistor loads, the same with a cross-coupled inverter clamp, a complementary pair with resistor tails and inverters into shunt-feedback inverters. All compressed to between 0.67 and 0.83 at 150 mV in the DC sweep. An inverter that drives its own output sees its drain move against its gate, and at a 0.665 V supply the device that carries the signal reaches triode near the outer levels. A pair with a tail also moves its sources with half of the single-ended swing. The kept design uses inverters with their sources on the rails and puts the gain in a diode load of like devices, which gives 0.80 at ss_hot (section 4.7).
 
 4.2 Linearity sweep about 0 V
 -----------------------------
@@ -176,7 +176,44 @@ At commit 3be34fd the loop's 300 fF capacitor to vdd held the trim pmos off afte
 
 The DC sweep at commit 3be34fd gave a split of 0.94 at ss_hot, but the scratch loop deck showed a common-mode gain of about 0.8 from the inputs above the loop's band. The clamp's common-mode load is only about 2.7 times the differential load, so half of the single-ended input's common mode reaches the outputs, and the burst of commit 77b3544 gives a split of 0.48 to 0.50. The larger output then swings about 160 mV for 150 mV in. A split of 0.8 at the data rate needs a common-mode load about nine times the differential load, which by the present sizes takes about 2.5 times the stage's power. This has not been fixed.
 
-4.7 Noise at ss_hot
+4.7 Compression at 150 mV
+-------------------------
+
+At 150 mV the stage's secant gain is 0.80 of its small-signal gain at ss_hot in the DC sweep and 0.77 in the burst, against 0.90 and 0.89 at 100 mV. A scratch deck at commit 3be34fd, schematic, swept six versions of the block with 8 fF loads at ss_hot, as listed below. None raised the ratio at 150 mV by more than 0.01 without lowering the gain, and all were rejected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - gain
+     - DC ratio at 100 and 150 mV
+     - split at 100 mV, DC
+   * - kept design
+     - 2.04
+     - 0.904, 0.802
+     - 0.94
+   * - slvt input inverters of 30 and 40 fins
+     - 1.68
+     - 0.915, 0.823
+     - 0.93
+   * - slvt clamp of 36 and 46 fins
+     - 1.96
+     - 0.900, 0.799
+     - 0.92
+   * - clamp halved to 24 and 38 fins
+     - 2.16
+     - 0.893, 0.780
+     - 0.88
+   * - input 48 and 77 fins, diode 18 and 29 fins
+     - 1.97
+     - 0.906, 0.807
+     - 0.92
+   * - slvt diode loads of 10 and 14 fins
+     - 2.26
+     - 0.893, 0.783
+     - 0.94
+
+4.8 Noise at ss_hot
 -------------------
 
 A copy of the deck with a per-device noise summary at commit ee7adb1, schematic, gave the share of the output noise power at tt as 48% for the clamp, 37% for the input inverters and 13% for the diode loads, with under 3% for the resistors, the loop and the slicer load. The clamp's share is the price of the split. At ss_hot the stage gives 0.52 mV, and the CTLE's data branch and the stage together give about 0.99 mV against 0.9 mV. More output capacitance would lower it only with the band, which is already 13.2 GHz there.
@@ -184,8 +221,8 @@ A copy of the deck with a per-device noise summary at commit ee7adb1, schematic,
 5. Open items
 =============
 
-- The compression at 150 mV (0.80 of the small-signal gain at ss_hot) and the split at the data rate (section 4.6) miss the architecture's aim of a linear stage whose swing is split over both outputs. A common-mode load of about nine times the differential load would split the swing at the data rate. The compression stays near 0.80 even where the loop splits the swing, so it needs more headroom than a 0.665 V supply leaves about a mid-supply input, or a lower gain.
-- The noise of the CTLE's data branch and the stage is about 0.99 mV at ss_hot against 0.9 mV (section 4.7).
+- The compression at 150 mV (section 4.7) and the split at the data rate (section 4.6) miss the architecture's aim of a linear stage whose swing is split over both outputs. A common-mode load of about nine times the differential load would split the swing at the data rate. The compression stays near 0.80 even where the loop splits the swing, so it needs more headroom than a 0.665 V supply leaves about a mid-supply input, or a lower gain.
+- The noise of the CTLE's data branch and the stage is about 0.99 mV at ss_hot against 0.9 mV (section 4.8).
 - The offset counts only the four input devices. The diode loads and clamp add a differential offset, and the loop amplifier's offset moves the output common mode directly. Neither carries a mismatch parameter yet.
 - Before the comparison with the front end that has no stage, three figures remain. The slicer's noise must be measured with the stage ahead of it, at its own operating point and at G near 6. The kick of six clocked slicers must be measured on the stage's outputs, whose differential resistance of 474 ohm a side at ss_hot is above the 330 ohm that the benches use for the CTLE. The DAC range must be checked at G near 6 with the stage's offset of about 15.5 mV at its input, doubled at its output.
 - The stage's common mode settles 5 ns after the supply at ss_hot, against the 4 ns that v50 and the thresholds take to recover at the start of a lane run. The lane's warm-up would need to cover it if the stage went into the lane.
