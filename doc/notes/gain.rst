@@ -141,7 +141,7 @@ The power target is what the 1.5 mW budget leaves beside the CTLE's 0.36 mW at t
      - 0.99
      - 0.71
 
-A scratch deck of the block with its slicer load at commit 3be34fd, schematic, drove a differential current into the outputs and gave 474 ohm a side at 1 MHz and 398 ohm at 8 GHz at ss_hot, and 224 and 214 ohm at ff_cold. The loop changes of commit f61d2ea leave this differential path alone. The same deck at commit f61d2ea ramped the supply in 200 ps, and the output common mode came within 1 mV of v50 5 ns after the ramp at ss_hot and 3 ns after it at ff_cold. Its gain from the input common mode to the output common mode peaks at 0.86 near 280 MHz at ss_hot and 1.04 near 790 MHz at ff_cold and is about 0.8 above the loop's band.
+A scratch deck of the block with its slicer load at commit 3be34fd, schematic, drove a differential current into the outputs and gave 474 ohm a side at 1 MHz and 398 ohm at 8 GHz at ss_hot, and 224 and 214 ohm at ff_cold. The loop changes of commit f61d2ea leave this differential path alone. The same deck, with a copy of the block carrying the loop of commit f61d2ea, ramped the supply in 200 ps, and the output common mode came within 1 mV of v50 5 ns after the ramp at ss_hot and 3 ns after it at ff_cold. Its gain from the input common mode to the output common mode peaks at 0.86 near 280 MHz at ss_hot and 1.04 near 790 MHz at ff_cold and is about 0.8 above the loop's band.
 
 4. Design failures
 ==================
