@@ -178,6 +178,8 @@ same way. These figures are from the CI run of commit b8e5b40. Each bench
 prints the CPU seconds of each part (`cpu_delay_seconds`,
 `cpu_segments_seconds` and so on), and every bench simulates the runs it
 uses, the delay table and the calibration slicer's decks included.
+`python3 -m mocpamrx.gain CORNER` runs the block deck of rx_gain, the
+shared gain stage built so far at block level only (gain notes).
 `python3 -m mocpamrx.kick CORNER` runs the kick deck alone and
 `python3 -m mocpamrx.clock_spacing CORNER` the clock spacing runs. `make walk` runs the sequencer's offset walk in one transient on
 the lane's mismatch seed at tt (850 CPU seconds). `make pulse` runs the
