@@ -238,3 +238,308 @@ A nested DC sweep of both tx_sst inputs stopped with a singular matrix at ff_col
 
 The zero, the source pole and the output pole are all set by resistor and capacitor products, which move by 0.64 to 1.44 times between ff_cold and ss_hot. The first peak of the boost-high response is therefore at 8.5 GHz at ss_hot, 12.5 GHz at tt and 18.9 GHz at ff_cold, and only ss_hot peaks near 8 GHz. The maximum lies 0.6 dB above the gain at 8 GHz at tt and 1.9 dB above it at ff_cold. Gate capacitors, whose value does not follow cspread, would hold the capacitor half of each product (as in clk_delay) and narrow the spread to that of the resistors, 0.8 to 1.2 times. An slvt gate biased into inversion gives about 0.065 fF a fin at tt, so the 14 fF of each degeneration node would take about 215 fins. This has not been tried.
 
+5. Linear CTLE study
+====================
+
+The candidate of this study is not in the lane, which keeps the design of sections 1 to 4. Its commits are on a branch merged into the history without its changes (merge commit 4b32dc0), so each attempt below can be checked out by its commit.
+
+5.1 Targets
+-----------
+
+The study set out to make the equaliser linear over the four PAM4 levels and to hold its peak near 8 GHz at every corner. The targets are listed below in their order of priority.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Aim
+   * - linearity
+     - outer DC steps at least 0.9 of the middle step at ss_hot
+   * - peak
+     - first peak of the boost-high response within 6.4 to 9.6 GHz at every corner
+   * - boost
+     - about 7 dB at 8 GHz with boost high at ss_hot, for chan_long
+   * - gain, common mode and power
+     - gain from the pad 0.7 or more, each output within 3 mV of v50, 1 mW or less
+   * - reference noise
+     - reference branch near 0.2 mV rms at the slicer input, with about 100 fF on its output as the first step
+
+5.2 Design
+----------
+
+Each branch keeps the degenerated nmos and pmos on one gate, but each input device now drives a diode instead of the output. A 32-fin pmos diode takes the nmos drain (``dn``) and a 32-fin nmos diode takes the pmos drain (``dp``), and unity mirrors of the two diodes meet on the output with the 4.0 and 2.4 kohm divider and the 20-fin trim source. The diodes hold ``dn`` near 0.47 V and ``dp`` near 0.21 V at ss_hot, so the input devices keep 0.30 to 0.33 V across them at rest and stay saturated at the outer levels, where the first design's data branch went into triode. The input devices are 40 fins (nmos) and 48 fins (pmos) on 2.5 kohm of degeneration, which puts each source 0.15 V from its rail and runs each device at 49 to 54 uA at ss_hot.
+
+The mirrors do not invert. The data branch therefore drives ``outp`` and the reference branch ``outn``, so ``outp - outn`` still follows ``in - ref`` and the port list is unchanged. The common-mode loop is the same five-transistor amplifier and now senses ``outn``.
+
+Every capacitor that shapes the response is a gate in inversion. An slvt gate gave 0.052, 0.064 and 0.081 fF a fin at ss_hot, tt and ff_cold on an uncommitted characterisation deck, which is 0.81 and 1.27 times the tt value. Against rspread of 1.2 and 0.8 the RC products move by 0.98 and 1.01 times, against 1.44 and 0.64 times with the kit's capacitors. Each degeneration node carries a 200-fin gate to the far rail and a 420-fin boost gate. The boost gate's source and drain go to the far rail through a switch (32-fin nmos on the pmos side, 40-fin pmos on the nmos side, driven by an inverter of the boost bit), and a 1 Mohm leak gives the node its level while the switch is off. A 60-fin gate on each output sets the output pole.
+
+The reference output carries 500 fF and the loop node ``trim`` 300 fF, both of the kit's capacitors, since neither shapes the data response. Both are split between vdd and vss, 250 and 250 fF on ``outn`` and 200 and 100 fF on ``trim``, so that both nodes start near their working levels when the supplies ramp up from zero. With the reference capacitor all to vss, ``outp`` was still 42 mV from v50 2 ns after the ramp at ss_hot, on an uncommitted start-up deck.
+
+The block has 34 transistors, of which 10 are gate capacitors.
+
+The port functions that change are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - First design
+     - This design
+   * - outp
+     - reference branch output, held on v50 by the loop
+     - data branch output, rises as ``in`` rises
+   * - outn
+     - data branch output, falls as ``in`` rises
+     - reference branch output, held on v50 by the loop, 500 fF to the rails
+
+5.3 Figures of the candidate
+----------------------------
+
+The figures below come from ``benches/blocks/rx_ctle.sp`` at the named corner on commit 1b9966c, schematic, with the trimmed termination codes (14 and 15 at tt, 25 and 26 at ss_hot, 5 and 6 at ff_cold). Commit b3e84e1 changed only comments and the fault patch. The deck now also prints the first peak of the boost-low response. The ratios are the lowest and the highest step over the middle step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain from the pad
+     - 0.800
+     - 0.765
+     - 0.813
+   * - boost at 8 GHz, boost high (dB)
+     - 8.0
+     - 7.0
+     - 8.9
+   * - boost at 8 GHz, boost low (dB)
+     - 3.2
+     - 2.8
+     - 3.6
+   * - first peak, boost high (GHz)
+     - 7.79
+     - 7.03
+     - 8.59
+   * - first peak, boost low (GHz)
+     - 13.1
+     - 11.4
+     - 15.0
+   * - pad swing, level 0 to level 3 (mV)
+     - 300
+     - 256
+     - 344
+   * - DC steps at the output, low, middle and high (mV)
+     - 76.8, 80.2, 73.5
+     - 61.7, 65.6, 61.1
+     - 90.7, 93.3, 83.4
+   * - outer step ratios
+     - 0.957, 0.916
+     - 0.941, 0.932
+     - 0.973, 0.894
+   * - common-mode error, outp and outn (mV)
+     - -1.95, -0.32
+     - -2.74, -0.70
+     - -1.63, -0.02
+   * - power (mW)
+     - 0.46
+     - 0.38
+     - 0.61
+   * - input offset, one sigma (mV)
+     - 15.1
+     - 15.1
+     - 15.0
+   * - output noise, differential, 1 MHz to 30 GHz (mV rms)
+     - 1.46
+     - 1.69
+     - 1.28
+   * - input-referred noise (mV rms)
+     - 1.83
+     - 2.21
+     - 1.58
+   * - outer threshold T (mV)
+     - 80.4
+     - 67.3
+     - 92.9
+   * - DAC range slack at G = 3.5 (mV)
+     - 48.1
+     - 42.5
+     - 54.1
+
+The front end's noise at the slicer input, by part, is given below in mV rms. It comes from the lane's noise deck (``benches/lane/noise.sp``, read by ``front_noise.measure``) at each corner on commit 1b9966c, schematic, with the trimmed codes. The first design's figures at ss_hot are those of the front-end noise notes (section 2), taken with codes 16 and 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot
+     - ff_cold
+     - first design, ss_hot
+   * - term
+     - 0.16
+     - 0.15
+     - 0.16
+     - 0.13
+   * - ctle_data
+     - 1.38
+     - 1.59
+     - 1.21
+     - 0.82
+   * - ctle_reference
+     - 0.29
+     - 0.27
+     - 0.33
+     - 0.82
+   * - mux
+     - 1.11
+     - 1.52
+     - 0.83
+     - 1.51
+   * - total
+     - 1.81
+     - 2.22
+     - 1.52
+     - 1.91
+
+The slicer-input eye of ``benches/blocks/ctle_eye.sp`` (``ctle.eye_run``, boost high, long trace) on commit 1b9966c is given below, with the first design's figures of section 3.2 beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - worst eye height (mV)
+     - 40.6 (40.7)
+     - 39.6 (25.1)
+     - 37.1 (44.1)
+   * - worst eye width (UI)
+     - 0.57 (0.70)
+     - 0.56 (0.65)
+     - 0.58 (0.69)
+   * - middle eye height (mV)
+     - 49.7 (61.9)
+     - 45.4 (54.3)
+     - 53.8 (52.9)
+
+Against the targets, the outer steps are 0.94 and 0.93 of the middle step at ss_hot, the peak lies between 7.0 and 8.6 GHz, the boost at ss_hot is 7.0 dB, the gain is 0.765 or more, both outputs are within 2.74 mV of v50 and the power is 0.61 mW or less. The reference branch gives 0.27 to 0.33 mV at the slicer input, against about 0.2 mV.
+
+5.4 Attempts
+------------
+
+Each attempt is a committed change with its runs, listed below in order. The figures are from the block deck at the corner named, schematic, unless the row names the lane noise deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Key figures
+     - Outcome
+   * - 9df8f55
+     - deck prints the first peak of the boost-low response
+     - none of its own
+     - kept
+   * - e254641
+     - input devices into diodes and mirrors, data branch on ``outp``, kit capacitors as before
+     - ss_hot steps 61.7, 65.6 and 61.1 mV (0.94, 0.93), gain 0.765, boost 5.8 dB, peak 6.2 GHz at ss_hot and 12.9 GHz at ff_cold
+     - kept for linearity, peak spread unchanged
+   * - 4ed402a
+     - gate capacitors for degeneration, boost and output, 200 and 420 fins
+     - peak 7.10, 7.89 and 8.71 GHz at ss_hot, tt and ff_cold, boost 7.2 dB at ss_hot, ratios unchanged
+     - kept
+   * - 369aafe
+     - 1.2 kohm source resistors in the mirrors, 64-fin mirrors
+     - ss_hot output noise 1.96 against 2.34 mV, ratios 0.88 and 0.92, peak 6.2 GHz
+     - rejected, taken out in f743ac8
+   * - 8eee1f4
+     - 100 fF from ``outn`` to vss
+     - ss_hot boost 7.0 dB, peak 7.0 GHz, reference branch 0.59 mV of 2.28 mV at the slicer input (lane noise deck)
+     - kept as a step, reference noise too high
+   * - 1b9966c
+     - 500 fF on ``outn`` and 300 fF on ``trim``, each split between the rails
+     - figures of section 5.3
+     - candidate
+
+The sizes inside each attempt were chosen on an uncommitted screening deck, which drives the pad from an ideal source and runs several variants as separate circuits in one ngspice run. On the first design it gave the same steps within 1.5 mV and the same peaks within 0.1 GHz as the block deck.
+
+5.5 Failures
+------------
+
+5.5.1 Triode at the outer levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drain on the output, the nmos sees its source rise and its drain fall at the highest level, so its drain-source voltage of about 0.18 V at rest collapses (section 4.9). No sizing of the first branch fixed this, because the degeneration voltage, the gate-source voltage and the output swing share the 0.33 V between the input level and the source rail. The diodes move the drain to about 0.47 V, and the remaining compression at ss_hot is the two devices' share of the current near the outer levels.
+
+5.5.2 Peak with the kit's capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror branch with the kit's capacitors peaked at 6.2 GHz at ss_hot and 12.9 GHz at ff_cold (commit e254641), the same spread as the first design, because every pole and the zero follow rspread times cspread. Gate capacitors cancel most of that product (section 5.2).
+
+5.5.3 Noise of the mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The four mirror devices of the data branch carry undegenerated current noise into the output, and they give most of its 1.59 mV at the slicer input at ss_hot, against 0.82 mV for the first data branch. Source resistors in the mirrors (commit 369aafe) cut the output noise from 2.34 to 1.96 mV at ss_hot, but their 60 mV drop took back the diodes' headroom, and the lowest step fell to 0.88 of the middle step.
+
+5.5.4 Reference filter and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 100 fF the reference branch still gave 0.59 mV at ss_hot (commit 8eee1f4), because the mirrors raise its density to about 14 nV/rtHz and the loop added a peak near 300 MHz. An estimated 900 fF would be needed for 0.2 mV. A larger capacitor slows the output and the loop at power-up, and with 500 fF all to vss ``outp`` was still 42 mV from v50 2 ns after the supply ramp. Splitting both capacitors between the rails removed that (section 5.2), and 500 fF was kept as the compromise.
+
+5.6 What remains
+----------------
+
+The candidate meets the first four targets at the block level and comes within 0.13 mV of the reference-noise aim. The open items are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - lane, short, kick and mismatch benches
+     - see section 5.7
+   * - eye width
+     - The worst eye is 0.56 to 0.58 UI wide against 0.65 to 0.70 UI for the first design, and the ff_cold eye fell from 44.1 to 37.1 mV. The boost rises to 8.9 dB at ff_cold against the 7 dB trace.
+   * - front-end noise
+     - 2.22 mV at ss_hot against 1.91 mV, from the mirrors of the data branch
+   * - reference noise
+     - 0.27 to 0.33 mV at the slicer input against about 0.2 mV
+   * - supply coupling
+     - The 250 fF from ``outn`` to vdd couples supply steps into the differential output. The decks use ideal supplies and do not show it.
+   * - common mode
+     - ``outp`` is 2.74 mV below v50 at ss_hot, because the pad's rest level below v50 now adds to the loop's own 0.70 mV
+   * - highest step at ff_cold
+     - 0.894 of the middle step, outside the ss_hot target
+   * - DAC range slack
+     - 42.5 mV at ss_hot against 57.5 mV, because the linear outer levels raise T
+   * - crossed corners
+     - ss_cold and ff_cold_rc_high not run
+
+A calibrated capacitor code was not used, because the cell has no port for one.
+
+5.7 Trial in the lane benches
+-----------------------------
+
+The candidate of commit 1b9966c, with the main line of commit 50ab981 merged
+(commit 3a89766), was run through the sign-off's benches one corner at a
+time outside CI. The pulse bench at ss_hot met its rows with a model eye of
+36.8 mV and 0.535 UI (29.2 mV and 0.637 UI with the lane's CTLE). Two other
+benches stopped, so the cell did not go into the lane.
+
+- The blocks bench at tt stopped in the calibration slicer's deck
+  ``sel2_code127_up00_dn00``, whose operating point failed with a singular
+  matrix at the internal nodes of the reference branch's gate capacitors.
+  Gmin and source stepping both failed, and the transient operating point
+  failed too. The gate capacitors whose sources and drains hang on a 1 Mohm
+  leak or an open switch give the solver a node with almost no conductance
+  to the rest of the circuit. A stronger leak or a source and drain tied
+  to the rail they face is the likely fix.
+- The lane bench at ss_hot stopped in its trip table, where slicer 3 never
+  changed its decision over 200 mV of pad voltage at the middle code. The
+  cause is not found yet. The swapped roles of the outputs (the data branch
+  now on ``outp``) and the reference output's 500 fF are the first suspects.
+
+The lane at ff_cold and the short bench at ss_hot were stopped before they
+finished, because the first two results already kept the cell out of the
+lane.
