@@ -236,7 +236,7 @@ A nested DC sweep of both tx_sst inputs stopped with a singular matrix at ff_col
 4.11 Peak frequency follows the passive spread
 ----------------------------------------------
 
-The zero, the source pole and the output pole are all set by resistor and capacitor products, which move by 0.64 to 1.44 times between ff_cold and ss_hot. The first peak of the boost-high response is therefore at 8.5 GHz at ss_hot, 12.5 GHz at tt and 18.9 GHz at ff_cold, and only ss_hot peaks near 8 GHz. The maximum lies 0.6 dB above the gain at 8 GHz at tt and 1.9 dB above it at ff_cold. Gate capacitors, whose value does not follow cspread, would hold the capacitor half of each product (as in clk_delay) and narrow the spread to that of the resistors, 0.8 to 1.2 times. An slvt gate biased into inversion gives about 0.065 fF a fin at tt, so the 14 fF of each degeneration node would take about 215 fins. This has not been tried.
+The zero, the source pole and the output pole are all set by resistor and capacitor products, which move by 0.64 to 1.44 times between ff_cold and ss_hot. The first peak of the boost-high response is therefore at 8.5 GHz at ss_hot, 12.5 GHz at tt and 18.9 GHz at ff_cold, and only ss_hot peaks near 8 GHz. The maximum lies 0.6 dB above the gain at 8 GHz at tt and 1.9 dB above it at ff_cold. Gate capacitors, whose value does not follow cspread, would hold the capacitor half of each product (as in clk_delay) and narrow the spread to that of the resistors, 0.8 to 1.2 times. An slvt gate biased into inversion gives about 0.065 fF a fin at tt, so the 14 fF of each degeneration node would take about 215 fins. Section 5 tries it.
 
 5. Linear CTLE study
 ====================
