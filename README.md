@@ -111,6 +111,28 @@ and +0.48 UI on the short one, so ss_hot needs the clock spacing trimmed
 | CPU seconds, pulse bench | at most 300 (stretch) | 212 | 208 | 221 | pulse |
 | CPU seconds, logic bench | at most 180 (stretch) | 46 | n/a | n/a | logic |
 
+The front end's figures against the targets of the next front end come
+from a second clean-clone CI run, of commit 50ab981 on the same machine,
+which gave the same value for every figure of the table above except the
+CPU seconds (SIGNOFF OPEN). They are listed below, at the slicer input,
+which is the CTLE output through the mission gates while no stage stands
+between them.
+
+| Figure | Target | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| CTLE DC steps, low / middle / high (mV) | none | 53.4 / 74.7 / 54.4 | 39.6 / 62.2 / 49.2 | 63.7 / 82.6 / 55.8 | blocks |
+| CTLE outer-step ratio | at least 0.9 at ss_hot (stretch) | 0.72 | 0.64 | 0.68 | blocks |
+| CTLE boost at 8 GHz, boost on / off (dB) | about 7 on the long trace | 5.5 / 2.3 | 5.7 / 3.0 | 3.8 / 1.2 | blocks |
+| CTLE first peak, boost on (GHz) | 6.4 to 9.6 (stretch) | 12.5 | 8.5 | 18.9 | blocks |
+| First post-cursor at the trained phase, long / short, 2.0 mV of noise (%) | within 3 at tt and ss_hot (stretch) | -6.2 / -3.5 | -4.5 / -6.1 | +1.2 / +1.9 | blocks |
+| Noise-free 1e-12 eye, long / short (mV, model) | at least 40 on the long trace at ss_hot (stretch) | 37.9 / 43.0 | 24.9 / 26.1 | 39.7 / 44.5 | blocks |
+| That eye over the total noise, long trace | at least 25 at ss_hot (stretch) | 2.07 | 1.57 | 3.37 | blocks |
+
+A linear CTLE candidate and the shared gain stage rx_gain were designed at
+block level (CTLE notes, section 5, and gain notes). Neither is in the lane:
+the CTLE candidate stopped the calibration deck and the lane's trip table,
+and the comparison of the two front ends is not made.
+
 Every bench simulates what it needs at its corner and counts that CPU, so
 the lane and short benches make their own delay tables (197 to 237 CPU s a
 corner). The blocks bench misses its budget by 460 to 620 s, having taken on
