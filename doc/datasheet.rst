@@ -991,6 +991,69 @@ threshold shift on its input devices moves both edges, and the spread there
 alone takes 0.81 UI off each margin. It must be trimmed by duty training
 (clk_dcc and clk_duty, not built) before the margin can close at ss_hot.
 
+
+5.3 Front end against its targets
+---------------------------------
+
+The next front end is designed against the targets below, each at one node,
+the slicer input, which is the CTLE output through the mission gates while
+no stage stands between them. The figures come from the clean-clone CI run
+of commit 50ab981 on the same machine (blocks bench, schematic runs, the
+post-cursor and the eyes from the model built on them). That run gave the
+same value for every figure of the run of commit b8e5b40 except the CPU
+seconds. The post-cursor is taken at the phase that the RTL trains on the
+model with 2.0 mV of noise, and the noise-free eye at its best phase with
+jitter and compression kept.
+
+.. list-table:: Front end against its targets, CI run of commit 50ab981
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ff_cold
+   * - CTLE DC steps, low, middle and high (mV)
+     - none
+     - 53.4, 74.7, 54.4
+     - 39.6, 62.2, 49.2
+     - 63.7, 82.6, 55.8
+   * - outer-step ratio (``ctle_outer_ratio``)
+     - at least 0.9 at ss_hot
+     - 0.72
+     - 0.64
+     - 0.68
+   * - boost at 8 GHz, boost on and off (dB)
+     - about 7 on the long trace
+     - 5.5, 2.3
+     - 5.7, 3.0
+     - 3.8, 1.2
+   * - first peak, boost on (GHz)
+     - 6.4 to 9.6
+     - 12.5
+     - 8.5
+     - 18.9
+   * - first post-cursor, long and short trace (%)
+     - within 3 at tt and ss_hot
+     - -6.2, -3.5
+     - -4.5, -6.1
+     - +1.2, +1.9
+   * - noise-free 1e-12 eye, long and short trace (mV)
+     - at least 40 on the long trace at ss_hot, 50 aimed
+     - 37.9, 43.0
+     - 24.9, 26.1
+     - 39.7, 44.5
+   * - that eye over the worst slicer's total noise, long trace
+     - at least 25 at ss_hot
+     - 2.07
+     - 1.57
+     - 3.37
+
+Each target is an own stretch row of the sign-off. A linear CTLE candidate
+met the outer-step ratio (0.93 and 0.94 at ss_hot) and the peak (7.0 to
+8.6 GHz) on its block deck but is not in the lane (CTLE notes, section 5),
+and the shared gain stage rx_gain is built at block level only (gain notes).
+
 6. Energy
 =========
 
