@@ -552,10 +552,13 @@ built yet.
      - Not built. The blocks bench prints the CTLE's gain, boost, DC steps
        and outer-step ratio, its peak frequency (12.5, 8.5 and 18.9 GHz),
        the first post-cursor at the trained phase and the noise-free
-       1e-12 eye of each trace and its ratio to the total noise. At
-       ss_hot on commit 51f2be0 the outer-step ratio was 0.64, the first
-       post-cursor -4.5% and -6.1% and the long trace's eye 24.9 mV, 1.57
-       times the noise.
+       1e-12 eye of each trace and its ratio to the total noise. In the
+       CI run of commit 50ab981 the outer-step ratio was 0.72, 0.64 and
+       0.68, the first post-cursor of the long trace -6.2, -4.5 and
+       +1.2%, and its eye 37.9, 24.9 and 39.7 mV, 2.1, 1.6 and 3.4
+       times the noise. A linear CTLE candidate met the ratio and the
+       peak on its block deck but stopped two lane decks (CTLE notes,
+       section 5).
      - Stretch rows ``ctle_linearity``, ``ctle_peak``, ``h1_long``,
        ``h1_short``, ``eye_free_long`` and ``eye_noise_ratio``;
        ``front_end_targets``, ``second_revision`` and ``ctle_peaking`` in
