@@ -114,7 +114,7 @@ and +0.48 UI on the short one, so ss_hot needs the clock spacing trimmed
 The front end's figures against the targets of the next front end come
 from a second clean-clone CI run, of commit 50ab981 on the same machine,
 which gave the same value for every figure of the table above except the
-CPU seconds (SIGNOFF OPEN). They are listed below, at the slicer input,
+CPU seconds (3,380 s of wall time, SIGNOFF OPEN, the three faults caught). They are listed below, at the slicer input,
 which is the CTLE output through the mission gates while no stage stands
 between them.
 
