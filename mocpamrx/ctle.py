@@ -48,7 +48,10 @@ def required(measures, names, run):
     for name in names:
         if name not in measures:
             raise SpiceError(f"{run}: no {name} in its output")
-        value = float(measures[name])
+        try:
+            value = float(measures[name])
+        except (TypeError, ValueError):
+            raise SpiceError(f"{run}: {name} is {measures[name]!r}") from None
         if not math.isfinite(value):
             raise SpiceError(f"{run}: {name} is {value}")
         out[name] = value

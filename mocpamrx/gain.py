@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------
 # gain.py: gain stage figures from its block deck
 # ---------------------------------------------------------------------------
-import math
 import sys
 
-from . import deck, spice
+from . import ctle, deck, spice
 from .spice import SpiceError
 
 DECK = "blocks/rx_gain.sp"
@@ -20,18 +19,7 @@ PRINTED = ("gain_dc", "gain_bw_ghz", "gain_peak_db", "gain_ratio_50mv",
 def figures(measures, run="rx_gain"):
     """The printed figures of one run, or SpiceError when one is missing or
     is not a finite number."""
-    out = {}
-    for name in PRINTED:
-        if name not in measures:
-            raise SpiceError(f"{run}: no {name} in its output")
-        try:
-            value = float(measures[name])
-        except (TypeError, ValueError):
-            raise SpiceError(f"{run}: {name} is {measures[name]!r}") from None
-        if not math.isfinite(value):
-            raise SpiceError(f"{run}: {name} is {value}")
-        out[name] = value
-    return out
+    return ctle.required(measures, PRINTED, run)
 
 
 def read_log(text, run="rx_gain"):
